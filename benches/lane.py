@@ -1,0 +1,271 @@
+#!/usr/bin/env python3
+"""Lane bench: a PRBS7 read burst through the channel into the transistor byte."""
+
+import argparse
+import os
+import resource
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+from lane_measure import (MeasureError, check_log, count_errors, energy_per_bit,  # noqa: E402
+                          nibble_bits, read_raw, slice_edges, time_gap)
+from model import burst  # noqa: E402
+
+UNIT_INTERVAL = 125e-12
+CLK_PERIOD = 500e-12
+IDLE_BEFORE = 1.0e-9
+POWER_UP = 100e-12
+# 2 ps moves a gate delay by about 1 % against 0.5 ps and halves the CPU time of 1 ps
+TIME_STEP = 2e-12
+STATIC_POSTAMBLE_UI = 8
+IDLE_AFTER_UI = 2
+
+# Codes held until training exists
+DESKEW_CODE = 16
+GATE_FINE_CODE = 3
+STROBE_TRIM = 16
+# Read gate edges on the clk grid, in cycles from time zero
+GATE_RISE_CYCLES = 3
+GATE_FALL_CYCLES = 40
+
+SUPPLIES = [("vq", "vddq"), ("vbit", "vdd_bit"), ("vstrobe", "vdd_strobe"), ("vrest", "vdd_rest"),
+            ("vlogic", "vdd_logic")]
+CELLS = ["termination", "comparator", "strobe_receiver", "gate_delay", "deskew", "steering", "demux"]
+LANE_SPICE = ["wire.spice", "logic_driver.spice", "bit.spice", "load_bit.spice",
+              "strobe_path.spice", "lane.spice", "bench_dram.spice"]
+
+VICTIM = "xlane.xdq1"
+PROBES = {
+    "held": f"v({VICTIM}.xsteer.held)",
+    "out_a": f"v({VICTIM}.out_a)",
+    "out_b": f"v({VICTIM}.out_b)",
+    "sl_copy": f"v({VICTIM}.sl_copy)",
+    "sn": f"v({VICTIM}.sn)",
+    "rx": f"v({VICTIM}.rx)",
+    "gate": "v(xlane.wg1)",
+    "strobe_t": "v(xlane.wt1)",
+    "strobe_c": "v(xlane.wc1)",
+    "q0": "v(q0)", "q1": "v(q1)", "q2": "v(q2)", "q3": "v(q3)",
+    "rclk": "v(rclk)",
+    "i_bit": "i(vbit)",
+    "i_strobe": "i(vstrobe)",
+}
+
+
+def corner_header(corner, limits, path):
+    settings = tomllib.loads(Path(limits).read_text())
+    for entry in settings["corner"]:
+        if entry["name"] == corner:
+            break
+    else:
+        raise SystemExit(f"corner {corner} is not in {limits}")
+    models = Path(os.environ["PDK_ROOT"]) / "asap7/models/ngspice" / f"7nm_{entry['process'].upper()}.pm"
+    lines = [f"* {corner}", f".include {models}", f".temp {entry['temp']}", f".param vdd={entry['vdd']}"]
+    lines += [f".param {key}={value}" for key, value in entry.get("params", {}).items()]
+    Path(path).write_text("\n".join(lines) + "\n")
+    return float(entry["vdd"])
+
+
+def lane_patterns():
+    """Driver controls per UI (1 pulls low) for every pin, and the victim's data bits."""
+    sent = burst.prbs7(burst.DATA_BITS)
+    idle_before = round(IDLE_BEFORE / UNIT_INTERVAL)
+    victim = burst.read_burst(sent, idle_before, STATIC_POSTAMBLE_UI, IDLE_AFTER_UI)
+    controls = {"dq1": victim.ctl("dq"), "st": victim.ctl("strobe_t"), "sc": victim.ctl("strobe_c")}
+    others = ("dq0", "dq2", "dq3", "dq4", "dq5", "dq6", "dq7")
+    for pin, seed in zip(others, burst.NEIGHBOUR_SEEDS):
+        neighbour = burst.read_burst(burst.neighbour_data(seed), idle_before, STATIC_POSTAMBLE_UI,
+                                     IDLE_AFTER_UI)
+        controls[pin] = neighbour.ctl("dq")
+    return controls, sent
+
+
+def write_deck(run, header, netlist, patterns, vdd, stop, stand_ins):
+    includes = [f".include {header}", f".include {netlist}"]
+    if stand_ins:
+        includes.append(f".include {run / 'stand_ins.spice'}")
+    includes += [f".include {ROOT / 'spice' / name}" for name in LANE_SPICE]
+    includes += [f".include {ROOT / 'build/channel' / name}"
+                 for name in ("channel_8db.spice", "channel_8db_coupled.spice")]
+
+    drive = [burst.pwl_source(f"vctl_{pin}", f"ctl_{pin}", control).rstrip()
+             for pin, control in patterns.items()]
+
+    gate_rise = GATE_RISE_CYCLES * CLK_PERIOD
+    gate_fall = GATE_FALL_CYCLES * CLK_PERIOD
+    codes = {f"code{bit}": (DESKEW_CODE >> bit) & 1 for bit in range(5)}
+    codes.update({f"fine{bit}": (GATE_FINE_CODE >> bit) & 1 for bit in range(3)})
+    codes.update({f"trim{bit}": (STROBE_TRIM >> bit) & 1 for bit in range(5)})
+
+    lines = ["* Umari lane at one corner", *includes, "",
+             "* supplies ramp up from zero before the burst",
+             *[f"{name} {node} 0 pwl(0 0 {POWER_UP:.3e} {{vdd}})" for name, node in SUPPLIES], "",
+             "* bench DRAM: open-drain pull-downs",
+             "xd_dq0 dram_dq0 ctl_dq0 dram_driver r_on=90",
+             "xd_dq1 dram_dq1 ctl_dq1 dram_driver r_on=90",
+             "xd_dq2 dram_dq2 ctl_dq2 dram_driver r_on=90",
+             "xd_st dram_st ctl_st dram_driver r_on=180",
+             "xd_sc dram_sc ctl_sc dram_driver r_on=180"]
+    for pin in ("dq3", "dq4", "dq5", "dq6", "dq7"):
+        lines.append(f"xd_{pin} pad_{pin} ctl_{pin} dram_driver r_on=90")
+        lines.append(f"cpad_{pin} pad_{pin} 0 200f")
+    lines += [*drive, "",
+              "* channels: the victim between its two neighbours, strobes alone",
+              "xch_dq dram_dq0 dram_dq1 dram_dq2 pad_dq0 pad_dq1 pad_dq2 channel_8db_coupled",
+              "xch_st dram_st pad_st channel_8db",
+              "xch_sc dram_sc pad_sc channel_8db", "",
+              "* training logic outputs",
+              f"vgate gate_src 0 pwl(0 0 {gate_rise:.6e} 0 {gate_rise + 20e-12:.6e} {{vdd}} "
+              f"{gate_fall:.6e} {{vdd}} {gate_fall + 20e-12:.6e} 0)",
+              "xdrv_gate gate_src gate_in vdd_logic 0 logic_driver",
+              "xdrv_odt 0 odt_n vdd_logic 0 logic_driver"]
+    for name, value in codes.items():
+        lines.append(f"v{name} {name}_src 0 {'{vdd}' if value else 0}")
+        lines.append(f"xdrv_{name} {name}_src {name} vdd_logic 0 logic_driver")
+    lines += ["",
+              "xlane pad_dq0 pad_dq1 pad_dq2 pad_dq3 pad_dq4 pad_dq5 pad_dq6 pad_dq7 pad_st pad_sc",
+              "+ gate_in fine0 fine1 fine2 trim0 trim1 trim2 trim3 trim4 code0 code1 code2 code3 code4",
+              "+ q0 q1 q2 q3 rclk odt_n vddq vdd_bit vdd_strobe vdd_rest 0 lane",
+              "cq0 q0 0 2f", "cq1 q1 0 2f", "cq2 q2 0 2f", "cq3 q3 0 2f", "crclk rclk 0 5f", "",
+              "* The steering loop and the demux's dynamic nodes leave the operating point",
+              "* without a solution, so the lane powers up from zero instead.",
+              ".options method=gear rshunt=1e9",
+              f".save {' '.join(PROBES.values())}",
+              f".tran {TIME_STEP:.0e} {stop:.6e} uic",
+              ".control", "set filetype=binary", "run", "write lane.raw", "quit", ".endc", ".end"]
+    (run / "lane.sp").write_text("\n".join(lines) + "\n")
+    return gate_rise, gate_fall
+
+
+def run_ngspice(run, minutes):
+    (run / ".spiceinit").write_text(
+        "set num_threads=1\nset ng_nomodcheck\n"
+        f"osdi {os.environ['PDK_ROOT']}/asap7/models/osdi/bsimcmg.osdi\n")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    with open(run / "ngspice.log", "w") as log, open(run / "ngspice.err", "w") as err:
+        result = subprocess.run(["ngspice", "-b", "lane.sp"], cwd=run, stdout=log, stderr=err,
+                                timeout=minutes * 60)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    text = (run / "ngspice.log").read_text(errors="replace")
+    check_log(text)
+    if result.returncode != 0:
+        raise MeasureError(f"ngspice exited with {result.returncode}")
+    return cpu
+
+
+def figures(waves, patterns, vdd, sent):
+    time = waves["time"]
+    probe = {name: waves[expr.lower()] for name, expr in PROBES.items()}
+    bits_after_gate = burst.TOGGLING_PREAMBLE + len(sent) + burst.TOGGLING_POSTAMBLE
+    edges = slice_edges(time, probe["sl_copy"], probe["gate"], vdd, bits_after_gate,
+                        after=IDLE_BEFORE / 2)
+
+    nibbles = bits_after_gate // 4 - 1
+    received = nibble_bits(time, [probe[f"q{bit}"] for bit in range(4)], edges, nibbles, vdd)
+    start = burst.TOGGLING_PREAMBLE
+    errors = count_errors(received[start:start + len(sent)], sent)
+    preamble_errors = count_errors(received[:start], np.ones(start, dtype=int))
+
+    print(f"errors = {errors}\nbits = {len(sent)}\npreamble_errors = {preamble_errors}", flush=True)
+
+    stream = np.concatenate([np.ones(start, dtype=int), sent])
+    gap = time_gap(time, probe["held"], probe["out_a"], probe["out_b"], edges, stream, vdd,
+                   UNIT_INTERVAL, first=start)
+
+    data_start, data_stop = edges[start], edges[start + len(sent)]
+    energy = (energy_per_bit(time, probe["i_bit"], vdd, data_start, data_stop, len(sent))
+              + energy_per_bit(time, probe["i_strobe"], vdd, data_start, data_stop, len(sent), 1 / 8))
+    return {"errors": errors, "bits": len(sent), "preamble_errors": preamble_errors,
+            "energy_pj_per_bit": energy * 1e12, **gap, "edges": edges, "probe": probe}
+
+
+def eye_plot(result, sent, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    probe, edges, time = result["probe"], result["edges"], result["time"]
+    figure, axis = plt.subplots(figsize=(5, 3.2), dpi=100)
+    start = burst.TOGGLING_PREAMBLE
+    for index in range(start, start + len(sent)):
+        span = (time > edges[index] - UNIT_INTERVAL) & (time < edges[index] + UNIT_INTERVAL)
+        axis.plot((time[span] - edges[index]) * 1e12, probe["held"][span], color="tab:blue",
+                  linewidth=0.4, alpha=0.5)
+    axis.set_xlabel("time from the bit's strobe-copy edge (ps)")
+    axis.set_ylabel("held (V)")
+    axis.set_title(result["title"], fontsize=9)
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--stand-ins", default="", help="comma list of cells run behaviourally")
+    parser.add_argument("--plot", help="write the eye at held to this PNG")
+    parser.add_argument("--minutes", type=float, default=15)
+    args = parser.parse_args()
+
+    run = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build/lane" / args.corner)
+    run.mkdir(parents=True, exist_ok=True)
+    header = os.environ.get("SIGNOFF_HEADER")
+    if header:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    else:
+        header = run / "header.spice"
+        vdd = corner_header(args.corner, ROOT / "signoff/umari.limits.toml", header)
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    stand_ins = [cell for cell in args.stand_ins.split(",") if cell]
+    if not netlist:
+        netlist = run / "cells.spice"
+        text = []
+        for cell in CELLS:
+            if cell in stand_ins:
+                continue
+            source = ROOT / "build/netlist" / f"{cell}.spice"
+            if not source.exists():
+                raise SystemExit(f"{source} is missing: run make")
+            text.append(source.read_text())
+        Path(netlist).write_text("\n".join(text))
+    if stand_ins:
+        (run / "stand_ins.spice").write_text((ROOT / "spice/behavioural/stand_ins.spice").read_text())
+        print(f"note = behavioural stand-ins for {', '.join(stand_ins)}; not a transistor lane")
+    for stale in ("lane.raw", "ngspice.log"):
+        (run / stale).unlink(missing_ok=True)
+
+    patterns, sent = lane_patterns()
+    stop = len(patterns["dq1"]) * UNIT_INTERVAL + 0.3e-9
+    write_deck(run, header, netlist, patterns, vdd, stop, stand_ins)
+    try:
+        cpu = run_ngspice(run, args.minutes)
+        waves = read_raw(run / "lane.raw")
+        result = figures(waves, patterns, vdd, sent)
+    except (MeasureError, subprocess.TimeoutExpired, OSError) as error:
+        print(f"lane bench failed: {error}", file=sys.stderr)
+        return 1
+
+    for name in ("gap_ps", "latest_change_ps",
+                 "earliest_departure_ps", "tg_delay_ps", "energy_pj_per_bit"):
+        value = result[name]
+        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+    print(f"cpu_s = {cpu:.1f}")
+    if args.plot:
+        result["time"] = waves["time"]
+        result["title"] = (f"held, {args.corner}, {result['bits']} PRBS7 bits, "
+                           f"{result['errors']} errors "
+                           f"({'with stand-ins' if stand_ins else 'transistor lane'})")
+        eye_plot(result, sent, args.plot)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

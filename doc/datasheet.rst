@@ -1,0 +1,194 @@
+Umari read-data receiver: datasheet
+===================================
+
+First cut, pre-layout. Every figure names the bench that made it and comes from the transistor
+schematics unless it says otherwise. Block figures are from the block benches in
+``benches/blocks/`` (run with ``benches/blocksim.tcl``), which drive each cell through real
+edges and load it with its next stage. Lane figures are from the ``lane`` bench.
+
+Operation
+---------
+
+The receiver takes one byte: eight DQ pins at 8 Gb/s (UI 125 ps) and a strobe pair that the
+DRAM toggles every bit, edge-aligned with the data. Each DQ pin is compared with both strobes.
+Comparator A compares the pin with ``strobe_t`` and comparator B with ``strobe_c``, each
+through a low-gain NMOS pair with a built-in trip point near -40 mV of pin less strobe, a NAND
+with the read gate and a matched delay. The steering XNOR keeps the connected comparator on the
+held node when the data changes together with the strobe, and swaps to the other comparator
+when it does not. The swap instant, the slice, is the per-bit strobe copy ``sl_copy``, which
+the deskew places inside the time gap. ``held`` is buffered to ``sn`` and split four ways by
+the demux, which hands ``q[3:0]`` to the logic once every four UI.
+
+While the read gate is low both comparator outputs are forced high, ``held`` is high, the
+steering has chosen A, and the demux and ``rclk`` dividers are in reset. The gate rises during
+the static preamble, so the first strobe edge after it is a rising edge of ``sl`` and bit 0 of
+the toggling preamble. Data begins eight bits later.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Dir
+     - Level
+     - Function
+   * - ``dq[7:0]``
+     - in
+     - 0.70 V high, 0.45 V static low at the pad
+     - Read data, terminated to ``vddq`` on chip
+   * - ``dqs_t``, ``dqs_c``
+     - in
+     - 0.70 V high, 0.55 V static low at the pad
+     - Forwarded strobe pair, toggles every bit during the burst
+   * - ``odt_n``
+     - in
+     - CMOS
+     - Low turns every termination on
+   * - ``gate_in``
+     - in
+     - CMOS, ``clk`` domain
+     - Read gate from the logic
+   * - ``fine[2:0]``
+     - in
+     - CMOS, static
+     - Fine delay of the read gate, about 62 ps a step at tt
+   * - ``trim[4:0]``
+     - in
+     - CMOS, static
+     - Strobe receiver offset trim, code 16 is no added offset
+   * - ``code[4:0]``, one set a bit
+     - in
+     - CMOS, static
+     - Per-bit deskew code
+   * - ``q[3:0]``, one set a bit
+     - out
+     - CMOS
+     - Four bits, ``q[0]`` first, valid for 4 UI
+   * - ``rclk``
+     - out
+     - CMOS
+     - Strobe divided by two, the logic's FIFO write clock, low while the gate is low
+   * - ``vdd``, ``vddq``, ``vss``
+     - supply
+     - 0.70 V +-5 %
+     - Receiver supply, termination supply, ground
+
+Signal levels
+-------------
+
+The bench DRAM pulls the pins down open-drain (90 ohm data, 180 ohm strobes, 25 ps edges)
+against the 50 ohm termination. The comparators sit on ``rx``, behind the 10 ohm protection
+resistor.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - tt
+     - ss
+     - ff
+     - Source
+   * - Static data swing at the pad (mV)
+     - 248.1
+     - 284.4
+     - 218.2
+     - ``channel`` bench
+   * - Static strobe swing at the pad (mV)
+     - 149.0
+     - 176.8
+     - 127.2
+     - ``channel`` bench
+   * - Channel loss at 4 GHz (dB)
+     - 8.00
+     -
+     -
+     - ``channel`` bench, fixed model
+   * - FEXT from each neighbour at 4 GHz (dB)
+     - -28.0
+     -
+     -
+     - ``channel`` bench, fixed model
+
+The termination is a 400-fin PMOS (about 20 ohm on) in series with 20 ohm, which halves the
+PMOS share of the 50 ohm and keeps both swings near the middle of their windows at tt. At the
+slow and hot corner the PMOS is weaker and the swings grow.
+
+Blocks
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Per byte
+     - Devices
+     - Key figures at tt (block bench)
+   * - ``termination``
+     - 10
+     - 1 PMOS, 2 R
+     - 50 ohm at the pad at the static data level
+   * - ``comparator``
+     - 16
+     - 53
+     - Trip point -39.7 mV, gain 4.4, pin-to-out 66 / 71 ps (rise / fall), 81.5 uA
+   * - ``strobe_receiver``
+     - 1
+     - 79
+     - Trim step 2.6 mV, range -42 to +39 mV, duty 49.8 %, 673 uA
+   * - ``gate_delay``
+     - 1
+     - 99
+     - Gate step 61.9 ps, code 0 delay 149 ps, ``rclk`` on every second rising ``sl``, 667 uA
+   * - ``deskew``
+     - 8
+     - DESKEW_DEVICES
+     - DESKEW_FIGURES
+   * - ``steering``
+     - 8
+     - 44
+     - Break 12.5 ps, make after break 17 to 25 ps, 24.5 uA
+   * - ``demux``
+     - 8
+     - 108
+     - Setup 58 ps, hold 56 ps, ``q`` 75 ps after the edge of bit 4k+3, 31 uA
+
+Strobe path
+-----------
+
+Delays from the strobe receiver's input crossing, stage by stage, at deskew code 0, from the
+block benches.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - tt (ps)
+     - ss (ps)
+     - ff (ps)
+   * - ``strobe_receiver``, inputs to ``sl``
+     - 21.8
+     - 34.5
+     - 18.0
+   * - ``gate_delay``, ``sl`` to the far end of the byte wire
+     - 36.8
+     - 50.7
+     - 28.2
+   * - ``deskew`` at code 0
+     - DESKEW0_TT
+     - DESKEW0_SS
+     - DESKEW0_FF
+   * - Steering XNOR break from ``sl_copy``
+     - 12.5
+     - 17.1
+     - 9.8
+
+The data path is matched to it: comparator to ``out`` (66 to 71 ps at tt, 97 to 103 ps at ss,
+48 to 52 ps at ff, of which the four-inverter matched delay is 40, 64 and 28 ps), then the
+transmission gate (4.3, 13.0 and 2.4 ps) onto ``held``.
+
+Lane
+----
+
+LANE_SECTION

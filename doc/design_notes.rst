@@ -1,0 +1,125 @@
+Design notes
+============
+
+Failures met while building the receiver, each with its cause and the fix. Figures come from
+the named bench at the typical corner unless stated.
+
+Channel
+-------
+
+Empty fit branch
+   One choice of skin-loss poles left a branch with zero weight, and its element values came
+   out as NaN. The fit now raises when a weight is not positive, and the poles were moved.
+
+Slow tail and overshoot
+   With the loss mostly from skin effect (loss tangent 0.03) the pad reached only 0.89 of a
+   step after 7 UI, and the 20 to 40 nH of low-frequency skin inductance overshot the rail by
+   11 to 14 mV when a long low run ended. Taking about half of the 8 dB from the dielectric
+   gives 0.95 of the step and 3.4 mV of overshoot (``channel`` bench, transient at tt).
+
+Coupling warnings
+   The three-line board section made ngspice warn once per section about missing mutual
+   inductances between the outer lines. A zero coupling between them removes the warnings.
+
+Comparator
+----------
+
+DC sweep through the trip point
+   A DC sweep of ``pin`` would not converge through the trip point, where the pair and the
+   NAND gain in cascade. The trip point is read from slow up and down transient ramps
+   (30 mV/ns) and averaged, because the two differ by about 4.6 mV through the NAND's Miller
+   lag.
+
+Weak high with both inputs at the rail
+   With ``pin`` and the strobe both at 0.70 V the amplifier sat at 0.41 V, only 12 mV below the
+   first NAND's 0.42 V threshold. The NAND's amplifier input now drives a 6-fin PMOS against a
+   three-high NMOS stack, a 0.44 V threshold and 36 mV of room.
+
+Offset of eight units a side
+   With 8 + 8 input units the offset sigma was 5.3 to 6 mV and the worst of 57 draws 16.8 mV,
+   over the 12 mV design target. 10 pin units against 13 strobe units give 5.0 mV sigma and
+   11.3 mV worst in a quick draw of 64 (60 converged; not the ``offset`` bench, which is not
+   built yet). The unequal counts also set the built-in trip point.
+
+Trip point against temperature
+   The trip point moves about -0.25 mV/K: -39.7 mV at tt, -59.4 mV at ss (105 C), -33.7 mV
+   at ff. This is open. The trip point is to be set from the model's waveforms at the slow
+   corner, and the typical corner will then sit near -27 mV.
+
+Strobe receiver
+---------------
+
+Trim not monotonic
+   Trimming one side only (code times a unit against a fixed 16 units) moved the first stage's
+   common mode by about 60 mV and reversed the step between codes 15 and 16. Every bit now
+   steers its current between the two sides, so the total stays constant, plus one fixed unit.
+
+Uneven step at mid code
+   Steps of 1.5 and 3.2 mV either side of code 16 came from unequal current density in the
+   steering switches. The switches are now 1, 1, 1, 2 and 4 fins.
+
+Slow restore
+   Two inverters after the mirror amplifiers gave 27 to 30 ps. One larger inverter straight
+   from each amplifier gives 21.6 ps, and a 6p/11n ratio brings the sl/slb skew from 3.6 to
+   0.9 ps.
+
+Split of sl and slb under mismatch
+   A quick draw of 24 seeds (not the ``offset`` bench) gave an untrimmed offset of 8.5 mV
+   sigma, well inside the trim, but a split of 8.3 mV sigma (about 6 ps) between the ``sl`` and
+   ``slb`` trip points, from the single-device mirror amplifiers, which the trim cannot
+   remove. The deskew takes ``sl_delayed`` alone, so only ``rclk`` and the dummy route see
+   ``slb``. This is open until the offset bench runs.
+
+Gate delay
+----------
+
+Fine span at the fast corner
+   The eight fine steps are 62 ps at tt but 40.5 ps at ff, so they cover 284 ps of the 500 ps
+   cycle there. The gate trainer must step whole ``clk`` cycles as well as fine codes.
+
+Steering
+--------
+
+Control made too early
+   The first controls were stacked XOR gates driving the transmission gates directly. The wire
+   capacitance on each stack node dumped charge into the control and made the gate 4 to 8 ps
+   after the edge. The controls are now ``sn``-selected transmission-gate muxes followed by
+   ratioed inverters, with the weak stack on the output side.
+
+Late half of a transmission gate
+   The inverter for the complementary control broke one half of each gate 7 ps late, depending
+   on the data. An always-on pass gate matched to that inverter now carries the true control.
+
+Slow sn
+   The ``sn`` buffer carried the demux load and the mux selects, so ``held`` to ``sn`` took 20
+   to 37 ps and the XOR glitched on changes. A separate local copy of ``sn`` now drives the
+   selects.
+
+Float on change bits
+   On a change ``sn`` reaches the controls about 17 ps before the strobe copy, breaks the
+   connected gate, and only the slow make after the edge reconnects it, so ``held`` floats for
+   36.6 ps on change bits at tt (12.7 mV droop) against 25 ps on no-change bits. This is the
+   early change that the slice is built on and ``held`` is already at its new rail, so it was
+   kept. The budget's 25 ps is met on no-change bits only.
+
+Demux
+-----
+
+Sampling too early
+   The ``snb`` inverter and the master latch used up the clock delay, so the demux sampled
+   about 8 ps after the edge. Four clock-delay stages with 0.6 fF put the sampling instant
+   about 28 ps after the edge at tt.
+
+Unequal phases
+   Phases 2 and 3 had one more inversion than phases 0 and 1. Pass gates in the paths of phases
+   0 and 1 match them.
+
+Lane
+----
+
+Closing on behavioural blocks
+   The lane deck and its bench were first closed with every block but the termination as a
+   behavioural stand-in (``benches/lane.py --stand-ins``, never part of a sign-off run): 128
+   PRBS7 bits with 0 errors, a time gap of 65 ps and 161 CPU seconds at tt. This proved the
+   burst, the channel hook-up, the gate timing and the fixed nibble latency before any
+   transistor cell was in.

@@ -1,0 +1,203 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+from lane_measure import (MeasureError, check_log, count_errors, crossings, energy_per_bit,  # noqa: E402
+                          nibble_bits, read_raw, slice_edges, steering_choice, time_gap)
+
+VDD = 0.7
+UI = 125e-12
+
+
+def write_raw(path, names, table, binary=True):
+    header = ["Title: test", "Date: today", "Plotname: Transient Analysis", "Flags: real",
+              f"No. Variables: {len(names)}", f"No. Points: {table.shape[0]}", "Variables:"]
+    header += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    if binary:
+        path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + table.astype("<f8").tobytes())
+    else:
+        rows = []
+        for index, row in enumerate(table):
+            rows.append(f" {index}\t{row[0]:.9e}")
+            rows += [f"\t{value:.9e}" for value in row[1:]]
+        path.write_text("\n".join(header) + "\nValues:\n" + "\n".join(rows) + "\n")
+
+
+@pytest.mark.parametrize("binary", [True, False])
+def test_raw_round_trip(tmp_path, binary):
+    table = np.array([[0.0, 0.1, -1e-3], [1e-12, 0.2, -2e-3], [2e-12, 0.65, -3e-3]])
+    path = tmp_path / "a.raw"
+    write_raw(path, ["time", "v(held)", "i(vbit)"], table, binary)
+    waves = read_raw(path)
+    assert np.allclose(waves["v(held)"], [0.1, 0.2, 0.65])
+    assert np.allclose(waves["i(vbit)"], [-1e-3, -2e-3, -3e-3])
+
+
+def test_raw_empty_fails(tmp_path):
+    path = tmp_path / "empty.raw"
+    path.write_bytes(b"")
+    with pytest.raises(MeasureError):
+        read_raw(path)
+
+
+def test_raw_truncated_fails(tmp_path):
+    path = tmp_path / "cut.raw"
+    write_raw(path, ["time", "v(a)"], np.zeros((10, 2)))
+    path.write_bytes(path.read_bytes()[:-24])
+    with pytest.raises(MeasureError):
+        read_raw(path)
+
+
+def test_raw_garbled_header_fails(tmp_path):
+    path = tmp_path / "garbled.raw"
+    path.write_text("Title: x\nsomething else\n")
+    with pytest.raises(MeasureError):
+        read_raw(path)
+
+
+def test_raw_missing_fails(tmp_path):
+    with pytest.raises(OSError):
+        read_raw(tmp_path / "absent.raw")
+
+
+def test_log_checks():
+    check_log("Circuit: lane\nNo. of Data Rows : 100\n")
+    with pytest.raises(MeasureError):
+        check_log("")
+    with pytest.raises(MeasureError):
+        check_log("doAnalyses: TRAN:  Timestep too small; time = 1e-9\nrun simulation(s) aborted\n")
+    with pytest.raises(MeasureError):
+        check_log("Error: unknown subckt: xlane\n")
+    with pytest.raises(MeasureError):
+        check_log("Transient solution failed -\nNo. of Data Rows : 0\n")
+
+
+def test_crossings_directions():
+    time = np.linspace(0.1e-9, 0.9e-9, 8001)
+    wave = 0.35 + 0.35 * np.sin(2 * np.pi * 2e9 * time)
+    rising = crossings(time, wave, 0.35, +1)
+    falling = crossings(time, wave, 0.35, -1)
+    assert np.allclose(falling, [0.25e-9, 0.75e-9], atol=1e-14)
+    assert np.allclose(rising, [0.5e-9], atol=1e-14)
+    assert crossings(time, wave, 0.35).size == 3
+
+
+def test_count_errors():
+    assert count_errors([1, 0, 1, 1], [1, 0, 1, 1]) == 0
+    assert count_errors([1, 1, 1, 0], [1, 0, 1, 1]) == 2
+    with pytest.raises(MeasureError):
+        count_errors([1, 0], [1, 0, 1])
+
+
+def square(time, edges, start_high):
+    wave = np.full(time.shape, VDD if start_high else 0.0)
+    level = start_high
+    for edge in edges:
+        level = not level
+        wave[time >= edge] = VDD if level else 0.0
+    return wave
+
+
+def test_slice_edges_and_nibbles():
+    time = np.arange(0, 6e-9, 1e-12)
+    gate = np.where(time > 0.3e-9, VDD, 0.0)
+    edge_times = 0.5e-9 + UI * np.arange(40)
+    sl_copy = square(time, edge_times, False)
+    edges = slice_edges(time, sl_copy, gate, VDD, 32)
+    assert np.allclose(edges, edge_times[:32], atol=1.1e-12)
+
+    bits = np.array([1, 0, 0, 1, 1, 1, 0, 1, 0, 0, 1, 0, 1, 1, 0, 0] + [1] * 8)
+    q = []
+    for lane_bit in range(4):
+        wave = np.zeros(time.shape)
+        for nibble in range(6):
+            update = edge_times[4 * nibble + 3] + 40e-12
+            wave[time >= update] = VDD * bits[4 * nibble + lane_bit]
+        q.append(wave)
+    found = nibble_bits(time, q, edges, 4, VDD)
+    assert list(found) == list(bits[:16])
+    swapped = nibble_bits(time, q[::-1], edges, 4, VDD)
+    assert list(swapped) != list(bits[:16])
+
+
+def test_slice_edges_needs_one_gate_rise():
+    time = np.arange(0, 2e-9, 1e-12)
+    gate = square(time, [0.2e-9, 0.4e-9, 0.6e-9], False)
+    sl_copy = square(time, 0.7e-9 + UI * np.arange(8), False)
+    with pytest.raises(MeasureError):
+        slice_edges(time, sl_copy, gate, VDD, 4)
+    edges = slice_edges(time, sl_copy, gate, VDD, 4, after=0.5e-9)
+    assert edges[0] == pytest.approx(0.7e-9, abs=1.1e-12)
+
+
+def test_slice_edges_first_edge_rising():
+    time = np.arange(0, 2e-9, 1e-12)
+    gate = np.where(time > 0.3e-9, VDD, 0.0)
+    sl_copy = square(time, 0.5e-9 + UI * np.arange(8), True)
+    with pytest.raises(MeasureError):
+        slice_edges(time, sl_copy, gate, VDD, 4)
+
+
+def test_steering_choice():
+    # idle high; a no-change swaps, a change keeps
+    assert list(steering_choice([1, 0, 0, 1, 1])) == [1, 1, 0, 0, 1]
+
+
+def gap_case(change_offsets, departure_offsets, tg_delay=5e-12):
+    """Bits 1,0,0,1 repeated; changes at odd positions of the pattern, no-changes between."""
+    pattern = [1, 0, 0, 1, 1, 0]
+    bits = np.array(pattern * 3)
+    time = np.arange(0, 4e-9, 0.5e-12)
+    edges = 0.5e-9 + UI * np.arange(len(bits) + 2)
+    choice = steering_choice(bits)
+    change_index = [index for index in range(1, len(bits)) if bits[index] != bits[index - 1]]
+    still_index = [index for index in range(1, len(bits)) if bits[index] == bits[index - 1]]
+
+    held = np.full(time.shape, VDD)
+    outs = [np.full(time.shape, VDD), np.full(time.shape, VDD)]
+    for count, index in enumerate(change_index):
+        crossing = edges[index] + change_offsets[count % len(change_offsets)]
+        level = VDD * bits[index]
+        held[time >= crossing] = level
+        for out in outs:
+            out[time >= crossing - tg_delay] = level
+    for count, index in enumerate(still_index):
+        out = outs[choice[index - 1]]
+        depart = edges[index] + departure_offsets[count % len(departure_offsets)]
+        span = (time >= depart) & (time < edges[index] + UI / 2)
+        out[span] = VDD * bits[index] + (-0.2 if bits[index] else 0.2)
+    return time, held, outs, edges, bits
+
+
+@pytest.mark.parametrize("changes,departures", [([-30e-12, -20e-12], [25e-12, 40e-12]),
+                                                ([-20e-12, -30e-12], [40e-12, 25e-12])])
+def test_time_gap_picks_latest_change_and_earliest_departure(changes, departures):
+    time, held, outs, edges, bits = gap_case(changes, departures)
+    result = time_gap(time, held, outs[0], outs[1], edges, bits, VDD, UI, first=1)
+    assert result["latest_change_ps"] == pytest.approx(-20, abs=0.6)
+    assert result["tg_delay_ps"] == pytest.approx(5, abs=0.6)
+    assert result["earliest_departure_ps"] == pytest.approx(30, abs=0.6)
+    assert result["gap_ps"] == pytest.approx(50, abs=1.0)
+
+
+def test_time_gap_needs_both_kinds():
+    time = np.arange(0, 2e-9, 1e-12)
+    bits = np.array([1, 0, 1, 0, 1, 0])
+    edges = 0.3e-9 + UI * np.arange(8)
+    held = np.zeros(time.shape)
+    with pytest.raises(MeasureError):
+        time_gap(time, held, held, held, edges, bits, VDD, UI, first=1)
+
+
+def test_energy_per_bit():
+    time = np.linspace(0, 2e-9, 2001)
+    current = np.full(time.shape, -1e-3)
+    assert energy_per_bit(time, current, 0.7, 0.5e-9, 1.5e-9, 8) == pytest.approx(0.0875e-12, rel=1e-6)
+    assert energy_per_bit(time, current, 0.7, 0.5e-9, 1.5e-9, 8, 1 / 8) == pytest.approx(
+        0.0875e-12 / 8, rel=1e-6)
+    with pytest.raises(MeasureError):
+        energy_per_bit(time, current, 0.7, 1.5e-9, 0.5e-9, 8)

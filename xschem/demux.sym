@@ -1,0 +1,41 @@
+v {xschem version=3.4.6 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"}
+V {}
+S {}
+E {}
+P 4 5 -80 -70 80 -70 80 70 -80 70 -80 -70 {}
+L 4 -100 -50 -80 -50 {}
+L 4 -100 -30 -80 -30 {}
+L 4 -100 -10 -80 -10 {}
+L 4 -100 10 -80 10 {}
+L 4 100 -50 80 -50 {}
+L 4 100 -30 80 -30 {}
+L 4 100 -10 80 -10 {}
+L 4 100 10 80 10 {}
+L 4 -100 30 -80 30 {}
+L 4 -100 50 -80 50 {}
+B 5 -102.5 -52.5 -97.5 -47.5 {name=sn dir=in}
+B 5 -102.5 -32.5 -97.5 -27.5 {name=sl_copy dir=in}
+B 5 -102.5 -12.5 -97.5 -7.5 {name=slb_copy dir=in}
+B 5 -102.5 7.5 -97.5 12.5 {name=gate dir=in}
+B 5 97.5 -52.5 102.5 -47.5 {name=q0 dir=out}
+B 5 97.5 -32.5 102.5 -27.5 {name=q1 dir=out}
+B 5 97.5 -12.5 102.5 -7.5 {name=q2 dir=out}
+B 5 97.5 7.5 102.5 12.5 {name=q3 dir=out}
+B 5 -102.5 27.5 -97.5 32.5 {name=vdd dir=inout}
+B 5 -102.5 47.5 -97.5 52.5 {name=vss dir=inout}
+T {sn} -75 -55 0 0 0.15 0.15 {}
+T {sl_copy} -75 -35 0 0 0.15 0.15 {}
+T {slb_copy} -75 -15 0 0 0.15 0.15 {}
+T {gate} -75 5 0 0 0.15 0.15 {}
+T {q0} 75 -55 0 1 0.15 0.15 {}
+T {q1} 75 -35 0 1 0.15 0.15 {}
+T {q2} 75 -15 0 1 0.15 0.15 {}
+T {q3} 75 5 0 1 0.15 0.15 {}
+T {vdd} -75 25 0 0 0.15 0.15 {}
+T {vss} -75 45 0 0 0.15 0.15 {}
+T {@symname} -30 -90 0 0 0.2 0.2 {}
+T {@name} -30 75 0 0 0.2 0.2 {}

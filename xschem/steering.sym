@@ -1,0 +1,29 @@
+v {xschem version=3.4.6 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"}
+V {}
+S {}
+E {}
+P 4 5 -80 -60 80 -60 80 60 -80 60 -80 -60 {}
+L 4 -100 -40 -80 -40 {}
+L 4 -100 -20 -80 -20 {}
+L 4 -100 0 -80 0 {}
+L 4 100 -40 80 -40 {}
+L 4 -100 20 -80 20 {}
+L 4 -100 40 -80 40 {}
+B 5 -102.5 -42.5 -97.5 -37.5 {name=out_a dir=in}
+B 5 -102.5 -22.5 -97.5 -17.5 {name=out_b dir=in}
+B 5 -102.5 -2.5 -97.5 2.5 {name=sl_copy dir=in}
+B 5 97.5 -42.5 102.5 -37.5 {name=sn dir=out}
+B 5 -102.5 17.5 -97.5 22.5 {name=vdd dir=inout}
+B 5 -102.5 37.5 -97.5 42.5 {name=vss dir=inout}
+T {out_a} -75 -45 0 0 0.15 0.15 {}
+T {out_b} -75 -25 0 0 0.15 0.15 {}
+T {sl_copy} -75 -5 0 0 0.15 0.15 {}
+T {sn} 75 -45 0 1 0.15 0.15 {}
+T {vdd} -75 15 0 0 0.15 0.15 {}
+T {vss} -75 35 0 0 0.15 0.15 {}
+T {@symname} -30 -80 0 0 0.2 0.2 {}
+T {@name} -30 65 0 0 0.2 0.2 {}
