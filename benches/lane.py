@@ -21,10 +21,10 @@ from model import burst  # noqa: E402
 
 UNIT_INTERVAL = 125e-12
 CLK_PERIOD = 500e-12
-IDLE_BEFORE = 1.0e-9
+IDLE_BEFORE = 0.8e-9
 POWER_UP = 100e-12
-# 2 ps moves a gate delay by about 1 % against 0.5 ps and halves the CPU time of 1 ps
-TIME_STEP = 2e-12
+# 2.5 ps moves a gate delay by about 2 % against 0.5 ps and keeps the lane near 10 CPU minutes
+TIME_STEP = 2.5e-12
 STATIC_POSTAMBLE_UI = 8
 IDLE_AFTER_UI = 2
 
@@ -137,9 +137,9 @@ def write_deck(run, header, netlist, patterns, vdd, stop, stand_ins):
               "cq0 q0 0 2f", "cq1 q1 0 2f", "cq2 q2 0 2f", "cq3 q3 0 2f", "crclk rclk 0 5f", "",
               "* The steering loop and the demux's dynamic nodes leave the operating point",
               "* without a solution, so the lane powers up from zero instead.",
-              ".options method=gear rshunt=1e9",
+              ".options method=gear rshunt=1e9 klu",
               f".save {' '.join(PROBES.values())}",
-              f".tran {TIME_STEP:.0e} {stop:.6e} uic",
+              f".tran {TIME_STEP:.2e} {stop:.6e} uic",
               ".control", "set filetype=binary", "run", "write lane.raw", "quit", ".endc", ".end"]
     (run / "lane.sp").write_text("\n".join(lines) + "\n")
     return gate_rise, gate_fall
@@ -212,7 +212,7 @@ def main():
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--stand-ins", default="", help="comma list of cells run behaviourally")
     parser.add_argument("--plot", help="write the eye at held to this PNG")
-    parser.add_argument("--minutes", type=float, default=15)
+    parser.add_argument("--minutes", type=float, default=20)
     args = parser.parse_args()
 
     run = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build/lane" / args.corner)

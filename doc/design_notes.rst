@@ -114,6 +114,16 @@ Unequal phases
    Phases 2 and 3 had one more inversion than phases 0 and 1. Pass gates in the paths of phases
    0 and 1 match them.
 
+Deskew
+------
+
+Long intrinsic delay
+   The cell meets its steps with eight loaded nodes in cascade, each a 4-fin inverter into
+   6 kohm and its share of the switched capacitors, restored every second node so that each
+   node swings fully within a UI. That makes code 0 about 120 ps at tt from the far end of the
+   byte wire, against the plan's budget of a few tens of ps, and it moved the whole strobe path
+   late (see the lane notes below). A shorter cell is open work.
+
 Lane
 ----
 
@@ -123,3 +133,44 @@ Closing on behavioural blocks
    PRBS7 bits with 0 errors, a time gap of 65 ps and 161 CPU seconds at tt. This proved the
    burst, the channel hook-up, the gate timing and the fixed nibble latency before any
    transistor cell was in.
+
+Strobe receiver in
+   With the transistor strobe receiver in place of its stand-in the lane stayed at 0 errors in
+   128 bits. The slice moved about 15 ps earlier against the changes.
+
+Gate delay in
+   With the transistor ``gate_delay`` the strobe copies arrived about 37 ps later and the lane
+   made one error, at the lone 1 after six 0s (data bit 6). The stand-in comparators had no
+   matched delay, so the slice sat on the no-change departures. It was left for the
+   comparator's matched delay to fix.
+
+No operating point with the steering and the demux
+   With either transistor cell in, ngspice returned NaN at every node before the first time
+   step, with or without ``rshunt``. The steering loop through ``sn`` is bistable and the
+   demux has dynamic nodes. The lane now powers up from zero (``uic``) with the supplies
+   ramped over 100 ps, as silicon does, and the read gate holds everything in reset until the
+   burst.
+
+Power-up gate pulse
+   During the supply ramp the gate delay line passed a 200 ps pulse to ``gate``, and the bench,
+   which requires exactly one rise of the gate, stopped. Gate edges before half the idle time
+   are now ignored by the measurement. The pulse reaches nothing stored, because the strobes are
+   static then.
+
+CPU time
+   With a 1 ps step the lane with every cell as transistors ran past 15 minutes (wall, at about
+   48 s per simulated ns). A 2.5 ps step (about 2 % on a gate delay against 0.5 ps) and the KLU
+   solver bring it to about 33 s per ns.
+
+Comparator in
+   With the transistor comparators and the stand-in deskew the lane made 1 error in 128 bits.
+   The latest change crossed ``held`` 6 ps after the slice and the earliest departure came
+   59 ps after it, so the slice sat early in a gap of 53 ps.
+
+Deskew in, slice on the departures
+   With the transistor deskew the lane made 39 errors. The deskew's code 16 is about 164 ps from
+   the byte wire, about 85 ps more than the stand-in, so changes crossed ``held`` 80 to 90 ps
+   before the slice and the slice fell on the no-change departures, the case of finding DR4.
+   The comparator's matched delay was lengthened from about 41 to 90 ps by loading its first
+   three inverters with 1.3 fF in place of 0.2 fF, which moves the data path by the 52 ps that
+   centred the slice in the gap of the previous run.

@@ -335,58 +335,58 @@ C {lab_pin.sym} -680 770 0 0 {name=l211 lab=delay1}
 C {lab_pin.sym} -720 800 0 0 {name=l212 lab=nand}
 C {lab_pin.sym} -680 830 0 0 {name=l213 lab=vdd}
 C {lab_pin.sym} -680 800 0 0 {name=l214 lab=vdd}
-T {1 fin: about 10 ps} -740 840 0 0 0.15 0.15 {}
+T {1 fin: minimum stage} -740 840 0 0 0.15 0.15 {}
 C {devices/nfet.sym} -500 800 0 0 {name=Ndelay_n1 model=nmos_lvt l=21n nfin=1}
 C {lab_pin.sym} -480 770 0 0 {name=l215 lab=delay1}
 C {lab_pin.sym} -520 800 0 0 {name=l216 lab=nand}
 C {lab_pin.sym} -480 830 0 0 {name=l217 lab=vss}
 C {lab_pin.sym} -480 800 0 0 {name=l218 lab=vss}
-T {1 fin: about 10 ps} -540 840 0 0 0.15 0.15 {}
-C {capa.sym} -700 1000 0 0 {name=Cdelay1 value="\{0.2f*cap_scale\}"}
+T {1 fin: minimum stage} -540 840 0 0 0.15 0.15 {}
+C {capa.sym} -700 1000 0 0 {name=Cdelay1 value="\{1.3f*cap_scale\}"}
 C {lab_pin.sym} -700 970 0 0 {name=l219 lab=delay1}
 C {lab_pin.sym} -700 1030 0 0 {name=l220 lab=vss}
-T {sets 10 ps a stage} -740 1040 0 0 0.15 0.15 {}
+T {1.3 fF: slice mid-gap at code 16} -740 1040 0 0 0.15 0.15 {}
 C {devices/pfet.sym} -300 800 0 0 {name=Ndelay_p2 model=pmos_lvt l=21n nfin=1}
 C {lab_pin.sym} -280 770 0 0 {name=l221 lab=delay2}
 C {lab_pin.sym} -320 800 0 0 {name=l222 lab=delay1}
 C {lab_pin.sym} -280 830 0 0 {name=l223 lab=vdd}
 C {lab_pin.sym} -280 800 0 0 {name=l224 lab=vdd}
-T {1 fin: about 10 ps} -340 840 0 0 0.15 0.15 {}
+T {1 fin: minimum stage} -340 840 0 0 0.15 0.15 {}
 C {devices/nfet.sym} -100 800 0 0 {name=Ndelay_n2 model=nmos_lvt l=21n nfin=1}
 C {lab_pin.sym} -80 770 0 0 {name=l225 lab=delay2}
 C {lab_pin.sym} -120 800 0 0 {name=l226 lab=delay1}
 C {lab_pin.sym} -80 830 0 0 {name=l227 lab=vss}
 C {lab_pin.sym} -80 800 0 0 {name=l228 lab=vss}
-T {1 fin: about 10 ps} -140 840 0 0 0.15 0.15 {}
-C {capa.sym} -300 1000 0 0 {name=Cdelay2 value="\{0.2f*cap_scale\}"}
+T {1 fin: minimum stage} -140 840 0 0 0.15 0.15 {}
+C {capa.sym} -300 1000 0 0 {name=Cdelay2 value="\{1.3f*cap_scale\}"}
 C {lab_pin.sym} -300 970 0 0 {name=l229 lab=delay2}
 C {lab_pin.sym} -300 1030 0 0 {name=l230 lab=vss}
-T {sets 10 ps a stage} -340 1040 0 0 0.15 0.15 {}
+T {1.3 fF: slice mid-gap at code 16} -340 1040 0 0 0.15 0.15 {}
 C {devices/pfet.sym} 100 800 0 0 {name=Ndelay_p3 model=pmos_lvt l=21n nfin=1}
 C {lab_pin.sym} 120 770 0 0 {name=l231 lab=delay3}
 C {lab_pin.sym} 80 800 0 0 {name=l232 lab=delay2}
 C {lab_pin.sym} 120 830 0 0 {name=l233 lab=vdd}
 C {lab_pin.sym} 120 800 0 0 {name=l234 lab=vdd}
-T {1 fin: about 10 ps} 60 840 0 0 0.15 0.15 {}
+T {1 fin: minimum stage} 60 840 0 0 0.15 0.15 {}
 C {devices/nfet.sym} 300 800 0 0 {name=Ndelay_n3 model=nmos_lvt l=21n nfin=1}
 C {lab_pin.sym} 320 770 0 0 {name=l235 lab=delay3}
 C {lab_pin.sym} 280 800 0 0 {name=l236 lab=delay2}
 C {lab_pin.sym} 320 830 0 0 {name=l237 lab=vss}
 C {lab_pin.sym} 320 800 0 0 {name=l238 lab=vss}
-T {1 fin: about 10 ps} 260 840 0 0 0.15 0.15 {}
-C {capa.sym} 100 1000 0 0 {name=Cdelay3 value="\{0.2f*cap_scale\}"}
+T {1 fin: minimum stage} 260 840 0 0 0.15 0.15 {}
+C {capa.sym} 100 1000 0 0 {name=Cdelay3 value="\{1.3f*cap_scale\}"}
 C {lab_pin.sym} 100 970 0 0 {name=l239 lab=delay3}
 C {lab_pin.sym} 100 1030 0 0 {name=l240 lab=vss}
-T {sets 10 ps a stage} 60 1040 0 0 0.15 0.15 {}
+T {1.3 fF: slice mid-gap at code 16} 60 1040 0 0 0.15 0.15 {}
 C {devices/pfet.sym} 500 800 0 0 {name=Ndelay_p4 model=pmos_lvt l=21n nfin=1}
 C {lab_pin.sym} 520 770 0 0 {name=l241 lab=out}
 C {lab_pin.sym} 480 800 0 0 {name=l242 lab=delay3}
 C {lab_pin.sym} 520 830 0 0 {name=l243 lab=vdd}
 C {lab_pin.sym} 520 800 0 0 {name=l244 lab=vdd}
-T {1 fin: about 10 ps} 460 840 0 0 0.15 0.15 {}
+T {1 fin: minimum stage} 460 840 0 0 0.15 0.15 {}
 C {devices/nfet.sym} 700 800 0 0 {name=Ndelay_n4 model=nmos_lvt l=21n nfin=1}
 C {lab_pin.sym} 720 770 0 0 {name=l245 lab=out}
 C {lab_pin.sym} 680 800 0 0 {name=l246 lab=delay3}
 C {lab_pin.sym} 720 830 0 0 {name=l247 lab=vss}
 C {lab_pin.sym} 720 800 0 0 {name=l248 lab=vss}
-T {1 fin: about 10 ps} 660 840 0 0 0.15 0.15 {}
+T {1 fin: minimum stage} 660 840 0 0 0.15 0.15 {}
