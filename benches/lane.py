@@ -25,8 +25,8 @@ IDLE_BEFORE = 0.8e-9
 POWER_UP = 100e-12
 # 2.5 ps moves a gate delay by about 2 % against 0.5 ps and keeps the lane near 10 CPU minutes
 TIME_STEP = 2.5e-12
-STATIC_POSTAMBLE_UI = 8
-IDLE_AFTER_UI = 2
+STATIC_POSTAMBLE_UI = 6
+IDLE_AFTER_UI = 0
 
 # Codes held until training exists
 DESKEW_CODE = 16
@@ -34,7 +34,7 @@ GATE_FINE_CODE = 3
 STROBE_TRIM = 16
 # Read gate edges on the clk grid, in cycles from time zero
 GATE_RISE_CYCLES = 3
-GATE_FALL_CYCLES = 40
+GATE_FALL_CYCLES = 39
 
 SUPPLIES = [("vq", "vddq"), ("vbit", "vdd_bit"), ("vstrobe", "vdd_strobe"), ("vrest", "vdd_rest"),
             ("vlogic", "vdd_logic")]
@@ -177,8 +177,13 @@ def figures(waves, patterns, vdd, sent):
     print(f"errors = {errors}\nbits = {len(sent)}\npreamble_errors = {preamble_errors}", flush=True)
 
     stream = np.concatenate([np.ones(start, dtype=int), sent])
-    gap = time_gap(time, probe["held"], probe["out_a"], probe["out_b"], edges, stream, vdd,
-                   UNIT_INTERVAL, first=start)
+    try:
+        gap = time_gap(time, probe["held"], probe["out_a"], probe["out_b"], edges, stream, vdd,
+                       UNIT_INTERVAL, first=start)
+    except MeasureError as error:
+        # The bits were compared, so they stand; the gap row then fails on its missing figure.
+        print(f"time gap not measured: {error}", file=sys.stderr)
+        gap = {}
 
     data_start, data_stop = edges[start], edges[start + len(sent)]
     energy = (energy_per_bit(time, probe["i_bit"], vdd, data_start, data_stop, len(sent))
@@ -193,10 +198,10 @@ def eye_plot(result, sent, path):
     import matplotlib.pyplot as plt
 
     probe, edges, time = result["probe"], result["edges"], result["time"]
-    figure, axis = plt.subplots(figsize=(5, 3.2), dpi=100)
+    figure, axis = plt.subplots(figsize=(5, 3.2), dpi=80)
     start = burst.TOGGLING_PREAMBLE
     for index in range(start, start + len(sent)):
-        span = (time > edges[index] - UNIT_INTERVAL) & (time < edges[index] + UNIT_INTERVAL)
+        span = np.nonzero((time > edges[index] - UNIT_INTERVAL) & (time < edges[index] + UNIT_INTERVAL))[0][::2]
         axis.plot((time[span] - edges[index]) * 1e12, probe["held"][span], color="tab:blue",
                   linewidth=0.4, alpha=0.5)
     axis.set_xlabel("time from the bit's strobe-copy edge (ps)")
@@ -204,7 +209,7 @@ def eye_plot(result, sent, path):
     axis.set_title(result["title"], fontsize=9)
     axis.grid(alpha=0.3)
     figure.tight_layout()
-    figure.savefig(path)
+    figure.savefig(path, pil_kwargs={"optimize": True})
 
 
 def main():
@@ -243,7 +248,8 @@ def main():
         (run / stale).unlink(missing_ok=True)
 
     patterns, sent = lane_patterns()
-    stop = len(patterns["dq1"]) * UNIT_INTERVAL + 0.3e-9
+    # the slow corner with doubled wires needs the strobe path's last edges
+    stop = len(patterns["dq1"]) * UNIT_INTERVAL + 0.8e-9
     write_deck(run, header, netlist, patterns, vdd, stop, stand_ins)
     try:
         cpu = run_ngspice(run, args.minutes)
@@ -255,6 +261,8 @@ def main():
 
     for name in ("gap_ps", "latest_change_ps",
                  "earliest_departure_ps", "tg_delay_ps", "energy_pj_per_bit"):
+        if name not in result:
+            continue
         value = result[name]
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
     print(f"cpu_s = {cpu:.1f}")

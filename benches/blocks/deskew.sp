@@ -43,14 +43,29 @@ while code < 32
   alter vc2 dc = bit2 * 0.7
   alter vc3 dc = bit3 * 0.7
   alter vc4 dc = bit4 * 0.7
-  tran 2p 4.2n
-  meas tran rise trig v(sl_far) val=0.35 rise=9 targ v(sl_copy) val=0.35 rise=9
-  meas tran fall trig v(sl_far) val=0.35 fall=9 targ v(sl_copy) val=0.35 fall=9
+  tran 2p 4.4n
+  meas tran in_rise when v(sl_far)=0.35 rise=1 td=3.0n
+  meas tran in_fall when v(sl_far)=0.35 fall=1 td=3.0n
+  meas tran out_rise when v(sl_copy)=0.35 rise=1 td=$&in_rise
+  meas tran out_fall when v(sl_copy)=0.35 fall=1 td=$&in_fall
+  let rise = out_rise - in_rise
+  let fall = out_fall - in_fall
   meas tran idd avg i(vsup) from=3.0n to=4.0n
   let delays_rise[code] = rise
   let delays_fall[code] = fall
   let supply[code] = -idd
   destroy all
+  let code = code + 1
+end
+* past one strobe period the next output edge is the previous input's; unwrap it
+let code = 1
+while code < 32
+  if delays_rise[code] < delays_rise[code - 1] - 125e-12
+    let delays_rise[code] = delays_rise[code] + 250e-12
+  end
+  if delays_fall[code] < delays_fall[code - 1] - 125e-12
+    let delays_fall[code] = delays_fall[code] + 250e-12
+  end
   let code = code + 1
 end
 let steps_rise = delays_rise[1,31] - delays_rise[0,30]
