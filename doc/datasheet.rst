@@ -132,7 +132,7 @@ Blocks
    * - ``comparator``
      - 16
      - 53
-     - Trip point -39.7 mV, gain 4.4, pin-to-out 66 / 71 ps (rise / fall), 81.5 uA
+     - Trip point -39.7 mV, gain 4.4, pin-to-out 116 / 124 ps (rise / fall), 91 uA
    * - ``strobe_receiver``
      - 1
      - 79
@@ -143,8 +143,8 @@ Blocks
      - Gate step 61.9 ps, code 0 delay 149 ps, ``rclk`` on every second rising ``sl``, 667 uA
    * - ``deskew``
      - 8
-     - DESKEW_DEVICES
-     - DESKEW_FIGURES
+     - 44
+     - Step 2.62 to 2.86 ps, range 85.0 ps, code 16 at 160 ps, 59.5 uA
    * - ``steering``
      - 8
      - 44
@@ -176,19 +176,70 @@ block benches.
      - 50.7
      - 28.2
    * - ``deskew`` at code 0
-     - DESKEW0_TT
-     - DESKEW0_SS
-     - DESKEW0_FF
+     - 116
+     - 167
+     - 84
+   * - ``deskew`` step, least and largest
+     - 2.62, 2.86
+     - 3.88, 4.52
+     - 1.60, 1.81
+   * - ``deskew`` range, code 0 to 31
+     - 85.0
+     - 127.8
+     - 54.3
    * - Steering XNOR break from ``sl_copy``
      - 12.5
      - 17.1
      - 9.8
 
-The data path is matched to it: comparator to ``out`` (66 to 71 ps at tt, 97 to 103 ps at ss,
-48 to 52 ps at ff, of which the four-inverter matched delay is 40, 64 and 28 ps), then the
-transmission gate (4.3, 13.0 and 2.4 ps) onto ``held``.
+The data path is matched to it at tt: comparator to ``out`` is 116 to 124 ps, of which the
+four-inverter matched delay is 90 to 96 ps, then the transmission gate (4.3 ps) onto ``held``.
+The matched delay was set in the lane so that code 16 puts the slice in the middle of the gap
+at tt. The deskew figures come from its block bench, not from the sign-off ``deskew`` bench,
+which is not built yet.
 
 Lane
 ----
 
-LANE_SECTION
+The ``lane`` bench drives one read burst (8 UI static preamble, 8 UI toggling preamble, 128
+PRBS7 bits from the all-ones state, 4 UI toggling postamble, 6 UI static postamble) from the
+bench DRAM through the 8 dB channel into the byte. DQ1 is the victim and is complete. Its
+neighbours DQ0 and DQ2 switch their own seeded patterns through the coupled channel, and the
+other five are driven at their pads. The other seven bits keep their terminations, comparator
+pairs and deskew cells as loads. Codes are fixed until the logic trains them: deskew code 16,
+gate fine code 3 and strobe trim 16. The demux nibbles are compared with the bits sent at the
+latency that the gate sets: nibble k is read at the victim's strobe-copy edge 4k+5 after the
+gate rises, and data starts at nibble 2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Bit errors in 128 PRBS7 bits
+     - 0
+     - 10
+     - 0
+   * - Time gap at ``held`` (ps)
+     - 48.0
+     - not measurable
+     - 53.6
+   * - Latest change, earliest departure from the slice (ps)
+     - -22.8, +25.2
+     -
+     - -21.4, +32.2
+   * - Energy, victim bit and an eighth of the strobe path (fJ/bit)
+     - 38.4
+     - 29.5
+     - 50.7
+   * - CPU seconds of the run
+     - 688 to 777
+     - 738
+     - 832
+
+These are from the transistor schematics in ngspice (``lane`` bench under ``signoff run``, and
+``make lane`` for the tt eye). 128 bits prove no low error rate, and the simulator's devices
+are noiseless. At ss the codes chosen at tt put the slice outside the gap, which training is
+meant to correct.

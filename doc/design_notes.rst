@@ -117,12 +117,35 @@ Unequal phases
 Deskew
 ------
 
+Heavy stages did not swing fully
+   Stages loaded with eight capacitor units swung only 79 to 90 % at ss, because an RC node
+   needs about three times its delay to settle. code4 is spread over four stages, at most four
+   units a stage.
+
+Steps added more than their sum
+   Cascaded loaded stages stretched each other's slow edges, so code 24 less code 16 exceeded
+   code 8 less code 0 by about 7 ps. An isolating inverter now follows each pair of stages.
+
+Top-plate switches
+   An NMOS switch between node and capacitor charges the capacitor only to vdd less a
+   threshold, so falling nodes saw about a third of the load. The capacitors are now switched
+   at the bottom plate, and the switch fins scale with the capacitor, because a 1-fin switch
+   saturated on the node current (5.7 ps instead of 16.5 ps for 3 fF).
+
+Rise and fall steps apart
+   The P/N strength ratio drifts about 10 % from ss to ff, so single-polarity nodes gave rise
+   and fall steps 10 to 20 % apart and a large error at the step from code 15 to 16. Every bit
+   now loads one rising and one falling stage, and 2-fin drivers keep the step from 7 to 8 even.
+
+Slow to fast step ratio
+   Transistor-only stages gave a slow to fast step ratio of 2.6 to 2.9. A 6 kohm resistor in
+   series with each driver brings it to 2.36, which gives 1.60 ps least step at ff and 4.52 ps
+   largest at ss, both inside the specification's 1.5 to 5 ps. The plan's 1.8 and 4 ps targets
+   cannot both be met at that ratio.
+
 Long intrinsic delay
-   The cell meets its steps with eight loaded nodes in cascade, each a 4-fin inverter into
-   6 kohm and its share of the switched capacitors, restored every second node so that each
-   node swings fully within a UI. That makes code 0 about 120 ps at tt from the far end of the
-   byte wire, against the plan's budget of a few tens of ps, and it moved the whole strobe path
-   late (see the lane notes below). A shorter cell is open work.
+   Eight loaded stages make code 0 about 116 ps at tt, against the plan's few tens of ps, and
+   move the whole strobe path late (see the lane notes below). A shorter cell is open work.
 
 Lane
 ----
@@ -174,3 +197,21 @@ Deskew in, slice on the departures
    The comparator's matched delay was lengthened from about 41 to 90 ps by loading its first
    three inverters with 1.3 fF in place of 0.2 fF, which moves the data path by the 52 ps that
    centred the slice in the gap of the previous run.
+
+Typical codes at the slow corner
+   With the matched delay set at tt, the first ``signoff run`` gave 0 errors at tt and ff but
+   10 errors in 128 bits at ss, where a change of bit 51 had no ``held`` crossing near its
+   slice, so no gap could be read. The strobe path (about 230 ps of deskew at code 16 alone at
+   ss) stretches more than the data path over the corner. This stays open until the logic
+   trains the codes on the model. A shorter deskew cell would also shrink the spread.
+
+Doubled wires ran out of time
+   At ss with every wire load doubled, the run ended before the victim's strobe copy made its
+   last two postamble edges, and the bench stopped on 138 of 140 edges. The static postamble is
+   now 6 UI with no idle after it, the gate falls one ``clk`` cycle earlier, still inside the
+   static postamble at every corner, and the run goes on 0.8 ns past the burst.
+
+Deskew replaced after the first sign-off run
+   The first sign-off run used an earlier draft of the deskew whose least step at ff was
+   1.47 ps. The cell was replaced by the finished one above. Its code 16 is 160 ps from
+   ``sl_delayed`` against 164 ps for the draft, so the comparator's matched delay was kept.
