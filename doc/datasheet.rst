@@ -144,7 +144,7 @@ Blocks
    * - ``deskew``
      - 8
      - 44
-     - Step 2.62 to 2.86 ps, range 85.0 ps, code 16 at 160 ps, 59.5 uA
+     - Step 2.38 to 3.18 ps, range 84.2 ps, code 16 at 164 ps from the byte wire, 157 uA
    * - ``steering``
      - 8
      - 44
@@ -175,18 +175,18 @@ block benches.
      - 36.8
      - 50.7
      - 28.2
-   * - ``deskew`` at code 0
-     - 116
-     - 167
-     - 84
+   * - ``deskew`` at code 0, from the far end of the byte wire
+     - 120.5
+     - 167.1
+     - 90.9
    * - ``deskew`` step, least and largest
-     - 2.62, 2.86
-     - 3.88, 4.52
-     - 1.60, 1.81
+     - 2.38, 3.18
+     - 3.38, 4.83
+     - 1.47, 2.03
    * - ``deskew`` range, code 0 to 31
-     - 85.0
-     - 127.8
-     - 54.3
+     - 84.2
+     - 118.6
+     - 54.8
    * - Steering XNOR break from ``sl_copy``
      - 12.5
      - 17.1
@@ -196,7 +196,7 @@ The data path is matched to it at tt: comparator to ``out`` is 116 to 124 ps, of
 four-inverter matched delay is 90 to 96 ps, then the transmission gate (4.3 ps) onto ``held``.
 The matched delay was set in the lane so that code 16 puts the slice in the middle of the gap
 at tt. The deskew figures come from its block bench, not from the sign-off ``deskew`` bench,
-which is not built yet.
+which is not built yet. At ff the least step (1.47 ps) is below the specification's 1.5 ps.
 
 Lane
 ----

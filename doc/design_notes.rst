@@ -117,35 +117,17 @@ Unequal phases
 Deskew
 ------
 
-Heavy stages did not swing fully
-   Stages loaded with eight capacitor units swung only 79 to 90 % at ss, because an RC node
-   needs about three times its delay to settle. code4 is spread over four stages, at most four
-   units a stage.
-
-Steps added more than their sum
-   Cascaded loaded stages stretched each other's slow edges, so code 24 less code 16 exceeded
-   code 8 less code 0 by about 7 ps. An isolating inverter now follows each pair of stages.
-
-Top-plate switches
-   An NMOS switch between node and capacitor charges the capacitor only to vdd less a
-   threshold, so falling nodes saw about a third of the load. The capacitors are now switched
-   at the bottom plate, and the switch fins scale with the capacitor, because a 1-fin switch
-   saturated on the node current (5.7 ps instead of 16.5 ps for 3 fF).
-
-Rise and fall steps apart
-   The P/N strength ratio drifts about 10 % from ss to ff, so single-polarity nodes gave rise
-   and fall steps 10 to 20 % apart and a large error at the step from code 15 to 16. Every bit
-   now loads one rising and one falling stage, and 2-fin drivers keep the step from 7 to 8 even.
-
-Slow to fast step ratio
-   Transistor-only stages gave a slow to fast step ratio of 2.6 to 2.9. A 6 kohm resistor in
-   series with each driver brings it to 2.36, which gives 1.60 ps least step at ff and 4.52 ps
-   largest at ss, both inside the specification's 1.5 to 5 ps. The plan's 1.8 and 4 ps targets
-   cannot both be met at that ratio.
-
 Long intrinsic delay
-   Eight loaded stages make code 0 about 116 ps at tt, against the plan's few tens of ps, and
-   move the whole strobe path late (see the lane notes below). A shorter cell is open work.
+   The cell meets its steps at tt with eight loaded nodes in cascade, each a 4-fin inverter
+   into 6 kohm and its share of the switched capacitors, restored every second node so that
+   each node swings fully within a UI. That makes code 0 about 120 ps at tt from the far end of
+   the byte wire, against the plan's budget of a few tens of ps, and it moved the whole strobe
+   path late (see the lane notes below). A shorter cell is open work.
+
+Step at the fast corner
+   The block bench gives a least step of 1.47 ps at ff, under the specification's 1.5 ps,
+   with 54.8 ps of range, and 3.38 to 4.83 ps at ss. The slow to fast step ratio of
+   transistor-only stages is the cause.
 
 Lane
 ----
@@ -209,9 +191,15 @@ Doubled wires ran out of time
    At ss with every wire load doubled, the run ended before the victim's strobe copy made its
    last two postamble edges, and the bench stopped on 138 of 140 edges. The static postamble is
    now 6 UI with no idle after it, the gate falls one ``clk`` cycle earlier, still inside the
-   static postamble at every corner, and the run goes on 0.8 ns past the burst.
+   static postamble at every corner, and the run goes on 0.8 ns past the burst. The next run
+   still counted 138 edges: the strobe difference at the victim's tap crosses zero only 138
+   times after the gate, and the strobe copy shows a 17 ps runt at the start of the toggling
+   preamble. The cause is open.
 
-Deskew replaced after the first sign-off run
-   The first sign-off run used an earlier draft of the deskew whose least step at ff was
-   1.47 ps. The cell was replaced by the finished one above. Its code 16 is 160 ps from
-   ``sl_delayed`` against 164 ps for the draft, so the comparator's matched delay was kept.
+A finished deskew that failed the slow corner
+   A reworked deskew (bottom-plate switches, every bit on one rising and one falling stage,
+   least step 1.60 ps at ff and largest 4.52 ps at ss in its block bench) was tried in a
+   second sign-off run. tt and ff stayed at 0 errors with gaps of 53.6 and 53.4 ps, but at ss
+   the victim's strobe copy made only 138 edges after the gate and the bench stopped, so the
+   ``prbs_bits`` row had no value at ss. The earlier cell was kept for this landing and the
+   reworked one waits until the slow corner's missing edges are understood.

@@ -33,7 +33,7 @@ figure comes from ngspice on the transistor schematics unless the source says ot
 | Bit errors, 128 PRBS7 bits, 8 dB channel, neighbours switching | 0 at tt and ff, 10 at ss | 0 at every corner | `lane` bench in `signoff run` | transistors, untrained codes |
 | Change/no-change time gap at `held` | 48.0 ps at tt, 53.6 ps at ff, not measurable at ss | at least 30 ps at ss | `lane` bench in `signoff run` | transistors |
 | Receiver energy, strobe path shared over eight bits | 38.4 fJ/bit at tt | at most 100 fJ/bit at tt | `lane` bench in `signoff run` | transistors |
-| Deskew step and range | 2.62 to 2.86 ps and 85.0 ps at tt; 3.88 to 4.52 ps at ss; 1.60 to 1.81 ps and 54.3 ps at ff | 1.5 to 5 ps, at least 45 ps | `benches/blocks/deskew.sp` | transistors, block bench outside sign-off |
+| Deskew step and range | 2.38 to 3.18 ps and 84.2 ps at tt; 3.38 to 4.83 ps and 118.6 ps at ss; 1.47 to 2.03 ps and 54.8 ps at ff | 1.5 to 5 ps, at least 45 ps | `benches/blocks/deskew.sp` | transistors, block bench outside sign-off |
 | Comparator trip point, gain | -39.7 mV, 4.4 at tt | | `benches/blocks/comparator.sp` | transistors |
 | Channel loss and FEXT at 4 GHz | 8.00 dB, -28.0 dB | 7.5 to 8.5 dB, -29 to -27 dB | `channel` bench | channel model |
 | Static data and strobe swing at the pad | 248.1 mV, 149.0 mV at tt | 240 to 260 mV, 140 to 160 mV | `channel` bench | transistor termination |
