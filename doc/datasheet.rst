@@ -235,9 +235,9 @@ gate rises, and data starts at nibble 2.
      - 29.5
      - 50.7
    * - CPU seconds of the run
-     - 688 to 777
-     - 738
-     - 832
+     - 688 to 792
+     - 738 to 766
+     - 832 to 833
 
 These are from the transistor schematics in ngspice (``lane`` bench under ``signoff run``, and
 ``make lane`` for the tt eye). 128 bits prove no low error rate, and the simulator's devices

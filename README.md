@@ -37,7 +37,7 @@ figure comes from ngspice on the transistor schematics unless the source says ot
 | Comparator trip point, gain | -39.7 mV, 4.4 at tt | | `benches/blocks/comparator.sp` | transistors |
 | Channel loss and FEXT at 4 GHz | 8.00 dB, -28.0 dB | 7.5 to 8.5 dB, -29 to -27 dB | `channel` bench | channel model |
 | Static data and strobe swing at the pad | 248.1 mV, 149.0 mV at tt | 240 to 260 mV, 140 to 160 mV | `channel` bench | transistor termination |
-| Lane CPU time | 688 to 832 s | 900 s | `lane` bench | |
+| Lane CPU time | 688 to 833 s | 900 s | `lane` bench | |
 
 128 bits prove no low error rate, and ngspice's devices are noiseless in transient. The codes
 are fixed (deskew 16, gate fine 3, strobe trim 16) until the training logic and the model
