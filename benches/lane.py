@@ -23,7 +23,7 @@ UNIT_INTERVAL = 125e-12
 CLK_PERIOD = 500e-12
 IDLE_BEFORE = 0.8e-9
 POWER_UP = 100e-12
-# 2.5 ps moves a gate delay by about 2 % against 0.5 ps and keeps the lane near 10 CPU minutes
+# 2.5 ps moves a gate delay by about 2 % against 0.5 ps; the lane then takes 11 to 14 CPU minutes
 TIME_STEP = 2.5e-12
 STATIC_POSTAMBLE_UI = 6
 IDLE_AFTER_UI = 0
