@@ -30,13 +30,20 @@ if {$deck eq ""} {
 }
 if {$corner eq ""} {set corner tt}
 lassign [corner_settings [file join $root signoff umari.limits.toml] $corner] process vdd temp params
+# temp and vdd overrides make the crossed corners; each override also names the run folder
+set tag ""
 foreach override [lrange $argv 2 end] {
     lassign [split $override =] key value
-    dict set params $key $value
+    switch -- $key {
+        temp {set temp $value}
+        vdd {set vdd $value}
+        default {dict set params $key $value}
+    }
+    append tag "_$key$value"
 }
 
 set name [file rootname [file tail $deck]]
-set run [file join $root build blocksim ${name}_$corner]
+set run [file join $root build blocksim ${name}_$corner$tag]
 file mkdir $run
 
 set models [string toupper $process]

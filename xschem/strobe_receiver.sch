@@ -6,6 +6,7 @@ S {}
 E {}
 T {Each trim bit steers its current to first_t when high and to first_c when low, so the load current does not change with code.} -400 -260 0 0 0.25 0.25 {}
 T {Nsink_fix adds one unit to first_c, which balances the two sides at code 16.} -400 -230 0 0 0.25 0.25 {}
+T {Every bias current is mirrored from a replica of one load unit instead of a resistor. Each load unit then carries a fixed share of the replica's current, so the first stage's common mode is set by ratio and holds at every corner, the resistor corners included.} -400 -200 0 0 0.25 0.25 {}
 C {ipin.sym} -400 -100 0 0 {name=p1 lab=strobe_t}
 C {ipin.sym} -400 -60 0 0 {name=p2 lab=strobe_c}
 C {ipin.sym} -400 -20 0 0 {name=p3 lab=trim0}
@@ -209,32 +210,36 @@ C {lab_pin.sym} 1940 620 0 0 {name=l126 lab=vss}
 C {lab_pin.sym} 1980 650 0 0 {name=l127 lab=vdd}
 C {lab_pin.sym} 1980 620 0 0 {name=l128 lab=vdd}
 T {triode load unit 8 of 8} 1920 670 0 0 0.2 0.2 {}
-C {res.sym} 0 860 0 0 {name=Rbias value="\{15k*res_scale\}"}
-C {lab_pin.sym} 0 830 0 0 {name=l129 lab=vdd}
-C {lab_pin.sym} 0 890 0 0 {name=l130 lab=bias}
-T {sets 15 uA reference} -40 910 0 0 0.2 0.2 {}
-C {devices/nfet.sym} 280 860 0 0 {name=Nbias model=nmos_lvt l=21n nfin=1}
+C {devices/pfet.sym} 0 860 0 0 {name=Nreplica model=pmos_lvt l=21n nfin=1}
+C {lab_pin.sym} 20 830 0 0 {name=l129 lab=bias}
+C {lab_pin.sym} -20 860 0 0 {name=l367 lab=vss}
+C {lab_pin.sym} 20 890 0 0 {name=l130 lab=vdd}
+C {lab_pin.sym} 20 860 0 0 {name=l368 lab=vdd}
+T {replica of one load unit} -40 910 0 0 0.2 0.2 {}
+C {devices/nfet.sym} 280 860 0 0 {name=Nbias model=nmos_lvt l=21n nfin=2}
 C {lab_pin.sym} 300 830 0 0 {name=l131 lab=bias}
 C {lab_pin.sym} 260 860 0 0 {name=l132 lab=bias}
 C {lab_pin.sym} 300 890 0 0 {name=l133 lab=vss}
 C {lab_pin.sym} 300 860 0 0 {name=l134 lab=vss}
-T {reference diode} 240 910 0 0 0.2 0.2 {}
-C {devices/nfet.sym} 560 860 0 0 {name=Ntail model=nmos_lvt l=21n nfin=20}
+T {2 fins set the common mode} 240 910 0 0 0.2 0.2 {}
+C {devices/nfet.sym} 560 860 0 0 {name=Ntail model=nmos_lvt l=21n nfin=24}
 C {lab_pin.sym} 580 830 0 0 {name=l135 lab=tail}
 C {lab_pin.sym} 540 860 0 0 {name=l136 lab=bias}
 C {lab_pin.sym} 580 890 0 0 {name=l137 lab=vss}
 C {lab_pin.sym} 580 860 0 0 {name=l138 lab=vss}
-T {20x: about 300 uA tail} 520 910 0 0 0.2 0.2 {}
-C {res.sym} 840 860 0 0 {name=Rtrim value="\{75k*res_scale\}"}
-C {lab_pin.sym} 840 830 0 0 {name=l139 lab=vdd}
-C {lab_pin.sym} 840 890 0 0 {name=l140 lab=trim_bias}
-T {trim LSB current} 800 910 0 0 0.2 0.2 {}
-C {devices/nfet.sym} 1120 860 0 0 {name=Ntrim_bias model=nmos_lvt l=21n nfin=2}
+T {12x: about 300 uA tail} 520 910 0 0 0.2 0.2 {}
+C {devices/pfet.sym} 840 860 0 0 {name=Nreplica_trim model=pmos_lvt l=21n nfin=1}
+C {lab_pin.sym} 860 830 0 0 {name=l139 lab=trim_bias}
+C {lab_pin.sym} 820 860 0 0 {name=l369 lab=vss}
+C {lab_pin.sym} 860 890 0 0 {name=l140 lab=vdd}
+C {lab_pin.sym} 860 860 0 0 {name=l370 lab=vdd}
+T {trim replica of one load unit} 800 910 0 0 0.2 0.2 {}
+C {devices/nfet.sym} 1120 860 0 0 {name=Ntrim_bias model=nmos_lvt l=21n nfin=12}
 C {lab_pin.sym} 1140 830 0 0 {name=l141 lab=trim_bias}
 C {lab_pin.sym} 1100 860 0 0 {name=l142 lab=trim_bias}
 C {lab_pin.sym} 1140 890 0 0 {name=l143 lab=vss}
 C {lab_pin.sym} 1140 860 0 0 {name=l144 lab=vss}
-T {trim reference diode} 1080 910 0 0 0.2 0.2 {}
+T {12 fins: LSB about 2.7 uA} 1080 910 0 0 0.2 0.2 {}
 C {devices/pfet.sym} 0 1100 0 0 {name=Ntrim0_p model=pmos_lvt l=21n nfin=1}
 C {lab_pin.sym} 20 1070 0 0 {name=l145 lab=trimb0}
 C {lab_pin.sym} -20 1100 0 0 {name=l146 lab=trim0}
@@ -420,7 +425,7 @@ C {lab_pin.sym} 1140 1790 0 0 {name=l265 lab=tail_c}
 C {lab_pin.sym} 1100 1820 0 0 {name=l266 lab=bias}
 C {lab_pin.sym} 1140 1850 0 0 {name=l267 lab=vss}
 C {lab_pin.sym} 1140 1820 0 0 {name=l268 lab=vss}
-T {about 100 uA} 1080 1870 0 0 0.2 0.2 {}
+T {about 140 uA} 1080 1870 0 0 0.2 0.2 {}
 C {devices/nfet.sym} 0 2060 0 0 {name=Nota_t_ref model=nmos_lvt l=21n nfin=8}
 C {lab_pin.sym} 20 2030 0 0 {name=l269 lab=mirror_t}
 C {lab_pin.sym} -20 2060 0 0 {name=l270 lab=first_t}
@@ -450,7 +455,7 @@ C {lab_pin.sym} 1140 2030 0 0 {name=l285 lab=tail_t}
 C {lab_pin.sym} 1100 2060 0 0 {name=l286 lab=bias}
 C {lab_pin.sym} 1140 2090 0 0 {name=l287 lab=vss}
 C {lab_pin.sym} 1140 2060 0 0 {name=l288 lab=vss}
-T {about 100 uA} 1080 2110 0 0 0.2 0.2 {}
+T {about 140 uA} 1080 2110 0 0 0.2 0.2 {}
 C {devices/pfet.sym} 0 2300 0 0 {name=Nsl_p model=pmos_lvt l=21n nfin=6}
 C {lab_pin.sym} 20 2270 0 0 {name=l289 lab=sl}
 C {lab_pin.sym} -20 2300 0 0 {name=l290 lab=ota_c}

@@ -1,4 +1,4 @@
-* strobe_receiver: 4 GHz strobe after the static preamble, codes 16 and 17, dc trim sweep
+* strobe_receiver: 4 GHz strobe after the static preamble, codes 16 and 17, dc trim sweep over every code
 .include header.spice
 .include cells.spice
 
@@ -37,20 +37,43 @@ op
 let half_supply = 0.5*v(vdd)
 set half = "$&half_supply"
 
+* delay, duty and swing at code 16
 tran 1p 4n
 meas tran rise_at trig v(diff_in) val=0 td=2.5n rise=1 targ v(diff_out) val=0 td=2.5n rise=1
 meas tran fall_at trig v(diff_in) val=0 td=2.5n fall=1 targ v(diff_out) val=0 td=2.5n fall=1
 meas tran sl_up when v(sl)=$half td=2.5n rise=1
 meas tran sl_down when v(sl)=$half td=2.5n fall=1
 meas tran sl_next when v(sl)=$half td=2.5n rise=2
+meas tran sl_fifth when v(sl)=$half td=2.5n rise=5
 meas tran slb_down when v(slb)=$half td=2.5n fall=1
+meas tran slb_fifth when v(slb)=$half td=2.5n fall=5
+meas tran sl_high max v(sl) from=2.5n to=4n
+meas tran sl_low min v(sl) from=2.5n to=4n
+meas tran slb_high max v(slb) from=2.5n to=4n
+meas tran slb_low min v(slb) from=2.5n to=4n
 meas tran supply avg i(vdd) from=2n to=4n
 let delay_rise_ps = rise_at*1e12
 let delay_fall_ps = fall_at*1e12
 let duty_pct = 100*(sl_down-sl_up)/(sl_next-sl_up)
 let cross_skew_ps = (slb_down-sl_up)*1e12
+let sl_period_ps = (sl_fifth-sl_up)*0.25e12
+let slb_period_ps = (slb_fifth-slb_down)*0.25e12
+let sl_swing_pct = 100*(sl_high-sl_low)/(2*$half)
+let slb_swing_pct = 100*(slb_high-slb_low)/(2*$half)
 let idd_ua = -supply*1e6
-print delay_rise_ps delay_fall_ps duty_pct cross_skew_ps idd_ua
+print delay_rise_ps delay_fall_ps duty_pct cross_skew_ps sl_period_ps slb_period_ps sl_swing_pct slb_swing_pct idd_ua
+
+* A check whose figures are missing stays at 0 and fails.
+let full_swing = 0
+let full_swing = (sl_swing_pct ge 90) and (slb_swing_pct ge 90)
+if full_swing eq 0
+  echo "error: sl or slb stops short of the rails"
+end
+let every_edge = 0
+let every_edge = (abs(sl_period_ps-250) lt 2.5) and (abs(slb_period_ps-250) lt 2.5)
+if every_edge eq 0
+  echo "error: sl or slb misses strobe edges"
+end
 set rise_code16 = "$&rise_at"
 
 * one code up moves the two crossings of sl apart
@@ -65,32 +88,57 @@ let duty_code17_pct = 100*(sl_down-sl_up)/(sl_next-sl_up)
 let shift_ps_per_code = (rise_at-$rise_code16)*1e12
 print duty_code17_pct shift_ps_per_code
 
-* input-referred trip point at codes 0, 16 and 31
+* input-referred trip point at every code
+* Each sweep makes its own plot, so a trip that is not found leaves no stale value behind.
 alterparam dcmode=1
-alterparam t0=0
-alterparam t4=0
-reset
-dc vshift -0.08 0.08 0.25m
-meas dc trip when v(sl)=$half
-let offset_code0_mv = trip*1000
-set offset_code0 = "$&offset_code0_mv"
-alterparam t4=1
-reset
-dc vshift -0.08 0.08 0.25m
-meas dc trip when v(sl)=$half
-let offset_code16_mv = trip*1000
-print offset_code16_mv
-alterparam t0=1
-alterparam t1=1
-alterparam t2=1
-alterparam t3=1
-reset
-dc vshift -0.08 0.08 0.25m
-meas dc trip when v(sl)=$half
-let offset_code31_mv = trip*1000
-let trim_step_mv = (offset_code31_mv-$offset_code0)/31
-let offset_code0_mv = $offset_code0
-print offset_code0_mv offset_code31_mv trim_step_mv
+setplot const
+let trips = 0*vector(32)
+let found = 0
+let code = 0
+while code lt 32
+  let bit0 = code % 2
+  let bit1 = floor(code/2) % 2
+  let bit2 = floor(code/4) % 2
+  let bit3 = floor(code/8) % 2
+  let bit4 = floor(code/16) % 2
+  alterparam t0=$&bit0
+  alterparam t1=$&bit1
+  alterparam t2=$&bit2
+  alterparam t3=$&bit3
+  alterparam t4=$&bit4
+  reset
+  dc vshift -0.1 0.1 0.25m
+  meas dc trip when v(sl)=$half
+  set sweep = $curplot
+  setplot const
+  let trips[code] = 1000*{$sweep}.trip
+  let found = found+1+0*{$sweep}.trip
+  let code = code+1
+end
+print trips
+let offset_code0_mv = trips[0]
+let offset_code16_mv = trips[16]
+let offset_code31_mv = trips[31]
+let trim_below_mv = trips[16]-trips[0]
+let trim_above_mv = trips[31]-trips[16]
+let trim_step_mv = (trips[31]-trips[0])/31
+let steps = trips[1,31]-trips[0,30]
+let trim_step_min_mv = vecmin(steps)
+let trim_step_max_mv = vecmax(steps)
+print offset_code0_mv offset_code16_mv offset_code31_mv trim_below_mv trim_above_mv trim_step_mv trim_step_min_mv trim_step_max_mv
+if found ne 32
+  echo "error: the trip point is missing at some codes"
+end
+let monotonic = 0
+let monotonic = trim_step_min_mv gt 0
+if monotonic eq 0
+  echo "error: the trim is not monotonic"
+end
+let trim_range = 0
+let trim_range = (trim_below_mv ge 30) and (trim_above_mv ge 30)
+if trim_range eq 0
+  echo "error: the trim covers less than 30 mV on one side of code 16"
+end
 quit
 .endc
 .end
