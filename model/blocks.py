@@ -1,0 +1,205 @@
+"""Block parameters of one corner: loading, checks and the quantities derived from them."""
+
+import copy
+import json
+import math
+import numbers
+from pathlib import Path
+
+UI_PS = 125.0
+CODES = 32
+FINE_CODES = 8
+CENTRE_CODE = 16
+
+# Bench DRAM open-drain pull-downs
+DATA_DRIVER_OHM = 90.0
+STROBE_DRIVER_OHM = 180.0
+
+SCHEMA = {
+    "corner": str,
+    "vdd": float,
+    "temp": float,
+    "res_scale": float,
+    "cap_scale": float,
+    "wire_scale": float,
+    "termination_ohm": float,
+    "termination_strobe_ohm": float,
+    "series_ohm": float,
+    "comparator": {
+        "trip_mv": CODES,
+        "gain": float,
+        "lowpass_ps": float,
+        "delay_rise_ps": float,
+        "delay_fall_ps": float,
+        "departure_mv": float,
+        "strobe_route_ps": float,
+    },
+    "strobe_path": {
+        "receiver_rise_ps": float,
+        "receiver_fall_ps": float,
+        "gate_delay_ps": float,
+        "byte_wire_ps": float,
+        "deskew_rise_ps": CODES,
+        "deskew_fall_ps": CODES,
+        "trim_step_mv": float,
+        "ps_per_mv": float,
+        "gate_fine_ps": FINE_CODES,
+        "gate_code0_ps": float,
+    },
+    "steering": {"tg_delay_ps": float, "break_ps": float},
+    "offset": {"worst_mv": float, "sigma_mv": float, "samples": float, "receiver_worst_mv": float},
+}
+
+POSITIVE = {
+    "vdd", "res_scale", "cap_scale", "wire_scale", "termination_ohm", "termination_strobe_ohm",
+    "series_ohm", "comparator.gain", "comparator.lowpass_ps", "comparator.delay_rise_ps",
+    "comparator.delay_fall_ps", "strobe_path.trim_step_mv", "offset.samples",
+}
+NOT_NEGATIVE = {
+    "comparator.departure_mv", "comparator.strobe_route_ps", "strobe_path.receiver_rise_ps",
+    "strobe_path.receiver_fall_ps", "strobe_path.gate_delay_ps", "strobe_path.byte_wire_ps",
+    "strobe_path.ps_per_mv", "strobe_path.gate_code0_ps", "steering.tg_delay_ps",
+    "steering.break_ps", "offset.worst_mv", "offset.sigma_mv", "offset.receiver_worst_mv",
+}
+
+
+class ModelError(ValueError):
+    pass
+
+
+def _number(value, name):
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise ModelError(f"{name} must be a number, not {value!r}")
+    value = float(value)
+    if not math.isfinite(value):
+        raise ModelError(f"{name} is not finite ({value})")
+    return value
+
+
+def _check(tree, schema, prefix):
+    if not isinstance(tree, dict):
+        raise ModelError(f"{prefix or 'block parameters'} must be a dict")
+    checked = {}
+    for key, kind in schema.items():
+        name = f"{prefix}{key}"
+        if key not in tree:
+            raise ModelError(f"block parameter {name} is missing")
+        value = tree[key]
+        if isinstance(kind, dict):
+            checked[key] = _check(value, kind, f"{name}.")
+        elif kind is str:
+            if not isinstance(value, str) or not value:
+                raise ModelError(f"{name} must be a non-empty string")
+            checked[key] = value
+        elif isinstance(kind, int):
+            if not isinstance(value, (list, tuple)) or len(value) != kind:
+                count = len(value) if isinstance(value, (list, tuple)) else "not a list"
+                raise ModelError(f"{name} must hold {kind} numbers ({count})")
+            checked[key] = [_number(item, f"{name}[{index}]") for index, item in enumerate(value)]
+        else:
+            number = _number(value, name)
+            if name in POSITIVE and number <= 0:
+                raise ModelError(f"{name} must be positive, not {number}")
+            if name in NOT_NEGATIVE and number < 0:
+                raise ModelError(f"{name} must not be negative, not {number}")
+            checked[key] = number
+    return checked
+
+
+def check(params):
+    """Checked deep copy with every figure as a float; extra keys are kept."""
+    checked = _check(params, SCHEMA, "")
+    if checked["series_ohm"] >= min(checked["termination_ohm"], checked["termination_strobe_ohm"]):
+        raise ModelError("series_ohm must be smaller than both terminations")
+    for key in ("deskew_rise_ps", "deskew_fall_ps", "gate_fine_ps"):
+        if min(checked["strobe_path"][key]) < 0:
+            raise ModelError(f"strobe_path.{key} holds a negative delay")
+    result = copy.deepcopy(dict(params))
+    for key, value in checked.items():
+        if isinstance(value, dict):
+            result[key] = {**params[key], **value}
+        else:
+            result[key] = value
+    return result
+
+
+def load(source):
+    """Block parameters from a dict, a JSON text file or its path."""
+    if isinstance(source, dict):
+        return check(source)
+    path = Path(source)
+    if not path.is_file():
+        raise ModelError(f"{path}: no such parameter file")
+    try:
+        tree = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise ModelError(f"{path}: {error}") from None
+    return check(tree)
+
+
+def with_changes(params, **changes):
+    """Copy with dotted keys replaced, e.g. with_changes(p, **{"comparator.lowpass_ps": 100})."""
+    result = copy.deepcopy(params)
+    for dotted, value in changes.items():
+        node = result
+        *path, last = dotted.split(".")
+        for key in path:
+            node = node[key]
+        if last not in node:
+            raise ModelError(f"no block parameter {dotted}")
+        node[last] = value
+    return check(result)
+
+
+# Derived quantities
+
+def rx_factor(params, strobe=False):
+    """Share of the pad's swing seen at rx, behind the series resistor."""
+    termination = params["termination_strobe_ohm" if strobe else "termination_ohm"]
+    return (termination - params["series_ohm"]) / termination
+
+
+def strobe_path_ps(params, code, rising, trim=CENTRE_CODE, receiver_offset_mv=0.0):
+    """Strobe crossing at rx to the sl_copy edge for a rising (even-bit) or falling sl edge.
+
+    A positive receiver offset delays rising sl edges and advances falling ones; the trim
+    adds (trim - 16) steps to it.
+    """
+    path = params["strobe_path"]
+    code = _code(code, CODES, "deskew code")
+    trim = _code(trim, CODES, "trim code")
+    offset = receiver_offset_mv + (trim - CENTRE_CODE) * path["trim_step_mv"]
+    shift = path["ps_per_mv"] * offset
+    if rising:
+        return (path["receiver_rise_ps"] + path["gate_delay_ps"] + path["byte_wire_ps"]
+                + path["deskew_rise_ps"][code] + shift)
+    return (path["receiver_fall_ps"] + path["gate_delay_ps"] + path["byte_wire_ps"]
+            + path["deskew_fall_ps"][code] - shift)
+
+
+def gate_delay_ps(params, fine):
+    """gate_in to gate at a fine code, anchored at gate_code0_ps."""
+    path = params["strobe_path"]
+    fine = _code(fine, FINE_CODES, "gate fine code")
+    return path["gate_code0_ps"] + path["gate_fine_ps"][fine] - path["gate_fine_ps"][0]
+
+
+def trip_mv(params, tcode):
+    return params["comparator"]["trip_mv"][_code(tcode, CODES, "tcode")]
+
+
+def residual_trim_ps(params):
+    path = params["strobe_path"]
+    return 0.5 * path["trim_step_mv"] * path["ps_per_mv"]
+
+
+def _code(value, count, name):
+    numeric = isinstance(value, numbers.Real) and not isinstance(value, bool)
+    number = float(value) if numeric else math.nan
+    if not math.isfinite(number) or number != int(number) or not 0 <= number < count:
+        raise ModelError(f"{name} must be a whole number 0 to {count - 1}, not {value!r}")
+    return int(number)
+
+
+def code(value, count=CODES, name="code"):
+    return _code(value, count, name)

@@ -1,0 +1,142 @@
+"""Centring of the trip code, the strobe trim and each bit's deskew code on the model.
+
+The order is the logic's: trip code at deskew 16, trim, deskew, then the trip code again.
+"""
+
+import numpy as np
+
+from model import timing
+from model.blocks import CENTRE_CODE, CODES, ModelError, code, trip_mv
+
+
+def deskew_list(deskew, bits=timing.Byte.BITS):
+    if np.ndim(deskew) == 0:
+        return [code(deskew, name="deskew code")] * bits
+    if len(deskew) != bits:
+        raise ModelError(f"deskew codes must list {bits} bits, not {len(deskew)}")
+    return [code(value, name="deskew code") for value in deskew]
+
+
+def window_middle(byte, deskew, trim=CENTRE_CODE):
+    """Equal states worst over every bit's no-change bits, and the middle between them (mV)."""
+    deskew = deskew_list(deskew)
+    high, low = [], []
+    for lane_bit in range(byte.BITS):
+        bit = byte.bit(lane_bit)
+        states = timing.equal_states(bit, byte.edges(lane_bit, deskew[lane_bit], trim))
+        high.append(states["equal_high_mv"])
+        low.append(states["equal_low_mv"])
+    equal_high, equal_low = min(high), max(low)
+    return {"equal_high_mv": equal_high, "equal_low_mv": equal_low,
+            "middle_mv": (equal_high + equal_low) / 2}
+
+
+def nearest_tcode(params, middle_mv):
+    trips = np.asarray(params["comparator"]["trip_mv"])
+    return int(np.argmin(np.abs(trips - middle_mv)))
+
+
+def parity_margins(bit, change, departure, break_ps):
+    """Deterministic margin of even and odd data bits: min(slice - latest change, earliest
+    departure - slice), for each column of change and departure."""
+    result = []
+    for mask in (bit.even, ~bit.even):
+        changes = np.where(np.isnan(change[mask]), -np.inf, change[mask]).max(axis=0)
+        departures = np.where(np.isnan(departure[mask]), np.inf, departure[mask]).min(axis=0)
+        result.append(np.minimum(break_ps - changes, departures - break_ps))
+    return result
+
+
+def tcode_passes(byte, deskew, trim=CENTRE_CODE):
+    """(bits, 32) flags: every data bit of that DQ, even and odd, read at each trip code."""
+    deskew = deskew_list(deskew)
+    break_ps = byte.params["steering"]["break_ps"]
+    flags = np.zeros((byte.BITS, CODES), dtype=bool)
+    for lane_bit in range(byte.BITS):
+        bit = byte.bit(lane_bit)
+        edges = byte.edges(lane_bit, deskew[lane_bit], trim)
+        for tcode in range(CODES):
+            trip = trip_mv(byte.params, tcode)
+            change, departure = bit.times(trip, trip, edges)
+            flags[lane_bit, tcode] = timing.passes(change, departure, break_ps)
+    return flags
+
+
+def window(flags, around=None):
+    """The run of passing codes holding `around`, or else the widest one: (low, high) or None."""
+    flags = np.asarray(flags, dtype=bool)
+    runs, start = [], None
+    for index, flag in enumerate(list(flags) + [False]):
+        if flag and start is None:
+            start = index
+        elif not flag and start is not None:
+            runs.append((start, index - 1))
+            start = None
+    if not runs:
+        return None
+    if around is not None:
+        for low, high in runs:
+            if low <= around <= high:
+                return (low, high)
+    return max(runs, key=lambda run: (run[1] - run[0], -abs((run[0] + run[1]) / 2 - CENTRE_CODE)))
+
+
+def centre_deskew(byte, lane_bit, tcode, trim=CENTRE_CODE):
+    """Deskew code with the largest deterministic margin over even and odd bits, no offset."""
+    bit = byte.bit(lane_bit)
+    trip = trip_mv(byte.params, tcode)
+    change, departure = bit.times(trip, trip, byte.edges_all_codes(lane_bit, trim))
+    even, odd = parity_margins(bit, change, departure, byte.params["steering"]["break_ps"])
+    score = np.minimum(even, odd)
+    best = np.flatnonzero(score == score.max())
+    chosen = int(best[np.argmin(np.abs(best - CENTRE_CODE))])
+    return chosen, float(score[chosen])
+
+
+def centre_trim(byte, tcode):
+    """Trim code that gives even and odd bits one centre: the one whose best deskew code leaves
+    the largest margin on both parities of the worst bit.
+
+    Window centres from a PRBS7 burst are not used directly, because a parity whose bits never
+    depart has a window with no late edge.
+    """
+    trip = trip_mv(byte.params, tcode)
+    break_ps = byte.params["steering"]["break_ps"]
+    scores = np.full(CODES, np.inf)
+    for trim in range(CODES):
+        for lane_bit in range(byte.BITS):
+            bit = byte.bit(lane_bit)
+            change, departure = bit.times(trip, trip, byte.edges_all_codes(lane_bit, trim))
+            even, odd = parity_margins(bit, change, departure, break_ps)
+            scores[trim] = min(scores[trim], np.minimum(even, odd).max())
+    best = np.flatnonzero(scores == scores.max())
+    return int(best[np.argmin(np.abs(best - CENTRE_CODE))])
+
+
+def centre(byte):
+    """Trained codes and the trip window as the logic would find them on this model."""
+    start = [CENTRE_CODE] * byte.BITS
+    first = window_middle(byte, start)
+    tcode_first = nearest_tcode(byte.params, first["middle_mv"])
+    majority = tcode_passes(byte, start).sum(axis=0) > byte.BITS / 2
+    window_first = window(majority, tcode_first)
+
+    trim = centre_trim(byte, tcode_first)
+    deskew, deskew_margin = [], []
+    for lane_bit in range(byte.BITS):
+        chosen, margin = centre_deskew(byte, lane_bit, tcode_first, trim)
+        deskew.append(chosen)
+        deskew_margin.append(margin)
+
+    middle = window_middle(byte, deskew, trim)
+    tcode = nearest_tcode(byte.params, middle["middle_mv"])
+    every = tcode_passes(byte, deskew, trim).all(axis=0)
+    trip = trip_mv(byte.params, tcode)
+    return {
+        "tcode": tcode, "tcode_first": tcode_first, "trim": trim, "deskew": deskew,
+        "deskew_margin_ps": deskew_margin,
+        "tcode_window": window(every, tcode), "tcode_window_first": window_first,
+        "equal_high_mv": middle["equal_high_mv"], "equal_low_mv": middle["equal_low_mv"],
+        "middle_mv": middle["middle_mv"], "trip_mv": trip,
+        "trip_minus_middle_mv": trip - middle["middle_mv"],
+    }

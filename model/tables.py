@@ -1,0 +1,155 @@
+"""Per-bit pass tables for the logic bench, written as $readmemh files.
+
+Every file holds one hexadecimal word a line, with `//` comment lines above the data that
+give the corner, the channel and the codes held fixed. A pass means that every even (or odd)
+data bit of the PRBS7 burst is sliced between its latest change and its earliest departure,
+with no offset and no jitter.
+
+pass.hex, 512 words of 32 bits, at the centred trim:
+    address bit*64 + parity*32 + deskew (parity 0 even, 1 odd); bit t of the word is the pass
+    at trip code t.
+trim.hex, 256 words of 32 bits, at the centred trip code:
+    address bit*32 + trim; the word is {even centre, even width, odd centre, odd width}, a
+    byte each, the centre in half deskew codes and the width in codes of the widest run of
+    passing deskew codes (width 0 is an empty window, its centre 0).
+gate.hex, 128 words of 1 bit, at deskew code 16:
+    address cycle*8 + fine; 1 when the read gate, launched on clk cycle `cycle` (gate_in rises
+    cycle * 500 ps after the burst's time zero) with fine code `fine`, rises inside the static
+    preamble and falls inside the static postamble, each with half a UI to spare at sl_copy.
+"""
+
+from pathlib import Path
+
+import numpy as np
+
+from model import search, timing
+from model.blocks import CENTRE_CODE, CODES, FINE_CODES, UI_PS, ModelError, gate_delay_ps, trip_mv
+
+CLK_PS = 500.0
+GATE_CYCLES = 16
+GATE_SPARE_PS = UI_PS / 2
+
+
+def pass_grid(byte, lane_bit, trim):
+    """(2, 32, 32) flags: parity, deskew code, trip code."""
+    bit = byte.bit(lane_bit)
+    edges = byte.edges_all_codes(lane_bit, trim)
+    break_ps = byte.params["steering"]["break_ps"]
+    grid = np.zeros((2, CODES, CODES), dtype=bool)
+    for tcode in range(CODES):
+        trip = trip_mv(byte.params, tcode)
+        change, departure = bit.times(trip, trip, edges)
+        grid[0, :, tcode] = timing.passes(change, departure, break_ps, bit.even)
+        grid[1, :, tcode] = timing.passes(change, departure, break_ps, ~bit.even)
+    return grid
+
+
+def trim_windows(byte, lane_bit, tcode):
+    """(32, 2, 2): per trim code, even and odd (centre in half codes, width in codes)."""
+    bit = byte.bit(lane_bit)
+    trip = trip_mv(byte.params, tcode)
+    break_ps = byte.params["steering"]["break_ps"]
+    result = np.zeros((CODES, 2, 2), dtype=int)
+    for trim in range(CODES):
+        change, departure = bit.times(trip, trip, byte.edges_all_codes(lane_bit, trim))
+        for parity, mask in enumerate((bit.even, ~bit.even)):
+            run = search.window(timing.passes(change, departure, break_ps, mask))
+            if run is not None:
+                result[trim, parity] = (run[0] + run[1], run[1] - run[0] + 1)
+    return result
+
+
+def static_spans(byte):
+    """Static preamble and postamble at rx (ps): where the strobe pair holds still."""
+    wave = byte.wave
+    difference = wave.strobe_t_rx - wave.strobe_c_rx
+    level = 0.5 * difference.min()
+    below = np.flatnonzero(difference < level)
+    if below.size == 0:
+        raise ModelError("no static preamble at rx")
+    crossings = byte.crossings
+    pattern = wave.pattern
+    last = crossings[pattern.crossing_count - 1]
+    # The lane's burst ends driven, so the postamble's end is its place at the DRAM moved by
+    # the delay that crossing 0 shows
+    delay = crossings[0] - pattern.first_toggle * UI_PS
+    end = pattern.fields["static_postamble"][1] * UI_PS + delay
+    if end <= last:
+        raise ModelError("no static postamble after the last strobe crossing")
+    return (wave.time_ps[below[0]], crossings[0]), (last, end)
+
+
+def gate_table(byte, deskew=CENTRE_CODE, clk_phase_ps=0.0):
+    """(cycles, 8) flags and the gate length in clk cycles."""
+    params = byte.params
+    path = params["strobe_path"]
+    pattern = byte.wave.pattern
+    to_copy = np.mean([byte.edges(timing.Byte.VICTIM, deskew)[:2]])
+    (pre_start, pre_end), (post_start, post_end) = static_spans(byte)
+    pre = (pre_start + to_copy + GATE_SPARE_PS, pre_end + to_copy - GATE_SPARE_PS)
+    post = (post_start + to_copy + GATE_SPARE_PS, post_end + to_copy - GATE_SPARE_PS)
+    length = pattern.crossing_count // 4 + 1
+    table = np.zeros((GATE_CYCLES, FINE_CODES), dtype=bool)
+    for cycle in range(GATE_CYCLES):
+        for fine in range(FINE_CODES):
+            rise = cycle * CLK_PS + clk_phase_ps + gate_delay_ps(params, fine) + path["byte_wire_ps"]
+            fall = rise + length * CLK_PS
+            table[cycle, fine] = pre[0] <= rise <= pre[1] and post[0] <= fall <= post[1]
+    return table, length
+
+
+def _header(byte, lines):
+    params = byte.params
+    return [f"// Umari model, corner {params['corner']}, {byte.loss_db} dB channel",
+            f"// skews_ps {' '.join(f'{skew:g}' for skew in byte.skews)}, "
+            f"receiver offset {byte.receiver_offset_mv:g} mV", *[f"// {line}" for line in lines]]
+
+
+def write(byte, folder, tcode, trim, clk_phase_ps=0.0):
+    """Write pass.hex, trim.hex and gate.hex into folder; returns their paths."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    written = {}
+
+    words = []
+    for lane_bit in range(byte.BITS):
+        grid = pass_grid(byte, lane_bit, trim)
+        weights = 1 << np.arange(CODES, dtype=np.uint64)
+        for parity in range(2):
+            for deskew in range(CODES):
+                words.append(int((grid[parity, deskew].astype(np.uint64) * weights).sum()))
+    text = _header(byte, [f"trim {trim}; address bit*64 + parity*32 + deskew, bit t = trip code t"])
+    written["pass"] = folder / "pass.hex"
+    written["pass"].write_text("\n".join(text + [f"{word:08x}" for word in words]) + "\n")
+
+    words = []
+    for lane_bit in range(byte.BITS):
+        windows = trim_windows(byte, lane_bit, tcode)
+        for trim_code in range(CODES):
+            (even_centre, even_width), (odd_centre, odd_width) = windows[trim_code]
+            words.append((even_centre << 24) | (even_width << 16) | (odd_centre << 8) | odd_width)
+    text = _header(byte, [f"trip code {tcode}; address bit*32 + trim",
+                          "{even centre x2, even width, odd centre x2, odd width}"])
+    written["trim"] = folder / "trim.hex"
+    written["trim"].write_text("\n".join(text + [f"{word:08x}" for word in words]) + "\n")
+
+    table, length = gate_table(byte, clk_phase_ps=clk_phase_ps)
+    text = _header(byte, [f"deskew 16; gate length {length} clk cycles; clk phase {clk_phase_ps:g} ps",
+                          "address cycle*8 + fine"])
+    written["gate"] = folder / "gate.hex"
+    written["gate"].write_text("\n".join(text + [f"{int(flag):x}" for flag in table.ravel()]) + "\n")
+    return written
+
+
+def read(path):
+    """Words of a table written here, comments skipped; fails on anything else."""
+    words = []
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        line = line.strip()
+        if not line or line.startswith("//"):
+            continue
+        try:
+            words.append(int(line, 16))
+        except ValueError:
+            raise ModelError(f"{path}:{number}: not a hexadecimal word: {line!r}") from None
+    return words

@@ -1,0 +1,100 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model import blocks, margin, search, timing  # noqa: E402
+from model.blocks import ModelError  # noqa: E402
+
+CASE = ROOT / "tests" / "cases" / "blocks_tt_first_cut.json"
+
+
+@pytest.fixture(scope="module")
+def byte():
+    return timing.Byte(blocks.load(CASE), 8)
+
+
+@pytest.fixture(scope="module")
+def trained(byte):
+    return search.centre(byte)
+
+
+def test_45_mv_offset_closes_the_gap(byte, trained):
+    codes = (trained["tcode"], trained["deskew"], trained["trim"])
+    still = margin.figures(byte, *codes, offset_mv=0.0)
+    moved = margin.figures(byte, *codes, offset_mv=45.0)
+    assert still["gap_offset_ps"] == pytest.approx(still["gap_ps"])
+    assert still["gap_ps"] > 40
+    assert moved["gap_ps"] == pytest.approx(still["gap_ps"])
+    assert moved["gap_offset_ps"] < still["gap_ps"] - 40
+    assert moved["margin_ps"] < 0 < still["margin_ps"]
+
+
+def test_worst_offset_sign_in_both_orders(byte, trained):
+    args = (byte, byte.VICTIM, trained["tcode"], trained["deskew"][byte.VICTIM], trained["trim"])
+    signs = margin.offset_signs(11.3)
+    forward = margin.offset_gap(*args, offset_mv=11.3, signs=signs)
+    backward = margin.offset_gap(*args, offset_mv=11.3, signs=signs[::-1])
+    each = [margin.offset_gap(*args, signs=[pair])["gap_ps"] for pair in signs]
+    assert len(set(np.round(each, 6))) > 1
+    assert forward["gap_ps"] == backward["gap_ps"] == min(each)
+    signs_found = [(found["offset_a_mv"], found["offset_b_mv"]) for found in (forward, backward)]
+    assert signs_found[0] == signs_found[1]
+
+
+def test_margin_formula(byte):
+    params = byte.params
+    assert margin.margin_1e12(params, 50.0) == pytest.approx(25 - 7.034 - 5 - 0.65)
+
+
+def test_bathtub_known_answer(byte):
+    curve = margin.bathtub(byte.params, np.array([-10.0, np.nan]), np.array([np.nan, 30.0]))
+    allowance = 5 + 0.65
+    # one bit in two, half its tail, where the slice meets a moved change
+    at = margin.bathtub(byte.params, np.array([-10.0, np.nan]), np.array([np.nan, 30.0]),
+                        [-10 + allowance, 10.0])["ber"]
+    assert at[0] == pytest.approx(0.25, rel=1e-9)
+    assert at[1] < 1e-30
+    assert curve["width_1e12_ps"] == pytest.approx(40 - 2 * allowance - 2 * 7.034, abs=1.0)
+    with pytest.raises(ModelError):
+        margin.bathtub(byte.params, np.array([math.inf, np.nan]), np.array([np.nan, 30.0]))
+
+
+def test_lane_prediction_agrees_with_bit_windows_when_centred(byte, trained):
+    lane = margin.predict_lane(byte, trained["tcode"], trained["deskew"], trained["trim"])
+    found = margin.figures(byte, trained["tcode"], trained["deskew"], trained["trim"], offset_mv=0.0)
+    assert lane["gap_ps"] == pytest.approx(found["gap_ps"], abs=0.01)
+    assert lane["errors_expected"] == 0
+    assert lane["margin_ps"] == pytest.approx(min(12.5 - lane["latest_change_ps"],
+                                                  lane["earliest_departure_ps"] - 12.5))
+
+
+def test_trip_code_sits_in_its_window(byte, trained):
+    low, high = trained["tcode_window"]
+    assert low <= trained["tcode"] <= high
+    assert trained["equal_low_mv"] < trained["middle_mv"] < trained["equal_high_mv"]
+    trips = np.asarray(byte.params["comparator"]["trip_mv"])
+    distance = np.abs(trips - trained["middle_mv"])
+    assert distance[trained["tcode"]] == distance.min()
+
+
+def test_window_picks_the_run_around_a_code_in_both_orders():
+    flags = [0, 1, 1, 0, 1, 1, 1, 1, 0]
+    assert search.window(flags, 2) == (1, 2)
+    assert search.window(flags) == (4, 7)
+    assert search.window(flags[::-1]) == (1, 4)
+    assert search.window([0, 0]) is None
+
+
+def test_garbled_offsets_fail(byte, trained):
+    with pytest.raises(ModelError):
+        margin.figures(byte, trained["tcode"], offset_mv=math.nan)
+    with pytest.raises(ModelError):
+        margin.figures(byte, 32)
+    with pytest.raises(ModelError):
+        search.deskew_list([16] * 7)
