@@ -1,0 +1,232 @@
+#!/usr/bin/env python3
+"""Model and lane benches: the blocks at the corner, the timing model, then the transistor lane."""
+
+import argparse
+import json
+import math
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import characterise  # noqa: E402
+import mismatch  # noqa: E402
+from lane import run_lane  # noqa: E402
+from lane_measure import MeasureError  # noqa: E402
+from model import margin, search, tables, timing  # noqa: E402
+from model.blocks import ModelError  # noqa: E402
+
+# 16 seeds give 32 comparators (A and B of a bit) and 16 strobe receivers
+OFFSET_SEEDS = 16
+COMPARATOR_COPIES = 2
+LOSSES = (8, 10)
+# The lane's read gate rises on this clk cycle; the model's gate table picks the fine code.
+LANE_GATE_CYCLE = 3
+LANE_MINUTES = 20
+
+
+def cpu_seconds():
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total
+
+
+def offset_draw(corner, folder, seeds):
+    """Worst comparator and receiver offsets of a seeded draw at this corner (mV)."""
+    text = Path(corner.netlist).read_text()
+    try:
+        comparators = mismatch.draw_comparator_offsets(text, corner.header, folder / "comparator", seeds,
+                                                       COMPARATOR_COPIES, vdd=corner.vdd)
+        receivers = mismatch.draw_receiver_offsets(text, corner.header, folder / "receiver", seeds,
+                                                   vdd=corner.vdd, measure_shift=False)
+    except mismatch.MismatchError as error:
+        raise MeasureError(f"offset draw: {error}") from None
+    offsets = np.asarray(comparators.offsets_mv, dtype=float)
+    receiver = np.asarray(receivers.offsets_mv, dtype=float)
+    if offsets.size != len(seeds) * COMPARATOR_COPIES or receiver.size != len(seeds):
+        raise MeasureError(f"offset draw returned {offsets.size} comparators and {receiver.size} receivers")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(receiver))):
+        raise MeasureError("offset draw returned a value that is not finite")
+    draw = {"worst_mv": float(np.max(np.abs(offsets))), "sigma_mv": float(np.std(offsets, ddof=1)),
+            "samples": float(offsets.size), "receiver_worst_mv": float(np.max(np.abs(receiver)))}
+    return draw, {"cpu_offset_comparator_s": comparators.cpu_s, "cpu_offset_receiver_s": receivers.cpu_s}
+
+
+def longest_run(flags):
+    """Middle of the longest run of True, or None."""
+    best, start = None, None
+    for index, flag in enumerate(list(flags) + [False]):
+        if flag and start is None:
+            start = index
+        if not flag and start is not None:
+            if best is None or index - start > best[1] - best[0]:
+                best = (start, index)
+            start = None
+    return None if best is None else (best[0] + best[1] - 1) // 2
+
+
+def lane_margin(lane, break_ps):
+    """Deterministic sampling margin of the lane around its slice."""
+    return min(break_ps - lane["latest_change_ps"], lane["earliest_departure_ps"] - break_ps)
+
+
+def error_pct(model_value, lane_value):
+    """Model less lane as a share of the lane's figure; the magnitude is what the row bounds."""
+    if not (math.isfinite(model_value) and math.isfinite(lane_value)) or lane_value == 0:
+        return math.inf
+    return 100 * (model_value - lane_value) / abs(lane_value)
+
+
+def run_model(params, folder):
+    """The model's centring, margins, bathtub, tables and lane prediction at one corner."""
+    byte = timing.Byte(params, 8)
+    trained = search.centre(byte)
+    found = margin.figures(byte, trained["tcode"], trained["deskew"], trained["trim"])
+    victim = timing.Byte.VICTIM
+    lane = margin.predict_lane(byte, trained["tcode"], trained["deskew"], trained["trim"])
+    tables.write(byte, folder / "tables", trained["tcode"], trained["trim"])
+    gate_table, _ = tables.gate_table(byte)
+    gate_fine = longest_run(gate_table[LANE_GATE_CYCLE])
+
+    longer = timing.Byte(params, LOSSES[1])
+    trained_longer = search.centre(longer)
+    found_longer = margin.figures(longer, trained_longer["tcode"], trained_longer["deskew"],
+                                  trained_longer["trim"])
+
+    window = trained["tcode_window"]
+    figures = {
+        "margin_ps": found["margin_ps"], "margin_10db_ps": found_longer["margin_ps"],
+        "model_gap_ps": found["gap_ps"], "gap_after_offset_ps": found["gap_offset_ps"],
+        "gap_after_offset_10db_ps": found_longer["gap_offset_ps"],
+        "trip_mv": trained["trip_mv"], "window_middle_mv": trained["middle_mv"],
+        "trip_error_mv": trained["trip_minus_middle_mv"],
+        "equal_high_mv": trained["equal_high_mv"], "equal_low_mv": trained["equal_low_mv"],
+        "tcode": trained["tcode"], "tcode_first": trained["tcode_first"],
+        "tcode_window_low": window[0] if window else math.nan,
+        "tcode_window_high": window[1] if window else math.nan,
+        "deskew_code": trained["deskew"][victim], "deskew_code_min": min(trained["deskew"]),
+        "deskew_code_max": max(trained["deskew"]), "trim_code": trained["trim"],
+        "ps_per_mv": found["ps_per_mv"], "worst_offset_mv": params["offset"]["worst_mv"],
+        "offset_sigma_mv": params["offset"]["sigma_mv"], "offset_samples": int(params["offset"]["samples"]),
+        "receiver_worst_offset_mv": params["offset"]["receiver_worst_mv"],
+        "bathtub_width_1e12_ps": found.get("bathtub_width_1e12_ps", math.nan),
+        "log10_ber_at_slice": found.get("log10_ber_at_slice", math.nan),
+        "tcode_10db": trained_longer["tcode"], "deskew_code_10db": trained_longer["deskew"][victim],
+        "gate_fine_code": gate_fine if gate_fine is not None else math.nan,
+        "lane_prediction_gap_ps": lane["gap_ps"], "lane_prediction_margin_ps": lane["margin_ps"],
+        "lane_prediction_errors": lane["errors_expected"],
+    }
+    codes = {"tcode": trained["tcode"], "deskew": trained["deskew"][victim], "trim": trained["trim"],
+             "gate_fine": gate_fine}
+    return figures, codes, lane, found.get("bathtub")
+
+
+def bathtub_plot(curve, break_ps, path, title):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axis = plt.subplots(figsize=(5, 3.2), dpi=80)
+    ber = np.maximum(np.asarray(curve["ber"]), 1e-30)
+    axis.semilogy(curve["position_ps"], ber, color="tab:blue")
+    axis.axhline(1e-12, color="tab:red", linewidth=0.8, linestyle="--")
+    axis.axvline(break_ps, color="tab:gray", linewidth=0.8)
+    axis.set_ylim(1e-30, 1)
+    axis.set_xlabel("slice from the bit's strobe-copy edge (ps)")
+    axis.set_ylabel("estimated BER")
+    axis.set_title(title, fontsize=9)
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path, pil_kwargs={"optimize": True})
+    plt.close(figure)
+
+
+def print_figures(figures):
+    for key, value in figures.items():
+        if isinstance(value, (bool, np.bool_)):
+            value = int(value)
+        if isinstance(value, (int, np.integer)):
+            print(f"{key} = {value}")
+        else:
+            print(f"{key} = {value:.6g}")
+    sys.stdout.flush()
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("mode", choices=("model", "lane"))
+    characterise.add_corner_arguments(parser)
+    parser.add_argument("--minutes", type=float, default=LANE_MINUTES, help="limit of the lane run")
+    args = parser.parse_args()
+    corner = characterise.setup_corner(args)
+    run = corner.run
+
+    try:
+        characterisation = characterise.Characterisation(corner)
+        parameters, block_figures = characterisation.run()
+        cpu_blocks = cpu_seconds()
+        print_figures(block_figures)
+        for deck, seconds in characterisation.simulator.cpu.items():
+            print(f"cpu_{deck}_s = {seconds:.1f}")
+        parameters_path = run / f"block_parameters_{corner.name}.json"
+        parameters_path.write_text(json.dumps(parameters, indent=1) + "\n")
+
+        parameters["offset"], offset_cpu = offset_draw(corner, run / "offset", mismatch.SEEDS[:OFFSET_SEEDS])
+        cpu_offset = cpu_seconds() - cpu_blocks
+        parameters_path.write_text(json.dumps(parameters, indent=1) + "\n")
+
+        figures, codes, prediction, curve = run_model(parameters, run)
+        if curve is not None:
+            bathtub_plot(curve, parameters["steering"]["break_ps"], run / f"bathtub_{corner.name}.png",
+                         f"{corner.name}, 8 dB, {parameters['offset']['worst_mv']:.1f} mV offset, "
+                         f"tcode {codes['tcode']}, deskew {codes['deskew']}")
+        cpu_model = cpu_seconds() - cpu_blocks - cpu_offset
+    except (MeasureError, ModelError, OSError, KeyError) as error:
+        print(f"{args.mode} bench failed: {error}", file=sys.stderr)
+        return 1
+
+    print_figures(figures)
+    total = cpu_blocks + cpu_offset + cpu_model
+    print_figures(offset_cpu)
+    print(f"cpu_blocks_s = {cpu_blocks:.1f}\ncpu_offset_s = {cpu_offset:.1f}\ncpu_model_s = {cpu_model:.1f}")
+    if args.mode == "model":
+        print(f"cpu_s = {total:.1f}")
+        return 0
+
+    # The lane prints its own figures, cpu_s among them, so the model part's total is renamed.
+    print(f"model_cpu_s = {total:.1f}", flush=True)
+    if codes["gate_fine"] is None:
+        print(f"lane bench failed: no gate fine code passes at clk cycle {LANE_GATE_CYCLE}", file=sys.stderr)
+        return 1
+    print("lane_codes = " + " ".join(f"{key}:{value}" for key, value in codes.items()), file=sys.stderr)
+    # the lane's trip_bias operating point runs before the lane writes its own .spiceinit
+    folder = characterise.Simulator(run / "lane").folder
+    try:
+        result = run_lane(folder, corner.header, corner.netlist, corner.vdd, codes, args.minutes,
+                          plot=run / f"eye_held_{corner.name}.png", title=corner.name)
+    except (MeasureError, ValueError, subprocess.TimeoutExpired, OSError) as error:
+        print(f"lane bench failed: {error}", file=sys.stderr)
+        return 1
+    if "gap_ps" not in result:
+        print("lane bench failed: the lane measured no time gap", file=sys.stderr)
+        return 1
+
+    measured_margin = lane_margin(result, parameters["steering"]["break_ps"])
+    gap_error = error_pct(prediction["gap_ps"], result["gap_ps"])
+    margin_error = error_pct(prediction["margin_ps"], measured_margin)
+    print_figures({"lane_margin_ps": measured_margin, "gap_error_pct": abs(gap_error),
+                   "gap_error_signed_pct": gap_error, "margin_error_pct": abs(margin_error),
+                   "margin_error_signed_pct": margin_error, "total_cpu_s": cpu_seconds()})
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
