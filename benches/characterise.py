@@ -20,7 +20,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from lane_measure import MeasureError, check_log, crossings, read_raw  # noqa: E402
-from model import burst  # noqa: E402
+from model import burst, pulse  # noqa: E402
 
 UNIT_INTERVAL = 125e-12
 CODES = 32
@@ -35,6 +35,8 @@ PARALLEL = 2
 DATA_PULL_DOWN = 90.0
 STROBE_PULL_DOWN = 180.0
 PIN_EDGE = 70e-12
+BIT_LOSS_DB = 8
+BIT_EDGE_GAP = 300e-12
 
 # Trip point ramps. The coarse pass runs a few codes fast over the whole range, the fine pass
 # runs every code slowly around its own coarse estimate, so that all of them flip together and
@@ -986,16 +988,44 @@ def gate_figures(waves, vdd):
     return delays
 
 
-def bit_deck(corner, ports, levels, vtrip, trip, name):
-    """Comparators A and B at code 16 into the steering: delay and the transmission gate."""
+def channel_edges(edge, threshold, high, low, step):
+    """Linear pin edges (fall, rise) with the slope that the channel's own edge has where it
+    crosses threshold; edge is the far-end response to a pull-down step on a uniform grid."""
+    edge = np.asarray(edge, dtype=float)
+    final = edge[-1]
+    if not high > threshold > low or not np.isfinite(final) or final <= 0:
+        raise MeasureError("the trip level must lie between the pin's levels on a rising channel edge")
+    slope = np.gradient(edge, step)
+    durations = []
+    for fraction in ((high - threshold) / (high - low), (threshold - low) / (high - low)):
+        reached = np.nonzero(edge >= fraction * final)[0]
+        if reached.size == 0 or reached[0] == 0 or slope[reached[0]] <= 0:
+            raise MeasureError("the channel edge does not rise through the trip level")
+        durations.append(final / slope[reached[0]])
+    return tuple(durations)
+
+
+def data_edge(termination):
+    """The data channel's far-end response at rx to the bench DRAM's pull-down, 0.5 ps grid."""
+    name = pulse.channel_names(BIT_LOSS_DB)["coupled"]
+    transfer = pulse.far_transfer(name, DATA_PULL_DOWN, termination["termination_ohm"], drive="v",
+                                  observe="v")
+    return pulse.edge_response(transfer, step_ps=0.5, points=4000), 0.5e-12
+
+
+def bit_deck(corner, ports, levels, vtrip, trip, name, edges=(PIN_EDGE, PIN_EDGE)):
+    """Comparators A and B at code 16 into the steering: delay and the transmission gate.
+
+    edges gives the pin's fall and rise times; the first edge falls.
+    """
     strobe = levels["strobe_dc"]
     high, low = corner.vdd, levels["rx_data_low"]
     lines = head(corner, "Comparator delay and the steering's transmission gate")
     points, level, now = [(0, high)], high, BIT_START
-    for _ in range(2):
+    for duration in edges:
         following = low if level == high else high
-        points += [(now, level), (now + PIN_EDGE, following)]
-        level, now = following, now + 0.45e-9
+        points += [(now, level), (now + duration, following)]
+        level, now = following, now + max(0.45e-9, duration + BIT_EDGE_GAP)
     points.append((now, level))
     lines.append(pwl("vpin", "pin", points))
     lines += [f"vtrip vtrip 0 {vtrip:.6g}",
@@ -1013,39 +1043,60 @@ def bit_deck(corner, ports, levels, vtrip, trip, name):
 
 
 def bit_figures(waves, vdd, threshold):
-    """Comparator delay from the pin's crossing of strobe plus trip; out to held on each edge."""
+    """Comparator delay from the pin's crossing of strobe plus trip; out to held on each edge.
+
+    A change is timed on the comparator connected to held, which carries the held node, and the
+    output leaving its rail on the other one, because a departing comparator has already been
+    taken off held by the steering.
+    """
     time = waves["time"]
     for node in ("v(out_a)", "v(out_b)", "v(xsteer.held)"):
         check_settled(time, waves[node], BIT_START, vdd, node, rail=vdd)
     pin_edges = edges_after(time, waves["v(pin)"], threshold, 0, BIT_START)
-    out_edges = edges_after(time, waves["v(out_a)"], vdd / 2, 0, BIT_START)
-    if pin_edges.size != 2 or out_edges.size != 2:
-        raise MeasureError(f"{pin_edges.size} pin and {out_edges.size} output edges, 2 expected")
-    delays = out_edges - pin_edges
-    if np.any(delays <= 0):
-        raise MeasureError("an output edge comes before its pin edge")
-    # the output leaves its rail by 10 % of vdd: the high rail on the fall, the low one on the rise
-    leave_fall = edges_after(time, waves["v(out_a)"], 0.9 * vdd, -1, pin_edges[0])
-    leave_rise = edges_after(time, waves["v(out_a)"], 0.1 * vdd, +1, pin_edges[1])
-    if leave_fall.size == 0 or leave_rise.size == 0:
-        raise MeasureError("the output never leaves its rail")
-
+    if pin_edges.size != 2:
+        raise MeasureError(f"{pin_edges.size} pin edges, 2 expected")
+    for side in "ab":
+        if edges_after(time, waves[f"v(out_{side})"], vdd / 2, 0, BIT_START).size != 2:
+            raise MeasureError(f"out_{side} did not make 2 edges")
     held_edges = edges_after(time, waves["v(xsteer.held)"], vdd / 2, 0, BIT_START)
     if held_edges.size != 2:
         raise MeasureError(f"held crossed mid-rail {held_edges.size} times, 2 expected")
-    tg = []
-    for held, pin in zip(held_edges, pin_edges):
+
+    # the pin falls first
+    figures, tg = {}, []
+    for pin, held, sense in zip(pin_edges, held_edges, ("fall", "rise")):
         before = np.searchsorted(time, pin) - 1
-        out = waves["v(out_a)"] if waves["v(xsteer.on_a)"][before] > vdd / 2 else waves["v(out_b)"]
+        connected, other = ("a", "b") if waves["v(xsteer.on_a)"][before] > vdd / 2 else ("b", "a")
+        out = waves[f"v(out_{connected})"]
+        delay = edges_after(time, out, vdd / 2, 0, pin)[0] - pin
+        if delay <= 0:
+            raise MeasureError("an output edge comes before its pin edge")
+        level, direction = (0.9 * vdd, -1) if sense == "fall" else (0.1 * vdd, +1)
+        leave = edges_after(time, waves[f"v(out_{other})"], level, direction, pin)
+        if leave.size == 0:
+            raise MeasureError("the output never leaves its rail")
         out_cross = crossings(time, out, vdd / 2)
         out_cross = out_cross[(out_cross > pin) & (out_cross < held)]
         if out_cross.size == 0:
             raise MeasureError("held moved before the connected comparator's output")
         tg.append(held - out_cross[-1])
-    # the pin falls first
-    return {"delay_rise_ps": delays[1] * 1e12, "delay_fall_ps": delays[0] * 1e12,
-            "leave_rise_ps": (leave_rise[0] - pin_edges[1]) * 1e12, "leave_fall_ps": (leave_fall[0] - pin_edges[0]) * 1e12,
-            "tg_delay_ps": float(np.mean(tg)) * 1e12}
+        figures[f"delay_{sense}_ps"] = delay * 1e12
+        figures[f"leave_{sense}_ps"] = (leave[0] - pin) * 1e12
+    figures["tg_delay_ps"] = float(np.mean(tg)) * 1e12
+    return figures
+
+
+def slew_table(fast, slow, swing_mv, fast_edges, slow_edges):
+    """Delays against the pin's slope at the trip level (mV/ps, rising order) for each output edge."""
+    table = {}
+    for index, sense in enumerate(("fall", "rise")):
+        slopes = [swing_mv / (fast_edges[index] * 1e12), swing_mv / (slow_edges[index] * 1e12)]
+        if not slopes[1] < slopes[0]:
+            raise MeasureError("the channel's edge is not slower than the fast bit deck's")
+        table[sense] = {"slope_mv_per_ps": slopes[::-1],
+                        "delay_ps": [slow[f"delay_{sense}_ps"], fast[f"delay_{sense}_ps"]],
+                        "leave_ps": [slow[f"leave_{sense}_ps"], fast[f"leave_{sense}_ps"]]}
+    return table
 
 
 # Orchestration
@@ -1096,13 +1147,14 @@ class Characterisation:
 
             fine, fine_waves = fine_job.result()
             check_fine_ramp(fine, centres, list(range(CODES)), levels["strobe_dc"])
-            bit_job = pool.submit(self._bit, levels, vtrips[TRIP_CODE_MIDDLE], fine[TRIP_CODE_MIDDLE]["trip"])
+            bit_job = pool.submit(self._bit, levels, vtrips[TRIP_CODE_MIDDLE], fine[TRIP_CODE_MIDDLE]["trip"],
+                                  termination)
 
             deskew_rise, deskew_fall, deskew_correction = deskew_job.result()
             ps_per_mv = receiver_job.result()
             gate_fine = gate_job.result()
             trim = trim_job.result()
-            bit = bit_job.result()
+            bit, slew = bit_job.result()
             real_bias = check_job.result()
 
         middle = fine[TRIP_CODE_MIDDLE]
@@ -1117,6 +1169,8 @@ class Characterisation:
                 "trip_mv": [fine[code]["trip"] * 1e3 for code in range(CODES)], "gain": gain,
                 "lowpass_ps": lowpass, "delay_rise_ps": bit["delay_rise_ps"], "delay_fall_ps": bit["delay_fall_ps"],
                 "leave_rise_ps": bit["leave_rise_ps"], "leave_fall_ps": bit["leave_fall_ps"],
+                "pin_edge_fall_ps": self.pin_edges[0] * 1e12, "pin_edge_rise_ps": self.pin_edges[1] * 1e12,
+                "slew": slew,
                 "departure_mv": middle["departure"] * 1e3,
                 "strobe_route_ps": 0.5 * (route["strobe_route_t_ps"] + route["strobe_route_c_ps"]),
                 "strobe_route_t_ps": route["strobe_route_t_ps"], "strobe_route_c_ps": route["strobe_route_c_ps"],
@@ -1213,11 +1267,18 @@ class Characterisation:
         result = self.simulator.run(name, gate_deck(self.corner, self.ports, loads, name), raw=True)
         return gate_figures(result.waves, self.corner.vdd)
 
-    def _bit(self, levels, vtrip, trip):
-        name = "bit"
-        text, threshold = bit_deck(self.corner, self.ports, levels, vtrip, trip, name)
-        result = self.simulator.run(name, text, raw=True)
-        return bit_figures(result.waves, self.corner.vdd, threshold)
+    def _bit(self, levels, vtrip, trip, termination):
+        """Delays on the channel's own edges, and the same on the 70 ps edges for their slew."""
+        edge, step = data_edge(termination)
+        edges = channel_edges(edge, levels["strobe_dc"] + trip, self.corner.vdd, levels["rx_data_low"], step)
+        self.pin_edges = edges
+        found = {}
+        for name, durations in (("bit", edges), ("bit_fast", (PIN_EDGE, PIN_EDGE))):
+            text, threshold = bit_deck(self.corner, self.ports, levels, vtrip, trip, name, durations)
+            result = self.simulator.run(name, text, raw=True)
+            found[name] = bit_figures(result.waves, self.corner.vdd, threshold)
+        swing = (self.corner.vdd - levels["rx_data_low"]) * 1e3
+        return found["bit"], slew_table(found["bit_fast"], found["bit"], swing, (PIN_EDGE, PIN_EDGE), edges)
 
     def _figures(self, parameters, path, route, loads, fine, deskew_correction):
         comparator, strobe, steering = (parameters["comparator"], parameters["strobe_path"],
@@ -1230,6 +1291,10 @@ class Characterisation:
                         "comparator_gain": comparator["gain"], "lowpass_ps": comparator["lowpass_ps"],
                         "delay_rise_ps": comparator["delay_rise_ps"], "delay_fall_ps": comparator["delay_fall_ps"],
                         "leave_rise_ps": comparator["leave_rise_ps"], "leave_fall_ps": comparator["leave_fall_ps"],
+                        "pin_edge_fall_ps": comparator["pin_edge_fall_ps"],
+                        "pin_edge_rise_ps": comparator["pin_edge_rise_ps"],
+                        **{f"{key}_{sense}_fast_ps": comparator["slew"][sense][f"{key}_ps"][1]
+                           for sense in ("fall", "rise") for key in ("delay", "leave")},
                         "departure_mv": comparator["departure_mv"], "ramp_lag_mv": comparator["ramp_lag_mv"],
                         "departure_spread_mv": 1e3 * float(np.ptp([fine[code]["departure"] for code in range(CODES)])),
                         "trip_real_bias_error_mv": comparator["trip_real_bias_mv"] - comparator["trip_mv"][TRIP_CODE_MIDDLE],

@@ -91,7 +91,13 @@ def run_model(params, folder):
     trained = search.centre(byte)
     found = margin.figures(byte, trained["tcode"], trained["deskew"], trained["trim"])
     victim = timing.Byte.VICTIM
-    lane = margin.predict_lane(byte, trained["tcode"], trained["deskew"], trained["trim"])
+    # The lane still runs when the prediction fails, so that its bits are compared; the
+    # agreement figures are then missing and their rows fail.
+    try:
+        lane = margin.predict_lane(byte, trained["tcode"], trained["deskew"], trained["trim"])
+    except ModelError as error:
+        print(f"no lane prediction: {error}", file=sys.stderr)
+        lane = None
     tables.write(byte, folder / "tables", trained["tcode"], trained["trim"])
     gate_table, _ = tables.gate_table(byte)
     gate_fine = longest_run(gate_table[LANE_GATE_CYCLE])
@@ -121,9 +127,11 @@ def run_model(params, folder):
         "log10_ber_at_slice": found.get("log10_ber_at_slice", math.nan),
         "tcode_10db": trained_longer["tcode"], "deskew_code_10db": trained_longer["deskew"][victim],
         "gate_fine_code": gate_fine if gate_fine is not None else math.nan,
-        "lane_prediction_gap_ps": lane["gap_ps"], "lane_prediction_margin_ps": lane["margin_ps"],
-        "lane_prediction_errors": lane["errors_expected"],
     }
+    if lane is not None:
+        figures.update({"lane_prediction_gap_ps": lane["gap_ps"],
+                        "lane_prediction_margin_ps": lane["margin_ps"],
+                        "lane_prediction_errors": lane["errors_expected"]})
     codes = {"tcode": trained["tcode"], "deskew": trained["deskew"][victim], "trim": trained["trim"],
              "gate_fine": gate_fine}
     return figures, codes, lane, found.get("bathtub")
@@ -216,8 +224,11 @@ def main():
         print(f"lane bench failed: {error}", file=sys.stderr)
         return 1
     if "gap_ps" not in result:
-        print("lane bench failed: the lane measured no time gap", file=sys.stderr)
-        return 1
+        print("lane bench: the lane measured no time gap, so no agreement figure", file=sys.stderr)
+        return 0
+    if prediction is None:
+        print("lane bench: the model made no prediction, so no agreement figure", file=sys.stderr)
+        return 0
 
     measured_margin = lane_margin(result, parameters["steering"]["break_ps"])
     gap_error = error_pct(prediction["gap_ps"], result["gap_ps"])

@@ -6,6 +6,8 @@ import math
 import numbers
 from pathlib import Path
 
+import numpy as np
+
 UI_PS = 125.0
 CODES = 32
 FINE_CODES = 8
@@ -114,6 +116,13 @@ def check(params):
     for key in ("deskew_rise_ps", "deskew_fall_ps", "gate_fine_ps"):
         if min(checked["strobe_path"][key]) < 0:
             raise ModelError(f"strobe_path.{key} holds a negative delay")
+    leave = [key for key in ("leave_rise_ps", "leave_fall_ps") if key in params["comparator"]]
+    if len(leave) == 1:
+        raise ModelError(f"comparator.{leave[0]} is given without its other edge")
+    for key in leave:
+        if _number(params["comparator"][key], f"comparator.{key}") <= 0:
+            raise ModelError(f"comparator.{key} must be positive")
+    slew_table(params)
     result = copy.deepcopy(dict(params))
     for key, value in checked.items():
         if isinstance(value, dict):
@@ -157,6 +166,59 @@ def rx_factor(params, strobe=False):
     """Share of the pad's swing seen at rx, behind the series resistor."""
     termination = params["termination_strobe_ohm" if strobe else "termination_ohm"]
     return (termination - params["series_ohm"]) / termination
+
+
+def departure_delays(params):
+    """Comparator delays (rise, fall) to out leaving its rail by 10 % of vdd, which is where a
+    departure is read.
+
+    Parameter sets without the leave figures use the mid-rail delays, which place every
+    departure later by the output's own edge.
+    """
+    comparator = params["comparator"]
+    if "leave_rise_ps" in comparator and "leave_fall_ps" in comparator:
+        return comparator["leave_rise_ps"], comparator["leave_fall_ps"]
+    return comparator["delay_rise_ps"], comparator["delay_fall_ps"]
+
+
+def slew_table(params):
+    """The comparator's delays against the input's slope at the crossing, or None without one.
+
+    Returns {"fall": (slopes, delays, leaves), "rise": ...} as arrays, slopes rising (mV/ps).
+    """
+    table = params["comparator"].get("slew")
+    if table is None:
+        return None
+    if not isinstance(table, dict):
+        raise ModelError("comparator.slew must be a dict")
+    found = {}
+    for sense in ("fall", "rise"):
+        entry = table.get(sense)
+        if not isinstance(entry, dict):
+            raise ModelError(f"comparator.slew.{sense} is missing")
+        columns = []
+        for key in ("slope_mv_per_ps", "delay_ps", "leave_ps"):
+            values = entry.get(key)
+            if not isinstance(values, (list, tuple)) or len(values) < 2:
+                raise ModelError(f"comparator.slew.{sense}.{key} must list at least two numbers")
+            columns.append([_number(value, f"comparator.slew.{sense}.{key}") for value in values])
+        slopes, delays, leaves = columns
+        if not len(slopes) == len(delays) == len(leaves):
+            raise ModelError(f"comparator.slew.{sense} lists of unequal length")
+        if slopes[0] <= 0 or any(b <= a for a, b in zip(slopes, slopes[1:])):
+            raise ModelError(f"comparator.slew.{sense}.slope_mv_per_ps must rise from above zero")
+        if min(delays) <= 0 or min(leaves) <= 0:
+            raise ModelError(f"comparator.slew.{sense} holds a delay that is not positive")
+        found[sense] = tuple(np.asarray(column, dtype=float) for column in columns)
+    return found
+
+
+def at_slope(slopes, values, slope):
+    """Delay at the input's slope (mV/ps, either sign), log-linear between the table's points and
+    held at its ends. NaN slopes take the slowest point."""
+    slope = np.abs(np.asarray(slope, dtype=float))
+    slope = np.where(np.isfinite(slope) & (slope > 0), slope, slopes[0])
+    return np.interp(np.log(slope), np.log(slopes), values)
 
 
 def strobe_path_ps(params, code, rising, trim=CENTRE_CODE, receiver_offset_mv=0.0):

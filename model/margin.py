@@ -6,7 +6,7 @@ import numpy as np
 from scipy.special import erfc
 
 from model import blocks, search, timing
-from model.blocks import CENTRE_CODE, ModelError, trip_mv
+from model.blocks import CENTRE_CODE, UI_PS, ModelError, trip_mv
 
 Q_1E12 = 7.034
 JITTER_RMS_PS = 1.0
@@ -124,6 +124,25 @@ def figures(byte, tcode, deskew=None, trim=None, offset_mv=None):
     return result
 
 
+def lane_changes(bit, trip, edges):
+    """Change crossings read as the lane reads them, relative to each bit's edge.
+
+    The lane takes the first held crossing of any bit inside (edge - UI, edge + UI / 2). When
+    the comparator's delay is longer than a UI, the input in that window mixes older bits, so
+    the held crossings come from the bit windows and are then searched in the lane's windows.
+    """
+    change, _ = bit.times(trip, trip, edges, windows="bit")
+    slices = bit.crossing + np.asarray(edges, dtype=float)
+    held = np.sort((slices + change)[np.isfinite(change)])
+    found = np.full(change.shape, np.nan)
+    for row in np.nonzero(bit.change)[0]:
+        inside = held[(held > slices[row] - UI_PS) & (held < slices[row] + UI_PS / 2)]
+        if inside.size == 0:
+            raise ModelError(f"the lane would find no held crossing for the change of bit {bit.index[row]}")
+        found[row] = inside[0] - slices[row]
+    return found
+
+
 def predict_lane(byte, tcode, deskew, trim=CENTRE_CODE):
     """What the transistor lane should show on the victim DQ1 at these codes: no offset, no
     jitter, times from each bit's sl_copy edge as the lane measures them."""
@@ -131,7 +150,8 @@ def predict_lane(byte, tcode, deskew, trim=CENTRE_CODE):
     deskew = search.deskew_list(deskew)
     edges = byte.edges(byte.VICTIM, deskew[byte.VICTIM], trim)
     trip = trip_mv(byte.params, tcode)
-    change, departure = bit.times(trip, trip, edges, windows="lane")
+    _, departure = bit.times(trip, trip, edges, windows="lane")
+    change = lane_changes(bit, trip, edges)
     found = timing.gap(change, departure)
     slice_ps = byte.params["steering"]["break_ps"]
     found["margin_ps"] = min(slice_ps - found["latest_change_ps"],

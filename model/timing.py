@@ -3,7 +3,8 @@
 import numpy as np
 
 from model import waveform
-from model.blocks import CENTRE_CODE, CODES, UI_PS, ModelError, strobe_path_ps
+from model.blocks import (CENTRE_CODE, CODES, UI_PS, ModelError, at_slope, departure_delays, slew_table,
+                          strobe_path_ps)
 
 FIRST_DATA_BIT = 8
 SPAN_PS = (-2 * UI_PS, 4 * UI_PS)
@@ -58,8 +59,26 @@ class LaneBit:
         rise, fall = comparator["delay_rise_ps"], comparator["delay_fall_ps"]
         # A change to 1 and a departure from a held 0 both make out rise
         self.change_delay = np.where(self.value == 1, rise, fall)
-        self.departure_delay = np.where(self.value == 1, fall, rise)
+        leave_rise, leave_fall = departure_delays(params)
+        self.departure_delay = np.where(self.value == 1, leave_fall, leave_rise)
+        self.slew = slew_table(params)
         self._memo = {}
+
+    def _delay_at(self, slope, kind):
+        """Per-row comparator delay at the input's slope where it crossed: kind "delay" for a
+        change, "leave" for a departure. Without a slew table the fixed delays apply."""
+        fixed = self.change_delay if kind == "delay" else self.departure_delay
+        slope = np.asarray(slope, dtype=float)
+        if self.slew is None:
+            return np.broadcast_to(fixed[:, None], slope.shape).copy()
+        column = 1 if kind == "delay" else 2
+        # out rises on a change to 1 and on a departure from a held 0
+        rising = self.value == 1 if kind == "delay" else self.value == 0
+        result = np.empty(slope.shape)
+        for sense, rows in (("rise", rising), ("fall", ~rising)):
+            table = self.slew[sense]
+            result[rows] = at_slope(table[0], table[column], slope[rows])
+        return result
 
     # Slices
 
@@ -93,18 +112,21 @@ class LaneBit:
         entry_time = np.full((len(level), columns + 1), np.inf)
         entry_time[:, 1:columns] = np.where(entry[:, 1:], self.offsets[:-1] + fraction * self.step,
                                             np.inf)
+        entry_slope = np.full((len(level), columns + 1), np.nan)
+        entry_slope[:, 1:columns] = (inputs[:, 1:] - inputs[:, :-1]) / self.step
         # a sentinel column that means "none" for both searches
         next_entry = np.concatenate([following(entry), np.full((len(level), 1), columns)], axis=1)
         next_leave = np.concatenate([following(leave), np.full((len(level), 1), columns)], axis=1)
-        return zone, next_entry, next_leave, entry_time
+        return zone, next_entry, next_leave, entry_time, entry_slope
 
     def _first(self, found, start, clear_first=False):
-        """First entry at or after start (rows, m), and whether the zone already holds there.
+        """First entry at or after start (rows, m), the input's slope there (mV/ps), and whether
+        the zone already holds at start.
 
         With clear_first, a row that starts inside must first leave the zone; one that never
         leaves stays marked inside.
         """
-        zone, next_entry, next_leave, entry_time = found
+        zone, next_entry, next_leave, entry_time, entry_slope = found
         columns = zone.shape[1]
         if np.min(start) < self.offsets[0] or np.max(start) > self.offsets[-1]:
             raise ModelError("a search window starts outside the bit's span")
@@ -115,7 +137,8 @@ class LaneBit:
             cleared = next_leave[rows, column]
             column = np.where(inside & (cleared < columns), cleared, column)
             inside = inside & (cleared == columns)
-        return entry_time[rows, next_entry[rows, column]], inside
+        following = next_entry[rows, column]
+        return entry_time[rows, following], entry_slope[rows, following], inside
 
     def times(self, trip_a, trip_b, edges, windows="bit"):
         """Change crossing and departure at held of every bit, relative to its own edge.
@@ -156,19 +179,21 @@ class LaneBit:
             start, stop = edges - UI_PS - lag, edges + UI_PS / 2 - lag
         else:
             start, stop = arrival, arrival + 1.5 * UI_PS
-        crossing, inside = self._first(found, start)
+        crossing, slope, inside = self._first(found, start)
         crossing = np.where(inside | (crossing > stop), np.inf, crossing)
-        change = crossing + lag - edges
+        change = crossing + self._delay_at(slope, "delay") + tg - edges
 
         level = np.where(high, trip + departure_mv, trip - departure_mv)
         found = self._zone(level, ~high)
         lag = self.departure_delay[:, None]
         start = edges - UI_PS / 2 - lag if windows == "lane" else arrival
         stop = edges + UI_PS - lag
-        entry, inside = self._first(found, start, clear_first=windows == "bit")
+        entry, slope, inside = self._first(found, start, clear_first=windows == "bit")
         never = entry > stop
         entry = np.where(inside, start, entry)
-        departure = np.where(never & ~inside, edges + UI_PS - lag, entry) + lag + tg - edges
+        delay = np.where(inside | never, lag, self._delay_at(slope, "leave"))
+        departure = np.where(never & ~inside, edges + UI_PS - lag, entry) + delay + tg - edges
+        departure = np.minimum(departure, UI_PS + tg)
 
         change = np.where(self.change[:, None], change, np.nan)
         departure = np.where(self.change[:, None], np.nan, departure)

@@ -108,3 +108,44 @@ def test_with_changes_rejects_unknown_keys(tree):
         blocks.with_changes(params, **{"comparator.low_pass": 100.0})
     with pytest.raises(ModelError):
         blocks.with_changes(params, **{"comparator.lowpass_ps": -1.0})
+
+
+SLEW = {"fall": {"slope_mv_per_ps": [1.0, 4.0], "delay_ps": [150.0, 130.0], "leave_ps": [135.0, 115.0]},
+        "rise": {"slope_mv_per_ps": [1.0, 4.0], "delay_ps": [140.0, 120.0], "leave_ps": [125.0, 105.0]}}
+
+
+def test_departure_delays_prefer_the_leave_figures(tree):
+    comparator = tree["comparator"]
+    assert blocks.departure_delays(blocks.load(tree)) == (comparator["delay_rise_ps"], comparator["delay_fall_ps"])
+    comparator.update(leave_rise_ps=100.0, leave_fall_ps=110.0)
+    assert blocks.departure_delays(blocks.load(tree)) == (100.0, 110.0)
+    del comparator["leave_fall_ps"]
+    with pytest.raises(ModelError, match="without its other edge"):
+        blocks.load(tree)
+    comparator["leave_fall_ps"] = -1.0
+    with pytest.raises(ModelError):
+        blocks.load(tree)
+
+
+def test_slew_table_checks(tree):
+    assert blocks.slew_table(blocks.load(tree)) is None
+    tree["comparator"]["slew"] = copy.deepcopy(SLEW)
+    table = blocks.slew_table(blocks.load(tree))
+    assert list(table["rise"][1]) == [140.0, 120.0]
+    for sense, key, value in (("fall", "slope_mv_per_ps", [4.0, 1.0]), ("rise", "delay_ps", [140.0]),
+                              ("rise", "leave_ps", [125.0, "x"]), ("fall", "delay_ps", [150.0, 0.0]),
+                              ("fall", "slope_mv_per_ps", [0.0, 4.0])):
+        broken = copy.deepcopy(tree)
+        broken["comparator"]["slew"][sense][key] = value
+        with pytest.raises(ModelError):
+            blocks.load(broken)
+    broken = copy.deepcopy(tree)
+    del broken["comparator"]["slew"]["rise"]
+    with pytest.raises(ModelError, match="rise"):
+        blocks.load(broken)
+
+
+def test_delay_at_slope_is_log_linear_and_held_at_the_ends():
+    slopes, values = [1.0, 4.0], [140.0, 120.0]
+    found = blocks.at_slope(slopes, values, [2.0, -2.0, 0.5, 8.0, math.nan])
+    assert found == pytest.approx([130.0, 130.0, 140.0, 120.0, 140.0])

@@ -98,3 +98,33 @@ def test_garbled_offsets_fail(byte, trained):
         margin.figures(byte, 32)
     with pytest.raises(ModelError):
         search.deskew_list([16] * 7)
+
+
+def test_lane_changes_match_the_lane_windows_when_the_delay_is_short(byte, trained):
+    bit = byte.bit(byte.VICTIM)
+    edges = byte.edges(byte.VICTIM, trained["deskew"][byte.VICTIM], trained["trim"])
+    trip = blocks.trip_mv(byte.params, trained["tcode"])
+    found = margin.lane_changes(bit, trip, edges)
+    windowed, _ = bit.times(trip, trip, edges, windows="lane")
+    assert np.array_equal(np.isnan(found), np.isnan(windowed))
+    assert np.allclose(found[bit.change], windowed[bit.change])
+
+
+def test_lane_changes_take_the_first_held_crossing_in_the_window(byte, trained):
+    bit = byte.bit(byte.VICTIM)
+    edges = byte.edges(byte.VICTIM, trained["deskew"][byte.VICTIM], trained["trim"])
+    trip = blocks.trip_mv(byte.params, trained["tcode"])
+    own, _ = bit.times(trip, trip, edges, windows="bit")
+    # a slice one UI late puts each change's own crossing before the window, so the lane reads
+    # the next bit's change where there is one and finds nothing where there is not
+    late = edges + 125.0
+    rows = np.nonzero(bit.change[:-1] & bit.change[1:])[0]
+    lonely = np.nonzero(bit.change[:-1] & ~bit.change[1:])[0]
+    assert rows.size and lonely.size
+    with pytest.raises(ModelError, match=f"bit {bit.index[lonely[0]]}"):
+        margin.lane_changes(bit, trip, late)
+    shifted = edges.copy()
+    shifted[rows[0]] += 125.0
+    found = margin.lane_changes(bit, trip, shifted)
+    next_held = bit.crossing[rows[0] + 1] + edges[rows[0] + 1] + own[rows[0] + 1]
+    assert found[rows[0]] == pytest.approx(next_held - bit.crossing[rows[0]] - shifted[rows[0]])

@@ -1,3 +1,4 @@
+import json
 import math
 import sys
 from pathlib import Path
@@ -117,3 +118,54 @@ def test_skews_are_checked(params):
         timing.Byte(params, 8, skews_ps=[0.0] * 7)
     with pytest.raises(ModelError):
         timing.Byte(params, 8, skews_ps=[0.0] * 7 + [math.nan])
+
+
+SLEW = {"fall": {"slope_mv_per_ps": [1.0, 4.0], "delay_ps": [150.0, 130.0], "leave_ps": [135.0, 115.0]},
+        "rise": {"slope_mv_per_ps": [1.0, 4.0], "delay_ps": [140.0, 120.0], "leave_ps": [125.0, 105.0]}}
+
+
+def with_slew(params, slew=SLEW, **leave):
+    changed = json.loads(json.dumps(params))
+    changed["comparator"]["slew"] = slew
+    changed["comparator"].update(leave)
+    return blocks.load(changed)
+
+
+def log_between(slope, slow, fast):
+    return slow + (fast - slow) * math.log(slope) / math.log(4.0)
+
+
+@pytest.mark.parametrize("windows", ["bit", "lane"])
+def test_delays_follow_the_slope_at_the_crossing(params, windows):
+    bit, _ = rc_byte_bit(with_slew(params))
+    edges = bit.edges(16)
+    change, departure = bit.times(TRIP, TRIP, edges, windows)
+    tg = params["steering"]["tg_delay_ps"]
+    crossing = TAU * math.log(SWING / (SWING + TRIP))
+    # the RC input crosses the trip point at (SWING + TRIP) / TAU mV/ps either way
+    slope = (SWING + TRIP) / TAU
+    assert change[0] == pytest.approx(crossing + log_between(slope, 150, 130) + tg - edges[0], abs=1.0)
+    assert change[2] == pytest.approx(crossing + log_between(slope, 140, 120) + tg - edges[2], abs=1.0)
+    departure_mv = params["comparator"]["departure_mv"]
+    rise_past = UI + TAU * math.log(SWING / (departure_mv - TRIP))
+    slope = (departure_mv - TRIP) / TAU
+    assert departure[1] == pytest.approx(rise_past + log_between(slope, 125, 105) + tg - edges[1], abs=1.0)
+
+
+def test_departure_uses_the_leave_delays(params):
+    plain, _ = rc_byte_bit(params)
+    leaving, _ = rc_byte_bit(with_slew(params, slew=None, leave_rise_ps=100.0, leave_fall_ps=110.0))
+    edges = plain.edges(16)
+    _, before = plain.times(TRIP, TRIP, edges)
+    change, after = leaving.times(TRIP, TRIP, edges)
+    # bit 9 holds 0 (out would rise), bit 11 holds 1 (out would fall)
+    assert after[1] == pytest.approx(before[1] - params["comparator"]["delay_rise_ps"] + 100.0)
+    assert after[3] == pytest.approx(before[3] - params["comparator"]["delay_fall_ps"] + 110.0)
+    assert np.allclose(change[[0, 2]], plain.times(TRIP, TRIP, edges)[0][[0, 2]])
+
+
+def test_a_departure_is_never_later_than_the_lane_counts_it(params):
+    bit, _ = rc_byte_bit(with_slew(params))
+    edges = bit.edges(16)
+    _, departure = bit.times(TRIP, TRIP, edges + 3 * UI)
+    assert np.nanmax(departure) <= UI + params["steering"]["tg_delay_ps"] + 1e-9
