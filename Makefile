@@ -1,10 +1,10 @@
-CELLS := termination comparator strobe_receiver gate_delay deskew steering demux
+CELLS := termination comparator trip_bias strobe_receiver gate_delay deskew steering demux
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CHANNELS := build/channel/channel_8db.spice
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all netlists channels lane test clean
+.PHONY: all netlists channels lane test crossed temperature clean
 
 all: netlists channels
 
@@ -22,6 +22,14 @@ $(CHANNELS): model/channel.py
 
 lane: all
 	$(PYTHON) benches/lane.py --corner $(CORNER) --plot doc/eye_held_tt.png
+
+# Block benches at the crossed corners, outside CI
+crossed: netlists
+	tclsh benches/crossed.tcl
+
+# Trip code trained at 0 C and run at 105 C, and the other way, on the model
+temperature: all
+	$(PYTHON) benches/temperature.py
 
 test: all
 	$(PYTHON) -m pytest -q tests

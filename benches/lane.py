@@ -3,6 +3,7 @@
 
 import argparse
 import os
+import re
 import resource
 import subprocess
 import sys
@@ -28,17 +29,16 @@ TIME_STEP = 2.5e-12
 STATIC_POSTAMBLE_UI = 6
 IDLE_AFTER_UI = 0
 
-# Codes held until training exists
-DESKEW_CODE = 16
-GATE_FINE_CODE = 3
-STROBE_TRIM = 16
+# Codes used when the lane runs alone, by hand; the lane bench takes the model's codes
+DEFAULT_CODES = {"tcode": 16, "deskew": 16, "trim": 16, "gate_fine": 3}
 # Read gate edges on the clk grid, in cycles from time zero
 GATE_RISE_CYCLES = 3
 GATE_FALL_CYCLES = 39
 
 SUPPLIES = [("vq", "vddq"), ("vbit", "vdd_bit"), ("vstrobe", "vdd_strobe"), ("vrest", "vdd_rest"),
             ("vlogic", "vdd_logic")]
-CELLS = ["termination", "comparator", "strobe_receiver", "gate_delay", "deskew", "steering", "demux"]
+CELLS = ["termination", "comparator", "trip_bias", "strobe_receiver", "gate_delay", "deskew", "steering",
+         "demux"]
 LANE_SPICE = ["wire.spice", "logic_driver.spice", "bit.spice", "load_bit.spice",
               "strobe_path.spice", "lane.spice", "bench_dram.spice"]
 
@@ -57,6 +57,9 @@ PROBES = {
     "rclk": "v(rclk)",
     "i_bit": "i(vbit)",
     "i_strobe": "i(vstrobe)",
+    "vtrip": "v(xlane.wv1)",
+    "strobe_t_rx": "v(xlane.wt4)", "strobe_c_rx": "v(xlane.wc5)",
+    "sl": "v(xlane.xstrobe.sl)", "sl_delayed": "v(xlane.ws_mid)", "sl_victim": "v(xlane.ws1)",
 }
 
 
@@ -88,7 +91,49 @@ def lane_patterns():
     return controls, sent
 
 
-def write_deck(run, header, netlist, patterns, vdd, stop, stand_ins):
+def code_bits(codes):
+    """Static logic inputs of the lane deck, one per code bit."""
+    widths = {"deskew": ("code", 5), "gate_fine": ("fine", 3), "trim": ("trim", 5), "tcode": ("tcode", 5)}
+    bits = {}
+    for key, (prefix, width) in widths.items():
+        value = codes[key]
+        if isinstance(value, bool) or int(value) != value or not 0 <= value < 2**width:
+            raise ValueError(f"{key} code {value!r} is not a {width}-bit code")
+        bits.update({f"{prefix}{bit}": (int(value) >> bit) & 1 for bit in range(width)})
+    return bits
+
+
+def trip_bias_point(run, header, netlist, codes):
+    """Node voltages of trip_bias at the lane's tcode, from an operating point.
+
+    vtrip is a high-impedance bias on a large decoupling capacitor, so from a power-up with
+    uic it would take far longer than the burst to settle; the lane starts it here instead.
+    """
+    lines = ["* trip_bias operating point", f".include {header}", f".include {netlist}",
+             "vsupply vdd 0 {vdd}"]
+    for bit in range(5):
+        level = "{vdd}" if (codes["tcode"] >> bit) & 1 else "0"
+        lines.append(f"vtcode{bit} tcode{bit} 0 {level}")
+    lines += ["xtrip tcode0 tcode1 tcode2 tcode3 tcode4 vtrip vdd 0 trip_bias",
+              ".control", "op", "print all", "quit", ".endc", ".end"]
+    (run / "trip_bias_op.sp").write_text("\n".join(lines) + "\n")
+    result = subprocess.run(["ngspice", "-b", "trip_bias_op.sp"], cwd=run, capture_output=True,
+                            text=True, timeout=120)
+    (run / "trip_bias_op.log").write_text(result.stdout + result.stderr)
+    check_log(result.stdout)
+    if result.returncode != 0:
+        raise MeasureError(f"trip_bias operating point: ngspice exited with {result.returncode}")
+    nodes = {}
+    for line in result.stdout.splitlines():
+        match = re.match(r"^\s*(?:v\()?([a-z0-9_.#]+)\)?\s*=\s*([-+0-9.e]+)\s*$", line.strip().lower())
+        if match and not match.group(1).endswith("#branch"):
+            nodes[match.group(1)] = float(match.group(2))
+    if "vtrip" not in nodes:
+        raise MeasureError("trip_bias operating point gave no vtrip")
+    return nodes
+
+
+def write_deck(run, header, netlist, patterns, vdd, stop, stand_ins, codes, trip_nodes):
     includes = [f".include {header}", f".include {netlist}"]
     if stand_ins:
         includes.append(f".include {run / 'stand_ins.spice'}")
@@ -101,9 +146,6 @@ def write_deck(run, header, netlist, patterns, vdd, stop, stand_ins):
 
     gate_rise = GATE_RISE_CYCLES * CLK_PERIOD
     gate_fall = GATE_FALL_CYCLES * CLK_PERIOD
-    codes = {f"code{bit}": (DESKEW_CODE >> bit) & 1 for bit in range(5)}
-    codes.update({f"fine{bit}": (GATE_FINE_CODE >> bit) & 1 for bit in range(3)})
-    codes.update({f"trim{bit}": (STROBE_TRIM >> bit) & 1 for bit in range(5)})
 
     lines = ["* Umari lane at one corner", *includes, "",
              "* supplies ramp up from zero before the burst",
@@ -127,14 +169,16 @@ def write_deck(run, header, netlist, patterns, vdd, stop, stand_ins):
               f"{gate_fall:.6e} {{vdd}} {gate_fall + 20e-12:.6e} 0)",
               "xdrv_gate gate_src gate_in vdd_logic 0 logic_driver",
               "xdrv_odt 0 odt_n vdd_logic 0 logic_driver"]
-    for name, value in codes.items():
+    for name, value in code_bits(codes).items():
         lines.append(f"v{name} {name}_src 0 {'{vdd}' if value else 0}")
         lines.append(f"xdrv_{name} {name}_src {name} vdd_logic 0 logic_driver")
     lines += ["",
               "xlane pad_dq0 pad_dq1 pad_dq2 pad_dq3 pad_dq4 pad_dq5 pad_dq6 pad_dq7 pad_st pad_sc",
-              "+ gate_in fine0 fine1 fine2 trim0 trim1 trim2 trim3 trim4 code0 code1 code2 code3 code4",
-              "+ q0 q1 q2 q3 rclk odt_n vddq vdd_bit vdd_strobe vdd_rest 0 lane",
+              "+ gate_in fine0 fine1 fine2 trim0 trim1 trim2 trim3 trim4 tcode0 tcode1 tcode2 tcode3 tcode4",
+              "+ code0 code1 code2 code3 code4 q0 q1 q2 q3 rclk odt_n vddq vdd_bit vdd_strobe vdd_rest 0 lane",
               "cq0 q0 0 2f", "cq1 q1 0 2f", "cq2 q2 0 2f", "cq3 q3 0 2f", "crclk rclk 0 5f", "",
+              "* vtrip and trip_bias start from their operating point at this code",
+              *trip_initial_conditions(trip_nodes), "",
               "* The steering loop and the demux's dynamic nodes leave the operating point",
               "* without a solution, so the lane powers up from zero instead.",
               ".options method=gear rshunt=1e9 klu",
@@ -145,10 +189,23 @@ def write_deck(run, header, netlist, patterns, vdd, stop, stand_ins):
     return gate_rise, gate_fall
 
 
-def run_ngspice(run, minutes):
+def trip_initial_conditions(nodes):
+    route = ["wv_mid"] + [f"wv{tap}" for tap in range(10)]
+    conditions = [f"v(xlane.{node})={nodes['vtrip']:.6g}" for node in route]
+    inner = ("vdd", "vtrip", "0", "tcode0", "tcode1", "tcode2", "tcode3", "tcode4")
+    conditions += [f"v(xlane.xstrobe.xtrip.{node.split('.', 1)[1]})={value:.6g}"
+                   for node, value in sorted(nodes.items())
+                   if node.startswith("xtrip.") and node.split(".", 1)[1] not in inner]
+    return [f".ic {condition}" for condition in conditions]
+
+
+def write_spiceinit(run):
     (run / ".spiceinit").write_text(
         "set num_threads=1\nset ng_nomodcheck\n"
         f"osdi {os.environ['PDK_ROOT']}/asap7/models/osdi/bsimcmg.osdi\n")
+
+
+def run_ngspice(run, minutes):
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     with open(run / "ngspice.log", "w") as log, open(run / "ngspice.err", "w") as err:
         result = subprocess.run(["ngspice", "-b", "lane.sp"], cwd=run, stdout=log, stderr=err,
@@ -212,12 +269,49 @@ def eye_plot(result, sent, path):
     figure.savefig(path, pil_kwargs={"optimize": True})
 
 
+def run_lane(run, header, netlist, vdd, codes, minutes, stand_ins=(), plot=None, title="lane"):
+    """The transistor lane at one corner with the given codes; prints and returns its figures.
+
+    Raises MeasureError, subprocess.TimeoutExpired or OSError when the run or a measure fails.
+    """
+    run = Path(run)
+    for stale in ("lane.raw", "ngspice.log"):
+        (run / stale).unlink(missing_ok=True)
+
+    patterns, sent = lane_patterns()
+    # the slow corner with doubled wires needs the strobe path's last edges
+    stop = len(patterns["dq1"]) * UNIT_INTERVAL + 0.8e-9
+    write_spiceinit(run)
+    trip_nodes = trip_bias_point(run, header, netlist, codes)
+    write_deck(run, header, netlist, patterns, vdd, stop, stand_ins, codes, trip_nodes)
+    cpu = run_ngspice(run, minutes)
+    waves = read_raw(run / "lane.raw")
+    result = figures(waves, patterns, vdd, sent)
+    result["cpu_s"] = cpu
+
+    for name in ("gap_ps", "latest_change_ps",
+                 "earliest_departure_ps", "tg_delay_ps", "energy_pj_per_bit", "cpu_s"):
+        if name not in result:
+            continue
+        value = result[name]
+        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}", flush=True)
+    if plot:
+        result["time"] = waves["time"]
+        result["title"] = (f"held, {title}, {result['bits']} PRBS7 bits, "
+                           f"{result['errors']} errors "
+                           f"({'with stand-ins' if stand_ins else 'transistor lane'})")
+        eye_plot(result, sent, plot)
+    return result
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--stand-ins", default="", help="comma list of cells run behaviourally")
     parser.add_argument("--plot", help="write the eye at held to this PNG")
     parser.add_argument("--minutes", type=float, default=20)
+    for key, value in DEFAULT_CODES.items():
+        parser.add_argument(f"--{key.replace('_', '-')}", type=int, default=value)
     args = parser.parse_args()
 
     run = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build/lane" / args.corner)
@@ -244,34 +338,13 @@ def main():
     if stand_ins:
         (run / "stand_ins.spice").write_text((ROOT / "spice/behavioural/stand_ins.spice").read_text())
         print(f"note = behavioural stand-ins for {', '.join(stand_ins)}; not a transistor lane")
-    for stale in ("lane.raw", "ngspice.log"):
-        (run / stale).unlink(missing_ok=True)
 
-    patterns, sent = lane_patterns()
-    # the slow corner with doubled wires needs the strobe path's last edges
-    stop = len(patterns["dq1"]) * UNIT_INTERVAL + 0.8e-9
-    write_deck(run, header, netlist, patterns, vdd, stop, stand_ins)
+    codes = {key: getattr(args, key) for key in DEFAULT_CODES}
     try:
-        cpu = run_ngspice(run, args.minutes)
-        waves = read_raw(run / "lane.raw")
-        result = figures(waves, patterns, vdd, sent)
-    except (MeasureError, subprocess.TimeoutExpired, OSError) as error:
+        run_lane(run, header, netlist, vdd, codes, args.minutes, stand_ins, args.plot, args.corner)
+    except (MeasureError, ValueError, subprocess.TimeoutExpired, OSError) as error:
         print(f"lane bench failed: {error}", file=sys.stderr)
         return 1
-
-    for name in ("gap_ps", "latest_change_ps",
-                 "earliest_departure_ps", "tg_delay_ps", "energy_pj_per_bit"):
-        if name not in result:
-            continue
-        value = result[name]
-        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
-    print(f"cpu_s = {cpu:.1f}")
-    if args.plot:
-        result["time"] = waves["time"]
-        result["title"] = (f"held, {args.corner}, {result['bits']} PRBS7 bits, "
-                           f"{result['errors']} errors "
-                           f"({'with stand-ins' if stand_ins else 'transistor lane'})")
-        eye_plot(result, sent, args.plot)
     return 0
 
 

@@ -29,7 +29,9 @@ COARSE_HALF_RANGE = 0.08
 COARSE_RATE = 100e6
 FINE_HALF_RANGE = 0.01
 FINE_RATE = 10e6
-RAMP_SETTLE = 50e-12
+# long enough for the delay chain to settle after the gate rises at the slow corner
+RAMP_SETTLE = 400e-12
+GATE_RISE = 10e-12
 RAMP_STEP = 20e-12
 
 # Receiver sweeps and edge shift; inputs centred below vdd as the toggling strobe at rx
@@ -360,7 +362,10 @@ def _pwl_value(points, time):
 def _comparator_deck(name, header, netlist_path, drawn_path, ports, trip_bias_ports, cells,
                      ramps, step, guess):
     lines = _deck_head(f"Comparator trip points, {name}", header, netlist_path, drawn_path)
-    lines += [f"vstrobe strobe 0 {STROBE_LEVEL}", "vgate gate 0 {vdd}"]
+    # The read gate rises just after the operating point: with it high from the start, the
+    # operating point of the comparator with its eight-stage delay failed at ss.
+    lines += [f"vstrobe strobe 0 {STROBE_LEVEL}",
+              f"vgate gate 0 pwl(0 0 {GATE_RISE:.3e} 0 {2 * GATE_RISE:.3e} {{vdd}})"]
     if trip_bias_ports is not None:
         nodes = {**_code_nodes("tcode", TRIP_CODE, 5), "vtrip": "vtrip", "vdd": "vdd", "vss": "0"}
         lines.append(f"xtrip {connect(trip_bias_ports, nodes, TRIP_BIAS)} {TRIP_BIAS}")
@@ -430,7 +435,7 @@ def ramp_trip_points(time, table, outputs, ramps, vdd):
     for output, points in zip(outputs, ramps):
         start, top = points[1][0], points[2][0]
         value = table[output.lower()]
-        if value[0] > vdd / 2 or value[-1] > vdd / 2:
+        if np.interp(start, time, value) > vdd / 2 or value[-1] > vdd / 2:
             raise MismatchError(f"{output}: high at a ramp end, so the trip point is outside "
                                 "the ramp")
         rising = crossings(time, value, vdd / 2, +1)

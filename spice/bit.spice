@@ -1,9 +1,9 @@
 * Victim bit: the whole data path of one DQ
-.subckt bit pad strobe_t strobe_c gate sl_delayed code0 code1 code2 code3 code4
+.subckt bit pad strobe_t strobe_c gate vtrip sl_delayed code0 code1 code2 code3 code4
 + q0 q1 q2 q3 odt_n vddq vdd vss
 Xterm pad rx odt_n vddq vss termination
-Xa rx strobe_t gate out_a vdd vss comparator
-Xb rx strobe_c gate out_b vdd vss comparator
+Xa rx strobe_t gate vtrip out_a vdd vss comparator
+Xb rx strobe_c gate vtrip out_b vdd vss comparator
 Xdeskew sl_delayed code0 code1 code2 code3 code4 sl_copy slb_copy vdd vss deskew
 Xsteer out_a out_b sl_copy sn vdd vss steering
 Xdemux sn sl_copy slb_copy gate q0 q1 q2 q3 vdd vss demux

@@ -2,12 +2,13 @@
 * pad order dq0 dq1 dq2 dq3 dqs_t dqs_c dq4 dq5 dq6 dq7, taps 0 to 9
 * dq1 is the victim bit, the others are loads
 .subckt lane pad_dq0 pad_dq1 pad_dq2 pad_dq3 pad_dq4 pad_dq5 pad_dq6 pad_dq7 pad_st pad_sc
-+ gate_in fine0 fine1 fine2 trim0 trim1 trim2 trim3 trim4 code0 code1 code2 code3 code4
-+ q0 q1 q2 q3 rclk odt_n vddq vdd_bit vdd_strobe vdd_rest vss
++ gate_in fine0 fine1 fine2 trim0 trim1 trim2 trim3 trim4 tcode0 tcode1 tcode2 tcode3 tcode4
++ code0 code1 code2 code3 code4 q0 q1 q2 q3 rclk odt_n vddq vdd_bit vdd_strobe vdd_rest vss
 
 * strobe path at the middle of the byte
 Xstrobe pad_st pad_sc wt4 wc5 trim0 trim1 trim2 trim3 trim4 gate_in fine0 fine1 fine2
-+ ws_mid wsb_mid wg_mid rclk odt_n vddq vdd_strobe vss strobe_path
++ tcode0 tcode1 tcode2 tcode3 tcode4 ws_mid wsb_mid wg_mid rclk wv_mid odt_n vddq vdd_strobe vss
++ strobe_path
 
 * strobe_t route from tap 4 to both ends
 Xwt0 wt0 wt1 byte_wire len=40
@@ -67,17 +68,29 @@ Xwg6 wg6 wg7 byte_wire len=40
 Xwg7 wg7 wg8 byte_wire len=40
 Xwg8 wg8 wg9 byte_wire len=40
 
+* vtrip to sixteen comparators, beside the strobe routes
+Xwv_left wv_mid wv4 byte_wire len=20
+Xwv_right wv_mid wv5 byte_wire len=20
+Xwv0 wv0 wv1 byte_wire len=40
+Xwv1 wv1 wv2 byte_wire len=40
+Xwv2 wv2 wv3 byte_wire len=40
+Xwv3 wv3 wv4 byte_wire len=40
+Xwv5 wv5 wv6 byte_wire len=40
+Xwv6 wv6 wv7 byte_wire len=40
+Xwv7 wv7 wv8 byte_wire len=40
+Xwv8 wv8 wv9 byte_wire len=40
+
 * victim
-Xdq1 pad_dq1 wt1 wc1 wg1 ws1 code0 code1 code2 code3 code4 q0 q1 q2 q3 odt_n vddq vdd_bit vss bit
+Xdq1 pad_dq1 wt1 wc1 wg1 wv1 ws1 code0 code1 code2 code3 code4 q0 q1 q2 q3 odt_n vddq vdd_bit vss bit
 
 * loads
-Xdq0 pad_dq0 wt0 wc0 wg0 ws0 code0 code1 code2 code3 code4 odt_n vddq vdd_rest vss load_bit
-Xdq2 pad_dq2 wt2 wc2 wg2 ws2 code0 code1 code2 code3 code4 odt_n vddq vdd_rest vss load_bit
-Xdq3 pad_dq3 wt3 wc3 wg3 ws3 code0 code1 code2 code3 code4 odt_n vddq vdd_rest vss load_bit
-Xdq4 pad_dq4 wt6 wc6 wg6 ws6 code0 code1 code2 code3 code4 odt_n vddq vdd_rest vss load_bit
-Xdq5 pad_dq5 wt7 wc7 wg7 ws7 code0 code1 code2 code3 code4 odt_n vddq vdd_rest vss load_bit
-Xdq6 pad_dq6 wt8 wc8 wg8 ws8 code0 code1 code2 code3 code4 odt_n vddq vdd_rest vss load_bit
-Xdq7 pad_dq7 wt9 wc9 wg9 ws9 code0 code1 code2 code3 code4 odt_n vddq vdd_rest vss load_bit
+Xdq0 pad_dq0 wt0 wc0 wg0 wv0 ws0 code0 code1 code2 code3 code4 odt_n vddq vdd_rest vss load_bit
+Xdq2 pad_dq2 wt2 wc2 wg2 wv2 ws2 code0 code1 code2 code3 code4 odt_n vddq vdd_rest vss load_bit
+Xdq3 pad_dq3 wt3 wc3 wg3 wv3 ws3 code0 code1 code2 code3 code4 odt_n vddq vdd_rest vss load_bit
+Xdq4 pad_dq4 wt6 wc6 wg6 wv6 ws6 code0 code1 code2 code3 code4 odt_n vddq vdd_rest vss load_bit
+Xdq5 pad_dq5 wt7 wc7 wg7 wv7 ws7 code0 code1 code2 code3 code4 odt_n vddq vdd_rest vss load_bit
+Xdq6 pad_dq6 wt8 wc8 wg8 wv8 ws8 code0 code1 code2 code3 code4 odt_n vddq vdd_rest vss load_bit
+Xdq7 pad_dq7 wt9 wc9 wg9 wv9 ws9 code0 code1 code2 code3 code4 odt_n vddq vdd_rest vss load_bit
 
 * demux resets of the seven load bits
 Cdemux_gate0 wg0 vss {0.5f*cap_scale}

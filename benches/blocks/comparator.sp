@@ -5,6 +5,7 @@ Comparator block bench: trip point, gain, delay, supply current, low-pass and in
 
 Vdd1 vdd1 0 {vdd}
 Vdd2 vdd2 0 {vdd}
+Vdd_bias vdd_bias 0 {vdd}
 Vss vss 0 0
 
 * byte wire, 200 um of the strobe route in four sections (600 ohm, 40 fF)
@@ -25,6 +26,10 @@ Np out in vdd vdd pmos_lvt l=21n nfin=2
 Nn out in vss vss nmos_lvt l=21n nfin=2
 .ends gate_driver
 
+* trip bias at code 16, 200 um of vtrip route to the comparators
+Xbias vss vss vss vss vdd_bias vtrip_near vdd_bias vss trip_bias
+Xroute_vtrip vtrip_near vtrip route
+
 * Stimulus of the comparator under test, in time order:
 *   0.3 ns and 0.8 ns   pin steps 0.5 -> 0.7 -> 0.5 V in 70 ps, strobe held at 0.64 V
 *   1.0 to 9.0 ns       slow ramps of pin up and down through the trip point (30 mV/ns)
@@ -41,18 +46,18 @@ Rstb1 stb1_src stb1_far 40
 Xroute1 stb1_far stb1 route
 Vgate1 gate1_in 0 PWL(0 0 11.5n 0 11.52n {vdd})
 Xgate1 gate1_in gate1 vdd1 vss gate_driver
-X1 pin1 stb1 gate1 out1 vdd1 vss comparator
+X1 pin1 stb1 gate1 vtrip out1 vdd1 vss comparator
 Cout1 out1 0 {1f*cap_scale}
 
 * gain and input admittance at the trip bias; the read gate is held low so the NAND and
 * the delay chain are not parked at their switching point
 Vpin2 pin2 0 DC 0.60 AC 1
 Vstb2 stb2 0 DC 0.64
-X2 pin2 stb2 vss out2 vdd2 vss comparator
+X2 pin2 stb2 vss vtrip out2 vdd2 vss comparator
 Cout2 out2 0 {1f*cap_scale}
 Vpin3 pin3 0 DC 0.60
 Vstb3 stb3 0 DC 0.64 AC 1
-X3 pin3 stb3 vss out3 vdd2 vss comparator
+X3 pin3 stb3 vss vtrip out3 vdd2 vss comparator
 Cout3 out3 0 {1f*cap_scale}
 
 .control
@@ -101,6 +106,18 @@ set trip_bias = $&pin_threshold
 let pair_fj_per_bit = 2*idd_ua*1e-6*vdd/8e9*1e15
 meas tran gated_out_v min v(out1) from=11.7n to=12n
 print toggle_period_ps idd_ua idd_static_high_ua idd_static_low_ua pair_fj_per_bit gated_out_v
+
+* trip bias and its current; vtrip ripple at the comparator while it toggles
+meas tran vtrip_avg avg v(vtrip) from=9.5n to=11.5n
+meas tran vtrip_max max v(vtrip) from=9.5n to=11.5n
+meas tran vtrip_min min v(vtrip) from=9.5n to=11.5n
+meas tran ibias_avg avg i(Vdd_bias) from=1n to=9n
+meas tran ipin_avg avg i(Vpin1) from=1n to=9n
+let vtrip_mv = vtrip_avg*1000
+let vtrip_ripple_mv = (vtrip_max - vtrip_min)*1000
+let trip_bias_ua = -ibias_avg*1e6
+let trip_current_ua = -ipin_avg*1e6
+print vtrip_mv vtrip_ripple_mv trip_bias_ua trip_current_ua
 
 * first-stage gain, low-pass corner and input capacitance at the trip bias
 alter @Vpin2[dc] = $trip_bias

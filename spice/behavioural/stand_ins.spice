@@ -22,7 +22,7 @@ Xmaster d mid clkb vdd vss bhv_latch
 Xslave mid q clk vdd vss bhv_latch
 .ends bhv_flop
 
-.subckt comparator pin strobe gate out vdd vss
+.subckt comparator pin strobe gate vtrip out vdd vss
 Rlp strobe strobe_lp 7k
 Clp strobe_lp vss 10f
 Bamp amp vss V = v(vdd)*0.5*(1+tanh((v(pin)-v(strobe_lp)+0.04)*60))
