@@ -666,7 +666,8 @@ def trip_deck(corner, ports, levels, vtrips, codes, centres, name):
     save += ["v(pin)"] if centres is None else [f"v(pin{code})" for code in codes]
     if centres is not None:
         save.append(f"v(xcmp{TRIP_CODE_MIDDLE}.amp)")
-    lines += transient(stop, "20p", True)
+    # a 20 ps step gave up at ff on the light stages of the matched delay
+    lines += transient(stop, "10p", True)
     return "\n".join(lines + control(["run"], save=save, name=name)) + "\n", turn
 
 

@@ -57,6 +57,7 @@ PROBES = {
     "rclk": "v(rclk)",
     "i_bit": "i(vbit)",
     "i_strobe": "i(vstrobe)",
+    "i_trip": "i(vtrip_supply)",
     "vtrip": "v(xlane.wv1)",
     "strobe_t_rx": "v(xlane.wt4)", "strobe_c_rx": "v(xlane.wc5)",
     "sl": "v(xlane.xstrobe.sl)", "sl_delayed": "v(xlane.ws_mid)", "sl_victim": "v(xlane.ws1)",
@@ -149,7 +150,10 @@ def write_deck(run, header, netlist, patterns, vdd, stop, stand_ins, codes, trip
 
     lines = ["* Umari lane at one corner", *includes, "",
              "* supplies ramp up from zero before the burst",
-             *[f"{name} {node} 0 pwl(0 0 {POWER_UP:.3e} {{vdd}})" for name, node in SUPPLIES], "",
+             *[f"{name} {node} 0 pwl(0 0 {POWER_UP:.3e} {{vdd}})" for name, node in SUPPLIES],
+             "* trip_bias and its code are powered from the start, because its PTAT core, restarted",
+             "* from zero, would take far longer than the burst to bring vtrip back",
+             "vtrip_supply vdd_trip 0 {vdd}", "",
              "* bench DRAM: open-drain pull-downs",
              "xd_dq0 dram_dq0 ctl_dq0 dram_driver r_on=90",
              "xd_dq1 dram_dq1 ctl_dq1 dram_driver r_on=90",
@@ -170,12 +174,14 @@ def write_deck(run, header, netlist, patterns, vdd, stop, stand_ins, codes, trip
               "xdrv_gate gate_src gate_in vdd_logic 0 logic_driver",
               "xdrv_odt 0 odt_n vdd_logic 0 logic_driver"]
     for name, value in code_bits(codes).items():
+        supply = "vdd_trip" if name.startswith("tcode") else "vdd_logic"
         lines.append(f"v{name} {name}_src 0 {'{vdd}' if value else 0}")
-        lines.append(f"xdrv_{name} {name}_src {name} vdd_logic 0 logic_driver")
+        lines.append(f"xdrv_{name} {name}_src {name} {supply} 0 logic_driver")
     lines += ["",
               "xlane pad_dq0 pad_dq1 pad_dq2 pad_dq3 pad_dq4 pad_dq5 pad_dq6 pad_dq7 pad_st pad_sc",
               "+ gate_in fine0 fine1 fine2 trim0 trim1 trim2 trim3 trim4 tcode0 tcode1 tcode2 tcode3 tcode4",
-              "+ code0 code1 code2 code3 code4 q0 q1 q2 q3 rclk odt_n vddq vdd_bit vdd_strobe vdd_rest 0 lane",
+              "+ code0 code1 code2 code3 code4 q0 q1 q2 q3 rclk odt_n vddq vdd_bit vdd_strobe vdd_rest vdd_trip",
+              "+ 0 lane",
               "cq0 q0 0 2f", "cq1 q1 0 2f", "cq2 q2 0 2f", "cq3 q3 0 2f", "crclk rclk 0 5f", "",
               "* vtrip and trip_bias start from their operating point at this code",
               *trip_initial_conditions(trip_nodes), "",
@@ -244,7 +250,8 @@ def figures(waves, patterns, vdd, sent):
 
     data_start, data_stop = edges[start], edges[start + len(sent)]
     energy = (energy_per_bit(time, probe["i_bit"], vdd, data_start, data_stop, len(sent))
-              + energy_per_bit(time, probe["i_strobe"], vdd, data_start, data_stop, len(sent), 1 / 8))
+              + energy_per_bit(time, probe["i_strobe"], vdd, data_start, data_stop, len(sent), 1 / 8)
+              + energy_per_bit(time, probe["i_trip"], vdd, data_start, data_stop, len(sent), 1 / 8))
     return {"errors": errors, "bits": len(sent), "preamble_errors": preamble_errors,
             "energy_pj_per_bit": energy * 1e12, **gap, "edges": edges, "probe": probe}
 

@@ -32,7 +32,8 @@ FINE_RATE = 10e6
 # long enough for the delay chain to settle after the gate rises at the slow corner
 RAMP_SETTLE = 400e-12
 GATE_RISE = 10e-12
-RAMP_STEP = 20e-12
+# 20 ps gave up on a time step at the gate edge once trip_bias and the light matched delay were in
+RAMP_STEP = 10e-12
 
 # Receiver sweeps and edge shift; inputs centred below vdd as the toggling strobe at rx
 RECEIVER_COMMON = 0.06
@@ -362,10 +363,10 @@ def _pwl_value(points, time):
 def _comparator_deck(name, header, netlist_path, drawn_path, ports, trip_bias_ports, cells,
                      ramps, step, guess):
     lines = _deck_head(f"Comparator trip points, {name}", header, netlist_path, drawn_path)
-    # The read gate rises just after the operating point: with it high from the start, the
-    # operating point of the comparator with its eight-stage delay failed at ss.
+    # The read gate rises over 50 ps just after the operating point. With it high from the
+    # start the operating point failed at ss, and a 10 ps edge stopped ff on a time step.
     lines += [f"vstrobe strobe 0 {STROBE_LEVEL}",
-              f"vgate gate 0 pwl(0 0 {GATE_RISE:.3e} 0 {2 * GATE_RISE:.3e} {{vdd}})"]
+              f"vgate gate 0 pwl(0 0 {GATE_RISE:.3e} 0 {6 * GATE_RISE:.3e} {{vdd}})"]
     if trip_bias_ports is not None:
         nodes = {**_code_nodes("tcode", TRIP_CODE, 5), "vtrip": "vtrip", "vdd": "vdd", "vss": "0"}
         lines.append(f"xtrip {connect(trip_bias_ports, nodes, TRIP_BIAS)} {TRIP_BIAS}")

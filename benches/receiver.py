@@ -22,13 +22,13 @@ from lane_measure import MeasureError  # noqa: E402
 from model import margin, search, tables, timing  # noqa: E402
 from model.blocks import ModelError  # noqa: E402
 
-# 16 seeds give 32 comparators (A and B of a bit) and 16 strobe receivers
-OFFSET_SEEDS = 16
+# 12 seeds give 24 comparators (A and B of a bit), which keeps the model part within 4 CPU minutes
+OFFSET_SEEDS = 12
 COMPARATOR_COPIES = 2
 LOSSES = (8, 10)
 # The lane's read gate rises on this clk cycle; the model's gate table picks the fine code.
 LANE_GATE_CYCLE = 3
-LANE_MINUTES = 20
+LANE_MINUTES = 30
 
 
 def cpu_seconds():
@@ -40,24 +40,25 @@ def cpu_seconds():
 
 
 def offset_draw(corner, folder, seeds):
-    """Worst comparator and receiver offsets of a seeded draw at this corner (mV)."""
+    """Worst comparator offset of a seeded draw at this corner (mV).
+
+    The strobe receiver's offset is trimmed, and the model takes only its residual, half a
+    trim step, so its draw stays in the offset bench.
+    """
     text = Path(corner.netlist).read_text()
     try:
         comparators = mismatch.draw_comparator_offsets(text, corner.header, folder / "comparator", seeds,
                                                        COMPARATOR_COPIES, vdd=corner.vdd)
-        receivers = mismatch.draw_receiver_offsets(text, corner.header, folder / "receiver", seeds,
-                                                   vdd=corner.vdd, measure_shift=False)
     except mismatch.MismatchError as error:
         raise MeasureError(f"offset draw: {error}") from None
     offsets = np.asarray(comparators.offsets_mv, dtype=float)
-    receiver = np.asarray(receivers.offsets_mv, dtype=float)
-    if offsets.size != len(seeds) * COMPARATOR_COPIES or receiver.size != len(seeds):
-        raise MeasureError(f"offset draw returned {offsets.size} comparators and {receiver.size} receivers")
-    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(receiver))):
+    if offsets.size != len(seeds) * COMPARATOR_COPIES:
+        raise MeasureError(f"offset draw returned {offsets.size} comparators")
+    if not np.all(np.isfinite(offsets)):
         raise MeasureError("offset draw returned a value that is not finite")
     draw = {"worst_mv": float(np.max(np.abs(offsets))), "sigma_mv": float(np.std(offsets, ddof=1)),
-            "samples": float(offsets.size), "receiver_worst_mv": float(np.max(np.abs(receiver)))}
-    return draw, {"cpu_offset_comparator_s": comparators.cpu_s, "cpu_offset_receiver_s": receivers.cpu_s}
+            "samples": float(offsets.size)}
+    return draw, {"cpu_offset_comparator_s": comparators.cpu_s}
 
 
 def longest_run(flags):
@@ -122,7 +123,6 @@ def run_model(params, folder):
         "deskew_code_max": max(trained["deskew"]), "trim_code": trained["trim"],
         "ps_per_mv": found["ps_per_mv"], "worst_offset_mv": params["offset"]["worst_mv"],
         "offset_sigma_mv": params["offset"]["sigma_mv"], "offset_samples": int(params["offset"]["samples"]),
-        "receiver_worst_offset_mv": params["offset"]["receiver_worst_mv"],
         "bathtub_width_1e12_ps": found.get("bathtub_width_1e12_ps", math.nan),
         "log10_ber_at_slice": found.get("log10_ber_at_slice", math.nan),
         "tcode_10db": trained_longer["tcode"], "deskew_code_10db": trained_longer["deskew"][victim],

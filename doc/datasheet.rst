@@ -1,8 +1,8 @@
 Umari read-data receiver: datasheet
 ===================================
 
-First cut, pre-layout. Every figure names the bench that made it and comes from the transistor
-schematics unless it says otherwise. Block figures are from the block benches in
+Pre-layout. Every figure names the bench that made it and comes from the transistor
+schematics unless it says otherwise; margins are model estimates. Block figures are from the block benches in
 ``benches/blocks/`` (run with ``benches/blocksim.tcl``), which drive each cell through real
 edges and load it with its next stage. Lane figures are from the ``lane`` bench.
 
@@ -124,19 +124,25 @@ Blocks
    * - Cell
      - Per byte
      - Devices
-     - Key figures at tt (block bench)
+     - Key figures at tt (block bench, or the model bench's characterisation by hand)
    * - ``termination``
      - 10
      - 1 PMOS, 2 R
      - 50 ohm at the pad at the static data level
    * - ``comparator``
      - 16
-     - 53
-     - Trip point -39.7 mV, gain 4.4, pin-to-out 116 / 124 ps (rise / fall), 91 uA
+     - 70
+     - Trip point -36.2 mV at ``tcode`` 16, gain 4.1, strobe low-pass 68 ps, pin to ``out``
+       151 / 156 ps (rise / fall) on the channel's own edge slope
+   * - ``trip_bias``
+     - 1
+     - 59
+     - ``tcode`` 0 to 31 moves the trip point from -80.8 to -0.9 mV, monotonic, in steps of
+       1.81 to 2.87 mV, 250 fF on ``vtrip``
    * - ``strobe_receiver``
      - 1
-     - 79
-     - Trim step 2.6 mV, range -42 to +39 mV, duty 49.8 %, 673 uA
+     - 81
+     - Trim step 2.58 mV, -41.5 to +38.5 mV, duty 49.7 %, 697 uA, bias from a replica load unit
    * - ``gate_delay``
      - 1
      - 99
@@ -157,8 +163,9 @@ Blocks
 Strobe path
 -----------
 
-Delays from the strobe receiver's input crossing, stage by stage, at deskew code 0, from the
-block benches.
+Delays from the strobe pair's crossing at the strobe terminations' ``rx``, stage by stage, at
+deskew code 0, from the ``model`` bench's characterisation by hand (steady 4 GHz strobe after
+8 UI, each stage loaded as in the lane).
 
 .. list-table::
    :header-rows: 1
@@ -167,36 +174,98 @@ block benches.
      - tt (ps)
      - ss (ps)
      - ff (ps)
-   * - ``strobe_receiver``, inputs to ``sl``
-     - 21.8
-     - 34.5
-     - 18.0
-   * - ``gate_delay``, ``sl`` to the far end of the byte wire
-     - 36.8
-     - 50.7
-     - 28.2
-   * - ``deskew`` at code 0, from the far end of the byte wire
-     - 120.5
-     - 167.1
-     - 90.9
-   * - ``deskew`` step, least and largest
-     - 2.38, 3.18
-     - 3.38, 4.83
-     - 1.47, 2.03
-   * - ``deskew`` range, code 0 to 31
-     - 84.2
-     - 118.6
-     - 54.8
+   * - ``strobe_receiver``, crossing to ``sl`` (rise, fall)
+     - 20.8, 20.5
+     - 26.7, 24.7
+     - 18.5, 18.6
+   * - ``gate_delay``, ``sl`` to ``sl_delayed``
+     - 24.0
+     - 32.4
+     - 19.7
+   * - Byte wire to the victim's deskew input
+     - 9.4
+     - 13.2
+     - 6.4
+   * - ``deskew`` at codes 0, 16 and 31 (rising)
+     - 103.7, 147.2, 188.0
+     - 140.8, 204.4, 264.1
+     - 80.3, 108.6, 135.2
+   * - Whole path at code 0, ``rx`` to ``sl_copy``
+     - 157.0
+     - 210.1
+     - 124.6
    * - Steering XNOR break from ``sl_copy``
-     - 12.5
-     - 17.1
-     - 9.8
+     - 15.5
+     - 19.9
+     - 11.9
 
-The data path is matched to it at tt: comparator to ``out`` is 116 to 124 ps, of which the
-four-inverter matched delay is 90 to 96 ps, then the transmission gate (4.3 ps) onto ``held``.
-The matched delay was set in the lane so that code 16 puts the slice in the middle of the gap
-at tt. The deskew figures come from its block bench, not from the sign-off ``deskew`` bench,
-which is not built yet. At ff the least step (1.47 ps) is below the specification's 1.5 ps.
+The data path is the comparator (pin to ``out``: 151 / 156 ps at tt, 218 / 235 ps at ss,
+109 / 112 ps at ff) and the transmission gate (2.8 ps at tt) onto ``held``. Its matched delay
+is eight minimum inverters, each loaded with 0.5 fF, so that a single bit after a long run
+passes it at ss, which three stages with 1.3 fF did not. The deskew figures are from the
+characterisation, not from the sign-off ``deskew`` bench, which is not built yet.
+
+Trip point and slice over corners
+---------------------------------
+
+The ``model`` bench trains ``tcode`` so that the trip point sits at the middle of the two equal
+states (taken from the model's waveforms with crosstalk), and the deskew code so that the slice
+is centred in the gap. By hand, with the landed cells and a draw of 24 comparators at each
+corner (the margins are model estimates with the assumptions of the Results):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``tcode``
+     - Trip less middle (mV)
+     - Deskew code
+     - Margin (ps, estimate)
+   * - tt
+     - 15
+     - -0.19
+     - 18
+     - 0.60
+   * - ss
+     - 24
+     - 0.73
+     - 15
+     - -0.96
+   * - ff
+     - 15
+     - 0.09
+     - 21
+     - 6.43
+   * - ss, 0 C
+     - 12
+     - -0.89
+     - 14
+     - -2.48
+   * - ff, 105 C, 0.665 V
+     - 25
+     - -0.69
+     - 19
+     - 3.19
+   * - ss, fast passives (0.8, 0.85)
+     - 28
+     - 0.70
+     - 21
+     - -0.91
+   * - ff, slow passives (1.2, 1.15)
+     - 12
+     - -0.94
+     - 12
+     - 2.24
+
+``make temperature`` trains ``tcode`` at 0 C and runs it at 105 C, and the other way round, at
+the tt process. The trip point moves by -24.6 and +22.9 mV and ends 30.3 and 27.9 mV from the
+middle there, far outside the 4 mV asked: ``trip_bias`` carries no temperature slope yet, so
+the code must be trained again after the part has warmed (DR16 is open). The crossed corners
+ran once outside CI.
+
+The equal states are not the whole story at ss. A single 1 after a run of 0s reaches only about
+-12 mV of pin less filtered strobe there, and the transistor comparator needs more overdrive
+than the model's trip point leaves it, so the lane loses such bits at ss on the model's codes.
 
 Lane
 ----
@@ -206,10 +275,12 @@ PRBS7 bits from the all-ones state, 4 UI toggling postamble, 6 UI static postamb
 bench DRAM through the 8 dB channel into the byte. DQ1 is the victim and is complete. Its
 neighbours DQ0 and DQ2 switch their own seeded patterns through the coupled channel, and the
 other five are driven at their pads. The other seven bits keep their terminations, comparator
-pairs and deskew cells as loads. Codes are fixed until the logic trains them: deskew code 16,
-gate fine code 3 and strobe trim 16. The demux nibbles are compared with the bits sent at the
-latency that the gate sets: nibble k is read at the victim's strobe-copy edge 4k+5 after the
-gate rises, and data starts at nibble 2.
+pairs and deskew cells as loads. The bench first runs the ``model`` bench's block simulations
+and model at its corner and takes the model's own centring codes (``tcode``, deskew, trim and
+the gate's fine code) until the logic trains them. ``trip_bias`` starts from its operating
+point at that code. The demux nibbles are compared with the bits sent at the latency that the
+gate sets: nibble k is read at the victim's strobe-copy edge 4k+5 after the gate rises, and
+data starts at nibble 2.
 
 .. list-table::
    :header-rows: 1
@@ -217,29 +288,52 @@ gate rises, and data starts at nibble 2.
    * - Figure
      - tt
      - ss
-     - ff
+   * - Codes (``tcode``, deskew, trim, gate fine)
+     - 15, 18, 16, 4
+     - 24, 15, 16, 4
    * - Bit errors in 128 PRBS7 bits
      - 0
-     - 10
-     - 0
+     - see below
    * - Time gap at ``held`` (ps)
-     - 48.0
+     - 56.6
      - not measurable
-     - 53.6
-   * - Latest change, earliest departure from the slice (ps)
-     - -22.8, +25.2
+   * - Latest change, earliest departure from the strobe-copy edge (ps)
+     - -12.9, +43.7
      -
-     - -21.4, +32.2
-   * - Energy, victim bit and an eighth of the strobe path (fJ/bit)
-     - 38.4
-     - 29.5
-     - 50.7
-   * - CPU seconds of the run
-     - 688 to 792
-     - 738 to 766
-     - 832 to 833
+   * - Model's prediction of the same (ps)
+     - -10.1, +40.9 (gap 51.1, 9.8 % low)
+     -
+   * - Energy, victim bit and an eighth of the strobe path and ``trip_bias`` (fJ/bit)
+     - 37.9
+     -
+   * - CPU seconds, model part and lane
+     - 183, 640
+     -
 
-These are from the transistor schematics in ngspice (``lane`` bench under ``signoff run``, and
-``make lane`` for the tt eye). 128 bits prove no low error rate, and the simulator's devices
-are noiseless. At ss the codes chosen at tt put the slice outside the gap, which training is
-meant to correct.
+These are from ``benches/receiver.py lane`` by hand on the landed cells. 128 bits prove no low
+error rate, and the simulator's devices are noiseless. At ss no design tried so far carries the
+burst on the model's codes: with earlier versions of the cells the lane made 5 to 68 errors, all
+on single 1s after 0s that the comparator never answered, while tcode 18 with deskew 15 chosen
+by hand gave 0 errors. The model's trip point at ss is too high for those bits because the model
+has no comparator inertia, and the sign-off run of the landed cells at ss records what they do.
+The eye at ``held`` at tt is in ``doc/eye_held_tt.png``.
+
+Model and offset
+----------------
+
+The model (``model/``) superposes the channel's edge responses with the lane's terminations,
+low-passes the strobes as the comparators do, and times every bit's change crossing and
+no-change departure against the trip point with the comparator's delay taken from its block
+simulation at the input's own slope. It moves the trip point by the worst offset of its own
+draw for both crossings and departures, and adds 5 ps of residual skew, half a trim step of
+strobe-receiver residual and 1 ps rms Gaussian jitter. At ss it gives a deterministic gap of
+45.1 ps, 24.1 ps after 14.6 mV of offset (1.44 ps per mV) and a margin of -0.96 ps at an
+estimated 1e-12, against 7.5 ps asked (``doc/bathtub_ss.png``, ``receiver.py model`` by hand).
+The trip point against the window middle over the corners is in ``doc/trip_window.png``.
+
+The ``offset`` bench draws 32 fixed seeds at tt, comparators A and B of a bit at each (64
+samples), every unit device with its own 10 mV sigma threshold shift (``delvtrand``). By hand
+on the landed cells: worst 13.8 mV, sigma 5.3 mV, against the specification's 45 mV and the
+design target of 12 mV, which is missed. The strobe receiver's untrimmed worst is 31.2 mV of 32
+draws, inside its trim, with a worst split of 17.3 mV (11.7 ps) between ``sl`` and ``slb``. The
+bench took 358 CPU seconds.

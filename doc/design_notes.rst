@@ -46,6 +46,31 @@ Trip point against temperature
    at ff. This is open. The trip point is to be set from the model's waveforms at the slow
    corner, and the typical corner will then sit near -27 mV.
 
+Trip point moved by a code
+   The trip point is now moved by a byte-level code. ``trip_bias`` turns ``tcode`` into the bias
+   ``vtrip``, a PMOS binary DAC into a degenerated replica diode, and every comparator sinks
+   eight times the replica current through a 5 kohm resistor in series with its pin input, which
+   raises its trip point by about 5 mV per uA. The model bench trains the code at each corner.
+
+A temperature-compensated trip_bias that wandered in the lane
+   A second ``trip_bias`` added a PTAT current and an OTA-regulated reference to cancel the
+   comparator's -0.3 mV/K. On the model it held the trained code within 0.4 mV from 0 to
+   105 C, and the trained ``tcode`` was 16 to 20 at every corner. In the lane it lost 12 bits
+   at tt: started from its operating point with ``uic``, its slow internal loop did not come
+   back to that point within the burst, and ``vtrip`` wandered from 0.32 to 0.39 V, which moved
+   every trip point. Alone, from the same initial conditions, it rang between 0.37 and 0.40 V
+   for 20 ns. The first ``trip_bias`` was restored, and the temperature slope is open again.
+
+A lone bit swallowed by the matched delay
+   At ss the lane missed every single 1 after a run of 0s (bits 14, 42, 77 of the burst),
+   whatever the trip code from 22 to 30. A playback of the lane's own ``rx`` and strobe into one
+   comparator showed the amplifier and the NAND answering, but the matched delay's second stage
+   reaching only 0.42 V before the pulse ended: three minimum inverters, each loaded with
+   1.3 fF, filter anything much shorter than a UI at ss. The matched delay is now eight minimum
+   stages with 0.5 fF each. It passes the lone bit in the same playback and is about 20 ps
+   longer at tt, which also moves the trained deskew code of an unskewed bit from 8 or 9 up to
+   the middle of its range.
+
 Strobe receiver
 ---------------
 
@@ -69,6 +94,21 @@ Split of sl and slb under mismatch
    ``slb`` trip points, from the single-device mirror amplifiers, which the trim cannot
    remove. The deskew takes ``sl_delayed`` alone, so only ``rclk`` and the dummy route see
    ``slb``. This is open until the offset bench runs.
+
+Stuck at the slow corner with fast passives
+   Run at ss with ``res_scale`` 0.8 and ``cap_scale`` 0.85 (a crossed corner), ``sl`` moved only
+   between 0.01 and 0.31 V on the block bench's 4 GHz strobe. The 15k bias resistor gave about
+   25 % more tail current while the gate-grounded PMOS loads were at their weakest, so the first
+   stage sat at 0.255 V with a gain of 0.33. The tail, OTA and trim currents are now mirrored
+   from a replica of one load unit into a 2-fin NMOS diode, so the first stage's common mode is
+   set by ratio (0.43 to 0.48 V at the seven corners) and ``sl`` swings fully at each of them.
+
+Lopsided trim with slow passives
+   At ff with ``res_scale`` 1.2 and ``cap_scale`` 1.15 the trim reached only -35.6 and
+   +25.5 mV at codes 0 and 31, because the trim's own 75k resistor set its step and the first
+   stage sat at 0.574 V. The trim reference is now a second replica unit into a 12-fin diode,
+   and the trim covers -44.7 to +41.8 mV there, and at least 33 mV either side of code 16 at
+   every corner.
 
 Gate delay
 ----------
@@ -203,3 +243,81 @@ A finished deskew that failed the slow corner
    the victim's strobe copy made only 138 edges after the gate and the bench stopped, so the
    ``prbs_bits`` row had no value at ss. The earlier cell was kept for this landing and the
    reworked one waits until the slow corner's missing edges are understood.
+
+vtrip from a power-up
+   ``vtrip`` is a high-impedance bias on a 250 fF decoupling capacitor, so from the lane's
+   power-up from zero it would not settle within the burst. The lane bench runs an operating
+   point of ``trip_bias`` at the lane's code first and starts ``vtrip`` and the cell's nodes
+   there with ``.ic``. During the burst ``vtrip`` at the victim moves by 1.3 mV (tt, 128 bits).
+
+Slow corner on the model's codes
+   With the model's codes at ss (tcode 30, deskew 8, trim 17) the lane made 15 errors in 128
+   bits, and 5 and 10 at tcodes 22 and 26: every single 1 after 0s was lost (see the comparator
+   note on the matched delay). With the eight-stage matched delay, tcode 18 and deskew 15 gave
+   0 errors in 128 bits at ss, by hand outside the sign-off run.
+
+Model
+-----
+
+Gap 35 % wider than the lane
+   The first model put the latest change 8.4 ps early and the earliest departure 8.9 ps late
+   against the transistor lane at tt, a gap of 67.0 ps against 49.7 ps. The waveforms at
+   ``rx`` and the strobe path agreed within 2 mV and 2 ps, so the difference was the
+   comparator's delay, which had been measured on the wrong comparator (the one the steering
+   had already taken off ``held``), with a pin edge twice as steep as the channel's, and added
+   to departures at mid-rail instead of where the output leaves its rail. The characterisation
+   now times changes on the connected comparator with the channel's own edge slope and with a
+   70 ps edge, and the model takes each crossing's delay from these two points at the input's
+   slope, and each departure's from the leave delay. At tt the model then predicts the lane's
+   gap within 4.3 % and its sampling margin within 1.7 %.
+
+No inertia
+   The model answers any crossing of the trip point, however brief, so at ss it predicted no
+   errors where the lane lost every single 1 after 0s. The comparator's response to short,
+   small excursions is not in the model yet.
+
+Offset draw
+-----------
+
+Operating point at the slow corner
+   The undrawn comparator's operating point failed at ss (``DC solution failed``) with the
+   comparator and ``trip_bias`` together, and again once the matched delay had eight stages. A
+   1 Tohm ``rshunt`` fixed the first. For the second the read gate now rises 10 ps after the
+   operating point, which is taken with the NAND forced high, and the ramps start 400 ps later
+   so that the delay chain has settled.
+
+Margin at the slow corner
+   The margin row asks for 7.5 ps at ss from the model with the worst offset of the bench's own
+   draw. Three designs were run through the ``model`` bench at ss by hand, each with its own
+   offset draw of 32 comparators:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Attempt
+        - Change
+        - Gap, after offset
+        - Margin
+      * - 1
+        - ``trip_bias`` and ``vtrip`` with the first matched delay
+        - 34.6 ps, 20.2 ps
+        - -2.91 ps
+      * - 2
+        - matched delay of eight light stages
+        - 45.0 ps, 24.1 ps
+        - -0.95 ps
+      * - 3
+        - ``trip_bias`` with a PTAT current that cancels the comparator's slope
+        - 44.5 ps, 27.4 ps
+        - 0.70 ps
+
+   Attempt 3's ``trip_bias`` was withdrawn because it wandered in the lane (see the comparator
+   notes), so the landed cells are those of attempt 2, which give -0.96 ps at ss with the
+   bench's own draw of 24 comparators. The gap loses 1.4 to 1.5 ps per mV of offset at ss. On the parameters of attempt 2 the
+   model ranks the levers as unit arrays four times larger (+5.6 ps), twice larger (+3.3 ps),
+   a strobe low-pass twice as long (+1.4 ps) and 1.5 times as long (+0.8 ps), with the trip
+   point already centred (0 ps). Even the best lever leaves the margin near 6 ps, so the row
+   stays open with 0.70 ps as its best figure. The deterministic gap of 45 ps at ss is what
+   must grow, and the model still lacks the comparator's inertia, which makes its ss figures
+   optimistic.
+

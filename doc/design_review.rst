@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it. They worked
 concrete cases through it by reading and arithmetic, and the plan was fixed for every finding.
 A second reading of the plan and the specification added R1 to R4, all in the logic. No limit
-was eased for any of them.
+was eased for any of them. The first transistor cut was then read against its own runs, and
+DR9 to DR16 came from that reading and a review of the amended plan.
 
 The last column says which test or run covers the case today. A case whose part is not built
 yet is also listed in ``signoff/pending``, and the part's rule is written there so that it is
@@ -28,8 +29,9 @@ built in.
        equal states, input and load devices of at least eight separately drawn units, first
        stage gain of 3 or more, design target 12 mV worst; the model moves the trip point for
        crossings and departures alike.
-     - Not built yet: the ``offset`` bench and the ``model`` bench's margin row. The
-       comparator's units and low-pass are in the schematic.
+     - The ``offset`` bench (64 comparators at tt, every unit device drawn on its own):
+       13.8 mV worst by hand. The ``model`` bench's margin row at ss, unmet (see DR14). A
+       model test in which 45 mV of offset closes the gap.
    * - DR2
      - The strobe receiver's offset moves the rising and falling crossings of ``sl`` in
        opposite directions and splits the even-bit and odd-bit slices by 14 to 21 ps, which one
@@ -37,8 +39,9 @@ built in.
      - high
      - Unit-device arrays in the strobe receiver, a 5-bit offset trim over about +-40 mV,
        ``strobe_trainer`` before the deskew, residual in the model.
-     - Trim built into ``strobe_receiver`` and held at code 16 in the lane. Not built yet:
-       the ``offset`` bench's receiver figure, ``strobe_trainer``, the model term.
+     - The ``offset`` bench prints the receiver's untrimmed worst (31.2 mV of 32 by hand,
+       inside the trim's reach) and its even/odd split. The model carries the residual, half a
+       trim step. Not built yet: ``strobe_trainer`` (the model's own trim search stands in).
    * - DR3
      - A single switched-capacitor node driven at 4 GHz cannot swing fully, so the deskew
        range compresses to 35 to 42 ps and the steps fall below 1.5 ps from about code 10,
@@ -54,9 +57,9 @@ built in.
      - high
      - A matched delay after each comparator's NAND, the strobe path budgeted stage by stage,
        trained codes within 12 to 20 at the slow corner.
-     - The ``lane`` run at typical with code 16 (``gap_ps``, ``latest_change_ps``,
-       ``earliest_departure_ps``). Not built yet: trained codes from the ``model`` bench, the
-       slow corner with doubled wires.
+     - The ``model`` bench prints the centring codes at every corner (12 to 21 by hand at tt, ss,
+       ff and the crossed corners), and the ``lane`` runs on
+       them. Not built yet: the slow corner with doubled wires.
    * - DR5
      - The deskew window is nearly as wide as the code range, so a bit 4 codes off centre
        touched an end and was flagged by the rule "flag a window that touches an end".
@@ -88,6 +91,76 @@ built in.
      - Only the victim bit is complete; the other seven keep terminations, comparator pairs
        and deskew cells as loads; ``minutes`` set on the lane bench; lane runs first in CI.
      - CPU seconds printed by every ``lane`` run and recorded in the README.
+   * - DR9
+     - The trip point built in by device ratio drifted from -33.7 mV at ff to -59.5 mV at ss
+       (about -0.25 mV/K), next to the slow corner's equal-low state, and the lane made 10
+       errors in 128 bits at ss.
+     - high
+     - ``trip_bias`` and ``vtrip``: a byte-level 5-bit code moves every comparator's trip point,
+       and the model bench trains it at each corner from block simulations at that corner.
+     - ``model`` bench at every corner (``trip_mv``, ``window_middle_mv``, ``trip_error_mv``,
+       ``tcode``); block bench ``benches/blocks/trip_bias.sp``; crossed-corner runs of
+       ``make crossed``.
+       By hand at the three corners and the four crossed ones, the model's trip code lands on
+       12 to 28 and puts the trip point within 1 mV of the middle of the equal states. At ss
+       that middle is above what a single 1 after 0s reaches in the transistor comparator, so
+       the lane still loses bits there (the model has no comparator inertia, listed in
+       ``signoff/pending``).
+   * - DR10
+     - The strobe copy's first half-periods are narrow, and at ss with doubled wires one is
+       lost.
+     - high
+     - Every stage passes the narrowest first half-period at full swing, or the dividers leave
+       reset inside the toggling preamble.
+     - Not built yet. Listed in ``signoff/pending`` (``prbs_wire2x``).
+   * - DR11
+     - ``rclk`` rose 60.5 ps before the next change of ``q`` at tt.
+     - medium
+     - ``rclk`` placed near the middle of the ``q`` window over codes 0 to 31.
+     - Not built yet.
+   * - DR12
+     - Data path and strobe path spread differently over corners, so an unskewed bit's
+       deskew code could leave the 8 to 24 band at a crossed corner.
+     - medium
+     - The model prints the centring code at every corner; the data path's matched delay was
+       lengthened so that the band holds.
+     - The matched delay was lengthened by about 20 ps at tt with eight light inverter stages,
+       not the deskew's RC stage, which would filter a single bit as the old chain did. The
+       ``model`` bench's centring code of an unskewed bit, by hand: 18 at tt, 15 at ss, 21 at ff,
+       14 at ss 0 C, 19 at ff 105 C 0.665 V, 21 at ss with fast passives, 12 at ff with slow
+       passives, all inside 8 to 24.
+   * - DR13
+     - The trip trainer tests skewed bits at deskew code 16, so one bit skewed by 30 ps stops
+       training.
+     - high
+     - Train ``tcode`` on a majority at code 16, then again on every bit at the trained deskew
+       codes. The model's search follows that order.
+     - Not built yet (logic). The model's search runs in that order.
+   * - DR14
+     - The measured gap cannot carry the margin row after the worst offset.
+     - high
+     - The model measures the gap's sensitivity to offset at ss and ranks the levers, which
+       are applied until the row is met or three recorded attempts show it out of reach.
+     - ``model`` bench at ss (``margin_ps``, ``ps_per_mv``).
+       Unmet: 0.70 ps at ss after three recorded attempts (-2.91, -0.95, 0.70 ps), with
+       1.52 ps of gap lost per mV of offset. The model's best lever, unit arrays four times
+       larger, adds 5.6 ps. Listed in ``signoff/pending``.
+   * - DR15
+     - High deskew codes lose the first preamble edge at ss.
+     - high
+     - The deskew passes the narrowest first half-period at codes 0 and 31 at ss with doubled
+       wires, or the dividers leave reset later.
+     - Not built yet (``deskew`` bench). Listed in ``signoff/pending``.
+   * - DR16
+     - ``tcode`` is trained once, and a trip point with the comparator's own temperature slope
+       ends 8 mV from the equal-low state after moving from 25 C to 105 C.
+     - high
+     - ``vtrip`` is to carry a temperature slope that cancels the comparator's.
+     - ``make temperature`` (trains at one end of 0 to 105 C and runs at the other on the
+       model), recorded in the datasheet.
+       Unmet: trained at 0 C and run at 105 C the trip point moves -24.6 mV, and +22.9 mV the
+       other way (tt process). A PTAT ``trip_bias`` held it within 0.4 mV on the model but
+       wandered in the lane and was withdrawn. Listed in ``signoff/pending``.
    * - R1
      - Each burst writes an odd number of FIFO entries. A 16-bit burst makes 28 strobe edges
        with the gate high, so ``rclk`` writes 7 entries (the demux's reset contents, two

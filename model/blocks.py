@@ -49,7 +49,7 @@ SCHEMA = {
         "gate_code0_ps": float,
     },
     "steering": {"tg_delay_ps": float, "break_ps": float},
-    "offset": {"worst_mv": float, "sigma_mv": float, "samples": float, "receiver_worst_mv": float},
+    "offset": {"worst_mv": float, "sigma_mv": float, "samples": float},
 }
 
 POSITIVE = {
@@ -61,7 +61,7 @@ NOT_NEGATIVE = {
     "comparator.departure_mv", "comparator.strobe_route_ps", "strobe_path.receiver_rise_ps",
     "strobe_path.receiver_fall_ps", "strobe_path.gate_delay_ps", "strobe_path.byte_wire_ps",
     "strobe_path.ps_per_mv", "strobe_path.gate_code0_ps", "steering.tg_delay_ps",
-    "steering.break_ps", "offset.worst_mv", "offset.sigma_mv", "offset.receiver_worst_mv",
+    "steering.break_ps", "offset.worst_mv", "offset.sigma_mv",
 }
 
 

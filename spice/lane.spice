@@ -3,11 +3,11 @@
 * dq1 is the victim bit, the others are loads
 .subckt lane pad_dq0 pad_dq1 pad_dq2 pad_dq3 pad_dq4 pad_dq5 pad_dq6 pad_dq7 pad_st pad_sc
 + gate_in fine0 fine1 fine2 trim0 trim1 trim2 trim3 trim4 tcode0 tcode1 tcode2 tcode3 tcode4
-+ code0 code1 code2 code3 code4 q0 q1 q2 q3 rclk odt_n vddq vdd_bit vdd_strobe vdd_rest vss
++ code0 code1 code2 code3 code4 q0 q1 q2 q3 rclk odt_n vddq vdd_bit vdd_strobe vdd_rest vdd_trip vss
 
 * strobe path at the middle of the byte
 Xstrobe pad_st pad_sc wt4 wc5 trim0 trim1 trim2 trim3 trim4 gate_in fine0 fine1 fine2
-+ tcode0 tcode1 tcode2 tcode3 tcode4 ws_mid wsb_mid wg_mid rclk wv_mid odt_n vddq vdd_strobe vss
++ tcode0 tcode1 tcode2 tcode3 tcode4 ws_mid wsb_mid wg_mid rclk wv_mid odt_n vddq vdd_strobe vdd_trip vss
 + strobe_path
 
 * strobe_t route from tap 4 to both ends

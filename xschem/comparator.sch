@@ -4,10 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {Ntrip0 to Ntrip7 sink eight times the trip_bias replica current through Rpin, so the trip point rises 5 mV per uA} -700 -1200 0 0 0.2 0.2 {}
-T {With no trip current the trip point is -0.314 mV/K times the absolute temperature, -93 mV at 25 C, at every corner} -700 -1170 0 0 0.2 0.2 {}
-T {trip_bias cancels that slope with a PTAT current, and code 16 puts the trip point near -40 mV of pin less strobe} -700 -1140 0 0 0.2 0.2 {}
-T {Ncascode0 to Ncascode7 keep the pin swing off vtrip} -700 -1110 0 0 0.2 0.2 {}
+T {Code 16 of trip_bias puts the trip point near -40 mV of pin less strobe} -700 -1200 0 0 0.2 0.2 {}
+T {The trip units sink a current mirrored from trip_bias through Rpin, which raises the trip point by 5 mV per uA} -700 -1170 0 0 0.2 0.2 {}
+T {With no trip current the trip point is near -93 mV at 25 C: each extra strobe unit moves it about +8 mV} -700 -1140 0 0 0.2 0.2 {}
 C {ipin.sym} -900 -700 0 0 {name=p1 lab=pin}
 C {ipin.sym} -900 -640 0 0 {name=p2 lab=strobe}
 C {ipin.sym} -900 -580 0 0 {name=p3 lab=gate}
@@ -218,278 +217,182 @@ C {lab_pin.sym} 1080 850 0 0 {name=l138 lab=pin_gate}
 C {lab_pin.sym} 1120 880 0 0 {name=l139 lab=tail}
 C {lab_pin.sym} 1120 850 0 0 {name=l140 lab=vss}
 T {1 fin: pin unit} 1060 890 0 0 0.15 0.15 {}
-C {devices/nfet.sym} -700 1150 0 0 {name=Nin_pin10 model=nmos_lvt l=21n nfin=1}
-C {lab_pin.sym} -680 1120 0 0 {name=l141 lab=amp}
-C {lab_pin.sym} -720 1150 0 0 {name=l142 lab=pin_gate}
+C {devices/nfet.sym} -700 1150 0 0 {name=Nin_strobe0 model=nmos_lvt l=21n nfin=1}
+C {lab_pin.sym} -680 1120 0 0 {name=l141 lab=amp_strobe}
+C {lab_pin.sym} -720 1150 0 0 {name=l142 lab=strobe_filtered}
 C {lab_pin.sym} -680 1180 0 0 {name=l143 lab=tail}
 C {lab_pin.sym} -680 1150 0 0 {name=l144 lab=vss}
-T {1 fin: pin unit} -740 1190 0 0 0.15 0.15 {}
-C {devices/nfet.sym} -500 1150 0 0 {name=Nin_pin11 model=nmos_lvt l=21n nfin=1}
-C {lab_pin.sym} -480 1120 0 0 {name=l145 lab=amp}
-C {lab_pin.sym} -520 1150 0 0 {name=l146 lab=pin_gate}
+T {1 fin: strobe unit} -740 1190 0 0 0.15 0.15 {}
+C {devices/nfet.sym} -500 1150 0 0 {name=Nin_strobe1 model=nmos_lvt l=21n nfin=1}
+C {lab_pin.sym} -480 1120 0 0 {name=l145 lab=amp_strobe}
+C {lab_pin.sym} -520 1150 0 0 {name=l146 lab=strobe_filtered}
 C {lab_pin.sym} -480 1180 0 0 {name=l147 lab=tail}
 C {lab_pin.sym} -480 1150 0 0 {name=l148 lab=vss}
-T {1 fin: pin unit} -540 1190 0 0 0.15 0.15 {}
-C {devices/nfet.sym} -300 1150 0 0 {name=Nin_pin12 model=nmos_lvt l=21n nfin=1}
-C {lab_pin.sym} -280 1120 0 0 {name=l149 lab=amp}
-C {lab_pin.sym} -320 1150 0 0 {name=l150 lab=pin_gate}
+T {1 fin: strobe unit} -540 1190 0 0 0.15 0.15 {}
+C {devices/nfet.sym} -300 1150 0 0 {name=Nin_strobe2 model=nmos_lvt l=21n nfin=1}
+C {lab_pin.sym} -280 1120 0 0 {name=l149 lab=amp_strobe}
+C {lab_pin.sym} -320 1150 0 0 {name=l150 lab=strobe_filtered}
 C {lab_pin.sym} -280 1180 0 0 {name=l151 lab=tail}
 C {lab_pin.sym} -280 1150 0 0 {name=l152 lab=vss}
-T {1 fin: pin unit} -340 1190 0 0 0.15 0.15 {}
-C {devices/nfet.sym} -100 1150 0 0 {name=Nin_pin13 model=nmos_lvt l=21n nfin=1}
-C {lab_pin.sym} -80 1120 0 0 {name=l153 lab=amp}
-C {lab_pin.sym} -120 1150 0 0 {name=l154 lab=pin_gate}
+T {1 fin: strobe unit} -340 1190 0 0 0.15 0.15 {}
+C {devices/nfet.sym} -100 1150 0 0 {name=Nin_strobe3 model=nmos_lvt l=21n nfin=1}
+C {lab_pin.sym} -80 1120 0 0 {name=l153 lab=amp_strobe}
+C {lab_pin.sym} -120 1150 0 0 {name=l154 lab=strobe_filtered}
 C {lab_pin.sym} -80 1180 0 0 {name=l155 lab=tail}
 C {lab_pin.sym} -80 1150 0 0 {name=l156 lab=vss}
-T {1 fin: pin unit} -140 1190 0 0 0.15 0.15 {}
-C {devices/nfet.sym} 100 1150 0 0 {name=Nin_pin14 model=nmos_lvt l=21n nfin=1}
-C {lab_pin.sym} 120 1120 0 0 {name=l157 lab=amp}
-C {lab_pin.sym} 80 1150 0 0 {name=l158 lab=pin_gate}
+T {1 fin: strobe unit} -140 1190 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 100 1150 0 0 {name=Nin_strobe4 model=nmos_lvt l=21n nfin=1}
+C {lab_pin.sym} 120 1120 0 0 {name=l157 lab=amp_strobe}
+C {lab_pin.sym} 80 1150 0 0 {name=l158 lab=strobe_filtered}
 C {lab_pin.sym} 120 1180 0 0 {name=l159 lab=tail}
 C {lab_pin.sym} 120 1150 0 0 {name=l160 lab=vss}
-T {1 fin: pin unit} 60 1190 0 0 0.15 0.15 {}
-C {devices/nfet.sym} 300 1150 0 0 {name=Nin_pin15 model=nmos_lvt l=21n nfin=1}
-C {lab_pin.sym} 320 1120 0 0 {name=l161 lab=amp}
-C {lab_pin.sym} 280 1150 0 0 {name=l162 lab=pin_gate}
+T {1 fin: strobe unit} 60 1190 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 300 1150 0 0 {name=Nin_strobe5 model=nmos_lvt l=21n nfin=1}
+C {lab_pin.sym} 320 1120 0 0 {name=l161 lab=amp_strobe}
+C {lab_pin.sym} 280 1150 0 0 {name=l162 lab=strobe_filtered}
 C {lab_pin.sym} 320 1180 0 0 {name=l163 lab=tail}
 C {lab_pin.sym} 320 1150 0 0 {name=l164 lab=vss}
-T {1 fin: pin unit} 260 1190 0 0 0.15 0.15 {}
-C {devices/nfet.sym} 500 1150 0 0 {name=Nin_pin16 model=nmos_lvt l=21n nfin=1}
-C {lab_pin.sym} 520 1120 0 0 {name=l165 lab=amp}
-C {lab_pin.sym} 480 1150 0 0 {name=l166 lab=pin_gate}
-C {lab_pin.sym} 520 1180 0 0 {name=l167 lab=tail}
-C {lab_pin.sym} 520 1150 0 0 {name=l168 lab=vss}
-T {1 fin: pin unit} 460 1190 0 0 0.15 0.15 {}
-C {devices/nfet.sym} 700 1150 0 0 {name=Nin_pin17 model=nmos_lvt l=21n nfin=1}
-C {lab_pin.sym} 720 1120 0 0 {name=l169 lab=amp}
-C {lab_pin.sym} 680 1150 0 0 {name=l170 lab=pin_gate}
-C {lab_pin.sym} 720 1180 0 0 {name=l171 lab=tail}
-C {lab_pin.sym} 720 1150 0 0 {name=l172 lab=vss}
-T {1 fin: pin unit} 660 1190 0 0 0.15 0.15 {}
-C {devices/nfet.sym} 900 1150 0 0 {name=Nin_pin18 model=nmos_lvt l=21n nfin=1}
-C {lab_pin.sym} 920 1120 0 0 {name=l173 lab=amp}
-C {lab_pin.sym} 880 1150 0 0 {name=l174 lab=pin_gate}
-C {lab_pin.sym} 920 1180 0 0 {name=l175 lab=tail}
-C {lab_pin.sym} 920 1150 0 0 {name=l176 lab=vss}
-T {1 fin: pin unit} 860 1190 0 0 0.15 0.15 {}
-C {devices/nfet.sym} 1100 1150 0 0 {name=Nin_pin19 model=nmos_lvt l=21n nfin=1}
-C {lab_pin.sym} 1120 1120 0 0 {name=l177 lab=amp}
-C {lab_pin.sym} 1080 1150 0 0 {name=l178 lab=pin_gate}
-C {lab_pin.sym} 1120 1180 0 0 {name=l179 lab=tail}
-C {lab_pin.sym} 1120 1150 0 0 {name=l180 lab=vss}
-T {1 fin: pin unit} 1060 1190 0 0 0.15 0.15 {}
-C {devices/nfet.sym} -700 1450 0 0 {name=Nin_pin20 model=nmos_lvt l=21n nfin=1}
-C {lab_pin.sym} -680 1420 0 0 {name=l181 lab=amp}
-C {lab_pin.sym} -720 1450 0 0 {name=l182 lab=pin_gate}
-C {lab_pin.sym} -680 1480 0 0 {name=l183 lab=tail}
-C {lab_pin.sym} -680 1450 0 0 {name=l184 lab=vss}
-T {1 fin: pin unit} -740 1490 0 0 0.15 0.15 {}
-C {devices/nfet.sym} -500 1450 0 0 {name=Nin_pin21 model=nmos_lvt l=21n nfin=1}
-C {lab_pin.sym} -480 1420 0 0 {name=l185 lab=amp}
-C {lab_pin.sym} -520 1450 0 0 {name=l186 lab=pin_gate}
-C {lab_pin.sym} -480 1480 0 0 {name=l187 lab=tail}
-C {lab_pin.sym} -480 1450 0 0 {name=l188 lab=vss}
-T {1 fin: pin unit} -540 1490 0 0 0.15 0.15 {}
-C {devices/nfet.sym} -700 1750 0 0 {name=Nin_strobe0 model=nmos_lvt l=21n nfin=1}
-C {lab_pin.sym} -680 1720 0 0 {name=l189 lab=amp_strobe}
-C {lab_pin.sym} -720 1750 0 0 {name=l190 lab=strobe_filtered}
-C {lab_pin.sym} -680 1780 0 0 {name=l191 lab=tail}
-C {lab_pin.sym} -680 1750 0 0 {name=l192 lab=vss}
-T {1 fin: strobe unit} -740 1790 0 0 0.15 0.15 {}
-C {devices/nfet.sym} -500 1750 0 0 {name=Nin_strobe1 model=nmos_lvt l=21n nfin=1}
-C {lab_pin.sym} -480 1720 0 0 {name=l193 lab=amp_strobe}
-C {lab_pin.sym} -520 1750 0 0 {name=l194 lab=strobe_filtered}
-C {lab_pin.sym} -480 1780 0 0 {name=l195 lab=tail}
-C {lab_pin.sym} -480 1750 0 0 {name=l196 lab=vss}
-T {1 fin: strobe unit} -540 1790 0 0 0.15 0.15 {}
-C {devices/nfet.sym} -300 1750 0 0 {name=Nin_strobe2 model=nmos_lvt l=21n nfin=1}
-C {lab_pin.sym} -280 1720 0 0 {name=l197 lab=amp_strobe}
-C {lab_pin.sym} -320 1750 0 0 {name=l198 lab=strobe_filtered}
-C {lab_pin.sym} -280 1780 0 0 {name=l199 lab=tail}
-C {lab_pin.sym} -280 1750 0 0 {name=l200 lab=vss}
-T {1 fin: strobe unit} -340 1790 0 0 0.15 0.15 {}
-C {devices/nfet.sym} -100 1750 0 0 {name=Nin_strobe3 model=nmos_lvt l=21n nfin=1}
-C {lab_pin.sym} -80 1720 0 0 {name=l201 lab=amp_strobe}
-C {lab_pin.sym} -120 1750 0 0 {name=l202 lab=strobe_filtered}
-C {lab_pin.sym} -80 1780 0 0 {name=l203 lab=tail}
-C {lab_pin.sym} -80 1750 0 0 {name=l204 lab=vss}
-T {1 fin: strobe unit} -140 1790 0 0 0.15 0.15 {}
-C {devices/nfet.sym} 100 1750 0 0 {name=Nin_strobe4 model=nmos_lvt l=21n nfin=1}
-C {lab_pin.sym} 120 1720 0 0 {name=l205 lab=amp_strobe}
-C {lab_pin.sym} 80 1750 0 0 {name=l206 lab=strobe_filtered}
-C {lab_pin.sym} 120 1780 0 0 {name=l207 lab=tail}
-C {lab_pin.sym} 120 1750 0 0 {name=l208 lab=vss}
-T {1 fin: strobe unit} 60 1790 0 0 0.15 0.15 {}
-C {devices/nfet.sym} 300 1750 0 0 {name=Nin_strobe5 model=nmos_lvt l=21n nfin=1}
-C {lab_pin.sym} 320 1720 0 0 {name=l209 lab=amp_strobe}
-C {lab_pin.sym} 280 1750 0 0 {name=l210 lab=strobe_filtered}
-C {lab_pin.sym} 320 1780 0 0 {name=l211 lab=tail}
-C {lab_pin.sym} 320 1750 0 0 {name=l212 lab=vss}
-T {1 fin: strobe unit} 260 1790 0 0 0.15 0.15 {}
-C {devices/nfet.sym} 500 1750 0 0 {name=Nin_strobe6 model=nmos_lvt l=21n nfin=1}
-C {lab_pin.sym} 520 1720 0 0 {name=l213 lab=amp_strobe}
-C {lab_pin.sym} 480 1750 0 0 {name=l214 lab=strobe_filtered}
-C {lab_pin.sym} 520 1780 0 0 {name=l215 lab=tail}
-C {lab_pin.sym} 520 1750 0 0 {name=l216 lab=vss}
-T {1 fin: strobe unit} 460 1790 0 0 0.15 0.15 {}
-C {devices/nfet.sym} 700 1750 0 0 {name=Nin_strobe7 model=nmos_lvt l=21n nfin=1}
-C {lab_pin.sym} 720 1720 0 0 {name=l217 lab=amp_strobe}
-C {lab_pin.sym} 680 1750 0 0 {name=l218 lab=strobe_filtered}
-C {lab_pin.sym} 720 1780 0 0 {name=l219 lab=tail}
-C {lab_pin.sym} 720 1750 0 0 {name=l220 lab=vss}
-T {1 fin: strobe unit} 660 1790 0 0 0.15 0.15 {}
-C {devices/nfet.sym} 900 1750 0 0 {name=Nin_strobe8 model=nmos_lvt l=21n nfin=1}
-C {lab_pin.sym} 920 1720 0 0 {name=l221 lab=amp_strobe}
-C {lab_pin.sym} 880 1750 0 0 {name=l222 lab=strobe_filtered}
-C {lab_pin.sym} 920 1780 0 0 {name=l223 lab=tail}
-C {lab_pin.sym} 920 1750 0 0 {name=l224 lab=vss}
-T {1 fin: strobe unit} 860 1790 0 0 0.15 0.15 {}
-C {devices/nfet.sym} 1100 1750 0 0 {name=Nin_strobe9 model=nmos_lvt l=21n nfin=1}
-C {lab_pin.sym} 1120 1720 0 0 {name=l225 lab=amp_strobe}
-C {lab_pin.sym} 1080 1750 0 0 {name=l226 lab=strobe_filtered}
-C {lab_pin.sym} 1120 1780 0 0 {name=l227 lab=tail}
-C {lab_pin.sym} 1120 1750 0 0 {name=l228 lab=vss}
-T {1 fin: strobe unit} 1060 1790 0 0 0.15 0.15 {}
-C {res.sym} -700 2050 0 0 {name=Rpin value="\{5k*res_scale\}"}
-C {lab_pin.sym} -700 2020 0 0 {name=l229 lab=pin}
-C {lab_pin.sym} -700 2080 0 0 {name=l230 lab=pin_gate}
-T {trip shift per uA of sink} -740 2090 0 0 0.15 0.15 {}
-C {devices/nfet.sym} -700 2350 0 0 {name=Ncascode0 model=nmos_lvt l=21n nfin=1}
-C {lab_pin.sym} -680 2320 0 0 {name=l231 lab=pin_gate}
-C {lab_pin.sym} -720 2350 0 0 {name=l232 lab=vdd}
-C {lab_pin.sym} -680 2380 0 0 {name=l233 lab=trip_drain}
-C {lab_pin.sym} -680 2350 0 0 {name=l234 lab=vss}
-T {1 fin: keeps pin swing off vtrip} -740 2390 0 0 0.15 0.15 {}
-C {devices/nfet.sym} -500 2350 0 0 {name=Ncascode1 model=nmos_lvt l=21n nfin=1}
-C {lab_pin.sym} -480 2320 0 0 {name=l235 lab=pin_gate}
-C {lab_pin.sym} -520 2350 0 0 {name=l236 lab=vdd}
-C {lab_pin.sym} -480 2380 0 0 {name=l237 lab=trip_drain}
-C {lab_pin.sym} -480 2350 0 0 {name=l238 lab=vss}
-T {1 fin: keeps pin swing off vtrip} -540 2390 0 0 0.15 0.15 {}
-C {devices/nfet.sym} -300 2350 0 0 {name=Ncascode2 model=nmos_lvt l=21n nfin=1}
-C {lab_pin.sym} -280 2320 0 0 {name=l239 lab=pin_gate}
-C {lab_pin.sym} -320 2350 0 0 {name=l240 lab=vdd}
-C {lab_pin.sym} -280 2380 0 0 {name=l241 lab=trip_drain}
-C {lab_pin.sym} -280 2350 0 0 {name=l242 lab=vss}
-T {1 fin: keeps pin swing off vtrip} -340 2390 0 0 0.15 0.15 {}
-C {devices/nfet.sym} -100 2350 0 0 {name=Ncascode3 model=nmos_lvt l=21n nfin=1}
-C {lab_pin.sym} -80 2320 0 0 {name=l243 lab=pin_gate}
-C {lab_pin.sym} -120 2350 0 0 {name=l244 lab=vdd}
-C {lab_pin.sym} -80 2380 0 0 {name=l245 lab=trip_drain}
-C {lab_pin.sym} -80 2350 0 0 {name=l246 lab=vss}
-T {1 fin: keeps pin swing off vtrip} -140 2390 0 0 0.15 0.15 {}
-C {devices/nfet.sym} 100 2350 0 0 {name=Ncascode4 model=nmos_lvt l=21n nfin=1}
-C {lab_pin.sym} 120 2320 0 0 {name=l247 lab=pin_gate}
-C {lab_pin.sym} 80 2350 0 0 {name=l248 lab=vdd}
-C {lab_pin.sym} 120 2380 0 0 {name=l249 lab=trip_drain}
-C {lab_pin.sym} 120 2350 0 0 {name=l250 lab=vss}
-T {1 fin: keeps pin swing off vtrip} 60 2390 0 0 0.15 0.15 {}
-C {devices/nfet.sym} 300 2350 0 0 {name=Ncascode5 model=nmos_lvt l=21n nfin=1}
-C {lab_pin.sym} 320 2320 0 0 {name=l251 lab=pin_gate}
-C {lab_pin.sym} 280 2350 0 0 {name=l252 lab=vdd}
-C {lab_pin.sym} 320 2380 0 0 {name=l253 lab=trip_drain}
-C {lab_pin.sym} 320 2350 0 0 {name=l254 lab=vss}
-T {1 fin: keeps pin swing off vtrip} 260 2390 0 0 0.15 0.15 {}
-C {devices/nfet.sym} 500 2350 0 0 {name=Ncascode6 model=nmos_lvt l=21n nfin=1}
-C {lab_pin.sym} 520 2320 0 0 {name=l255 lab=pin_gate}
-C {lab_pin.sym} 480 2350 0 0 {name=l256 lab=vdd}
-C {lab_pin.sym} 520 2380 0 0 {name=l257 lab=trip_drain}
-C {lab_pin.sym} 520 2350 0 0 {name=l258 lab=vss}
-T {1 fin: keeps pin swing off vtrip} 460 2390 0 0 0.15 0.15 {}
-C {devices/nfet.sym} 700 2350 0 0 {name=Ncascode7 model=nmos_lvt l=21n nfin=1}
-C {lab_pin.sym} 720 2320 0 0 {name=l259 lab=pin_gate}
-C {lab_pin.sym} 680 2350 0 0 {name=l260 lab=vdd}
-C {lab_pin.sym} 720 2380 0 0 {name=l261 lab=trip_drain}
-C {lab_pin.sym} 720 2350 0 0 {name=l262 lab=vss}
-T {1 fin: keeps pin swing off vtrip} 660 2390 0 0 0.15 0.15 {}
-C {devices/nfet.sym} -700 2650 0 0 {name=Ntrip0 model=nmos_lvt l=21n nfin=1}
-C {lab_pin.sym} -680 2620 0 0 {name=l263 lab=trip_drain}
-C {lab_pin.sym} -720 2650 0 0 {name=l264 lab=vtrip}
-C {lab_pin.sym} -680 2680 0 0 {name=l265 lab=trip_source}
-C {lab_pin.sym} -680 2650 0 0 {name=l266 lab=vss}
-T {1 fin: mirror unit of trip_bias} -740 2690 0 0 0.15 0.15 {}
-C {devices/nfet.sym} -500 2650 0 0 {name=Ntrip1 model=nmos_lvt l=21n nfin=1}
-C {lab_pin.sym} -480 2620 0 0 {name=l267 lab=trip_drain}
-C {lab_pin.sym} -520 2650 0 0 {name=l268 lab=vtrip}
-C {lab_pin.sym} -480 2680 0 0 {name=l269 lab=trip_source}
-C {lab_pin.sym} -480 2650 0 0 {name=l270 lab=vss}
-T {1 fin: mirror unit of trip_bias} -540 2690 0 0 0.15 0.15 {}
-C {devices/nfet.sym} -300 2650 0 0 {name=Ntrip2 model=nmos_lvt l=21n nfin=1}
-C {lab_pin.sym} -280 2620 0 0 {name=l271 lab=trip_drain}
-C {lab_pin.sym} -320 2650 0 0 {name=l272 lab=vtrip}
-C {lab_pin.sym} -280 2680 0 0 {name=l273 lab=trip_source}
-C {lab_pin.sym} -280 2650 0 0 {name=l274 lab=vss}
-T {1 fin: mirror unit of trip_bias} -340 2690 0 0 0.15 0.15 {}
-C {devices/nfet.sym} -100 2650 0 0 {name=Ntrip3 model=nmos_lvt l=21n nfin=1}
-C {lab_pin.sym} -80 2620 0 0 {name=l275 lab=trip_drain}
-C {lab_pin.sym} -120 2650 0 0 {name=l276 lab=vtrip}
-C {lab_pin.sym} -80 2680 0 0 {name=l277 lab=trip_source}
-C {lab_pin.sym} -80 2650 0 0 {name=l278 lab=vss}
-T {1 fin: mirror unit of trip_bias} -140 2690 0 0 0.15 0.15 {}
-C {devices/nfet.sym} 100 2650 0 0 {name=Ntrip4 model=nmos_lvt l=21n nfin=1}
-C {lab_pin.sym} 120 2620 0 0 {name=l279 lab=trip_drain}
-C {lab_pin.sym} 80 2650 0 0 {name=l280 lab=vtrip}
-C {lab_pin.sym} 120 2680 0 0 {name=l281 lab=trip_source}
-C {lab_pin.sym} 120 2650 0 0 {name=l282 lab=vss}
-T {1 fin: mirror unit of trip_bias} 60 2690 0 0 0.15 0.15 {}
-C {devices/nfet.sym} 300 2650 0 0 {name=Ntrip5 model=nmos_lvt l=21n nfin=1}
-C {lab_pin.sym} 320 2620 0 0 {name=l283 lab=trip_drain}
-C {lab_pin.sym} 280 2650 0 0 {name=l284 lab=vtrip}
-C {lab_pin.sym} 320 2680 0 0 {name=l285 lab=trip_source}
-C {lab_pin.sym} 320 2650 0 0 {name=l286 lab=vss}
-T {1 fin: mirror unit of trip_bias} 260 2690 0 0 0.15 0.15 {}
-C {devices/nfet.sym} 500 2650 0 0 {name=Ntrip6 model=nmos_lvt l=21n nfin=1}
-C {lab_pin.sym} 520 2620 0 0 {name=l287 lab=trip_drain}
-C {lab_pin.sym} 480 2650 0 0 {name=l288 lab=vtrip}
-C {lab_pin.sym} 520 2680 0 0 {name=l289 lab=trip_source}
-C {lab_pin.sym} 520 2650 0 0 {name=l290 lab=vss}
-T {1 fin: mirror unit of trip_bias} 460 2690 0 0 0.15 0.15 {}
-C {devices/nfet.sym} 700 2650 0 0 {name=Ntrip7 model=nmos_lvt l=21n nfin=1}
-C {lab_pin.sym} 720 2620 0 0 {name=l291 lab=trip_drain}
-C {lab_pin.sym} 680 2650 0 0 {name=l292 lab=vtrip}
-C {lab_pin.sym} 720 2680 0 0 {name=l293 lab=trip_source}
-C {lab_pin.sym} 720 2650 0 0 {name=l294 lab=vss}
-T {1 fin: mirror unit of trip_bias} 660 2690 0 0 0.15 0.15 {}
-C {res.sym} -700 2950 0 0 {name=Rtrip value="\{6k*res_scale\}"}
-C {lab_pin.sym} -700 2920 0 0 {name=l295 lab=trip_source}
-C {lab_pin.sym} -700 2980 0 0 {name=l296 lab=vss}
-T {degenerates the trip units} -740 2990 0 0 0.15 0.15 {}
-C {devices/nfet.sym} -700 3250 0 0 {name=Ntail model=nmos_lvt l=21n nfin=2}
-C {lab_pin.sym} -680 3220 0 0 {name=l297 lab=tail}
-C {lab_pin.sym} -720 3250 0 0 {name=l298 lab=vdd}
-C {lab_pin.sym} -680 3280 0 0 {name=l299 lab=vss}
-C {lab_pin.sym} -680 3250 0 0 {name=l300 lab=vss}
-T {2 fins: about 70 uA, no bias} -740 3290 0 0 0.15 0.15 {}
-C {devices/pfet.sym} -700 3550 0 0 {name=Nnand_amp model=pmos_lvt l=21n nfin=6}
-C {lab_pin.sym} -680 3520 0 0 {name=l301 lab=nand}
-C {lab_pin.sym} -720 3550 0 0 {name=l302 lab=amp}
-C {lab_pin.sym} -680 3580 0 0 {name=l303 lab=vdd}
-C {lab_pin.sym} -680 3550 0 0 {name=l304 lab=vdd}
-T {6 fins: threshold 0.44 V} -740 3590 0 0 0.15 0.15 {}
-C {devices/pfet.sym} -500 3550 0 0 {name=Nnand_gate model=pmos_lvt l=21n nfin=1}
-C {lab_pin.sym} -480 3520 0 0 {name=l305 lab=nand}
-C {lab_pin.sym} -520 3550 0 0 {name=l306 lab=gate}
-C {lab_pin.sym} -480 3580 0 0 {name=l307 lab=vdd}
-C {lab_pin.sym} -480 3550 0 0 {name=l308 lab=vdd}
-T {1 fin: idle pull-up} -540 3590 0 0 0.15 0.15 {}
-C {devices/nfet.sym} -700 3850 0 0 {name=Nnand_amp1 model=nmos_lvt l=21n nfin=1}
-C {lab_pin.sym} -680 3820 0 0 {name=l309 lab=nand}
-C {lab_pin.sym} -720 3850 0 0 {name=l310 lab=amp}
-C {lab_pin.sym} -680 3880 0 0 {name=l311 lab=nand_stack2}
-C {lab_pin.sym} -680 3850 0 0 {name=l312 lab=vss}
-T {1 fin: weak pull-down} -740 3890 0 0 0.15 0.15 {}
-C {devices/nfet.sym} -500 3850 0 0 {name=Nnand_amp2 model=nmos_lvt l=21n nfin=1}
-C {lab_pin.sym} -480 3820 0 0 {name=l313 lab=nand_stack2}
-C {lab_pin.sym} -520 3850 0 0 {name=l314 lab=amp}
-C {lab_pin.sym} -480 3880 0 0 {name=l315 lab=nand_stack1}
-C {lab_pin.sym} -480 3850 0 0 {name=l316 lab=vss}
-T {1 fin: weak pull-down} -540 3890 0 0 0.15 0.15 {}
-C {devices/nfet.sym} -300 3850 0 0 {name=Nnand_gate_n model=nmos_lvt l=21n nfin=1}
-C {lab_pin.sym} -280 3820 0 0 {name=l317 lab=nand_stack1}
-C {lab_pin.sym} -320 3850 0 0 {name=l318 lab=gate}
-C {lab_pin.sym} -280 3880 0 0 {name=l319 lab=vss}
-C {lab_pin.sym} -280 3850 0 0 {name=l320 lab=vss}
-T {1 fin: stack foot} -340 3890 0 0 0.15 0.15 {}
+T {1 fin: strobe unit} 260 1190 0 0 0.15 0.15 {}
+C {res.sym} -700 1450 0 0 {name=Rpin value="\{5k*res_scale\}"}
+C {lab_pin.sym} -700 1420 0 0 {name=l165 lab=pin}
+C {lab_pin.sym} -700 1480 0 0 {name=l166 lab=pin_gate}
+T {trip shift per uA of sink} -740 1490 0 0 0.15 0.15 {}
+C {devices/nfet.sym} -700 1750 0 0 {name=Ncascode0 model=nmos_lvt l=21n nfin=1}
+C {lab_pin.sym} -680 1720 0 0 {name=l167 lab=pin_gate}
+C {lab_pin.sym} -720 1750 0 0 {name=l168 lab=vdd}
+C {lab_pin.sym} -680 1780 0 0 {name=l169 lab=trip_drain}
+C {lab_pin.sym} -680 1750 0 0 {name=l170 lab=vss}
+T {1 fin: keeps pin swing off vtrip} -740 1790 0 0 0.15 0.15 {}
+C {devices/nfet.sym} -500 1750 0 0 {name=Ncascode1 model=nmos_lvt l=21n nfin=1}
+C {lab_pin.sym} -480 1720 0 0 {name=l171 lab=pin_gate}
+C {lab_pin.sym} -520 1750 0 0 {name=l172 lab=vdd}
+C {lab_pin.sym} -480 1780 0 0 {name=l173 lab=trip_drain}
+C {lab_pin.sym} -480 1750 0 0 {name=l174 lab=vss}
+T {1 fin: keeps pin swing off vtrip} -540 1790 0 0 0.15 0.15 {}
+C {devices/nfet.sym} -300 1750 0 0 {name=Ncascode2 model=nmos_lvt l=21n nfin=1}
+C {lab_pin.sym} -280 1720 0 0 {name=l175 lab=pin_gate}
+C {lab_pin.sym} -320 1750 0 0 {name=l176 lab=vdd}
+C {lab_pin.sym} -280 1780 0 0 {name=l177 lab=trip_drain}
+C {lab_pin.sym} -280 1750 0 0 {name=l178 lab=vss}
+T {1 fin: keeps pin swing off vtrip} -340 1790 0 0 0.15 0.15 {}
+C {devices/nfet.sym} -100 1750 0 0 {name=Ncascode3 model=nmos_lvt l=21n nfin=1}
+C {lab_pin.sym} -80 1720 0 0 {name=l179 lab=pin_gate}
+C {lab_pin.sym} -120 1750 0 0 {name=l180 lab=vdd}
+C {lab_pin.sym} -80 1780 0 0 {name=l181 lab=trip_drain}
+C {lab_pin.sym} -80 1750 0 0 {name=l182 lab=vss}
+T {1 fin: keeps pin swing off vtrip} -140 1790 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 100 1750 0 0 {name=Ncascode4 model=nmos_lvt l=21n nfin=1}
+C {lab_pin.sym} 120 1720 0 0 {name=l183 lab=pin_gate}
+C {lab_pin.sym} 80 1750 0 0 {name=l184 lab=vdd}
+C {lab_pin.sym} 120 1780 0 0 {name=l185 lab=trip_drain}
+C {lab_pin.sym} 120 1750 0 0 {name=l186 lab=vss}
+T {1 fin: keeps pin swing off vtrip} 60 1790 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 300 1750 0 0 {name=Ncascode5 model=nmos_lvt l=21n nfin=1}
+C {lab_pin.sym} 320 1720 0 0 {name=l187 lab=pin_gate}
+C {lab_pin.sym} 280 1750 0 0 {name=l188 lab=vdd}
+C {lab_pin.sym} 320 1780 0 0 {name=l189 lab=trip_drain}
+C {lab_pin.sym} 320 1750 0 0 {name=l190 lab=vss}
+T {1 fin: keeps pin swing off vtrip} 260 1790 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 500 1750 0 0 {name=Ncascode6 model=nmos_lvt l=21n nfin=1}
+C {lab_pin.sym} 520 1720 0 0 {name=l191 lab=pin_gate}
+C {lab_pin.sym} 480 1750 0 0 {name=l192 lab=vdd}
+C {lab_pin.sym} 520 1780 0 0 {name=l193 lab=trip_drain}
+C {lab_pin.sym} 520 1750 0 0 {name=l194 lab=vss}
+T {1 fin: keeps pin swing off vtrip} 460 1790 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 700 1750 0 0 {name=Ncascode7 model=nmos_lvt l=21n nfin=1}
+C {lab_pin.sym} 720 1720 0 0 {name=l195 lab=pin_gate}
+C {lab_pin.sym} 680 1750 0 0 {name=l196 lab=vdd}
+C {lab_pin.sym} 720 1780 0 0 {name=l197 lab=trip_drain}
+C {lab_pin.sym} 720 1750 0 0 {name=l198 lab=vss}
+T {1 fin: keeps pin swing off vtrip} 660 1790 0 0 0.15 0.15 {}
+C {devices/nfet.sym} -700 2050 0 0 {name=Ntrip0 model=nmos_lvt l=21n nfin=1}
+C {lab_pin.sym} -680 2020 0 0 {name=l199 lab=trip_drain}
+C {lab_pin.sym} -720 2050 0 0 {name=l200 lab=vtrip}
+C {lab_pin.sym} -680 2080 0 0 {name=l201 lab=trip_source}
+C {lab_pin.sym} -680 2050 0 0 {name=l202 lab=vss}
+T {1 fin: mirror unit of trip_bias} -740 2090 0 0 0.15 0.15 {}
+C {devices/nfet.sym} -500 2050 0 0 {name=Ntrip1 model=nmos_lvt l=21n nfin=1}
+C {lab_pin.sym} -480 2020 0 0 {name=l203 lab=trip_drain}
+C {lab_pin.sym} -520 2050 0 0 {name=l204 lab=vtrip}
+C {lab_pin.sym} -480 2080 0 0 {name=l205 lab=trip_source}
+C {lab_pin.sym} -480 2050 0 0 {name=l206 lab=vss}
+T {1 fin: mirror unit of trip_bias} -540 2090 0 0 0.15 0.15 {}
+C {devices/nfet.sym} -300 2050 0 0 {name=Ntrip2 model=nmos_lvt l=21n nfin=1}
+C {lab_pin.sym} -280 2020 0 0 {name=l207 lab=trip_drain}
+C {lab_pin.sym} -320 2050 0 0 {name=l208 lab=vtrip}
+C {lab_pin.sym} -280 2080 0 0 {name=l209 lab=trip_source}
+C {lab_pin.sym} -280 2050 0 0 {name=l210 lab=vss}
+T {1 fin: mirror unit of trip_bias} -340 2090 0 0 0.15 0.15 {}
+C {devices/nfet.sym} -100 2050 0 0 {name=Ntrip3 model=nmos_lvt l=21n nfin=1}
+C {lab_pin.sym} -80 2020 0 0 {name=l211 lab=trip_drain}
+C {lab_pin.sym} -120 2050 0 0 {name=l212 lab=vtrip}
+C {lab_pin.sym} -80 2080 0 0 {name=l213 lab=trip_source}
+C {lab_pin.sym} -80 2050 0 0 {name=l214 lab=vss}
+T {1 fin: mirror unit of trip_bias} -140 2090 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 100 2050 0 0 {name=Ntrip4 model=nmos_lvt l=21n nfin=1}
+C {lab_pin.sym} 120 2020 0 0 {name=l215 lab=trip_drain}
+C {lab_pin.sym} 80 2050 0 0 {name=l216 lab=vtrip}
+C {lab_pin.sym} 120 2080 0 0 {name=l217 lab=trip_source}
+C {lab_pin.sym} 120 2050 0 0 {name=l218 lab=vss}
+T {1 fin: mirror unit of trip_bias} 60 2090 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 300 2050 0 0 {name=Ntrip5 model=nmos_lvt l=21n nfin=1}
+C {lab_pin.sym} 320 2020 0 0 {name=l219 lab=trip_drain}
+C {lab_pin.sym} 280 2050 0 0 {name=l220 lab=vtrip}
+C {lab_pin.sym} 320 2080 0 0 {name=l221 lab=trip_source}
+C {lab_pin.sym} 320 2050 0 0 {name=l222 lab=vss}
+T {1 fin: mirror unit of trip_bias} 260 2090 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 500 2050 0 0 {name=Ntrip6 model=nmos_lvt l=21n nfin=1}
+C {lab_pin.sym} 520 2020 0 0 {name=l223 lab=trip_drain}
+C {lab_pin.sym} 480 2050 0 0 {name=l224 lab=vtrip}
+C {lab_pin.sym} 520 2080 0 0 {name=l225 lab=trip_source}
+C {lab_pin.sym} 520 2050 0 0 {name=l226 lab=vss}
+T {1 fin: mirror unit of trip_bias} 460 2090 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 700 2050 0 0 {name=Ntrip7 model=nmos_lvt l=21n nfin=1}
+C {lab_pin.sym} 720 2020 0 0 {name=l227 lab=trip_drain}
+C {lab_pin.sym} 680 2050 0 0 {name=l228 lab=vtrip}
+C {lab_pin.sym} 720 2080 0 0 {name=l229 lab=trip_source}
+C {lab_pin.sym} 720 2050 0 0 {name=l230 lab=vss}
+T {1 fin: mirror unit of trip_bias} 660 2090 0 0 0.15 0.15 {}
+C {res.sym} -700 2350 0 0 {name=Rtrip value="\{10k*res_scale\}"}
+C {lab_pin.sym} -700 2320 0 0 {name=l231 lab=trip_source}
+C {lab_pin.sym} -700 2380 0 0 {name=l232 lab=vss}
+T {degenerates the trip units} -740 2390 0 0 0.15 0.15 {}
+C {devices/nfet.sym} -700 2650 0 0 {name=Ntail model=nmos_lvt l=21n nfin=2}
+C {lab_pin.sym} -680 2620 0 0 {name=l233 lab=tail}
+C {lab_pin.sym} -720 2650 0 0 {name=l234 lab=vdd}
+C {lab_pin.sym} -680 2680 0 0 {name=l235 lab=vss}
+C {lab_pin.sym} -680 2650 0 0 {name=l236 lab=vss}
+T {2 fins: about 70 uA, no bias} -740 2690 0 0 0.15 0.15 {}
+C {devices/pfet.sym} -700 2950 0 0 {name=Nnand_amp model=pmos_lvt l=21n nfin=6}
+C {lab_pin.sym} -680 2920 0 0 {name=l237 lab=nand}
+C {lab_pin.sym} -720 2950 0 0 {name=l238 lab=amp}
+C {lab_pin.sym} -680 2980 0 0 {name=l239 lab=vdd}
+C {lab_pin.sym} -680 2950 0 0 {name=l240 lab=vdd}
+T {6 fins: threshold 0.44 V} -740 2990 0 0 0.15 0.15 {}
+C {devices/pfet.sym} -500 2950 0 0 {name=Nnand_gate model=pmos_lvt l=21n nfin=1}
+C {lab_pin.sym} -480 2920 0 0 {name=l241 lab=nand}
+C {lab_pin.sym} -520 2950 0 0 {name=l242 lab=gate}
+C {lab_pin.sym} -480 2980 0 0 {name=l243 lab=vdd}
+C {lab_pin.sym} -480 2950 0 0 {name=l244 lab=vdd}
+T {1 fin: idle pull-up} -540 2990 0 0 0.15 0.15 {}
+C {devices/nfet.sym} -700 3250 0 0 {name=Nnand_amp1 model=nmos_lvt l=21n nfin=1}
+C {lab_pin.sym} -680 3220 0 0 {name=l245 lab=nand}
+C {lab_pin.sym} -720 3250 0 0 {name=l246 lab=amp}
+C {lab_pin.sym} -680 3280 0 0 {name=l247 lab=nand_stack2}
+C {lab_pin.sym} -680 3250 0 0 {name=l248 lab=vss}
+T {1 fin: weak pull-down} -740 3290 0 0 0.15 0.15 {}
+C {devices/nfet.sym} -500 3250 0 0 {name=Nnand_amp2 model=nmos_lvt l=21n nfin=1}
+C {lab_pin.sym} -480 3220 0 0 {name=l249 lab=nand_stack2}
+C {lab_pin.sym} -520 3250 0 0 {name=l250 lab=amp}
+C {lab_pin.sym} -480 3280 0 0 {name=l251 lab=nand_stack1}
+C {lab_pin.sym} -480 3250 0 0 {name=l252 lab=vss}
+T {1 fin: weak pull-down} -540 3290 0 0 0.15 0.15 {}
+C {devices/nfet.sym} -300 3250 0 0 {name=Nnand_gate_n model=nmos_lvt l=21n nfin=1}
+C {lab_pin.sym} -280 3220 0 0 {name=l253 lab=nand_stack1}
+C {lab_pin.sym} -320 3250 0 0 {name=l254 lab=gate}
+C {lab_pin.sym} -280 3280 0 0 {name=l255 lab=vss}
+C {lab_pin.sym} -280 3250 0 0 {name=l256 lab=vss}
+T {1 fin: stack foot} -340 3290 0 0 0.15 0.15 {}
 C {devices/pfet.sym} -2500 3550 0 0 {name=Ndelay_p1 model=pmos_lvt l=21n nfin=1}
 C {lab_pin.sym} -2480 3520 0 0 {name=ld1p1 lab=delay1}
 C {lab_pin.sym} -2520 3550 0 0 {name=ld1p2 lab=nand}

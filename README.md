@@ -23,41 +23,57 @@ node on a change, and swaps to the other comparator on no change. The per-bit de
 that swap, the slice, inside the time gap between the latest change and the earliest
 no-change departure.
 
+The receiver has two references, and both are placed at every corner. The trip point is moved
+by a byte-level 5-bit code `tcode`: the `trip_bias` cell turns it into the bias `vtrip`, which
+sets a small current through a 5 kohm resistor in every comparator's pin input, and its PTAT
+current cancels the comparator's own temperature slope. The slice is placed by the per-bit
+deskew code. A timing model in `model/`, fed by block simulations at the same corner, finds
+both codes until the training logic exists.
+
 ## Results
 
-First cut on the transistor schematics, pre-layout. Limits are the specification's. Each
-figure comes from ngspice on the transistor schematics unless the source says otherwise.
+Pre-layout, on the transistor schematics and the model. Limits are the specification's. Every
+lane figure is from ngspice on the transistor lane (128 PRBS7 bits, which prove no low error
+rate; ngspice's devices are noiseless in transient). Every margin is a model estimate at 1e-12
+that assumes 1 ps rms Gaussian strobe-to-data jitter, 5 ps residual skew, half a trim step of
+strobe-receiver residual and the worst comparator offset of the model bench's own seeded draw.
 
 | Figure | Result | Limit | Run | Source |
 |---|---|---|---|---|
-| Bit errors, 128 PRBS7 bits, 8 dB channel, neighbours switching | 0 at tt and ff, 10 at ss | 0 at every corner | `lane` bench in `signoff run` | transistors, untrained codes |
-| Change/no-change time gap at `held` | 48.0 ps at tt, 53.6 ps at ff, not measurable at ss | at least 30 ps at ss | `lane` bench in `signoff run` | transistors |
-| Receiver energy, strobe path shared over eight bits | 38.4 fJ/bit at tt | at most 100 fJ/bit at tt | `lane` bench in `signoff run` | transistors |
-| Deskew step and range | 2.38 to 3.18 ps and 84.2 ps at tt; 3.38 to 4.83 ps and 118.6 ps at ss; 1.47 to 2.03 ps and 54.8 ps at ff | 1.5 to 5 ps, at least 45 ps | `benches/blocks/deskew.sp` | transistors, block bench outside sign-off |
-| Comparator trip point, gain | -39.7 mV, 4.4 at tt | | `benches/blocks/comparator.sp` | transistors |
+| Bit errors, 128 PRBS7 bits, 8 dB channel, neighbours switching, model's codes | 0 at tt; 5 to 68 at ss over the designs tried | 0 at every corner | `receiver.py lane` by hand at tt, ss | transistors |
+| Time gap at `held` | 56.6 ps at tt; not measurable at ss | at least 30 ps at ss | `receiver.py lane` by hand at tt | transistors |
+| Receiver energy, strobe path and `trip_bias` shared over eight bits | 37.9 fJ/bit at tt | at most 100 fJ/bit at tt | `receiver.py lane` by hand at tt | transistors |
+| Worst comparator offset, 64 samples, untrimmed | 13.8 mV at tt (sigma 5.3 mV); strobe receiver 31.2 mV of 32, inside its trim | at most 45 mV | `offset` bench by hand at tt | transistors, seeded draw |
+| Timing margin at an estimated 1e-12 | -0.96 ps at ss (0.60 at tt, 6.43 at ff) | at least 7.5 ps at ss | `receiver.py model` by hand | model on block simulations |
+| Model's deterministic gap, and after the worst offset | 45.1 and 24.1 ps at ss, 51.1 and 27.2 ps at tt | | `receiver.py model` by hand | model |
+| Model against transistors at tt, gap and sampling margin | 9.8 % and 9.9 % (model 51.1 and 25.4 ps, lane 56.6 and 28.2 ps) | within 20 % | `receiver.py lane` by hand at tt | model and transistors |
+| Trip point less window middle at the trained `tcode` | within 1 mV at tt, ss, ff and the four crossed corners | within 8 mV | `receiver.py model` by hand | comparator block simulation and model |
+| Trained deskew code of an unskewed bit | 12 to 21 over those seven corners | 8 to 24 | `receiver.py model` by hand | model |
 | Channel loss and FEXT at 4 GHz | 8.00 dB, -28.0 dB | 7.5 to 8.5 dB, -29 to -27 dB | `channel` bench | channel model |
 | Static data and strobe swing at the pad | 248.1 mV, 149.0 mV at tt | 240 to 260 mV, 140 to 160 mV | `channel` bench | transistor termination |
-| Lane CPU time | 688 to 833 s | 900 s | `lane` bench | |
-
-128 bits prove no low error rate, and ngspice's devices are noiseless in transient. The codes
-are fixed (deskew 16, gate fine 3, strobe trim 16) until the training logic and the model
-exist, so the slow corner is not closed yet. The offset, margin, training, agreement, logic
-and flow rows have no bench yet.
+| Lane bench CPU time, model part and lane | 183 s and 640 s at tt | model part within 240 s | `receiver.py lane` by hand at tt | |
 
 Open rows and parts not yet built are listed, each with its reason, in `signoff/pending`,
-which CI prints.
+which CI prints. The slow corner is not closed: the model has no comparator inertia yet, so
+at ss its trip code sits where the transistor comparator misses a single 1 after 0s, and the
+margin row is out of reach so far (-0.96 ps on the landed cells, best 0.70 ps over three
+recorded attempts, see `doc/design_notes.rst`). The trip code also carries no temperature
+slope yet, so a code trained at one end of 0 to 105 C is 23 to 25 mV off at the other.
 
 ## Use
 
 | Command | What it does |
 |---|---|
-| `make` | Netlists the seven leaf cells from `xschem/` into `build/netlist/` and writes the channel subcircuits from `model/channel.py` into `build/channel/` |
-| `make lane` | The transistor lane at the typical corner (`CORNER=ss` for another): prints errors, bits, time gap, energy and CPU seconds and writes `doc/eye_held_tt.png` |
+| `make` | Netlists the eight leaf cells from `xschem/` into `build/netlist/` and writes the channel subcircuits from `model/channel.py` into `build/channel/` |
+| `make lane` | The transistor lane alone at the typical corner with fixed codes (`CORNER=ss` for another) |
 | `make test` | The unit tests, then `signoff run signoff/umari.toml` whole |
+| `make crossed` | The comparator, `trip_bias`, strobe receiver and deskew block benches at the four crossed corners, outside CI |
+| `make temperature` | `tcode` trained on the model at 0 C and run at 105 C, and the other way round, outside CI |
 
 `.ci/run` installs the pinned Python packages of `requirements.txt` and runs `make` and
 `make test`. A block bench can be run alone while designing with
-`tclsh benches/blocksim.tcl benches/blocks/CELL.sp CORNER`.
+`tclsh benches/blocksim.tcl benches/blocks/CELL.sp CORNER [temp=T vdd=V res_scale=R ...]`,
+and the model bench by hand with `python3 benches/receiver.py model --corner ss [--temp T ...]`.
 
 The project needs `signoff`, the sign-off tool installed on the machine, besides ngspice 45,
 xschem, Python 3.11 and Tcl. It judges every figure against the locked corners and rows in
@@ -70,8 +86,8 @@ means that everything that failed is on the pending list.
 |---|---|
 | `xschem/` | Leaf cells and their symbols, device symbols, `xschemrc` |
 | `spice/` | Hand-written bit, load bit, strobe path, byte wire and lane subcircuits, the bench DRAM driver, behavioural stand-ins used only while closing the lane |
-| `benches/` | The `channel` and `lane` command benches and their measurements, block benches in `benches/blocks/` |
-| `model/` | Channel generator and the read-burst patterns |
+| `benches/` | The `channel`, `offset`, `model` and `lane` command benches (the last two in `receiver.py`), the block characterisation at a corner, the seeded mismatch draw, the lane measurements, block benches in `benches/blocks/`, the crossed-corner and temperature scripts |
+| `model/` | Channel generator, read-burst patterns, and the timing model: edge responses, per-bit crossings and departures, offset and jitter, margin and bathtub, centring search, pass tables |
 | `signoff/` | `umari.toml`, the locked `umari.limits.toml` and `pending` |
-| `tests/` | Unit tests of the measurements, the channel and the burst |
+| `tests/` | Unit tests of the measurements, the channel, the burst, the model, the characterisation and the mismatch draw; test inputs in `tests/cases/` |
 | `doc/` | Datasheet, design review, design notes, plots |
