@@ -288,34 +288,44 @@ data starts at nibble 2.
    * - Figure
      - tt
      - ss
+     - ff
    * - Codes (``tcode``, deskew, trim, gate fine)
      - 15, 18, 16, 4
      - 24, 15, 16, 4
+     - 15, 21, 17, 5
    * - Bit errors in 128 PRBS7 bits
      - 0
-     - see below
+     - 4
+     - 0
    * - Time gap at ``held`` (ps)
      - 56.6
      - not measurable
+     - 60.6
    * - Latest change, earliest departure from the strobe-copy edge (ps)
      - -12.9, +43.7
      -
-   * - Model's prediction of the same (ps)
-     - -10.1, +40.9 (gap 51.1, 9.8 % low)
      -
+   * - Model's prediction of the gap (ps), and its error
+     - 51.1, 9.8 % low
+     -
+     - 5.6 %
    * - Energy, victim bit and an eighth of the strobe path and ``trip_bias`` (fJ/bit)
      - 37.9
-     -
-   * - CPU seconds, model part and lane
-     - 183, 640
-     -
+     - 28.9
+     - 50.3
+   * - CPU seconds of the lane
+     - 665
+     - 641
+     - 675
 
-These are from ``benches/receiver.py lane`` by hand on the landed cells. 128 bits prove no low
+These are from the ``lane`` bench in the last ``signoff run`` on the landed cells; the latest
+change and earliest departure at tt are from the same code run by hand. 128 bits prove no low
 error rate, and the simulator's devices are noiseless. At ss no design tried so far carries the
-burst on the model's codes: with earlier versions of the cells the lane made 5 to 68 errors, all
-on single 1s after 0s that the comparator never answered, while tcode 18 with deskew 15 chosen
-by hand gave 0 errors. The model's trip point at ss is too high for those bits because the model
-has no comparator inertia, and the sign-off run of the landed cells at ss records what they do.
+burst on the model's codes: the landed cells made 4 errors and earlier versions 5 to 68, all on
+single 1s after 0s that the comparator never answered, while tcode 18 with deskew 15 chosen by
+hand gave 0 errors with the same cells. The model's trip point at ss is too high for those bits because the model
+has no comparator inertia. At ss with every wire doubled the strobe copy still loses two edges
+after the gate (138 of 140), so that run stops.
 The eye at ``held`` at tt is in ``doc/eye_held_tt.png``.
 
 Model and offset

@@ -254,7 +254,7 @@ Slow corner on the model's codes
    With the model's codes at ss (tcode 30, deskew 8, trim 17) the lane made 15 errors in 128
    bits, and 5 and 10 at tcodes 22 and 26: every single 1 after 0s was lost (see the comparator
    note on the matched delay). With the eight-stage matched delay, tcode 18 and deskew 15 gave
-   0 errors in 128 bits at ss, by hand outside the sign-off run.
+   0 errors in 128 bits at ss, by hand outside the sign-off run, with the cells that landed.
 
 Model
 -----
@@ -321,3 +321,31 @@ Margin at the slow corner
    must grow, and the model still lacks the comparator's inertia, which makes its ss figures
    optimistic.
 
+
+Crossed corners
+---------------
+
+The block benches and the ``model`` bench were run once by hand, outside CI, at ss and 0 C, at ff
+with 105 C and 0.665 V, at ss with fast passives (``res_scale`` 0.8, ``cap_scale`` 0.85) and at
+ff with slow passives (1.2, 1.15).
+
+Strobe receiver
+   It stopped toggling at ss with fast passives and its trim was lopsided at ff with slow
+   passives (see its notes above). After the replica bias it toggles at full swing at all seven
+   corners, with at least 33 mV of trim either side of code 16.
+
+Deskew
+   Unchanged, and inside the specification's step and range at every crossed corner in its
+   block bench: least and largest steps of 3.54 and 4.76 ps at ss 0 C (123.1 ps of range), 1.74
+   and 2.28 ps at ff 105 C 0.665 V (60.6 ps), 2.29 and 2.84 ps with fast passives at ss
+   (76.3 ps), 2.65 and 3.51 ps with slow passives at ff (96.0 ps).
+
+Comparator
+   Its block bench gave a trip point of -35.1 mV at code 16, gain 5.3 and 187 / 200 ps at ss 0 C,
+   and -62.7 mV, gain 3.7 and 162 / 176 ps at ss with fast passives. At ff 105 C 0.665 V and at
+   ff with slow passives the bench's own operating point did not converge (its transient at
+   the first, its ac analysis at the second), so it printed no full set there. The ``model``
+   bench's characterisation of the same cell ran at all four, so its figures stand in: the
+   trained ``tcode`` is 12 to 28 and the trip point within 1 mV of the window middle at each,
+   and the trained deskew code of an unskewed bit is 12 to 21. The lane at the crossed corners
+   is not run yet.

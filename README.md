@@ -40,18 +40,21 @@ strobe-receiver residual and the worst comparator offset of the model bench's ow
 
 | Figure | Result | Limit | Run | Source |
 |---|---|---|---|---|
-| Bit errors, 128 PRBS7 bits, 8 dB channel, neighbours switching, model's codes | 0 at tt; 5 to 68 at ss over the designs tried | 0 at every corner | `receiver.py lane` by hand at tt, ss | transistors |
-| Time gap at `held` | 56.6 ps at tt; not measurable at ss | at least 30 ps at ss | `receiver.py lane` by hand at tt | transistors |
-| Receiver energy, strobe path and `trip_bias` shared over eight bits | 37.9 fJ/bit at tt | at most 100 fJ/bit at tt | `receiver.py lane` by hand at tt | transistors |
-| Worst comparator offset, 64 samples, untrimmed | 13.8 mV at tt (sigma 5.3 mV); strobe receiver 31.2 mV of 32, inside its trim | at most 45 mV | `offset` bench by hand at tt | transistors, seeded draw |
-| Timing margin at an estimated 1e-12 | -0.96 ps at ss (0.60 at tt, 6.43 at ff) | at least 7.5 ps at ss | `receiver.py model` by hand | model on block simulations |
+| Bit errors, 128 PRBS7 bits, 8 dB channel, neighbours switching, model's codes | 0 at tt and ff, 4 at ss | 0 at every corner | `lane` bench in `signoff run` | transistors |
+| Time gap at `held` | 56.6 ps at tt, 60.6 ps at ff, not measurable at ss | at least 30 ps at ss | `lane` bench in `signoff run` | transistors |
+| Receiver energy, strobe path and `trip_bias` shared over eight bits | 37.9 fJ/bit at tt | at most 100 fJ/bit at tt | `lane` bench in `signoff run` | transistors |
+| Worst comparator offset, 64 samples, untrimmed | 13.8 mV at tt (sigma 5.3 mV); strobe receiver 31.2 mV of 32, inside its trim | at most 45 mV | `offset` bench in `signoff run` | transistors, seeded draw |
+| Timing margin at an estimated 1e-12 | -0.96 ps at ss (0.60 at tt, 6.43 at ff) | at least 7.5 ps at ss | `model` bench in `signoff run` | model on block simulations |
 | Model's deterministic gap, and after the worst offset | 45.1 and 24.1 ps at ss, 51.1 and 27.2 ps at tt | | `receiver.py model` by hand | model |
-| Model against transistors at tt, gap and sampling margin | 9.8 % and 9.9 % (model 51.1 and 25.4 ps, lane 56.6 and 28.2 ps) | within 20 % | `receiver.py lane` by hand at tt | model and transistors |
+| Model against transistors, gap and sampling margin | 9.8 % and 9.9 % at tt (model 51.1 and 25.4 ps, lane 56.6 and 28.2 ps), 5.6 % and 5.3 % at ff, no lane gap at ss | within 20 % | `lane` bench in `signoff run` | model and transistors |
 | Trip point less window middle at the trained `tcode` | within 1 mV at tt, ss, ff and the four crossed corners | within 8 mV | `receiver.py model` by hand | comparator block simulation and model |
 | Trained deskew code of an unskewed bit | 12 to 21 over those seven corners | 8 to 24 | `receiver.py model` by hand | model |
 | Channel loss and FEXT at 4 GHz | 8.00 dB, -28.0 dB | 7.5 to 8.5 dB, -29 to -27 dB | `channel` bench | channel model |
 | Static data and strobe swing at the pad | 248.1 mV, 149.0 mV at tt | 240 to 260 mV, 140 to 160 mV | `channel` bench | transistor termination |
-| Lane bench CPU time, model part and lane | 183 s and 640 s at tt | model part within 240 s | `receiver.py lane` by hand at tt | |
+| Lane bench CPU time, model part and lane | 200 to 235 s and 641 to 675 s | model part within 240 s | `lane` bench in `signoff run` | |
+
+The last `signoff run` (CI on a clean clone, about 17 minutes on 8 cores) ends SIGNOFF OPEN
+with 11 of its 29 spec items passed and every failure on the pending list.
 
 Open rows and parts not yet built are listed, each with its reason, in `signoff/pending`,
 which CI prints. The slow corner is not closed: the model has no comparator inertia yet, so
