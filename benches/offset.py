@@ -3,34 +3,19 @@
 
 import argparse
 import os
-import resource
 import sys
-import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
 import mismatch  # noqa: E402
+from lane import corner_header  # noqa: E402
+from receiver import cpu_seconds  # noqa: E402
 
 # Comparators A and B of a bit at every seed
 COPIES = 2
 CELLS = ("comparator", "trip_bias", "strobe_receiver")
-
-
-def corner_header(corner, limits, path):
-    settings = tomllib.loads(Path(limits).read_text())
-    for entry in settings["corner"]:
-        if entry["name"] == corner:
-            break
-    else:
-        raise SystemExit(f"corner {corner} is not in {limits}")
-    process = entry["process"].upper()
-    models = Path(os.environ["PDK_ROOT"]) / "asap7/models/ngspice" / f"7nm_{process}.pm"
-    lines = [f"* {corner}", f".include {models}", f".temp {entry['temp']}",
-             f".param vdd={entry['vdd']}"]
-    lines += [f".param {key}={value}" for key, value in entry.get("params", {}).items()]
-    Path(path).write_text("\n".join(lines) + "\n")
 
 
 def netlist_text():
@@ -41,14 +26,6 @@ def netlist_text():
     if not sources:
         raise SystemExit("build/netlist holds no netlists: run make netlists")
     return "\n".join(source.read_text() for source in sources)
-
-
-def cpu_seconds():
-    total = 0.0
-    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
-        usage = resource.getrusage(who)
-        total += usage.ru_utime + usage.ru_stime
-    return total
 
 
 def write_samples(path, labels, columns):
