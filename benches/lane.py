@@ -30,10 +30,9 @@ STATIC_POSTAMBLE_UI = 6
 IDLE_AFTER_UI = 0
 
 # Codes used when the lane runs alone, by hand; the lane bench takes the model's codes
-DEFAULT_CODES = {"tcode": 16, "deskew": 16, "trim": 16, "gate_fine": 3}
-# Read gate edges on the clk grid, in cycles from time zero
-GATE_RISE_CYCLES = 3
-GATE_FALL_CYCLES = 39
+DEFAULT_CODES = {"tcode": 16, "deskew": 16, "trim": 16, "gate_cycle": 3, "gate_fine": 3}
+# Read gate length on the clk grid; it rises on the trained cycle from time zero
+GATE_LENGTH_CYCLES = 36
 
 SUPPLIES = [("vq", "vddq"), ("vbit", "vdd_bit"), ("vstrobe", "vdd_strobe"), ("vrest", "vdd_rest"),
             ("vlogic", "vdd_logic")]
@@ -95,6 +94,9 @@ def lane_patterns():
 def code_bits(codes):
     """Static logic inputs of the lane deck, one per code bit."""
     widths = {"deskew": ("code", 5), "gate_fine": ("fine", 3), "trim": ("trim", 5), "tcode": ("tcode", 5)}
+    cycle = codes["gate_cycle"]
+    if isinstance(cycle, bool) or int(cycle) != cycle or not 0 <= cycle < 16:
+        raise ValueError(f"gate cycle {cycle!r} is not within 0 to 15")
     bits = {}
     for key, (prefix, width) in widths.items():
         value = codes[key]
@@ -145,8 +147,8 @@ def write_deck(run, header, netlist, patterns, vdd, stop, stand_ins, codes, trip
     drive = [burst.pwl_source(f"vctl_{pin}", f"ctl_{pin}", control).rstrip()
              for pin, control in patterns.items()]
 
-    gate_rise = GATE_RISE_CYCLES * CLK_PERIOD
-    gate_fall = GATE_FALL_CYCLES * CLK_PERIOD
+    gate_rise = codes["gate_cycle"] * CLK_PERIOD
+    gate_fall = gate_rise + GATE_LENGTH_CYCLES * CLK_PERIOD
 
     lines = ["* Umari lane at one corner", *includes, "",
              "* supplies ramp up from zero before the burst",

@@ -133,7 +133,7 @@ def run_model(params, folder):
                         "lane_prediction_margin_ps": lane["margin_ps"],
                         "lane_prediction_errors": lane["errors_expected"]})
     codes = {"tcode": trained["tcode"], "deskew": trained["deskew"][victim], "trim": trained["trim"],
-             "gate_fine": gate_fine}
+             "gate_cycle": LANE_GATE_CYCLE, "gate_fine": gate_fine}
     return figures, codes, lane, found.get("bathtub")
 
 

@@ -9,7 +9,7 @@ from lane import code_bits, trip_initial_conditions  # noqa: E402
 
 
 def test_code_bits_binary():
-    bits = code_bits({"tcode": 17, "deskew": 6, "trim": 31, "gate_fine": 4})
+    bits = code_bits({"tcode": 17, "deskew": 6, "trim": 31, "gate_cycle": 3, "gate_fine": 4})
     assert [bits[f"tcode{bit}"] for bit in range(5)] == [1, 0, 0, 0, 1]
     assert [bits[f"code{bit}"] for bit in range(5)] == [0, 1, 1, 0, 0]
     assert [bits[f"fine{bit}"] for bit in range(3)] == [0, 0, 1]
@@ -17,11 +17,13 @@ def test_code_bits_binary():
 
 
 @pytest.mark.parametrize("codes", [
-    {"tcode": 32, "deskew": 0, "trim": 0, "gate_fine": 0},
-    {"tcode": 0, "deskew": -1, "trim": 0, "gate_fine": 0},
-    {"tcode": 0, "deskew": 0, "trim": 0, "gate_fine": 8},
-    {"tcode": 0, "deskew": 0, "trim": 2.5, "gate_fine": 0},
-    {"tcode": True, "deskew": 0, "trim": 0, "gate_fine": 0},
+    {"tcode": 32, "deskew": 0, "trim": 0, "gate_cycle": 3, "gate_fine": 0},
+    {"tcode": 0, "deskew": -1, "trim": 0, "gate_cycle": 3, "gate_fine": 0},
+    {"tcode": 0, "deskew": 0, "trim": 0, "gate_cycle": 3, "gate_fine": 8},
+    {"tcode": 0, "deskew": 0, "trim": 2.5, "gate_cycle": 3, "gate_fine": 0},
+    {"tcode": 0, "deskew": 0, "trim": 0, "gate_cycle": 16, "gate_fine": 0},
+    {"tcode": 0, "deskew": 0, "trim": 0, "gate_cycle": -1, "gate_fine": 0},
+    {"tcode": True, "deskew": 0, "trim": 0, "gate_cycle": 3, "gate_fine": 0},
 ])
 def test_code_bits_out_of_range(codes):
     with pytest.raises(ValueError):
@@ -30,7 +32,7 @@ def test_code_bits_out_of_range(codes):
 
 def test_code_bits_missing_key():
     with pytest.raises(KeyError):
-        code_bits({"tcode": 1, "deskew": 1, "trim": 1})
+        code_bits({"tcode": 1, "deskew": 1, "trim": 1, "gate_fine": 1})
 
 
 def test_trip_conditions_cover_route_and_inner_nodes():
