@@ -5,6 +5,7 @@ import argparse
 import concurrent.futures
 import dataclasses
 import json
+import math
 import os
 import re
 import resource
@@ -20,7 +21,8 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from lane_measure import MeasureError, check_log, crossings, read_raw  # noqa: E402
-from model import burst, pulse  # noqa: E402
+from model import burst, inertia, pulse  # noqa: E402
+from model.channel import Z0  # noqa: E402
 
 UNIT_INTERVAL = 125e-12
 CODES = 32
@@ -84,6 +86,24 @@ GATE_START = 100e-12
 GATE_STOP = GATE_START + 1.4e-9
 # the comparator's strobe low-pass takes several time constants to settle after power-up
 BIT_START = 550e-12
+
+# Comparator inertia: pin pulses through the channel from the far rail, passing the trip point
+# by these heights (mV), one train per sign and width in UI, one pulse a nanosecond
+INERTIA_PULSES = {
+    "up_one": (+1, 1, (14, 20, 25, 30, 35, 40, 50, 65)),
+    "up_two": (+1, 2, (4, 7, 10, 13, 16, 20, 28, 40)),
+    "down_one": (-1, 1, (14, 20, 25, 30, 35, 40, 50, 65)),
+    "down_two": (-1, 2, (4, 7, 10, 13, 16, 20, 28, 40)),
+}
+INERTIA_START = 600e-12
+INERTIA_SPACING = 1e-9
+INERTIA_LEAD = 200e-12
+INERTIA_STEP = 1e-12
+INERTIA_MAX_STEP = "5p"
+INERTIA_TAUS = (15, 20, 27, 35, 45, 60, 80, 105, 140, 190)
+INERTIA_CLIPS = (8, 12, 18, 27, 40, 60, 90, 135)
+INERTIA_THRESHOLD_STEPS = 5
+INERTIA_REFINEMENTS = 2
 
 # Byte taps: pads 0 to 9, strobes at 4 and 5, the victim bit at tap 1
 BIT_TAPS = (0, 1, 2, 3, 6, 7, 8, 9)
@@ -967,7 +987,8 @@ def gate_deck(corner, ports, loads, name):
                   f"x{route}right {route}mid {route}5 byte_wire len=20"]
         lines += [f"x{route}{tap} {route}{tap} {route}{tap + 1} byte_wire len=40" for tap in range(9) if tap != 4]
         lines += [f"c{route}{tap} {route}{tap} 0 {tap_load:.6g}" for tap in BIT_TAPS]
-    lines += transient(GATE_STOP, "5p", False)
+    # gate_delay's blanking latches stall trap integration at a 5 ps step limit
+    lines += transient(GATE_STOP, "1p", False)
     save = ["v(gate_in)"] + [f"v(wg{code}_{VICTIM_TAP})" for code in range(GATE_FINE_CODES)]
     return "\n".join(lines + control(["run"], save=save, name=name)) + "\n"
 
@@ -1100,6 +1121,247 @@ def slew_table(fast, slow, swing_mv, fast_edges, slow_edges):
     return table
 
 
+# Comparator inertia
+
+def channel_pulse(edge, step, width, start, time):
+    """A pin pulse through the channel, 1 at its peak: the edge response less itself width
+    later, its first edge passing half way at start."""
+    grid = np.arange(edge.size) * step
+    unit = edge / edge[-1]
+    middle = grid[np.argmax(unit >= 0.5)]
+
+    def shape(at):
+        return np.interp(at + middle, grid, unit, left=0.0, right=1.0)
+
+    peak = np.max(shape(grid) - shape(grid - width))
+    return (shape(time - start) - shape(time - start - width)) / peak
+
+
+def inertia_pins(corner, levels, trip, edge, step):
+    """Pin waveform of each pulse train (V) on a 1 ps grid: pulses from the far rail that pass
+    the trip point by the given heights."""
+    count = max(len(heights) for _, _, heights in INERTIA_PULSES.values())
+    time = np.arange(0.0, INERTIA_START + count * INERTIA_SPACING, 1e-12)
+    threshold = levels["strobe_dc"] + trip
+    pins = {}
+    for name, (sign, width, heights) in INERTIA_PULSES.items():
+        rail = levels["rx_data_low"] if sign > 0 else corner.vdd
+        pin = np.full_like(time, rail)
+        for index, height in enumerate(heights):
+            target = threshold + sign * height * 1e-3
+            pin += (target - rail) * channel_pulse(edge, step, width * UNIT_INTERVAL,
+                                                   INERTIA_START + index * INERTIA_SPACING, time)
+        pins[name] = pin
+    return time, pins
+
+
+def inertia_deck(corner, ports, levels, vtrip, termination, pins, name):
+    """One comparator on each pulse train, driven through the channel's impedance at rx."""
+    strobe = levels["strobe_dc"]
+    source = termination["series_ohm"] + 1 / (1 / termination["termination_ohm"] + 1 / Z0)
+    lines = head(corner, "Comparator response to short pin excursions")
+    lines += [f"vtrip vtrip 0 {vtrip:.6g}", f"vstrobe strobe 0 {strobe:.6g}"]
+    time, trains = pins
+    for train, pin in trains.items():
+        lines += [replay(f"source_{train}", f"source_{train}", replay_points(time, pin, 0.0, time[-1],
+                                                                             tolerance=0.2e-3)),
+                  f"rsource_{train} source_{train} pin_{train} {source:.4g}",
+                  comparator_line(ports, f"x{train}", f"pin_{train}", "strobe", "vdd", "vtrip", f"out_{train}"),
+                  f".ic v(x{train}.strobe_filtered)={strobe:.6g}",
+                  f"cout_{train} out_{train} 0 {{1f*cap_scale}}"]
+    lines += transient(time[-1], INERTIA_MAX_STEP, True)
+    save = [f"v(pin_{train})" for train in trains] + [f"v(out_{train})" for train in trains]
+    return "\n".join(lines + control(["run"], save=save, name=name)) + "\n"
+
+
+def saved(waves, name):
+    if name not in waves:
+        raise MeasureError(f"the raw file has no {name}")
+    return waves[name]
+
+
+def inertia_outcomes(waves, vdd):
+    """For every pulse, whether out crossed mid-rail and when (s), from the deck's own waves."""
+    time = saved(waves, "time")
+    outcomes = {}
+    for train, (sign, _, heights) in INERTIA_PULSES.items():
+        out = saved(waves, f"v(out_{train})")
+        rail = 0.0 if sign > 0 else vdd
+        windows = pulse_windows(len(heights))
+        check_settled(time, out, windows[0][0], vdd, f"out of the {train} train", rail=rail)
+        found = []
+        for index, (start, stop) in enumerate(windows):
+            check_settled(time, out, stop, vdd, f"out after pulse {index} of the {train} train", rail=rail)
+            moved = edges_after(time, out, vdd / 2, sign, start)
+            moved = moved[moved < stop]
+            found.append(float(moved[0]) if moved.size else None)
+        outcomes[train] = found
+    return outcomes
+
+
+def overdrive_mv(time, pin, threshold, step=INERTIA_STEP):
+    """Pin less the trip level (mV) on a uniform grid (s) from the first sample."""
+    if len(time) < 2 or time[-1] - time[0] < 2 * step:
+        raise MeasureError("too short a run for the inertia law")
+    grid = np.arange(time[0], time[-1], step)
+    return grid, (np.interp(grid, time, pin) - threshold) * 1e3
+
+
+def law_crossings(grid, level, threshold, sign, windows):
+    """The law's first crossing past +threshold (sign +1) or -threshold (sign -1) inside each
+    window (s), or None; level is its response on the uniform grid."""
+    found = grid[0] + inertia.entries(level, threshold, sign) * (grid[1] - grid[0])
+    first = []
+    for start, stop in windows:
+        inside = found[(found >= start) & (found < stop)]
+        first.append(float(inside[0]) if inside.size else None)
+    return first
+
+
+def pulse_windows(count):
+    return [(INERTIA_START + index * INERTIA_SPACING - INERTIA_LEAD,
+             INERTIA_START + (index + 1) * INERTIA_SPACING - INERTIA_LEAD) for index in range(count)]
+
+
+def pulse_excursions(waves, vdd, threshold):
+    """The pulse deck as excursions for the fit: (grid, overdrive, events), each event (sign,
+    group, window, out's mid-rail time or None)."""
+    outcomes = inertia_outcomes(waves, vdd)
+    found = []
+    for train, (sign, _, heights) in INERTIA_PULSES.items():
+        grid, overdrive = overdrive_mv(waves["time"], saved(waves, f"v(pin_{train})"), threshold)
+        events = [(sign, "pulse", window, out) for window, out in zip(pulse_windows(len(heights)), outcomes[train])]
+        found.append((grid, overdrive, events))
+    return found
+
+
+def bit_excursions(bit_runs):
+    """The bit decks' edges as excursions, timed on the comparator connected to held."""
+    found = []
+    for waves, figures, threshold in bit_runs:
+        time = waves["time"]
+        pins = edges_after(time, waves["v(pin)"], threshold, 0, BIT_START)
+        grid, overdrive = overdrive_mv(time, waves["v(pin)"], threshold)
+        events = [(sign, f"bit_{sense}", (pin - UNIT_INTERVAL, pin + 2 * UNIT_INTERVAL),
+                   pin + figures[f"delay_{sense}_ps"] * 1e-12)
+                  for pin, sense, sign in zip(pins, ("fall", "rise"), (-1, +1))]
+        found.append((grid, overdrive, events))
+    return found
+
+
+def judge_sign(excursions, levels, sign, clips):
+    """The best threshold for one sign. The furthest response that left out still and the least
+    that moved it bracket the threshold, which is then placed for the least timing spread.
+    Returns the overlap of the bracket (mV, zero when it is open), the threshold, the timing
+    residuals (sum of squares in ps^2 and count, each group about its own mean), wrong calls
+    and each group's mean delay (ps), or None when no threshold fits within the clips."""
+    still, answered = -math.inf, math.inf
+    for (grid, _, events), level in zip(excursions, levels):
+        for event_sign, _, (start, stop), out in events:
+            if event_sign != sign:
+                continue
+            inside = (grid >= start) & (grid < stop)
+            peak = float(np.max(sign * level[inside]))
+            if out is None:
+                still = max(still, peak)
+            else:
+                answered = min(answered, peak)
+    overlap = still - answered
+    if overlap >= 0:
+        candidates = [0.5 * (still + answered)]
+    else:
+        candidates = still + (answered - still) * np.linspace(0.1, 0.9, INERTIA_THRESHOLD_STEPS)
+    best = None
+    for threshold in candidates:
+        if not 0 <= threshold < clips:
+            continue
+        wrong, lags = 0, {}
+        for (grid, _, events), level in zip(excursions, levels):
+            chosen = [event for event in events if event[0] == sign]
+            crossed = law_crossings(grid, level, threshold, sign, [event[2] for event in chosen])
+            for (_, group, _, out), law_time in zip(chosen, crossed):
+                if (law_time is None) != (out is None):
+                    wrong += 1
+                elif out is not None:
+                    lags.setdefault(group, []).append((out - law_time) * 1e12)
+        squares = sum(float(np.sum(np.square(np.subtract(values, np.mean(values))))) for values in lags.values())
+        count = sum(len(values) for values in lags.values())
+        if best is None or squares / max(count, 1) < best[2] / max(best[3], 1):
+            best = (max(overlap, 0.0), float(threshold), squares, count, wrong,
+                    {group: float(np.mean(values)) for group, values in lags.items()})
+    return best
+
+
+def fit_inertia(excursions):
+    """Time constant, clips and the two thresholds of the law. The first choice is the law whose
+    thresholds separate the pulses that moved out from those that did not, or else the least
+    overlap (mV), and the second the least timing spread, from a coarse grid refined twice."""
+    for sign in (+1, -1):
+        calls = [out is not None for _, _, events in excursions for event_sign, group, _, out in events
+                 if event_sign == sign and group == "pulse"]
+        if all(calls) or not any(calls):
+            raise MeasureError("the inertia pulses of one sign all move or all stay, so they bracket no law")
+
+    def judge(rule):
+        levels = [inertia.response(overdrive, INERTIA_STEP * 1e12, rule) for _, overdrive, _ in excursions]
+        clips = min(rule["clip_low_mv"], rule["clip_high_mv"])
+        rising = judge_sign(excursions, levels, +1, clips)
+        falling = judge_sign(excursions, levels, -1, clips)
+        if rising is None or falling is None:
+            return None
+        count = rising[3] + falling[3]
+        rms = math.sqrt((rising[2] + falling[2]) / count) if count else math.inf
+        return ((rising[0] + falling[0], rms),
+                {**rule, "threshold_rise_mv": rising[1], "threshold_fall_mv": falling[1]},
+                rising[4] + falling[4], {+1: rising[5], -1: falling[5]})
+
+    def best_of(taus, clips_low, clips_high):
+        best = None
+        for tau in taus:
+            for clip_low in clips_low:
+                for clip_high in clips_high:
+                    found = judge({"tau_ps": float(tau), "clip_low_mv": float(clip_low),
+                                   "clip_high_mv": float(clip_high)})
+                    if found is not None and (best is None or found[0] < best[0]):
+                        best = found
+        if best is None:
+            raise MeasureError("no inertia law puts its thresholds between zero and its clips")
+        return best
+
+    best = best_of(INERTIA_TAUS, INERTIA_CLIPS, INERTIA_CLIPS)
+    scales = np.array([0.8, 0.9, 1.0, 1.1, 1.25])
+    for _ in range(INERTIA_REFINEMENTS):
+        rule = best[1]
+        best = best_of(rule["tau_ps"] * scales, rule["clip_low_mv"] * scales, rule["clip_high_mv"] * scales)
+    (overlap, rms), rule, wrong, by_sign = best
+    return rule, {"inertia_overlap_mv": overlap, "inertia_wrong_calls": wrong, "inertia_timing_rms_ps": rms,
+                  "inertia_pulse_delay_rise_ps": by_sign[+1].get("pulse", math.nan),
+                  "inertia_pulse_delay_fall_ps": by_sign[-1].get("pulse", math.nan)}
+
+
+def law_delays(rule, bit_runs):
+    """Delays from the law's crossing to out at mid-rail and to out leaving its rail, anchored on
+    the bit decks' edges, which carry the steering as load; the mean over both edge speeds, and
+    the widest spread between them (ps)."""
+    found = {key: [] for key in ("delay_rise_ps", "delay_fall_ps", "leave_rise_ps", "leave_fall_ps")}
+    for (waves, figures, _), (grid, overdrive, events) in zip(bit_runs, bit_excursions(bit_runs)):
+        level = inertia.response(overdrive, INERTIA_STEP * 1e12, rule)
+        for sign, group, window, out in events:
+            sense = group.split("_")[1]
+            crossing = law_crossings(grid, level, rule[f"threshold_{sense}_mv"], sign, [window])[0]
+            if crossing is None:
+                raise MeasureError(f"the inertia law never answers the bit deck's {sense}ing edge")
+            lag = out - crossing
+            found[f"delay_{sense}_ps"].append(lag * 1e12)
+            found[f"leave_{sense}_ps"].append((lag * 1e12 - figures[f"delay_{sense}_ps"]
+                                               + figures[f"leave_{sense}_ps"]))
+    for key, values in found.items():
+        if min(values) <= 0:
+            raise MeasureError(f"the inertia law lags the bit deck's output ({key})")
+    spread = max(float(np.ptp(values)) for values in found.values())
+    return {key: float(np.mean(values)) for key, values in found.items()}, spread
+
+
 # Orchestration
 
 class Characterisation:
@@ -1150,13 +1412,18 @@ class Characterisation:
             check_fine_ramp(fine, centres, list(range(CODES)), levels["strobe_dc"])
             bit_job = pool.submit(self._bit, levels, vtrips[TRIP_CODE_MIDDLE], fine[TRIP_CODE_MIDDLE]["trip"],
                                   termination)
+            inertia_job = pool.submit(self._inertia, levels, vtrips[TRIP_CODE_MIDDLE],
+                                      fine[TRIP_CODE_MIDDLE]["trip"], termination)
 
             deskew_rise, deskew_fall, deskew_correction = deskew_job.result()
             ps_per_mv = receiver_job.result()
             gate_fine = gate_job.result()
             trim = trim_job.result()
-            bit, slew = bit_job.result()
+            bit, slew, bit_runs = bit_job.result()
+            pulses = inertia_job.result()
             real_bias = check_job.result()
+        rule, inertia_fit = fit_inertia(pulses + bit_excursions(bit_runs))
+        delays, inertia_fit["inertia_delay_spread_ps"] = law_delays(rule, bit_runs)
 
         middle = fine[TRIP_CODE_MIDDLE]
         turn = RAMP_START + 2 * FINE_HALF_SPAN / FINE_RATE
@@ -1171,7 +1438,7 @@ class Characterisation:
                 "lowpass_ps": lowpass, "delay_rise_ps": bit["delay_rise_ps"], "delay_fall_ps": bit["delay_fall_ps"],
                 "leave_rise_ps": bit["leave_rise_ps"], "leave_fall_ps": bit["leave_fall_ps"],
                 "pin_edge_fall_ps": self.pin_edges[0] * 1e12, "pin_edge_rise_ps": self.pin_edges[1] * 1e12,
-                "slew": slew,
+                "slew": slew, "inertia": {**rule, **delays},
                 "departure_mv": middle["departure"] * 1e3,
                 "strobe_route_ps": 0.5 * (route["strobe_route_t_ps"] + route["strobe_route_c_ps"]),
                 "strobe_route_t_ps": route["strobe_route_t_ps"], "strobe_route_c_ps": route["strobe_route_c_ps"],
@@ -1193,6 +1460,8 @@ class Characterisation:
                          "break_rise_ps": path["break_rise_ps"], "break_fall_ps": path["break_fall_ps"]},
         }
         figures = self._figures(parameters, path, route, loads, fine, deskew_correction)
+        figures.update({f"inertia_{key}": value for key, value in parameters["comparator"]["inertia"].items()})
+        figures.update(inertia_fit)
         return parameters, figures
 
     def _strobe_channel(self, loads):
@@ -1273,13 +1542,23 @@ class Characterisation:
         edge, step = data_edge(termination)
         edges = channel_edges(edge, levels["strobe_dc"] + trip, self.corner.vdd, levels["rx_data_low"], step)
         self.pin_edges = edges
-        found = {}
+        found, runs = {}, []
         for name, durations in (("bit", edges), ("bit_fast", (PIN_EDGE, PIN_EDGE))):
             text, threshold = bit_deck(self.corner, self.ports, levels, vtrip, trip, name, durations)
             result = self.simulator.run(name, text, raw=True)
             found[name] = bit_figures(result.waves, self.corner.vdd, threshold)
+            runs.append((result.waves, found[name], threshold))
         swing = (self.corner.vdd - levels["rx_data_low"]) * 1e3
-        return found["bit"], slew_table(found["bit_fast"], found["bit"], swing, (PIN_EDGE, PIN_EDGE), edges)
+        slew = slew_table(found["bit_fast"], found["bit"], swing, (PIN_EDGE, PIN_EDGE), edges)
+        return found["bit"], slew, runs
+
+    def _inertia(self, levels, vtrip, trip, termination):
+        edge, step = data_edge(termination)
+        pins = inertia_pins(self.corner, levels, trip, edge, step)
+        name = "inertia"
+        result = self.simulator.run(name, inertia_deck(self.corner, self.ports, levels, vtrip, termination,
+                                                       pins, name), raw=True)
+        return pulse_excursions(result.waves, self.corner.vdd, levels["strobe_dc"] + trip)
 
     def _figures(self, parameters, path, route, loads, fine, deskew_correction):
         comparator, strobe, steering = (parameters["comparator"], parameters["strobe_path"],

@@ -16,8 +16,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from lane_measure import (MeasureError, check_log, count_errors, energy_per_bit,  # noqa: E402
-                          nibble_bits, read_raw, slice_edges, time_gap)
+from lane_measure import (MeasureError, check_log, count_errors, crossings, energy_per_bit,  # noqa: E402
+                          narrowest_half_period, nibble_bits, rclk_margins, read_raw, slice_edges, time_gap)
 from model import burst  # noqa: E402
 
 UNIT_INTERVAL = 125e-12
@@ -33,6 +33,10 @@ IDLE_AFTER_UI = 0
 DEFAULT_CODES = {"tcode": 16, "deskew": 16, "trim": 16, "gate_cycle": 3, "gate_fine": 3}
 # Read gate length on the clk grid; it rises on the trained cycle from time zero
 GATE_LENGTH_CYCLES = 36
+# gate_delay holds the strobe copy low for the first two strobe cycles after the gate, so the
+# demux sees four toggling-preamble bits before the data
+BLANKED_EDGES = 4
+PREAMBLE_BITS = burst.TOGGLING_PREAMBLE - BLANKED_EDGES
 
 SUPPLIES = [("vq", "vddq"), ("vbit", "vdd_bit"), ("vstrobe", "vdd_strobe"), ("vrest", "vdd_rest"),
             ("vlogic", "vdd_logic")]
@@ -229,13 +233,26 @@ def run_ngspice(run, minutes):
 def figures(waves, patterns, vdd, sent):
     time = waves["time"]
     probe = {name: waves[expr.lower()] for name, expr in PROBES.items()}
-    bits_after_gate = burst.TOGGLING_PREAMBLE + len(sent) + burst.TOGGLING_POSTAMBLE
-    edges = slice_edges(time, probe["sl_copy"], probe["gate"], vdd, bits_after_gate,
-                        after=IDLE_BEFORE / 2)
+    bits_after_gate = PREAMBLE_BITS + len(sent) + burst.TOGGLING_POSTAMBLE
+    after = IDLE_BEFORE / 2
+
+    # first the half-periods, which stand even when an edge is lost
+    rises = crossings(time, probe["gate"], vdd / 2, +1)
+    rises = rises[rises > after]
+    if rises.size != 1:
+        raise MeasureError(f"the read gate rose {rises.size} times, once expected")
+    window = (rises[0], time[-1])
+    narrowest = narrowest_half_period(time, probe["sl_copy"], vdd, *window, bits_after_gate)
+    print(f"min_half_period_ps = {narrowest * 1e12:.4g}", flush=True)
+    if narrowest == 0.0:
+        print("the strobe copy lost or gained an edge after the gate, or a pulse missed full swing",
+              file=sys.stderr)
+
+    edges = slice_edges(time, probe["sl_copy"], probe["gate"], vdd, bits_after_gate, after=after)
 
     nibbles = bits_after_gate // 4 - 1
     received = nibble_bits(time, [probe[f"q{bit}"] for bit in range(4)], edges, nibbles, vdd)
-    start = burst.TOGGLING_PREAMBLE
+    start = PREAMBLE_BITS
     errors = count_errors(received[start:start + len(sent)], sent)
     preamble_errors = count_errors(received[:start], np.ones(start, dtype=int))
 
@@ -250,12 +267,18 @@ def figures(waves, patterns, vdd, sent):
         print(f"time gap not measured: {error}", file=sys.stderr)
         gap = {}
 
+    # rclk edges that write the data, from the first data bit to the postamble's end
+    setup, hold = rclk_margins(time, probe["rclk"], [probe[f"q{bit}"] for bit in range(4)], vdd,
+                               edges[start], edges[-1] + 2 * UNIT_INTERVAL)
+    print(f"rclk_setup_ps = {setup * 1e12:.4g}\nrclk_hold_ps = {hold * 1e12:.4g}", flush=True)
+
     data_start, data_stop = edges[start], edges[start + len(sent)]
     energy = (energy_per_bit(time, probe["i_bit"], vdd, data_start, data_stop, len(sent))
               + energy_per_bit(time, probe["i_strobe"], vdd, data_start, data_stop, len(sent), 1 / 8)
               + energy_per_bit(time, probe["i_trip"], vdd, data_start, data_stop, len(sent), 1 / 8))
     return {"errors": errors, "bits": len(sent), "preamble_errors": preamble_errors,
-            "energy_pj_per_bit": energy * 1e12, **gap, "edges": edges, "probe": probe}
+            "energy_pj_per_bit": energy * 1e12, "min_half_period_ps": narrowest * 1e12,
+            "rclk_setup_ps": setup * 1e12, "rclk_hold_ps": hold * 1e12, **gap, "edges": edges, "probe": probe}
 
 
 def eye_plot(result, sent, path):
@@ -265,7 +288,7 @@ def eye_plot(result, sent, path):
 
     probe, edges, time = result["probe"], result["edges"], result["time"]
     figure, axis = plt.subplots(figsize=(5, 3.2), dpi=80)
-    start = burst.TOGGLING_PREAMBLE
+    start = PREAMBLE_BITS
     for index in range(start, start + len(sent)):
         span = np.nonzero((time > edges[index] - UNIT_INTERVAL) & (time < edges[index] + UNIT_INTERVAL))[0][::2]
         axis.plot((time[span] - edges[index]) * 1e12, probe["held"][span], color="tab:blue",

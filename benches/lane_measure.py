@@ -111,6 +111,58 @@ def slice_edges(time, sl_copy, gate, vdd, count, after=0.0):
     return edges[:count]
 
 
+def half_periods(time, wave, vdd, start, stop, count):
+    """Mid-rail half-periods of a strobe copy between start and stop, in seconds.
+
+    Each pulse between two crossings must reach 90 % (high) or 10 % (low) of vdd. A runt, or a
+    crossing count other than count, gives None: an edge was lost or added.
+    """
+    if stop <= start:
+        raise MeasureError("empty half-period window")
+    if time[0] > start or time[-1] < stop:
+        raise MeasureError("the half-period window lies outside the simulated time")
+    edges = crossings(time, wave, vdd / 2)
+    edges = edges[(edges > start) & (edges < stop)]
+    if edges.size != count or count < 2:
+        return None
+    for first, second in zip(edges[:-1], edges[1:]):
+        span = (time > first) & (time < second)
+        if not np.any(span):
+            return None
+        pulse = wave[span]
+        high = np.median(pulse) > vdd / 2
+        if (high and pulse.max() < 0.9 * vdd) or (not high and pulse.min() > 0.1 * vdd):
+            return None
+    return np.diff(edges)
+
+
+def narrowest_half_period(time, wave, vdd, start, stop, count):
+    """Narrowest full-swing half-period (s) after start, or 0 when an edge is lost."""
+    periods = half_periods(time, wave, vdd, start, stop, count)
+    return 0.0 if periods is None else float(periods.min())
+
+
+def rclk_margins(time, rclk, q, vdd, start, stop):
+    """Worst setup and hold of the rclk rising edges between start and stop against q (s).
+
+    Setup is from the latest change of any q bit before a rising edge, hold to the earliest
+    change after it. Changes outside the window count too, so the first and last edges are
+    judged against their real neighbours.
+    """
+    rises = crossings(time, rclk, vdd / 2, +1)
+    rises = rises[(rises > start) & (rises < stop)]
+    if rises.size == 0:
+        raise MeasureError("rclk has no rising edge during the data")
+    changes = np.sort(np.concatenate([crossings(time, wave, vdd / 2) for wave in q]))
+    after = np.searchsorted(changes, rises)
+    earlier, later = after > 0, after < changes.size
+    if not np.any(earlier) or not np.any(later):
+        raise MeasureError("q does not change on both sides of the rclk edges")
+    setup = rises[earlier] - changes[after[earlier] - 1]
+    hold = changes[after[later]] - rises[later]
+    return float(setup.min()), float(hold.min())
+
+
 def nibble_bits(time, q, edges, nibbles, vdd):
     """Bits of nibbles 0..nibbles-1; nibble k is read at edge 4k+5, two UI after its update."""
     instants = [edges[4 * k + 5] for k in range(nibbles)]

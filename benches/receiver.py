@@ -17,6 +17,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import characterise  # noqa: E402
 import mismatch  # noqa: E402
+import training  # noqa: E402
 from lane import run_lane  # noqa: E402
 from lane_measure import MeasureError  # noqa: E402
 from model import margin, search, tables, timing  # noqa: E402
@@ -26,8 +27,6 @@ from model.blocks import ModelError  # noqa: E402
 OFFSET_SEEDS = 12
 COMPARATOR_COPIES = 2
 LOSSES = (8, 10)
-# The lane's read gate rises on this clk cycle; the model's gate table picks the fine code.
-LANE_GATE_CYCLE = 3
 LANE_MINUTES = 30
 
 
@@ -61,19 +60,6 @@ def offset_draw(corner, folder, seeds):
     return draw, {"cpu_offset_comparator_s": comparators.cpu_s}
 
 
-def longest_run(flags):
-    """Middle of the longest run of True, or None."""
-    best, start = None, None
-    for index, flag in enumerate(list(flags) + [False]):
-        if flag and start is None:
-            start = index
-        if not flag and start is not None:
-            if best is None or index - start > best[1] - best[0]:
-                best = (start, index)
-            start = None
-    return None if best is None else (best[0] + best[1] - 1) // 2
-
-
 def lane_margin(lane, break_ps):
     """Deterministic sampling margin of the lane around its slice."""
     return min(break_ps - lane["latest_change_ps"], lane["earliest_departure_ps"] - break_ps)
@@ -86,54 +72,62 @@ def error_pct(model_value, lane_value):
     return 100 * (model_value - lane_value) / abs(lane_value)
 
 
-def run_model(params, folder):
-    """The model's centring, margins, bathtub, tables and lane prediction at one corner."""
+def run_model(params, folder, corner_name):
+    """Tables from the model, training by the RTL on them, then margins at the trained codes."""
     byte = timing.Byte(params, 8)
-    trained = search.centre(byte)
-    found = margin.figures(byte, trained["tcode"], trained["deskew"], trained["trim"])
+    centred = search.centre(byte)
+    tables.write(byte, folder / "tables", centred["tcode"], centred["trim"])
+    trained = training.train(folder / "tables", folder / "training")
+    if trained["failed"]:
+        raise ModelError(f"training on the model failed with flags {trained['flags']:#x}")
+    training.trace_plot(folder / "training" / "trace.csv", folder / f"training_{corner_name}.png",
+                        f"training on the model, {corner_name}, 8 dB")
+
+    tcode, deskew, trim = trained["tcode"], trained["deskew"], trained["trim"]
+    found = margin.figures(byte, tcode, deskew, trim)
     victim = timing.Byte.VICTIM
     # The lane still runs when the prediction fails, so that its bits are compared; the
     # agreement figures are then missing and their rows fail.
     try:
-        lane = margin.predict_lane(byte, trained["tcode"], trained["deskew"], trained["trim"])
+        lane = margin.predict_lane(byte, tcode, deskew, trim)
     except ModelError as error:
         print(f"no lane prediction: {error}", file=sys.stderr)
         lane = None
-    tables.write(byte, folder / "tables", trained["tcode"], trained["trim"])
-    gate_table, _ = tables.gate_table(byte)
-    gate_fine = longest_run(gate_table[LANE_GATE_CYCLE])
 
+    # The 10 dB channel is scored at the model's own centring, not trained
     longer = timing.Byte(params, LOSSES[1])
-    trained_longer = search.centre(longer)
-    found_longer = margin.figures(longer, trained_longer["tcode"], trained_longer["deskew"],
-                                  trained_longer["trim"])
+    centred_longer = search.centre(longer)
+    found_longer = margin.figures(longer, centred_longer["tcode"], centred_longer["deskew"],
+                                  centred_longer["trim"])
 
-    window = trained["tcode_window"]
+    window = centred["tcode_window"]
     figures = {
         "margin_ps": found["margin_ps"], "margin_10db_ps": found_longer["margin_ps"],
         "model_gap_ps": found["gap_ps"], "gap_after_offset_ps": found["gap_offset_ps"],
         "gap_after_offset_10db_ps": found_longer["gap_offset_ps"],
-        "trip_mv": trained["trip_mv"], "window_middle_mv": trained["middle_mv"],
-        "trip_error_mv": trained["trip_minus_middle_mv"],
-        "equal_high_mv": trained["equal_high_mv"], "equal_low_mv": trained["equal_low_mv"],
-        "tcode": trained["tcode"], "tcode_first": trained["tcode_first"],
+        "training_us": trained["training_us"], "training_cycles": trained["training_cycles"],
+        "tcode": tcode, "trim_code": trim, "deskew_code": deskew[victim],
+        "deskew_code_min": min(deskew), "deskew_code_max": max(deskew),
+        "gate_cycle": trained["gate_cycle"], "gate_fine_code": trained["gate_fine"],
+        "model_tcode": centred["tcode"], "model_trim": centred["trim"],
+        "model_deskew_code": centred["deskew"][victim],
+        "trip_mv": centred["trip_mv"], "window_middle_mv": centred["middle_mv"],
+        "trip_error_mv": centred["trip_minus_middle_mv"],
+        "equal_high_mv": centred["equal_high_mv"], "equal_low_mv": centred["equal_low_mv"],
         "tcode_window_low": window[0] if window else math.nan,
         "tcode_window_high": window[1] if window else math.nan,
-        "deskew_code": trained["deskew"][victim], "deskew_code_min": min(trained["deskew"]),
-        "deskew_code_max": max(trained["deskew"]), "trim_code": trained["trim"],
         "ps_per_mv": found["ps_per_mv"], "worst_offset_mv": params["offset"]["worst_mv"],
         "offset_sigma_mv": params["offset"]["sigma_mv"], "offset_samples": int(params["offset"]["samples"]),
         "bathtub_width_1e12_ps": found.get("bathtub_width_1e12_ps", math.nan),
         "log10_ber_at_slice": found.get("log10_ber_at_slice", math.nan),
-        "tcode_10db": trained_longer["tcode"], "deskew_code_10db": trained_longer["deskew"][victim],
-        "gate_fine_code": gate_fine if gate_fine is not None else math.nan,
+        "tcode_10db": centred_longer["tcode"], "deskew_code_10db": centred_longer["deskew"][victim],
     }
     if lane is not None:
         figures.update({"lane_prediction_gap_ps": lane["gap_ps"],
                         "lane_prediction_margin_ps": lane["margin_ps"],
                         "lane_prediction_errors": lane["errors_expected"]})
-    codes = {"tcode": trained["tcode"], "deskew": trained["deskew"][victim], "trim": trained["trim"],
-             "gate_cycle": LANE_GATE_CYCLE, "gate_fine": gate_fine}
+    codes = {"tcode": tcode, "deskew": deskew[victim], "trim": trim,
+             "gate_cycle": trained["gate_cycle"], "gate_fine": trained["gate_fine"]}
     return figures, codes, lane, found.get("bathtub")
 
 
@@ -191,13 +185,13 @@ def main():
         cpu_offset = cpu_seconds() - cpu_blocks
         parameters_path.write_text(json.dumps(parameters, indent=1) + "\n")
 
-        figures, codes, prediction, curve = run_model(parameters, run)
+        figures, codes, prediction, curve = run_model(parameters, run, corner.name)
         if curve is not None:
             bathtub_plot(curve, parameters["steering"]["break_ps"], run / f"bathtub_{corner.name}.png",
                          f"{corner.name}, 8 dB, {parameters['offset']['worst_mv']:.1f} mV offset, "
                          f"tcode {codes['tcode']}, deskew {codes['deskew']}")
         cpu_model = cpu_seconds() - cpu_blocks - cpu_offset
-    except (MeasureError, ModelError, OSError, KeyError) as error:
+    except (MeasureError, ModelError, training.TrainingError, OSError, KeyError) as error:
         print(f"{args.mode} bench failed: {error}", file=sys.stderr)
         return 1
 
@@ -211,9 +205,6 @@ def main():
 
     # The lane prints its own figures, cpu_s among them, so the model part's total is renamed.
     print(f"model_cpu_s = {total:.1f}", flush=True)
-    if codes["gate_fine"] is None:
-        print(f"lane bench failed: no gate fine code passes at clk cycle {LANE_GATE_CYCLE}", file=sys.stderr)
-        return 1
     print("lane_codes = " + " ".join(f"{key}:{value}" for key, value in codes.items()), file=sys.stderr)
     # the lane's trip_bias operating point runs before the lane writes its own .spiceinit
     folder = characterise.Simulator(run / "lane").folder

@@ -328,6 +328,101 @@ has no comparator inertia. At ss with every wire doubled the strobe copy still l
 after the gate (138 of 140), so that run stops.
 The eye at ``held`` at tt is in ``doc/eye_held_tt.png``.
 
+Logic and training
+------------------
+
+The logic in ``rtl/`` runs on the 2 GHz host clock ``clk``, except the write side of the read
+FIFO, which runs on ``rclk``. A read burst writes one FIFO entry of 32 bits (four from each
+demux) on every ``rclk`` rising edge. Because ``gate_delay`` blanks the first two strobe cycles,
+the first entry of a burst holds whatever the demux last held, the second is the preamble
+nibble and the data begins at the third, which is word 1 of the burst. ``word_builder`` pairs
+entries into the 64-bit byte word, restarts its pairing at every first-nibble flag and drops a
+leftover entry. One PRBS7 checker a line is loaded with the known starting state at the first
+data nibble and counts even and odd errors apart.
+
+Training requests its own bursts and runs five steps in order:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Bursts
+     - What is set
+   * - Gate
+     - about 50, pattern holding each level four bits
+     - clk cycle and fine code of the read gate, 2 UI before the passing window's late edge;
+       a setting passes when the preamble nibble and the data land in place on a majority
+       of lines
+   * - Strobe trim
+     - 160
+     - the strobe receiver's trim, so that the even and odd windows share a centre
+   * - Trip code
+     - 32, PRBS7
+     - ``tcode``, the centre of the window passing on a majority of lines, every deskew code
+       at 16
+   * - Deskew
+     - 32, PRBS7
+     - each line's deskew code, the centre of its window (a window cut by code 0 or 31 is
+       centred on its visible part, and flagged only when that part is narrower than the
+       minimum width)
+   * - Trip code again
+     - 9, PRBS7
+     - ``tcode`` over 4 codes either side, centred on the window passing on every line
+
+Bursts carry 16 PRBS7 bits and start every 12 ``clk`` cycles. A step that does not finish
+within its limit, or a byte with no strobe, ends training with a flag.
+
+.. list-table:: Registers (word addresses; read data one cycle late)
+   :header-rows: 1
+
+   * - Address
+     - Name
+     - Fields
+   * - 0
+     - CONTROL
+     - bit 0 train, bit 1 host read, bit 2 clear error counters (all pulses), bit 3 override,
+       [13:8] host read nibbles (32)
+   * - 1
+     - STATUS
+     - bit 0 busy, bit 1 done, bit 2 fail, [6:4] step, bit 8 FIFO overflow
+   * - 2
+     - FLAGS
+     - [7:0] lines, [10:8] step (1 gate, 2 strobe trim, 3 trip, 4 deskew, 5 trip again),
+       bit 11 no strobe, bit 12 step time-out, bit 13 window, bit 14 overflow
+   * - 3
+     - CODES
+     - codes in use: [4:0] ``tcode``, [12:8] trim, [18:16] gate fine, [23:20] gate cycle
+   * - 4, 5
+     - DESKEW_LOW, DESKEW_HIGH
+     - deskew codes of lines 0 to 3 and 4 to 7, a byte each
+   * - 6, 7, 8
+     - OVERRIDE
+     - the layouts of 3, 4 and 5, applied while CONTROL bit 3 is set
+   * - 9
+     - LIMITS
+     - [15:0] step limit (4000 cycles), [31:16] strobe limit (1024 cycles)
+   * - 10
+     - SETTINGS
+     - [5:0] read latency (10 cycles), [12:8] deskew minimum width (8 codes)
+   * - 11
+     - TRAINING_CYCLES
+     - ``clk`` cycles of the last training
+   * - 12
+     - TRIP_FIRST
+     - the trip code of the first pass
+   * - 16 to 23
+     - ERRORS
+     - line b: [15:0] even errors, [31:16] odd errors, host bursts only
+
+The ``logic`` bench runs the RTL in Verilator around pass tables that the model writes in its
+own run folder from the block parameters in ``tests/cases`` (written by the characterisation
+at tt, ss and ff). By hand it passed 139 checks over 13 cases with no failure, and the reset
+test in Icarus left no output unknown. The cases are a normal byte at tt, ss and ff, a line
+skewed beyond the deskew range (flagged), a window cut by code 31 (not flagged), a gate table
+with no valid setting (time-out), a 10 mV strobe offset, one line skewed by 30 ps, a line
+shorted low after training, back-to-back bursts, a lost preamble edge, a step time-out and the
+code override.
+
 Model and offset
 ----------------
 

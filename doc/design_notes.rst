@@ -117,6 +117,36 @@ Fine span at the fast corner
    The eight fine steps are 62 ps at tt but 40.5 ps at ff, so they cover 284 ps of the 500 ps
    cycle there. The gate trainer must step whole ``clk`` cycles as well as fine codes.
 
+First preamble edge lost with doubled wires
+   At ss with every wire doubled the lane counted 138 of 140 strobe-copy edges. The channel's
+   baseline wander makes the first strobe pulse after the static preamble short (76 ps at
+   ``rx``), the strobe receiver and ``gate_delay`` pass it at full swing (70 and 67 ps), but the
+   far end of the byte wire reaches only 0.43 V and the deskew swallows the pulse. With doubled
+   wires that far end never reaches full swing even on the steady strobe (0.08 to 0.58 V), so
+   no cell after the wire can mend it. ``gate_delay`` now holds ``sl_delayed`` low for the first
+   two strobe cycles after the gate rises and then raises it before the strobe's third rising
+   edge, so the first pulse on the wire is about a strobe period wide (150 ps at ss with
+   doubled wires). Every demux and the ``rclk`` divider then start two strobe cycles into the
+   toggling preamble on the same edge for every deskew code, and the data begins 4 strobe-copy
+   edges after the gate. By hand at ss with doubled wires (tcode 18, deskew 15) every edge
+   arrived and the narrowest strobe-copy half-period was 97.9 ps at full swing. The gate must
+   now reach ``gate_delay`` before the strobe's first rising edge at ``sl``, and the model's
+   gate table and the gate trainer follow that window.
+
+rclk too close to q
+   ``rclk`` rose 60.5 ps before the next change of ``q`` at tt and code 16 in the first cut, and
+   with the blanking in place its hold side spread from 0.5 to 207 ps over corners and codes,
+   more than a 500 ps window with 150 ps on each side can hold. The divider now leaves reset
+   one strobe cycle after the strobe copy starts, and a weak inverter into 7.5 fF adds about
+   95 ps at tt, 147 ps at ss and 59 ps at ff, which grows with the corner as the ``q`` path
+   does. The ``rclk`` bench gives at least 168.9 ps on both sides over codes 0, 16 and 31 at tt,
+   ss and ff. With doubled wires at ss the setup side falls to 133 ps at code 15, because
+   ``q`` crosses the byte wire and ``rclk`` does not.
+
+Fine-code bench stalled
+   The characterisation's gate deck stopped with "timestep too small" once the blanking
+   latches were in ``gate_delay``. A 1 ps step limit in that deck mends it.
+
 Steering
 --------
 
@@ -165,9 +195,11 @@ Long intrinsic delay
    path late (see the lane notes below). A shorter cell is open work.
 
 Step at the fast corner
-   The block bench gives a least step of 1.47 ps at ff, under the specification's 1.5 ps,
+   The block bench gave a least step of 1.47 ps at ff, under the specification's 1.5 ps,
    with 54.8 ps of range, and 3.38 to 4.83 ps at ss. The slow to fast step ratio of
-   transistor-only stages is the cause.
+   transistor-only stages is the cause. The mended cell, run in the ``deskew`` bench by hand,
+   gives least steps of 2.55, 3.72 and 1.63 ps at tt, ss and ff, largest steps of 3.07, 4.29
+   and 2.15 ps and ranges of 85.1, 122.1 and 55.6 ps.
 
 Lane
 ----
@@ -272,9 +304,34 @@ Gap 35 % wider than the lane
    gap within 4.3 % and its sampling margin within 1.7 %.
 
 No inertia
-   The model answers any crossing of the trip point, however brief, so at ss it predicted no
-   errors where the lane lost every single 1 after 0s. The comparator's response to short,
-   small excursions is not in the model yet.
+   The model answered any crossing of the trip point, however brief, so at ss it passed every
+   tcode from 14 to 31 at deskew 15 while the lane lost every single 1 after 0s above tcode 21,
+   and the trained code (24) made 4 errors. The characterisation now runs a pulse deck at the
+   corner (four comparators at code 16, each fed one- and two-UI pulses of the channel's own
+   shape up and down) and fits a one-pole law: the overdrive, clipped, passes through a pole of
+   time constant tau, and the output moves only when that response passes a threshold, a fixed
+   delay later. At ss a one-UI pulse from the data low must pass the trip point by 20 to 25 mV
+   and a two-UI pulse by 7 to 10 mV.
+
+   The law alone left the model about 10 mV high on single 1s, because the model drove each
+   line from a source behind 90 ohm while the bench DRAM is open-drain. The model now solves the
+   open-drain currents through the channel's open-ended transimpedances, and ``rx`` of the
+   victim comes within 3.6 mV rms of the lane (7.8 mV before). By hand at ss (deskew 15, trim
+   16, 128 bits) the lane and the model agree on errors at tcodes 14, 18, 20, 22 and 24; at 21
+   the model predicts 3 errors where the lane makes none, one code cautious.
+
+Trip code below the middle of the equal states
+   Lone 1s after 0s end the trip-code window at the top and lone 0s after 1s at the bottom, and
+   a lone 1 needs less overdrive, so the code that centres the passing window sits 8.1 mV below
+   the middle of the equal states at ss (-1.9 mV at tt, +3.5 mV at ff). The model and the trip
+   trainer therefore centre the passing window, not the voltage middle.
+
+Margin closed by offset at ss
+   With the law in place the ss window is only about 6 codes (12 mV) wide at the trained deskew
+   codes, and a trip point moved by more than 5 to 6 mV loses single bits altogether, so the
+   worst offset of the bench's own draw (14.6 mV) closes the gap and the margin at 1e-12 has no
+   value. With no offset the margin at ss is 5.6 ps. The row needs a comparator that answers a
+   single bit with far less overdrive, or an offset of a few mV.
 
 Offset draw
 -----------
@@ -321,6 +378,29 @@ Margin at the slow corner
    must grow, and the model still lacks the comparator's inertia, which makes its ss figures
    optimistic.
 
+
+Logic
+-----
+
+Cut windows placed at their edge
+   The deskew rule of DR5 places a window cut by code 0 or 31 half the minimum width inside its
+   visible edge. At ff every unskewed bit's window runs past code 31, so every bit trained to
+   code 8 against the model's 18. ``deskew_trainer`` now centres a cut window on its visible
+   part, which is never less than half the minimum width inside the visible edge and sits
+   nearer the true centre.
+
+Gate placed late at the fast corner
+   The gate trainer took eight fine steps for a ``clk`` cycle to place the gate 2 UI before the
+   window's late edge, but at ff the eight steps cover less than a cycle, and the gate landed
+   356 ps before the edge. The trainer now counts the settings just after the window whose data
+   arrive one strobe cycle late, which span 2 UI, and places the gate with that count.
+
+A stale first FIFO entry
+   Once ``gate_delay`` blanks the first two strobe cycles, the first ``rclk`` edge of a burst
+   writes whatever the demux last held, and only one preamble nibble follows. The gate trainer
+   checks the preamble nibble and the data, not that stale entry. The ``logic`` bench does not
+   catch a trainer that checks the stale entry too, because inside the passing window every
+   burst follows one that ended on 1111.
 
 Crossed corners
 ---------------

@@ -41,7 +41,9 @@ built in.
        ``strobe_trainer`` before the deskew, residual in the model.
      - The ``offset`` bench prints the receiver's untrimmed worst (31.2 mV of 32 by hand,
        inside the trim's reach) and its even/odd split. The model carries the residual, half a
-       trim step. Not built yet: ``strobe_trainer`` (the model's own trim search stands in).
+       trim step. ``strobe_trainer`` sets the trim in the ``model`` bench's training, and the
+       ``logic`` bench case ``strobe_offset`` (10 mV) moves it to 13 with the even and odd
+       centres within a trim step.
    * - DR3
      - A single switched-capacitor node driven at 4 GHz cannot swing fully, so the deskew
        range compresses to 35 to 42 ps and the steps fall below 1.5 ps from about code 10,
@@ -49,8 +51,9 @@ built in.
      - high
      - At least two cascaded loaded stages share the five bits, each node swings fully within
        a UI at the slow corner, 2.7 ps typical step, bench driven by the steady 4 GHz strobe.
-     - Two-stage cell built; its block bench is driven at 4 GHz. Not built yet: the
-       ``deskew`` bench at every corner.
+     - The ``deskew`` bench at every corner, driven by the steady 4 GHz strobe through a real
+       driver. By hand with the mended cell the least step is 2.55, 3.72 and 1.63 ps at tt, ss
+       and ff (1.48 ps at ff before).
    * - DR4
      - The strobe path at code 16 was longer than the middle of the gap, so the slice fell on
        the departure, trained codes ran to 0 and the demux had 16 ps of hold.
@@ -58,15 +61,19 @@ built in.
      - A matched delay after each comparator's NAND, the strobe path budgeted stage by stage,
        trained codes within 12 to 20 at the slow corner.
      - The ``model`` bench prints the centring codes at every corner (12 to 21 by hand at tt, ss,
-       ff and the crossed corners), and the ``lane`` runs on
-       them. Not built yet: the slow corner with doubled wires.
+       ff and the crossed corners), and the ``lane`` runs on the codes that the RTL trains on
+       the model at its corner, also at ss with doubled wires.
    * - DR5
      - The deskew window is nearly as wide as the code range, so a bit 4 codes off centre
        touched an end and was flagged by the rule "flag a window that touches an end".
      - medium
      - A window cut by code 0 or 31 is accepted when its visible part reaches a minimum width
        held in a register, and the code is placed half that width inside the visible edge.
-     - Not built yet: the logic bench case with a window touching code 31.
+       As built, ``deskew_trainer`` centres a cut window on its visible part, which keeps the
+       code at least half the minimum width inside the visible edge and nearer the true centre.
+       The literal rule put every unskewed bit at ff on code 8, against the model's 18.
+     - ``logic`` bench cases ``window_31`` (line 2 skewed by 20 ps, window 12 to 31, not
+       flagged) and ``beyond_range`` (line 5 skewed by 80 ps, flagged in the deskew step).
    * - DR6
      - The gap cannot be seen at ``held``, because the steering takes a no-change comparator
        off the node before it departs.
@@ -82,8 +89,9 @@ built in.
      - medium
      - 4 UI of toggling postamble with DQ high, then at least 4 UI of static postamble in
        which the gate falls; the dividers drop the partial nibble.
-     - The ``lane`` run ends with the postamble and compares the last data nibble. Not built
-       yet: the logic bench's burst case.
+     - The ``lane`` run ends with the postamble and compares the last data nibble. The
+       ``logic`` bench's ``back_to_back`` case (16 and 16 bits, then 20 and 16 bits) checks the
+       last nibble of each burst in the host words.
    * - DR8
      - Three full bits, the strobe path and five loaded bits did not fit 15 CPU minutes for
        the lane.
@@ -104,20 +112,38 @@ built in.
        By hand at the three corners and the four crossed ones, the model's trip code lands on
        12 to 28 and puts the trip point within 1 mV of the middle of the equal states. At ss
        that middle is above what a single 1 after 0s reaches in the transistor comparator, so
-       the lane still loses bits there (the model has no comparator inertia, listed in
-       ``signoff/pending``).
+       the lane lost single 1s after 0s there until the model gained the comparator's inertia
+       (a one-pole law fitted to a pulse deck at the corner), which moved the trained code at
+       ss from 24 to 18. By hand at ss (deskew 15, trim 16) the lane gave 0 errors at tcodes 18
+       and 20 and 3 to 4 errors at 14, 22 and 24, and the model agreed at every one of them but
+       21, where it is one code cautious.
    * - DR10
      - The strobe copy's first half-periods are narrow, and at ss with doubled wires one is
        lost.
      - high
      - Every stage passes the narrowest first half-period at full swing, or the dividers leave
        reset inside the toggling preamble.
-     - Not built yet. Listed in ``signoff/pending`` (``prbs_wire2x``).
+       As built, ``gate_delay`` holds ``sl_delayed`` low for the first two strobe cycles after
+       the gate rises and then raises it early, so the first pulse on the byte wire is about a
+       strobe period wide. Every divider starts on the same edge for every deskew code, and the
+       data begins 4 strobe-copy edges after the gate.
+     - ``lane`` bench ``min_half_period_ps`` at every corner and at ss with doubled wires, and
+       the project's ``first_half_period`` rows on it; the ``deskew`` bench's
+       ``min_half_period_ps`` at codes 0 and 31. By hand at ss with doubled wires, every edge
+       arrives (136 after the gate) and the narrowest strobe-copy half-period is 97.9 ps at
+       full swing, against a lost edge before. The lane still makes errors there
+       (``prbs_wire2x`` in ``signoff/pending``).
    * - DR11
      - ``rclk`` rose 60.5 ps before the next change of ``q`` at tt.
      - medium
-     - ``rclk`` placed near the middle of the ``q`` window over codes 0 to 31.
-     - Not built yet.
+     - ``rclk`` placed near the middle of the ``q`` window over codes 0 to 31. As built, the
+       ``rclk`` divider leaves reset one strobe cycle after the strobe copy starts, and a weak
+       inverter into 7.5 fF adds a delay that grows with the corner as the ``q`` path does.
+     - ``rclk`` bench at every corner (codes 0, 16 and 31) with the project's ``rclk_setup``
+       and ``rclk_hold`` rows, and ``rclk_setup_ps`` and ``rclk_hold_ps`` of every ``lane`` run.
+       By hand the worst is 168.9 ps (setup at ss, code 31). With doubled wires at ss the setup
+       side falls to 133 ps at code 15, because ``q`` crosses the byte wire and ``rclk`` does
+       not.
    * - DR12
      - Data path and strobe path spread differently over corners, so an unskewed bit's
        deskew code could leave the 8 to 24 band at a crossed corner.
@@ -135,7 +161,8 @@ built in.
      - high
      - Train ``tcode`` on a majority at code 16, then again on every bit at the trained deskew
        codes. The model's search follows that order.
-     - Not built yet (logic). The model's search runs in that order.
+     - ``logic`` bench case ``skew30`` (line 6 skewed by 30 ps trains to deskew 23 against 16
+       for the others, no flag), and the ``model`` bench's training on the RTL at every corner.
    * - DR14
      - The measured gap cannot carry the margin row after the worst offset.
      - high
@@ -150,7 +177,10 @@ built in.
      - high
      - The deskew passes the narrowest first half-period at codes 0 and 31 at ss with doubled
        wires, or the dividers leave reset later.
-     - Not built yet (``deskew`` bench). Listed in ``signoff/pending``.
+       The blanking of DR10 is the second fix: it sits before the byte wire and the deskew, so
+       the dividers start between the same two strobe-copy edges at every code and corner.
+     - ``deskew`` bench at every corner with the burst's own strobe at codes 0 and 31, and the
+       project's ``deskew_first_half_period`` rows, also at ss with doubled wires.
    * - DR16
      - ``tcode`` is trained once, and a trip point with the comparator's own temperature slope
        ends 8 mV from the equal-low state after moving from 25 C to 105 C.
@@ -169,7 +199,8 @@ built in.
      - high
      - Each FIFO entry carries a first-nibble flag; ``word_builder`` restarts its pairing at
        the flag and drops a leftover entry, and the burst's data entries are defined.
-     - Not built yet (logic). Listed in ``signoff/pending``.
+     - ``logic`` bench case ``back_to_back``: 16 and 16 bits give four aligned words, and a
+       20-bit burst drops its leftover nibble while the next burst stays aligned.
    * - R2
      - Gate training can centre the gate in the idle time before the static preamble when an
        offset holds ``sl`` low while the strobes idle equal. The window then runs from 8 UI
@@ -178,7 +209,8 @@ built in.
      - high
      - Place the gate a fixed 2 UI before the window's late edge (the first strobe toggle)
        instead of centring it, and require the last nibble as well as the first.
-     - Not built yet (logic). Listed in ``signoff/pending``.
+     - ``logic`` bench: every training case checks that the gate lands about 2 UI before the
+       late edge, and ``lost_edge`` checks that a lost strobe edge fails the gate step.
    * - R3
      - Gate training needs correct data before strobe trim and deskew have made it correct.
        22 ps of bit skew, 30 mV of receiver offset and 12 mV of comparator offset add to
@@ -187,7 +219,9 @@ built in.
      - high
      - Train the gate on a pattern that holds each level for four bits, check only the middle
        bits of each nibble, and accept a setting on a majority of the DQ lines.
-     - Not built yet (logic). Listed in ``signoff/pending``.
+     - ``logic`` bench: gate training runs before trim and deskew in every case, including
+       ``strobe_offset`` (10 mV) and ``beyond_range`` (one line beyond the deskew range), and
+       ``gate_never`` times out with a flag.
    * - R4
      - A self-seeding PRBS checker passes a DQ line shorted low (it seeds with zeros and
        predicts zeros), and mixes even-bit with odd-bit errors, so ``strobe_trainer`` can leave
@@ -195,4 +229,5 @@ built in.
      - high
      - Load each checker with the known PRBS7 starting state at the first data nibble, let it
        run freely, and count even-bit and odd-bit errors apart.
-     - Not built yet (logic). Listed in ``signoff/pending``.
+     - ``logic`` bench case ``short_low``: line 3 held low after training counts 37 even and
+       27 odd errors, and no other line counts any.

@@ -123,6 +123,7 @@ def check(params):
         if _number(params["comparator"][key], f"comparator.{key}") <= 0:
             raise ModelError(f"comparator.{key} must be positive")
     slew_table(params)
+    inertia_law(params)
     result = copy.deepcopy(dict(params))
     for key, value in checked.items():
         if isinstance(value, dict):
@@ -211,6 +212,27 @@ def slew_table(params):
             raise ModelError(f"comparator.slew.{sense} holds a delay that is not positive")
         found[sense] = tuple(np.asarray(column, dtype=float) for column in columns)
     return found
+
+
+INERTIA_KEYS = ("tau_ps", "clip_low_mv", "clip_high_mv", "threshold_rise_mv", "threshold_fall_mv",
+                "delay_rise_ps", "delay_fall_ps", "leave_rise_ps", "leave_fall_ps")
+
+
+def inertia_law(params):
+    """The comparator's inertia law (model/inertia.py), checked, or None without one."""
+    found = params["comparator"].get("inertia")
+    if found is None:
+        return None
+    if not isinstance(found, dict):
+        raise ModelError("comparator.inertia must be a dict")
+    law = {key: _number(found.get(key), f"comparator.inertia.{key}") for key in INERTIA_KEYS}
+    for key in INERTIA_KEYS:
+        if key.startswith("threshold"):
+            if not 0 <= law[key] < min(law["clip_low_mv"], law["clip_high_mv"]):
+                raise ModelError(f"comparator.inertia.{key} must lie between zero and both clips")
+        elif law[key] <= 0:
+            raise ModelError(f"comparator.inertia.{key} must be positive, not {law[key]}")
+    return law
 
 
 def at_slope(slopes, values, slope):

@@ -95,11 +95,10 @@ def figures(byte, tcode, deskew=None, trim=None, offset_mv=None):
         deskew = [search.centre_deskew(byte, lane_bit, tcode, trim)[0] for lane_bit in range(byte.BITS)]
     deskew = search.deskew_list(deskew)
 
+    # A change that the comparator never answers, even with no offset, closes the gap (-inf)
     rows = []
     for lane_bit in range(byte.BITS):
         plain = offset_gap(byte, lane_bit, tcode, deskew[lane_bit], trim, 0.0)
-        if not math.isfinite(plain["gap_ps"]):
-            raise ModelError(f"DQ{lane_bit}: a change never crosses at trip code {tcode}")
         moved = offset_gap(byte, lane_bit, tcode, deskew[lane_bit], trim, offset_mv)
         rows.append((lane_bit, plain, moved))
     lane_bit, plain, moved = min(rows, key=lambda row: (row[2]["gap_ps"], row[1]["gap_ps"]))
@@ -145,20 +144,29 @@ def lane_changes(bit, trip, edges):
 
 def predict_lane(byte, tcode, deskew, trim=CENTRE_CODE):
     """What the transistor lane should show on the victim DQ1 at these codes: no offset, no
-    jitter, times from each bit's sl_copy edge as the lane measures them."""
+    jitter, times from each bit's sl_copy edge as the lane measures them.
+
+    The errors come from each bit's own window. Where the lane's measurement would find no held
+    crossing for some change, the gap and margin are NaN, as the lane then has none either.
+    """
     bit = byte.bit(byte.VICTIM)
     deskew = search.deskew_list(deskew)
     edges = byte.edges(byte.VICTIM, deskew[byte.VICTIM], trim)
     trip = trip_mv(byte.params, tcode)
-    _, departure = bit.times(trip, trip, edges, windows="lane")
-    change = lane_changes(bit, trip, edges)
-    found = timing.gap(change, departure)
     slice_ps = byte.params["steering"]["break_ps"]
-    found["margin_ps"] = min(slice_ps - found["latest_change_ps"],
-                             found["earliest_departure_ps"] - slice_ps)
+    own_change, own_departure = bit.times(trip, trip, edges, windows="bit")
+    errors = int(np.count_nonzero(np.where(np.isnan(own_change), own_departure <= slice_ps,
+                                           ~(own_change < slice_ps))))
+    _, departure = bit.times(trip, trip, edges, windows="lane")
+    try:
+        change = lane_changes(bit, trip, edges)
+        found = timing.gap(change, departure)
+        found["margin_ps"] = min(slice_ps - found["latest_change_ps"],
+                                 found["earliest_departure_ps"] - slice_ps)
+    except ModelError:
+        found = {key: math.nan for key in ("gap_ps", "latest_change_ps", "earliest_departure_ps", "margin_ps")}
     found["tg_delay_ps"] = byte.params["steering"]["tg_delay_ps"]
-    found["errors_expected"] = int(np.count_nonzero(
-        np.where(np.isnan(change), departure <= slice_ps, change >= slice_ps)))
+    found["errors_expected"] = errors
     return found
 
 

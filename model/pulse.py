@@ -71,6 +71,54 @@ def port_voltages(name, source_ohm, load_ohm, drive=None):
     return ((eye[None] + s) @ waves)[..., 0]
 
 
+def port_transimpedances(name, load_ohm, drive=None):
+    """Voltages at every port (near lines, then far lines) per ampere into one near line, with
+    every near end open and every far end on load_ohm to AC ground: an open-drain driver that
+    is off."""
+    s, lines = s_parameters(name)
+    load_ohm = float(load_ohm)
+    if not np.isfinite(load_ohm) or load_ohm <= 0:
+        raise ModelError(f"the load must be finite and positive ({load_ohm})")
+    z0 = channel.Z0
+    drive = _line(name, lines, drive)
+    reflection = np.array([1.0] * lines + [(load_ohm - z0) / (load_ohm + z0)] * lines)
+    incident = np.zeros(2 * lines)
+    incident[drive] = z0
+    eye = np.eye(2 * lines)
+    system = eye[None] - reflection[None, :, None] * s
+    waves = np.linalg.solve(system, np.broadcast_to(incident, (len(s), 2 * lines))[..., None])
+    return ((eye[None] + s) @ waves)[..., 0]
+
+
+def period_points(step_ps=STEP_PS):
+    """Samples in one period of the frequency grid (its inverse step) at step_ps."""
+    total = int(round(1e12 / (FREQ_STEP_HZ * step_ps)))
+    if step_ps <= 0 or total < 2 * FREQ_POINTS:
+        raise ModelError(f"step of {step_ps} ps is too coarse for the frequency grid")
+    return total
+
+
+def kernel_spectrum(transfer, step_ps=STEP_PS, delay_ps=0.0, lowpass_ps=0.0):
+    """rfft over one period of the samples whose circular convolution with an input sampled every
+    step_ps gives the response, the input taken as linear between its samples. The band above
+    the grid is empty, so the samples ring a little before time zero; a circular convolution
+    keeps that part. Optional extras as in edge_response."""
+    transfer = np.asarray(transfer, dtype=complex)
+    freq = frequencies()
+    if transfer.shape != freq.shape or not np.all(np.isfinite(transfer)):
+        raise ModelError("transfer function must be finite on the model's frequency grid")
+    if lowpass_ps < 0:
+        raise ModelError("the low-pass must not be negative")
+    total = period_points(step_ps)
+    step = step_ps * 1e-12
+    omega = 2j * np.pi * freq
+    spectrum = np.zeros(total // 2 + 1, dtype=complex)
+    spectrum[:freq.size] = transfer * np.sinc(freq * step) * np.exp(-omega * (step / 2 + delay_ps * 1e-12))
+    if lowpass_ps:
+        spectrum[:freq.size] /= 1 + omega * lowpass_ps * 1e-12
+    return spectrum
+
+
 def far_transfer(name, source_ohm, load_ohm, drive=None, observe=None):
     _, lines = s_parameters(name)
     observe = _line(name, lines, observe)

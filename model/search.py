@@ -9,6 +9,9 @@ from model import timing
 from model.blocks import CENTRE_CODE, CODES, ModelError, code, trip_mv
 
 
+TCODE_REACH = 4
+
+
 def deskew_list(deskew, bits=timing.Byte.BITS):
     if np.ndim(deskew) == 0:
         return [code(deskew, name="deskew code")] * bits
@@ -81,6 +84,26 @@ def window(flags, around=None):
     return max(runs, key=lambda run: (run[1] - run[0], -abs((run[0] + run[1]) / 2 - CENTRE_CODE)))
 
 
+def longest_run(flags, low=0, high=None):
+    """The first longest run of passing codes within low to high, as the logic's sweep finds
+    it: (low, high) or None."""
+    high = len(flags) - 1 if high is None else high
+    best, start = None, None
+    for index in range(low, high + 2):
+        passing = index <= high and bool(flags[index])
+        if passing and start is None:
+            start = index
+        elif not passing and start is not None:
+            if best is None or index - 1 - start > best[1] - best[0]:
+                best = (start, index - 1)
+            start = None
+    return best
+
+
+def run_centre(run):
+    return (run[0] + run[1] + 1) // 2
+
+
 def centre_deskew(byte, lane_bit, tcode, trim=CENTRE_CODE):
     """Deskew code with the largest deterministic margin over even and odd bits, no offset."""
     bit = byte.bit(lane_bit)
@@ -114,12 +137,18 @@ def centre_trim(byte, tcode):
 
 
 def centre(byte):
-    """Trained codes and the trip window as the logic would find them on this model."""
+    """Trained codes and the trip window as the logic would find them on this model.
+
+    The trip code is centred in the passing window, first on a majority of the bits at deskew
+    16 and then on every bit at the trained deskew codes within 4 codes of the first. The
+    comparator's inertia makes the window lopsided about the middle of the equal states, so
+    that middle only stands in where no code passes.
+    """
     start = [CENTRE_CODE] * byte.BITS
     first = window_middle(byte, start)
-    tcode_first = nearest_tcode(byte.params, first["middle_mv"])
     majority = tcode_passes(byte, start).sum(axis=0) > byte.BITS / 2
-    window_first = window(majority, tcode_first)
+    window_first = longest_run(majority)
+    tcode_first = run_centre(window_first) if window_first else nearest_tcode(byte.params, first["middle_mv"])
 
     trim = centre_trim(byte, tcode_first)
     deskew, deskew_margin = [], []
@@ -129,8 +158,9 @@ def centre(byte):
         deskew_margin.append(margin)
 
     middle = window_middle(byte, deskew, trim)
-    tcode = nearest_tcode(byte.params, middle["middle_mv"])
     every = tcode_passes(byte, deskew, trim).all(axis=0)
+    near = longest_run(every, max(tcode_first - TCODE_REACH, 0), min(tcode_first + TCODE_REACH, CODES - 1))
+    tcode = run_centre(near) if near else tcode_first
     trip = trip_mv(byte.params, tcode)
     return {
         "tcode": tcode, "tcode_first": tcode_first, "trim": trim, "deskew": deskew,

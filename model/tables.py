@@ -14,8 +14,11 @@ trim.hex, 256 words of 32 bits, at the centred trip code:
     passing deskew codes (width 0 is an empty window, its centre 0).
 gate.hex, 128 words of 1 bit, at deskew code 16:
     address cycle*8 + fine; 1 when the read gate, launched on clk cycle `cycle` (gate_in rises
-    cycle * 500 ps after the burst's time zero) with fine code `fine`, rises inside the static
-    preamble and falls inside the static postamble, each with half a UI to spare at sl_copy.
+    cycle * 500 ps after the burst's time zero) with fine code `fine`, rises at gate_delay's
+    output while the static preamble holds sl low, and falls at the victim's tap inside the
+    static postamble at sl_copy, each with half a UI to spare. A gate that rises after the
+    first rising edge of sl blanks one strobe cycle too many, so its data lands late. The
+    header line `gate_fine_ps` gives gate_in to the gate at the victim's tap at each fine code.
 """
 
 from pathlib import Path
@@ -79,21 +82,51 @@ def static_spans(byte):
     return (wave.time_ps[below[0]], crossings[0]), (last, end)
 
 
+def sl_edge_ps(params, rising, receiver_offset_mv=0.0):
+    """Strobe crossing at rx to the sl edge at trim 16, moved by the receiver's offset as in
+    strobe_path_ps."""
+    path = params["strobe_path"]
+    shift = path["ps_per_mv"] * receiver_offset_mv
+    return path["receiver_rise_ps"] + shift if rising else path["receiver_fall_ps"] - shift
+
+
+def gate_output_ps(params, fine):
+    """gate_in to the gate at gate_delay's output.
+
+    The fine delays are measured at the victim's tap, so the byte wire from the middle of the
+    byte to that tap comes off again. The gate route has no delay of its own in the block
+    parameters, so the strobe route's over the same length stands in for it.
+    """
+    return gate_delay_ps(params, fine) - params["strobe_path"]["byte_wire_ps"]
+
+
+def gate_windows(byte, deskew=CENTRE_CODE):
+    """Where the gate may rise at gate_delay's output and fall at the victim's tap (ps), with
+    the spare taken off both ends."""
+    params = byte.params
+    offset = byte.receiver_offset_mv
+    (pre_start, pre_end), (post_start, post_end) = static_spans(byte)
+
+    # Static preamble at sl: strobe_t falls into it, and the first toggling edge rises
+    pre = (pre_start + sl_edge_ps(params, False, receiver_offset_mv=offset) + GATE_SPARE_PS,
+           pre_end + sl_edge_ps(params, True, receiver_offset_mv=offset) - GATE_SPARE_PS)
+    to_copy = np.mean([byte.edges(timing.Byte.VICTIM, deskew)[:2]])
+    post = (post_start + to_copy + GATE_SPARE_PS, post_end + to_copy - GATE_SPARE_PS)
+    return pre, post
+
+
 def gate_table(byte, deskew=CENTRE_CODE, clk_phase_ps=0.0):
     """(cycles, 8) flags and the gate length in clk cycles."""
     params = byte.params
-    path = params["strobe_path"]
     pattern = byte.wave.pattern
-    to_copy = np.mean([byte.edges(timing.Byte.VICTIM, deskew)[:2]])
-    (pre_start, pre_end), (post_start, post_end) = static_spans(byte)
-    pre = (pre_start + to_copy + GATE_SPARE_PS, pre_end + to_copy - GATE_SPARE_PS)
-    post = (post_start + to_copy + GATE_SPARE_PS, post_end + to_copy - GATE_SPARE_PS)
+    pre, post = gate_windows(byte, deskew)
     length = pattern.crossing_count // 4 + 1
     table = np.zeros((GATE_CYCLES, FINE_CODES), dtype=bool)
     for cycle in range(GATE_CYCLES):
         for fine in range(FINE_CODES):
-            rise = cycle * CLK_PS + clk_phase_ps + gate_delay_ps(params, fine) + path["byte_wire_ps"]
-            fall = rise + length * CLK_PS
+            launch = cycle * CLK_PS + clk_phase_ps
+            rise = launch + gate_output_ps(params, fine)
+            fall = launch + gate_delay_ps(params, fine) + length * CLK_PS
             table[cycle, fine] = pre[0] <= rise <= pre[1] and post[0] <= fall <= post[1]
     return table, length
 
@@ -134,8 +167,9 @@ def write(byte, folder, tcode, trim, clk_phase_ps=0.0):
     written["trim"].write_text("\n".join(text + [f"{word:08x}" for word in words]) + "\n")
 
     table, length = gate_table(byte, clk_phase_ps=clk_phase_ps)
+    fine = " ".join(f"{gate_delay_ps(byte.params, code):.3f}" for code in range(FINE_CODES))
     text = _header(byte, [f"deskew 16; gate length {length} clk cycles; clk phase {clk_phase_ps:g} ps",
-                          "address cycle*8 + fine"])
+                          f"gate_fine_ps {fine}", "address cycle*8 + fine"])
     written["gate"] = folder / "gate.hex"
     written["gate"].write_text("\n".join(text + [f"{int(flag):x}" for flag in table.ravel()]) + "\n")
     return written

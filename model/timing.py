@@ -2,9 +2,9 @@
 
 import numpy as np
 
-from model import waveform
-from model.blocks import (CENTRE_CODE, CODES, UI_PS, ModelError, at_slope, departure_delays, slew_table,
-                          strobe_path_ps)
+from model import inertia, waveform
+from model.blocks import (CENTRE_CODE, CODES, UI_PS, ModelError, at_slope, departure_delays, inertia_law,
+                          slew_table, strobe_path_ps)
 
 FIRST_DATA_BIT = 8
 SPAN_PS = (-2 * UI_PS, 4 * UI_PS)
@@ -49,27 +49,59 @@ class LaneBit:
         instants = self.crossing[:, None] + self.offsets[None, :]
         if instants.min() < wave.time_ps[0] or instants.max() > wave.time_ps[-1]:
             raise ModelError("a bit's window runs past the simulated waveform")
-        inputs = waveform.comparator_inputs(wave, skew_ps)
-        self.inputs = np.empty(instants.shape)
-        for comparator in (0, 1):
-            rows_here = self.connected == comparator
-            self.inputs[rows_here] = np.interp(instants[rows_here], wave.time_ps, inputs[comparator])
+        self.instants = instants
+        self.wave_time = wave.time_ps
+        self.wave_inputs = waveform.comparator_inputs(wave, skew_ps)
+        self.inputs = self._sampled(self.wave_inputs)
 
-        comparator = params["comparator"]
-        rise, fall = comparator["delay_rise_ps"], comparator["delay_fall_ps"]
         # A change to 1 and a departure from a held 0 both make out rise
-        self.change_delay = np.where(self.value == 1, rise, fall)
+        comparator = params["comparator"]
         leave_rise, leave_fall = departure_delays(params)
-        self.departure_delay = np.where(self.value == 1, leave_fall, leave_rise)
+        self.edge_leave_delay = np.where(self.value == 1, leave_fall, leave_rise)
+        self.law = inertia_law(params)
+        if self.law is None:
+            rise, fall = comparator["delay_rise_ps"], comparator["delay_fall_ps"]
+            self.departure_delay = self.edge_leave_delay
+        else:
+            rise, fall = self.law["delay_rise_ps"], self.law["delay_fall_ps"]
+            self.departure_delay = np.where(self.value == 1, self.law["leave_fall_ps"], self.law["leave_rise_ps"])
+        self.change_delay = np.where(self.value == 1, rise, fall)
         self.slew = slew_table(params)
         self._memo = {}
+        self._drives = {}
+
+    def _sampled(self, waves):
+        """Each row's connected comparator's waveform on the bit's own grid."""
+        result = np.empty(self.instants.shape)
+        for comparator in (0, 1):
+            rows = self.connected == comparator
+            result[rows] = np.interp(self.instants[rows], self.wave_time, waves[comparator])
+        return result
+
+    def drive(self, trip_a, trip_b):
+        """What decides each row's output (mV): the overdrive past the trip point, or with an
+        inertia law its response to that overdrive."""
+        key = (float(trip_a), float(trip_b))
+        if key not in self._drives:
+            if len(self._drives) >= 256:
+                self._drives.clear()
+            if self.law is None:
+                trip = np.where(self.connected == 0, trip_a, trip_b).astype(float)
+                self._drives[key] = self.inputs - trip[:, None]
+            else:
+                step = self.wave_time[1] - self.wave_time[0]
+                self._drives[key] = self._sampled([
+                    inertia.response(self.wave_inputs[0] - trip_a, step, self.law),
+                    inertia.response(self.wave_inputs[1] - trip_b, step, self.law)])
+        return self._drives[key]
 
     def _delay_at(self, slope, kind):
         """Per-row comparator delay at the input's slope where it crossed: kind "delay" for a
-        change, "leave" for a departure. Without a slew table the fixed delays apply."""
+        change, "leave" for a departure. Without a slew table, or with an inertia law, whose
+        response already carries the slope, the fixed delays apply."""
         fixed = self.change_delay if kind == "delay" else self.departure_delay
         slope = np.asarray(slope, dtype=float)
-        if self.slew is None:
+        if self.slew is None or self.law is not None:
             return np.broadcast_to(fixed[:, None], slope.shape).copy()
         column = 1 if kind == "delay" else 2
         # out rises on a change to 1 and on a departure from a held 0
@@ -93,11 +125,10 @@ class LaneBit:
 
     # Crossing search
 
-    def _zone(self, level, above):
-        """Where each row's input is beyond level, with the next entry and exit from every column."""
-        inputs = self.inputs
-        zone = np.where(above[:, None], inputs > level[:, None], inputs < level[:, None])
-        columns = inputs.shape[1]
+    def _zone(self, drive, level, above):
+        """Where each row's drive is beyond level, with the next entry and exit from every column."""
+        zone = np.where(above[:, None], drive > level[:, None], drive < level[:, None])
+        columns = drive.shape[1]
         entry = np.zeros_like(zone)
         entry[:, 1:] = zone[:, 1:] & ~zone[:, :-1]
         leave = np.zeros_like(zone)
@@ -108,12 +139,12 @@ class LaneBit:
             return np.minimum.accumulate(marks[:, ::-1], axis=1)[:, ::-1]
 
         with np.errstate(divide="ignore", invalid="ignore"):
-            fraction = (level[:, None] - inputs[:, :-1]) / (inputs[:, 1:] - inputs[:, :-1])
+            fraction = (level[:, None] - drive[:, :-1]) / (drive[:, 1:] - drive[:, :-1])
         entry_time = np.full((len(level), columns + 1), np.inf)
         entry_time[:, 1:columns] = np.where(entry[:, 1:], self.offsets[:-1] + fraction * self.step,
                                             np.inf)
         entry_slope = np.full((len(level), columns + 1), np.nan)
-        entry_slope[:, 1:columns] = (inputs[:, 1:] - inputs[:, :-1]) / self.step
+        entry_slope[:, 1:columns] = (drive[:, 1:] - drive[:, :-1]) / self.step
         # a sentinel column that means "none" for both searches
         next_entry = np.concatenate([following(entry), np.full((len(level), 1), columns)], axis=1)
         next_leave = np.concatenate([following(leave), np.full((len(level), 1), columns)], axis=1)
@@ -167,24 +198,34 @@ class LaneBit:
         flat = edges.ndim == 1
         if flat:
             edges = edges[:, None]
-        departure_mv = self.params["comparator"]["departure_mv"]
         tg = self.params["steering"]["tg_delay_ps"]
-        trip = np.where(self.connected == 0, trip_a, trip_b).astype(float)
         high = self.value == 1
         arrival = np.full_like(edges, self.skew_ps - UI_PS / 2)
+        drive = self.drive(trip_a, trip_b)
 
-        found = self._zone(trip, high)
+        # Drive levels at which out moves toward the bit's value and away from it
+        if self.law is None:
+            departure_mv = self.params["comparator"]["departure_mv"]
+            toward = np.zeros(high.shape)
+            away = np.where(high, departure_mv, -departure_mv)
+        else:
+            toward = np.where(high, self.law["threshold_rise_mv"], -self.law["threshold_fall_mv"])
+            away = np.where(high, -self.law["threshold_fall_mv"], self.law["threshold_rise_mv"])
+
+        found = self._zone(drive, toward, high)
         lag = (self.change_delay + tg)[:, None]
         if windows == "lane":
             start, stop = edges - UI_PS - lag, edges + UI_PS / 2 - lag
         else:
             start, stop = arrival, arrival + 1.5 * UI_PS
-        crossing, slope, inside = self._first(found, start)
+        # The law's response lags the input, so at the opening it can still sit past the level
+        # from before the previous bit's own change; the search then waits for it to clear.
+        lagging = self.law is not None and windows == "bit"
+        crossing, slope, inside = self._first(found, start, clear_first=lagging)
         crossing = np.where(inside | (crossing > stop), np.inf, crossing)
         change = crossing + self._delay_at(slope, "delay") + tg - edges
 
-        level = np.where(high, trip + departure_mv, trip - departure_mv)
-        found = self._zone(level, ~high)
+        found = self._zone(drive, away, ~high)
         lag = self.departure_delay[:, None]
         start = edges - UI_PS / 2 - lag if windows == "lane" else arrival
         stop = edges + UI_PS - lag
@@ -250,7 +291,7 @@ def equal_states(bit, edges):
     slice referred back to the comparator input, worst over the bits."""
     steering = bit.params["steering"]
     instants = (np.asarray(edges, dtype=float) + steering["break_ps"] - steering["tg_delay_ps"]
-                - bit.departure_delay)
+                - bit.edge_leave_delay)
     values = bit.inputs_at(instants)
     hold = ~bit.change
     high = values[hold & (bit.value == 1)]

@@ -1,17 +1,19 @@
-"""Pin and strobe waveforms of a read burst at rx, by superposition of edge responses."""
+"""Pin and strobe waveforms of a read burst at rx, from open-drain drivers through the channel."""
 
 import dataclasses
 
 import numpy as np
-from scipy.signal import fftconvolve
 
-from model import burst, pulse
+from model import burst, channel, pulse
 from model.blocks import DATA_DRIVER_OHM, STROBE_DRIVER_OHM, UI_PS, ModelError, rx_factor
 
 # Burst framing of the lane bench: 0.8 ns of idle rounds to 6 UI, 6 UI of static postamble
 IDLE_BEFORE_UI = 6
 STATIC_POSTAMBLE_UI = 6
 TAIL_PS = 800.0
+OPEN_DRAIN_ITERATIONS = 60
+OPEN_DRAIN_TOLERANCE_A = 1e-9
+OPEN_DRAIN_SETTLE_PS = 8000.0
 NEIGHBOURS = {"dq0": burst.NEIGHBOUR_SEEDS[0], "dq2": burst.NEIGHBOUR_SEEDS[1]}
 
 
@@ -70,21 +72,68 @@ class Waves:
         return float(self.time_ps[1] - self.time_ps[0])
 
 
-def _impulses(control, points, step_ps):
-    """Control steps as weights on the grid; a step starts its 25 ps edge on its UI boundary."""
-    control = np.asarray(control, dtype=float)
-    change = np.diff(np.concatenate([[0.0], control]))
-    train = np.zeros(points)
-    index = np.nonzero(change)[0]
-    position = index * UI_PS / step_ps
-    if np.any(position != np.round(position)):
-        raise ModelError("the UI must be a whole number of grid steps")
-    train[position.astype(int)] = change[index]
-    return train
+def conductance(control, points, step_ps, driver_ohm):
+    """An open-drain driver's conductance (S) on the grid: each change of its control ramps
+    over 25 ps from its UI boundary."""
+    corners = burst.pwl_points(control, UI_PS, pulse.EDGE_PS)
+    time = np.arange(points) * step_ps
+    return np.interp(time, [at for at, _ in corners], [level for _, level in corners]) / driver_ohm
 
 
-def _superpose(control, edge, points, step_ps):
-    return fftconvolve(_impulses(control, points, step_ps), edge)[:points]
+def open_drain(name, load_ohm, vddq, conductances, points, step_ps, observe=(), extras=None):
+    """Far-end voltages of a channel whose near ends are open-drain pull-downs.
+
+    conductances maps line tags to conductance waveforms (a line missing is never driven).
+    Each driver draws i = g v_near, and v_near = vddq - Z i with Z the near ends'
+    transimpedances while every driver is off. The currents are found by iteration on
+    i = g (vddq - (Z - Z0) i) / (1 + g Z0); Z - Z0 holds only the pad and the reflections, so
+    it settles in a few passes, and one that has not settled within the count fails. Returns {tag: far-end volts} for the tags in observe, each also with every extra in
+    extras ({label: {"delay_ps", "lowpass_ps"}}) as {(tag, label): volts}.
+    """
+    extras = extras or {}
+    _, lines = pulse.s_parameters(name)
+    tags = ["v"] if lines == 1 else ["a", "v", "b"]
+    if any(tag not in tags for tag in [*conductances, *observe]):
+        raise ModelError(f"{name} has no line among {sorted({*conductances, *observe})}")
+    driven = list(conductances)
+    size = pulse.period_points(step_ps)
+    # a response still ringing when the period wraps would land on the burst's start
+    if size < points + int(round(OPEN_DRAIN_SETTLE_PS / step_ps)):
+        raise ModelError("the burst is too long for the frequency grid's period")
+    near, far = {}, {}
+    for source in driven:
+        ports = pulse.port_transimpedances(name, load_ohm, source)
+        for target in driven:
+            near[target, source] = pulse.kernel_spectrum(ports[:, tags.index(target)], step_ps)
+        for target in observe:
+            transfer = ports[:, lines + tags.index(target)]
+            far[target, None, source] = pulse.kernel_spectrum(transfer, step_ps)
+            for label, extra in extras.items():
+                far[target, label, source] = pulse.kernel_spectrum(transfer, step_ps, **extra)
+
+    z0 = channel.Z0
+    current = {tag: conductances[tag] * vddq / (1 + conductances[tag] * z0) for tag in driven}
+    for _ in range(OPEN_DRAIN_ITERATIONS):
+        spectra = {tag: np.fft.rfft(current[tag], size) for tag in driven}
+        updated = {}
+        for target in driven:
+            drop = np.fft.irfft(sum(near[target, source] * spectra[source] for source in driven), size)[:points]
+            gain = conductances[target]
+            updated[target] = gain * (vddq - drop + z0 * current[target]) / (1 + gain * z0)
+        change = max(float(np.max(np.abs(updated[tag] - current[tag]))) for tag in driven)
+        current = updated
+        if change < OPEN_DRAIN_TOLERANCE_A:
+            break
+    else:
+        raise ModelError(f"the open-drain drivers on {name} did not settle")
+
+    spectra = {tag: np.fft.rfft(current[tag], size) for tag in driven}
+    found = {}
+    for target in observe:
+        for label in [None, *extras]:
+            drop = np.fft.irfft(sum(far[target, label, source] * spectra[source] for source in driven), size)
+            found[target if label is None else (target, label)] = vddq - drop[:points]
+    return found
 
 
 def waves(params, loss_db=8, pattern=None, step_ps=pulse.STEP_PS):
@@ -95,38 +144,37 @@ def waves(params, loss_db=8, pattern=None, step_ps=pulse.STEP_PS):
     points = int(round((len(pattern.controls["dq1"]) * UI_PS + TAIL_PS) / step_ps)) + 1
     time = np.arange(points) * step_ps
 
-    # DQ at the pad: victim and both neighbours' far-end crosstalk
-    dq = np.zeros(points)
-    for pin, line in (("dq1", "v"), ("dq0", "a"), ("dq2", "b")):
-        if pin not in pattern.controls:
-            continue
-        transfer = pulse.far_transfer(names["coupled"], DATA_DRIVER_OHM, params["termination_ohm"],
-                                      drive=line, observe="v")
-        edge = pulse.edge_response(transfer, step_ps=step_ps, points=points)
-        dq += _superpose(pattern.controls[pin], edge, points, step_ps)
-    dq_pad = vddq - vddq * dq
+    # DQ at the pad: the victim between its two neighbours, every one an open-drain driver
+    drivers = {line: conductance(pattern.controls[pin], points, step_ps, DATA_DRIVER_OHM)
+               for pin, line in (("dq0", "a"), ("dq1", "v"), ("dq2", "b")) if pin in pattern.controls}
+    dq_pad = open_drain(names["coupled"], params["termination_ohm"], vddq, drivers, points, step_ps,
+                        observe=["v"])["v"]
 
-    # Strobes at the pad and at the comparators' strobe pins
-    transfer = pulse.far_transfer(names["single"], STROBE_DRIVER_OHM,
-                                  params["termination_strobe_ohm"])
-    plain = pulse.edge_response(transfer, step_ps=step_ps, points=points)
-    filtered = pulse.edge_response(transfer, step_ps=step_ps, points=points,
-                                   delay_ps=comparator["strobe_route_ps"],
-                                   lowpass_ps=comparator["lowpass_ps"])
+    # Strobes at the pad and at the comparators' strobe pins; strobe_t reaches the victim's
+    # tap over a shorter route than strobe_c
     strobe = {}
-    for pin in ("st", "sc"):
-        strobe[pin] = _superpose(pattern.controls[pin], plain, points, step_ps)
-        strobe[pin + "_cmp"] = _superpose(pattern.controls[pin], filtered, points, step_ps)
+    for pin, tag in (("st", "t"), ("sc", "c")):
+        route = comparator.get(f"strobe_route_{tag}_ps", comparator["strobe_route_ps"])
+        if isinstance(route, bool) or not isinstance(route, (int, float)) or not 0 <= route < UI_PS:
+            raise ModelError(f"comparator.strobe_route_{tag}_ps must be a delay within a UI, not {route!r}")
+        pin_extra = {"cmp": {"delay_ps": route, "lowpass_ps": comparator["lowpass_ps"]}}
+        driver = {"v": conductance(pattern.controls[pin], points, step_ps, STROBE_DRIVER_OHM)}
+        found = open_drain(names["single"], params["termination_strobe_ohm"], vddq, driver, points, step_ps,
+                           observe=["v"], extras=pin_extra)
+        strobe[pin], strobe[pin + "_cmp"] = found["v"], found["v", "cmp"]
 
+    # rx sits behind the series resistor, so it sees a share of the pad's swing
     data_rx = rx_factor(params)
     strobe_rx = rx_factor(params, strobe=True)
+
+    def behind(pad, share):
+        return vddq - share * (vddq - pad)
+
     return Waves(
-        time_ps=time, vddq=vddq, dq_pad=dq_pad, dq_rx=vddq - vddq * data_rx * dq,
-        strobe_t_pad=vddq - vddq * strobe["st"], strobe_c_pad=vddq - vddq * strobe["sc"],
-        strobe_t_rx=vddq - vddq * strobe_rx * strobe["st"],
-        strobe_c_rx=vddq - vddq * strobe_rx * strobe["sc"],
-        strobe_t_cmp=vddq - vddq * strobe_rx * strobe["st_cmp"],
-        strobe_c_cmp=vddq - vddq * strobe_rx * strobe["sc_cmp"],
+        time_ps=time, vddq=vddq, dq_pad=dq_pad, dq_rx=behind(dq_pad, data_rx),
+        strobe_t_pad=strobe["st"], strobe_c_pad=strobe["sc"],
+        strobe_t_rx=behind(strobe["st"], strobe_rx), strobe_c_rx=behind(strobe["sc"], strobe_rx),
+        strobe_t_cmp=behind(strobe["st_cmp"], strobe_rx), strobe_c_cmp=behind(strobe["sc_cmp"], strobe_rx),
         pattern=pattern, loss_db=loss_db)
 
 

@@ -9,6 +9,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import characterise as ch  # noqa: E402
+from model import inertia  # noqa: E402
 from lane_measure import MeasureError  # noqa: E402
 
 VDD = 0.7
@@ -489,22 +490,128 @@ def test_bit_figures_known_answer():
     assert result["leave_rise_ps"] == pytest.approx(103 - 8, abs=0.05)
 
 
+# Comparator inertia
+
+LAW = {"tau_ps": 45.0, "clip_low_mv": 60.0, "clip_high_mv": 90.0, "threshold_rise_mv": 6.0,
+       "threshold_fall_mv": 9.0}
+LAW_DELAY = {"pulse": 165e-12, "bit_rise": 170e-12, "bit_fall": 176e-12}
+
+
+def test_channel_pulse_peaks_at_one_and_starts_at_its_time():
+    step = 0.5e-12
+    edge = 1 - np.exp(-np.clip(np.arange(4000) * step - 100e-12, 0, None) / 40e-12)
+    time = np.arange(0, 2e-9, 1e-12)
+    shape = ch.channel_pulse(edge, step, UI, 500e-12, time)
+    assert shape.max() == pytest.approx(1, abs=1e-3)
+    # the edge's half-way point lands on the start, and the pulse's peak is the edge's rise in a UI
+    assert np.interp(500e-12, time, shape) == pytest.approx(0.5 / (1 - np.exp(-UI / 40e-12)), abs=0.01)
+    assert shape[time < 450e-12].max() == 0
+
+
+def synthetic_pulses(rule, delay=LAW_DELAY["pulse"]):
+    """Pulse trains of trapezoids in the deck's windows, and out timed by the law itself."""
+    excursions = []
+    for train, (sign, width, heights) in ch.INERTIA_PULSES.items():
+        grid = np.arange(0, ch.INERTIA_START + len(heights) * ch.INERTIA_SPACING, ch.INERTIA_STEP)
+        overdrive = np.full_like(grid, -sign * 120.0)
+        for index, height in enumerate(heights):
+            start = ch.INERTIA_START + index * ch.INERTIA_SPACING
+            rise = np.clip((grid - start) / 60e-12 + 0.5, 0, 1) - np.clip((grid - start - width * UI) / 60e-12 + 0.5, 0, 1)
+            overdrive += sign * (120.0 + height) * rise
+        windows = ch.pulse_windows(len(heights))
+        level = inertia.response(overdrive, ch.INERTIA_STEP * 1e12, rule)
+        threshold = rule["threshold_rise_mv" if sign > 0 else "threshold_fall_mv"]
+        crossed = ch.law_crossings(grid, level, threshold, sign, windows)
+        events = [(sign, "pulse", window, None if at is None else at + delay)
+                  for window, at in zip(windows, crossed)]
+        excursions.append((grid, overdrive, events))
+    return excursions
+
+
+def synthetic_bit(rule, edge):
+    """The bit deck's pin on the 70 ps or the slow edges and its figures under the law."""
+    time = np.arange(0, 1.6e-9, 0.25e-12)
+    threshold = 0.60
+    fall_at, rise_at = ch.BIT_START + 30e-12, ch.BIT_START + 480e-12
+    pin = ramp_edge(time, fall_at, VDD, 0.48, edge) + ramp_edge(time, rise_at, 0, VDD - 0.48, edge)
+    waves = {"time": time, "v(pin)": pin}
+    grid, overdrive = ch.overdrive_mv(time, pin, threshold)
+    level = inertia.response(overdrive, ch.INERTIA_STEP * 1e12, rule)
+    figures = {}
+    for sense, sign, at in (("fall", -1, fall_at), ("rise", +1, rise_at)):
+        pin_cross = ch.edges_after(time, pin, threshold, sign, at - edge)[0]
+        crossing = ch.law_crossings(grid, level, rule[f"threshold_{sense}_mv"], sign,
+                                    [(at - edge, at + 3 * UI)])[0]
+        figures[f"delay_{sense}_ps"] = (crossing + LAW_DELAY[f"bit_{sense}"] - pin_cross) * 1e12
+        figures[f"leave_{sense}_ps"] = figures[f"delay_{sense}_ps"] - 25.0
+    return waves, figures, threshold
+
+
+def test_inertia_fit_recovers_a_known_law():
+    bits = [synthetic_bit(LAW, edge) for edge in (70e-12, 200e-12)]
+    rule, figures = ch.fit_inertia(synthetic_pulses(LAW) + ch.bit_excursions(bits))
+    assert figures["inertia_wrong_calls"] == 0 and figures["inertia_overlap_mv"] == 0
+    assert figures["inertia_timing_rms_ps"] < 1.5
+    assert figures["inertia_pulse_delay_rise_ps"] == pytest.approx(165, abs=15)
+    delays, spread = ch.law_delays(rule, bits)
+    assert spread < 5
+    assert delays["delay_rise_ps"] == pytest.approx(170, abs=5)
+    assert delays["delay_fall_ps"] == pytest.approx(176, abs=5)
+    assert delays["delay_rise_ps"] - delays["leave_rise_ps"] == pytest.approx(25, abs=0.01)
+    # the fitted law calls the pulses as the known one does
+    for grid, overdrive, events in synthetic_pulses(LAW):
+        level = inertia.response(overdrive, ch.INERTIA_STEP * 1e12, rule)
+        for sign, _, window, out in events:
+            threshold = rule["threshold_rise_mv" if sign > 0 else "threshold_fall_mv"]
+            assert (ch.law_crossings(grid, level, threshold, sign, [window])[0] is None) == (out is None)
+
+
+def test_inertia_fit_fails_when_the_pulses_bracket_nothing():
+    easy = {**LAW, "threshold_rise_mv": 0.5}
+    pulses = synthetic_pulses(easy)
+    assert all(out is not None for _, _, events in pulses for sign, _, _, out in events if sign > 0)
+    with pytest.raises(MeasureError, match="bracket"):
+        ch.fit_inertia(pulses)
+
+
+def test_inertia_outcomes_known_answer_and_garbled_input():
+    time = np.arange(0, ch.INERTIA_START + 8 * ch.INERTIA_SPACING, 1e-12)
+    waves = {"time": time}
+    moved = {}
+    for train, (sign, _, heights) in ch.INERTIA_PULSES.items():
+        rail = 0.0 if sign > 0 else VDD
+        out = np.full_like(time, rail)
+        moved[train] = [index % 3 == 0 for index in range(len(heights))]
+        for index, flag in enumerate(moved[train]):
+            if flag:
+                at = ch.INERTIA_START + index * ch.INERTIA_SPACING + 250e-12
+                out += sign * (ramp_edge(time, at, 0, VDD) - ramp_edge(time, at + 200e-12, 0, VDD))
+        waves[f"v(out_{train})"] = out
+    found = ch.inertia_outcomes(waves, VDD)
+    for train, flags in moved.items():
+        assert [value is not None for value in found[train]] == flags
+        first = found[train][0]
+        assert first == pytest.approx(ch.INERTIA_START + 250e-12, abs=1e-12)
+
+    missing = dict(waves)
+    del missing["v(out_up_two)"]
+    with pytest.raises(MeasureError, match="no v\\(out_up_two\\)"):
+        ch.inertia_outcomes(missing, VDD)
+    stuck = dict(waves)
+    stuck["v(out_down_one)"] = np.where(time > 3e-9, 0.0, VDD)
+    with pytest.raises(MeasureError):
+        ch.inertia_outcomes(stuck, VDD)
+
+
+def test_law_delays_fail_when_the_law_never_answers():
+    bits = [synthetic_bit(LAW, 70e-12)]
+    with pytest.raises(MeasureError, match="never answers"):
+        ch.law_delays({**LAW, "threshold_fall_mv": 89.0}, bits)
+
+
 # Model and lane bench helpers
 
 import receiver  # noqa: E402
-
-
-def test_longest_run_middle():
-    assert receiver.longest_run([False, True, True, False, True, True, True, True]) == 5
-    assert receiver.longest_run([True, True, True, False, True]) == 1
-    assert receiver.longest_run([False] * 8) is None
-
-
-@pytest.mark.parametrize("times", [(-30.0, 40.0), (-20.0, 30.0)])
-def test_lane_margin_takes_the_smaller_side(times):
-    lane = {"latest_change_ps": times[0], "earliest_departure_ps": times[1]}
-    break_ps = 10.0
-    assert receiver.lane_margin(lane, break_ps) == min(break_ps - times[0], times[1] - break_ps)
 
 
 def test_error_pct():

@@ -7,7 +7,8 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 from lane_measure import (MeasureError, check_log, count_errors, crossings, energy_per_bit,  # noqa: E402
-                          nibble_bits, read_raw, slice_edges, steering_choice, time_gap)
+                          half_periods, narrowest_half_period, nibble_bits, rclk_margins, read_raw,
+                          slice_edges, steering_choice, time_gap)
 
 VDD = 0.7
 UI = 125e-12
@@ -201,3 +202,100 @@ def test_energy_per_bit():
         0.0875e-12 / 8, rel=1e-6)
     with pytest.raises(MeasureError):
         energy_per_bit(time, current, 0.7, 1.5e-9, 0.5e-9, 8)
+
+
+def ramps(time, edges, start_high, rise=10e-12, peaks=None):
+    """Trapezoid wave whose mid-rail crossings fall exactly on edges; peaks caps each pulse."""
+    level = VDD if start_high else 0.0
+    wave = np.full(time.shape, level)
+    for index, edge in enumerate(edges):
+        target = VDD - level
+        if peaks is not None and index < len(peaks):
+            target = peaks[index]
+        ramp = np.clip((time - edge) / rise + 0.5, 0, 1)
+        span = time >= edge - rise / 2
+        wave[span] = (level + (target - level) * ramp)[span]
+        level = target
+    return wave
+
+
+@pytest.mark.parametrize("narrow_first", [True, False])
+def test_narrowest_half_period_picks_the_narrowest(narrow_first):
+    time = np.arange(0, 3e-9, 0.25e-12)
+    widths = [43e-12, 190e-12, 125e-12, 125e-12, 61e-12, 125e-12]
+    if not narrow_first:
+        widths = widths[::-1]
+    edges = 0.5e-9 + np.concatenate([[0], np.cumsum(widths)])
+    wave = ramps(time, edges, False)
+    found = narrowest_half_period(time, wave, VDD, 0.4e-9, 2.5e-9, len(edges))
+    assert found == pytest.approx(43e-12, abs=0.3e-12)
+    periods = half_periods(time, wave, VDD, 0.4e-9, 2.5e-9, len(edges))
+    assert np.allclose(periods, widths, atol=0.3e-12)
+
+
+def test_half_period_runt_counts_as_lost():
+    time = np.arange(0, 2e-9, 0.25e-12)
+    edges = 0.5e-9 + np.array([0, 40e-12, 165e-12, 290e-12])
+    # the first high pulse crosses mid-rail but peaks at 80 % of vdd
+    wave = ramps(time, edges, False, rise=30e-12, peaks=[0.8 * VDD])
+    crossing_count = crossings(time, wave, VDD / 2).size
+    assert crossing_count == 4
+    assert narrowest_half_period(time, wave, VDD, 0.4e-9, 1.5e-9, 4) == 0.0
+    full = ramps(time, edges, False, rise=10e-12)
+    assert narrowest_half_period(time, full, VDD, 0.4e-9, 1.5e-9, 4) == pytest.approx(40e-12, abs=0.3e-12)
+
+
+def test_half_period_lost_or_extra_edge():
+    time = np.arange(0, 2e-9, 0.25e-12)
+    edges = 0.5e-9 + 125e-12 * np.arange(6)
+    wave = ramps(time, edges, False)
+    assert narrowest_half_period(time, wave, VDD, 0.4e-9, 1.5e-9, 6) == pytest.approx(125e-12, abs=0.3e-12)
+    assert narrowest_half_period(time, wave, VDD, 0.4e-9, 1.5e-9, 7) == 0.0
+    assert narrowest_half_period(time, wave, VDD, 0.4e-9, 1.5e-9, 5) == 0.0
+
+
+def test_half_period_window_outside_run_fails():
+    time = np.arange(0, 1e-9, 1e-12)
+    wave = ramps(time, [0.3e-9, 0.5e-9], False)
+    with pytest.raises(MeasureError):
+        narrowest_half_period(time, wave, VDD, 0.2e-9, 2e-9, 2)
+    with pytest.raises(MeasureError):
+        narrowest_half_period(time, wave, VDD, 0.6e-9, 0.2e-9, 2)
+
+
+def rclk_case(setups, q_period=500e-12):
+    """rclk rises once per nibble, each setups[k] after that nibble's q change."""
+    time = np.arange(0, 4e-9, 0.25e-12)
+    changes = 0.4e-9 + q_period * np.arange(6)
+    q0 = ramps(time, changes, False)
+    # q1 changes only on every other nibble, half a picosecond late
+    q1 = ramps(time, changes[::2] + 0.5e-12, True)
+    rises = changes[:len(setups)] + np.asarray(setups)
+    rclk = ramps(time, np.ravel([[rise, rise + 250e-12] for rise in rises]), False)
+    return time, rclk, [q0, q1], changes
+
+
+@pytest.mark.parametrize("setups", [[180e-12, 220e-12, 200e-12], [220e-12, 200e-12, 180e-12]])
+def test_rclk_margins_worst_of_the_burst(setups):
+    time, rclk, q, changes = rclk_case(setups)
+    setup, hold = rclk_margins(time, rclk, q, VDD, 0.3e-9, 1.9e-9)
+    # the latest earlier change is q1's, half a picosecond after q0's, on every other nibble
+    assert setup == pytest.approx(179.5e-12, abs=0.3e-12)
+    assert hold == pytest.approx(500e-12 - 220e-12, abs=0.3e-12)
+
+
+def test_rclk_margins_setup_and_hold_not_swapped():
+    time, rclk, q, changes = rclk_case([120e-12, 120e-12, 120e-12])
+    setup, hold = rclk_margins(time, rclk, q, VDD, 0.3e-9, 1.9e-9)
+    assert setup == pytest.approx(119.5e-12, abs=0.3e-12)
+    assert hold == pytest.approx(380e-12, abs=0.3e-12)
+
+
+def test_rclk_margins_need_edges_and_changes():
+    time, rclk, q, changes = rclk_case([200e-12, 200e-12])
+    with pytest.raises(MeasureError):
+        rclk_margins(time, np.zeros(time.shape), q, VDD, 0.3e-9, 1.9e-9)
+    with pytest.raises(MeasureError):
+        rclk_margins(time, rclk, [np.zeros(time.shape)], VDD, 0.3e-9, 1.9e-9)
+    with pytest.raises(MeasureError):
+        rclk_margins(time, rclk, q, VDD, 3.0e-9, 3.5e-9)

@@ -74,13 +74,23 @@ def test_lane_prediction_agrees_with_bit_windows_when_centred(byte, trained):
                                                   lane["earliest_departure_ps"] - 12.5))
 
 
-def test_trip_code_sits_in_its_window(byte, trained):
+def test_trip_code_centres_its_window(byte, trained):
     low, high = trained["tcode_window"]
     assert low <= trained["tcode"] <= high
     assert trained["equal_low_mv"] < trained["middle_mv"] < trained["equal_high_mv"]
-    trips = np.asarray(byte.params["comparator"]["trip_mv"])
-    distance = np.abs(trips - trained["middle_mv"])
-    assert distance[trained["tcode"]] == distance.min()
+    # the second sweep sees 4 codes either side of the first centre, as the logic's does
+    first = trained["tcode_first"]
+    seen = (max(low, first - search.TCODE_REACH), min(high, first + search.TCODE_REACH))
+    assert trained["tcode"] == (seen[0] + seen[1] + 1) // 2
+
+
+def test_longest_run_takes_the_first_of_equal_runs_within_its_bounds():
+    flags = [0, 1, 1, 0, 1, 1, 0, 1, 1, 1]
+    assert search.longest_run(flags) == (7, 9)
+    assert search.longest_run(flags, 0, 6) == (1, 2)
+    assert search.longest_run(flags, 5, 8) == (7, 8)
+    assert search.longest_run([0, 0, 0]) is None
+    assert search.run_centre((7, 8)) == 8
 
 
 def test_window_picks_the_run_around_a_code_in_both_orders():

@@ -58,6 +58,58 @@ def test_trim_moves_even_and_odd_windows_apart(byte, written):
     assert split[0] != split[-1]
 
 
+def test_gate_header_gives_the_fine_delays(byte, written):
+    lines = [line for line in written["gate"].read_text().splitlines() if line.startswith("// gate_fine_ps ")]
+    assert len(lines) == 1
+    delays = [float(value) for value in lines[0].split()[2:]]
+    assert delays == pytest.approx(byte.params["strobe_path"]["gate_fine_ps"], abs=1e-3)
+
+
+def test_gate_windows_at_sl_and_sl_copy(byte):
+    # first cut at tt: sl falls 21.9 ps and rises 21.6 ps after rx, sl_copy 222.2 and 222.5 ps
+    (pre_start, pre_end), (post_start, post_end) = tables.static_spans(byte)
+    pre, post = tables.gate_windows(byte)
+    assert pre_start == pytest.approx(1131.5, abs=0.5)
+    assert pre_end == pytest.approx(2132.05, abs=0.05)
+    assert pre == pytest.approx((pre_start + 21.9 + 62.5, pre_end + 21.6 - 62.5))
+    assert post == pytest.approx((post_start + 222.35 + 62.5, post_end + 222.35 - 62.5))
+
+
+def test_receiver_offset_widens_the_rise_window(byte):
+    # 10 mV at 0.5 ps/mV: the falling sl edge comes 5 ps early and the rising one 5 ps late
+    moved = timing.Byte(byte.params, 8, receiver_offset_mv=10.0)
+    pre, post = tables.gate_windows(byte)
+    pre_moved, post_moved = tables.gate_windows(moved)
+    assert pre_moved == pytest.approx((pre[0] - 5.0, pre[1] + 5.0))
+    assert post_moved == pytest.approx(post)
+
+
+def test_gate_rise_checked_against_sl(byte):
+    # Fine delays at the victim's tap that put the gate, launched on cycle 3, 1 ps either side
+    # of the late edge at gate_delay's output (20 ps of byte wire before the tap) and, through
+    # the fall 36 cycles later, 1 ps either side of the early edge
+    pre, post = tables.gate_windows(byte)
+    late = pre[1] - 1500.0 + 20.0
+    early = post[0] - 1500.0 - 36 * 500.0
+    fine = [late - 1.0, late + 1.0, early - 1.0, early + 1.0, late - 100.0, late + 100.0, 0.0, 0.0]
+    params = blocks.with_changes(byte.params, **{"strobe_path.gate_fine_ps": fine,
+                                                 "strobe_path.gate_code0_ps": fine[0]})
+    table, length = tables.gate_table(timing.Byte(params, 8))
+    assert length == 36
+    assert list(table[3, :6]) == [True, False, False, True, True, False]
+
+
+def test_deskew_moves_only_the_fall_window(byte):
+    path = byte.params["strobe_path"]
+    params = blocks.with_changes(byte.params, **{
+        "strobe_path.deskew_rise_ps": [delay + 100.0 for delay in path["deskew_rise_ps"]],
+        "strobe_path.deskew_fall_ps": [delay + 100.0 for delay in path["deskew_fall_ps"]]})
+    pre, post = tables.gate_windows(byte)
+    pre_slow, post_slow = tables.gate_windows(timing.Byte(params, 8))
+    assert pre_slow == pytest.approx(pre)
+    assert post_slow == pytest.approx((post[0] + 100.0, post[1] + 100.0))
+
+
 def test_lane_gate_setting_passes(written):
     gate = np.array(tables.read(written["gate"])).reshape(tables.GATE_CYCLES, 8)
     # the lane bench launches the gate on cycle 3 at fine code 3

@@ -125,15 +125,16 @@ let added_skew_ps = (slb_out_f-sl_out-slb_in_f+sl_in)*1e12
 let idd_ua = -supply*1e6
 print sl_delay_ps sl_delay_fall_ps far_edge_ps far_edge_fall_ps added_skew_ps idd_ua
 
-* rclk: low until the first sl rise, then up once after every odd sl rise, low again after gate falls
+* rclk: low through the two blanked strobe cycles and one more, then up once after every
+* second sl rise from the fourth, with the slow stage's delay, and low again after the gate falls
 let rclk_ok = 1
 meas tran early max v(rclk) from=0 to=1n
 if early > $tenth
   let rclk_ok = 0
 end
 let k = 1
-while k <= 5
-  let j = 2*k-1
+while k <= 3
+  let j = 2*k+2
   let sl_rise = -1
   let rclk_rise = -1
   meas tran sl_rise when v(sl)=$half rise=$&j
@@ -142,7 +143,7 @@ while k <= 5
   if lag < 0
     let rclk_ok = 0
   end
-  if lag > 125e-12
+  if lag > 250e-12
     let rclk_ok = 0
   end
   let k = k+1
@@ -151,13 +152,8 @@ let rclk_lag_ps = lag*1e12
 meas tran gate_fall when v(gate)=$half fall=1
 print rclk_ok rclk_lag_ps
 
-* an odd number of strobe rises leaves rclk high, so the falling gate must pull it low
+* the falling gate must leave rclk low
 let rclk_reset_ok = 1
-let before = gate_fall-100e-12
-meas tran rclk_before find v(rclk) at=$&before
-if rclk_before < $high
-  let rclk_reset_ok = 0
-end
 let reset_at = gate_fall+150e-12
 meas tran late max v(rclk) from=$&reset_at to=4.6n
 if late > $tenth

@@ -1,0 +1,148 @@
+#!/usr/bin/env python3
+"""Logic bench: the RTL closed around the model's pass tables, and the reset test in Icarus."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model import blocks, search, tables, timing  # noqa: E402
+from model.blocks import ModelError  # noqa: E402
+
+BINARY = ROOT / "build" / "logic" / "umari_logic_bench"
+RESET_TEST = ROOT / "build" / "logic" / "reset_test.vvp"
+CASES = ROOT / "tests" / "cases"
+CASE_SECONDS = 120
+
+# Bytes whose tables the cases read: corner, skews (ps) and the strobe receiver's offset (mV).
+# Line 5 at 80 ps lies beyond the deskew range; line 2 at 20 ps has its window cut by code 31.
+BYTES = {
+    "tt": ("tt", [0] * 8, 0.0),
+    "ss": ("ss", [0] * 8, 0.0),
+    "ff": ("ff", [0] * 8, 0.0),
+    "beyond_range": ("tt", [0, 0, 0, 0, 0, 80, 0, 0], 0.0),
+    "window_31": ("tt", [0, 0, 20, 0, 0, 0, 0, 0], 0.0),
+    "strobe_offset": ("tt", [0] * 8, 10.0),
+    "skew30": ("tt", [0, 0, 0, 0, 0, 0, 30, 0], 0.0),
+}
+
+# Case, label, tables, line
+CASE_LIST = [
+    ("normal", "normal_tt", "tt", None),
+    ("normal", "normal_ss", "ss", None),
+    ("normal", "normal_ff", "ff", None),
+    ("beyond_range", "beyond_range", "beyond_range", 5),
+    ("window_31", "window_31", "window_31", 2),
+    ("gate_never", "gate_never", "tt", None),
+    ("strobe_offset", "strobe_offset", "strobe_offset", None),
+    ("skew30", "skew30", "skew30", 6),
+    ("short_low", "short_low", "tt", 3),
+    ("back_to_back", "back_to_back", "tt", None),
+    ("lost_edge", "lost_edge", "tt", None),
+    ("step_timeout", "step_timeout", "tt", None),
+    ("override", "override", "tt", None),
+]
+
+CASE_LINE = re.compile(r"^(\w+): (pass|FAIL), .*$")
+FIGURE = re.compile(r"^(\w+) = (-?\d+)$")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def run(command, timeout=CASE_SECONDS):
+    try:
+        done = subprocess.run([str(part) for part in command], capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{Path(command[0]).name} ran past {timeout} s") from None
+    if done.returncode != 0:
+        raise BenchError(f"{Path(command[0]).name} exited {done.returncode}: {done.stderr.strip()[-400:]}")
+    return done.stdout.splitlines()
+
+
+def figures(lines, keys):
+    """name = integer lines; every line must parse and every key be there."""
+    found = {}
+    for line in lines:
+        match = FIGURE.match(line.strip())
+        if not match:
+            raise BenchError(f"unparsed line from the bench: {line!r}")
+        found[match.group(1)] = int(match.group(2))
+    missing = [key for key in keys if key not in found]
+    if missing:
+        raise BenchError(f"the bench printed no {', '.join(missing)}")
+    return found
+
+
+def write_tables(folder):
+    """Model tables of every byte, with the model's own centring of each."""
+    written = {}
+    for name, (corner, skews, offset) in BYTES.items():
+        params = blocks.load(CASES / f"blocks_{corner}.json")
+        byte = timing.Byte(params, 8, skews_ps=skews, receiver_offset_mv=offset)
+        centred = search.centre(byte)
+        tables.write(byte, folder / name, centred["tcode"], centred["trim"])
+        written[name] = (byte, centred)
+    return written
+
+
+def normal_options(byte, centred, folder, run_folder):
+    """The model's codes where they compare with the logic's: the centred trip code and trim,
+    and each line's deskew centred by the model at the logic's own first trip code and trim."""
+    trained = figures(run([BINARY, "train", folder, run_folder / "trace.csv"]),
+                      ["tcode_first", "trim", "failed"])
+    if trained["failed"]:
+        raise BenchError(f"training on {folder.name} failed before the comparison")
+    deskew = [search.centre_deskew(byte, line, trained["tcode_first"], trained["trim"])[0]
+              for line in range(byte.BITS)]
+    return ["--tcode", centred["tcode"], "--trim", centred["trim"],
+            "--deskew", ",".join(str(code) for code in deskew)]
+
+
+def main():
+    if not BINARY.is_file():
+        raise BenchError(f"{BINARY} is missing: build it with `make build/logic/umari_logic_bench`")
+    if not RESET_TEST.is_file():
+        raise BenchError(f"{RESET_TEST} is missing: build it with `make build/logic/reset_test.vvp`")
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic" / "run")
+    folder.mkdir(parents=True, exist_ok=True)
+
+    written = write_tables(folder)
+    failures = checks = 0
+    for case, label, table, line in CASE_LIST:
+        tables_folder = folder / table
+        command = [BINARY, "case", case, tables_folder, "--label", label]
+        if line is not None:
+            command += ["--line", line]
+        if case == "normal":
+            run_folder = folder / f"{label}_training"
+            run_folder.mkdir(exist_ok=True)
+            command += normal_options(*written[table], tables_folder, run_folder)
+        lines = run(command)
+        if len(lines) != 3 or not CASE_LINE.match(lines[0]) or not lines[0].startswith(f"{label}: "):
+            raise BenchError(f"case {label} printed {lines!r}")
+        counts = figures(lines[1:], ["case_checks", "case_failures"])
+        if counts["case_checks"] < 1:
+            raise BenchError(f"case {label} made no check")
+        print(lines[0])
+        sys.stdout.flush()
+        checks += counts["case_checks"]
+        failures += counts["case_failures"]
+
+    reset = figures(run(["vvp", "-n", RESET_TEST]), ["reset_unknown"])
+    print(f"reset_unknown = {reset['reset_unknown']}")
+    print(f"failures = {failures}")
+    print(f"checks = {checks}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, ModelError, OSError) as error:
+        print(f"logic bench: {error}", file=sys.stderr)
+        sys.exit(1)

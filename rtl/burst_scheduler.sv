@@ -1,0 +1,168 @@
+// Read burst scheduler.
+// A burst asked for at clk cycle c has its time zero at c plus the read latency, and its gate
+// opens a given number of cycles later for one cycle per data nibble plus four, with the
+// burst's codes applied two cycles ahead. The burst is closed a fixed time after its gate
+// falls, once its last FIFO entry has crossed into clk. Up to four bursts are in flight, so
+// the trainers ask for bursts back to back and read their results in order.
+
+module burst_scheduler (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic [5:0]  read_latency,
+
+    input  logic        want,
+    input  logic [6:0]  want_value,
+    input  logic [3:0]  want_gate_cycle,
+    input  logic [1:0]  want_kind,
+    input  logic [5:0]  want_nibbles,
+    output logic        issued,
+
+    output logic        read_request,
+    output logic        read_pattern,
+    output logic [5:0]  read_nibbles,
+
+    output logic        apply,
+    output logic [6:0]  apply_value,
+    output logic        gate,
+    output logic        gate_tag,
+
+    output logic        close,
+    output logic [6:0]  close_value,
+    output logic [1:0]  close_kind,
+    output logic [5:0]  close_nibbles,
+    output logic        accept_tag,
+    output logic [1:0]  accept_kind,
+    output logic        idle
+);
+
+    // Kind of burst that asks the controller for the gate pattern
+    localparam logic [1:0] PATTERN = 2'd2;
+
+    // Closed this many cycles after the gate falls: two synchroniser flops, the read, the
+    // pairing and the checkers, with a spare cycle for an rclk edge right at the fall
+    localparam logic [15:0] CLOSE_DELAY = 16'd8;
+    localparam logic [15:0] APPLY_LEAD = 16'd2;
+
+    logic [6:0]  burst_value [4];
+    logic [1:0]  burst_kind [4];
+    logic [5:0]  burst_nibbles [4];
+    logic        burst_tag [4];
+    logic [15:0] burst_rise [4];
+    logic [1:0] issue_slot, gate_slot, close_slot;
+    logic [2:0] count;
+    logic [2:0] opened;        // issued bursts whose gate has not opened
+    logic [15:0] now;
+    logic [15:0] time_zero;    // now plus the read latency, a cycle ahead to keep the adder off the issue path
+    logic [7:0] spacing;
+    logic       next_tag;
+    logic [6:0] gate_left;
+    logic       closing;
+    logic [15:0] close_time;
+
+    wire can_issue = want && spacing == '0 && count != 3'd4;
+    wire [15:0] rise = burst_rise[gate_slot];
+    wire        open_now = opened != '0 && !gate && now == rise;
+    wire        close_now = closing && now == close_time;
+    wire        issue_now = can_issue && !issued;
+
+    assign idle = count == '0 && !want;
+    assign accept_tag = burst_tag[close_slot];
+    assign accept_kind = burst_kind[close_slot];
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            for (int slot = 0; slot < 4; slot++) begin
+                burst_value[slot]   <= '0;
+                burst_kind[slot]    <= '0;
+                burst_nibbles[slot] <= '0;
+                burst_tag[slot]     <= 1'b0;
+                burst_rise[slot]    <= '0;
+            end
+            issue_slot    <= '0;
+            gate_slot     <= '0;
+            close_slot    <= '0;
+            count         <= '0;
+            opened        <= '0;
+            now           <= '0;
+            time_zero     <= '0;
+            spacing       <= '0;
+            next_tag      <= 1'b0;
+            gate_left     <= '0;
+            closing       <= 1'b0;
+            close_time    <= '0;
+            issued        <= 1'b0;
+            read_request  <= 1'b0;
+            read_pattern  <= 1'b0;
+            read_nibbles  <= '0;
+            apply         <= 1'b0;
+            apply_value   <= '0;
+            gate          <= 1'b0;
+            gate_tag      <= 1'b0;
+            close         <= 1'b0;
+            close_value   <= '0;
+            close_kind    <= '0;
+            close_nibbles <= '0;
+        end else begin
+            now          <= now + 16'd1;
+            time_zero    <= now + 16'(read_latency) + 16'd1;
+            issued       <= 1'b0;
+            read_request <= 1'b0;
+            apply        <= 1'b0;
+            close        <= 1'b0;
+
+            if (spacing != '0) spacing <= spacing - 8'd1;
+
+            // Issue
+            if (issue_now) begin
+                burst_value[issue_slot]   <= want_value;
+                burst_kind[issue_slot]    <= want_kind;
+                burst_nibbles[issue_slot] <= want_nibbles;
+                burst_tag[issue_slot]     <= next_tag;
+                burst_rise[issue_slot]    <= time_zero + 16'(want_gate_cycle);
+                issue_slot   <= issue_slot + 2'd1;
+                next_tag     <= !next_tag;
+                // Back to back: the gate of one nibble count plus four cycles, then four
+                // cycles of static postamble and preamble before the next gate
+                spacing      <= 8'(want_nibbles) + 8'd7;
+                issued       <= 1'b1;
+                read_request <= 1'b1;
+                read_pattern <= want_kind == PATTERN;
+                read_nibbles <= want_nibbles;
+            end
+
+            // Codes, then the gate
+            if (opened != '0 && !gate && now == rise - APPLY_LEAD) begin
+                apply       <= 1'b1;
+                apply_value <= burst_value[gate_slot];
+            end
+            if (open_now) begin
+                gate      <= 1'b1;
+                gate_tag  <= burst_tag[gate_slot];
+                gate_left <= 7'(burst_nibbles[gate_slot]) + 7'd3;
+                gate_slot <= gate_slot + 2'd1;
+            end else if (gate) begin
+                if (gate_left == '0) begin
+                    gate       <= 1'b0;
+                    closing    <= 1'b1;
+                    close_time <= now + CLOSE_DELAY;
+                end else begin
+                    gate_left <= gate_left - 7'd1;
+                end
+            end
+
+            // Close
+            if (close_now) begin
+                closing       <= 1'b0;
+                close         <= 1'b1;
+                close_value   <= burst_value[close_slot];
+                close_kind    <= burst_kind[close_slot];
+                close_nibbles <= burst_nibbles[close_slot];
+                close_slot    <= close_slot + 2'd1;
+            end
+
+            count  <= count + 3'(issue_now) - 3'(close_now);
+            opened <= opened + 3'(issue_now) - 3'(open_now);
+        end
+    end
+
+endmodule

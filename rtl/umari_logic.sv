@@ -1,0 +1,420 @@
+// Umari read logic: the read FIFO, word building, PRBS checking and training.
+// Training runs gate, strobe trim, trip code, deskew and trip code again, each step asking
+// for read bursts through the scheduler and judging them as they close. A step that fails
+// ends training with a flag naming the step and the lines. Host reads then use the trained
+// codes, or the override registers.
+
+module umari_logic (
+    input  logic            clk,
+    input  logic            rst_n,
+
+    input  logic            rclk,
+    input  logic [7:0][3:0] q,
+    output logic            gate_in,
+    output logic [2:0]      gate_fine,
+    output logic [4:0]      tcode,
+    output logic [4:0]      trim,
+    output logic [7:0][4:0] deskew,
+    output logic            read_request,
+    output logic            read_pattern,
+    output logic [5:0]      read_nibbles,
+
+    input  logic [5:0]      reg_address,
+    input  logic [31:0]     reg_write_data,
+    input  logic            reg_write,
+    output logic [31:0]     reg_read_data,
+    output logic [63:0]     word,
+    output logic            word_valid,
+    output logic            training_done,
+    output logic            training_fail
+);
+
+    typedef enum logic [2:0] {
+        IDLE = 3'd0, GATE = 3'd1, STROBE = 3'd2, TRIP = 3'd3, DESKEW = 3'd4, TRIP_AGAIN = 3'd5,
+        DRAIN = 3'd6, STARTING = 3'd7
+    } step_t;
+
+    localparam logic [1:0] HOST = 2'd0;
+    localparam logic [1:0] TRAIN = 2'd1;
+    localparam logic [1:0] PATTERN = 2'd2;
+    localparam logic [5:0] TRAINING_NIBBLES = 6'd4;
+
+    // Flag causes
+    localparam int NO_STROBE = 0;
+    localparam int STEP_TIMEOUT = 1;
+    localparam int WINDOW = 2;
+    localparam int OVERFLOW = 3;
+
+    // Reset, released on clk
+    logic reset_meta, reset_sync;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            reset_meta <= 1'b0;
+            reset_sync <= 1'b0;
+        end else begin
+            reset_meta <= 1'b1;
+            reset_sync <= reset_meta;
+        end
+    end
+
+    wire reset_n = reset_sync;
+
+    // Registers
+    logic            train_start, host_read, errors_clear, override;
+    logic [5:0]      host_nibbles;
+    logic [4:0]      override_tcode, override_trim;
+    logic [2:0]      override_gate_fine;
+    logic [3:0]      override_gate_cycle;
+    logic [7:0][4:0] override_deskew;
+    logic [15:0]     step_limit, strobe_limit;
+    logic [5:0]      read_latency;
+    logic [4:0]      minimum_width;
+
+    step_t           step;
+    logic            busy, finished, failed;
+    logic [15:0]     flags;
+    logic [15:0]     training_cycles;
+    logic            overflow_meta, overflow_sync;
+
+    logic [4:0]      trained_tcode, trained_trim, tcode_first;
+    logic [2:0]      trained_gate_fine;
+    logic [3:0]      trained_gate_cycle;
+    logic [7:0][4:0] trained_deskew;
+    logic [7:0][15:0] errors_even, errors_odd;
+
+    wire [4:0]      host_tcode = override ? override_tcode : trained_tcode;
+    wire [4:0]      host_trim = override ? override_trim : trained_trim;
+    wire [2:0]      host_gate_fine = override ? override_gate_fine : trained_gate_fine;
+    wire [3:0]      host_gate_cycle = override ? override_gate_cycle : trained_gate_cycle;
+    wire [7:0][4:0] host_deskew = override ? override_deskew : trained_deskew;
+
+    registers registers (
+        .clk, .rst_n(reset_n),
+        .address(reg_address), .write_data(reg_write_data), .write_enable(reg_write),
+        .read_data(reg_read_data),
+        .train_start, .host_read, .errors_clear, .override, .read_nibbles(host_nibbles),
+        .override_tcode, .override_trim, .override_gate_fine, .override_gate_cycle,
+        .override_deskew, .step_limit, .strobe_limit, .read_latency, .minimum_width,
+        .busy, .done(finished), .fail(failed), .step(step), .overflow(overflow_sync), .flags,
+        .tcode(host_tcode), .trim(host_trim), .gate_fine(host_gate_fine),
+        .gate_cycle(host_gate_cycle), .deskew(host_deskew), .training_cycles, .tcode_first,
+        .errors_even, .errors_odd);
+
+    // Trainers
+    logic       gate_want, strobe_want, trip_want, deskew_want;
+    logic [6:0] gate_value, strobe_value, trip_value, deskew_value;
+    logic       gate_done, strobe_done, trip_done, deskew_done;
+    logic       gate_fail, strobe_fail, trip_fail, deskew_fail;
+    logic [7:0] gate_mask, strobe_mask, trip_mask, deskew_mask;
+    logic [3:0] gate_cycle_found;
+    logic [2:0] gate_fine_found;
+    logic [4:0] trim_trial, tcode_found;
+    logic [7:0][4:0] deskew_found;
+    logic       step_start;
+
+    // Scheduler
+    logic       want, issued, apply, gate, gate_tag, close, accept_tag, scheduler_idle;
+    logic [6:0] want_value, apply_value, close_value;
+    logic [3:0] want_gate_cycle;
+    logic [1:0] want_kind, close_kind, accept_kind;
+    logic [5:0] want_nibbles, close_nibbles;
+    logic [3:0] host_pending;
+
+    wire [3:0] gate_cycle_swept = gate_value[6:3];
+
+    always_comb begin
+        want = 1'b0;
+        want_value = '0;
+        want_gate_cycle = host_gate_cycle;
+        want_kind = TRAIN;
+        want_nibbles = TRAINING_NIBBLES;
+        case (step)
+            GATE: begin
+                want = gate_want;
+                want_value = gate_value;
+                want_gate_cycle = gate_cycle_swept;
+                want_kind = PATTERN;
+            end
+            STROBE: begin
+                want = strobe_want;
+                want_value = strobe_value;
+            end
+            TRIP, TRIP_AGAIN: begin
+                want = trip_want;
+                want_value = trip_value;
+            end
+            DESKEW: begin
+                want = deskew_want;
+                want_value = deskew_value;
+            end
+            IDLE: begin
+                want = host_pending != '0;
+                want_kind = HOST;
+                want_nibbles = host_nibbles;
+            end
+            default: ;
+        endcase
+    end
+
+    burst_scheduler scheduler (
+        .clk, .rst_n(reset_n), .read_latency,
+        .want, .want_value, .want_gate_cycle, .want_kind, .want_nibbles, .issued,
+        .read_request, .read_pattern, .read_nibbles,
+        .apply, .apply_value, .gate, .gate_tag,
+        .close, .close_value, .close_kind, .close_nibbles, .accept_tag, .accept_kind,
+        .idle(scheduler_idle));
+
+    assign gate_in = gate;
+
+    // FIFO and words
+    // The rclk side leaves reset with clk's synchroniser. That is safe because rclk stays
+    // quiet until the first gate after reset.
+    logic [33:0] head;
+    logic        head_valid, take, written, overflow;
+    logic [63:0] built;
+    logic        word_strobe, holding;
+    logic [5:0]  word_index;
+
+    read_fifo fifo (
+        .rclk, .write_rst_n(reset_n), .q, .gate, .gate_tag, .overflow,
+        .clk, .rst_n(reset_n), .take, .head, .head_valid, .written);
+
+    word_builder builder (
+        .clk, .rst_n(reset_n), .head, .head_valid, .accept_tag, .take,
+        .word(built), .word_strobe, .word_index, .holding);
+
+    assign word = built;
+    assign word_valid = word_strobe && word_index != '0;
+
+    // Per-burst results
+    logic [5:0]      burst_words;
+    logic [7:0][7:0] burst_even, burst_odd;
+    logic [7:0]      even_ok, odd_ok;
+
+    wire burst_whole = burst_words == 6'(close_nibbles >> 1) + 6'd1 && !holding;
+
+    always_comb begin
+        for (int line = 0; line < 8; line++) begin
+            even_ok[line] = burst_whole && burst_even[line] == '0;
+            odd_ok[line]  = burst_whole && burst_odd[line] == '0;
+        end
+    end
+
+    for (genvar line = 0; line < 8; line++) begin : g_checker
+        logic [7:0] bits;
+        always_comb for (int ui = 0; ui < 8; ui++) bits[ui] = built[8 * ui + line];
+        prbs_checker prbs (
+            .clk, .rst_n(reset_n), .bits, .bits_strobe(word_valid),
+            .first_data(word_index == 6'd1), .enable(accept_kind != PATTERN),
+            .count_total(accept_kind == HOST), .burst_clear(close), .total_clear(errors_clear),
+            .burst_even(burst_even[line]), .burst_odd(burst_odd[line]),
+            .total_even(errors_even[line]), .total_odd(errors_odd[line]));
+    end
+
+    wire training_close = close && close_kind != HOST;
+
+    gate_trainer gate_training (
+        .clk, .rst_n(reset_n), .start(step_start && step == GATE),
+        .want(gate_want), .value(gate_value), .issued(issued && step == GATE),
+        .close(training_close && step == GATE), .close_value, .scheduler_idle,
+        .word(built), .word_strobe, .word_index, .holding,
+        .done(gate_done), .fail(gate_fail), .fail_mask(gate_mask),
+        .gate_cycle(gate_cycle_found), .gate_fine(gate_fine_found));
+
+    strobe_trainer strobe_training (
+        .clk, .rst_n(reset_n), .start(step_start && step == STROBE),
+        .want(strobe_want), .value(strobe_value), .issued(issued && step == STROBE),
+        .close(training_close && step == STROBE), .close_value(close_value[4:0]), .scheduler_idle,
+        .even_ok, .odd_ok,
+        .done(strobe_done), .fail(strobe_fail), .fail_mask(strobe_mask), .trim(trim_trial));
+
+    trip_trainer trip_training (
+        .clk, .rst_n(reset_n), .start(step_start && (step == TRIP || step == TRIP_AGAIN)),
+        .second(step == TRIP_AGAIN), .centre(trained_tcode),
+        .want(trip_want), .value(trip_value), .issued(issued && (step == TRIP || step == TRIP_AGAIN)),
+        .close(training_close && (step == TRIP || step == TRIP_AGAIN)), .close_value(close_value[4:0]),
+        .scheduler_idle, .line_ok(even_ok & odd_ok),
+        .done(trip_done), .fail(trip_fail), .fail_mask(trip_mask), .tcode(tcode_found));
+
+    deskew_trainer deskew_training (
+        .clk, .rst_n(reset_n), .start(step_start && step == DESKEW), .minimum_width,
+        .want(deskew_want), .value(deskew_value), .issued(issued && step == DESKEW),
+        .close(training_close && step == DESKEW), .close_value(close_value[4:0]), .scheduler_idle,
+        .line_ok(even_ok & odd_ok),
+        .done(deskew_done), .fail(deskew_fail), .fail_mask(deskew_mask), .deskew(deskew_found));
+
+    logic step_timeout, no_strobe;
+
+    timeouts watchdogs (
+        .clk, .rst_n(reset_n), .active(busy && step != STARTING && step != DRAIN),
+        .step_start, .rclk_seen(written), .step_limit, .strobe_limit, .step_timeout, .no_strobe);
+
+    // Training sequence
+    function automatic logic [15:0] flag(input int cause, input step_t at, input logic [7:0] lines);
+        flag = '0;
+        flag[11 + cause] = 1'b1;
+        flag[10:8] = at;
+        flag[7:0] = lines;
+    endfunction
+
+    logic step_fail;
+    logic [7:0] step_mask;
+
+    always_comb begin
+        step_fail = 1'b0;
+        step_mask = '0;
+        case (step)
+            GATE:             begin step_fail = gate_fail;   step_mask = gate_mask;   end
+            STROBE:           begin step_fail = strobe_fail; step_mask = strobe_mask; end
+            TRIP, TRIP_AGAIN: begin step_fail = trip_fail;   step_mask = trip_mask;   end
+            DESKEW:           begin step_fail = deskew_fail; step_mask = deskew_mask; end
+            default: ;
+        endcase
+    end
+
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            step               <= IDLE;
+            step_start         <= 1'b0;
+            busy               <= 1'b0;
+            finished           <= 1'b0;
+            failed             <= 1'b0;
+            flags              <= '0;
+            training_cycles    <= '0;
+            overflow_meta      <= 1'b0;
+            overflow_sync      <= 1'b0;
+            host_pending       <= '0;
+            trained_tcode      <= 5'd16;
+            tcode_first        <= 5'd16;
+            trained_trim       <= 5'd16;
+            trained_gate_fine  <= 3'd3;
+            trained_gate_cycle <= 4'd3;
+            trained_deskew     <= {8{5'd16}};
+            burst_words        <= '0;
+        end else begin
+            step_start    <= 1'b0;
+            overflow_meta <= overflow;
+            overflow_sync <= overflow_meta;
+
+            if (close) burst_words <= '0;
+            else if (word_strobe && burst_words != 6'h3f) burst_words <= burst_words + 6'd1;
+
+            if (host_read && !busy && host_pending != 4'hf) host_pending <= host_pending + 4'd1 - 4'(issued && step == IDLE);
+            else if (issued && step == IDLE) host_pending <= host_pending - 4'd1;
+
+            if (busy && training_cycles != 16'hffff) training_cycles <= training_cycles + 16'd1;
+
+            if (train_start && !busy) begin
+                busy               <= 1'b1;
+                finished           <= 1'b0;
+                failed             <= 1'b0;
+                flags              <= '0;
+                training_cycles    <= '0;
+                host_pending       <= '0;
+                trained_tcode      <= 5'd16;
+                trained_trim       <= 5'd16;
+                trained_deskew     <= {8{5'd16}};
+                step               <= STARTING;
+            end else if (busy) begin
+                case (step)
+                    // Bursts still in flight from before belong to nobody
+                    STARTING: if (scheduler_idle && host_pending == '0) begin
+                        step       <= GATE;
+                        step_start <= 1'b1;
+                    end
+
+                    DRAIN: if (scheduler_idle) begin
+                        busy     <= 1'b0;
+                        finished <= 1'b1;
+                        step     <= IDLE;
+                    end
+
+                    default: begin
+                        if (no_strobe || step_timeout || overflow_sync || step_fail) begin
+                            if (no_strobe)          flags <= flag(NO_STROBE, step, 8'hff);
+                            else if (step_timeout)  flags <= flag(STEP_TIMEOUT, step, 8'hff);
+                            else if (overflow_sync) flags <= flag(OVERFLOW, step, 8'hff);
+                            else                    flags <= flag(WINDOW, step, step_mask);
+                            failed <= 1'b1;
+                            step   <= DRAIN;
+                        end else begin
+                            step_start <= 1'b1;
+                            case (step)
+                                GATE: if (gate_done) begin
+                                    trained_gate_cycle <= gate_cycle_found;
+                                    trained_gate_fine  <= gate_fine_found;
+                                    step <= STROBE;
+                                end else step_start <= 1'b0;
+                                STROBE: if (strobe_done) begin
+                                    trained_trim <= trim_trial;
+                                    step <= TRIP;
+                                end else step_start <= 1'b0;
+                                TRIP: if (trip_done) begin
+                                    trained_tcode <= tcode_found;
+                                    tcode_first   <= tcode_found;
+                                    step <= DESKEW;
+                                end else step_start <= 1'b0;
+                                DESKEW: if (deskew_done) begin
+                                    trained_deskew <= deskew_found;
+                                    step <= TRIP_AGAIN;
+                                end else step_start <= 1'b0;
+                                TRIP_AGAIN: if (trip_done) begin
+                                    trained_tcode <= tcode_found;
+                                    step_start <= 1'b0;
+                                    step <= DRAIN;
+                                end else step_start <= 1'b0;
+                                default: step_start <= 1'b0;
+                            endcase
+                        end
+                    end
+                endcase
+            end
+        end
+    end
+
+    assign training_done = finished;
+    assign training_fail = failed;
+
+    // Codes to the lane, changed only ahead of a gate
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            gate_fine <= 3'd3;
+            tcode     <= 5'd16;
+            trim      <= 5'd16;
+            deskew    <= {8{5'd16}};
+        end else if (apply) begin
+            gate_fine <= host_gate_fine;
+            tcode     <= host_tcode;
+            trim      <= host_trim;
+            deskew    <= host_deskew;
+            case (step)
+                GATE: begin
+                    gate_fine <= apply_value[2:0];
+                    tcode     <= trained_tcode;
+                    trim      <= trained_trim;
+                    deskew    <= trained_deskew;
+                end
+                STROBE: begin
+                    trim   <= trim_trial;
+                    deskew <= {8{apply_value[4:0]}};
+                end
+                TRIP: begin
+                    tcode  <= apply_value[4:0];
+                    deskew <= {8{5'd16}};
+                end
+                DESKEW: deskew <= {8{apply_value[4:0]}};
+                TRIP_AGAIN: tcode <= apply_value[4:0];
+                default: ;
+            endcase
+        end else if (!busy && scheduler_idle) begin
+            gate_fine <= host_gate_fine;
+            tcode     <= host_tcode;
+            trim      <= host_trim;
+            deskew    <= host_deskew;
+        end
+    end
+
+    wire unused = &{1'b0, apply_value[6:5]};
+
+endmodule

@@ -23,12 +23,15 @@ node on a change, and swaps to the other comparator on no change. The per-bit de
 that swap, the slice, inside the time gap between the latest change and the earliest
 no-change departure.
 
-The receiver has two references, and both are placed at every corner. The trip point is moved
-by a byte-level 5-bit code `tcode`: the `trip_bias` cell turns it into the bias `vtrip`, which
-sets a small current through a 5 kohm resistor in every comparator's pin input, and its PTAT
-current cancels the comparator's own temperature slope. The slice is placed by the per-bit
-deskew code. A timing model in `model/`, fed by block simulations at the same corner, finds
-both codes until the training logic exists.
+The receiver has two references, and both are trained at every corner. The trip point is
+moved by a byte-level 5-bit code `tcode`: the `trip_bias` cell turns it into the bias `vtrip`,
+which sets a small current through a resistor in every comparator's pin input. The slice is
+placed by the per-bit deskew code. The training logic in `rtl/` (SystemVerilog, on the 2 GHz
+host clock) trains the read gate, the strobe receiver's trim, `tcode` and the eight deskew
+codes in that order, then `tcode` again at the trained deskew codes. A timing model in
+`model/`, fed by block simulations at the same corner, writes per-bit pass tables, and the
+`model` and `lane` benches run the RTL in Verilator around those tables and hand the trained
+codes to the transistor lane.
 
 ## Results
 
