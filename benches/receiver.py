@@ -157,8 +157,11 @@ def print_figures(figures):
             value = int(value)
         if isinstance(value, (int, np.integer)):
             print(f"{key} = {value}")
-        else:
+        elif math.isfinite(value):
             print(f"{key} = {value:.6g}")
+        else:
+            # a closed gap has no margin; the row reads the figure as missing, not as a number
+            print(f"{key} has no value ({value})", file=sys.stderr)
     sys.stdout.flush()
 
 

@@ -10,6 +10,7 @@ BINARY = ROOT / "build" / "logic" / "umari_logic_bench"
 CLK_GHZ = 2.0
 TIMEOUT_S = 300
 LINES = 8
+TABLES = ("pass.hex", "pattern.hex", "trim.hex", "gate.hex")
 
 KEYS = ["training_cycles", "tcode", "tcode_first", "trim",
         *[f"deskew{line}" for line in range(LINES)],
@@ -59,12 +60,12 @@ def parse(text):
 
 
 def train(tables_folder, run_folder, binary=BINARY):
-    """Runs the logic's training on pass.hex, trim.hex and gate.hex in tables_folder and
-    returns the trained codes; the trace goes to run_folder/trace.csv."""
+    """Runs the logic's training on pass.hex, pattern.hex, trim.hex and gate.hex in
+    tables_folder and returns the trained codes; the trace goes to run_folder/trace.csv."""
     binary, tables_folder, run_folder = Path(binary), Path(tables_folder), Path(run_folder)
     if not binary.is_file():
         raise TrainingError(f"{binary} is missing: build it with `make build/logic/umari_logic_bench`")
-    for name in ("pass.hex", "trim.hex", "gate.hex"):
+    for name in TABLES:
         if not (tables_folder / name).is_file():
             raise TrainingError(f"{tables_folder / name} is missing")
     run_folder.mkdir(parents=True, exist_ok=True)

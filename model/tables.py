@@ -2,12 +2,15 @@
 
 Every file holds one hexadecimal word a line, with `//` comment lines above the data that
 give the corner, the channel and the codes held fixed. A pass means that every even (or odd)
-data bit of the PRBS7 burst is sliced between its latest change and its earliest departure,
-with no offset and no jitter.
+data bit of the burst is sliced between its latest change and its earliest departure, with no
+offset and no jitter. The burst is the lane's PRBS7 burst except in pattern.hex.
 
 pass.hex, 512 words of 32 bits, at the centred trim:
     address bit*64 + parity*32 + deskew (parity 0 even, 1 odd); bit t of the word is the pass
     at trip code t.
+pattern.hex, the same as pass.hex but on the gate trainer's burst, whose data is 0000 1111
+    repeated in the lane burst's framing. It has no lone bit, so it passes at codes where PRBS7
+    does not.
 trim.hex, 256 words of 32 bits, at the centred trip code:
     address bit*32 + trim; the word is {even centre, even width, odd centre, odd width}, a
     byte each, the centre in half deskew codes and the width in codes of the widest run of
@@ -25,12 +28,13 @@ from pathlib import Path
 
 import numpy as np
 
-from model import search, timing
+from model import burst, search, timing, waveform
 from model.blocks import CENTRE_CODE, CODES, FINE_CODES, UI_PS, ModelError, gate_delay_ps, trip_mv
 
 CLK_PS = 500.0
 GATE_CYCLES = 16
 GATE_SPARE_PS = UI_PS / 2
+GATE_PATTERN = np.tile(np.array([0, 0, 0, 0, 1, 1, 1, 1], dtype=np.int8), burst.DATA_BITS // 8)
 
 
 def pass_grid(byte, lane_bit, trim):
@@ -45,6 +49,24 @@ def pass_grid(byte, lane_bit, trim):
         grid[0, :, tcode] = timing.passes(change, departure, break_ps, bit.even)
         grid[1, :, tcode] = timing.passes(change, departure, break_ps, ~bit.even)
     return grid
+
+
+def gate_pattern_byte(byte):
+    """The same byte and channel on the gate trainer's burst."""
+    return timing.Byte(byte.params, byte.loss_db, skews_ps=byte.skews,
+                       receiver_offset_mv=byte.receiver_offset_mv,
+                       pattern=waveform.lane_pattern(GATE_PATTERN))
+
+
+def pass_words(byte, trim):
+    weights = 1 << np.arange(CODES, dtype=np.uint64)
+    words = []
+    for lane_bit in range(byte.BITS):
+        grid = pass_grid(byte, lane_bit, trim)
+        for parity in range(2):
+            for deskew in range(CODES):
+                words.append(int((grid[parity, deskew].astype(np.uint64) * weights).sum()))
+    return words
 
 
 def trim_windows(byte, lane_bit, tcode):
@@ -139,21 +161,20 @@ def _header(byte, lines):
 
 
 def write(byte, folder, tcode, trim, clk_phase_ps=0.0):
-    """Write pass.hex, trim.hex and gate.hex into folder; returns their paths."""
+    """Write pass.hex, pattern.hex, trim.hex and gate.hex into folder; returns their paths."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     written = {}
 
-    words = []
-    for lane_bit in range(byte.BITS):
-        grid = pass_grid(byte, lane_bit, trim)
-        weights = 1 << np.arange(CODES, dtype=np.uint64)
-        for parity in range(2):
-            for deskew in range(CODES):
-                words.append(int((grid[parity, deskew].astype(np.uint64) * weights).sum()))
-    text = _header(byte, [f"trim {trim}; address bit*64 + parity*32 + deskew, bit t = trip code t"])
+    layout = f"trim {trim}; address bit*64 + parity*32 + deskew, bit t = trip code t"
+    text = _header(byte, [layout])
     written["pass"] = folder / "pass.hex"
-    written["pass"].write_text("\n".join(text + [f"{word:08x}" for word in words]) + "\n")
+    written["pass"].write_text("\n".join(text + [f"{word:08x}" for word in pass_words(byte, trim)]) + "\n")
+
+    text = _header(byte, ["gate training burst, data 0000 1111 repeated", layout])
+    written["pattern"] = folder / "pattern.hex"
+    words = pass_words(gate_pattern_byte(byte), trim)
+    written["pattern"].write_text("\n".join(text + [f"{word:08x}" for word in words]) + "\n")
 
     words = []
     for lane_bit in range(byte.BITS):

@@ -1,5 +1,5 @@
 // Umari read logic: the read FIFO, word building, PRBS checking and training.
-// Training runs gate, strobe trim, trip code, deskew and trip code again, each step asking
+// Training runs gate, trip code, strobe trim, deskew and trip code again, each step asking
 // for read bursts through the scheduler and judging them as they close. A step that fails
 // ends training with a flag naming the step and the lines. Host reads then use the trained
 // codes, or the override registers.
@@ -344,15 +344,17 @@ module umari_logic (
                                 GATE: if (gate_done) begin
                                     trained_gate_cycle <= gate_cycle_found;
                                     trained_gate_fine  <= gate_fine_found;
+                                    step <= TRIP;
+                                end else step_start <= 1'b0;
+                                // The trip code goes first: far from it the even or odd
+                                // windows that the trim compares can be empty at tcode 16.
+                                TRIP: if (trip_done) begin
+                                    trained_tcode <= tcode_found;
+                                    tcode_first   <= tcode_found;
                                     step <= STROBE;
                                 end else step_start <= 1'b0;
                                 STROBE: if (strobe_done) begin
                                     trained_trim <= trim_trial;
-                                    step <= TRIP;
-                                end else step_start <= 1'b0;
-                                TRIP: if (trip_done) begin
-                                    trained_tcode <= tcode_found;
-                                    tcode_first   <= tcode_found;
                                     step <= DESKEW;
                                 end else step_start <= 1'b0;
                                 DESKEW: if (deskew_done) begin

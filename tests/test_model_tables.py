@@ -25,8 +25,14 @@ def written(byte, tmp_path_factory):
     return tables.write(byte, folder, tcode=16, trim=16)
 
 
+@pytest.fixture(scope="module")
+def gate_byte(byte):
+    return tables.gate_pattern_byte(byte)
+
+
 def test_table_sizes(written):
     assert len(tables.read(written["pass"])) == 512
+    assert len(tables.read(written["pattern"])) == 512
     assert len(tables.read(written["trim"])) == 256
     gate = tables.read(written["gate"])
     assert len(gate) == tables.GATE_CYCLES * 8 and set(gate) <= {0, 1}
@@ -47,6 +53,36 @@ def test_pass_words_match_the_grid(byte, written):
             word = words[2 * 64 + parity * 32 + deskew]
             assert [(word >> tcode) & 1 for tcode in range(32)] == list(grid[parity, deskew].astype(int))
     assert grid.any() and not grid.all()
+
+
+def test_gate_pattern_keeps_the_lane_framing(byte, gate_byte):
+    data = gate_byte.wave.pattern.data
+    assert len(data) == len(byte.wave.pattern.data)
+    assert list(data) == [0, 0, 0, 0, 1, 1, 1, 1] * (len(data) // 8)
+    assert gate_byte.wave.pattern.fields == byte.wave.pattern.fields
+    assert gate_byte.skews == byte.skews
+
+
+def test_pattern_words_match_the_gate_pattern_grid(gate_byte, written):
+    words = tables.read(written["pattern"])
+    grid = tables.pass_grid(gate_byte, 0, 16)
+    for parity in range(2):
+        for deskew in (0, 16, 31):
+            word = words[parity * 32 + deskew]
+            assert [(word >> tcode) & 1 for tcode in range(32)] == list(grid[parity, deskew].astype(int))
+    header = written["pattern"].read_text().splitlines()
+    assert "// gate training burst, data 0000 1111 repeated" in header
+    assert any(line.startswith("// trim 16;") for line in header)
+
+
+def test_gate_pattern_passes_where_prbs7_fails(written):
+    # First cut, bit 0 at deskew 16: the odd PRBS7 bits fail at every trip code, the odd bits
+    # of the gate pattern pass at trip code 16, where the gate trainer runs
+    prbs = tables.read(written["pass"])
+    pattern = tables.read(written["pattern"])
+    assert prbs[32 + 16] == 0
+    assert (pattern[32 + 16] >> 16) & 1
+    assert all(prbs_word & ~pattern_word == 0 for prbs_word, pattern_word in zip(prbs, pattern))
 
 
 def test_trim_moves_even_and_odd_windows_apart(byte, written):

@@ -50,17 +50,27 @@ def test_garbled_output_fails(garbled):
 
 
 def test_missing_binary_fails(tmp_path):
-    for name in ("pass.hex", "trim.hex", "gate.hex"):
+    for name in training.TABLES:
         (tmp_path / name).write_text("0\n")
     with pytest.raises(training.TrainingError, match="missing"):
         training.train(tmp_path, tmp_path / "run", binary=tmp_path / "no_such_binary")
 
 
 def test_crashing_binary_fails(tmp_path):
-    for name in ("pass.hex", "trim.hex", "gate.hex"):
+    for name in training.TABLES:
         (tmp_path / name).write_text("0\n")
     binary = tmp_path / "crash.sh"
     binary.write_text("#!/bin/sh\necho 'training_cycles = 3651'\nexit 139\n")
     binary.chmod(0o755)
     with pytest.raises(training.TrainingError, match="exited 139"):
+        training.train(tmp_path, tmp_path / "run", binary=binary)
+
+
+def test_missing_pattern_table_fails(tmp_path):
+    for name in ("pass.hex", "trim.hex", "gate.hex"):
+        (tmp_path / name).write_text("0\n")
+    binary = tmp_path / "train.sh"
+    binary.write_text("#!/bin/sh\nexit 0\n")
+    binary.chmod(0o755)
+    with pytest.raises(training.TrainingError, match="pattern.hex is missing"):
         training.train(tmp_path, tmp_path / "run", binary=binary)

@@ -64,7 +64,7 @@ std::vector<int> prbs7(int count) {
 // Model tables
 
 struct Tables {
-    std::vector<uint32_t> pass, trim, gate;
+    std::vector<uint32_t> pass, pattern, trim, gate;
     int centred_trim = -1;
     std::vector<double> gate_fine_ps;
 
@@ -105,14 +105,28 @@ std::vector<uint32_t> read_table(const std::string& path, size_t count, std::vec
     return words;
 }
 
+// Trim code of a pass table's "// trim N" line, -1 without one
+int table_trim(const std::vector<std::string>& comments) {
+    int trim = -1;
+    for (const std::string& line : comments)
+        if (line.rfind("// trim ", 0) == 0) trim = std::stoi(line.substr(8));
+    return trim;
+}
+
 Tables load_tables(const std::string& folder) {
     Tables tables;
     std::vector<std::string> comments;
     tables.pass = read_table(folder + "/pass.hex", LINES * 2 * CODES, &comments);
-    for (const std::string& line : comments)
-        if (line.rfind("// trim ", 0) == 0) tables.centred_trim = std::stoi(line.substr(8));
+    tables.centred_trim = table_trim(comments);
     if (tables.centred_trim < 0 || tables.centred_trim >= CODES)
         throw std::runtime_error(folder + "/pass.hex: no '// trim N' line");
+
+    // The trim shift below uses the PRBS7 centres of trim.hex for both tables, so they must
+    // share the centred trim
+    comments.clear();
+    tables.pattern = read_table(folder + "/pattern.hex", LINES * 2 * CODES, &comments);
+    if (table_trim(comments) != tables.centred_trim)
+        throw std::runtime_error(folder + "/pattern.hex: its '// trim N' line differs from pass.hex");
     tables.trim = read_table(folder + "/trim.hex", LINES * CODES, nullptr);
 
     comments.clear();
@@ -154,8 +168,8 @@ int trim_width(const Tables& tables, int line, int parity, int trim) {
 // deskew index into pass.hex is shifted by the same amount, rounded half away from zero. An
 // index shifted past either end takes the end code, because the table stops there and a window
 // that reaches an end usually runs on past it. An empty window at the current trim fails the
-// parity.
-bool parity_passes(const Tables& tables, int line, int parity, const Codes& codes) {
+// parity. Gate-training bursts look up pattern.hex, every other burst pass.hex.
+bool parity_passes(const Tables& tables, int line, int parity, const Codes& codes, bool gate_pattern = false) {
     int trim = codes.trim, centred = tables.centred_trim;
     int shift = 0;
     if (trim_width(tables, line, parity, trim) == 0) return false;
@@ -164,7 +178,8 @@ bool parity_passes(const Tables& tables, int line, int parity, const Codes& code
         shift = change >= 0 ? (change + 1) / 2 : -((1 - change) / 2);
     }
     int index = std::clamp(codes.deskew[line] - shift, 0, CODES - 1);
-    return (tables.pass[line * 64 + parity * 32 + index] >> codes.tcode) & 1;
+    const std::vector<uint32_t>& table = gate_pattern ? tables.pattern : tables.pass;
+    return (table[line * 64 + parity * 32 + index] >> codes.tcode) & 1;
 }
 
 // Late edge of the gate window (ps from time zero, at the victim's tap): midway between the
@@ -194,8 +209,8 @@ double late_edge_ps(const Tables& tables) {
 // edge meets one chatter pulse, which ends the blanking a strobe cycle early, so two more
 // preamble edges (reading high) reach the demux. One after it blanks one more strobe cycle, and
 // one more for every further 2 UI. With no valid setting at all, rclk never toggles.
-// A parity that fails pass.hex at the burst's codes reads each of its data bits as the bit
-// before it, as a change read late does.
+// A parity that fails its table at the burst's codes (pattern.hex for the gate pattern, pass.hex
+// for PRBS7) reads each of its data bits as the bit before it, as a change read late does.
 class Lane {
 public:
     struct Options {
@@ -363,7 +378,8 @@ private:
             ideal[edge].fill(level);
         }
         for (int line = 0; line < LINES; line++) {
-            bool ok[2] = {parity_passes(tables_, line, 0, codes), parity_passes(tables_, line, 1, codes)};
+            bool ok[2] = {parity_passes(tables_, line, 0, codes, burst.pattern),
+                          parity_passes(tables_, line, 1, codes, burst.pattern)};
             for (int edge = 0; edge < total; edge++) {
                 int bit = edge - PREAMBLE_BITS;
                 int level = ideal[edge][line];

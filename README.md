@@ -70,10 +70,12 @@ slope yet, so a code trained at one end of 0 to 105 C is 23 to 25 mV off at the 
 
 | Command | What it does |
 |---|---|
-| `make` | Netlists the eight leaf cells from `xschem/` into `build/netlist/` and writes the channel subcircuits from `model/channel.py` into `build/channel/` |
+| `make` | Netlists the eight leaf cells from `xschem/` into `build/netlist/`, writes the channel subcircuits from `model/channel.py` into `build/channel/` and builds the logic's Verilator bench into `build/logic/` |
 | `make lane` | The transistor lane alone at the typical corner with fixed codes (`CORNER=ss` for another) |
+| `make logic` | The logic bench: the RTL in Verilator around the model's pass tables, and the reset test in Icarus |
 | `make test` | The unit tests, then `signoff run signoff/umari.toml` whole |
 | `make crossed` | The comparator, `trip_bias`, strobe receiver and deskew block benches at the four crossed corners, outside CI |
+| `make crossed-lane` | The lane bench (blocks, model, training on the RTL, transistor lane) at the four crossed corners, outside CI |
 | `make temperature` | `tcode` trained on the model at 0 C and run at 105 C, and the other way round, outside CI |
 
 `.ci/run` installs the pinned Python packages of `requirements.txt` and runs `make` and
