@@ -78,10 +78,14 @@ def run_model(params, folder, corner_name):
     centred = search.centre(byte)
     tables.write(byte, folder / "tables", centred["tcode"], centred["trim"])
     trained = training.train(folder / "tables", folder / "training")
-    if trained["failed"]:
-        raise ModelError(f"training on the model failed with flags {trained['flags']:#x}")
     training.trace_plot(folder / "training" / "trace.csv", folder / f"training_{corner_name}.png",
                         f"training on the model, {corner_name}, 8 dB")
+    if trained["failed"]:
+        # A failed training is a result: its flags are printed and no code reaches the lane
+        print(f"training on the model failed with flags {trained['flags']:#x}", file=sys.stderr)
+        return ({"training_failed": 1, "training_flags": trained["flags"], "model_tcode": centred["tcode"],
+                 "model_trim": centred["trim"], "model_deskew_code": centred["deskew"][timing.Byte.VICTIM]},
+                None, None, None)
 
     tcode, deskew, trim = trained["tcode"], trained["deskew"], trained["trim"]
     found = margin.figures(byte, tcode, deskew, trim)
@@ -106,6 +110,7 @@ def run_model(params, folder, corner_name):
         "model_gap_ps": found["gap_ps"], "gap_after_offset_ps": found["gap_offset_ps"],
         "gap_after_offset_10db_ps": found_longer["gap_offset_ps"],
         "training_us": trained["training_us"], "training_cycles": trained["training_cycles"],
+        "training_failed": 0, "training_flags": trained["flags"],
         "tcode": tcode, "trim_code": trim, "deskew_code": deskew[victim],
         "deskew_code_min": min(deskew), "deskew_code_max": max(deskew),
         "gate_cycle": trained["gate_cycle"], "gate_fine_code": trained["gate_fine"],
@@ -189,7 +194,7 @@ def main():
         parameters_path.write_text(json.dumps(parameters, indent=1) + "\n")
 
         figures, codes, prediction, curve = run_model(parameters, run, corner.name)
-        if curve is not None:
+        if codes is not None and curve is not None:
             bathtub_plot(curve, parameters["steering"]["break_ps"], run / f"bathtub_{corner.name}.png",
                          f"{corner.name}, 8 dB, {parameters['offset']['worst_mv']:.1f} mV offset, "
                          f"tcode {codes['tcode']}, deskew {codes['deskew']}")
@@ -205,6 +210,10 @@ def main():
     if args.mode == "model":
         print(f"cpu_s = {total:.1f}")
         return 0
+    if codes is None:
+        print("lane bench failed: training on the model failed, so no trained code reaches the lane",
+              file=sys.stderr)
+        return 1
 
     # The lane prints its own figures, cpu_s among them, so the model part's total is renamed.
     print(f"model_cpu_s = {total:.1f}", flush=True)

@@ -340,7 +340,8 @@ entries into the 64-bit byte word, restarts its pairing at every first-nibble fl
 leftover entry. One PRBS7 checker a line is loaded with the known starting state at the first
 data nibble and counts even and odd errors apart.
 
-Training requests its own bursts and runs five steps in order:
+Training requests its own bursts and runs five steps in order. The trip code comes before the
+strobe trim, because far from it the even or odd windows that the trim compares can be empty:
 
 .. list-table::
    :header-rows: 1
@@ -353,13 +354,13 @@ Training requests its own bursts and runs five steps in order:
      - clk cycle and fine code of the read gate, 2 UI before the passing window's late edge;
        a setting passes when the preamble nibble and the data land in place on a majority
        of lines
-   * - Strobe trim
-     - 160
-     - the strobe receiver's trim, so that the even and odd windows share a centre
    * - Trip code
      - 32, PRBS7
      - ``tcode``, the centre of the window passing on a majority of lines, every deskew code
        at 16
+   * - Strobe trim
+     - 160
+     - the strobe receiver's trim, so that the even and odd windows share a centre
    * - Deskew
      - 32, PRBS7
      - each line's deskew code, the centre of its window (a window cut by code 0 or 31 is

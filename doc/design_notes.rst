@@ -268,6 +268,16 @@ Doubled wires ran out of time
    times after the gate, and the strobe copy shows a 17 ps runt at the start of the toggling
    preamble. The cause is open.
 
+Doubled wires at the slow corner
+   With the strobe blanking every edge arrives at ss with doubled wires, but on the codes
+   trained at wire_scale 1 (tcode 18, deskew 15, trim 16) the lane made 18 errors in 128 bits,
+   and 26 and 45 at deskew 20 and 25. Trained on the model at that corner, the byte does not
+   train at all: at tcode 16 the passing deskew codes fall to 0 to 3 for the odd bits and to
+   none for the even bits, even on the gate pattern, so the gate step fails (flags 0x21ff). The
+   doubled byte wire and deskew loads slow the strobe path far more than the data path, and
+   ``rclk`` setup falls to 133 ps at code 15 for the same reason. A strobe path that tracks the
+   data path's wire load, or a byte wire driven harder, is open work.
+
 A finished deskew that failed the slow corner
    A reworked deskew (bottom-plate switches, every bit on one rising and one falling stage,
    least step 1.60 ps at ff and largest 4.52 ps at ss in its block bench) was tried in a
@@ -394,6 +404,20 @@ Gate placed late at the fast corner
    window's late edge, but at ff the eight steps cover less than a cycle, and the gate landed
    356 ps before the edge. The trainer now counts the settings just after the window whose data
    arrive one strobe cycle late, which span 2 UI, and places the gate with that count.
+
+Gate training judged on PRBS7
+   The closed-loop bench first judged every burst with the PRBS7 pass table, so at ss and 0 C
+   the untrained codes failed a parity and every valid gate setting still showed errors, and
+   training stopped in the gate step. The gate pattern holds each level four bits and has no
+   single bits for the comparator to miss, so the model now writes a pass table for that
+   pattern too, and the bench judges gate bursts with it.
+
+Strobe trim before the trip code
+   At ss and 0 C the even PRBS7 bits pass only at trip codes 4 to 14, so the strobe trim, swept
+   at code 16, found no even window and training stopped in the trim step. The trip code is
+   now trained before the trim (majority of lines, every deskew code at 16), and the trim and
+   the deskew follow at that code. Training at that corner then ends with ``tcode`` 9, trim 18
+   and deskew 12, against the model's own 9, 17 and 13.
 
 A stale first FIFO entry
    Once ``gate_delay`` blanks the first two strobe cycles, the first ``rclk`` edge of a burst

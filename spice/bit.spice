@@ -7,4 +7,7 @@ Xb rx strobe_c gate vtrip out_b vdd vss comparator
 Xdeskew sl_delayed code0 code1 code2 code3 code4 sl_copy slb_copy vdd vss deskew
 Xsteer out_a out_b sl_copy sn vdd vss steering
 Xdemux sn sl_copy slb_copy gate q0 q1 q2 q3 vdd vss demux
+* the deskew cell leaves its output wires to the bit
+Cw_sl_copy sl_copy vss {0.15f*wire_scale*cap_scale}
+Cw_slb_copy slb_copy vss {0.15f*wire_scale*cap_scale}
 .ends bit

@@ -11,4 +11,6 @@ Ca out_a vss {1f*cap_scale}
 Cb out_b vss {1f*cap_scale}
 Csl sl_copy vss {6f*cap_scale}
 Cslb slb_copy vss {6f*cap_scale}
+Cw_sl_copy sl_copy vss {0.15f*wire_scale*cap_scale}
+Cw_slb_copy slb_copy vss {0.15f*wire_scale*cap_scale}
 .ends load_bit
