@@ -6,7 +6,7 @@ CORNER ?= tt
 
 .PHONY: all netlists channels lane test crossed crossed-lane temperature clean
 
-all: netlists channels build/logic/umari_logic_bench
+all: netlists channels build/logic/umari_logic_bench build/logic/reset_test.vvp
 
 netlists: $(NETLISTS)
 

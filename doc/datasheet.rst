@@ -202,70 +202,161 @@ deskew code 0, from the ``model`` bench's characterisation by hand (steady 4 GHz
 The data path is the comparator (pin to ``out``: 151 / 156 ps at tt, 218 / 235 ps at ss,
 109 / 112 ps at ff) and the transmission gate (2.8 ps at tt) onto ``held``. Its matched delay
 is eight minimum inverters, each loaded with 0.5 fF, so that a single bit after a long run
-passes it at ss, which three stages with 1.3 fF did not. The deskew figures are from the
-characterisation, not from the sign-off ``deskew`` bench, which is not built yet.
+passes it at ss, which three stages with 1.3 fF did not. The stage delays above are from the
+characterisation of the earlier deskew cell; the mended cell adds 4 to 10 ps (about 2.4 codes).
 
-Trip point and slice over corners
----------------------------------
+The ``deskew`` bench gives the steps and the range with the steady strobe, and the narrowest
+half-period of a burst's strobe after the static preamble at each stage, at full swing (10 %
+and 90 % of ``vdd``), with ``gate_delay`` blanking the first two strobe cycles. From the
+``deskew`` bench in the last ``signoff run``:
 
-The ``model`` bench trains ``tcode`` so that the trip point sits at the middle of the two equal
-states (taken from the model's waveforms with crosstalk), and the deskew code so that the slice
-is centred in the gap. By hand, with the landed cells and a draw of 24 comparators at each
-corner (the margins are model estimates with the assumptions of the Results):
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (ps)
+     - tt
+     - ss
+     - ff
+     - ss, doubled wires
+   * - Least and largest step, range
+     - 2.55, 3.07, 85.1
+     - 3.72, 4.29, 122.1
+     - 1.63, 2.15, 55.6
+     - 2.63, 4.94, 103.0
+   * - Strobe pair at ``rx``, first half-period
+     - 82.8
+     - 66.5
+     - 95.2
+     - 63.9
+   * - ``sl``
+     - 80.2
+     - 60.4
+     - 93.9
+     - 56.4
+   * - ``sl_delayed`` after the blanking
+     - 122.1
+     - 113.2
+     - 119.9
+     - 111.2
+   * - ``sl_copy`` at codes 0 and 31
+     - 122.1, 121.9
+     - 108.8, 102.9
+     - 120.6, 120.6
+     - 98.7, 84.2
+
+With doubled wires the far end of the byte wire never reaches full swing on the steady strobe
+(about 11 % to 87 % of ``vdd``), but the deskew restores it. ``rclk`` is placed against the
+demux outputs by the ``rclk`` bench, which drives one bit's deskew and demux at codes 0, 16
+and 31 with ``sn`` from a real driver (setup, hold in ps, last ``signoff run``):
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - ``tcode``
-     - Trip less middle (mV)
+     - Code 0
+     - Code 16
+     - Code 31
+   * - tt
+     - 300.1, 191.2
+     - 256.1, 235.3
+     - 214.7, 276.7
+   * - ss
+     - 286.7, 199.1
+     - 223.3, 262.4
+     - 164.2, 321.4
+   * - ff
+     - 304.9, 188.0
+     - 276.2, 216.9
+     - 249.4, 243.6
+
+Trip point and slice over corners
+---------------------------------
+
+Every code is trained by the RTL on the model at the corner (see Logic and training). The
+trip trainer centres the window of ``tcode`` that passes, and the deskew trainer the window of
+each bit's deskew code. Because a single 1 after 0s needs less overdrive than a single 0 after
+1s, the centred trip point sits below the middle of the two equal states, by 7.3 mV at ss.
+The first three rows are from the ``lane`` bench in the last ``signoff run``, the crossed
+corners from ``make crossed-lane`` by hand (the margins are model estimates with the
+assumptions of the Results):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``tcode`` (window)
+     - Trim
      - Deskew code
+     - Gate cycle / fine
+     - Training (us)
      - Margin (ps, estimate)
    * - tt
-     - 15
-     - -0.19
-     - 18
-     - 0.60
+     - 14 (8 to 20)
+     - 17
+     - 16
+     - 3 / 3
+     - 1.78
+     - 1.94
    * - ss
-     - 24
-     - 0.73
-     - 15
-     - -0.96
-   * - ff
-     - 15
-     - 0.09
-     - 21
-     - 6.43
-   * - ss, 0 C
-     - 12
-     - -0.89
+     - 18 (15 to 20)
+     - 18
      - 14
-     - -2.48
+     - 3 / 2
+     - 1.78
+     - none, the gap closes under 14.6 mV of offset
+   * - ff
+     - 16 (7 to 25)
+     - 18
+     - 16
+     - 3 / 6
+     - 1.83
+     - 3.62
+   * - ss, 0 C
+     - 9
+     - 18
+     - 12
+     - 3 / 2
+     - 1.78
+     - none, the gap closes under offset
    * - ff, 105 C, 0.665 V
-     - 25
-     - -0.69
-     - 19
-     - 3.19
+     - 23
+     - 16
+     - 18
+     - 3 / 3
+     - 1.78
+     - 0.93
    * - ss, fast passives (0.8, 0.85)
-     - 28
-     - 0.70
-     - 21
-     - -0.91
+     - 22
+     - 17
+     - 18
+     - 3 / 2
+     - 1.78
+     - -2.10
    * - ff, slow passives (1.2, 1.15)
      - 12
-     - -0.94
-     - 12
-     - 2.24
+     - 17
+     - 9
+     - 3 / 5
+     - 1.83
+     - 3.60
+   * - ss, doubled wires
+     - training fails in the gate step (flags 0x21ff)
+     -
+     -
+     -
+     -
+     -
+
+The crossed corners are from ``make crossed-lane``. Three of them ran with the earlier training
+order (trim before the trip code), which failed at ss and 0 C, so that corner was rerun with
+the order above. The trained deskew code of an unskewed bit stays within 9 to 18 there. With doubled wires at ss the passing deskew codes fall to 0 to 3
+at ``tcode`` 16, so not even the gate step finds a setting (DR12 is not held with doubled
+wires).
 
 ``make temperature`` trains ``tcode`` at 0 C and runs it at 105 C, and the other way round, at
-the tt process. The trip point moves by -24.6 and +22.9 mV and ends 30.3 and 27.9 mV from the
-middle there, far outside the 4 mV asked: ``trip_bias`` carries no temperature slope yet, so
-the code must be trained again after the part has warmed (DR16 is open). The crossed corners
-ran once outside CI.
-
-The equal states are not the whole story at ss. A single 1 after a run of 0s reaches only about
--12 mV of pin less filtered strobe there, and the transistor comparator needs more overdrive
-than the model's trip point leaves it, so the lane loses such bits at ss on the model's codes.
+the tt process. On the previous model the trip point moved by -24.6 and +22.9 mV: ``trip_bias``
+carries no temperature slope, so the code must be trained again after the part has warmed
+(DR16 is open).
 
 Lane
 ----
@@ -275,12 +366,12 @@ PRBS7 bits from the all-ones state, 4 UI toggling postamble, 6 UI static postamb
 bench DRAM through the 8 dB channel into the byte. DQ1 is the victim and is complete. Its
 neighbours DQ0 and DQ2 switch their own seeded patterns through the coupled channel, and the
 other five are driven at their pads. The other seven bits keep their terminations, comparator
-pairs and deskew cells as loads. The bench first runs the ``model`` bench's block simulations
-and model at its corner and takes the model's own centring codes (``tcode``, deskew, trim and
-the gate's fine code) until the logic trains them. ``trip_bias`` starts from its operating
-point at that code. The demux nibbles are compared with the bits sent at the latency that the
-gate sets: nibble k is read at the victim's strobe-copy edge 4k+5 after the gate rises, and
-data starts at nibble 2.
+pairs and deskew cells as loads. The bench first runs the block simulations and the model at
+its corner, trains every code with the RTL on the model's tables, and drives the trained
+``tcode``, trim, victim's deskew code and gate setting into the lane through logic drivers.
+``trip_bias`` starts from its operating point at that code. The first two strobe cycles after
+the gate are blanked, so the victim's demux takes the last 4 preamble bits and then the data,
+and nibble k is read at strobe-copy edge 4k+5 after the gate.
 
 .. list-table::
    :header-rows: 1
@@ -289,44 +380,108 @@ data starts at nibble 2.
      - tt
      - ss
      - ff
-   * - Codes (``tcode``, deskew, trim, gate fine)
-     - 15, 18, 16, 4
-     - 24, 15, 16, 4
-     - 15, 21, 17, 5
-   * - Bit errors in 128 PRBS7 bits
-     - 0
-     - 4
-     - 0
+   * - Codes (``tcode``, deskew, trim, gate cycle / fine), trained on the model
+     - 14, 16, 17, 3 / 3
+     - 18, 14, 18, 3 / 2
+     - 16, 16, 18, 3 / 6
+   * - Bit errors in 128 PRBS7 bits, and in the preamble
+     - 0, 0
+     - 0, 0
+     - 0, 0
    * - Time gap at ``held`` (ps)
-     - 56.6
-     - not measurable
-     - 60.6
+     - 56.4
+     - 45.2
+     - 60.4
    * - Latest change, earliest departure from the strobe-copy edge (ps)
-     - -12.9, +43.7
-     -
-     -
-   * - Model's prediction of the gap (ps), and its error
-     - 51.1, 9.8 % low
-     -
-     - 5.6 %
+     - -15.5, +40.8
+     - -3.9, +41.2
+     - -19.9, +40.5
+   * - Model's gap on the same bits, and its error
+     - 54.2 ps, 3.8 %
+     - 37.3 ps, 17.5 %
+     - 57.2 ps, 5.3 %
+   * - Sampling margin, model's, and its error
+     - 25.3 ps, 25.4 ps, 0.2 %
+     - 21.3 ps, 14.2 ps, 33.1 %
+     - 28.6 ps, 26.1 ps, 8.8 %
+   * - Narrowest strobe-copy half-period after the gate (ps)
+     - 116.7
+     - 99.3
+     - 112.7
+   * - ``rclk`` setup and hold against ``q`` (ps)
+     - 258.5, 223.8
+     - 237.6, 237.7
+     - 284.3, 203.1
    * - Energy, victim bit and an eighth of the strobe path and ``trip_bias`` (fJ/bit)
-     - 37.9
-     - 28.9
+     - 38.3
+     - 29.7
      - 50.3
-   * - CPU seconds of the lane
-     - 665
-     - 641
-     - 675
+   * - CPU seconds, model part and lane
+     - 228, 586
+     - 210, 534
+     - 232, 627
 
-These are from the ``lane`` bench in the last ``signoff run`` on the landed cells; the latest
-change and earliest departure at tt are from the same code run by hand. 128 bits prove no low
-error rate, and the simulator's devices are noiseless. At ss no design tried so far carries the
-burst on the model's codes: the landed cells made 4 errors and earlier versions 5 to 68, all on
-single 1s after 0s that the comparator never answered, while tcode 18 with deskew 15 chosen by
-hand gave 0 errors with the same cells. The model's trip point at ss is too high for those bits because the model
-has no comparator inertia. At ss with every wire doubled the strobe copy still loses two edges
-after the gate (138 of 140), so that run stops.
-The eye at ``held`` at tt is in ``doc/eye_held_tt.png``.
+All from the ``lane`` bench in the last ``signoff run`` on a clean clone. At ss with every
+wire doubled the byte does not train on the model (see Trip point and slice over corners), so
+that lane run stops before the transistor simulation.
+
+128 bits prove no low error rate, and the simulator's devices are noiseless. The eyes at
+``held`` are in ``doc/eye_held_tt.png`` and ``doc/eye_held_ss.png``, and the training trace at
+ss in ``doc/training_ss.png``.
+
+Crossed corners
+---------------
+
+``make crossed-lane`` runs the whole ``lane`` bench (block simulations, model, training on the
+RTL, transistor lane) once at each crossed corner, outside CI. Every figure below is from the
+transistor lane with 128 PRBS7 bits, except the model's gap and margin. Codes are in the table
+of Trip point and slice over corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Errors
+     - Gap (ps)
+     - Model's gap, its error
+     - Narrowest half-period (ps)
+     - ``rclk`` setup, hold (ps)
+     - Energy (fJ/bit)
+   * - ss, 0 C
+     - 0
+     - 43.3
+     - 44.2 ps, 2.1 %
+     - 108.7
+     - 243.0, 233.3
+     - 29.5
+   * - ff, 105 C, 0.665 V
+     - 0
+     - 60.1
+     - 57.3 ps, 4.6 %
+     - 119.8
+     - 264.9, 219.7
+     - 37.7
+   * - ss, fast passives (0.8, 0.85)
+     - 0
+     - 51.2
+     - 46.5 ps, 9.2 %
+     - 112.2
+     - 264.9, 212.7
+     - 27.1
+   * - ff, slow passives (1.2, 1.15)
+     - 0
+     - 58.6
+     - 55.7 ps, 5.1 %
+     - 117.2
+     - 262.9, 224.7
+     - 52.7
+
+Training at ss and 0 C failed twice before the run above: first in the gate step, while the
+gate pattern was still judged on the PRBS7 pass table, and then in the strobe trim, which ran
+before the trip code and found no even window at ``tcode`` 16. The gate pattern now has a pass
+table of its own and the trip code comes first (see the design notes), and the rerun trained
+and ran with no error. The model's sampling margin agrees with the lane's within 3.0 to
+16.4 % at these corners.
 
 Logic and training
 ------------------
@@ -427,15 +582,19 @@ code override.
 Model and offset
 ----------------
 
-The model (``model/``) superposes the channel's edge responses with the lane's terminations,
-low-passes the strobes as the comparators do, and times every bit's change crossing and
-no-change departure against the trip point with the comparator's delay taken from its block
-simulation at the input's own slope. It moves the trip point by the worst offset of its own
-draw for both crossings and departures, and adds 5 ps of residual skew, half a trim step of
-strobe-receiver residual and 1 ps rms Gaussian jitter. At ss it gives a deterministic gap of
-45.1 ps, 24.1 ps after 14.6 mV of offset (1.44 ps per mV) and a margin of -0.96 ps at an
-estimated 1e-12, against 7.5 ps asked (``doc/bathtub_ss.png``, ``receiver.py model`` by hand).
-The trip point against the window middle over the corners is in ``doc/trip_window.png``.
+The model (``model/``) superposes the channel's responses with open-drain drivers and the
+lane's terminations, low-passes the strobes as the comparators do, and times every bit's
+change crossing and no-change departure against the trip point. The comparator answers an
+excursion through a one-pole law fitted at the corner to a pulse deck (see the design notes),
+so a short, small excursion does not move its output and a weak one moves it late. The model
+moves the trip point by the worst offset of its own draw for both crossings and departures,
+and adds 5 ps of residual skew, half a trim step of strobe-receiver residual and 1 ps rms
+Gaussian jitter. By hand at the trained codes it gives a deterministic gap of 54.2, 34.3 and
+57.2 ps at tt, ss and ff, and 29.9 and 33.6 ps after the worst offset at tt and ff, which
+leaves a margin of 1.94 and 3.62 ps at an estimated 1e-12 (``doc/bathtub_tt.png``). At ss the
+14.6 mV offset closes the gap, because a trip point moved by more than 5 to 6 mV loses single
+bits there, so the margin row (7.5 ps at ss) is unmet. Without offset the margin at ss is
+5.6 ps. Over the 10 dB channel the gap closes under offset at every corner.
 
 The ``offset`` bench draws 32 fixed seeds at tt, comparators A and B of a bit at each (64
 samples), every unit device with its own 10 mV sigma threshold shift (``delvtrand``). By hand

@@ -139,7 +139,7 @@ rclk too close to q
    more than a 500 ps window with 150 ps on each side can hold. The divider now leaves reset
    one strobe cycle after the strobe copy starts, and a weak inverter into 7.5 fF adds about
    95 ps at tt, 147 ps at ss and 59 ps at ff, which grows with the corner as the ``q`` path
-   does. The ``rclk`` bench gives at least 168.9 ps on both sides over codes 0, 16 and 31 at tt,
+   does. The ``rclk`` bench gives at least 164.2 ps on both sides over codes 0, 16 and 31 at tt,
    ss and ff. With doubled wires at ss the setup side falls to 133 ps at code 15, because
    ``q`` crosses the byte wire and ``rclk`` does not.
 
@@ -272,11 +272,11 @@ Doubled wires at the slow corner
    With the strobe blanking every edge arrives at ss with doubled wires, but on the codes
    trained at wire_scale 1 (tcode 18, deskew 15, trim 16) the lane made 18 errors in 128 bits,
    and 26 and 45 at deskew 20 and 25. Trained on the model at that corner, the byte does not
-   train at all: at tcode 16 the passing deskew codes fall to 0 to 3 for the odd bits and to
-   none for the even bits, even on the gate pattern, so the gate step fails (flags 0x21ff). The
-   doubled byte wire and deskew loads slow the strobe path far more than the data path, and
-   ``rclk`` setup falls to 133 ps at code 15 for the same reason. A strobe path that tracks the
-   data path's wire load, or a byte wire driven harder, is open work.
+   train at all. At ``tcode`` 16 the gate pattern passes only at deskew codes 0 to 3 on the odd
+   bits and nowhere on the even bits, so the gate step fails (flags 0x21ff), and the PRBS7
+   table of the victim has no passing setting at ``tcode`` 12 to 24 at the centred trim. The
+   doubled wires also pull ``rclk`` setup down to 133 ps at code 15, because ``q`` crosses the
+   byte wire and ``rclk`` does not. Which stage closes the window is not found yet.
 
 A finished deskew that failed the slow corner
    A reworked deskew (bottom-plate switches, every bit on one rising and one falling stage,

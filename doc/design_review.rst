@@ -141,7 +141,7 @@ built in.
        inverter into 7.5 fF adds a delay that grows with the corner as the ``q`` path does.
      - ``rclk`` bench at every corner (codes 0, 16 and 31) with the project's ``rclk_setup``
        and ``rclk_hold`` rows, and ``rclk_setup_ps`` and ``rclk_hold_ps`` of every ``lane`` run.
-       By hand the worst is 168.9 ps (setup at ss, code 31). With doubled wires at ss the setup
+       In the last sign-off run the worst is 164.2 ps (setup at ss, code 31). With doubled wires at ss the setup
        side falls to 133 ps at code 15, because ``q`` crosses the byte wire and ``rclk`` does
        not.
    * - DR12

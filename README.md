@@ -43,28 +43,35 @@ strobe-receiver residual and the worst comparator offset of the model bench's ow
 
 | Figure | Result | Limit | Run | Source |
 |---|---|---|---|---|
-| Bit errors, 128 PRBS7 bits, 8 dB channel, neighbours switching, model's codes | 0 at tt and ff, 4 at ss | 0 at every corner | `lane` bench in `signoff run` | transistors |
-| Time gap at `held` | 56.6 ps at tt, 60.6 ps at ff, not measurable at ss | at least 30 ps at ss | `lane` bench in `signoff run` | transistors |
-| Receiver energy, strobe path and `trip_bias` shared over eight bits | 37.9 fJ/bit at tt | at most 100 fJ/bit at tt | `lane` bench in `signoff run` | transistors |
+| Bit errors, 128 PRBS7 bits, 8 dB channel, neighbours switching, codes trained by the RTL on the model | 0 at tt, ss and ff; 0 at the four crossed corners | 0 at every corner | `lane` bench in `signoff run`; `make crossed-lane` | transistors |
+| Bit errors at ss with every wire load doubled | not run: the byte does not train on the model there; 18 by hand on the wire_scale 1 codes | 0 | `lane` bench in `signoff run`; by hand | model; transistors |
+| Time gap at `held` | 45.2 ps at ss (56.4 at tt, 60.4 at ff) | at least 30 ps at ss | `lane` bench in `signoff run` | transistors |
+| Training time, read gate included | 1.78 us at tt and ss, 1.83 us at ff | at most 5 us | `model` bench in `signoff run` | RTL in Verilator on the model |
+| Trained codes (`tcode`, deskew, trim, gate cycle / fine) | tt 14, 16, 17, 3 / 3; ss 18, 14, 18, 3 / 2; ff 16, 16, 18, 3 / 6 | | `model` bench in `signoff run` | RTL on the model |
+| Deskew least and largest step, range | 1.63 to 3.72 ps, 2.15 to 4.29 ps, 55.6 to 122.1 ps over tt, ss, ff | 1.5 to 5 ps, at least 45 ps | `deskew` bench in `signoff run` | transistors |
+| Narrowest strobe-copy half-period after the gate | 99.3 ps in the lane at ss; 84.2 ps in the deskew bench at ss with doubled wires | at least 40 ps (project row) | `lane` and `deskew` benches in `signoff run` | transistors |
+| `rclk` against the demux outputs, codes 0 to 31 | at least 164.2 ps of setup and 188.0 ps of hold | at least 150 ps (project row) | `rclk` bench in `signoff run` | transistors |
+| Receiver energy, strobe path and `trip_bias` shared over eight bits | 38.3 fJ/bit at tt | at most 100 fJ/bit at tt | `lane` bench in `signoff run` | transistors |
 | Worst comparator offset, 64 samples, untrimmed | 13.8 mV at tt (sigma 5.3 mV); strobe receiver 31.2 mV of 32, inside its trim | at most 45 mV | `offset` bench in `signoff run` | transistors, seeded draw |
-| Timing margin at an estimated 1e-12 | -0.96 ps at ss (0.60 at tt, 6.43 at ff) | at least 7.5 ps at ss | `model` bench in `signoff run` | model on block simulations |
-| Model's deterministic gap, and after the worst offset | 45.1 and 24.1 ps at ss, 51.1 and 27.2 ps at tt | | `receiver.py model` by hand | model |
-| Model against transistors, gap and sampling margin | 9.8 % and 9.9 % at tt (model 51.1 and 25.4 ps, lane 56.6 and 28.2 ps), 5.6 % and 5.3 % at ff, no lane gap at ss | within 20 % | `lane` bench in `signoff run` | model and transistors |
-| Trip point less window middle at the trained `tcode` | within 1 mV at tt, ss, ff and the four crossed corners | within 8 mV | `receiver.py model` by hand | comparator block simulation and model |
-| Trained deskew code of an unskewed bit | 12 to 21 over those seven corners | 8 to 24 | `receiver.py model` by hand | model |
+| Timing margin at an estimated 1e-12 | none at ss: 14.6 mV of offset closes the gap (5.6 ps with no offset by hand); 1.94 ps at tt, 3.62 ps at ff | at least 7.5 ps at ss | `model` bench in `signoff run` | model on block simulations |
+| Model against transistors, gap and sampling margin | 3.8 % and 0.2 % at tt, 17.5 % and 33.1 % at ss, 5.3 % and 8.8 % at ff | within 20 % | `lane` bench in `signoff run` | model and transistors |
+| Logic bench | 139 checks over 13 cases, no failure; no output unknown after reset in Icarus | no failure | `logic` bench | RTL |
 | Channel loss and FEXT at 4 GHz | 8.00 dB, -28.0 dB | 7.5 to 8.5 dB, -29 to -27 dB | `channel` bench | channel model |
 | Static data and strobe swing at the pad | 248.1 mV, 149.0 mV at tt | 240 to 260 mV, 140 to 160 mV | `channel` bench | transistor termination |
-| Lane bench CPU time, model part and lane | 200 to 235 s and 641 to 675 s | model part within 240 s | `lane` bench in `signoff run` | |
+| Lane bench CPU time, model part and lane | 210 to 232 s and 534 to 627 s | model part within 240 s | `lane` bench in `signoff run` | |
 
-The last `signoff run` (CI on a clean clone, about 17 minutes on 8 cores) ends SIGNOFF OPEN
-with 11 of its 29 spec items passed and every failure on the pending list.
+The figures are from CI on a clean clone at commit 76933eb (about 18 minutes on 8 cores), which
+passed 25 of its 37 spec items. Its `logic` bench could not run because `make` did not build
+the Icarus reset test yet; that bench passes by hand (above).
 
 Open rows and parts not yet built are listed, each with its reason, in `signoff/pending`,
-which CI prints. The slow corner is not closed: the model has no comparator inertia yet, so
-at ss its trip code sits where the transistor comparator misses a single 1 after 0s, and the
-margin row is out of reach so far (-0.96 ps on the landed cells, best 0.70 ps over three
-recorded attempts, see `doc/design_notes.rst`). The trip code also carries no temperature
-slope yet, so a code trained at one end of 0 to 105 C is 23 to 25 mV off at the other.
+which CI prints. The margin row at ss is out of reach so far: with the comparator's inertia in
+the model, a trip point moved by more than 5 to 6 mV loses single bits at ss, so the worst
+offset of 14.6 mV closes the gap (see `doc/design_notes.rst`). At ss with every wire load
+doubled the byte does not train on the model, and the model's sampling margin at ss is
+33.1 % from the lane's. The logic's OpenROAD flow is not built yet, and `trip_bias` carries no
+temperature slope, so a code trained at one end of 0 to 105 C must be trained again at the
+other.
 
 ## Use
 
@@ -84,7 +91,7 @@ slope yet, so a code trained at one end of 0 to 105 C is 23 to 25 mV off at the 
 and the model bench by hand with `python3 benches/receiver.py model --corner ss [--temp T ...]`.
 
 The project needs `signoff`, the sign-off tool installed on the machine, besides ngspice 45,
-xschem, Python 3.11 and Tcl. It judges every figure against the locked corners and rows in
+xschem, Verilator 5, Icarus Verilog, Python 3.11 and Tcl. It judges every figure against the locked corners and rows in
 `signoff/umari.limits.toml`. Only its last line `SIGNOFF PASS` is a sign-off. `SIGNOFF OPEN`
 means that everything that failed is on the pending list.
 
@@ -93,9 +100,10 @@ means that everything that failed is on the pending list.
 | Folder | Contents |
 |---|---|
 | `xschem/` | Leaf cells and their symbols, device symbols, `xschemrc` |
+| `rtl/` | The logic in SystemVerilog: read FIFO, word builder, PRBS checkers, the gate, trip, strobe and deskew trainers, time-outs, registers, burst scheduler and the top `umari_logic` |
 | `spice/` | Hand-written bit, load bit, strobe path, byte wire and lane subcircuits, the bench DRAM driver, behavioural stand-ins used only while closing the lane |
-| `benches/` | The `channel`, `offset`, `model` and `lane` command benches (the last two in `receiver.py`), the block characterisation at a corner, the seeded mismatch draw, the lane measurements, block benches in `benches/blocks/`, the crossed-corner and temperature scripts |
-| `model/` | Channel generator, read-burst patterns, and the timing model: edge responses, per-bit crossings and departures, offset and jitter, margin and bathtub, centring search, pass tables |
+| `benches/` | The `channel`, `offset`, `deskew`, `rclk`, `logic`, `model` and `lane` command benches (the last two in `receiver.py`), the training harness, the block characterisation at a corner, the seeded mismatch draw, the lane measurements, block benches in `benches/blocks/`, the logic's Verilator and Icarus benches in `benches/logic/`, the crossed-corner and temperature scripts |
+| `model/` | Channel generator, read-burst patterns, and the timing model: open-drain edge responses, per-bit crossings and departures through the comparator's inertia law, offset and jitter, margin and bathtub, centring search, pass tables for the logic |
 | `signoff/` | `umari.toml`, the locked `umari.limits.toml` and `pending` |
-| `tests/` | Unit tests of the measurements, the channel, the burst, the model, the characterisation and the mismatch draw; test inputs in `tests/cases/` |
+| `tests/` | Unit tests of the measurements, the channel, the burst, the model, the characterisation, the mismatch draw, the deskew and rclk benches and the training harness; test inputs in `tests/cases/` (block parameters written by the characterisation) |
 | `doc/` | Datasheet, design review, design notes, plots |
