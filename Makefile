@@ -21,7 +21,7 @@ $(CHANNELS): model/channel.py
 	$(PYTHON) model/channel.py --out build/channel
 
 lane: all
-	$(PYTHON) benches/lane.py --corner $(CORNER) --plot doc/eye_held_tt.png
+	$(PYTHON) benches/receiver.py lane --corner $(CORNER) --run build/lane/$(CORNER)
 
 # Block benches at the crossed corners, outside CI
 crossed: netlists

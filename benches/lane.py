@@ -29,7 +29,7 @@ TIME_STEP = 2.5e-12
 STATIC_POSTAMBLE_UI = 6
 IDLE_AFTER_UI = 0
 
-# Codes used when the lane runs alone, by hand; the lane bench takes the model's codes
+# Codes of a lane run by hand; the lane bench takes the codes trained on the model
 DEFAULT_CODES = {"tcode": 16, "deskew": 16, "trim": 16, "gate_cycle": 3, "gate_fine": 3}
 # Read gate length on the clk grid; it rises on the trained cycle from time zero
 GATE_LENGTH_CYCLES = 36

@@ -78,7 +78,7 @@ other.
 | Command | What it does |
 |---|---|
 | `make` | Netlists the eight leaf cells from `xschem/` into `build/netlist/`, writes the channel subcircuits from `model/channel.py` into `build/channel/` and builds the logic's Verilator bench into `build/logic/` |
-| `make lane` | The transistor lane alone at the typical corner with fixed codes (`CORNER=ss` for another) |
+| `make lane` | The lane bench by hand at the typical corner (`CORNER=ss` for another): block simulations, model, training on the RTL, then the transistor lane with the trained codes, in `build/lane/` |
 | `make logic` | The logic bench: the RTL in Verilator around the model's pass tables, and the reset test in Icarus |
 | `make test` | The unit tests, then `signoff run signoff/umari.toml` whole |
 | `make crossed` | The comparator, `trip_bias`, strobe receiver and deskew block benches at the four crossed corners, outside CI |
