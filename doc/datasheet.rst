@@ -572,8 +572,8 @@ within its limit, or a byte with no strobe, ends training with a flag.
 
 The ``logic`` bench runs the RTL in Verilator around pass tables that the model writes in its
 own run folder from the block parameters in ``tests/cases`` (written by the characterisation
-at tt, ss and ff). By hand it passed 139 checks over 13 cases with no failure, and the reset
-test in Icarus left no output unknown. The cases are a normal byte at tt, ss and ff, a line
+at tt, ss and ff). In the last ``signoff run`` it passed 139 checks over 13 cases with no
+failure, and the reset test in Icarus left no output unknown. The cases are a normal byte at tt, ss and ff, a line
 skewed beyond the deskew range (flagged), a window cut by code 31 (not flagged), a gate table
 with no valid setting (time-out), a 10 mV strobe offset, one line skewed by 30 ps, a line
 shorted low after training, back-to-back bursts, a lost preamble edge, a step time-out and the

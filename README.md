@@ -55,14 +55,15 @@ strobe-receiver residual and the worst comparator offset of the model bench's ow
 | Worst comparator offset, 64 samples, untrimmed | 13.8 mV at tt (sigma 5.3 mV); strobe receiver 31.2 mV of 32, inside its trim | at most 45 mV | `offset` bench in `signoff run` | transistors, seeded draw |
 | Timing margin at an estimated 1e-12 | none at ss: 14.6 mV of offset closes the gap (5.6 ps with no offset by hand); 1.94 ps at tt, 3.62 ps at ff | at least 7.5 ps at ss | `model` bench in `signoff run` | model on block simulations |
 | Model against transistors, gap and sampling margin | 3.8 % and 0.2 % at tt, 17.5 % and 33.1 % at ss, 5.3 % and 8.8 % at ff | within 20 % | `lane` bench in `signoff run` | model and transistors |
-| Logic bench | 139 checks over 13 cases, no failure; no output unknown after reset in Icarus | no failure | `logic` bench | RTL |
+| Logic bench | 139 checks over 13 cases, no failure; no output unknown after reset in Icarus | no failure | `logic` bench in `signoff run` | RTL |
 | Channel loss and FEXT at 4 GHz | 8.00 dB, -28.0 dB | 7.5 to 8.5 dB, -29 to -27 dB | `channel` bench | channel model |
 | Static data and strobe swing at the pad | 248.1 mV, 149.0 mV at tt | 240 to 260 mV, 140 to 160 mV | `channel` bench | transistor termination |
 | Lane bench CPU time, model part and lane | 210 to 232 s and 534 to 627 s | model part within 240 s | `lane` bench in `signoff run` | |
 
-The figures are from CI on a clean clone at commit 76933eb (about 18 minutes on 8 cores), which
-passed 25 of its 37 spec items. Its `logic` bench could not run because `make` did not build
-the Icarus reset test yet; that bench passes by hand (above).
+The figures are from `.ci/run` on a clean clone at commit 49ad4a6 with an empty HOME (about 21
+minutes on 8 cores). Its `signoff run` ends SIGNOFF OPEN, with 28 of its 37 spec items passed
+and every failure on the pending list. The `logic` bench printed 139 checks, no failure and no
+output unknown after reset.
 
 Open rows and parts not yet built are listed, each with its reason, in `signoff/pending`,
 which CI prints. The margin row at ss is out of reach so far: with the comparator's inertia in
