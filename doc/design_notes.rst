@@ -256,8 +256,9 @@ Typical codes at the slow corner
    With the matched delay set at tt, the first ``signoff run`` gave 0 errors at tt and ff but
    10 errors in 128 bits at ss, where a change of bit 51 had no ``held`` crossing near its
    slice, so no gap could be read. The strobe path (about 230 ps of deskew at code 16 alone at
-   ss) stretches more than the data path over the corner. This stays open until the logic
-   trains the codes on the model. A shorter deskew cell would also shrink the spread.
+   ss) stretches more than the data path over the corner. The codes are now trained at every
+   corner by the RTL on the model, and the sign-off lane at ss makes no error on them. A shorter
+   deskew cell would also shrink the spread.
 
 Doubled wires ran out of time
    At ss with every wire load doubled, the run ended before the victim's strobe copy made its
@@ -297,6 +298,8 @@ Slow corner on the model's codes
    bits, and 5 and 10 at tcodes 22 and 26: every single 1 after 0s was lost (see the comparator
    note on the matched delay). With the eight-stage matched delay, tcode 18 and deskew 15 gave
    0 errors in 128 bits at ss, by hand outside the sign-off run, with the cells that landed.
+   With the comparator's inertia in the model, training on the model at ss gives tcode 18,
+   deskew 14 and trim 18, and the sign-off lane makes no error there (gap 45.2 ps).
 
 Model
 -----
