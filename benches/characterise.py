@@ -1616,10 +1616,15 @@ class Characterisation:
 
 def print_figures(figures, prefix=""):
     for key, value in figures.items():
+        if isinstance(value, (bool, np.bool_)):
+            value = int(value)
         if isinstance(value, (int, np.integer)):
             print(f"{prefix}{key} = {value}")
-        else:
+        elif math.isfinite(value):
             print(f"{prefix}{key} = {value:.6g}")
+        else:
+            # a closed gap has no margin; the row reads the figure as missing, not as a number
+            print(f"{prefix}{key} has no value ({value})", file=sys.stderr)
     sys.stdout.flush()
 
 

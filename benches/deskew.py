@@ -106,6 +106,37 @@ def path_burst():
     return pattern, start, sent
 
 
+def strobe_source_lines(ports, read, rx_t, rx_c):
+    """Bench DRAM driving the burst's strobes through their channels into the terminations."""
+    return [burst.pwl_source("vctl_st", "ctl_st", read.ctl("strobe_t")).rstrip(),
+            burst.pwl_source("vctl_sc", "ctl_sc", read.ctl("strobe_c")).rstrip(),
+            f"xd_st dram_st ctl_st dram_driver r_on={STROBE_PULL_DOWN:g}",
+            f"xd_sc dram_sc ctl_sc dram_driver r_on={STROBE_PULL_DOWN:g}",
+            "xch_st dram_st pad_st channel_8db", "xch_sc dram_sc pad_sc channel_8db",
+            "xdrv_odt 0 odt_n vdd 0 logic_driver",
+            instance("xterm_t", "termination", ports, pad="pad_st", rx=rx_t, odt_n="odt_n", vddq="vdd", vss="0"),
+            instance("xterm_c", "termination", ports, pad="pad_sc", rx=rx_c, odt_n="odt_n", vddq="vdd", vss="0")]
+
+
+def strobe_path_lines(ports, strobe_t, strobe_c, gate_rise):
+    """Strobe receiver at trim 16, gate_delay at fine 0 and the byte routes of sl_delayed and the gate."""
+    lines = [instance("xrx", "strobe_receiver", ports, strobe_t=strobe_t, strobe_c=strobe_c,
+                      **code_nodes("trim", 16), sl="sl", slb="slb", vdd="vdd", vss="0"),
+             f"vgate gate_src 0 pwl(0 0 {gate_rise:.6e} 0 {gate_rise + burst.EDGE:.6e} {{vdd}})",
+             "xdrv_gate gate_src gate_in vdd 0 logic_driver",
+             instance("xdelay", "gate_delay", ports, sl="sl", slb="slb", gate_in="gate_in", **code_nodes("fine", 0, 3),
+                      sl_delayed="ws_mid", slb_delayed="wsb_mid", gate="wg_mid", rclk="rclk", vdd="vdd", vss="0"),
+             "crclk rclk 0 5f"]
+    lines += [f"cw_{node} {node} 0 {WIRE}" for node in ("sl", "slb", "gate_in", "odt_n")]
+
+    # byte routes: sl_delayed to the deskew inputs, its dummy, and the read gate
+    for route in ("ws", "wsb", "wg"):
+        lines += [f"x{route}_left {route}_mid {route}4 byte_wire len=20",
+                  f"x{route}_right {route}_mid {route}5 byte_wire len=20"]
+        lines += [f"x{route}{tap} {route}{tap} {route}{tap + 1} byte_wire len=40" for tap in range(9) if tap != 4]
+    return lines
+
+
 def path_deck(corner, ports, loads, code, name):
     """Bench DRAM, strobe channels, terminations and the whole strobe path into the victim bit."""
     pattern, _, _ = path_burst()
@@ -115,14 +146,7 @@ def path_deck(corner, ports, loads, code, name):
     lines = head(corner, f"Strobe path at deskew code {code} on the read burst's strobe",
                  [ROOT / "spice/bench_dram.spice", channel, ROOT / "spice/logic_driver.spice"], power_up=True)
     gate_rise = (pattern.fields["static_preamble"][0] + GATE_IN_UI) * UNIT_INTERVAL
-    lines += [burst.pwl_source("vctl_st", "ctl_st", pattern.ctl("strobe_t")).rstrip(),
-              burst.pwl_source("vctl_sc", "ctl_sc", pattern.ctl("strobe_c")).rstrip(),
-              f"xd_st dram_st ctl_st dram_driver r_on={STROBE_PULL_DOWN:g}",
-              f"xd_sc dram_sc ctl_sc dram_driver r_on={STROBE_PULL_DOWN:g}",
-              "xch_st dram_st pad_st channel_8db", "xch_sc dram_sc pad_sc channel_8db",
-              "xdrv_odt 0 odt_n vdd 0 logic_driver",
-              instance("xterm_t", "termination", ports, pad="pad_st", rx="wt4", odt_n="odt_n", vddq="vdd", vss="0"),
-              instance("xterm_c", "termination", ports, pad="pad_sc", rx="wc5", odt_n="odt_n", vddq="vdd", vss="0")]
+    lines += strobe_source_lines(ports, pattern, "wt4", "wc5")
 
     # strobe routes with every comparator's strobe pin
     for route in ("wt", "wc"):
@@ -131,21 +155,7 @@ def path_deck(corner, ports, loads, code, name):
             lines += [f"rpin_{route}{tap} {route}{tap} pin_{route}{tap} {loads['strobe_pin_r']:.6g}",
                       f"cpin_{route}{tap} pin_{route}{tap} 0 {loads['strobe_pin_c']:.6g}"]
 
-    # receiver and gate_delay
-    lines += [instance("xrx", "strobe_receiver", ports, strobe_t="wt4", strobe_c="wc5", **code_nodes("trim", 16),
-                       sl="sl", slb="slb", vdd="vdd", vss="0"),
-              f"vgate gate_src 0 pwl(0 0 {gate_rise:.6e} 0 {gate_rise + burst.EDGE:.6e} {{vdd}})",
-              "xdrv_gate gate_src gate_in vdd 0 logic_driver",
-              instance("xdelay", "gate_delay", ports, sl="sl", slb="slb", gate_in="gate_in", **code_nodes("fine", 0, 3),
-                       sl_delayed="ws_mid", slb_delayed="wsb_mid", gate="wg_mid", rclk="rclk", vdd="vdd", vss="0"),
-              "crclk rclk 0 5f"]
-    lines += [f"cw_{node} {node} 0 {WIRE}" for node in ("sl", "slb", "gate_in", "odt_n")]
-
-    # byte routes: sl_delayed to the deskew inputs, its dummy, and the read gate
-    for route in ("ws", "wsb", "wg"):
-        lines += [f"x{route}_left {route}_mid {route}4 byte_wire len=20",
-                  f"x{route}_right {route}_mid {route}5 byte_wire len=20"]
-        lines += [f"x{route}{tap} {route}{tap} {route}{tap + 1} byte_wire len=40" for tap in range(9) if tap != 4]
+    lines += strobe_path_lines(ports, "wt4", "wc5", gate_rise)
     for tap in BIT_TAPS:
         gate_load = 2 * loads["gate_pin_c"] + (0 if tap == VICTIM_TAP else loads["demux_gate_c"])
         lines.append(f"cgate{tap} wg{tap} 0 {gate_load:.6g}")

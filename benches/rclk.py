@@ -11,8 +11,9 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from characterise import (BIT_TAPS, STROBE_PULL_DOWN, VICTIM_TAP, Simulator, add_corner_arguments,  # noqa: E402
+from characterise import (BIT_TAPS, VICTIM_TAP, Simulator, add_corner_arguments,  # noqa: E402
                           cell_ports, code_nodes, control, head, instance, pwl, setup_corner, transient)
+from deskew import strobe_path_lines, strobe_source_lines  # noqa: E402
 from lane_measure import MeasureError, crossings, rclk_margins  # noqa: E402
 from model import burst  # noqa: E402
 
@@ -80,28 +81,10 @@ def rclk_deck(corner, ports, name, sn=None):
     gate_rise = read.fields["static_preamble"][0] * UNIT_INTERVAL + GATE_AFTER_PREAMBLE
     lines = head(corner, "rclk against the demux outputs at three deskew codes",
                  [ROOT / "spice/bench_dram.spice", channel, ROOT / "spice/logic_driver.spice"], power_up=True)
-    lines += [burst.pwl_source("vctl_st", "ctl_st", read.ctl("strobe_t")).rstrip(),
-              burst.pwl_source("vctl_sc", "ctl_sc", read.ctl("strobe_c")).rstrip(),
-              f"xd_st dram_st ctl_st dram_driver r_on={STROBE_PULL_DOWN:g}",
-              f"xd_sc dram_sc ctl_sc dram_driver r_on={STROBE_PULL_DOWN:g}",
-              "xch_st dram_st pad_st channel_8db", "xch_sc dram_sc pad_sc channel_8db",
-              "xdrv_odt 0 odt_n vdd 0 logic_driver",
-              instance("xterm_t", "termination", ports, pad="pad_st", rx="rx_t", odt_n="odt_n", vddq="vdd", vss="0"),
-              instance("xterm_c", "termination", ports, pad="pad_sc", rx="rx_c", odt_n="odt_n", vddq="vdd", vss="0"),
-              instance("xrx", "strobe_receiver", ports, strobe_t="rx_t", strobe_c="rx_c", **code_nodes("trim", 16),
-                       sl="sl", slb="slb", vdd="vdd", vss="0"),
-              f"vgate gate_src 0 pwl(0 0 {gate_rise:.6e} 0 {gate_rise + burst.EDGE:.6e} {{vdd}})",
-              "xdrv_gate gate_src gate_in vdd 0 logic_driver",
-              instance("xdelay", "gate_delay", ports, sl="sl", slb="slb", gate_in="gate_in", **code_nodes("fine", 0, 3),
-                       sl_delayed="ws_mid", slb_delayed="wsb_mid", gate="wg_mid", rclk="rclk", vdd="vdd", vss="0"),
-              "crclk rclk 0 5f"]
-    lines += [f"cw_{node} {node} 0 {WIRE}" for node in ("sl", "slb", "gate_in", "odt_n")]
+    lines += strobe_source_lines(ports, read, "rx_t", "rx_c")
+    lines += strobe_path_lines(ports, "rx_t", "rx_c", gate_rise)
 
-    # byte routes and the other bits' deskew cells and gate inputs
-    for route in ("ws", "wsb", "wg"):
-        lines += [f"x{route}_left {route}_mid {route}4 byte_wire len=20",
-                  f"x{route}_right {route}_mid {route}5 byte_wire len=20"]
-        lines += [f"x{route}{tap} {route}{tap} {route}{tap + 1} byte_wire len=40" for tap in range(9) if tap != 4]
+    # the other bits' deskew cells and gate inputs
     for tap in BIT_TAPS:
         lines.append(f"cgate{tap} wg{tap} 0 {GATE_TAP_LOAD}")
         if tap != VICTIM_TAP:

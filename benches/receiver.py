@@ -18,6 +18,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import characterise  # noqa: E402
 import mismatch  # noqa: E402
 import training  # noqa: E402
+from characterise import print_figures  # noqa: E402
 from lane import run_lane  # noqa: E402
 from lane_measure import MeasureError  # noqa: E402
 from model import margin, search, tables, timing  # noqa: E402
@@ -154,20 +155,6 @@ def bathtub_plot(curve, break_ps, path, title):
     figure.tight_layout()
     figure.savefig(path, pil_kwargs={"optimize": True})
     plt.close(figure)
-
-
-def print_figures(figures):
-    for key, value in figures.items():
-        if isinstance(value, (bool, np.bool_)):
-            value = int(value)
-        if isinstance(value, (int, np.integer)):
-            print(f"{key} = {value}")
-        elif math.isfinite(value):
-            print(f"{key} = {value:.6g}")
-        else:
-            # a closed gap has no margin; the row reads the figure as missing, not as a number
-            print(f"{key} has no value ({value})", file=sys.stderr)
-    sys.stdout.flush()
 
 
 def main():

@@ -243,22 +243,26 @@ def at_slope(slopes, values, slope):
     return np.interp(np.log(slope), np.log(slopes), values)
 
 
-def strobe_path_ps(params, code, rising, trim=CENTRE_CODE, receiver_offset_mv=0.0):
-    """Strobe crossing at rx to the sl_copy edge for a rising (even-bit) or falling sl edge.
+def receiver_ps(params, rising, trim=CENTRE_CODE, receiver_offset_mv=0.0):
+    """Strobe crossing at rx to the rising (even-bit) or falling sl edge.
 
     A positive receiver offset delays rising sl edges and advances falling ones; the trim
     adds (trim - 16) steps to it.
     """
     path = params["strobe_path"]
-    code = _code(code, CODES, "deskew code")
     trim = _code(trim, CODES, "trim code")
     offset = receiver_offset_mv + (trim - CENTRE_CODE) * path["trim_step_mv"]
     shift = path["ps_per_mv"] * offset
-    if rising:
-        return (path["receiver_rise_ps"] + path["gate_delay_ps"] + path["byte_wire_ps"]
-                + path["deskew_rise_ps"][code] + shift)
-    return (path["receiver_fall_ps"] + path["gate_delay_ps"] + path["byte_wire_ps"]
-            + path["deskew_fall_ps"][code] - shift)
+    return path["receiver_rise_ps"] + shift if rising else path["receiver_fall_ps"] - shift
+
+
+def strobe_path_ps(params, code, rising, trim=CENTRE_CODE, receiver_offset_mv=0.0):
+    """Strobe crossing at rx to the sl_copy edge for a rising (even-bit) or falling sl edge."""
+    path = params["strobe_path"]
+    code = _code(code, CODES, "deskew code")
+    deskew = path["deskew_rise_ps"][code] if rising else path["deskew_fall_ps"][code]
+    return (receiver_ps(params, rising, trim, receiver_offset_mv) + path["gate_delay_ps"]
+            + path["byte_wire_ps"] + deskew)
 
 
 def gate_delay_ps(params, fine):

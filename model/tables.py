@@ -29,7 +29,8 @@ from pathlib import Path
 import numpy as np
 
 from model import burst, search, timing, waveform
-from model.blocks import CENTRE_CODE, CODES, FINE_CODES, UI_PS, ModelError, gate_delay_ps, trip_mv
+from model.blocks import (CENTRE_CODE, CODES, FINE_CODES, UI_PS, ModelError, gate_delay_ps, receiver_ps,
+                          trip_mv)
 
 CLK_PS = 500.0
 GATE_CYCLES = 16
@@ -104,14 +105,6 @@ def static_spans(byte):
     return (wave.time_ps[below[0]], crossings[0]), (last, end)
 
 
-def sl_edge_ps(params, rising, receiver_offset_mv=0.0):
-    """Strobe crossing at rx to the sl edge at trim 16, moved by the receiver's offset as in
-    strobe_path_ps."""
-    path = params["strobe_path"]
-    shift = path["ps_per_mv"] * receiver_offset_mv
-    return path["receiver_rise_ps"] + shift if rising else path["receiver_fall_ps"] - shift
-
-
 def gate_output_ps(params, fine):
     """gate_in to the gate at gate_delay's output.
 
@@ -130,8 +123,8 @@ def gate_windows(byte, deskew=CENTRE_CODE):
     (pre_start, pre_end), (post_start, post_end) = static_spans(byte)
 
     # Static preamble at sl: strobe_t falls into it, and the first toggling edge rises
-    pre = (pre_start + sl_edge_ps(params, False, receiver_offset_mv=offset) + GATE_SPARE_PS,
-           pre_end + sl_edge_ps(params, True, receiver_offset_mv=offset) - GATE_SPARE_PS)
+    pre = (pre_start + receiver_ps(params, False, receiver_offset_mv=offset) + GATE_SPARE_PS,
+           pre_end + receiver_ps(params, True, receiver_offset_mv=offset) - GATE_SPARE_PS)
     to_copy = np.mean([byte.edges(timing.Byte.VICTIM, deskew)[:2]])
     post = (post_start + to_copy + GATE_SPARE_PS, post_end + to_copy - GATE_SPARE_PS)
     return pre, post
