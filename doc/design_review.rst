@@ -52,8 +52,8 @@ built in.
      - At least two cascaded loaded stages share the five bits, each node swings fully within
        a UI at the slow corner, 2.7 ps typical step, bench driven by the steady 4 GHz strobe.
      - The ``deskew`` bench at every corner, driven by the steady 4 GHz strobe through a real
-       driver. By hand with the mended cell the least step is 2.55, 3.72 and 1.63 ps at tt, ss
-       and ff (1.48 ps at ff before).
+       driver. In the last sign-off run the mended cell's least step is 2.55, 3.72 and 1.63 ps
+       at tt, ss and ff (1.48 ps at ff before, by hand).
    * - DR4
      - The strobe path at code 16 was longer than the middle of the gap, so the slice fell on
        the departure, trained codes ran to 0 and the demux had 16 ps of hold.
@@ -72,8 +72,9 @@ built in.
        As built, ``deskew_trainer`` centres a cut window on its visible part, which keeps the
        code at least half the minimum width inside the visible edge and nearer the true centre.
        The literal rule put every unskewed bit at ff on code 8, against the model's 18.
-     - ``logic`` bench cases ``window_31`` (line 2 skewed by 20 ps, window 12 to 31, not
-       flagged) and ``beyond_range`` (line 5 skewed by 80 ps, flagged in the deskew step).
+     - ``logic`` bench cases in the last sign-off run: ``window_31`` (line 2 skewed by 20 ps,
+       window 10 to 31, not flagged) and ``beyond_range`` (line 5 skewed by 80 ps, flagged in
+       the deskew step).
    * - DR6
      - The gap cannot be seen at ``held``, because the steering takes a no-change comparator
        off the node before it departs.
@@ -161,8 +162,9 @@ built in.
      - high
      - Train ``tcode`` on a majority at code 16, then again on every bit at the trained deskew
        codes. The model's search follows that order.
-     - ``logic`` bench case ``skew30`` (line 6 skewed by 30 ps trains to deskew 23 against 16
-       for the others, no flag), and the ``model`` bench's training on the RTL at every corner.
+     - ``logic`` bench case ``skew30`` in the last sign-off run (line 6 skewed by 30 ps trains to
+       deskew 22 against 15 for the others, no flag), and the ``model`` bench's training on the
+       RTL at every corner.
    * - DR14
      - The measured gap cannot carry the margin row after the worst offset.
      - high
