@@ -22,8 +22,8 @@ C4 b 0 {5f*cap_scale*wire_scale}
 .ends route
 
 .subckt gate_driver in out vdd vss
-Np out in vdd vdd pmos_lvt l=21n nfin=2
-Nn out in vss vss nmos_lvt l=21n nfin=2
+Np out in vdd vdd pmos_lvt l=21n nfin=2 asej=1782e-18 adej=1782e-18 psej=120n pdej=120n
+Nn out in vss vss nmos_lvt l=21n nfin=2 asej=1782e-18 adej=1782e-18 psej=120n pdej=120n
 .ends gate_driver
 
 * trip bias at code 16, 200 um of vtrip route to the comparators

@@ -22,8 +22,8 @@ cl1 sl_copy 0 {3f*cap_scale}
 cl2 slb_copy 0 {3f*cap_scale}
 
 .subckt drv_inverter a y vdd vss
-Np y a vdd vdd pmos_lvt l=21n nfin=8
-Nn y a vss vss nmos_lvt l=21n nfin=6
+Np y a vdd vdd pmos_lvt l=21n nfin=8 asej=7128e-18 adej=7128e-18 psej=282n pdej=282n
+Nn y a vss vss nmos_lvt l=21n nfin=6 asej=5346e-18 adej=5346e-18 psej=228n pdej=228n
 .ends
 
 .control

@@ -4,8 +4,8 @@
 
 * output stages of the comparators and the deskew cell
 .subckt driver in out vdd vss
-Np out in vdd vdd pmos_lvt l=21n nfin=5
-Nn out in vss vss nmos_lvt l=21n nfin=4
+Np out in vdd vdd pmos_lvt l=21n nfin=5 asej=4455e-18 adej=4455e-18 psej=201n pdej=201n
+Nn out in vss vss nmos_lvt l=21n nfin=4 asej=3564e-18 adej=3564e-18 psej=174n pdej=174n
 .ends
 
 vcell vdd_cell 0 {vdd}

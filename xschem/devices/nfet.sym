@@ -1,7 +1,7 @@
 v {xschem version=3.4.6 file_version=1.2}
 G {}
 K {type=nmos
-format="@spiceprefix@name @pinlist @model l=@l nfin=@nfin"
+format="tcleval(@spiceprefix@name @pinlist @model l=@l nfin=@nfin asej=[expr @nfin * 891]e-18 adej=[expr @nfin * 891]e-18 psej=[expr @nfin * 27 + 66]n pdej=[expr @nfin * 27 + 66]n)"
 template="name=N1 model=nmos_lvt l=21n nfin=2"}
 V {}
 S {}
