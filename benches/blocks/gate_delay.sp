@@ -10,15 +10,15 @@ vdd vdd 0 {vdd}
 * strobe drivers: 8 UI static (sl low), 18 UI at 4 GHz, then static again
 bwave_t wave_t 0 v = (time > start && time < stop) ? vdd*max(0, min(1, min((time-start-2*ui*floor((time-start)/(2*ui)))/edge, (ui+edge-(time-start-2*ui*floor((time-start)/(2*ui))))/edge))) : 0
 bwave_c wave_c 0 v = vdd-v(wave_t)
-ndrive_tp sl wave_c vdd vdd pmos_lvt l=21n nfin=6
-ndrive_tn sl wave_c 0 0 nmos_lvt l=21n nfin=11
-ndrive_cp slb wave_t vdd vdd pmos_lvt l=21n nfin=6
-ndrive_cn slb wave_t 0 0 nmos_lvt l=21n nfin=11
+ndrive_tp sl wave_c vdd vdd pmos_lvt l=21n nfin=6 asej=5346e-18 adej=5346e-18 psej=228n pdej=228n
+ndrive_tn sl wave_c 0 0 nmos_lvt l=21n nfin=11 asej=9801e-18 adej=9801e-18 psej=363n pdej=363n
+ndrive_cp slb wave_t vdd vdd pmos_lvt l=21n nfin=6 asej=5346e-18 adej=5346e-18 psej=228n pdej=228n
+ndrive_cn slb wave_t 0 0 nmos_lvt l=21n nfin=11 asej=9801e-18 adej=9801e-18 psej=363n pdej=363n
 
 * gate_in from the logic: rises in the static preamble, falls in the static postamble
 vgate_src gate_src 0 pulse({vdd} 0 0.2n 20p 20p {stop+0.2n} 20n)
-ndrive_gp gate_in gate_src vdd vdd pmos_lvt l=21n nfin=3
-ndrive_gn gate_in gate_src 0 0 nmos_lvt l=21n nfin=2
+ndrive_gp gate_in gate_src vdd vdd pmos_lvt l=21n nfin=3 asej=2673e-18 adej=2673e-18 psej=147n pdej=147n
+ndrive_gn gate_in gate_src 0 0 nmos_lvt l=21n nfin=2 asej=1782e-18 adej=1782e-18 psej=120n pdej=120n
 
 vfine0 fine0 0 {vdd*f0}
 vfine1 fine1 0 {vdd*f1}
