@@ -490,3 +490,124 @@ Comparator
    trained ``tcode`` is 12 to 28 and the trip point within 1 mV of the window middle at each,
    and the trained deskew code of an unskewed bit is 12 to 21. The lane at the crossed corners
    is not run yet.
+
+Junction capacitance
+--------------------
+
+The ASAP7 cards carry no junction geometry, so until now every source and drain had no
+capacitance at all and the estimated wire loads were the only parasitics. Every transistor now
+carries its junction area and perimeter from ``nfin`` (the rule is given beside the xschem device
+symbols), and the 28 stack nodes of the ``gate_delay`` hold latches carry the same 0.15 fF wire
+estimate as the rest of the cell. The block benches were rerun on the schematics (transistors)
+at tt and ss, with and without the change, under ``build/blocksim`` of each tree. The figures
+before the change come from the same benches on the cells of the previous commit, not from the
+characterisation files, whose figures are measured differently.
+
+.. list-table:: Block benches before and after junctions (schematic)
+   :header-rows: 1
+
+   * - Figure
+     - tt before
+     - tt after
+     - ss before
+     - ss after
+   * - Comparator trip point at code 16 (mV)
+     - -35.7
+     - -35.8
+     - -59.9
+     - -60.0
+   * - Comparator delay, rise / fall (ps)
+     - 134 / 144
+     - 157 / 173
+     - 202 / 218
+     - 233 / 263
+   * - Strobe receiver delay, rise / fall (ps)
+     - 21.6 / 21.9
+     - 25.9 / 26.3
+     - 28.4 / 28.8
+     - 34.4 / 34.9
+   * - ``gate_delay`` strobe copy to the far wire end (ps)
+     - 37.9
+     - 40.5
+     - 51.9
+     - 55.7
+   * - ``gate_delay`` gate at code 0 / mean fine step (ps)
+     - 149 / 61.9
+     - 172 / 70.8
+     - 227 / 95.7
+     - 260 / 109.2
+   * - ``rclk`` lag after ``sl`` (ps)
+     - 163
+     - 175
+     - 244
+     - 259
+   * - Deskew least / largest step (ps)
+     - 2.58 / 3.04
+     - 2.41 / 3.00
+     - 3.29 / 4.38
+     - 3.17 / 4.36
+   * - Deskew range / code 0 delay (ps)
+     - 85.1 / 127
+     - 81.7 / 145
+     - 118.4 / 176
+     - 113.1 / 202
+   * - Steering break / make after break (ps)
+     - 12.5 / 25.0
+     - 17.4 / 34.7
+     - 17.1 / 39.0
+     - 24.3 / 53.1
+   * - Steering ``held`` float / droop (ps, mV)
+     - 36.6 / 12.7
+     - 34.7 / 18.1
+     - 39.0 / 24.3
+     - 319 / 666
+   * - Demux ``q`` after the edge / hold (ps)
+     - 74.9 / 56.3
+     - 89.3 / 50.0
+     - 111 / 37.5
+     - 132 / 31.3
+
+The trip points do not move, because the junctions add no DC path worth counting. Everything that
+switches is slower by about the share of its load that is now drain junction, which is largest
+where multi-fin drains drive little else, as expected.
+
+Comparator
+   The delay grows by 17 to 20 % at both corners (139 to 165 ps mean at tt, 210 to 248 ps at
+   ss), about half of it in the NAND and delay chain. Deskew code 16 less the comparator delay
+   falls from 31.5 to 22.8 ps at tt and from 31.1 to 17.5 ps at ss, so the trained codes will
+   move. At tt with junctions the bench's ac operating point returned NaN on every node, so it
+   printed no gain, low-pass or input capacitance. The same failure occurs without junctions at
+   ss, where the run with junctions passes, so we take it as the known convergence trouble of
+   that operating point (see Crossed corners) and not as damage to the cell.
+
+Strobe receiver
+   Its delay grows by 20 % at tt and 21 % at ss, the largest relative move of any path, because
+   its output stages are wide. Trim, offset and swing are unchanged.
+
+Gate delay
+   The gate at code 0 and the fine step both grow by about 14 %. The ``rclk`` lag after ``sl``
+   grows by 12 to 15 ps. At ss the bench flags ``rclk_ok`` = 0 and a code-7 gate after its
+   1 ns window both before and after the change (lag 244 and 259 ps against its 250 ps check),
+   so those flags are not caused by the junctions.
+
+Deskew
+   The steps shrink slightly, because each stage now carries fixed junction capacitance beside
+   its switched capacitors. The cell stays inside the specification at tt and ss (least step at
+   least 1.5 ps, largest at most 5 ps, range at least 45 ps). Its code 0 delay grows by 15 %.
+   The ff corner was not rerun.
+
+Steering
+   Break and make grow by about 40 % at tt, and ``held`` now floats for 34.7 ps on no-change
+   bits, over the 25 ps budget that it met before (25.0 ps). At ss the cell fails. In one case
+   the transmission gate breaks 256 ps after ``sn`` instead of 9 ps, and ``held`` moves by
+   666 mV in that window, so the held level is lost. The likely cause is the ratioed control
+   inverters with their weak stacks, which the added drain junctions slow past the strobe
+   cycle at ss. This is open and not mended here.
+
+Demux
+   ``q`` follows the edge about 14 ps later at tt and its hold side falls from 56.3 to 50.0 ps.
+   Setup is unchanged and no bit is lost.
+
+Trip bias
+   Not rerun. Its bench runs 83 ns with 32 comparators and had reached 2.6 ns after 11 minutes,
+   so the steps of the trip code are not compared here.
