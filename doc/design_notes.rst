@@ -594,7 +594,12 @@ Deskew
    The steps shrink slightly, because each stage now carries fixed junction capacitance beside
    its switched capacitors. The cell stays inside the specification at tt and ss (least step at
    least 1.5 ps, largest at most 5 ps, range at least 45 ps). Its code 0 delay grows by 15 %.
-   The ff corner was not rerun.
+   The ``deskew`` command bench at ss with junctions gives steps of 3.45 to 4.27 ps, 117.3 ps of
+   range and a narrowest strobe-copy half-period of 101.0 ps. Its run with doubled wires stopped
+   before measuring, because at code 24 ``sl_copy`` still sat at 0.075 V when the stimulus
+   started, above the bench's 10 % of the supply. That run was not repeated without junctions,
+   so we do not yet know whether it is new. The ff corner and the ``rclk`` command bench were
+   not rerun.
 
 Steering
    Break and make grow by about 40 % at tt, and ``held`` now floats for 34.7 ps on no-change
