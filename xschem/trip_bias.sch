@@ -140,7 +140,7 @@ C {res.sym} -700 250 0 0 {name=Rdac0 value="\{2700k*res_scale\}"}
 C {lab_pin.sym} -700 220 0 0 {name=l81 lab=vdd}
 C {lab_pin.sym} -700 280 0 0 {name=l82 lab=dac_source0}
 C {devices/pfet.sym} -700 550 0 0 {name=Nswitch0 model=pmos_lvt l=21n nfin=1}
-C {lab_pin.sym} -680 520 0 0 {name=l83 lab=vtrip}
+C {lab_pin.sym} -680 520 0 0 {name=l83 lab=vtrip_ref}
 C {lab_pin.sym} -720 550 0 0 {name=l84 lab=tcode0_b}
 C {lab_pin.sym} -680 580 0 0 {name=l85 lab=dac0}
 C {lab_pin.sym} -680 550 0 0 {name=l86 lab=vdd}
@@ -161,7 +161,7 @@ C {res.sym} -700 1150 0 0 {name=Rdac1 value="\{1350k*res_scale\}"}
 C {lab_pin.sym} -700 1120 0 0 {name=l95 lab=vdd}
 C {lab_pin.sym} -700 1180 0 0 {name=l96 lab=dac_source1}
 C {devices/pfet.sym} -700 1450 0 0 {name=Nswitch1 model=pmos_lvt l=21n nfin=1}
-C {lab_pin.sym} -680 1420 0 0 {name=l97 lab=vtrip}
+C {lab_pin.sym} -680 1420 0 0 {name=l97 lab=vtrip_ref}
 C {lab_pin.sym} -720 1450 0 0 {name=l98 lab=tcode1_b}
 C {lab_pin.sym} -680 1480 0 0 {name=l99 lab=dac1}
 C {lab_pin.sym} -680 1450 0 0 {name=l100 lab=vdd}
@@ -194,7 +194,7 @@ C {res.sym} -700 2050 0 0 {name=Rdac2 value="\{675k*res_scale\}"}
 C {lab_pin.sym} -700 2020 0 0 {name=l117 lab=vdd}
 C {lab_pin.sym} -700 2080 0 0 {name=l118 lab=dac_source2}
 C {devices/pfet.sym} -700 2350 0 0 {name=Nswitch2 model=pmos_lvt l=21n nfin=1}
-C {lab_pin.sym} -680 2320 0 0 {name=l119 lab=vtrip}
+C {lab_pin.sym} -680 2320 0 0 {name=l119 lab=vtrip_ref}
 C {lab_pin.sym} -720 2350 0 0 {name=l120 lab=tcode2_b}
 C {lab_pin.sym} -680 2380 0 0 {name=l121 lab=dac2}
 C {lab_pin.sym} -680 2350 0 0 {name=l122 lab=vdd}
@@ -251,7 +251,7 @@ C {res.sym} -700 2950 0 0 {name=Rdac3 value="\{337k*res_scale\}"}
 C {lab_pin.sym} -700 2920 0 0 {name=l155 lab=vdd}
 C {lab_pin.sym} -700 2980 0 0 {name=l156 lab=dac_source3}
 C {devices/pfet.sym} -700 3250 0 0 {name=Nswitch3 model=pmos_lvt l=21n nfin=1}
-C {lab_pin.sym} -680 3220 0 0 {name=l157 lab=vtrip}
+C {lab_pin.sym} -680 3220 0 0 {name=l157 lab=vtrip_ref}
 C {lab_pin.sym} -720 3250 0 0 {name=l158 lab=tcode3_b}
 C {lab_pin.sym} -680 3280 0 0 {name=l159 lab=dac3}
 C {lab_pin.sym} -680 3250 0 0 {name=l160 lab=vdd}
@@ -356,31 +356,31 @@ C {res.sym} -700 4150 0 0 {name=Rdac4 value="\{168k*res_scale\}"}
 C {lab_pin.sym} -700 4120 0 0 {name=l225 lab=vdd}
 C {lab_pin.sym} -700 4180 0 0 {name=l226 lab=dac_source4}
 C {devices/pfet.sym} -700 4450 0 0 {name=Nswitch4 model=pmos_lvt l=21n nfin=1}
-C {lab_pin.sym} -680 4420 0 0 {name=l227 lab=vtrip}
+C {lab_pin.sym} -680 4420 0 0 {name=l227 lab=vtrip_ref}
 C {lab_pin.sym} -720 4450 0 0 {name=l228 lab=tcode4_b}
 C {lab_pin.sym} -680 4480 0 0 {name=l229 lab=dac4}
 C {lab_pin.sym} -680 4450 0 0 {name=l230 lab=vdd}
 T {1 fin: bit switch} -740 4490 0 0 0.15 0.15 {}
 C {devices/pfet.sym} -700 4750 0 0 {name=Noffset0 model=pmos_lvt l=21n nfin=1}
-C {lab_pin.sym} -680 4720 0 0 {name=l231 lab=vtrip}
+C {lab_pin.sym} -680 4720 0 0 {name=l231 lab=vtrip_ref}
 C {lab_pin.sym} -720 4750 0 0 {name=l232 lab=pbias}
 C {lab_pin.sym} -680 4780 0 0 {name=l233 lab=offset_source}
 C {lab_pin.sym} -680 4750 0 0 {name=l234 lab=vdd}
 T {1 fin: code 0 current} -740 4790 0 0 0.15 0.15 {}
 C {devices/pfet.sym} -500 4750 0 0 {name=Noffset1 model=pmos_lvt l=21n nfin=1}
-C {lab_pin.sym} -480 4720 0 0 {name=l235 lab=vtrip}
+C {lab_pin.sym} -480 4720 0 0 {name=l235 lab=vtrip_ref}
 C {lab_pin.sym} -520 4750 0 0 {name=l236 lab=pbias}
 C {lab_pin.sym} -480 4780 0 0 {name=l237 lab=offset_source}
 C {lab_pin.sym} -480 4750 0 0 {name=l238 lab=vdd}
 T {1 fin: code 0 current} -540 4790 0 0 0.15 0.15 {}
 C {devices/pfet.sym} -300 4750 0 0 {name=Noffset2 model=pmos_lvt l=21n nfin=1}
-C {lab_pin.sym} -280 4720 0 0 {name=l239 lab=vtrip}
+C {lab_pin.sym} -280 4720 0 0 {name=l239 lab=vtrip_ref}
 C {lab_pin.sym} -320 4750 0 0 {name=l240 lab=pbias}
 C {lab_pin.sym} -280 4780 0 0 {name=l241 lab=offset_source}
 C {lab_pin.sym} -280 4750 0 0 {name=l242 lab=vdd}
 T {1 fin: code 0 current} -340 4790 0 0 0.15 0.15 {}
 C {devices/pfet.sym} -100 4750 0 0 {name=Noffset3 model=pmos_lvt l=21n nfin=1}
-C {lab_pin.sym} -80 4720 0 0 {name=l243 lab=vtrip}
+C {lab_pin.sym} -80 4720 0 0 {name=l243 lab=vtrip_ref}
 C {lab_pin.sym} -120 4750 0 0 {name=l244 lab=pbias}
 C {lab_pin.sym} -80 4780 0 0 {name=l245 lab=offset_source}
 C {lab_pin.sym} -80 4750 0 0 {name=l246 lab=vdd}
@@ -389,8 +389,8 @@ C {res.sym} -700 5050 0 0 {name=Roffset value="\{675k*res_scale\}"}
 C {lab_pin.sym} -700 5020 0 0 {name=l247 lab=vdd}
 C {lab_pin.sym} -700 5080 0 0 {name=l248 lab=offset_source}
 C {devices/nfet.sym} -700 5350 0 0 {name=Nreplica model=nmos_lvt l=21n nfin=1}
-C {lab_pin.sym} -680 5320 0 0 {name=l249 lab=vtrip}
-C {lab_pin.sym} -720 5350 0 0 {name=l250 lab=vtrip}
+C {lab_pin.sym} -680 5320 0 0 {name=l249 lab=vtrip_ref}
+C {lab_pin.sym} -720 5350 0 0 {name=l250 lab=vtrip_ref}
 C {lab_pin.sym} -680 5380 0 0 {name=l251 lab=replica_source}
 C {lab_pin.sym} -680 5350 0 0 {name=l252 lab=vss}
 T {1 fin: one eighth of a comparator's trip units} -740 5390 0 0 0.15 0.15 {}
@@ -398,10 +398,6 @@ C {res.sym} -700 5650 0 0 {name=Rreplica value="\{80k*res_scale\}"}
 C {lab_pin.sym} -700 5620 0 0 {name=l253 lab=replica_source}
 C {lab_pin.sym} -700 5680 0 0 {name=l254 lab=vss}
 T {8 x Rtrip} -740 5690 0 0 0.15 0.15 {}
-C {capa.sym} -700 5950 0 0 {name=Cdecap value="\{250f*cap_scale\}"}
-C {lab_pin.sym} -700 5920 0 0 {name=l255 lab=vtrip}
-C {lab_pin.sym} -700 5980 0 0 {name=l256 lab=vss}
-T {holds vtrip against pin kickback} -740 5990 0 0 0.15 0.15 {}
 C {capa.sym} -700 6250 0 0 {name=Cw_pbias value="\{0.15f*wire_scale*cap_scale\}"}
 C {lab_pin.sym} -700 6220 0 0 {name=l257 lab=pbias}
 C {lab_pin.sym} -700 6280 0 0 {name=l258 lab=vss}
@@ -462,3 +458,133 @@ C {lab_pin.sym} 900 6580 0 0 {name=l294 lab=vss}
 C {capa.sym} 1100 6550 0 0 {name=Cw_vtrip value="\{0.15f*wire_scale*cap_scale\}"}
 C {lab_pin.sym} 1100 6520 0 0 {name=l295 lab=vtrip}
 C {lab_pin.sym} 1100 6580 0 0 {name=l296 lab=vss}
+T {The DAC and replica set vtrip_ref, and a two-stage amplifier copies it onto vtrip} 1300 -1200 0 0 0.2 0.2 {}
+T {through a second replica whose source is compared with the first one} 1300 -1170 0 0 0.2 0.2 {}
+C {devices/pfet.sym} 1300 -950 0 0 {name=Ndump0 model=pmos_lvt l=21n nfin=1}
+C {lab_pin.sym} 1320 -980 0 0 {name=l_Ndump0_d lab=vss}
+C {lab_pin.sym} 1280 -950 0 0 {name=l_Ndump0_g lab=tcode0}
+C {lab_pin.sym} 1320 -920 0 0 {name=l_Ndump0_s lab=dac0}
+C {lab_pin.sym} 1320 -950 0 0 {name=l_Ndump0_b lab=vdd}
+T {steers an idle bit away} 1260 -910 0 0 0.15 0.15 {}
+C {devices/pfet.sym} 1500 -950 0 0 {name=Ndump1 model=pmos_lvt l=21n nfin=1}
+C {lab_pin.sym} 1520 -980 0 0 {name=l_Ndump1_d lab=vss}
+C {lab_pin.sym} 1480 -950 0 0 {name=l_Ndump1_g lab=tcode1}
+C {lab_pin.sym} 1520 -920 0 0 {name=l_Ndump1_s lab=dac1}
+C {lab_pin.sym} 1520 -950 0 0 {name=l_Ndump1_b lab=vdd}
+T {steers an idle bit away} 1460 -910 0 0 0.15 0.15 {}
+C {devices/pfet.sym} 1700 -950 0 0 {name=Ndump2 model=pmos_lvt l=21n nfin=1}
+C {lab_pin.sym} 1720 -980 0 0 {name=l_Ndump2_d lab=vss}
+C {lab_pin.sym} 1680 -950 0 0 {name=l_Ndump2_g lab=tcode2}
+C {lab_pin.sym} 1720 -920 0 0 {name=l_Ndump2_s lab=dac2}
+C {lab_pin.sym} 1720 -950 0 0 {name=l_Ndump2_b lab=vdd}
+T {steers an idle bit away} 1660 -910 0 0 0.15 0.15 {}
+C {devices/pfet.sym} 1900 -950 0 0 {name=Ndump3 model=pmos_lvt l=21n nfin=1}
+C {lab_pin.sym} 1920 -980 0 0 {name=l_Ndump3_d lab=vss}
+C {lab_pin.sym} 1880 -950 0 0 {name=l_Ndump3_g lab=tcode3}
+C {lab_pin.sym} 1920 -920 0 0 {name=l_Ndump3_s lab=dac3}
+C {lab_pin.sym} 1920 -950 0 0 {name=l_Ndump3_b lab=vdd}
+T {steers an idle bit away} 1860 -910 0 0 0.15 0.15 {}
+C {devices/pfet.sym} 2100 -950 0 0 {name=Ndump4 model=pmos_lvt l=21n nfin=1}
+C {lab_pin.sym} 2120 -980 0 0 {name=l_Ndump4_d lab=vss}
+C {lab_pin.sym} 2080 -950 0 0 {name=l_Ndump4_g lab=tcode4}
+C {lab_pin.sym} 2120 -920 0 0 {name=l_Ndump4_s lab=dac4}
+C {lab_pin.sym} 2120 -950 0 0 {name=l_Ndump4_b lab=vdd}
+T {steers an idle bit away} 2060 -910 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 1300 -650 0 0 {name=Nsense model=nmos_lvt l=21n nfin=1}
+C {lab_pin.sym} 1320 -680 0 0 {name=l_Nsense_d lab=vtrip}
+C {lab_pin.sym} 1280 -650 0 0 {name=l_Nsense_g lab=vtrip}
+C {lab_pin.sym} 1320 -620 0 0 {name=l_Nsense_s lab=sense_source}
+C {lab_pin.sym} 1320 -650 0 0 {name=l_Nsense_b lab=vss}
+T {matches Nreplica} 1260 -610 0 0 0.15 0.15 {}
+C {res.sym} 1500 -650 0 0 {name=Rsense value="\{80k*res_scale\}"}
+C {lab_pin.sym} 1500 -680 0 0 {name=l_Rsense_p lab=sense_source}
+C {lab_pin.sym} 1500 -620 0 0 {name=l_Rsense_m lab=vss}
+T {matches Rreplica} 1460 -610 0 0 0.15 0.15 {}
+C {vsource.sym} 1700 -650 0 0 {name=Vloop value=0}
+C {lab_pin.sym} 1700 -680 0 0 {name=l_Vloop_p lab=sense_input}
+C {lab_pin.sym} 1700 -620 0 0 {name=l_Vloop_m lab=sense_source}
+T {loop break for the stability test} 1660 -610 0 0 0.15 0.15 {}
+C {devices/pfet.sym} 1900 -650 0 0 {name=Nbias model=pmos_lvt l=21n nfin=2}
+C {lab_pin.sym} 1920 -680 0 0 {name=l_Nbias_d lab=ota_bias}
+C {lab_pin.sym} 1880 -650 0 0 {name=l_Nbias_g lab=ota_bias}
+C {lab_pin.sym} 1920 -620 0 0 {name=l_Nbias_s lab=vdd}
+C {lab_pin.sym} 1920 -650 0 0 {name=l_Nbias_b lab=vdd}
+T {2 fins: bias diode} 1860 -610 0 0 0.15 0.15 {}
+C {res.sym} 2100 -650 0 0 {name=Rbias value="\{100k*res_scale\}"}
+C {lab_pin.sym} 2100 -680 0 0 {name=l_Rbias_p lab=ota_bias}
+C {lab_pin.sym} 2100 -620 0 0 {name=l_Rbias_m lab=vss}
+T {about 4 uA at tt} 2060 -610 0 0 0.15 0.15 {}
+C {devices/pfet.sym} 1300 -350 0 0 {name=Ntail model=pmos_lvt l=21n nfin=8}
+C {lab_pin.sym} 1320 -380 0 0 {name=l_Ntail_d lab=tail}
+C {lab_pin.sym} 1280 -350 0 0 {name=l_Ntail_g lab=ota_bias}
+C {lab_pin.sym} 1320 -320 0 0 {name=l_Ntail_s lab=vdd}
+C {lab_pin.sym} 1320 -350 0 0 {name=l_Ntail_b lab=vdd}
+T {8 fins: 16 uA tail} 1260 -310 0 0 0.15 0.15 {}
+C {devices/pfet.sym} 1500 -350 0 0 {name=Ninput_ref model=pmos_lvt l=21n nfin=4}
+C {lab_pin.sym} 1520 -380 0 0 {name=l_Ninput_ref_d lab=drive}
+C {lab_pin.sym} 1480 -350 0 0 {name=l_Ninput_ref_g lab=replica_source}
+C {lab_pin.sym} 1520 -320 0 0 {name=l_Ninput_ref_s lab=tail}
+C {lab_pin.sym} 1520 -350 0 0 {name=l_Ninput_ref_b lab=vdd}
+T {4 fins: input pair} 1460 -310 0 0 0.15 0.15 {}
+C {devices/pfet.sym} 1700 -350 0 0 {name=Ninput_sense model=pmos_lvt l=21n nfin=4}
+C {lab_pin.sym} 1720 -380 0 0 {name=l_Ninput_sense_d lab=mirror}
+C {lab_pin.sym} 1680 -350 0 0 {name=l_Ninput_sense_g lab=sense_input}
+C {lab_pin.sym} 1720 -320 0 0 {name=l_Ninput_sense_s lab=tail}
+C {lab_pin.sym} 1720 -350 0 0 {name=l_Ninput_sense_b lab=vdd}
+T {4 fins: input pair} 1660 -310 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 1900 -350 0 0 {name=Nmirror model=nmos_lvt l=21n nfin=16}
+C {lab_pin.sym} 1920 -380 0 0 {name=l_Nmirror_d lab=mirror}
+C {lab_pin.sym} 1880 -350 0 0 {name=l_Nmirror_g lab=mirror}
+C {lab_pin.sym} 1920 -320 0 0 {name=l_Nmirror_s lab=vss}
+C {lab_pin.sym} 1920 -350 0 0 {name=l_Nmirror_b lab=vss}
+T {16 fins: low Vgs for headroom} 1860 -310 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 2100 -350 0 0 {name=Nmirror_out model=nmos_lvt l=21n nfin=16}
+C {lab_pin.sym} 2120 -380 0 0 {name=l_Nmirror_out_d lab=drive}
+C {lab_pin.sym} 2080 -350 0 0 {name=l_Nmirror_out_g lab=mirror}
+C {lab_pin.sym} 2120 -320 0 0 {name=l_Nmirror_out_s lab=vss}
+C {lab_pin.sym} 2120 -350 0 0 {name=l_Nmirror_out_b lab=vss}
+T {16 fins: matches Nmirror} 2060 -310 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 1300 -50 0 0 {name=Ndriver model=nmos_lvt l=21n nfin=96}
+C {lab_pin.sym} 1320 -80 0 0 {name=l_Ndriver_d lab=vtrip}
+C {lab_pin.sym} 1280 -50 0 0 {name=l_Ndriver_g lab=drive}
+C {lab_pin.sym} 1320 -20 0 0 {name=l_Ndriver_s lab=vss}
+C {lab_pin.sym} 1320 -50 0 0 {name=l_Ndriver_b lab=vss}
+T {96 fins: six mirrors, gm for the load} 1260 -10 0 0 0.15 0.15 {}
+C {devices/pfet.sym} 1500 -50 0 0 {name=Nsource model=pmos_lvt l=21n nfin=24}
+C {lab_pin.sym} 1520 -80 0 0 {name=l_Nsource_d lab=vtrip}
+C {lab_pin.sym} 1480 -50 0 0 {name=l_Nsource_g lab=ota_bias}
+C {lab_pin.sym} 1520 -20 0 0 {name=l_Nsource_s lab=vdd}
+C {lab_pin.sym} 1520 -50 0 0 {name=l_Nsource_b lab=vdd}
+T {24 fins: 48 uA output stage} 1460 -10 0 0 0.15 0.15 {}
+C {res.sym} 1700 -50 0 0 {name=Rzero value="\{1k*res_scale\}"}
+C {lab_pin.sym} 1700 -80 0 0 {name=l_Rzero_p lab=drive}
+C {lab_pin.sym} 1700 -20 0 0 {name=l_Rzero_m lab=comp}
+T {zero near the output pole} 1660 -10 0 0 0.15 0.15 {}
+C {capa.sym} 1900 -50 0 0 {name=Ccomp value="\{10f*cap_scale\}"}
+C {lab_pin.sym} 1900 -80 0 0 {name=l_Ccomp_p lab=comp}
+C {lab_pin.sym} 1900 -20 0 0 {name=l_Ccomp_m lab=vtrip}
+T {Miller, 60 deg at ss} 1860 -10 0 0 0.15 0.15 {}
+C {capa.sym} 1300 250 0 0 {name=Cw_vtrip_ref value="\{0.15f*wire_scale*cap_scale\}"}
+C {lab_pin.sym} 1300 220 0 0 {name=l_Cw_vtrip_ref_p lab=vtrip_ref}
+C {lab_pin.sym} 1300 280 0 0 {name=l_Cw_vtrip_ref_m lab=vss}
+C {capa.sym} 1500 250 0 0 {name=Cw_sense_source value="\{0.15f*wire_scale*cap_scale\}"}
+C {lab_pin.sym} 1500 220 0 0 {name=l_Cw_sense_source_p lab=sense_source}
+C {lab_pin.sym} 1500 280 0 0 {name=l_Cw_sense_source_m lab=vss}
+C {capa.sym} 1700 250 0 0 {name=Cw_sense_input value="\{0.15f*wire_scale*cap_scale\}"}
+C {lab_pin.sym} 1700 220 0 0 {name=l_Cw_sense_input_p lab=sense_input}
+C {lab_pin.sym} 1700 280 0 0 {name=l_Cw_sense_input_m lab=vss}
+C {capa.sym} 1900 250 0 0 {name=Cw_ota_bias value="\{0.15f*wire_scale*cap_scale\}"}
+C {lab_pin.sym} 1900 220 0 0 {name=l_Cw_ota_bias_p lab=ota_bias}
+C {lab_pin.sym} 1900 280 0 0 {name=l_Cw_ota_bias_m lab=vss}
+C {capa.sym} 2100 250 0 0 {name=Cw_tail value="\{0.15f*wire_scale*cap_scale\}"}
+C {lab_pin.sym} 2100 220 0 0 {name=l_Cw_tail_p lab=tail}
+C {lab_pin.sym} 2100 280 0 0 {name=l_Cw_tail_m lab=vss}
+C {capa.sym} 2300 250 0 0 {name=Cw_mirror value="\{0.15f*wire_scale*cap_scale\}"}
+C {lab_pin.sym} 2300 220 0 0 {name=l_Cw_mirror_p lab=mirror}
+C {lab_pin.sym} 2300 280 0 0 {name=l_Cw_mirror_m lab=vss}
+C {capa.sym} 2500 250 0 0 {name=Cw_drive value="\{0.15f*wire_scale*cap_scale\}"}
+C {lab_pin.sym} 2500 220 0 0 {name=l_Cw_drive_p lab=drive}
+C {lab_pin.sym} 2500 280 0 0 {name=l_Cw_drive_m lab=vss}
+C {capa.sym} 2700 250 0 0 {name=Cw_comp value="\{0.15f*wire_scale*cap_scale\}"}
+C {lab_pin.sym} 2700 220 0 0 {name=l_Cw_comp_p lab=comp}
+C {lab_pin.sym} 2700 280 0 0 {name=l_Cw_comp_m lab=vss}

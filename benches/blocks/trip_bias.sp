@@ -5,14 +5,14 @@ Trip bias block bench: trip point of the comparator at every trip code
 
 * The operating point of comparators and trip_bias together does not converge on this kit,
 * so the supplies ramp up from zero and the run starts from uic. Every pin is held low while
-* trip_bias settles for 80 ns, then ramps slowly up and down through a window centred on
+* trip_bias settles for 20 ns, then ramps slowly up and down through a window centred on
 * its code's expected trip point. A trip point outside its window fails the run.
 Vdd vdd 0 PWL(0 0 100p {vdd})
 Vdd_bias vdd_bias 0 PWL(0 0 100p {vdd})
 Vss vss 0 0
 Vhigh high 0 PWL(0 0 100p {vdd})
 Vstrobe strobe 0 PWL(0 0 100p 0.64)
-Vramp ramp 0 PWL(0 0.6150 80.0n 0.6150 81.6667n 0.6650 83.3333n 0.6150)
+Vramp ramp 0 PWL(0 0.6150 20.0n 0.6150 21.6667n 0.6650 23.3333n 0.6150)
 
 * one trip_bias, 200 um of vtrip route and one comparator for each code
 .subckt route a b
@@ -222,7 +222,7 @@ Cout31 out31 0 {1f*cap_scale}
 .control
 set num_threads=1
 let vhalf = vdd/2
-tran 20p 83.3833n uic
+tran 20p 23.3833n uic
 
 * trip point, vtrip and trip_bias current of every code
 let trip = vector(32)
@@ -232,20 +232,20 @@ let drift = vector(32)
 let k = 0
 let measured = 0
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
-  meas tran t_up$code when v(out$code)=$&vhalf rise=1 td=80.0n
-  meas tran t_down$code when v(out$code)=$&vhalf fall=1 td=80.0n
+  meas tran t_up$code when v(out$code)=$&vhalf rise=1 td=20.0n
+  meas tran t_down$code when v(out$code)=$&vhalf fall=1 td=20.0n
   let up = t_up$code
   let down = t_down$code
   meas tran pin_up$code find v(pin$code) at=$&up
   meas tran pin_down$code find v(pin$code) at=$&down
-  meas tran vtrip_start$code find v(vtrip$code) at=80.0n
+  meas tran vtrip_start$code find v(vtrip$code) at=20.0n
   meas tran vtrip_end$code find v(vtrip$code) at=$&down
-  meas tran bias$code avg i(Vbias$code) from=80.0n to=$&down
+  meas tran bias$code avg i(Vbias$code) from=20.0n to=$&down
   let trip[k] = ((pin_up$code + pin_down$code)/2 - 0.64)*1000
   let vtrip[k] = vtrip_start$code*1000
   let drift[k] = abs(vtrip_end$code - vtrip_start$code)*1000
   let bias[k] = bias$code*1e6
-  if up > 80.0n and down > up
+  if up > 20.0n and down > up
     let measured = measured + 1
   end
   let k = k + 1
