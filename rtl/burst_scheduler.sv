@@ -15,6 +15,7 @@ module burst_scheduler (
     input  logic [3:0]  want_gate_cycle,
     input  logic [1:0]  want_kind,
     input  logic [5:0]  want_nibbles,
+    input  logic [4:0]  want_tcode,
     output logic        issued,
 
     output logic        read_request,
@@ -43,11 +44,21 @@ module burst_scheduler (
     localparam logic [15:0] CLOSE_DELAY = 16'd8;
     localparam logic [15:0] APPLY_LEAD = 16'd2;
 
+    // A burst that moves tcode has its apply pulse this many cycles ahead of its gate instead, and
+    // waits as much longer behind the burst before it, because vtrip needs up to 4.8 ns to settle
+    // after a step. The codes change a cycle after the pulse, so tcode leads the gate by 5 ns.
+    // Bursts at an unchanged tcode keep the short lead.
+    localparam logic [15:0] SETTLE_LEAD = 16'd11;
+    localparam logic [7:0]  SETTLE_WAIT = 8'(SETTLE_LEAD - APPLY_LEAD);
+
     logic [6:0]  burst_value [4];
     logic [1:0]  burst_kind [4];
     logic [5:0]  burst_nibbles [4];
     logic        burst_tag [4];
     logic [15:0] burst_rise [4];
+    logic        burst_settle [4];
+    logic [4:0] last_tcode;
+    logic [7:0] settle_spacing;
     logic [1:0] issue_slot, gate_slot, close_slot;
     logic [2:0] count;
     logic [2:0] opened;        // issued bursts whose gate has not opened
@@ -59,8 +70,10 @@ module burst_scheduler (
     logic       closing;
     logic [15:0] close_time;
 
-    wire can_issue = want && spacing == '0 && count != 3'd4;
+    wire moves_tcode = want_tcode != last_tcode;
+    wire can_issue = want && spacing == '0 && count != 3'd4 && (!moves_tcode || settle_spacing == '0);
     wire [15:0] rise = burst_rise[gate_slot];
+    wire [15:0] lead = burst_settle[gate_slot] ? SETTLE_LEAD : APPLY_LEAD;
     wire        open_now = opened != '0 && !gate && now == rise;
     wire        close_now = closing && now == close_time;
     wire        issue_now = can_issue && !issued;
@@ -77,7 +90,10 @@ module burst_scheduler (
                 burst_nibbles[slot] <= '0;
                 burst_tag[slot]     <= 1'b0;
                 burst_rise[slot]    <= '0;
+                burst_settle[slot]  <= 1'b0;
             end
+            last_tcode    <= 5'd16;
+            settle_spacing <= '0;
             issue_slot    <= '0;
             gate_slot     <= '0;
             close_slot    <= '0;
@@ -111,6 +127,7 @@ module burst_scheduler (
             close        <= 1'b0;
 
             if (spacing != '0) spacing <= spacing - 8'd1;
+            if (settle_spacing != '0) settle_spacing <= settle_spacing - 8'd1;
 
             // Issue
             if (issue_now) begin
@@ -119,11 +136,14 @@ module burst_scheduler (
                 burst_nibbles[issue_slot] <= want_nibbles;
                 burst_tag[issue_slot]     <= next_tag;
                 burst_rise[issue_slot]    <= time_zero + 16'(want_gate_cycle);
+                burst_settle[issue_slot]  <= moves_tcode;
+                last_tcode   <= want_tcode;
                 issue_slot   <= issue_slot + 2'd1;
                 next_tag     <= !next_tag;
                 // Back to back: the gate of one nibble count plus four cycles, then four
                 // cycles of static postamble and preamble before the next gate
                 spacing      <= 8'(want_nibbles) + 8'd7;
+                settle_spacing <= 8'(want_nibbles) + 8'd7 + SETTLE_WAIT;
                 issued       <= 1'b1;
                 read_request <= 1'b1;
                 read_pattern <= want_kind == PATTERN;
@@ -131,7 +151,7 @@ module burst_scheduler (
             end
 
             // Codes, then the gate
-            if (opened != '0 && !gate && now == rise - APPLY_LEAD) begin
+            if (opened != '0 && !gate && now == rise - lead) begin
                 apply       <= 1'b1;
                 apply_value <= burst_value[gate_slot];
             end

@@ -119,9 +119,11 @@ module umari_logic (
     logic [3:0] want_gate_cycle;
     logic [1:0] want_kind, close_kind, accept_kind;
     logic [5:0] want_nibbles, close_nibbles;
+    logic [4:0] want_tcode;
     logic [3:0] host_pending;
 
     wire [3:0] gate_cycle_swept = gate_value[6:3];
+    wire [4:0] trip_tcode = trip_value[4:0];
 
     always_comb begin
         want = 1'b0;
@@ -129,12 +131,14 @@ module umari_logic (
         want_gate_cycle = host_gate_cycle;
         want_kind = TRAIN;
         want_nibbles = TRAINING_NIBBLES;
+        want_tcode = host_tcode;
         case (step)
             GATE: begin
                 want = gate_want;
                 want_value = gate_value;
                 want_gate_cycle = gate_cycle_swept;
                 want_kind = PATTERN;
+                want_tcode = trained_tcode;
             end
             STROBE: begin
                 want = strobe_want;
@@ -143,6 +147,7 @@ module umari_logic (
             TRIP, TRIP_AGAIN: begin
                 want = trip_want;
                 want_value = trip_value;
+                want_tcode = trip_tcode;
             end
             DESKEW: begin
                 want = deskew_want;
@@ -159,7 +164,7 @@ module umari_logic (
 
     burst_scheduler scheduler (
         .clk, .rst_n(reset_n), .read_latency,
-        .want, .want_value, .want_gate_cycle, .want_kind, .want_nibbles, .issued,
+        .want, .want_value, .want_gate_cycle, .want_kind, .want_nibbles, .want_tcode, .issued,
         .read_request, .read_pattern, .read_nibbles,
         .apply, .apply_value, .gate, .gate_tag,
         .close, .close_value, .close_kind, .close_nibbles, .accept_tag, .accept_kind,

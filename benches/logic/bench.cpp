@@ -33,6 +33,11 @@ constexpr int POSTAMBLE_BITS = 4;
 constexpr int TRAINING_LIMIT_CYCLES = 10000;
 constexpr int WAIT_LIMIT_CYCLES = 40000;
 
+// vtrip settles this long after a tcode change: the worst step of the trip_bias settling bench
+// at ss, wire_scale 1 and 2, rounded up. A burst whose gate opens sooner is judged at the code
+// before the change.
+constexpr int64_t TRIP_SETTLE_PS = 4800;
+
 // The demux's q at power-up, chosen unlike the preamble so that a check on the stale entry shows
 constexpr uint32_t POWER_UP_Q = 0x11111111;
 
@@ -262,6 +267,11 @@ public:
         }
 
         Codes codes = read_codes(top);
+        if (codes.tcode != tcode_now_) {
+            tcode_before_ = tcode_now_;
+            tcode_now_ = codes.tcode;
+            tcode_changed_ps_ = cycle * CLK_PS;
+        }
         bool gate = top.gate_in;
         if (gate && !gate_) open_gate(cycle, codes);
         if (!gate && gate_) {
@@ -324,6 +334,9 @@ private:
     int64_t fall_ps_ = -1;
     int order_ = 0;
     uint32_t demux_q_ = POWER_UP_Q;
+    int tcode_now_ = 16;
+    int tcode_before_ = 16;
+    int64_t tcode_changed_ps_ = -TRIP_SETTLE_PS;
 
     void fault(const std::string& text) {
         if (std::find(faults.begin(), faults.end(), text) == faults.end()) faults.push_back(text);
@@ -358,7 +371,9 @@ private:
         burst.codes = codes;
         int64_t k = cycle - burst.time_zero;
         burst.gate_setting = static_cast<int>(k * FINE_CODES + codes.fine);
-        schedule(index, k, codes);
+        Codes judged = codes;
+        if (cycle * CLK_PS - tcode_changed_ps_ < TRIP_SETTLE_PS) judged.tcode = tcode_before_;
+        schedule(index, k, judged);
     }
 
     void schedule(int index, int64_t k, const Codes& codes) {
