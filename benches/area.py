@@ -158,6 +158,9 @@ def area_of(cells, name, seen=()):
         elif kind == "r":
             copies = round(value(parameters(fields[4:]).get("m", "1")))
             total.resistors += [(f"{name}.{element}", value(fields[3]))] * copies
+        elif kind == "v" and len(fields) == 4 and value(fields[3]) == 0:
+            # a zero-volt source that breaks a loop for its stability test
+            continue
         elif kind == "x":
             cell = next(item for item in reversed(fields[1:]) if "=" not in item)
             copies = round(value(parameters(fields[1:]).get("m", "1")))

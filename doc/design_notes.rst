@@ -71,6 +71,90 @@ A lone bit swallowed by the matched delay
    longer at tt, which also moves the trained deskew code of an unskewed bit from 8 or 9 up to
    the middle of its range.
 
+Trip bias settling
+------------------
+
+``vtrip`` used to sit on 250 fF of decoupling behind the 80 kohm degenerated replica, so it
+settled in 35 to 40 ns after a code step while the trainer moves ``tcode`` every 6 ns burst
+(design review DR30). The DAC and the replica now set an internal ``vtrip_ref``, and a
+two-stage amplifier copies it onto ``vtrip``. The loop compares the source of a second replica,
+a diode on ``vtrip`` with its own 80 kohm, with the source of the first one, so the PMOS input
+pair works between 0.03 and 0.24 V while ``vtrip`` itself spans 0.22 to 0.50 V over codes and
+corners. The 250 fF capacitor is gone and the load is the lane's: 360 um of route, sixteen
+comparators and a 10 fF capacitor at every bit. Figures below are from
+``benches/blocks/trip_bias_settling.sp`` (transistors) or from operating-point sweeps of the
+cell alone, at ss unless stated.
+
+First follower
+   A 4-fin NMOS mirror, a 24-fin output stage and 30 fF of Miller capacitance gave 74 degrees
+   but a 166 MHz crossover at ss with doubled wires, too slow for a few ns. Its code steps
+   below code 16 shrank to 0.76 of the reference's, and code 0 sat 11.5 mV high, because the
+   input device that drives the second stage ran out of drain voltage when ``vtrip_ref`` was
+   low.
+
+Stacked devices
+   Two fins in series in the mirror, the input pair and the output stage raised the loop gain
+   from 32 to 37 dB at ss, but the stacks took the headroom that the low codes need and code 0
+   ended 158 mV off. Dropped.
+
+Low-Vgs mirror
+   A 16-fin mirror with a 96-fin output device at the same current density keeps the input
+   pair in saturation down to code 0. The copy's steps stay within 0.9989 and 0.945 of the
+   reference's at ss, the top half within 0.2 %. With 15 fF the loop had 64 degrees at ss with
+   doubled wires, but a 28-code step still took 4.3 ns, and ``vtrip_ref`` alone took 3.1 to
+   3.8 ns. A bit switched off left its unit's drain floating to the rail and the 2.7 Mohm
+   degeneration node recovered slowly when the bit came back.
+
+A 36-fin output stage
+   More output current with 10 fF brought the crossover to 480 MHz but the 28-code steps still
+   took 4 to 4.5 ns, and the output device's density no longer matched the mirror, so code 0
+   moved 19.7 mV off. Dropped.
+
+Idle bits steered away
+   Every bit now has a second switch that sends its unit current to ``vss`` while the bit is
+   off, so the unit never leaves saturation. ``vtrip_ref`` then settles in 1.4 ns after a
+   28-code step down. Steering the idle current into ``vtrip`` instead was no faster (3.2 ns)
+   and loaded the copy, so ``vss`` it is. This version, with 10 fF of Miller capacitance and a
+   1 kohm zero resistor, landed.
+
+The landed cell settles as follows after the step, within 0.5 mV at the far and the near tap,
+worst of the two. Steps are 16 to 17, 16 to 20 and 2 to 30 and back.
+
+=========================  =========  =========  =========  =========  =========  =========
+Corner, wire_scale         1 up       1 down     4 up       4 down     28 up      28 down
+=========================  =========  =========  =========  =========  =========  =========
+tt, 1                      1.58 ns    0.85 ns    1.81 ns    1.49 ns    2.95 ns    1.19 ns
+tt, 2                      1.99 ns    0.96 ns    2.18 ns    1.75 ns    3.59 ns    1.21 ns
+ss, 1                      1.44 ns    1.19 ns    2.55 ns    1.39 ns    3.27 ns    2.04 ns
+ss, 2                      2.37 ns    1.38 ns    3.24 ns    1.49 ns    4.77 ns    2.16 ns
+ff, 1                      1.12 ns    0.81 ns    1.44 ns    1.12 ns    2.47 ns    1.13 ns
+ff, 2                      1.37 ns    0.75 ns    1.60 ns    1.27 ns    2.80 ns    1.27 ns
+=========================  =========  =========  =========  =========  =========  =========
+
+The loop is broken at the second replica's source, at code 16.
+
+=========================  ===============  ===============  ===============  ===============
+Corner, wire_scale         Loop gain        Crossover        Phase margin     Cell current
+=========================  ===============  ===============  ===============  ===============
+tt, 1                      44.7 dB          873 MHz          55.7 deg         70.7 uA
+tt, 2                      44.7 dB          751 MHz          54.0 deg
+ss, 1                      39.9 dB          488 MHz          59.4 deg         58.8 uA
+ss, 2                      39.9 dB          422 MHz          57.1 deg
+ff, 1                      45.5 dB          1420 MHz         54.3 deg         94.2 uA
+ff, 2                      45.5 dB          1222 MHz         53.2 deg
+=========================  ===============  ===============  ===============  ===============
+
+The 3 ns aim is met at tt and ff with wire_scale 1 and missed on the 28-code rise at ss
+(3.27 ns) and with doubled wires. With the old two-cycle lead ``tcode`` changed only 1 ns
+before the gate, which no corner settles within. The logic bench therefore judges a burst whose
+gate opens less than 4.8 ns (the worst ss figure above, rounded up) after a ``tcode`` change at
+the code before the change, and the burst scheduler applies a code that moves ``tcode`` 5 ns
+ahead of the gate, waiting that much longer behind the burst before it. Training takes 1.96 us
+at tt and ss and 2.00 us at ff in the logic bench, against 1.78 to 1.83 us before.
+
+The trip bench ``benches/blocks/trip_bias.sp`` holds its windows at the typical trip points,
+so it measures tt only. It now waits 20 ns instead of 80 ns before its ramps.
+
 Strobe receiver
 ---------------
 
