@@ -65,10 +65,10 @@ VTRIP_LEAKAGE = 1e-9
 
 # Decks with comparators, the steering, demux or deskew take hundreds to thousands of Newton
 # iterations to find an operating point, so they start from zero (uic) instead and begin their
-# stimulus once the nodes have settled. vtrip is a high-impedance node on a large decoupling capacitor and would
-# take far longer, so those comparators take vtrip from ideal sources at the operating points of a
-# lone trip_bias at each code, which holds because vtrip only drives gates. A short deck with an
-# operating point runs one comparator on a real trip_bias at code 16 to check it.
+# stimulus once the nodes have settled. trip_bias would need a few ns more from zero, so those
+# comparators take vtrip from ideal sources at the operating points of a lone trip_bias at each
+# code, which holds because vtrip only drives gates. A short deck with an operating point runs
+# one comparator on a real trip_bias at code 16 to check it.
 POWER_UP = 50e-12
 SETTLE = 250e-12
 
@@ -776,7 +776,7 @@ def trip_figures(waves, codes, centres, levels, vdd, turn):
     return results
 
 
-def trip_check_deck(corner, ports, levels, centre, name):
+def trip_check_deck(corner, ports, levels, centre, name, vtrip):
     """One comparator at code 16 on a real trip_bias and the vtrip route, from an operating point."""
     strobe = levels["strobe_dc"]
     turn = RAMP_START + 2 * FINE_HALF_SPAN / FINE_RATE
@@ -789,7 +789,9 @@ def trip_check_deck(corner, ports, levels, centre, name):
               "xwv_left vtrip_mid wv4 byte_wire len=20", "xwv3 wv3 wv4 byte_wire len=40",
               "xwv2 wv2 wv3 byte_wire len=40", "xwv1 wv1 wv2 byte_wire len=40",
               comparator_line(ports, "xcmp", "pin", "strobe", "gate", "wv1", "out"),
-              "cout out 0 {1f*cap_scale}"]
+              "cout out 0 {1f*cap_scale}",
+              # without a hint the operating point of trip_bias's amplifier and the comparator fails at tt
+              ".nodeset " + " ".join(f"v({node})={vtrip:.6g}" for node in ("vtrip_mid", "wv1", "wv2", "wv3", "wv4"))]
     # a 20 ps step across the gate's edge gives up at ff with a time step too small
     lines += transient(stop, "5p", False)
     return "\n".join(lines + control(["run"], save=["v(pin)", "v(out)"], name=name)) + "\n", turn
@@ -1469,7 +1471,7 @@ class Characterisation:
             estimate = [coarse[code]["trip"] for code in COARSE_CODES]
             centres = list(np.interp(np.arange(CODES), COARSE_CODES, estimate))
             fine_job = pool.submit(self._trip, levels, vtrips, range(CODES), centres, "trip_fine")
-            check_job = pool.submit(self._trip_check, levels, centres[TRIP_CODE_MIDDLE])
+            check_job = pool.submit(self._trip_check, levels, centres[TRIP_CODE_MIDDLE], vtrips[TRIP_CODE_MIDDLE])
 
             path, path_edges, path_steady, path_waves = path_job.result()
             loads.update({key: path[key] for key in ("sl_load_c", "slb_load_c", "sl_copy_load_c",
@@ -1553,9 +1555,9 @@ class Characterisation:
         figures, edges, steady = strobe_path_figures(result.waves, self.corner.vdd)
         return figures, edges, steady, result.waves
 
-    def _trip_check(self, levels, centre):
+    def _trip_check(self, levels, centre, vtrip):
         name = "trip_check"
-        text, turn = trip_check_deck(self.corner, self.ports, levels, centre, name)
+        text, turn = trip_check_deck(self.corner, self.ports, levels, centre, name, vtrip)
         waves = self.simulator.run(name, text, raw=True).waves
         check_settled(waves["time"], waves["v(out)"], RAMP_START, self.corner.vdd, "the output", rail=0.0)
         result = ramp_trip(waves["time"], waves["v(pin)"], waves["v(out)"], self.corner.vdd, RAMP_START, turn,

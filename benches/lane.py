@@ -117,8 +117,8 @@ def code_bits(codes):
 def trip_bias_point(run, header, netlist, codes):
     """Node voltages of trip_bias at the lane's tcode, from an operating point.
 
-    vtrip is a high-impedance bias on a large decoupling capacitor, so from a power-up with
-    uic it would take far longer than the burst to settle; the lane starts it here instead.
+    The lane powers up with uic, so vtrip and the cell's own nodes start here rather than from
+    zero, and the burst never sees trip_bias starting up.
     """
     lines = ["* trip_bias operating point", f".include {header}", f".include {netlist}",
              "vsupply vdd 0 {vdd}"]
@@ -161,8 +161,7 @@ def write_deck(run, header, netlist, patterns, vdd, stop, stand_ins, codes, trip
     lines = ["* Umari lane at one corner", *includes, "",
              "* supplies ramp up from zero before the burst",
              *[f"{name} {node} 0 pwl(0 0 {POWER_UP:.3e} {{vdd}})" for name, node in SUPPLIES],
-             "* trip_bias and its code are powered from the start, because its PTAT core, restarted",
-             "* from zero, would take far longer than the burst to bring vtrip back",
+             "* trip_bias and its code are powered from the start and begin at their operating point",
              "vtrip_supply vdd_trip 0 {vdd}", "",
              "* bench DRAM: open-drain pull-downs",
              "xd_dq0 dram_dq0 ctl_dq0 dram_driver r_on=90",

@@ -152,8 +152,27 @@ the code before the change, and the burst scheduler applies a code that moves ``
 ahead of the gate, waiting that much longer behind the burst before it. Training takes 1.96 us
 at tt and ss and 2.00 us at ff in the logic bench, against 1.78 to 1.83 us before.
 
-The trip bench ``benches/blocks/trip_bias.sp`` holds its windows at the typical trip points,
-so it measures tt only. It now waits 20 ns instead of 80 ns before its ramps.
+The trip points per code come from the block characterisation (``benches/characterise.py``),
+which runs a lone ``trip_bias`` to its operating point at every code, and from its check of
+code 16 through a real ``trip_bias`` and route. That check needed a ``.nodeset`` on the route at
+the lone cell's level, because without it the operating point of the amplifier and the
+comparator failed at tt.
+
+==========  ================  ==================  ==================  ====================
+Corner      Largest step      Reach above 16      Reach below 16      Real-bias error
+==========  ================  ==================  ==================  ====================
+tt          2.90 mV           35.21 mV            44.17 mV            -0.007 mV
+ss          2.98 mV           29.77 mV            45.19 mV            0.0004 mV
+ff          2.97 mV           38.89 mV            45.68 mV            0.035 mV
+==========  ================  ==================  ==================  ====================
+
+The codes stay monotonic at every corner. The landed cell, characterised the same way at tt,
+gave 2.88 mV, 35.32 mV and 44.54 mV, so the copy costs 0.02 mV on the largest step and 0.1 to
+0.4 mV of reach at tt, while ss is better than the landed 3.12 mV and 29.6 mV. The remaining
+loss is the copy's finite loop gain, which compresses the low codes most. The trip bench ``benches/blocks/trip_bias.sp``
+centres its windows on the typical trip points, so at ss every output had switched before
+its ramp began (run by hand). Its wait before the ramps is now 20 ns instead of 80 ns, and at
+ss ``vtrip`` had reached its operating-point level by then at every code.
 
 Strobe receiver
 ---------------
