@@ -34,7 +34,7 @@ SPICE = ROOT / "spice"
 # Wire loads that the lane decks in spice/ carry, by the name the doubling takes. The deskew
 # leaves its output wires to bit and load_bit, so they are doubled with the deskew cell.
 DECK_WIRES = {
-    "byte_wires": {"wire.spice": ["byte_wire"]},
+    "byte_wires": {"wire.spice": ["byte_bundle"]},
     "logic_drivers": {"logic_driver.spice": ["logic_driver"]},
     "deskew": {"bit.spice": ["bit"], "load_bit.spice": ["load_bit"]},
 }
@@ -117,6 +117,8 @@ INERTIA_REFINEMENTS = 2
 # Byte taps: pads 0 to 9, strobes at 4 and 5, the victim bit at tap 1
 BIT_TAPS = (0, 1, 2, 3, 6, 7, 8, 9)
 VICTIM_TAP = 1
+# Tracks of byte_bundle in its port order
+BYTE_TRACKS = ("strobe_t", "strobe_c", "gate", "sl", "slb", "vtrip")
 
 LOG_FAILURES = re.compile(
     r"error|abort|fatal|singular|timestep too small|no such vector|not found|cannot|can't|"
@@ -314,6 +316,25 @@ def instance(name, cell, ports, **nodes):
     if missing or extra:
         raise MeasureError(f"{cell} ports {order}: {name} leaves {missing} open and names {extra}")
     return f"{name} {' '.join(str(nodes[port]) for port in order)} {cell}"
+
+
+def byte_routes(routes, name="xbundle"):
+    """Sections of byte_bundle from the middle of the byte to both ends.
+
+    routes maps a track to its node prefix: prefix_mid in the middle and prefix0 to prefix9 at
+    the taps. A track left out is tied to ground, which is what a static neighbour is.
+    """
+    unknown = set(routes) - set(BYTE_TRACKS)
+    if unknown:
+        raise MeasureError(f"no byte track named {', '.join(sorted(unknown))}")
+
+    def ends(point):
+        return [f"{routes[track]}{point}" if track in routes else "0" for track in BYTE_TRACKS]
+
+    sections = [("_left", "_mid", 4, 20), ("_right", "_mid", 5, 20)]
+    sections += [(str(tap), tap, tap + 1, 40) for tap in range(9) if tap != 4]
+    return [f"{name}{label} {' '.join(ends(start) + ends(stop))} byte_bundle len={length}"
+            for label, start, stop, length in sections]
 
 
 def code_nodes(prefix, code, width=5):
@@ -785,9 +806,8 @@ def trip_check_deck(corner, ports, levels, centre, name):
     lines = head(corner, "Comparator trip point through a real trip_bias")
     lines += [f"vstrobe strobe 0 {strobe:.6g}", "vgate gate 0 pwl(0 0 20p 0 60p {vdd})",
               pwl("vpin", "pin", [(0, low), (RAMP_START, low), (turn, high), (stop, low)]),
-              trip_bias_line(ports, "xtrip", TRIP_CODE_MIDDLE, "vtrip_mid"),
-              "xwv_left vtrip_mid wv4 byte_wire len=20", "xwv3 wv3 wv4 byte_wire len=40",
-              "xwv2 wv2 wv3 byte_wire len=40", "xwv1 wv1 wv2 byte_wire len=40",
+              trip_bias_line(ports, "xtrip", TRIP_CODE_MIDDLE, "wv_mid"),
+              *byte_routes({"vtrip": "wv"}),
               comparator_line(ports, "xcmp", "pin", "strobe", "gate", "wv1", "out"),
               "cout out 0 {1f*cap_scale}"]
     # a 20 ps step across the gate's edge gives up at ff with a time step too small
@@ -829,8 +849,8 @@ def strobe_channel_deck(corner, ports, loads, name):
               instance("xterm_c", "termination", ports, pad="pad_sc", rx="wc5", odt_n="0", vddq="vq", vss="0"),
               f"creceiver_t wt4 0 {loads['receiver_input_c']:.6g}",
               f"creceiver_c wc5 0 {loads['receiver_input_c']:.6g}"]
+    lines += byte_routes({"strobe_t": "wt", "strobe_c": "wc"})
     for route in ("wt", "wc"):
-        lines += [f"x{route}{tap} {route}{tap} {route}{tap + 1} byte_wire len=40" for tap in range(9)]
         for tap in BIT_TAPS:
             lines += [f"rpin_{route}{tap} {route}{tap} pin_{route}{tap} {loads['strobe_pin_r']:.6g}",
                       f"cpin_{route}{tap} pin_{route}{tap} 0 {loads['strobe_pin_c']:.6g}"]
@@ -871,10 +891,7 @@ def strobe_path_deck(corner, ports, loads, rx_t, rx_c, name):
               "crclk rclk 0 5f"]
 
     # sl_delayed to the eight deskew cells, slb_delayed on its dummy route
-    for route in ("ws", "wsb"):
-        lines += [f"x{route}_left {route}_mid {route}4 byte_wire len=20",
-                  f"x{route}_right {route}_mid {route}5 byte_wire len=20"]
-        lines += [f"x{route}{tap} {route}{tap} {route}{tap + 1} byte_wire len=40" for tap in range(9) if tap != 4]
+    lines += byte_routes({"sl": "ws", "slb": "wsb"})
     for tap in BIT_TAPS:
         if tap != VICTIM_TAP:
             lines.append(f"cdeskew{tap} ws{tap} 0 {loads['deskew_input_c']:.6g}")
@@ -1053,11 +1070,9 @@ def gate_deck(corner, ports, loads, name):
         route = f"wg{code}_"
         lines += [instance(f"xdelay{code}", "gate_delay", ports, sl="0", slb="vdd", gate_in="gate_in",
                            **code_nodes("fine", code, 3), sl_delayed=f"sld{code}", slb_delayed=f"slbd{code}",
-                           gate=f"{route}mid", rclk=f"rclk{code}", vdd="vdd", vss="0"),
-                  f"crclk{code} rclk{code} 0 5f",
-                  f"x{route}left {route}mid {route}4 byte_wire len=20",
-                  f"x{route}right {route}mid {route}5 byte_wire len=20"]
-        lines += [f"x{route}{tap} {route}{tap} {route}{tap + 1} byte_wire len=40" for tap in range(9) if tap != 4]
+                           gate=f"{route}_mid", rclk=f"rclk{code}", vdd="vdd", vss="0"),
+                  f"crclk{code} rclk{code} 0 5f"]
+        lines += byte_routes({"gate": route}, f"xbundle{code}_")
         lines += [f"c{route}{tap} {route}{tap} 0 {tap_load:.6g}" for tap in BIT_TAPS]
     # gate_delay's blanking latches stall trap integration at a 5 ps step limit
     lines += transient(GATE_STOP, "1p", False)

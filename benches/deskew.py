@@ -14,8 +14,8 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from characterise import (BIT_TAPS, CODES, STROBE_PULL_DOWN, TRIP_CODE_MIDDLE, VICTIM_TAP,  # noqa: E402
-                          Simulator, add_corner_arguments, cell_ports, check_settled, code_nodes, control,
-                          corner_overrides, head, instance, load_figures, loads_deck, paired_delays,
+                          Simulator, add_corner_arguments, byte_routes, cell_ports, check_settled, code_nodes,
+                          control, corner_overrides, head, instance, load_figures, loads_deck, paired_delays,
                           print_figures, setup_corner, split_rise_fall, termination_deck, termination_figures,
                           transient, trip_bias_deck, trip_bias_level)
 from lane import BLANKED_EDGES  # noqa: E402
@@ -118,8 +118,12 @@ def strobe_source_lines(ports, read, rx_t, rx_c):
             instance("xterm_c", "termination", ports, pad="pad_sc", rx=rx_c, odt_n="odt_n", vddq="vdd", vss="0")]
 
 
-def strobe_path_lines(ports, strobe_t, strobe_c, gate_rise):
-    """Strobe receiver at trim 16, gate_delay at fine 0 and the byte routes of sl_delayed and the gate."""
+def strobe_path_lines(ports, strobe_t, strobe_c, gate_rise, strobe_routes=False):
+    """Strobe receiver at trim 16, gate_delay at fine 0 and the byte routes.
+
+    The strobe routes are in the bundle only when strobe_routes is set; they then start from the
+    pad taps wt4 and wc5.
+    """
     lines = [instance("xrx", "strobe_receiver", ports, strobe_t=strobe_t, strobe_c=strobe_c,
                       **code_nodes("trim", 16), sl="sl", slb="slb", vdd="vdd", vss="0"),
              f"vgate gate_src 0 pwl(0 0 {gate_rise:.6e} 0 {gate_rise + burst.EDGE:.6e} {{vdd}})",
@@ -130,11 +134,10 @@ def strobe_path_lines(ports, strobe_t, strobe_c, gate_rise):
     lines += [f"cw_{node} {node} 0 {WIRE}" for node in ("sl", "slb", "gate_in", "odt_n")]
 
     # byte routes: sl_delayed to the deskew inputs, its dummy, and the read gate
-    for route in ("ws", "wsb", "wg"):
-        lines += [f"x{route}_left {route}_mid {route}4 byte_wire len=20",
-                  f"x{route}_right {route}_mid {route}5 byte_wire len=20"]
-        lines += [f"x{route}{tap} {route}{tap} {route}{tap + 1} byte_wire len=40" for tap in range(9) if tap != 4]
-    return lines
+    routes = {"gate": "wg", "sl": "ws", "slb": "wsb"}
+    if strobe_routes:
+        routes.update(strobe_t="wt", strobe_c="wc")
+    return lines + byte_routes(routes)
 
 
 def path_deck(corner, ports, loads, code, name):
@@ -148,14 +151,13 @@ def path_deck(corner, ports, loads, code, name):
     gate_rise = (pattern.fields["static_preamble"][0] + GATE_IN_UI) * UNIT_INTERVAL
     lines += strobe_source_lines(ports, pattern, "wt4", "wc5")
 
-    # strobe routes with every comparator's strobe pin
+    # every comparator's strobe pin on the strobe routes
     for route in ("wt", "wc"):
-        lines += [f"x{route}{tap} {route}{tap} {route}{tap + 1} byte_wire len=40" for tap in range(9)]
         for tap in BIT_TAPS:
             lines += [f"rpin_{route}{tap} {route}{tap} pin_{route}{tap} {loads['strobe_pin_r']:.6g}",
                       f"cpin_{route}{tap} pin_{route}{tap} 0 {loads['strobe_pin_c']:.6g}"]
 
-    lines += strobe_path_lines(ports, "wt4", "wc5", gate_rise)
+    lines += strobe_path_lines(ports, "wt4", "wc5", gate_rise, strobe_routes=True)
     for tap in BIT_TAPS:
         gate_load = 2 * loads["gate_pin_c"] + (0 if tap == VICTIM_TAP else loads["demux_gate_c"])
         lines.append(f"cgate{tap} wg{tap} 0 {gate_load:.6g}")

@@ -18,7 +18,8 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import area  # noqa: E402
 from lane_measure import (MeasureError, check_log, count_errors, crossings, energy_per_bit,  # noqa: E402
-                          narrowest_half_period, nibble_bits, rclk_margins, read_raw, slice_edges, time_gap)
+                          narrowest_half_period, nibble_bits, peak_to_peak, rclk_margins, read_raw, slice_edges,
+                          time_gap)
 from model import burst  # noqa: E402
 
 UNIT_INTERVAL = 125e-12
@@ -282,8 +283,12 @@ def figures(waves, patterns, vdd, sent):
     energy = sum(parts.values())
     for supply, joules in parts.items():
         print(f"energy_{supply}_fj_per_bit = {joules * 1e15:.4g}", flush=True)
+
+    # vtrip at the victim's comparators while the data passes
+    ripple = peak_to_peak(time, probe["vtrip"], data_start, data_stop)
+    print(f"vtrip_ripple_mv = {ripple * 1e3:.4g}", flush=True)
     return {"errors": errors, "bits": len(sent), "preamble_errors": preamble_errors,
-            "energy_pj_per_bit": energy * 1e12, "min_half_period_ps": narrowest * 1e12,
+            "vtrip_ripple_mv": ripple * 1e3, "energy_pj_per_bit": energy * 1e12, "min_half_period_ps": narrowest * 1e12,
             "rclk_setup_ps": setup * 1e12, "rclk_hold_ps": hold * 1e12, **gap, "edges": edges, "probe": probe}
 
 

@@ -249,6 +249,16 @@ def time_gap(time, held, out_a, out_b, edges, bits, vdd, unit_interval, first=8)
     }
 
 
+def peak_to_peak(time, wave, start, stop):
+    """Peak-to-peak excursion of a wave over [start, stop]."""
+    if stop <= start:
+        raise MeasureError("empty ripple window")
+    span = (time >= start) & (time <= stop)
+    if np.count_nonzero(span) < 2:
+        raise MeasureError("too few points in the ripple window")
+    return float(np.ptp(wave[span]))
+
+
 def energy_per_bit(time, current, vdd, start, stop, bits, share=1.0):
     """Energy drawn from one supply over [start, stop], times share, per bit."""
     if stop <= start or bits <= 0:

@@ -10,4 +10,6 @@ Xdemux sn sl_copy slb_copy gate q0 q1 q2 q3 vdd vss demux
 * the deskew cell leaves its output wires to the bit
 Cw_sl_copy sl_copy vss {0.15f*wire_scale*cap_scale}
 Cw_slb_copy slb_copy vss {0.15f*wire_scale*cap_scale}
+* vtrip decoupling at the comparators
+Cdecap_vtrip vtrip vss {10f*cap_scale}
 .ends bit

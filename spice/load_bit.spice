@@ -13,4 +13,6 @@ Csl sl_copy vss {6f*cap_scale}
 Cslb slb_copy vss {6f*cap_scale}
 Cw_sl_copy sl_copy vss {0.15f*wire_scale*cap_scale}
 Cw_slb_copy slb_copy vss {0.15f*wire_scale*cap_scale}
+* vtrip decoupling at the comparators
+Cdecap_vtrip vtrip vss {10f*cap_scale}
 .ends load_bit

@@ -75,6 +75,22 @@ def test_code_nodes():
 
 # ngspice output
 
+def test_byte_routes_tie_absent_tracks_to_ground():
+    lines = ch.byte_routes({"sl": "ws", "slb": "wsb"})
+    assert len(lines) == 10
+    assert lines[0] == "xbundle_left 0 0 0 ws_mid wsb_mid 0 0 0 0 ws4 wsb4 0 byte_bundle len=20"
+    assert lines[2] == "xbundle0 0 0 0 ws0 wsb0 0 0 0 0 ws1 wsb1 0 byte_bundle len=40"
+    assert not any(line.startswith("xbundle4 ") for line in lines)
+
+
+def test_byte_routes_match_the_bundle_ports():
+    wire = (Path(__file__).resolve().parent.parent / "spice/wire.spice").read_text()
+    ports = ch.cell_ports(wire)["byte_bundle"]
+    assert len(ports) == 2 * len(ch.BYTE_TRACKS)
+    with pytest.raises(MeasureError, match="no byte track"):
+        ch.byte_routes({"dq": "wd"})
+
+
 def test_printed_values():
     text = "junk\noffset0_mv = -4.2e+01\nlowpass_ps  =  69.3\nother = 3\n"
     assert ch.printed_values(text, ["offset0_mv", "lowpass_ps"]) == {"offset0_mv": -42.0, "lowpass_ps": 69.3}

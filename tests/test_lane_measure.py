@@ -7,7 +7,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 from lane_measure import (MeasureError, check_log, count_errors, crossings, energy_per_bit,  # noqa: E402
-                          half_periods, narrowest_half_period, nibble_bits, rclk_margins, read_raw,
+                          half_periods, narrowest_half_period, nibble_bits, peak_to_peak, rclk_margins, read_raw,
                           slice_edges, steering_choice, time_gap)
 
 VDD = 0.7
@@ -299,3 +299,18 @@ def test_rclk_margins_need_edges_and_changes():
         rclk_margins(time, rclk, [np.zeros(time.shape)], VDD, 0.3e-9, 1.9e-9)
     with pytest.raises(MeasureError):
         rclk_margins(time, rclk, q, VDD, 3.0e-9, 3.5e-9)
+
+
+def test_peak_to_peak_inside_the_window():
+    time = np.linspace(0, 1e-9, 101)
+    wave = 0.3 + 0.002 * np.sin(2 * np.pi * time / 0.2e-9)
+    wave[-5:] = 0.5
+    assert peak_to_peak(time, wave, 0.0, 0.9e-9) == pytest.approx(0.004, rel=0.02)
+
+
+def test_peak_to_peak_empty_window_fails():
+    time = np.linspace(0, 1e-9, 11)
+    with pytest.raises(MeasureError):
+        peak_to_peak(time, time, 0.5e-9, 0.5e-9)
+    with pytest.raises(MeasureError):
+        peak_to_peak(time, time, 2e-9, 3e-9)
