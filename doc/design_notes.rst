@@ -147,6 +147,54 @@ Fine-code bench stalled
    The characterisation's gate deck stopped with "timestep too small" once the blanking
    latches were in ``gate_delay``. A 1 ps step limit in that deck mends it.
 
+Strobe path
+-----------
+
+Byte routes without coupling
+   The byte routes had no coupling capacitance, and ``vtrip``, a high-impedance bias, ran beside
+   the full-swing ``sl``, ``slb`` and ``gate``. We now describe all six routes with one coupled
+   section, ``byte_bundle``, used by the lane deck and by every bench that copies the routes.
+   The tracks are placed in this order across the byte:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Track
+        - Neighbours
+      * - supply
+        -
+      * - ``strobe_t``
+        - supply, ``strobe_c``
+      * - ``strobe_c``
+        - ``strobe_t``, ``gate``
+      * - ``gate``
+        - ``strobe_c``, ``sl``
+      * - ``sl``
+        - ``gate``, ``slb``
+      * - ``slb``
+        - ``sl``, supply
+      * - supply
+        -
+      * - ``vtrip``
+        - supply on both sides
+      * - supply
+        -
+
+   Each route keeps the byte wire's 3 ohm/um and 0.2 fF/um. A four-track M7 wire has about half
+   its capacitance to the layers above and below, so 0.1 fF/um goes to ground and 0.05 fF/um to
+   each neighbour. This is the figure behind the 18 fF that the design review estimated from
+   ``vtrip`` to its switching neighbours over 360 um. Every part scales with ``wire_scale`` and
+   ``cap_scale``, and a supply neighbour counts as ground. The static ``gate`` keeps the
+   full-swing spine away from the strobe pair, and ``sl`` beside its own complement sees the
+   same load as ``slb``. Note that the pair couples in opposite phase, so each spine sees about
+   0.25 fF/um while it toggles. ``vtrip`` has no signal neighbour at all and is decoupled by
+   10 fF at each bit. In the lane at tt (``signoff sim signoff/umari.toml lane --corner tt`` at
+   commit 87827a1, transistors) ``vtrip`` at the victim's comparators moved 0.93 mV peak to peak
+   during the data, and the lane made 0 errors in 128 bits with a time gap of 52.1 ps and a
+   narrowest strobe-copy half-period of 114.5 ps. The model's margin at tt had no value in that
+   run, because the worst offset of 13.8 mV closes its gap. The last sign-off figure (1.94 ps)
+   came before both the junction geometry and the coupling, and the two have not been run apart.
+
 Steering
 --------
 
