@@ -37,9 +37,11 @@ Weak high with both inputs at the rail
 
 Offset of eight units a side
    With 8 + 8 input units the offset sigma was 5.3 to 6 mV and the worst of 57 draws 16.8 mV,
-   over the 12 mV design target. 10 pin units against 13 strobe units give 5.0 mV sigma and
-   11.3 mV worst in a quick draw of 64 (60 converged; not the ``offset`` bench, which is not
-   built yet). The unequal counts also set the built-in trip point.
+   over the 12 mV design target. 10 pin units against 13 strobe units gave 5.0 mV sigma and
+   11.3 mV worst in a quick draw of 64 (60 converged; not the ``offset`` bench, which was not
+   built then). The landed cell has 10 pin units against 6 strobe units, because the trip
+   current now moves the trip point (see Trip point moved by a code), and the ``offset`` bench
+   gives 13.8 mV worst on it.
 
 Trip point against temperature
    The trip point moves about -0.25 mV/K: -39.7 mV at tt, -59.4 mV at ss (105 C), -33.7 mV
@@ -328,8 +330,8 @@ Demux
 
 Sampling too early
    The ``snb`` inverter and the master latch used up the clock delay, so the demux sampled
-   about 8 ps after the edge. Four clock-delay stages with 0.6 fF put the sampling instant
-   about 28 ps after the edge at tt.
+   about 8 ps after the edge. Four clock-delay stages, two of them loaded with 0.6 fF, put the
+   sampling instant about 28 ps after the edge at tt.
 
 Unequal phases
    Phases 2 and 3 had one more inversion than phases 0 and 1. Pass gates in the paths of phases

@@ -362,7 +362,7 @@ C {lab_pin.sym} -680 2620 0 0 {name=l233 lab=tail}
 C {lab_pin.sym} -720 2650 0 0 {name=l234 lab=vdd}
 C {lab_pin.sym} -680 2680 0 0 {name=l235 lab=vss}
 C {lab_pin.sym} -680 2650 0 0 {name=l236 lab=vss}
-T {2 fins: about 70 uA, no bias} -740 2690 0 0 0.15 0.15 {}
+T {2 fins, gate at vdd: about 47 uA at ss} -740 2690 0 0 0.15 0.15 {}
 C {devices/pfet.sym} -700 2950 0 0 {name=Nnand_amp model=pmos_lvt l=21n nfin=6}
 C {lab_pin.sym} -680 2920 0 0 {name=l237 lab=nand}
 C {lab_pin.sym} -720 2950 0 0 {name=l238 lab=amp}
