@@ -616,6 +616,14 @@ A layout fault that the flow catches
    first detailed-route pass still had 1433 violations at 70 % after 8 minutes, which is too slow
    for a fault run. The fault stays open.
 
+   A fourth slip was run in a copy: the repair's setup margin written as 0.04, as if the
+   libraries timed in ns. The routed slow setup slack was still 5.00 ps (14.4 ps with the 40 ps
+   margin), so the flow bench did not catch it. That flow took 89 minutes on a loaded machine,
+   67 of them in detailed routing (about 7600 CPU seconds), so any fault that the ``flow``
+   bench catches costs a whole detailed route in the fault run. A slip that leaves routing
+   violations (the router's iteration limit cut to one) would be caught, but at that price it
+   was not tried.
+
 Crossed corners
 ---------------
 
