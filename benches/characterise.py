@@ -69,8 +69,10 @@ VTRIP_LEAKAGE = 1e-9
 # comparators take vtrip from ideal sources at the operating points of a lone trip_bias at each
 # code, which holds because vtrip only drives gates. A short deck with an operating point runs
 # one comparator on a real trip_bias at code 16 to check it.
+# With junction capacitance, sl_copy at the slow deskew codes comes down from the power-up only
+# after more than 250 ps at ss with doubled wires.
 POWER_UP = 50e-12
-SETTLE = 250e-12
+SETTLE = 400e-12
 
 # Strobe path: toggling starts one UI in, edges 8 and 9 are steady
 STATIC_UI = 1

@@ -30,9 +30,11 @@ FULL_SWING = (0.1, 0.9)
 PARALLEL = 2
 
 # Steady strobe: the demux leaves reset before the first edge, edges 8 and 9 are measured and
-# must repeat edges 6 and 7. The tail covers code 31 at ss with doubled wires.
+# must repeat edges 6 and 7. The tail covers code 31 at ss with doubled wires. With junction
+# capacitance the slow codes' sl_copy comes down from the power-up only after about 400 ps at ss
+# with doubled wires, so the strobe starts at 500 ps.
 GATE_RISE = 100e-12
-STEP_START = 400e-12
+STEP_START = 500e-12
 SETTLING_EDGES = (6, 7)
 STEADY_EDGES = (8, 9)
 STEP_TAIL = 400e-12

@@ -437,7 +437,7 @@ def test_deskew_figures_with_correction():
 
 
 def test_deskew_figures_after_a_swallowed_pulse():
-    time = np.arange(0, 1.5e-9, 0.5e-12)
+    time = np.arange(0, 2e-9, 0.5e-12)
     inputs = ch.SETTLE + 60e-12 + np.array([0, 60, 250, 375, 500, 625, 750, 875]) * 1e-12
     waves = {"time": time, "v(deskew_in)": square(time, inputs)}
     for code in range(ch.CODES):
