@@ -300,6 +300,92 @@ Byte routes without coupling
    run, because the worst offset of 13.8 mV closes its gap. The last sign-off figure (1.94 ps)
    came before both the junction geometry and the coupling, and the two have not been run apart.
 
+Spine too slow for doubled wires
+   With doubled wires at ss the far end of the ``sl_delayed`` spine swung only 11 to 87 % on the
+   steady strobe, because ``gate_delay`` drives 180 um of spine on each side in one piece. The
+   repeaters below were tried on the ``wires`` branch (commits af8ab3d and aca7dc6) and are not
+   in the landed lane, because the ss lane behind them lost its training (see Training lost at
+   ss behind the repeaters). In that trial each
+   spine (``sl`` and its dummy ``slb``) had non-inverting repeaters at taps 3 and 1 on the
+   left and at taps 6 and 8 on the right, so the pieces are 60 um from ``gate_delay`` to the
+   first repeater, 80 um to the second and 40 um to the end. The bit at a repeater's tap hangs
+   on its output. The bits at taps 3, 2, 6 and 7 are behind one repeater and the outer four
+   behind two, and their deskew codes take that skew. The victim at tap 1 is behind two, and
+   that delay is part of the strobe path that the characterisation measures and the training
+   centres. Both spines carry the same repeaters, so they stay matched. We sized the repeater on
+   a 60 ps pulse of each sign at ss with doubled wires (the spine deck of the ``deskew`` bench,
+   by hand, transistors): a 32/24-fin output stage reached only 84 % and 22 % of ``vdd`` at its
+   own output, 64/48 fins left tap 2 at 10.5 %, and 80/60 fins behind a 20/15-fin input stage
+   gives full swing at every deskew input.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Run (``deskew`` bench, transistors)
+        - Lowest pulse peak
+        - Highest pulse trough
+        - Narrowest ``sl_copy`` half-period
+      * - ss, ``signoff sim signoff/umari.toml deskew --corner ss``
+        - 101.5 %
+        - -0.4 %
+        - 102.5 ps
+      * - ss with doubled wires, ``benches/deskew.py --corner ss --wire-scale 2``
+        - 93.4 % (``slb`` at tap 2)
+        - 6.4 % (``sl`` at tap 2)
+        - 100.4 ps
+
+   The narrowest half-period with doubled wires was 84.2 ps before the repeaters. The row run
+   of the doubled-wire case under ``signoff sim`` stopped in the step deck (next note), so its
+   figures come from the run by hand with ``wire_scale`` 2, which sets the same corner.
+
+Step deck not settled with doubled wires
+   At ss with doubled wires the step deck of the ``deskew`` bench stopped because ``sl_copy`` at
+   code 24 sat at 0.075 V when the strobe started. The deck carries no byte route, so the spine
+   is not the cause. Its slow codes come down from the power-up only after about 400 ps, so the
+   steady strobe now starts at 500 ps. This change is landed.
+
+Power-up pulse through the repeaters
+   The repeaters restore the glitch that ``gate_delay`` makes during the supply ramp (0.36 V at
+   the spine's start at ss) to a full pulse, which the deskew passes until about 350 ps. The
+   characterisation's strobe-path deck checked ``sl_copy`` at 250 ps, found 0.174 V and stopped
+   the ``lane`` bench at ss. The strobe-path decks now start their stimulus at 400 ps. In the
+   lane the gate holds everything in reset for the first 0.8 ns, so the pulse reaches nothing.
+   Without the repeaters the model bench at ss with doubled wires stopped on the same check
+   (``sl_copy`` at 0.073 V at 250 ps), so the 400 ps start is landed as well.
+
+Blanking kept
+   ``gate_delay`` still blanks the first two strobe cycles after the gate and widens the first
+   pulse. With the repeaters the spine no longer needs it, since even the first narrowed pulse
+   arrives at full swing. The model's gate table, the gate trainer and the ``lane``, ``deskew``
+   and ``rclk`` benches all count the data from the third strobe cycle, and cutting the blanking
+   back means changing them together and training again at every corner, which was not done
+   here. Until then the hazards of the blanking stand: a gate that reaches ``gate_delay`` after
+   the first rising edge of ``sl`` shifts the burst by two bits, and a runt counted by the hold
+   counter moves the blanking by a cycle.
+
+Training lost at ss behind the repeaters
+   In the lane at ss (``signoff sim signoff/umari.toml lane --corner ss`` at commit af8ab3d)
+   training on the model failed at the gate step (flags 0x21ff), and the lane ran on the codes
+   the logic holds (``tcode`` 16, deskew 16, trim 16, gate cycle 3 and fine 3). It made 14 errors
+   in 128 bits, and no time gap could be read because the change of bit 47 had no ``held``
+   crossing. The narrowest strobe-copy half-period was 108.6 ps, ``vtrip`` moved 0.79 mV during
+   the data, and ``rclk`` had 150.3 ps of setup and 319.9 ps of hold. The characterisation in
+   that run puts the spine from ``gate_delay`` to the victim's deskew at 42.6 ps, against
+   13.2 ps before the coupling and the repeaters, and the whole path at code 0 at 284 ps against
+   223.7 ps (the junction geometry adds to the deskew as well). The data path did not grow with
+   it, so the deskew cannot bring the slice early enough. This is open. The likely fix is to take
+   the repeaters' delay back out of the strobe path, for example by shortening the driver chain
+   of ``gate_delay``, which now drives only 60 um of spine on each side, or by inverting
+   repeaters that cross ``sl`` and ``slb`` so that each costs one stage.
+
+Read gate one fine step late
+   On the same held codes with the gate fine code at 4 instead of 3 (``benches/lane.py --corner
+   ss`` by hand, transistors) the strobe copy made 134 of its 136 edges after the gate and the
+   bench stopped, so no bit was compared. At ss a fine step is about 120 ps (fine 3 at 525 ps
+   and fine 4 at 648 ps from ``gate_in``), and the later gate reached ``gate_delay`` after the
+   first rising edge of ``sl``, so the blanking took one more cycle. This is the hazard of the
+   kept blanking above, and it stays open until the blanking is cut back.
+
 Steering
 --------
 
