@@ -87,7 +87,7 @@ C {lab_pin.sym} 1840 170 0 0 {name=l47 lab=slb}
 C {lab_pin.sym} 1840 140 0 0 {name=l48 lab=vdd}
 T {light strobe load} 1760 185 0 0 0.2 0.2 {}
 T {Ratioed gate drives} -100 370 0 0 0.3 0.3 {}
-T {The strong device breaks a gate about 11 ps after the strobe edge and the starved stack makes the other one about 20 ps later, so the comparators never meet on held.} -100 400 0 0 0.2 0.2 {}
+T {At tt the strong device breaks a gate about 17 ps after the strobe edge and the starved stack makes the other one about 35 ps after that, so the comparators never meet on held.} -100 400 0 0 0.2 0.2 {}
 C {devices/nfet.sym} 0 480 0 0 {name=Non_a_n model=nmos_lvt l=21n nfin=2}
 C {lab_pin.sym} -20 480 0 0 {name=l49 lab=same}
 C {lab_pin.sym} 20 450 0 0 {name=l50 lab=on_a}
