@@ -275,6 +275,62 @@ Float on change bits
    early change that the slice is built on and ``held`` is already at its new rail, so it was
    kept. The budget's 25 ps is met on no-change bits only.
 
+Junction load at the slow corner
+   With junctions the cell fails its block bench at ss (break 256 ps after ``sn``, 666 mV on
+   ``held``). The waveforms of ``build/blocksim/steering_ss`` show two causes. First, the
+   starved make is far slower than its 53 ps crossing suggests. Every node of the four-PMOS and
+   five-NMOS stacks now carries two drain junctions (about 0.04 fF each at ss) beside its
+   0.15 fF wire, so ``on_a`` and ``off_b`` creep to the rail over most of a UI and the gate just
+   made conducts weakly. ``held`` then follows the comparator 32 ps late instead of 13 ps.
+   Second, even with a quick make the change path loses its race with the strobe. The
+   comparator flips 35 ps before the edge, ``held`` crosses 6 ps later, but ``snb`` and
+   ``sn_local`` take another 22 ps, so the selects reach the muxes only 6 ps ahead of
+   ``sl_copy``. The rising mux output waits for the later select while its early NMOS passes
+   the high level weakly, so ``differ`` peaks at 0.3 V and the connected gate never breaks.
+   On a change that is harmless for the data, but the bench then measures the next event and
+   reports the long break and the large swing. Before junctions the same race was won narrowly
+   at ss (break 9.2 ps after ``sn``).
+
+   Attempts, run on copies of the cell under ``build/debug/runs`` (transistors, not the
+   committed schematic), with figures as break / float on no change / droop:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change
+        - tt
+        - ss
+      * - As landed
+        - 17.4 ps / 34.7 ps / 18.1 mV
+        - 24.3 ps / 53.1 ps / 666 mV
+      * - Stacks of two PMOS and two NMOS
+        - 17.2 ps / 9.5 ps / 11.0 mV
+        - 24.1 ps / 14.3 ps / 668 mV
+      * - Stacks of three, break devices 4 and 5 fins, light select inverter, ``Cheld`` 0.2 fF
+        - not run
+        - 21.6 ps / 33.1 ps / 662 mV
+      * - Stacks of two and a light select inverter from ``held`` beside ``snb``
+        - 17.2 ps / 9.5 ps / 14.2 mV
+        - 24.1 ps / 14.3 ps / 667 mV
+      * - Stacks of two and ``held`` itself as the true select
+        - 17.2 ps / 9.5 ps / 82.9 mV
+        - 24.2 ps / 14.3 ps / 87.6 mV
+      * - Selects matched with a pass gate, one or two stages from ``held``
+        - fails (about 710 mV) in three of four sizings
+        - fails (about 675 mV)
+
+   Shorter stacks mend the make at both corners but make it faster than the 15 ps floor of the
+   budget. With ``held`` as a select the break comes 4 to 8 ps after ``sn``, before ``held``
+   has settled, so the droop reaches 83 to 99 mV. The break on no change stays at 16 to 17 ps
+   at tt whatever the break devices, because ``sl``/``slb`` take 5 ps and the muxes 4 ps of
+   it. No change tried meets the ss bench, so the cell is left as landed. The open fix is a
+   select path that arrives between ``held`` settling and the strobe edge at ss, about an 11 ps
+   window, together with a faster ``sl``/``slb`` stage for the break.
+
+   The landed cell at ff (``build/blocksim/steering_ff``) gives a break of 13.2 ps, 23.8 ps
+   float on no change and 10.9 mV droop. Its least make after break prints as -237 ps, so on
+   one edge the bench pairs a make with an earlier break, which was not looked into.
+
 Demux
 -----
 
