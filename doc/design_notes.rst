@@ -248,6 +248,14 @@ rclk too close to q
    ss and ff. With doubled wires at ss the setup side falls to 133 ps at code 15, because
    ``q`` crosses the byte wire and ``rclk`` does not.
 
+rclk setup lost to junction capacitance
+   With junctions the demux's ``q`` and the deskew's slow codes came later, and the ``rclk``
+   bench at ss gave 124.4 ps of setup at code 31 against 241.3 ps of hold at code 0. ``rclk``
+   had to move about 58 ps later at ss. ``Crclk_slow`` went from 7.5 to 12 fF, which gave
+   167.4 and 190.8 ps at ss (about 9.5 ps per fF), and then to 13 fF, which gives 228.6 and
+   180.0 ps at tt and 264.5 and 175.3 ps at ff (``signoff sim signoff/umari.toml rclk``, by
+   corner, transistors).
+
 Fine-code bench stalled
    The characterisation's gate deck stopped with "timestep too small" once the blanking
    latches were in ``gate_delay``. A 1 ps step limit in that deck mends it.
@@ -919,3 +927,183 @@ Demux
 Trip bias
    Not rerun. Its bench runs 83 ns with 32 comparators and had reached 2.6 ns after 11 minutes,
    so the steps of the trip code are not compared here.
+
+Training at the slow corner with junctions
+------------------------------------------
+
+With junction geometry on every transistor, training on the model at ss stopped in the gate step
+(``signoff sim signoff/umari.toml model --corner ss``, flags 0x21ff, ``model_tcode`` 25 in our
+run). Its pass tables show why. ``pass.hex`` has no passing entry at any deskew or trip code, so
+no PRBS7 burst is ever read. In ``pattern.hex`` at deskew 16 the even bits pass only from tcode
+23 up and the odd bits only up to tcode 20, so nothing passes at the gate step's codes (tcode 16,
+deskew 16, trim 16). The even bit that fails is the first data bit, a 0 after the eight preamble
+1s, which never crosses the trip point at all at tcode 22 or below. That failure does not depend
+on the deskew code, so it is not the slice.
+
+The cause is the comparator's inertia, not its delay. The pulse law fitted by the
+characterisation at ss went from a 45 ps time constant with clips of 66 and 121.5 mV (the ss
+parameter set of the unit tests, before junctions) to 80 ps with clips of 44 and 66 mV. We swapped
+groups of parameters between the two sets on the model and trained each mix with the RTL:
+
+.. list-table:: Parameter groups moved from the junction set into the older ss set (model only)
+   :header-rows: 1
+
+   * - Group moved
+     - Training at ss
+   * - None
+     - trained, tcode 18, trim 18, deskew 14
+   * - Comparator delays only
+     - trained, tcode 18, deskew 17
+   * - Steering break and make only
+     - trained, tcode 18, deskew 13
+   * - Strobe path only
+     - fails in the strobe step (0x23ff), centred deskew 3
+   * - Inertia law only
+     - fails in the gate step (0x21ff), no tcode window
+   * - Law time constant only, 55 / 65 / 80 ps
+     - trained (window 17 to 18) / 0x21ff / 0x21ff
+
+Moving every comparator delay by the same amount on the parameters of the attempts below, from
+20 ps earlier to 90 ps later, never restored training while the time constant stayed at 60 ps or
+more. The matched delay's length only places the slice. What has to come back is the
+comparator's answer to a single UI.
+
+We found where the UI is lost by replaying the characterisation's pulse deck with the internal
+nodes saved (ss, cells of attempt 2 below). ``amp`` rests at 0.265 and 0.645 V, and a one-UI
+pulse moves it only partly across the NAND's 0.445 V threshold. Rising pulses need 35 mV of
+overdrive to move ``out`` and falling ones 40 mV. On falling pulses the NAND's one-fin, three-high
+pull-down is the slow part, and its output also carries the drain junction of the 6-fin PMOS.
+
+.. list-table:: Smallest one-UI pulse that moves ``out`` at ss (pulse deck replay, transistors)
+   :header-rows: 1
+
+   * - NAND variant
+     - Rising (mV)
+     - Falling (mV)
+     - Threshold (V)
+   * - 1-fin pull-down, 6-fin PMOS
+     - 35
+     - 40
+     - 0.445
+   * - 2-fin stack foot only
+     - 35
+     - 40
+     -
+   * - 2-fin pull-down
+     - 40
+     - 25
+     - 0.416
+   * - 2-fin pull-down, 8-fin PMOS
+     - 40
+     - 35
+     -
+   * - 2-fin pull-down, 4-fin PMOS
+     - 50
+     - 20
+     -
+   * - 3-fin pull-down
+     - 50
+     - 20
+     -
+
+A stronger pull-down lowers the threshold and trades rising pulses for falling ones. The 2-fin
+pull-down gives the smallest sum. With ``pin`` and the strobe both at the rail (``vtrip`` at
+0.37 V) ``amp`` sits at 0.33, 0.35 and 0.38 V at ss, tt and ff, and the 2-fin NAND's threshold
+is 0.416, 0.414 and 0.420 V, so the weak high keeps at least 42 mV of room (36 mV when it was
+fixed). The 2-fin NAND also raises the trip point at code 16 from -52.0 to -44.6 mV at ss, which
+the trained code absorbs.
+
+Each attempt below was run by hand as ``python3 benches/receiver.py model --corner ss --run
+build/sstrain/NAME`` (the model bench's own script outside ``signoff``, schematic cells). None of
+them trained, so none printed ``model_gap_ps`` or a tcode window.
+
+.. list-table:: Attempts at ss on the model bench
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Law (tau, clips)
+     - Result
+   * - Before
+     - eight stages of 0.5 fF, 1-fin NAND pull-down
+     - 80 ps, 44 / 66 mV
+     - 0x21ff, ``model_tcode`` 25, no PRBS7 pass at any code
+   * - 1
+     - matched delay 0.3 fF a stage
+     - 60 ps, 72.6 / 99 mV
+     - 0x21ff, ``model_tcode`` 20, 56 PRBS7 passes in the table
+   * - 2
+     - matched delay without its capacitors
+     - 60 ps, 75 / 99 mV
+     - 0x21ff, ``model_tcode`` 16, odd bits of the gate pattern never pass (slice late)
+   * - 3
+     - 0.3 fF a stage and a 2-fin NAND pull-down
+     - 54 ps, 82.5 / 101.3 mV
+     - 0x21ff, ``model_tcode`` 13, PRBS7 passes at deskew 0 to 6 and tcode 14 to 16 only
+   * - 4
+     - attempt 3 with ten stages instead of eight
+     - 54 ps, 82.5 / 101.3 mV
+     - passes the gate step (gate 3/2), fails in the strobe step (0x23ff), ``model_tcode`` 14,
+       PRBS7 passes only at tcode 14
+   * - 5
+     - attempt 4 with a 3-fin tail
+     - 54 ps, 82.5 / 112.5 mV
+     - 0x21ff, ``model_tcode`` 31, trip range moved to -132 to -57 mV at ss
+
+Attempt 4 is kept on the ``sstrain`` branch (commit f5eed21), outside the landed cells. ``signoff sim signoff/umari.toml model --corner ss`` on it
+gives the same result as the run by hand (0x23ff, ``model_tcode`` 14, law time constant 54 ps, gate
+3/2 held), and its doubled-wire run stops before measuring with ``sl_copy`` at 0.073 V, as it did
+before the change. Its comparator block bench at ss is given below. It is not landed, because
+training at ss still fails.
+
+The two extra light stages add delay without adding inertia (the law is the same as in attempt
+3), and at tcode 14 the victim's even bits pass at deskew 7 to 15 and its odd bits at 5 to 13.
+The window in trip code is only one code wide, however. With every comparator delay moved 10 to
+30 ps later on the model (not a circuit) training gets through the strobe and trip steps and stops in the deskew step (0x24ff), and 10 ps earlier it stops in the
+strobe step again. More matched delay therefore cannot finish the job. Before junctions the
+window at ss was six codes wide (15 to 20) with a 45 ps law.
+
+What remains is the first stage. ``amp`` now carries the drain junctions of ten pair units and
+four load units besides the NAND's inputs, and its swing in one UI sets the law's time constant.
+A wider tail (attempt 5, not kept) did not shorten the law at all and moved the whole trip range
+down by 42 mV. The levers left are more tail current with the loads rescaled to keep the
+``amp`` levels and the trip range, and fewer, wider units on ``amp``. The second one costs
+offset, because the ``offset`` bench draws every unit device with the same sigma whatever its size.
+
+.. list-table:: Comparator block bench at ss (``tclsh benches/blocksim.tcl benches/blocks/comparator.sp ss``, schematic)
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - Attempt 1
+     - Attempt 4
+   * - Trip point (mV)
+     - -60.6
+     - -60.6
+     - -52.6
+   * - Delay, rise / fall (ps)
+     - 233 / 263
+     - 197 / 225
+     - 232 / 241
+   * - Matched delay, rise / fall (ps)
+     - 180 / 192
+     - 145 / 154
+     - 179 / 183
+   * - First-stage gain
+     - 3.66
+     -
+     - 3.82
+   * - Supply current at 8 Gb/s (uA)
+     - 72.7
+     -
+     - 73.6
+   * - Lowest ``out`` 200 to 500 ps after the gate falls (V)
+     - 0.665
+     - 0.665
+     - 0.220
+
+The last row is new with attempt 4. The bench's pin keeps toggling until the gate falls, and the
+last bit that entered the chain before the gate fell (11.52 ns) leaves it at 11.66 ns. ``out`` is
+back high at 11.71 ns, 193 ps after the gate, and stays there (same deck run to 12.5 ns by hand),
+so the row only shows that the window opens 10 ps too soon for the longer chain. The deskew cell is unchanged, and the deskew block and command benches were not
+rerun, nor was the model bench at tt or ff, because ss does not train.
