@@ -253,7 +253,7 @@ rclk setup lost to junction capacitance
    bench at ss gave 124.4 ps of setup at code 31 against 241.3 ps of hold at code 0. ``rclk``
    had to move about 58 ps later at ss. ``Crclk_slow`` went from 7.5 to 12 fF, which gave
    167.4 and 190.8 ps at ss (about 9.5 ps per fF), and then to 13 fF, which gives 228.6 and
-   180.0 ps at tt and 264.5 and 175.3 ps at ff (``signoff sim signoff/umari.toml rclk``, by
+   180.0 ps at tt, 175.6 and 176.6 ps at ss, and 264.5 and 175.3 ps at ff (``signoff sim signoff/umari.toml rclk``, by
    corner, transistors).
 
 Fine-code bench stalled
