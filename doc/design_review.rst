@@ -5,7 +5,8 @@ The plan was reviewed before design work by reviewers who had no part in it. The
 concrete cases through it by reading and arithmetic, and the plan was fixed for every finding.
 A second reading of the plan and the specification added R1 to R4, all in the logic. No limit
 was eased for any of them. The first transistor cut was then read against its own runs, and
-DR9 to DR16 came from that reading and a review of the amended plan.
+DR9 to DR16 came from that reading and a review of the amended plan. The trained lane was read again as a
+design review, with a second reading of the amended plan, and gave DR17 to DR32.
 
 The last column says which test or run covers the case today. A case whose part is not built
 yet is also listed in ``signoff/pending``, and the part's rule is written there so that it is
@@ -197,6 +198,151 @@ built in.
        of 2.05 to 2.44 mV, and made no error in the lane at tt and ss, but its lane at ss
        showed a no-change departure 55 ps before the strobe-copy edge, so it was not landed.
        Listed in ``signoff/pending``.
+   * - DR17
+     - At ss a lone one-UI bit must pass the trip point by 20 to 25 mV in the lane's edge shape
+       before the comparator answers, so the trip window there is about 12 mV wide and the worst
+       offset of 14.6 mV loses lone bits.
+     - high
+     - A second cut of the comparator: equal unit arrays on both inputs with the trip point set
+       by the trip current alone, a tail from a replica bias, a lower-resistance first-stage
+       load, a second stage before the NAND, a matched delay of a few stages and the strobe
+       reference that the model ranks best. Target: a lone bit after a long run flips the
+       output with at most 8 mV of overdrive at ss.
+     - Not built yet. The comparator block bench is to print the lone-bit overdrive at tt, ss
+       and ff, and the ``model`` bench the offset at which the gap closes.
+   * - DR18
+     - No transistor had junction capacitance. The ASAP7 cards zero ``cfs`` and ``cfd`` and the
+       instances carried only ``nfin``, so every operating point showed ``cjst = cjdt = 0``, and
+       gate_delay's 28 hold-latch stack nodes had no wire load.
+     - high
+     - Every transistor carries source and drain junction area and perimeter per fin from the
+       kit's fin and gate pitch, written by the xschem device symbols from ``nfin`` and by hand
+       in the SPICE files, with the rule stated beside the symbols. The stack nodes carry the
+       cell's 0.15 fF wire estimate.
+     - ``tests/test_junctions.py`` reads every transistor line of every netlist and runs an
+       operating point with non-zero ``cjdt``. Every block bench was rerun at tt and ss (design
+       notes, Junction capacitance). The lane makes no error at tt and ff (``signoff sim signoff/umari.toml lane``, gaps 51.2 and
+       61.2 ps).
+       At ss the comparator's answer to a lone UI slowed (the model's inertia law went from 45
+       to 80 ps), training on the model fails and the lane runs on the codes the logic holds.
+       Open, listed in ``signoff/pending`` (design notes, Training at the slow corner with
+       junctions).
+   * - DR19
+     - One PRBS7 burst hides the worst patterns. At ss on the trained codes a lone 1 after six
+       0s mid-burst is received only at ``tcode`` 17 or below and a lone 0 after ten 1s only at
+       20 or above, and a directed burst on transistors lost two such bits.
+     - high
+     - The model searches the worst patterns (lone bits and two-UI pulses after long runs, both
+       parities, both comparators, neighbours at their worst), its margin and pass tables cover
+       them, and the lane carries a directed burst built from that search at every corner.
+     - Not built yet. Listed in ``signoff/pending``.
+   * - DR20
+     - The margin is taken at the gap's centre. At ss the trained slice sits 4.4 ps off it,
+       because the deskew is centred at the first trip code and not again at the final one.
+     - medium
+     - The margin is taken at the trained slice after the worst offset, and the deskew is
+       centred again after the final trip code, in the model and in the RTL.
+     - Not built yet. Listed in ``signoff/pending``.
+   * - DR21
+     - The model's no-change departures come about 7 ps early at ss, which is the whole of the
+       33 % disagreement on the sampling margin.
+     - medium
+     - The inertia law's delay depends on the response's slope at the threshold, fitted on a
+       departure deck from the equal state with the strobe toggling, and pulse heights are
+       bisected to 0.5 mV.
+     - Not built yet. ``agreement_margin`` stays in ``signoff/pending``.
+   * - DR22
+     - The first trip-code sweep runs at deskew 16 and has no capture range at ss. With every
+       path shifted by 20 ps no trip code passes there.
+     - medium
+     - A first sweep over ``tcode`` and deskew together, with at least 15 ps of capture either
+       side at every corner.
+     - Not built yet. Listed in ``signoff/pending``.
+   * - DR23
+     - The byte routes had no coupling, while ``vtrip``, a high-impedance bias, runs beside the
+       full-swing ``sl``, ``slb`` and ``gate``.
+     - medium
+     - One coupled bundle section describes every byte route in the lane and in the benches:
+       0.1 fF/um to ground and 0.05 fF/um to each neighbour, scaled with ``wire_scale`` and
+       ``cap_scale``. ``vtrip`` lies between supply tracks and has 10 fF of decoupling at each
+       bit.
+     - The ``lane`` bench prints ``vtrip_ripple_mv``, the peak-to-peak ripple at the victim's
+       comparators during data: 0.14 mV at tt and 0.11 mV at ff.
+   * - DR24
+     - The strobe spine is RC-limited. With doubled wires its far end swings 11 to 87 %, and
+       ``gate_delay``'s blanking of the first two strobe cycles works round it.
+     - medium
+     - Repeaters on both spines were tried. They bring a 60 ps pulse to 93 % and 6 % at every
+       deskew input at ss with doubled wires, but add about 30 ps to the strobe path, and the
+       ss lane behind them lost its training, so they are not landed and the blanking stays.
+     - Open. Listed in ``signoff/pending``. The trial is in the design notes (Spine too slow for
+       doubled wires, Read gate one fine step late).
+   * - DR25
+     - The comparator's block bench uses a strobe at 0.64 V against the lane's mean of about
+       0.62 V at tt and 0.58 V at ss, times the delay with 60 mV or more of overdrive, and hides
+       the tail's poor common-mode rejection (the trip point moves -0.19 mV per mV of strobe
+       level).
+     - low
+     - The block bench drives the comparator at the lane's strobe level and prints the lone-bit
+       overdrive and the trip point's slope against the strobe level.
+     - Not built yet, with the comparator's second cut (DR17). Listed in ``signoff/pending``.
+   * - DR26
+     - Comments disagreed with their devices: 13 strobe units, a 70 uA tail, an 11 ps steering
+       break, four demux delay stages of 0.6 fF, a logic driver fan-out of four, and the
+       comparators' energy by subtraction.
+     - low
+     - Each comment now gives the value at the corner it names: 6 strobe units, about 47 uA of
+       tail at ss, a 17 ps break at tt, two loaded delay stages, a fan-out of about 3.3. The
+       datasheet's energy split inside the bit says that the subtraction understates the
+       comparators.
+     - Read in the changed cells and documents.
+   * - DR27
+     - The comparator's targets do not reach the margin row. Each side of the trained slice
+       needs 19.5 ps after the worst offset, which asks for a gap of about 73 ps at ss with no
+       offset against 45.2 ps in the lane.
+     - high
+     - The comparator's target is the row itself: at ss both sides of the slice at least
+       19.5 ps after the worst offset and both quantisations.
+     - Not built yet. The ``margin`` row stays in ``signoff/pending``.
+   * - DR28
+     - Training bursts restart PRBS7 from all ones, so they carry no lone 0 after 1s, while the
+       pass tables judge the lane's 128-bit burst.
+     - high
+     - Pass tables computed on exactly the bits each training burst carries, and trip and
+       deskew bursts that carry lone bits of both polarities after long runs, within 5 us.
+     - Not built yet. Listed in ``signoff/pending``.
+   * - DR29
+     - A coarse sweep in steps of four codes can step over the ss pass region, a diamond of
+       about 6 trip codes by 9 to 11 deskew codes.
+     - high
+     - A grid step of at most half the smallest extent of the region that the model prints at
+       each corner, or a staggered grid.
+     - Not built yet. Listed in ``signoff/pending``.
+   * - DR30
+     - ``vtrip`` settled in 35 to 40 ns behind 250 fF of decoupling and an 80 kohm replica, while
+       the trainer changes ``tcode`` every 6 ns burst.
+     - high
+     - A closed-loop copy drives ``vtrip`` from the DAC's internal reference and settles within
+       0.5 mV in at most 4.8 ns after a step of 1, 4 or 28 codes at tt, ss and ff, also with
+       doubled wires, at 53 to 59 degrees of phase margin. The burst scheduler moves ``tcode``
+       5 ns before the gate of a burst that changes it, and the logic bench judges a burst that
+       starts sooner after a change at the code before it.
+     - Block bench ``benches/blocks/trip_bias_settling.sp`` at tt, ss and ff with
+       ``wire_scale`` 1 and 2, run by hand (design notes, Trip bias settling), and the ``logic``
+       bench in the sign-off run.
+   * - DR31
+     - The model bench draws 24 comparators against the offset bench's 64, about 1.9 mV less
+       worst offset, and the CPU budgets are out of date.
+     - medium
+     - The model draws 64 comparators, and every bench prints its CPU seconds.
+     - Not built yet. Listed in ``signoff/pending``.
+   * - DR32
+     - Training at ss depends on the burst's start state. From another PRBS7 start state the
+       gate step fails at ss and the lane makes 2 errors.
+     - high
+     - The gate step passes on its own pattern at untrained codes at every corner (or the
+       coarse search runs first), and training is run at ss over eight start states.
+     - Not built yet. Listed in ``signoff/pending``.
    * - R1
      - Each burst writes an odd number of FIFO entries. A 16-bit burst makes 28 strobe edges
        with the gate high, so ``rclk`` writes 7 entries (the demux's reset contents, two
