@@ -6,6 +6,13 @@ schematics unless it says otherwise. Margins are model estimates. Nothing analog
 this kit, so doubled wire loads stand in for extraction, and the logic's figures come from its
 routed layout.
 
+Junction area and perimeter on every transistor, coupled byte routes and the closed-loop
+``vtrip`` driver entered the cells after the previous sign-off run. The Lane and Area sections
+give figures on the cells with them. The Blocks and Strobe path tables, the trip point and
+slice over corners, the doubled-wire sweep, the crossed corners and the Model and offset section
+still give the figures of the cells without them, and the design notes (Junction capacitance)
+give how far each block moved. Their runs have not been repeated yet.
+
 Operation
 ---------
 
@@ -431,82 +438,67 @@ and nibble k is read at strobe-copy edge 4k+5 after the gate.
      - ff
    * - Codes (``tcode``, deskew, trim, gate cycle / fine), trained on the model
      - 14, 16, 17, 3 / 3
-     - 18, 14, 18, 3 / 2
-     - 16, 16, 18, 3 / 6
-   * - Bit errors in 128 PRBS7 bits, and in the preamble
-     - 0, 0
-     - 0, 0
-     - 0, 0
+     - training fails (0x21ff); held codes 16, 16, 16, 3 / 3
+     - 16, 16, 17, 3 / 3
+   * - Bit errors in 128 PRBS7 bits
+     - 0
+     - 9
+     - 0
    * - Time gap at ``held`` (ps)
-     - 56.4
-     - 45.2
-     - 60.4
+     - 51.2
+     - none (no ``held`` crossing for the change of bit 47)
+     - 61.2
    * - Latest change, earliest departure from the strobe-copy edge (ps)
-     - -15.5, +40.8
-     - -3.9, +41.2
-     - -19.9, +40.5
+     - -6.8, +44.3
+     - none
+     - -14.0, +47.3
    * - Model's gap on the same bits, and its error
-     - 54.2 ps, 3.8 %
-     - 37.3 ps, 17.5 %
-     - 57.2 ps, 5.3 %
+     - 48.2 ps, 5.8 %
+     - none
+     - 56.2 ps, 8.2 %
    * - Sampling margin, model's, and its error
-     - 25.3 ps, 25.4 ps, 0.2 %
-     - 21.3 ps, 14.2 ps, 33.1 %
-     - 28.6 ps, 26.1 ps, 8.8 %
+     - 23.2 ps, 21.9 ps, 5.6 %
+     - none
+     - 30.0 ps, 27.7 ps, 7.9 %
+   * - ``vtrip`` ripple at the victim during data (mV)
+     - 0.14
+     - 0.41
+     - 0.11
    * - Narrowest strobe-copy half-period after the gate (ps)
-     - 116.7
-     - 99.3
-     - 112.7
-   * - ``rclk`` setup and hold against ``q`` (ps)
-     - 258.5, 223.8
-     - 237.6, 237.7
-     - 284.3, 203.1
+     - 114.5
+     - 105.3
+     - 115.6
+   * - ``rclk`` setup and hold against ``q`` (ps), ``Crclk_slow`` at 7.5 fF
+     - 229.7, 249.0
+     - 229.5, 238.2 at 13 fF
+     - 259.2, 223.8
    * - Energy, victim bit and an eighth of the strobe path and ``trip_bias`` (fJ/bit)
-     - 38.3
-     - 29.7
-     - 50.3
+     - 42.5
+     - 33.2
+     - 54.9
    * - CPU seconds, model part and lane
-     - 228, 586
-     - 210, 534
-     - 232, 627
+     - 480, 1102
+     - 406, 922
+     - 485, 1220
 
-All from the ``lane`` bench in the last ``signoff run`` on a clean clone. At ss with every
-wire doubled the byte does not train on the model (see Trip point and slice over corners), and
-the lane runs on the codes that the logic holds after the failed training (see Doubled wire
-loads).
+Every transistor carries junction area and perimeter, the byte routes are coupled and ``vtrip``
+is driven by its closed loop in these runs (``signoff sim signoff/umari.toml lane --corner C``,
+one corner at a time, on the landed cells). The tt and ff runs had ``Crclk_slow`` at 7.5 fF,
+before ``rclk`` was moved for the slower demux (see Blocks and the ``rclk`` bench). At ss
+training on the model fails in the gate step, because the comparator's answer to a lone UI is
+too slow with junction capacitance, and the lane runs on the codes that the logic holds after
+the failed training.
 
 The lane measures its energy on three supplies: the victim bit, the strobe path and
-``trip_bias``, the last two shared over eight bits. Inside the bit the split is estimated from
-the block benches' currents at tt (steady 4 GHz strobe), with the comparators taking the rest.
-From ``make lane`` at tt by hand (128 PRBS7 bits, the cells of the last ``signoff run``):
-
-.. list-table::
-   :header-rows: 1
-
-   * - Block
-     - Energy at tt (fJ/bit)
-     - Source
-   * - Victim bit
-     - 24.1
-     - lane
-   * - Deskew, steering, demux
-     - 13.7, 2.1, 2.7
-     - block benches
-   * - Comparators A and B
-     - 5.5
-     - the bit less the three above
-   * - An eighth of the strobe path
-     - 14.1
-     - lane
-   * - Strobe receiver, ``gate_delay``
-     - 7.6, 7.3
-     - block benches
-   * - An eighth of ``trip_bias``
-     - 0.02
-     - lane
-   * - Receiver, termination excluded
-     - 38.3
-     - lane
+``trip_bias``, the last two shared over eight bits. At tt (the lane run above) the bit takes
+26.1 fJ/bit, an eighth of the strobe path 15.6 fJ/bit and an eighth of ``trip_bias``
+0.78 fJ/bit, 42.5 fJ/bit in all. ``trip_bias`` now carries the 70.7 uA of its ``vtrip`` driver at
+tt. The split inside the bit is not measured on the cells with junctions. Before them, block
+benches at tt gave the deskew 13.7, the steering 2.1 and the demux 2.7 fJ/bit, which left 5.5
+fJ/bit to the comparators by subtraction. That figure is too small, because the two comparators'
+static current alone (61 to 67 uA each at tt) is about 11 fJ/bit, so the block benches' figures
+for the other three overstate them. A split from each block's own supply current in the lane is
+still to come.
 
 The deskew's eight stages switch on every strobe edge whatever the data, so they cost more than
 the comparators.
@@ -631,21 +623,23 @@ bit, 13 in the strobe path) are left out, because the kit has no resistor device
    * - One bit
      - 978
      - 4.85
-     - 35.7, 2.38
-     - 7.23
+     - 45.7, 3.04
+     - 7.90
    * - Strobe path and ``trip_bias``
-     - 2089
-     - 8.10
-     - 286.2, 19.08
-     - 27.18
+     - 2265
+     - 8.69
+     - 51.7, 3.45
+     - 12.14
    * - ``active_area_um2`` (one bit and the strobe path)
      -
      -
      -
-     - 34.41
+     - 20.04
 
-A byte is then eight bits and one strobe path, about 85 um2. The 250 fF decoupling capacitor
-on ``vtrip`` is 16.7 um2 of the strobe path.
+A byte is then eight bits and one strobe path, about 75 um2. ``vtrip`` no longer has a 250 fF
+capacitor in ``trip_bias``. Its closed-loop driver needs none, and each bit carries 10 fF of
+``vtrip`` decoupling instead. From ``python3 benches/area.py`` on the landed netlists
+(``Crclk_slow`` at 13 fF). The lane runs above, with 7.5 fF, printed 19.67 um2.
 
 Crossed corners
 ---------------

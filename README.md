@@ -43,41 +43,53 @@ strobe-receiver residual and the worst comparator offset of the model bench's ow
 
 | Figure | Result | Limit | Run | Source |
 |---|---|---|---|---|
-| Bit errors, 128 PRBS7 bits, 8 dB channel, neighbours switching, codes trained by the RTL on the model | 0 at tt, ss and ff; 0 at the four crossed corners | 0 at every corner | `lane` bench in `signoff run`; `make crossed-lane` | transistors |
-| Bit errors at ss with every wire load doubled | 17: the byte does not train on the model there, and the lane runs on the codes the logic holds | 0 | `lane` bench, `make wire-sweep` | model and transistors |
-| Time gap at `held` | 45.2 ps at ss (56.4 at tt, 60.4 at ff); none at ss with every wire doubled | at least 30 ps at ss | `lane` bench in `signoff run` | transistors |
-| Training time, read gate included | 1.78 us at tt and ss, 1.83 us at ff | at most 5 us | `model` bench in `signoff run` | RTL in Verilator on the model |
-| Trained codes (`tcode`, deskew, trim, gate cycle / fine) | tt 14, 16, 17, 3 / 3; ss 18, 14, 18, 3 / 2; ff 16, 16, 18, 3 / 6 | | `model` bench in `signoff run` | RTL on the model |
-| Deskew least and largest step, range | 1.63 to 3.72 ps, 2.15 to 4.29 ps, 55.6 to 122.1 ps over tt, ss, ff | 1.5 to 5 ps, at least 45 ps | `deskew` bench in `signoff run` | transistors |
-| Narrowest strobe-copy half-period after the gate | 99.3 ps in the lane at ss; 84.2 ps in the deskew bench at ss with doubled wires | at least 40 ps (project row) | `lane` and `deskew` benches in `signoff run` | transistors |
-| `rclk` against the demux outputs, codes 0 to 31 | at least 164.2 ps of setup and 188.0 ps of hold | at least 150 ps (project row) | `rclk` bench in `signoff run` | transistors |
-| Receiver energy, strobe path and `trip_bias` shared over eight bits | 38.3 fJ/bit at tt: 24.1 in the bit, 14.1 in the strobe path | at most 100 fJ/bit at tt | `lane` bench in `signoff run` | transistors |
-| Worst comparator offset, 64 samples, untrimmed | 13.8 mV at tt (sigma 5.3 mV); strobe receiver 31.2 mV of 32, inside its trim | at most 45 mV | `offset` bench in `signoff run` | transistors, seeded draw |
-| Timing margin at an estimated 1e-12 | none at ss, nor over the 10 dB channel, nor with doubled wires: 14.6 mV of offset closes the gap (5.6 ps with no offset by hand); 1.94 ps at tt, 3.62 ps at ff | at least 7.5 ps at ss | `model` bench in `signoff run` | model on block simulations |
-| Model against transistors, gap and sampling margin | 3.8 % and 0.2 % at tt, 17.5 % and 33.1 % at ss, 5.3 % and 8.8 % at ff | within 20 % | `lane` bench in `signoff run` | model and transistors |
-| Logic bench | 139 checks over 13 cases, no failure; no output unknown after reset in Icarus | no failure | `logic` bench in `signoff run` | RTL |
-| Logic after the stock OpenROAD flow, 5 % derate | setup slack 14.4 ps slow and 138.8 ps fast, hold slack 32.4 and 16.5 ps, no route violation, 2428 um2 of placed cells | no negative slack, no violation | `flow` bench in `signoff run` | routed layout |
-| Active area, one bit and the shared strobe path | 34.4 um2 (7.2 and 27.2 um2), from fin counts and capacitor sizes | | `lane` bench in `signoff run` | netlists |
-| Planted faults | three caught by their rows: comparator (training), deskew (least step), logic (logic bench); the layout fault is not landed | four, every one caught | faults check of `signoff run` | |
+| Bit errors, 128 PRBS7 bits, 8 dB channel, neighbours switching, codes trained by the RTL on the model | 0 at tt and ff; 9 at ss, where training on the model fails since junction capacitance was added and the lane runs on the codes the logic holds | 0 at every corner | `lane` bench | transistors |
+| Bit errors at ss with every wire load doubled | no figure: on the cells with junction capacitance the lane bench stops in its block characterisation, where an edge of the strobe path is lost; 17 before junctions | 0 | `lane` bench | model and transistors |
+| Time gap at `held` | none measured (no `held` crossing for the change of bit 47) at ss; 51.2 ps at tt, 61.2 ps at ff | at least 30 ps at ss | `lane` bench | transistors |
+| Training time, read gate included | 1.96 us at tt and ff; training fails at ss (flags 0x21ff, gate step) | at most 5 us | `model` bench | RTL in Verilator on the model |
+| Trained codes (`tcode`, deskew, trim, gate cycle / fine) | tt 14, 16, 17, 3 / 3; ff 16, 16, 17, 3 / 3 | | `model` bench | RTL on the model |
+| `vtrip` settling within 0.5 mV after a step of 1, 4 or 28 codes | at most 3.6 ns at tt and ff, 3.3 ns at ss, 4.8 ns at ss with doubled wires; phase margin 53 to 59 degrees | a few ns | `benches/blocks/trip_bias_settling.sp` by hand | transistors |
+| `vtrip` ripple at the victim during data | 0.14 mV at tt, 0.11 mV at ff, 0.41 mV at ss | | `lane` bench | transistors |
+| Deskew least and largest step, range | 3.45 ps, 4.27 ps, 117.3 ps at ss | 1.5 to 5 ps, at least 45 ps | `deskew` bench | transistors |
+| Narrowest strobe-copy half-period after the gate | 114.5 ps in the lane at tt, 115.6 ps at ff, 105.3 ps at ss; 98.9 ps in the deskew bench at ss, 87.3 ps there with doubled wires | at least 40 ps (project row) | `lane` and `deskew` benches | transistors |
+| `rclk` against the demux outputs, codes 0, 16 and 31 | at least 175.6 ps of setup and 175.3 ps of hold over tt, ss and ff | at least 150 ps (project row) | `rclk` bench | transistors |
+| Receiver energy, strobe path and `trip_bias` shared over eight bits | 42.5 fJ/bit at tt: 26.1 in the bit, 15.6 in the strobe path, 0.8 in `trip_bias` | at most 100 fJ/bit at tt | `lane` bench | transistors |
+| Worst comparator offset, 64 samples, untrimmed | 13.8 mV at tt | at most 45 mV | `offset` bench | transistors, seeded draw |
+| Timing margin at an estimated 1e-12 | none at ss (no training) nor at tt, where the 13.8 mV worst offset closes the model's gap; 2.41 ps at ff | at least 7.5 ps at ss | `model` bench | model on block simulations |
+| Model against transistors, gap and sampling margin | 5.8 % and 5.6 % at tt, 8.2 % and 7.9 % at ff; none at ss | within 20 % | `lane` bench | model and transistors |
+| Logic bench | 139 checks over 13 cases, no failure; no output unknown after reset in Icarus | no failure | `logic` bench | RTL |
+| Logic after the stock OpenROAD flow, 5 % derate | setup slack 9.6 ps slow and 137.9 ps fast, hold slack 24.4 and 13.3 ps, no route violation, 2427 um2 of placed cells | no negative slack, no violation | `flow` bench | routed layout |
+| Active area, one bit and the shared strobe path | 20.0 um2 (7.9 and 12.1 um2), from fin counts and capacitor sizes | | `lane` bench, `benches/area.py` | netlists |
+| Planted faults | three, each caught by its row: comparator (training), deskew (least step), logic (logic bench); no layout fault is landed | four, every one caught | faults check of `signoff run` | |
 | Channel loss and FEXT at 4 GHz | 8.00 dB, -28.0 dB | 7.5 to 8.5 dB, -29 to -27 dB | `channel` bench | channel model |
 | Static data and strobe swing at the pad | 248.1 mV, 149.0 mV at tt | 240 to 260 mV, 140 to 160 mV | `channel` bench | transistor termination |
 
-The figures are from `.ci/run` on a clean clone at commit 83ab8c1 with an empty HOME (about 55 minutes
-on 8 cores), whose spec check passed 34 of its 37 items, the three others on the pending list. The
-energy split is from `make lane` at tt by hand on the same cells.
+Every transistor now carries source and drain junction area and perimeter (see
+`xschem/devices/README.md`), the byte routes are coupled to their neighbours, and `vtrip` is
+driven by a closed loop that settles in a few ns. The lane, `model`, `deskew`, `rclk` and
+`offset` figures above are from `signoff sim signoff/umari.toml BENCH --corner C`, one bench at
+one corner, on the landed cells (commits from 8dd05e0 on; the `rclk` figures with
+`Crclk_slow` at 13 fF). The channel figures are unchanged from the previous sign-off run. The
+last `.ci/run` on a clean clone is named below the table of open rows.
+
+With junction capacitance the comparator answers a lone UI at ss much more slowly (the model's
+inertia law went from 45 to 80 ps), so no trip code receives the first data bit after the
+preamble and training on the model fails at ss. The lane at ss then runs on the codes the logic
+holds. The cause, the five comparator changes tried and why none was landed are in
+`doc/design_notes.rst` (Training at the slow corner with junctions). The comparator's second
+cut is the next step. The steering cell's block bench also fails at ss with junctions (design
+notes, Steering).
 
 Open rows are listed, each with its reason, its best figure and its recorded attempts, in
-`signoff/pending`, which CI prints. The margin row at ss is out of reach so far: with the
-comparator's inertia in the model, a trip point moved by more than 5 to 6 mV loses single bits
-at ss, so the worst offset of 14.6 mV closes the gap (see `doc/design_notes.rst`). The rows
-with doubled wires at ss are unmet, because the comparator, the byte wires, the deskew and the
-steering each break training there when their wires are doubled. The model's sampling margin at
-ss is 33.1 % from the lane's. `trip_bias` carries no temperature slope, so a code trained at one
-end of 0 to 105 C must be trained again at the other.
+`signoff/pending`, which CI prints. It also lists the design-review cases that are not built
+yet.
 
-The release check, `signoff run signoff/umari.toml --release`, was not run for this landing, for lack of
-time after the flow closed. A release admits no open item, and the seven rows of `signoff/pending` are
-still open.
+CI_RESULT_PARAGRAPH
+
+The release check, `signoff run signoff/umari.toml --release`, has not been run. A release
+admits no open item, and `signoff/pending` holds open rows, so its verdict could only be a
+failure; a whole run takes about an hour on 8 cores, and the time went into the lane at the
+slow corner instead.
 
 ## Getting started
 
