@@ -800,7 +800,8 @@ the read FIFO bounded by one period of datapath delay (two for the FIFO entries,
 two ``clk`` edges after their pointer), the controller's ports at 30 % of the period and a 5 %
 derate. Synthesis maps to the super-low-threshold cells at the slow corner, and the flow
 repairs both corners. The ``flow`` bench reads the routed block with one corner loaded at a
-time. From the ``flow`` bench in the last ``signoff run`` (routed layout):
+time. From the ``flow`` bench by hand (``python3 benches/flow.py``, routed layout) on the logic
+whose burst scheduler waits for ``vtrip``:
 
 .. list-table::
    :header-rows: 1
@@ -809,20 +810,21 @@ time. From the ``flow`` bench in the last ``signoff run`` (routed layout):
      - Slow
      - Fast
    * - Worst setup slack, 5 % derate (ps)
-     - 14.4
-     - 138.8
+     - 9.6
+     - 137.9
    * - Worst hold slack, 5 % derate (ps)
-     - 32.4
-     - 16.5
+     - 24.4
+     - 13.3
    * - Detailed-route violations
      - 0
      -
    * - Placed cell area (um2)
-     - 2428
+     - 2427
      -
 
-The block holds 2342 flip-flops and about 14,400 other cells and buffers, besides tie, tap and fill cells, at 46 %
-utilisation. Receiver pins sit on the bottom edge and controller pins on the top, and signals
+In the previous sign-off run, before the scheduler's wait, the block held 2342 flip-flops and
+about 14,400 other cells and buffers, besides tie, tap and fill cells, at 46 % utilisation. The
+flow took 56 minutes by hand on a loaded machine, most of it in detailed routing. Receiver pins sit on the bottom edge and controller pins on the top, and signals
 route on M2 to M7. The routed block is drawn in ``doc/logic_layout.png`` (M3 to M7).
 
 Model and offset

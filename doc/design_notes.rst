@@ -311,7 +311,7 @@ Byte routes without coupling
 Spine too slow for doubled wires
    With doubled wires at ss the far end of the ``sl_delayed`` spine swung only 11 to 87 % on the
    steady strobe, because ``gate_delay`` drives 180 um of spine on each side in one piece. The
-   repeaters below were tried on the ``wires`` branch (commits af8ab3d and aca7dc6) and are not
+   repeaters below were tried on a copy of the cells and are not
    in the landed lane, because the ss lane behind them lost its training (see Training lost at
    ss behind the repeaters). In that trial each
    spine (``sl`` and its dummy ``slb``) had non-inverting repeaters at taps 3 and 1 on the
@@ -372,7 +372,7 @@ Blanking kept
    counter moves the blanking by a cycle.
 
 Training lost at ss behind the repeaters
-   In the lane at ss (``signoff sim signoff/umari.toml lane --corner ss`` at commit af8ab3d)
+   In the lane at ss (``signoff sim signoff/umari.toml lane --corner ss`` on that copy)
    training on the model failed at the gate step (flags 0x21ff), and the lane ran on the codes
    the logic holds (``tcode`` 16, deskew 16, trim 16, gate cycle 3 and fine 3). It made 14 errors
    in 128 bits, and no time gap could be read because the change of bit 47 had no ``held``
@@ -1014,7 +1014,7 @@ fixed). The 2-fin NAND also raises the trip point at code 16 from -52.0 to -44.6
 the trained code absorbs.
 
 Each attempt below was run by hand as ``python3 benches/receiver.py model --corner ss --run
-build/sstrain/NAME`` (the model bench's own script outside ``signoff``, schematic cells). None of
+build/NAME`` (the model bench's own script outside ``signoff``, schematic cells). None of
 them trained, so none printed ``model_gap_ps`` or a tcode window.
 
 .. list-table:: Attempts at ss on the model bench
@@ -1050,7 +1050,7 @@ them trained, so none printed ``model_gap_ps`` or a tcode window.
      - 54 ps, 82.5 / 112.5 mV
      - 0x21ff, ``model_tcode`` 31, trip range moved to -132 to -57 mV at ss
 
-Attempt 4 is kept on the ``sstrain`` branch (commit f5eed21), outside the landed cells. ``signoff sim signoff/umari.toml model --corner ss`` on it
+Attempt 4 was kept in a copy of the cells, outside the landed ones. ``signoff sim signoff/umari.toml model --corner ss`` on it
 gives the same result as the run by hand (0x23ff, ``model_tcode`` 14, law time constant 54 ps, gate
 3/2 held), and its doubled-wire run stops before measuring with ``sl_copy`` at 0.073 V, as it did
 before the change. Its comparator block bench at ss is given below. It is not landed, because
