@@ -825,7 +825,7 @@ whose burst scheduler waits for ``vtrip``:
 In the previous sign-off run, before the scheduler's wait, the block held 2342 flip-flops and
 about 14,400 other cells and buffers, besides tie, tap and fill cells, at 46 % utilisation. The
 flow took 56 minutes by hand on a loaded machine, most of it in detailed routing. Receiver pins sit on the bottom edge and controller pins on the top, and signals
-route on M2 to M7. The routed block is drawn in ``doc/logic_layout.png`` (M3 to M7).
+route on M2 to M7. The routed block of the run above is drawn in ``doc/logic_layout.png`` (M3 to M7).
 
 Model and offset
 ----------------
