@@ -307,6 +307,8 @@ Byte routes without coupling
    narrowest strobe-copy half-period of 114.5 ps. The model's margin at tt had no value in that
    run, because the worst offset of 13.8 mV closes its gap. The last sign-off figure (1.94 ps)
    came before both the junction geometry and the coupling, and the two have not been run apart.
+   With the closed-loop ``vtrip`` driver of ``trip_bias`` as well, the same run gave 0.14 mV at
+   tt, 0.41 mV at ss and 0.11 mV at ff (``signoff sim`` at each corner on the landed cells).
 
 Spine too slow for doubled wires
    With doubled wires at ss the far end of the ``sl_delayed`` spine swung only 11 to 87 % on the
