@@ -468,23 +468,22 @@ and nibble k is read at strobe-copy edge 4k+5 after the gate.
      - 114.5
      - 105.3
      - 115.6
-   * - ``rclk`` setup and hold against ``q`` (ps), ``Crclk_slow`` at 7.5 fF
-     - 229.7, 249.0
-     - 229.5, 238.2 at 13 fF
-     - 259.2, 223.8
+   * - ``rclk`` setup and hold against ``q`` (ps)
+     - 270.4, 208.3
+     - 229.5, 238.2
+     - 293.3, 189.8
    * - Energy, victim bit and an eighth of the strobe path and ``trip_bias`` (fJ/bit)
      - 42.5
      - 33.2
      - 54.9
    * - CPU seconds, model part and lane
-     - 480, 1102
-     - 406, 922
-     - 485, 1220
+     - 444, 999
+     - 387, 970
+     - 450, 1063
 
 Every transistor carries junction area and perimeter, the byte routes are coupled and ``vtrip``
-is driven by its closed loop in these runs (``signoff sim signoff/umari.toml lane --corner C``,
-one corner at a time, on the landed cells). The tt and ff runs had ``Crclk_slow`` at 7.5 fF,
-before ``rclk`` was moved for the slower demux (see Blocks and the ``rclk`` bench). At ss
+is driven by its closed loop in these runs (the ``lane`` bench in ``.ci/run`` on a clean clone at
+commit e8ad640; ``signoff sim`` runs of each corner by hand gave the same errors and gaps). At ss
 training on the model fails in the gate step, because the comparator's answer to a lone UI is
 too slow with junction capacitance, and the lane runs on the codes that the logic holds after
 the failed training.
@@ -639,7 +638,7 @@ bit, 13 in the strobe path) are left out, because the kit has no resistor device
 A byte is then eight bits and one strobe path, about 75 um2. ``vtrip`` no longer has a 250 fF
 capacitor in ``trip_bias``. Its closed-loop driver needs none, and each bit carries 10 fF of
 ``vtrip`` decoupling instead. From ``python3 benches/area.py`` on the landed netlists
-(``Crclk_slow`` at 13 fF). The lane runs above, with 7.5 fF, printed 19.67 um2.
+(``Crclk_slow`` at 13 fF), the same figure that the lane runs above print.
 
 Crossed corners
 ---------------

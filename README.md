@@ -50,10 +50,10 @@ strobe-receiver residual and the worst comparator offset of the model bench's ow
 | Trained codes (`tcode`, deskew, trim, gate cycle / fine) | tt 14, 16, 17, 3 / 3; ff 16, 16, 17, 3 / 3 | | `model` bench | RTL on the model |
 | `vtrip` settling within 0.5 mV after a step of 1, 4 or 28 codes | at most 3.6 ns at tt and ff, 3.3 ns at ss, 4.8 ns at ss with doubled wires; phase margin 53 to 59 degrees | a few ns | `benches/blocks/trip_bias_settling.sp` by hand | transistors |
 | `vtrip` ripple at the victim during data | 0.14 mV at tt, 0.11 mV at ff, 0.41 mV at ss | | `lane` bench | transistors |
-| Deskew least and largest step, range | 3.45 ps, 4.27 ps, 117.3 ps at ss | 1.5 to 5 ps, at least 45 ps | `deskew` bench | transistors |
-| Narrowest strobe-copy half-period after the gate | 114.5 ps in the lane at tt, 115.6 ps at ff, 105.3 ps at ss; 98.9 ps in the deskew bench at ss, 87.3 ps there with doubled wires | at least 40 ps (project row) | `lane` and `deskew` benches | transistors |
-| `rclk` against the demux outputs, codes 0, 16 and 31 | at least 175.6 ps of setup and 175.3 ps of hold over tt, ss and ff | at least 150 ps (project row) | `rclk` bench | transistors |
-| Receiver energy, strobe path and `trip_bias` shared over eight bits | 42.5 fJ/bit at tt: 26.1 in the bit, 15.6 in the strobe path, 0.8 in `trip_bias` | at most 100 fJ/bit at tt | `lane` bench | transistors |
+| Deskew least and largest step, range | 1.51 to 3.45 ps, 1.99 to 4.27 ps, 52.9 to 117.3 ps over tt, ss and ff; 2.46 ps, 4.96 ps and 99.0 ps at ss with doubled wires | 1.5 to 5 ps, at least 45 ps | `deskew` bench | transistors |
+| Narrowest strobe-copy half-period after the gate | 114.5 ps in the lane at tt, 105.3 ps at ss, 115.6 ps at ff; 98.9 ps in the deskew bench at ss, 87.3 ps there with doubled wires | at least 40 ps (project row) | `lane` and `deskew` benches | transistors |
+| `rclk` against the demux outputs, codes 0, 16 and 31 | at least 175.6 ps of setup and 175.3 ps of hold over tt, ss and ff; in the lane at its code at least 229.5 and 189.8 ps | at least 150 ps (project row) | `rclk` bench | transistors |
+| Receiver energy, strobe path and `trip_bias` shared over eight bits | 42.5 fJ/bit at tt: 26.1 in the bit, 15.6 in the strobe path, 0.8 in `trip_bias` (54.9 at ff, 33.2 at ss) | at most 100 fJ/bit at tt | `lane` bench | transistors |
 | Worst comparator offset, 64 samples, untrimmed | 13.8 mV at tt | at most 45 mV | `offset` bench | transistors, seeded draw |
 | Timing margin at an estimated 1e-12 | none at ss (no training) nor at tt, where the 13.8 mV worst offset closes the model's gap; 2.41 ps at ff | at least 7.5 ps at ss | `model` bench | model on block simulations |
 | Model against transistors, gap and sampling margin | 5.8 % and 5.6 % at tt, 8.2 % and 7.9 % at ff; none at ss | within 20 % | `lane` bench | model and transistors |
@@ -66,11 +66,9 @@ strobe-receiver residual and the worst comparator offset of the model bench's ow
 
 Every transistor now carries source and drain junction area and perimeter (see
 `xschem/devices/README.md`), the byte routes are coupled to their neighbours, and `vtrip` is
-driven by a closed loop that settles in a few ns. The lane, `model`, `deskew`, `rclk` and
-`offset` figures above are from `signoff sim signoff/umari.toml BENCH --corner C`, one bench at
-one corner, on the landed cells (commits from 8dd05e0 on; the `rclk` figures with
-`Crclk_slow` at 13 fF). The channel figures are unchanged from the previous sign-off run. The
-last `.ci/run` on a clean clone is named below the table of open rows.
+driven by a closed loop that settles in a few ns. The figures are from `.ci/run` on a clean clone
+at commit e8ad640 with an empty HOME, except the `vtrip` settling, which comes from its block
+bench run by hand at each corner.
 
 With junction capacitance the comparator answers a lone UI at ss much more slowly (the model's
 inertia law went from 45 to 80 ps), so no trip code receives the first data bit after the
@@ -84,7 +82,11 @@ Open rows are listed, each with its reason, its best figure and its recorded att
 `signoff/pending`, which CI prints. It also lists the design-review cases that are not built
 yet.
 
-CI_RESULT_PARAGRAPH
+That `.ci/run` took 78 minutes on 8 cores, against the plan's aim of 30. The four lane runs and
+the flow (about 56 minutes, most of it in detailed routing) set the time. 357 unit tests passed,
+the spec check passed 29 of its 37 items and the faults check 2 of its 3, every failure on the
+pending list, and the verdict was SIGNOFF OPEN. The comparator's fault is listed there because
+the training row it aims at already fails at ss without it.
 
 The release check, `signoff run signoff/umari.toml --release`, has not been run. A release
 admits no open item, and `signoff/pending` holds open rows, so its verdict could only be a
