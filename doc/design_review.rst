@@ -221,8 +221,8 @@ built in.
        cell's 0.15 fF wire estimate.
      - ``tests/test_junctions.py`` reads every transistor line of every netlist and runs an
        operating point with non-zero ``cjdt``. Every block bench was rerun at tt and ss (design
-       notes, Junction capacitance). The lane makes no error at tt and ff (``signoff sim signoff/umari.toml lane``, gaps 51.2 and
-       61.2 ps).
+       notes, Junction capacitance). The ``lane`` bench in ``.ci/run`` on a clean clone at
+       commit e8ad640 makes no error at tt and ff (gaps 51.2 and 61.2 ps).
        At ss the comparator's answer to a lone UI slowed (the model's inertia law went from 45
        to 80 ps), training on the model fails and the lane runs on the codes the logic holds.
        Open, listed in ``signoff/pending`` (design notes, Training at the slow corner with
@@ -267,7 +267,8 @@ built in.
        ``cap_scale``. ``vtrip`` lies between supply tracks and has 10 fF of decoupling at each
        bit.
      - The ``lane`` bench prints ``vtrip_ripple_mv``, the peak-to-peak ripple at the victim's
-       comparators during data: 0.14 mV at tt and 0.11 mV at ff.
+       comparators during data: 0.14 mV at tt, 0.41 mV at ss and 0.11 mV at ff in ``.ci/run``
+       on a clean clone at commit e8ad640.
    * - DR24
      - The strobe spine is RC-limited. With doubled wires its far end swings 11 to 87 %, and
        ``gate_delay``'s blanking of the first two strobe cycles works round it.
