@@ -101,10 +101,10 @@ BIT_START = 550e-12
 # Comparator inertia: pin pulses through the channel from the far rail, passing the trip point
 # by these heights (mV), one train per sign and width in UI, one pulse a nanosecond
 INERTIA_PULSES = {
-    "up_one": (+1, 1, (14, 20, 25, 30, 35, 40, 50, 65)),
-    "up_two": (+1, 2, (4, 7, 10, 13, 16, 20, 28, 40)),
-    "down_one": (-1, 1, (14, 20, 25, 30, 35, 40, 50, 65)),
-    "down_two": (-1, 2, (4, 7, 10, 13, 16, 20, 28, 40)),
+    "up_one": (+1, 1, (-8, -4, 0, 3, 6, 10, 16, 30)),
+    "up_two": (+1, 2, (-10, -5, -2, 0, 2, 5, 10, 20)),
+    "down_one": (-1, 1, (-8, -4, 0, 3, 6, 10, 16, 30)),
+    "down_two": (-1, 2, (-10, -5, -2, 0, 2, 5, 10, 20)),
 }
 INERTIA_START = 600e-12
 INERTIA_SPACING = 1e-9
@@ -113,6 +113,8 @@ INERTIA_STEP = 1e-12
 INERTIA_MAX_STEP = "5p"
 INERTIA_TAUS = (15, 20, 27, 35, 45, 60, 80, 105, 140, 190)
 INERTIA_CLIPS = (8, 12, 18, 27, 40, 60, 90, 135)
+# high-frequency gain of the law's zero: 0 is a single pole, above 1 the comparator peaks
+INERTIA_ZERO_RATIOS = (0.0, 0.5, 1.0, 1.5, 2.0, 3.0)
 INERTIA_THRESHOLD_STEPS = 5
 INERTIA_REFINEMENTS = 2
 
@@ -780,8 +782,9 @@ def trip_deck(corner, ports, levels, vtrips, codes, centres, name):
     save += ["v(pin)"] if centres is None else [f"v(pin{code})" for code in codes]
     if centres is not None:
         save.append(f"v(xcmp{TRIP_CODE_MIDDLE}.amp)")
-    # a 20 ps step gave up at ff on the light stages of the matched delay
-    lines += transient(stop, "10p", True)
+    # a 20 ps step gave up at ff on the light stages of the matched delay, and a 10 ps step on
+    # the second cut's peaking pair as the supply came up
+    lines += transient(stop, "5p", True)
     return "\n".join(lines + control(["run"], save=save, name=name)) + "\n", turn
 
 
@@ -1364,7 +1367,9 @@ def judge_sign(excursions, levels, sign, clips):
         candidates = still + (answered - still) * np.linspace(0.1, 0.9, INERTIA_THRESHOLD_STEPS)
     best = None
     for threshold in candidates:
-        if not 0 <= threshold < clips:
+        # the peaking pair answers a two-UI pulse that only reaches the trip point, so a
+        # threshold may sit a little below zero
+        if not -clips < threshold < clips:
             continue
         wrong, lags = 0, {}
         for (grid, _, events), level in zip(excursions, levels):
@@ -1381,6 +1386,21 @@ def judge_sign(excursions, levels, sign, clips):
             best = (max(overlap, 0.0), float(threshold), squares, count, wrong,
                     {group: float(np.mean(values)) for group, values in lags.items()})
     return best
+
+
+def pulse_overdrives(pulses):
+    """Per train of the pulse deck, the least height (mV) from which every taller pulse moved
+    out: the overdrive that a lone one-UI or two-UI bit after a long run needs. NaN when the
+    tallest pulse stayed."""
+    found = {}
+    for (train, (_, _, heights)), (_, _, events) in zip(INERTIA_PULSES.items(), pulses):
+        least = math.nan
+        for height, event in sorted(zip(heights, events), key=lambda pair: pair[0], reverse=True):
+            if event[3] is None:
+                break
+            least = float(height)
+        found[f"overdrive_{train}_mv"] = least
+    return found
 
 
 def fit_inertia(excursions):
@@ -1406,24 +1426,26 @@ def fit_inertia(excursions):
                 {**rule, "threshold_rise_mv": rising[1], "threshold_fall_mv": falling[1]},
                 rising[4] + falling[4], {+1: rising[5], -1: falling[5]})
 
-    def best_of(taus, clips_low, clips_high):
+    def best_of(taus, clips_low, clips_high, ratios):
         best = None
         for tau in taus:
             for clip_low in clips_low:
                 for clip_high in clips_high:
-                    found = judge({"tau_ps": float(tau), "clip_low_mv": float(clip_low),
-                                   "clip_high_mv": float(clip_high)})
-                    if found is not None and (best is None or found[0] < best[0]):
-                        best = found
+                    for ratio in ratios:
+                        found = judge({"tau_ps": float(tau), "clip_low_mv": float(clip_low),
+                                       "clip_high_mv": float(clip_high), "zero_ratio": float(ratio)})
+                        if found is not None and (best is None or found[0] < best[0]):
+                            best = found
         if best is None:
-            raise MeasureError("no inertia law puts its thresholds between zero and its clips")
+            raise MeasureError("no inertia law puts its thresholds inside its clips")
         return best
 
-    best = best_of(INERTIA_TAUS, INERTIA_CLIPS, INERTIA_CLIPS)
+    best = best_of(INERTIA_TAUS, INERTIA_CLIPS, INERTIA_CLIPS, INERTIA_ZERO_RATIOS)
     scales = np.array([0.8, 0.9, 1.0, 1.1, 1.25])
     for _ in range(INERTIA_REFINEMENTS):
         rule = best[1]
-        best = best_of(rule["tau_ps"] * scales, rule["clip_low_mv"] * scales, rule["clip_high_mv"] * scales)
+        best = best_of(rule["tau_ps"] * scales, rule["clip_low_mv"] * scales, rule["clip_high_mv"] * scales,
+                       rule["zero_ratio"] * scales)
     (overlap, rms), rule, wrong, by_sign = best
     return rule, {"inertia_overlap_mv": overlap, "inertia_wrong_calls": wrong, "inertia_timing_rms_ps": rms,
                   "inertia_pulse_delay_rise_ps": by_sign[+1].get("pulse", math.nan),
@@ -1553,6 +1575,7 @@ class Characterisation:
         figures = self._figures(parameters, path, route, loads, fine, deskew_correction)
         figures.update({f"inertia_{key}": value for key, value in parameters["comparator"]["inertia"].items()})
         figures.update(inertia_fit)
+        figures.update(pulse_overdrives(pulses))
         return parameters, figures
 
     def _strobe_channel(self, loads):

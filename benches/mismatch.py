@@ -4,6 +4,7 @@ import os
 import re
 import resource
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from functools import partial
 from pathlib import Path
@@ -34,6 +35,10 @@ RAMP_SETTLE = 400e-12
 GATE_RISE = 10e-12
 # 20 ps gave up on a time step at the gate edge once trip_bias and the light matched delay were in
 RAMP_STEP = 10e-12
+# Comparators a deck, and decks at once. With all 65 second-cut comparators in one deck the
+# operating point fell back on gmin stepping and took 14 minutes; eight a deck take seconds.
+COMPARATORS_PER_DECK = 8
+DECK_WORKERS = 4
 
 # Receiver sweeps and edge shift; inputs centred below vdd as the toggling strobe at rx
 RECEIVER_COMMON = 0.06
@@ -508,13 +513,27 @@ def draw_comparator_offsets(netlist_text, header_path, run_folder, seeds=SEEDS, 
     # slow second pass.
     search, cpu = ramps("search", [COMPARATOR], [0.0], SEARCH_HALF_RANGE, SEARCH_RATE)
     guess = read_operating_point(Path(run_folder) / "search_op.raw")
-    coarse, cpu_coarse = ramps("coarse", cells, [float(search[0])] * len(cells),
-                               COARSE_HALF_RANGE, COARSE_RATE, guess=guess)
-    fine, cpu_fine = ramps("fine", cells, coarse, FINE_HALF_RANGE, FINE_RATE, guess=guess)
+    coarse, cpu_coarse = _in_decks(ramps, "coarse", cells, [float(search[0])] * len(cells),
+                                   COARSE_HALF_RANGE, COARSE_RATE, guess)
+    fine, cpu_fine = _in_decks(ramps, "fine", cells, coarse, FINE_HALF_RANGE, FINE_RATE, guess)
     offsets = 1000 * (fine[1:] - fine[0])
     _finite(offsets, "comparator offsets")
     return ComparatorDraw(names, [float(value) for value in offsets], float(1000 * fine[0]),
                           cpu + cpu_coarse + cpu_fine)
+
+
+def _in_decks(ramps, name, cells, centres, half_range, rate, guess):
+    """One pass of ramps over the cells, a few at a time in decks run side by side (name0,
+    name1, ...); the trip points in the cells' order and the CPU seconds of all the decks."""
+    groups = [list(range(first, min(first + COMPARATORS_PER_DECK, len(cells))))
+              for first in range(0, len(cells), COMPARATORS_PER_DECK)]
+    before = _cpu_children()
+    with ThreadPoolExecutor(max_workers=DECK_WORKERS) as pool:
+        jobs = [pool.submit(ramps, f"{name}{index}", [cells[i] for i in group],
+                            [centres[i] for i in group], half_range, rate, guess=guess)
+                for index, group in enumerate(groups)]
+        trips = np.concatenate([job.result()[0] for job in jobs])
+    return trips, _cpu_children() - before
 
 
 def _vdd(header_path, vdd):

@@ -19,8 +19,10 @@ Operation
 The receiver takes one byte: eight DQ pins at 8 Gb/s (UI 125 ps) and a strobe pair that the
 DRAM toggles every bit, edge-aligned with the data. Each DQ pin is compared with both strobes.
 Comparator A compares the pin with ``strobe_t`` and comparator B with ``strobe_c``, each
-through a low-gain NMOS pair with a built-in trip point near -40 mV of pin less strobe, a NAND
-with the read gate and a matched delay. The steering XNOR keeps the connected comparator on the
+through a resistor-loaded NMOS pair with equal arrays, a second pair whose RC-degenerated tails
+peak it against the channel's loss, a mirror stage, two inverters, a NAND with the read gate
+and a matched delay. The trip current through the strobe low-pass's resistor sets the trip
+point, near -50 mV of pin less strobe at code 16. The steering XNOR keeps the connected comparator on the
 held node when the data changes together with the strobe, and swaps to the other comparator
 when it does not. The swap instant, the slice, is the per-bit strobe copy ``sl_copy``, which
 the deskew places inside the time gap. ``held`` is buffered to ``sn`` and split four ways by
@@ -258,8 +260,9 @@ the same characterisation.
      - 11.9
 
 The data path is the comparator and the transmission gate onto ``held``. The comparator's
-matched delay is eight minimum inverters, each loaded with 0.5 fF, so that a single bit after a
-long run passes it at ss, which three stages with 1.3 fF did not.
+matched delay is eighteen minimum inverters, each loaded with 0.1 fF, so that a single bit after
+a long run passes it at ss, which eight stages with 0.5 fF did not behind the second cut's
+faster front end (design notes, Comparator second cut).
 
 The ``deskew`` bench gives the steps and the range with the steady strobe, and the narrowest
 half-period of a burst's strobe after the static preamble at each stage, at full swing (10 %

@@ -776,6 +776,11 @@ A layout fault that the flow catches
    violations (the router's iteration limit cut to one) would be caught, but at that price it
    was not tried.
 
+   A fifth slip, the placement density written as 0.06 for 0.60, was run in a copy in the hope
+   that the flow would stop at global placement. It did not: the placer warned that the target
+   density was too low for the free area (GPL-0302), set it to 0.46 itself and went on, so the
+   run was stopped after placement and the slip is not a catch.
+
 Crossed corners
 ---------------
 
@@ -1109,3 +1114,95 @@ last bit that entered the chain before the gate fell (11.52 ns) leaves it at 11.
 back high at 11.71 ns, 193 ps after the gate, and stays there (same deck run to 12.5 ns by hand),
 so the row only shows that the window opens 10 ps too soon for the longer chain. The deskew cell is unchanged, and the deskew block and command benches were not
 rerun, nor was the model bench at tt or ff, because ss does not train.
+
+Comparator second cut
+---------------------
+
+The first comparator lost lone bits at ss for three reasons, each found by replaying the
+characterisation's pulse deck at ss (pulses through the channel from the far rail, the strobe at
+its DC level) into candidate cells outside the project's benches. The pin side's load was a
+stack of eight PMOS with their gates at ``vss``, a resistor made of channel, whose gate
+capacitance made ``amp`` a distributed RC line: ``amp`` had a 2.9 GHz pole and a gain of 3.8 at
+ss. A resistor load alone moved that pole to 6 GHz. Second, the matched delay swallowed short
+pulses: with faster front ends the NAND already answered a 20 mV lone UI, but ``out`` did not.
+Third, and largest, a lone UI after a long run is the channel's own ISI: a single pole of any
+speed the kit allows at ss loses a large share of a 125 ps pulse that starts 110 mV beyond the
+trip point, so no plain amplifier reaches a few mV.
+
+.. list-table:: Smallest lone pulse past the trip point that moves ``out`` at ss (pulse deck replay outside the benches, schematic)
+   :header-rows: 1
+
+   * - Cell
+     - One UI rise / fall (mV)
+     - Two UI rise / fall (mV)
+   * - First cut (landed before)
+     - 35 / 65
+     - 13 / 20
+   * - Twice the tail current, loads rescaled
+     - 30 / 50
+     - 13 / 16
+   * - Resistor loads
+     - 30 / 40
+     - 10 / 13
+   * - Equal 8 + 8 arrays, resistor loads, mirror stage, 16 light stages
+     - 20 / 30
+     - 7 / 10
+   * - The same with an RC-degenerated first pair (DC gain 0.8)
+     - below 14 / below 14
+     - below 4 / below 4
+   * - Landed: gain pair, then a peaking pair with Rdeg 3 kohm
+     - 8 / 2
+     - 0 / 0
+   * - Landed: Rdeg 5 kohm
+     - 0 / -4
+     - -5 / -5
+
+A negative figure means that a pulse which stops short of the DC trip point still moves ``out``:
+the peaking pair equalises the channel, so the comparator answers a lone UI as it answers a
+long run. Peaking in the first pair itself (the fifth row) cut its DC gain below 1 and let the
+later stages' offsets through, so the peaking went into a second pair behind a first pair with
+its full gain.
+
+The landed cell, ``xschem/comparator.sch``: eight pin units against eight strobe units (1 fin
+each) on resistor loads of 6 kohm; a second pair of four units a side with split tails joined by
+5 kohm and 20 fF; a current-mirror stage of four units a side, whose balanced output sits near
+the threshold of the next inverter (2 fins against 6); a second inverter restores the sense into
+the gate NAND (2 fins a side); and a matched delay of eighteen 1-fin stages with 0.1 fF each,
+which passes a lone UI where eight stages of 0.5 fF did not. With equal arrays the trip point
+without trip current sits within 10 mV of the strobe level at every corner, and the trip current
+now sinks from ``strobe_filtered`` through ``Rlp`` (four units, degenerated as trip_bias's
+replica by 20 kohm), so a higher code lowers the trip point by about 3 mV. The trip point moves
+0.03 mV for a mV of strobe level at ss in the block bench (it was set by the arrays' ratio
+before).
+
+The model bench at ss with Rdeg 5 kohm (``signoff sim signoff/umari.toml model --corner ss``)
+trains: flags 0, ``tcode`` 24, deskew 14, trim 17, 1.96 us. Its gap is 35.0 ps; the margin has
+no value, because the worst offset of its draw of 24 (17.0 mV) closes the gap. At tt and ff the
+model bench trained with Rdeg 3 kohm (tt: gap 50.3 ps, margin 0.41 ps) and ff with 5 kohm (gap
+49.4 ps, margin -2.32 ps). With 5 kohm the single-pole law fitted nonsense at tt (tau 113 ps,
+clips of 5 mV, thresholds at -5 mV, two wrong calls) and training there stopped in the gate step
+(flags 0x21ff), so the law gained a zero: response = r * clipped + (1 - r) * lowpass(clipped),
+with r fitted from 0 to 3 beside tau and the clips. On the same pulse decks it fits tt with r
+1.8, tau 58 ps, clips 12 and 18 mV and no wrong call, and ff with r 1.5 (refits of the saved
+decks by hand). The pulse deck's heights moved down to -8 to 30 mV (one UI) and -10 to 20 mV
+(two UI), so that they bracket the new cell, and the law's thresholds may now sit inside
+(-clip, clip).
+
+The lane at ss on the model's codes (``signoff sim signoff/umari.toml lane --corner ss``, before
+the zero was added to the law): with Rdeg 3 kohm 3 errors in 128 bits, all lone 0s after runs of
+1s whose output pulse came late and narrow; with 5 kohm 1 error (the first data bit, a 0 after
+the eight preamble 1s, whose change reached ``out`` at the slice), a gap of 34.3 ps against the
+model's 35.0 ps, and a lane margin of 8.3 ps. In a replay of that lane's ``rx`` and strobes into
+cells with Rdeg from 3 to 6 kohm, the lone 0 after seven 1s left ``out`` 21 ps sooner and stayed
+33 ps longer at 6 kohm than at 3 kohm, while the long-run edges moved by 6 ps.
+
+The second cut draws 166 uA at tt with the pin low (116 uA at ss), against about 75 uA before.
+Its offset is larger: the ``offset`` bench gives 23.0 mV worst and 8.9 mV sigma over 64 at tt
+(13.8 mV before), because the later stages' units add to the first pair's, behind its gain of
+about 2.4. The specification's row (45 mV) is met, the design target of 12 mV is not.
+
+Two kit traps came with the cell. The trip decks' 10 ps time step gave up at ff as the supply
+came up on the peaking pair (``Timestep too small`` at ``tail_b``), so the trip decks now step
+5 ps. And the ``offset`` bench's deck of 65 drawn comparators needed gmin stepping for its
+operating point, 14 minutes of it, where decks of eight converge in seconds; the bench now runs
+its comparators eight to a deck, four decks at a time.

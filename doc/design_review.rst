@@ -208,8 +208,13 @@ built in.
        load, a second stage before the NAND, a matched delay of a few stages and the strobe
        reference that the model ranks best. Target: a lone bit after a long run flips the
        output with at most 8 mV of overdrive at ss.
-     - Not built yet. The comparator block bench is to print the lone-bit overdrive at tt, ss
-       and ff, and the ``model`` bench the offset at which the gap closes.
+     - Built in part (design notes, Comparator second cut): equal 8 + 8 arrays with the trip
+       point from the trip current, resistor loads, a peaking second pair, a mirror stage before
+       the NAND and eighteen light delay stages. The characterisation's pulse deck, printed by
+       the ``model`` and ``lane`` benches, gives a lone UI after a long run at ss 0 mV rising
+       and -4 mV falling (``overdrive_up_one_mv``, ``overdrive_down_one_mv``). Training on the
+       model succeeds at ss again; the lane there makes 1 error in 128 bits. Not built: the
+       replica-biased tail and the choice of strobe reference. Listed in ``signoff/pending``.
    * - DR18
      - No transistor had junction capacitance. The ASAP7 cards zero ``cfs`` and ``cfd`` and the
        instances carried only ``nfin``, so every operating point showed ``cjst = cjdt = 0``, and
@@ -286,7 +291,10 @@ built in.
      - low
      - The block bench drives the comparator at the lane's strobe level and prints the lone-bit
        overdrive and the trip point's slope against the strobe level.
-     - Not built yet, with the comparator's second cut (DR17). Listed in ``signoff/pending``.
+     - Built in part: the block bench prints the trip point's slope against the strobe level,
+       0.03 mV/mV at ss on the second cut's equal arrays, and the lone-bit overdrive comes from
+       the characterisation's pulse deck at the lane's strobe level and edge shape. The block
+       bench still drives the strobe at 0.64 V. Listed in ``signoff/pending``.
    * - DR26
      - Comments disagreed with their devices: 13 strobe units, a 70 uA tail, an 11 ps steering
        break, four demux delay stages of 0.6 fF, a logic driver fan-out of four, and the

@@ -226,10 +226,18 @@ def inertia_law(params):
     if not isinstance(found, dict):
         raise ModelError("comparator.inertia must be a dict")
     law = {key: _number(found.get(key), f"comparator.inertia.{key}") for key in INERTIA_KEYS}
+    # the zero of a peaking comparator; a law without one is a single pole
+    if "zero_ratio" in found:
+        law["zero_ratio"] = _number(found["zero_ratio"], "comparator.inertia.zero_ratio")
+        if law["zero_ratio"] < 0:
+            raise ModelError(f"comparator.inertia.zero_ratio must not be negative, not {law['zero_ratio']}")
     for key in INERTIA_KEYS:
         if key.startswith("threshold"):
-            if not 0 <= law[key] < min(law["clip_low_mv"], law["clip_high_mv"]):
-                raise ModelError(f"comparator.inertia.{key} must lie between zero and both clips")
+            # a peaking comparator answers a pulse that only reaches its trip point, so its
+            # thresholds may sit a little below zero
+            clip = min(law["clip_low_mv"], law["clip_high_mv"])
+            if not -clip < law[key] < clip:
+                raise ModelError(f"comparator.inertia.{key} must lie inside both clips")
         elif law[key] <= 0:
             raise ModelError(f"comparator.inertia.{key} must be positive, not {law[key]}")
     return law

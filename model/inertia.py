@@ -12,9 +12,12 @@ def response(overdrive_mv, step_ps, rule):
     """The law's response (mV) to an overdrive (input less trip point, mV) sampled every step_ps.
 
     The overdrive is clipped where the first stage saturates and passed through one pole of
-    time constant tau, settled at its first value. Out rises when the response climbs past
-    +threshold_rise and falls when it drops past -threshold_fall; each edge follows that
-    crossing by delay_* to mid-rail and by leave_* to 10 % of vdd off its rail.
+    time constant tau, settled at its first value, and a zero at zero_ratio times tau when the
+    law has one: response = r * clipped + (1 - r) * lowpass(clipped), whose gain at high
+    frequency is r, so r above 1 is the peaking of the comparator's second pair. Out rises
+    when the response climbs past +threshold_rise and falls when it drops past
+    -threshold_fall; each edge follows that crossing by delay_* to mid-rail and by leave_* to
+    10 % of vdd off its rail.
     """
     overdrive = np.asarray(overdrive_mv, dtype=float)
     if overdrive.ndim != 1 or overdrive.size < 2 or not np.all(np.isfinite(overdrive)):
@@ -24,7 +27,8 @@ def response(overdrive_mv, step_ps, rule):
     clipped = np.clip(overdrive, -rule["clip_low_mv"], rule["clip_high_mv"])
     decay = math.exp(-step_ps / rule["tau_ps"])
     result, _ = lfilter([1 - decay], [1, -decay], clipped, zi=[decay * clipped[0]])
-    return result
+    ratio = rule.get("zero_ratio", 0.0)
+    return ratio * clipped + (1 - ratio) * result if ratio else result
 
 
 def entries(level_mv, threshold_mv, sign):

@@ -1,3 +1,4 @@
+import math
 import os
 import stat
 import sys
@@ -518,6 +519,16 @@ def test_bit_figures_known_answer():
 LAW = {"tau_ps": 45.0, "clip_low_mv": 60.0, "clip_high_mv": 90.0, "threshold_rise_mv": 6.0,
        "threshold_fall_mv": 9.0}
 LAW_DELAY = {"pulse": 165e-12, "bit_rise": 170e-12, "bit_fall": 176e-12}
+# The pulse heights of the first comparator's deck, for a law of its speed
+FIRST_PULSES = {
+    "up_one": (+1, 1, (14, 20, 25, 30, 35, 40, 50, 65)),
+    "up_two": (+1, 2, (4, 7, 10, 13, 16, 20, 28, 40)),
+    "down_one": (-1, 1, (14, 20, 25, 30, 35, 40, 50, 65)),
+    "down_two": (-1, 2, (4, 7, 10, 13, 16, 20, 28, 40)),
+}
+# A law of the second cut's speed, on the deck's own heights
+FAST_LAW = {"tau_ps": 20.0, "clip_low_mv": 27.0, "clip_high_mv": 40.0, "threshold_rise_mv": 4.0,
+            "threshold_fall_mv": 1.0}
 
 
 def test_channel_pulse_peaks_at_one_and_starts_at_its_time():
@@ -531,10 +542,10 @@ def test_channel_pulse_peaks_at_one_and_starts_at_its_time():
     assert shape[time < 450e-12].max() == 0
 
 
-def synthetic_pulses(rule, delay=LAW_DELAY["pulse"]):
+def synthetic_pulses(rule, delay=LAW_DELAY["pulse"], pulses=None):
     """Pulse trains of trapezoids in the deck's windows, and out timed by the law itself."""
     excursions = []
-    for train, (sign, width, heights) in ch.INERTIA_PULSES.items():
+    for train, (sign, width, heights) in (ch.INERTIA_PULSES if pulses is None else pulses).items():
         grid = np.arange(0, ch.INERTIA_START + len(heights) * ch.INERTIA_SPACING, ch.INERTIA_STEP)
         overdrive = np.full_like(grid, -sign * 120.0)
         for index, height in enumerate(heights):
@@ -572,7 +583,7 @@ def synthetic_bit(rule, edge):
 
 def test_inertia_fit_recovers_a_known_law():
     bits = [synthetic_bit(LAW, edge) for edge in (70e-12, 200e-12)]
-    rule, figures = ch.fit_inertia(synthetic_pulses(LAW) + ch.bit_excursions(bits))
+    rule, figures = ch.fit_inertia(synthetic_pulses(LAW, pulses=FIRST_PULSES) + ch.bit_excursions(bits))
     assert figures["inertia_wrong_calls"] == 0 and figures["inertia_overlap_mv"] == 0
     assert figures["inertia_timing_rms_ps"] < 1.5
     assert figures["inertia_pulse_delay_rise_ps"] == pytest.approx(165, abs=15)
@@ -582,16 +593,44 @@ def test_inertia_fit_recovers_a_known_law():
     assert delays["delay_fall_ps"] == pytest.approx(176, abs=5)
     assert delays["delay_rise_ps"] - delays["leave_rise_ps"] == pytest.approx(25, abs=0.01)
     # the fitted law calls the pulses as the known one does
-    for grid, overdrive, events in synthetic_pulses(LAW):
+    for grid, overdrive, events in synthetic_pulses(LAW, pulses=FIRST_PULSES):
         level = inertia.response(overdrive, ch.INERTIA_STEP * 1e12, rule)
         for sign, _, window, out in events:
             threshold = rule["threshold_rise_mv" if sign > 0 else "threshold_fall_mv"]
             assert (ch.law_crossings(grid, level, threshold, sign, [window])[0] is None) == (out is None)
 
 
+def test_inertia_fit_recovers_a_fast_law_on_the_deck_heights():
+    for law in (FAST_LAW, {**FAST_LAW, "threshold_fall_mv": -1.5}, {**FAST_LAW, "zero_ratio": 1.5}):
+        pulses = synthetic_pulses(law)
+        for sign in (+1, -1):
+            calls = [out is not None for _, _, events in pulses for s, _, _, out in events if s == sign]
+            assert any(calls) and not all(calls)
+        rule, figures = ch.fit_inertia(pulses)
+        assert figures["inertia_wrong_calls"] == 0
+        for grid, overdrive, events in pulses:
+            level = inertia.response(overdrive, ch.INERTIA_STEP * 1e12, rule)
+            for sign, _, window, out in events:
+                threshold = rule["threshold_rise_mv" if sign > 0 else "threshold_fall_mv"]
+                assert (ch.law_crossings(grid, level, threshold, sign, [window])[0] is None) == (out is None)
+
+
+def test_pulse_overdrives_take_the_least_height_above_every_stay():
+    pulses = synthetic_pulses(FAST_LAW)
+    found = ch.pulse_overdrives(pulses)
+    assert set(found) == {f"overdrive_{train}_mv" for train in ch.INERTIA_PULSES}
+    for (train, (_, _, heights)), (_, _, events) in zip(ch.INERTIA_PULSES.items(), pulses):
+        stays = [height for height, event in zip(heights, events) if event[3] is None]
+        assert found[f"overdrive_{train}_mv"] == min(h for h in heights if h > max(stays))
+    # a train whose tallest pulse stays has no figure
+    grid, overdrive, events = pulses[0]
+    events = [(sign, group, window, None) for sign, group, window, _ in events]
+    assert math.isnan(ch.pulse_overdrives([(grid, overdrive, events)] + pulses[1:])["overdrive_up_one_mv"])
+
+
 def test_inertia_fit_fails_when_the_pulses_bracket_nothing():
     easy = {**LAW, "threshold_rise_mv": 0.5}
-    pulses = synthetic_pulses(easy)
+    pulses = synthetic_pulses(easy, pulses=FIRST_PULSES)
     assert all(out is not None for _, _, events in pulses for sign, _, _, out in events if sign > 0)
     with pytest.raises(MeasureError, match="bracket"):
         ch.fit_inertia(pulses)

@@ -51,6 +51,26 @@ def test_pulse_of_known_area_passes_or_fails(base):
     assert found == pytest.approx(200.0 + needed + LAW["delay_rise_ps"], abs=0.5)
 
 
+def test_zero_peaks_a_step_by_its_ratio():
+    peaking = {**LAW, "zero_ratio": 1.5}
+    level = inertia.response(square_pulse(-10.0, 20.0, 1000.0), STEP, peaking)
+    start = int(200.0 / STEP)
+    # the step of 30 mV jumps by 1.5 times itself at once, then settles back to the pulse
+    assert level[start] - level[start - 1] == pytest.approx(1.5 * 30.0, rel=0.05)
+    assert level[start + int(600.0 / STEP)] == pytest.approx(20.0, abs=0.05)
+    # zero_ratio 0 is the single pole
+    assert np.allclose(inertia.response(square_pulse(-10.0, 20.0, 300.0), STEP, {**LAW, "zero_ratio": 0.0}),
+                       inertia.response(square_pulse(-10.0, 20.0, 300.0), STEP, LAW))
+
+
+def test_zero_lets_a_short_pulse_through_that_the_pole_alone_stops():
+    height = 30.0
+    needed = crossing_after_step(-LAW["clip_low_mv"], height, LAW["threshold_rise_mv"], LAW["tau_ps"])
+    short = square_pulse(-500.0, height, needed / 3)
+    assert inertia.moves(short, STEP, LAW, rising=True) is None
+    assert inertia.moves(short, STEP, {**LAW, "zero_ratio": 1.5}, rising=True) is not None
+
+
 def test_falling_pulse_uses_its_own_threshold_and_delay():
     height = -30.0
     needed = crossing_after_step(-LAW["clip_high_mv"], -height, LAW["threshold_fall_mv"], LAW["tau_ps"])
@@ -92,9 +112,15 @@ def test_law_loads(params):
     assert blocks.inertia_law(params) is None
 
 
+def test_law_of_a_peaking_comparator_loads(params):
+    # a peaking comparator answers a pulse just short of its trip point
+    law = blocks.inertia_law(blocks.load(with_law(params, threshold_fall_mv=-1.0)))
+    assert law["threshold_fall_mv"] == -1.0
+
+
 @pytest.mark.parametrize("changes", [
     {"tau_ps": None}, {"tau_ps": math.nan}, {"tau_ps": -5.0}, {"clip_low_mv": "40"},
-    {"threshold_rise_mv": 45.0}, {"threshold_fall_mv": -1.0}, {"delay_fall_ps": 0.0}, {"leave_rise_ps": True},
+    {"threshold_rise_mv": 45.0}, {"threshold_fall_mv": -45.0}, {"zero_ratio": -0.5}, {"zero_ratio": "1"}, {"delay_fall_ps": 0.0}, {"leave_rise_ps": True},
 ])
 def test_garbled_law_fails(params, changes):
     with pytest.raises(ModelError):

@@ -4,8 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {Code 16 sets the comparators' trip point near -40 mV of pin less strobe} -700 -1200 0 0 0.2 0.2 {}
-T {Each comparator sinks eight times the replica current} -700 -1170 0 0 0.2 0.2 {}
+T {Code 16 sets the comparators' trip point near -50 mV of pin less strobe} -700 -1200 0 0 0.2 0.2 {}
+T {Each comparator sinks four times the replica current} -700 -1170 0 0 0.2 0.2 {}
 C {ipin.sym} -900 -700 0 0 {name=p1 lab=tcode0}
 C {ipin.sym} -900 -640 0 0 {name=p2 lab=tcode1}
 C {ipin.sym} -900 -580 0 0 {name=p3 lab=tcode2}

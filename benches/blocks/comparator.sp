@@ -1,4 +1,5 @@
-Comparator block bench: trip point, gain, delay, supply current, low-pass and input capacitance
+Comparator block bench: trip point and its slope against the strobe level, gain, delay, supply current,
+* low-pass and input capacitance
 .include header.spice
 .include cells.spice
 .csparam vdd={vdd}
@@ -49,13 +50,23 @@ Xgate1 gate1_in gate1 vdd1 vss gate_driver
 X1 pin1 stb1 gate1 vtrip out1 vdd1 vss comparator
 Cout1 out1 0 {1f*cap_scale}
 
+* the same slow ramps 20 mV higher against a strobe level 20 mV higher: the trip point's
+* slope against the strobe level
+Vpin4 pin4 0 PWL(0 0.52 1n 0.56 5n 0.68 9n 0.56 9.2n 0.52)
+Vstb4 stb4_src 0 DC 0.66
+Rstb4 stb4_src stb4_far 40
+Xroute4 stb4_far stb4 route
+X4 pin4 stb4 gate1 vtrip out4 vdd2 vss comparator
+Cout4 out4 0 {1f*cap_scale}
+
 * gain and input admittance at the trip bias; the read gate is held low so the NAND and
-* the delay chain are not parked at their switching point
-Vpin2 pin2 0 DC 0.60 AC 1
+* the delay chain are not parked at their switching point, and the pins start 90 mV below the
+* strobe, where the transient's operating point converges
+Vpin2 pin2 0 DC 0.55 AC 1
 Vstb2 stb2 0 DC 0.64
 X2 pin2 stb2 vss vtrip out2 vdd2 vss comparator
 Cout2 out2 0 {1f*cap_scale}
-Vpin3 pin3 0 DC 0.60
+Vpin3 pin3 0 DC 0.55
 Vstb3 stb3 0 DC 0.64 AC 1
 X3 pin3 stb3 vss vtrip out3 vdd2 vss comparator
 Cout3 out3 0 {1f*cap_scale}
@@ -64,7 +75,7 @@ Cout3 out3 0 {1f*cap_scale}
 set num_threads=1
 let vhalf = vdd/2
 
-tran 1p 12n
+tran 1p 12.5n
 
 * trip point from the slow ramps
 meas tran t_trip_up when v(out1)=$&vhalf rise=2
@@ -73,6 +84,13 @@ meas tran pin_up find v(pin1) at=$&t_trip_up
 meas tran pin_down find v(pin1) at=$&t_trip_down
 let trip_mv = ((pin_up + pin_down)/2 - 0.64)*1000
 let ramp_lag_mv = (pin_up - pin_down)/2*1000
+meas tran t_trip4_up when v(out4)=$&vhalf rise=1
+meas tran t_trip4_down when v(out4)=$&vhalf fall=1
+meas tran pin4_up find v(pin4) at=$&t_trip4_up
+meas tran pin4_down find v(pin4) at=$&t_trip4_down
+let trip_high_strobe_mv = ((pin4_up + pin4_down)/2 - 0.66)*1000
+let trip_slope_mv_per_mv = (trip_high_strobe_mv - trip_mv)/20
+print trip_high_strobe_mv trip_slope_mv_per_mv
 meas tran amp_high find v(x1.amp) at=0.25n
 meas tran amp_low find v(x1.amp) at=0.75n
 print trip_mv ramp_lag_mv amp_high amp_low
@@ -102,9 +120,12 @@ meas tran idd_pin_low avg i(Vdd1) from=0.15n to=0.3n
 let idd_ua = -idd_avg*1e6
 let idd_static_high_ua = -idd_pin_high*1e6
 let idd_static_low_ua = -idd_pin_low*1e6
-set trip_bias = $&pin_threshold
+* 10 mV above the trip point the stages after the first pair rest at a rail, where the AC
+* operating point converges; at the trip point itself it fails at ss
+let ac_bias = pin_threshold + 0.01
+set trip_bias = $&ac_bias
 let pair_fj_per_bit = 2*idd_ua*1e-6*vdd/8e9*1e15
-meas tran gated_out_v min v(out1) from=11.7n to=12n
+meas tran gated_out_v min v(out1) from=12.2n to=12.5n
 print toggle_period_ps idd_ua idd_static_high_ua idd_static_low_ua pair_fj_per_bit gated_out_v
 
 * trip bias and its current; vtrip ripple at the comparator while it toggles
@@ -112,14 +133,14 @@ meas tran vtrip_avg avg v(vtrip) from=9.5n to=11.5n
 meas tran vtrip_max max v(vtrip) from=9.5n to=11.5n
 meas tran vtrip_min min v(vtrip) from=9.5n to=11.5n
 meas tran ibias_avg avg i(Vdd_bias) from=1n to=9n
-meas tran ipin_avg avg i(Vpin1) from=1n to=9n
+meas tran istb_avg avg i(Vstb1) from=1n to=9n
 let vtrip_mv = vtrip_avg*1000
 let vtrip_ripple_mv = (vtrip_max - vtrip_min)*1000
 let trip_bias_ua = -ibias_avg*1e6
-let trip_current_ua = -ipin_avg*1e6
+let trip_current_ua = -istb_avg*1e6
 print vtrip_mv vtrip_ripple_mv trip_bias_ua trip_current_ua
 
-* first-stage gain, low-pass corner and input capacitance at the trip bias
+* first-stage gain, low-pass corner and input capacitance 10 mV above the trip point
 alter @Vpin2[dc] = $trip_bias
 alter @Vpin3[dc] = $trip_bias
 ac dec 40 10meg 100g

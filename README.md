@@ -16,8 +16,9 @@ models, the lane is simulated in ngspice, and the logic and the model follow.
  gate_in (logic) ───────────────────────────────────────┴─ gate (to all NANDs and demux resets), rclk
 ```
 
-The strobe pair toggles every bit. Every bit compares its pin with both strobes through a
-low-gain N-type differential amplifier and a NAND with the read gate. An XNOR of the per-bit
+The strobe pair toggles every bit. Every bit compares its pin with both strobes, each through a
+resistor-loaded N-type pair, a second pair that peaks against the channel's loss, a mirror
+stage and a NAND with the read gate. An XNOR of the per-bit
 strobe copy and the serial output keeps the comparator with the full differential on the held
 node on a change, and swaps to the other comparator on no change. The per-bit deskew places
 that swap, the slice, inside the time gap between the latest change and the earliest
@@ -25,7 +26,7 @@ no-change departure.
 
 The receiver has two references, and both are trained at every corner. The trip point is
 moved by a byte-level 5-bit code `tcode`: the `trip_bias` cell turns it into the bias `vtrip`,
-which sets a small current through a resistor in every comparator's pin input. The slice is
+which sets a small current through the resistor of every comparator's strobe low-pass. The slice is
 placed by the per-bit deskew code. The training logic in `rtl/` (SystemVerilog, on the 2 GHz
 host clock) trains the read gate, the strobe receiver's trim, `tcode` and the eight deskew
 codes in that order, then `tcode` again at the trained deskew codes. A timing model in
