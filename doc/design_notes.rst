@@ -1196,6 +1196,24 @@ model's 35.0 ps, and a lane margin of 8.3 ps. In a replay of that lane's ``rx`` 
 cells with Rdeg from 3 to 6 kohm, the lone 0 after seven 1s left ``out`` 21 ps sooner and stayed
 33 ps longer at 6 kohm than at 3 kohm, while the long-run edges moved by 6 ps.
 
+With the zero in the law the model trains at every corner (``signoff sim signoff/umari.toml
+model``): ss ``tcode`` 24, deskew 14, gap 32.5 ps, no margin under the 17.0 mV worst offset;
+tt ``tcode`` 15, deskew 14, gap 51.7 ps, margin 1.85 ps; ff ``tcode`` 11, deskew 17, gap
+52.1 ps, margin 1.27 ps. The lane at ss on those codes again makes 1 error, the first data bit,
+and now measures no time gap (no ``held`` crossing for the change of bit 4, inside the run of 0s
+that follows the preamble). The same lane run in a copy with Rdeg at 6 kohm also lost the first
+data bit (1 error), so 5 kohm stays. What the first bit lacks is the recovery after the static
+preamble, which the model does not see; the worst-pattern search and the departure law of the
+next steps are where it belongs.
+
+The comparator's block bench (``tclsh benches/blocksim.tcl benches/blocks/comparator.sp``) runs
+its transient at ss on the second cut: trip point -49.2 mV, 0.034 mV of trip point for a mV of
+strobe level, 274 / 263 ps of delay and 151 uA at 8 Gb/s with its trip current of 4.9 uA. Its
+AC operating point at ss, and its whole operating point at tt and ff, do not converge on the new
+cell, with or without a shunt, a gmin floor or a hint on ``vtrip``, so it prints no gain or
+input capacitance and nothing at tt and ff. The characterisation's decks, which power up or
+start from given conditions, run at every corner.
+
 The second cut draws 166 uA at tt with the pin low (116 uA at ss), against about 75 uA before.
 Its offset is larger: the ``offset`` bench gives 23.0 mV worst and 8.9 mV sigma over 64 at tt
 (13.8 mV before), because the later stages' units add to the first pair's, behind its gain of
