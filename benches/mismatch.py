@@ -314,7 +314,11 @@ def run_ngspice(folder, name, deck_text):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     osdi = Path(os.environ["PDK_ROOT"]) / "asap7/models/osdi/bsimcmg.osdi"
-    (folder / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nosdi {osdi}\n")
+    # decks run side by side in one folder, so the shared .spiceinit is replaced whole: a deck
+    # that read it half written started without the device models
+    spiceinit = folder / f".spiceinit.{name}"
+    spiceinit.write_text(f"set num_threads=1\nset ng_nomodcheck\nosdi {osdi}\n")
+    os.replace(spiceinit, folder / ".spiceinit")
     for pattern in (f"{name}.dat", f"{name}_*.dat", f"{name}_op.raw"):
         for stale in folder.glob(pattern):
             stale.unlink()

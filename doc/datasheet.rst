@@ -128,10 +128,12 @@ Blocks
 ------
 
 The byte holds the cells below. Figures at tt, ss and ff are from the block characterisation
-that the ``model`` bench runs at its corner, as written into ``tests/cases/blocks_*.json`` by
-``benches/receiver.py model`` on the committed cells (steady 4 GHz strobe, each stage loaded as
-in the lane, pin edges with the channel's own slope). Currents are from the block benches in
-``benches/blocks/`` at tt.
+that the ``model`` and ``lane`` benches run at their corner on the committed cells (steady 4 GHz
+strobe, each stage loaded as in the lane, pin edges with the channel's own slope); the
+comparator's and ``trip_bias``'s rows are from ``signoff sim signoff/umari.toml lane`` at tt
+and ss and ``model`` at ff on its second cut, the others from the earlier runs written into
+``tests/cases/blocks_*.json`` by ``benches/receiver.py model``, whose cells did not change.
+Currents are from the block benches in ``benches/blocks/`` at tt.
 
 .. list-table::
    :header-rows: 1
@@ -146,36 +148,41 @@ in the lane, pin edges with the channel's own slope). Currents are from the bloc
      - 49.7, 48.8
      - 67.6, 65.4
      - 38.2, 37.8
-   * - ``comparator`` (16, 70)
+   * - ``comparator`` (16, 96)
      - Trip point at ``tcode`` 16 (mV of pin less strobe)
-     - -36.2
-     - -51.3
-     - -33.7
+     - -51.1
+     - -45.9
+     - -52.1
    * -
-     - Gain, strobe low-pass (ps), inertia time constant (ps)
-     - 4.11, 68.2, 38.5
-     - 3.48, 93.5, 45.0
-     - 4.00, 46.8, 31.5
+     - First-pair gain, strobe low-pass (ps), inertia time constant (ps) and zero ratio
+     - 1.53, 72.4, 72.0, 2.0
+     - 1.24, 98.3, 27.5, 0.69
+     - 1.60, 50.4, 33.8, 1.35
+   * -
+     - Lone UI after a long run that moves ``out``, rising and falling (mV past the trip point)
+     - 0, -4
+     - 0, -4
+     - 0, 0
    * -
      - Pin to ``out``, rise and fall (ps)
-     - 150.6, 156.4
-     - 217.8, 234.6
-     - 109.4, 112.1
+     - 190.2, 178.9
+     - 281.0, 266.4
+     - 138.2, 131.2
    * -
      - Worst offset of the model bench's draw of 24 (mV)
-     - 13.8
-     - 14.6
-     - 13.2
+     - 17.0
+     - 17.0
+     - 16.9
    * - ``trip_bias`` (1, 59)
      - Trip point at ``tcode`` 0 and 31 (mV)
-     - -80.8, -0.9
-     - -97.0, -21.8
-     - -79.7, +5.3
+     - -6.1, -86.8
+     - +0.2, -76.1
+     - -4.7, -91.8
    * -
-     - Least and largest step (mV), monotonic
-     - 1.81, 2.87
-     - 1.38, 3.12
-     - 2.18, 3.00
+     - Least and largest step (mV), monotonic, falling with the code
+     - 1.81, 2.95
+     - 1.42, 3.05
+     - 2.22, 3.08
    * - ``strobe_receiver`` (1, 81)
      - Crossing to ``sl``, rise and fall (ps)
      - 21.2, 21.0
@@ -218,8 +225,9 @@ in the lane, pin edges with the channel's own slope). Currents are from the bloc
      -
 
 At ss the termination's PMOS is weaker and the resistors 20 % higher, so its impedance rises
-to 68 ohm and both swings grow. The trip point moves about -0.25 mV/K with the corner's
-temperature, which the trained ``tcode`` takes up.
+to 68 ohm and both swings grow. The trained ``tcode`` takes up the trip point's move with the
+corner. A negative lone-UI figure means that the peaking pair moves ``out`` on a pulse that
+stops short of the DC trip point.
 
 Strobe path
 -----------
@@ -440,70 +448,63 @@ and nibble k is read at strobe-copy edge 4k+5 after the gate.
      - ss
      - ff
    * - Codes (``tcode``, deskew, trim, gate cycle / fine), trained on the model
-     - 14, 16, 17, 3 / 3
-     - training fails (0x21ff); held codes 16, 16, 16, 3 / 3
-     - 16, 16, 17, 3 / 3
+     - 15, 14, 17, 3 / 3
+     - 24, 14, 16, 3 / 2
+     - 11, 16, 18, 3 / 3
    * - Bit errors in 128 PRBS7 bits
      - 0
-     - 9
+     - 1 (the first data bit)
      - 0
    * - Time gap at ``held`` (ps)
-     - 51.2
-     - none (no ``held`` crossing for the change of bit 47)
-     - 61.2
+     - 54.3
+     - none (no ``held`` crossing for the change of bit 4)
+     - 56.0
    * - Latest change, earliest departure from the strobe-copy edge (ps)
-     - -6.8, +44.3
+     - -1.7, +52.6
      - none
-     - -14.0, +47.3
+     - -8.7, +47.3
    * - Model's gap on the same bits, and its error
-     - 48.2 ps, 5.8 %
-     - none
-     - 56.2 ps, 8.2 %
+     - 51.7 ps, 4.7 %
+     - 32.5 ps, none
+     - 52.1 ps, 7.0 %
    * - Sampling margin, model's, and its error
-     - 23.2 ps, 21.9 ps, 5.6 %
-     - none
-     - 30.0 ps, 27.7 ps, 7.9 %
+     - 22.8 ps, 24.1 ps, 5.5 %
+     - none, 16.0 ps
+     - 24.8 ps, 24.5 ps, 1.3 %
    * - ``vtrip`` ripple at the victim during data (mV)
-     - 0.14
-     - 0.41
-     - 0.11
+     - 0.10
+     - 0.52
+     - 0.005
    * - Narrowest strobe-copy half-period after the gate (ps)
-     - 114.5
-     - 105.3
-     - 115.6
+     - 116.1
+     - 105.4
+     - 110.6
    * - ``rclk`` setup and hold against ``q`` (ps)
-     - 270.4, 208.3
-     - 229.5, 238.2
-     - 293.3, 189.8
+     - 275.2, 203.4
+     - 237.2, 222.3
+     - 298.3, 184.8
    * - Energy, victim bit and an eighth of the strobe path and ``trip_bias`` (fJ/bit)
-     - 42.5
-     - 33.2
-     - 54.9
+     - 59.4
+     - 45.6
+     - 79.9
    * - CPU seconds, model part and lane
-     - 444, 999
-     - 387, 970
-     - 450, 1063
+     - 555, 1015
+     - MODELSS, LANESS
+     - 652, 1166
 
 Every transistor carries junction area and perimeter, the byte routes are coupled and ``vtrip``
-is driven by its closed loop in these runs (the ``lane`` bench in ``.ci/run`` on a clean clone at
-commit e8ad640; ``signoff sim`` runs of each corner by hand gave the same errors and gaps). At ss
-training on the model fails in the gate step, because the comparator's answer to a lone UI is
-too slow with junction capacitance, and the lane runs on the codes that the logic holds after
-the failed training.
+is driven by its closed loop in these runs, on the comparator's second cut (the ``lane`` bench in
+``.ci/run`` on a clean clone at commit 38f59c3; ``signoff sim`` runs of tt and ss by hand on the
+same cells gave the same errors and gaps). At ss the model trains again, and the lane loses the
+first data bit, a 0 after the eight preamble 1s, whose change reaches ``out`` at the slice; the
+model does not see that bit's slow recovery after the static preamble.
 
 The lane measures its energy on three supplies: the victim bit, the strobe path and
 ``trip_bias``, the last two shared over eight bits. At tt (the lane run above) the bit takes
-26.1 fJ/bit, an eighth of the strobe path 15.6 fJ/bit and an eighth of ``trip_bias``
-0.78 fJ/bit, 42.5 fJ/bit in all. ``trip_bias`` now carries the 70.7 uA of its ``vtrip`` driver at
-tt. The split inside the bit is not measured on the cells with junctions. Before them, block
-benches at tt gave the deskew 13.7, the steering 2.1 and the demux 2.7 fJ/bit, which left 5.5
-fJ/bit to the comparators by subtraction. That figure is too small, because the two comparators'
-static current alone (61 to 67 uA each at tt) is about 11 fJ/bit, so the block benches' figures
-for the other three overstate them. A split from each block's own supply current in the lane is
-still to come.
-
-The deskew's eight stages switch on every strobe edge whatever the data, so they cost more than
-the comparators.
+43.0 fJ/bit, an eighth of the strobe path 15.6 fJ/bit and an eighth of ``trip_bias``
+0.78 fJ/bit, 59.4 fJ/bit in all. The bit grew by 17 fJ/bit with the comparator's second cut,
+whose two copies draw about 166 uA each at tt. The split inside the bit is not measured on the
+current cells; a split from each block's own supply current in the lane is still to come.
 
 128 bits prove no low error rate, and the simulator's devices are noiseless. The eyes at
 ``held`` are in ``doc/eye_held_tt.png`` and ``doc/eye_held_ss.png``, and the training trace at

@@ -44,40 +44,42 @@ strobe-receiver residual and the worst comparator offset of the model bench's ow
 
 | Figure | Result | Limit | Run | Source |
 |---|---|---|---|---|
-| Bit errors, 128 PRBS7 bits, 8 dB channel, neighbours switching, codes trained by the RTL on the model | 0 at tt and ff; 9 at ss, where training on the model fails since junction capacitance was added and the lane runs on the codes the logic holds | 0 at every corner | `lane` bench | transistors |
+| Bit errors, 128 PRBS7 bits, 8 dB channel, neighbours switching, codes trained by the RTL on the model | 0 at tt and ff; 1 at ss, the first data bit after the preamble | 0 at every corner | `lane` bench | transistors |
 | Bit errors at ss with every wire load doubled | no figure: on the cells with junction capacitance the lane bench stops in its block characterisation, where an edge of the strobe path is lost; 17 before junctions | 0 | `lane` bench | model and transistors |
-| Time gap at `held` | none measured (no `held` crossing for the change of bit 47) at ss; 51.2 ps at tt, 61.2 ps at ff | at least 30 ps at ss | `lane` bench | transistors |
-| Training time, read gate included | 1.96 us at tt and ff; training fails at ss (flags 0x21ff, gate step) | at most 5 us | `model` bench | RTL in Verilator on the model |
-| Trained codes (`tcode`, deskew, trim, gate cycle / fine) | tt 14, 16, 17, 3 / 3; ff 16, 16, 17, 3 / 3 | | `model` bench | RTL on the model |
+| Time gap at `held` | none measured at ss (no `held` crossing for the change of bit 4); 54.3 ps at tt, 56.0 ps at ff | at least 30 ps at ss | `lane` bench | transistors |
+| Training time, read gate included | 1.96 us at tt, ss and ff | at most 5 us | `model` bench | RTL in Verilator on the model |
+| Trained codes (`tcode`, deskew, trim, gate cycle / fine) | tt 15, 14, 17, 3 / 3; ss 24, 14, 16, 3 / 2; ff 11, 16, 18, 3 / 3 (lane bench) | | `model` and `lane` benches | RTL on the model |
 | `vtrip` settling within 0.5 mV after a step of 1, 4 or 28 codes | at most 3.6 ns at tt and ff, 3.3 ns at ss, 4.8 ns at ss with doubled wires; phase margin 53 to 59 degrees | a few ns | `benches/blocks/trip_bias_settling.sp` by hand | transistors |
-| `vtrip` ripple at the victim during data | 0.14 mV at tt, 0.11 mV at ff, 0.41 mV at ss | | `lane` bench | transistors |
+| `vtrip` ripple at the victim during data | 0.10 mV at tt, 0.005 mV at ff, 0.52 mV at ss | | `lane` bench | transistors |
 | Deskew least and largest step, range | 1.51 to 3.45 ps, 1.99 to 4.27 ps, 52.9 to 117.3 ps over tt, ss and ff; 2.46 ps, 4.96 ps and 99.0 ps at ss with doubled wires | 1.5 to 5 ps, at least 45 ps | `deskew` bench | transistors |
-| Narrowest strobe-copy half-period after the gate | 114.5 ps in the lane at tt, 105.3 ps at ss, 115.6 ps at ff; 98.9 ps in the deskew bench at ss, 87.3 ps there with doubled wires | at least 40 ps (project row) | `lane` and `deskew` benches | transistors |
-| `rclk` against the demux outputs, codes 0, 16 and 31 | at least 175.6 ps of setup and 175.3 ps of hold over tt, ss and ff; in the lane at its code at least 229.5 and 189.8 ps | at least 150 ps (project row) | `rclk` bench | transistors |
-| Receiver energy, strobe path and `trip_bias` shared over eight bits | 42.5 fJ/bit at tt: 26.1 in the bit, 15.6 in the strobe path, 0.8 in `trip_bias` (54.9 at ff, 33.2 at ss) | at most 100 fJ/bit at tt | `lane` bench | transistors |
-| Worst comparator offset, 64 samples, untrimmed | 13.8 mV at tt | at most 45 mV | `offset` bench | transistors, seeded draw |
-| Timing margin at an estimated 1e-12 | none at ss (no training) nor at tt, where the 13.8 mV worst offset closes the model's gap; 2.41 ps at ff | at least 7.5 ps at ss | `model` bench | model on block simulations |
-| Model against transistors, gap and sampling margin | 5.8 % and 5.6 % at tt, 8.2 % and 7.9 % at ff; none at ss | within 20 % | `lane` bench | model and transistors |
+| Narrowest strobe-copy half-period after the gate | 116.1 ps in the lane at tt, 105.4 ps at ss, 110.6 ps at ff; 98.9 ps in the deskew bench at ss, 87.3 ps there with doubled wires | at least 40 ps (project row) | `lane` and `deskew` benches | transistors |
+| `rclk` against the demux outputs, codes 0, 16 and 31 | at least 175.6 ps of setup and 175.3 ps of hold over tt, ss and ff; in the lane at its code at least 237.2 and 184.8 ps | at least 150 ps (project row) | `rclk` bench | transistors |
+| Receiver energy, strobe path and `trip_bias` shared over eight bits | 59.4 fJ/bit at tt: 43.0 in the bit, 15.6 in the strobe path, 0.8 in `trip_bias` (79.9 at ff, 45.6 at ss) | at most 100 fJ/bit at tt | `lane` bench | transistors |
+| Lone UI after a long run that moves the comparator, rising / falling | 0 / -4 mV past the trip point at tt and ss, 0 / 0 mV at ff | at most 8 mV at ss (design target) | `model` and `lane` benches, pulse deck | transistors |
+| Worst comparator offset, 64 samples, untrimmed | 23.0 mV at tt | at most 45 mV | `offset` bench | transistors, seeded draw |
+| Timing margin at an estimated 1e-12 | none at ss, where the 17.0 mV worst offset of the model's draw closes its 32.5 ps gap; 1.85 ps at tt, 1.27 ps at ff | at least 7.5 ps at ss | `model` bench | model on block simulations |
+| Model against transistors, gap and sampling margin | 4.7 % and 5.5 % at tt, 7.0 % and 1.3 % at ff; none at ss | within 20 % | `lane` bench | model and transistors |
 | Logic bench | 139 checks over 13 cases, no failure; no output unknown after reset in Icarus | no failure | `logic` bench | RTL |
 | Logic after the stock OpenROAD flow, 5 % derate | setup slack 9.6 ps slow and 137.9 ps fast, hold slack 24.4 and 13.3 ps, no route violation, 2427 um2 of placed cells | no negative slack, no violation | `flow` bench | routed layout |
-| Active area, one bit and the shared strobe path | 20.0 um2 (7.9 and 12.1 um2), from fin counts and capacitor sizes | | `lane` bench, `benches/area.py` | netlists |
+| Active area, one bit and the shared strobe path | 23.0 um2 (10.9 and 12.1 um2), from fin counts and capacitor sizes | | `lane` bench, `benches/area.py` | netlists |
 | Planted faults | three, each caught by its row: comparator (training), deskew (least step), logic (logic bench); no layout fault is landed | four, every one caught | faults check of `signoff run` | |
 | Channel loss and FEXT at 4 GHz | 8.00 dB, -28.0 dB | 7.5 to 8.5 dB, -29 to -27 dB | `channel` bench | channel model |
 | Static data and strobe swing at the pad | 248.1 mV, 149.0 mV at tt | 240 to 260 mV, 140 to 160 mV | `channel` bench | transistor termination |
 
-Every transistor now carries source and drain junction area and perimeter (see
+Every transistor carries source and drain junction area and perimeter (see
 `xschem/devices/README.md`), the byte routes are coupled to their neighbours, and `vtrip` is
 driven by a closed loop that settles in a few ns. The figures are from `.ci/run` on a clean clone
-at commit e8ad640 with an empty HOME, except the `vtrip` settling, which comes from its block
+at commit 38f59c3 with an empty HOME, except the `vtrip` settling, which comes from its block
 bench run by hand at each corner.
 
-With junction capacitance the comparator answers a lone UI at ss much more slowly (the model's
-inertia law went from 45 to 80 ps), so no trip code receives the first data bit after the
-preamble and training on the model fails at ss. The lane at ss then runs on the codes the logic
-holds. The cause, the five comparator changes tried and why none was landed are in
-`doc/design_notes.rst` (Training at the slow corner with junctions). The comparator's second
-cut is the next step. The steering cell's block bench also fails at ss with junctions (design
-notes, Steering).
+The comparator is in its second cut: equal input arrays on resistor loads, a second pair that
+peaks against the channel's loss, a mirror stage, and a matched delay of eighteen light stages.
+It answers a lone UI after a long run at ss with no overdrive (35 to 65 mV before), so training
+on the model succeeds at ss again, and the lane there loses only the first data bit after the
+preamble (9 errors before). The model's inertia law gained a zero to follow the peaking. The
+cost is current and offset: 59.4 fJ/bit at tt against 42.5, and 23.0 mV worst offset against
+13.8. The attempts and the cell are in the design notes (Comparator second cut). The
+steering cell's block bench still fails at ss (design notes, Steering).
 
 Open rows are listed, each with its reason, its best figure and its recorded attempts, in
 `signoff/pending`, which CI prints. It also lists the design-review cases that are not built
