@@ -342,10 +342,12 @@ Trip point and slice over corners
 Every code is trained by the RTL on the model at the corner (see Logic and training). The
 trip trainer centres the window of ``tcode`` that passes, and the deskew trainer the window of
 each bit's deskew code. Because a single 1 after 0s needs less overdrive than a single 0 after
-1s, the centred trip point sits below the middle of the two equal states, by 7.3 mV at ss.
-The first three rows are from the ``lane`` bench in the last ``signoff run``, the crossed
-corners from ``make crossed-lane`` by hand (the margins are model estimates with the
-assumptions of the Results):
+1s, the centred trip point sits below the middle of the two equal states. On the comparator's
+second cut, whose higher codes lower the trip point, the windows are three times wider than
+before. The first three rows are from the ``model`` bench at tt and ff in ``.ci/run`` at
+38f59c3 and from ``signoff sim`` of the ``lane`` at ss at e041285; the crossed corners below
+were run by hand on the first comparator and were not run again (the margins are model
+estimates with the assumptions of the Results):
 
 .. list-table::
    :header-rows: 1
@@ -358,26 +360,26 @@ assumptions of the Results):
      - Training (us)
      - Margin (ps, estimate)
    * - tt
-     - 14 (8 to 20)
+     - 15 (3 to 25)
      - 17
-     - 16
+     - 14
      - 3 / 3
-     - 1.78
-     - 1.94
+     - 1.96
+     - 1.85
    * - ss
-     - 18 (15 to 20)
-     - 18
+     - 24 (12 to 31)
+     - 16
      - 14
      - 3 / 2
-     - 1.78
-     - none, the gap closes under 14.6 mV of offset
+     - 1.96
+     - none, the gap closes under 17.0 mV of offset
    * - ff
-     - 16 (7 to 25)
+     - 11 (1 to 21)
      - 18
      - 16
-     - 3 / 6
-     - 1.83
-     - 3.62
+     - 3 / 3
+     - 1.96
+     - 1.27
    * - ss, 0 C
      - 9
      - 18
@@ -488,14 +490,16 @@ and nibble k is read at strobe-copy edge 4k+5 after the gate.
      - 45.6
      - 79.9
    * - CPU seconds, model part and lane
-     - 555, 1015
-     - MODELSS, LANESS
+     - 363, 784
+     - 318, 794
      - 652, 1166
 
 Every transistor carries junction area and perimeter, the byte routes are coupled and ``vtrip``
-is driven by its closed loop in these runs, on the comparator's second cut (the ``lane`` bench in
-``.ci/run`` on a clean clone at commit 38f59c3; ``signoff sim`` runs of tt and ss by hand on the
-same cells gave the same errors and gaps). At ss the model trains again, and the lane loses the
+is driven by its closed loop in these runs, on the comparator's second cut. The ff column is the
+``lane`` bench in ``.ci/run`` on a clean clone at commit 38f59c3; the tt and ss columns are
+``signoff sim signoff/umari.toml lane`` runs by hand at commit e041285, because in that
+``.ci/run`` the lane at tt and ss stopped in its offset draw (design notes, Comparator second
+cut). At ss the model trains again, and the lane loses the
 first data bit, a 0 after the eight preamble 1s, whose change reaches ``out`` at the slice; the
 model does not see that bit's slow recovery after the static preamble.
 
@@ -508,7 +512,8 @@ current cells; a split from each block's own supply current in the lane is still
 
 128 bits prove no low error rate, and the simulator's devices are noiseless. The eyes at
 ``held`` are in ``doc/eye_held_tt.png`` and ``doc/eye_held_ss.png``, and the training trace at
-ss in ``doc/training_ss.png``.
+ss in ``doc/training_ss.png``, all three from the ``signoff sim`` lane runs at tt and ss at
+e041285 on the second cut (transistor lane; the trace is the RTL on the model).
 
 Doubled wire loads
 ------------------
@@ -836,20 +841,21 @@ Model and offset
 The model (``model/``) superposes the channel's responses with open-drain drivers and the
 lane's terminations, low-passes the strobes as the comparators do, and times every bit's
 change crossing and no-change departure against the trip point. The comparator answers an
-excursion through a one-pole law fitted at the corner to a pulse deck (see the design notes),
-so a short, small excursion does not move its output and a weak one moves it late. The model
+excursion through a law fitted at the corner to a pulse deck (see the design notes): a clip, one
+pole and, for the second cut's peaking pair, a zero, so a short, small excursion does not move
+its output and a weak one moves it late. The model
 moves the trip point by the worst offset of its own draw for both crossings and departures,
 and adds 5 ps of residual skew, half a trim step of strobe-receiver residual and 1 ps rms
-Gaussian jitter. By hand at the trained codes it gives a deterministic gap of 54.2, 34.3 and
-57.2 ps at tt, ss and ff, and 29.9 and 33.6 ps after the worst offset at tt and ff, which
-leaves a margin of 1.94 and 3.62 ps at an estimated 1e-12 (``doc/bathtub_tt.png``). At ss the
-14.6 mV offset closes the gap, because a trip point moved by more than 5 to 6 mV loses single
-bits there, so the margin row (7.5 ps at ss) is unmet. Without offset the margin at ss is
-5.6 ps. Over the 10 dB channel the gap closes under offset at every corner.
+Gaussian jitter. On the second cut it gives a deterministic gap of 51.7, 32.5 and 52.1 ps at
+tt, ss and ff, and 29.8 and 28.9 ps after the worst offset at tt and ff, which leaves a margin
+of 1.85 and 1.27 ps at an estimated 1e-12. At ss the 17.0 mV worst offset of its draw of 24
+closes the gap, so the margin row (7.5 ps at ss) is unmet. (On the first comparator, by hand:
+gaps of 54.2, 34.3 and 57.2 ps, margins of 1.94 and 3.62 ps at tt and ff, ``doc/bathtub_tt.png``.)
 
 The ``offset`` bench draws 32 fixed seeds at tt, comparators A and B of a bit at each (64
-samples), every unit device with its own 10 mV sigma threshold shift (``delvtrand``). By hand
-on the landed cells: worst 13.8 mV, sigma 5.3 mV, against the specification's 45 mV and the
-design target of 12 mV, which is missed. The strobe receiver's untrimmed worst is 31.2 mV of 32
+samples), every unit device with its own 10 mV sigma threshold shift (``delvtrand``). On the
+second cut in ``.ci/run`` at 38f59c3: worst 23.0 mV, against the specification's 45 mV and the
+design target of 12 mV, which is missed (13.8 mV and 5.3 mV sigma on the first comparator). Its
+comparators now run eight to a deck, four decks at a time. The strobe receiver's untrimmed worst is 31.2 mV of 32
 draws, inside its trim, with a worst split of 17.3 mV (11.7 ps) between ``sl`` and ``slb``. The
 bench took 358 CPU seconds.

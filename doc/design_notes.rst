@@ -1224,3 +1224,11 @@ came up on the peaking pair (``Timestep too small`` at ``tail_b``), so the trip 
 5 ps. And the ``offset`` bench's deck of 65 drawn comparators needed gmin stepping for its
 operating point, 14 minutes of it, where decks of eight converge in seconds; the bench now runs
 its comparators eight to a deck, four decks at a time.
+
+The whole ``.ci/run`` on a clean clone at 38f59c3 then failed in three places, the ``lane``
+bench at tt and ss and the ``model`` bench at ss, all in the comparator offset draw. Its decks
+now run side by side in one folder, and each rewrote the folder's ``.spiceinit`` before starting;
+a deck that read the file while another was writing it started without the device models
+(``Unknown model type bsimcmg_va``). The runs by hand had not hit it. The draw now writes the
+file under a name of its own and moves it into place whole, and the three benches were rerun by
+hand with ``signoff sim`` after the fix.

@@ -62,15 +62,17 @@ strobe-receiver residual and the worst comparator offset of the model bench's ow
 | Logic bench | 139 checks over 13 cases, no failure; no output unknown after reset in Icarus | no failure | `logic` bench | RTL |
 | Logic after the stock OpenROAD flow, 5 % derate | setup slack 9.6 ps slow and 137.9 ps fast, hold slack 24.4 and 13.3 ps, no route violation, 2427 um2 of placed cells | no negative slack, no violation | `flow` bench | routed layout |
 | Active area, one bit and the shared strobe path | 23.0 um2 (10.9 and 12.1 um2), from fin counts and capacitor sizes | | `lane` bench, `benches/area.py` | netlists |
-| Planted faults | three, each caught by its row: comparator (training), deskew (least step), logic (logic bench); no layout fault is landed | four, every one caught | faults check of `signoff run` | |
+| Planted faults | three: deskew (least step) and logic (logic bench) caught in the whole run at e8ad640; the comparator's slip, written again for the new delay chain, stopped training at tt and ss in the stopped run at 38f59c3 (ff not reached); no layout fault is landed | four, every one caught | faults check of `signoff run` | |
 | Channel loss and FEXT at 4 GHz | 8.00 dB, -28.0 dB | 7.5 to 8.5 dB, -29 to -27 dB | `channel` bench | channel model |
 | Static data and strobe swing at the pad | 248.1 mV, 149.0 mV at tt | 240 to 260 mV, 140 to 160 mV | `channel` bench | transistor termination |
 
 Every transistor carries source and drain junction area and perimeter (see
 `xschem/devices/README.md`), the byte routes are coupled to their neighbours, and `vtrip` is
 driven by a closed loop that settles in a few ns. The figures are from `.ci/run` on a clean clone
-at commit 38f59c3 with an empty HOME, except the `vtrip` settling, which comes from its block
-bench run by hand at each corner.
+at commit 38f59c3 with an empty HOME, except three benches that failed in that run and the `vtrip`
+settling. The lane at tt and ss and the model at ss stopped in their offset draw there (see below)
+and come from `signoff sim` runs by hand after the fix, at commit e041285; the `vtrip` settling
+comes from its block bench run by hand at each corner.
 
 The comparator is in its second cut: equal input arrays on resistor loads, a second pair that
 peaks against the channel's loss, a mirror stage, and a matched delay of eighteen light stages.
@@ -85,11 +87,15 @@ Open rows are listed, each with its reason, its best figure and its recorded att
 `signoff/pending`, which CI prints. It also lists the design-review cases that are not built
 yet.
 
-That `.ci/run` took 78 minutes on 8 cores, against the plan's aim of 30. The four lane runs and
-the flow (about 56 minutes, most of it in detailed routing) set the time. 357 unit tests passed,
-the spec check passed 29 of its 37 items and the faults check 2 of its 3, every failure on the
-pending list, and the verdict was SIGNOFF OPEN. The comparator's fault is listed there because
-the training row it aims at already fails at ss without it.
+The whole `.ci/run` at 38f59c3 did not pass. Its unit tests passed (365) and the spec check ran
+in 59 minutes, but the `lane` bench at tt and ss and the `model` bench at ss failed in their
+comparator offset draw: its decks, now run side by side, shared one `.spiceinit` that each
+rewrote, and a deck that read it half written started without the device models. The spec check
+then counted 23 of 37 items, with errors on rows that those three runs carry, and the run was
+stopped during the faults check (where the comparator's slip had already stopped training at tt
+and ss). The draw now replaces that file whole. The three benches were rerun with `signoff sim`
+after the fix and gave the figures above; the whole `.ci/run` was not run again, for lack of time
+in this stop.
 
 The release check, `signoff run signoff/umari.toml --release`, has not been run. A release
 admits no open item, and `signoff/pending` holds open rows, so its verdict could only be a
