@@ -62,7 +62,7 @@ strobe-receiver residual and the worst comparator offset of the model bench's ow
 | Logic bench | 139 checks over 13 cases, no failure; no output unknown after reset in Icarus | no failure | `logic` bench | RTL |
 | Logic after the stock OpenROAD flow, 5 % derate | setup slack 9.6 ps slow and 137.9 ps fast, hold slack 24.4 and 13.3 ps, no route violation, 2427 um2 of placed cells | no negative slack, no violation | `flow` bench | routed layout |
 | Active area, one bit and the shared strobe path | 23.0 um2 (10.9 and 12.1 um2), from fin counts and capacitor sizes | | `lane` bench, `benches/area.py` | netlists |
-| Planted faults | three: deskew (least step) and logic (logic bench) caught in the whole run at e8ad640; the comparator's slip, written again for the new delay chain, stopped training at tt and ss in the stopped run at 38f59c3 (ff not reached); no layout fault is landed | four, every one caught | faults check of `signoff run` | |
+| Planted faults | three: deskew (least step) and logic (logic bench) caught in the whole run at e8ad640; the comparator's slip, written again for the new delay chain, stopped training at tt, ss and ff (flags 0x21ff) in a `signoff run --only faults` by hand at 3736685, whose verdict this stop did not wait for; no layout fault is landed | four, every one caught | faults check of `signoff run` | |
 | Channel loss and FEXT at 4 GHz | 8.00 dB, -28.0 dB | 7.5 to 8.5 dB, -29 to -27 dB | `channel` bench | channel model |
 | Static data and strobe swing at the pad | 248.1 mV, 149.0 mV at tt | 240 to 260 mV, 140 to 160 mV | `channel` bench | transistor termination |
 
