@@ -1444,8 +1444,9 @@ def fit_inertia(excursions):
     scales = np.array([0.8, 0.9, 1.0, 1.1, 1.25])
     for _ in range(INERTIA_REFINEMENTS):
         rule = best[1]
+        # a single-pole best (ratio 0) scales to 0 alone, so it is judged once, not five times
         best = best_of(rule["tau_ps"] * scales, rule["clip_low_mv"] * scales, rule["clip_high_mv"] * scales,
-                       rule["zero_ratio"] * scales)
+                       np.unique(rule["zero_ratio"] * scales))
     (overlap, rms), rule, wrong, by_sign = best
     return rule, {"inertia_overlap_mv": overlap, "inertia_wrong_calls": wrong, "inertia_timing_rms_ps": rms,
                   "inertia_pulse_delay_rise_ps": by_sign[+1].get("pulse", math.nan),
