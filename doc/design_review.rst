@@ -213,7 +213,9 @@ built in.
        the NAND and eighteen light delay stages. The characterisation's pulse deck, printed by
        the ``model`` and ``lane`` benches, gives a lone UI after a long run at ss 0 mV rising
        and -4 mV falling (``overdrive_up_one_mv``, ``overdrive_down_one_mv``). Training on the
-       model succeeds at ss again; the lane there makes 1 error in 128 bits. Not built: the
+       model succeeds at ss again; the lane there makes 1 error in 128 bits (runs:
+       ``signoff sim signoff/umari.toml lane --corner ss`` and ``model --corner ss`` at
+       e041285, and the ``.ci/run`` on a clean clone at ef493f4). Not built: the
        replica-biased tail and the choice of strobe reference. Listed in ``signoff/pending``.
    * - DR18
      - No transistor had junction capacitance. The ASAP7 cards zero ``cfs`` and ``cfd`` and the
@@ -292,7 +294,9 @@ built in.
      - The block bench drives the comparator at the lane's strobe level and prints the lone-bit
        overdrive and the trip point's slope against the strobe level.
      - Built in part: the block bench prints the trip point's slope against the strobe level,
-       0.03 mV/mV at ss on the second cut's equal arrays, and the lone-bit overdrive comes from
+       0.03 mV/mV at ss on the second cut's equal arrays (``tclsh benches/blocksim.tcl
+       benches/blocks/comparator.sp ss`` by hand; its operating point does not converge at tt
+       and ff), and the lone-bit overdrive comes from
        the characterisation's pulse deck at the lane's strobe level and edge shape. The block
        bench still drives the strobe at 0.64 V. Listed in ``signoff/pending``.
    * - DR26
