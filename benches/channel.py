@@ -3,7 +3,6 @@
 
 import os
 import re
-import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -12,7 +11,9 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
+from cpu import cpu_seconds  # noqa: E402
 from model import channel as model  # noqa: E402
 
 CHANNEL_FILES = ("channel_8db", "channel_8db_coupled", "channel_10db")
@@ -309,14 +310,6 @@ def measure():
     results["data_swing_mv"] = swing_mv(static["v(vddq_data)"][0], static["v(pad_data)"][0])
     results["strobe_swing_mv"] = swing_mv(static["v(vddq_strobe)"][0], static["v(pad_strobe)"][0])
     return results
-
-
-def cpu_seconds():
-    total = 0.0
-    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
-        usage = resource.getrusage(who)
-        total += usage.ru_utime + usage.ru_stime
-    return total
 
 
 def main():

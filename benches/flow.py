@@ -8,6 +8,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from cpu import cpu_seconds
+
 ROOT = Path(__file__).resolve().parent.parent
 WORK = ROOT / "build" / "flow"
 RESULTS = WORK / "results" / "asap7" / "umari_logic" / "base"
@@ -139,6 +141,7 @@ def main():
     print(f"hold_slack_fast_ps = {figures['fast']['hold_slack_ps']:.2f}")
     print(f"route_violations = {violations}")
     print(f"core_area_um2 = {figures['slow']['core_area_um2']:.1f}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

@@ -9,7 +9,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
+from cpu import cpu_seconds  # noqa: E402
 from model import blocks, search, tables, timing  # noqa: E402
 from model.blocks import ModelError  # noqa: E402
 
@@ -138,6 +140,7 @@ def main():
     print(f"reset_unknown = {reset['reset_unknown']}")
     print(f"failures = {failures}")
     print(f"checks = {checks}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

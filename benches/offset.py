@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import mismatch  # noqa: E402
 from lane import corner_header  # noqa: E402
-from receiver import cpu_seconds  # noqa: E402
+from cpu import cpu_seconds  # noqa: E402
 
 # Comparators A and B of a bit at every seed
 COPIES = 2

@@ -4,7 +4,6 @@
 import argparse
 import json
 import math
-import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -16,6 +15,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import characterise  # noqa: E402
+from cpu import cpu_seconds  # noqa: E402
 import mismatch  # noqa: E402
 import training  # noqa: E402
 from characterise import print_figures  # noqa: E402
@@ -24,19 +24,11 @@ from lane_measure import MeasureError  # noqa: E402
 from model import margin, search, tables, timing  # noqa: E402
 from model.blocks import ModelError  # noqa: E402
 
-# 12 seeds give 24 comparators (A and B of a bit), which keeps the model part within 4 CPU minutes
-OFFSET_SEEDS = 12
+# All 32 seeds give 64 comparators (A and B of a bit), the offset bench's own draw at tt
+OFFSET_SEEDS = 32
 COMPARATOR_COPIES = 2
 LOSSES = (8, 10)
 LANE_MINUTES = 30
-
-
-def cpu_seconds():
-    total = 0.0
-    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
-        usage = resource.getrusage(who)
-        total += usage.ru_utime + usage.ru_stime
-    return total
 
 
 def offset_draw(corner, folder, seeds):
