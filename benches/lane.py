@@ -234,11 +234,16 @@ def run_ngspice(run, minutes):
     return cpu
 
 
-def figures(waves, patterns, vdd, sent):
+def figures(waves, patterns, vdd, sent, gate_time=IDLE_BEFORE / 2):
     time = waves["time"]
     probe = {name: waves[expr.lower()] for name, expr in PROBES.items()}
     bits_after_gate = PREAMBLE_BITS + len(sent) + burst.TOGGLING_POSTAMBLE
-    after = IDLE_BEFORE / 2
+
+    # The gate line at the victim can rise only after the logic raises it. Before that it
+    # carries what the supply ramp couples in from the spine, which is printed.
+    after = max(IDLE_BEFORE / 2, gate_time)
+    early = time < after
+    print(f"gate_before_rise_peak_mv = {probe['gate'][early].max() * 1e3:.4g}", flush=True)
 
     # first the half-periods, which stand even when an edge is lost
     rises = crossings(time, probe["gate"], vdd / 2, +1)
@@ -337,7 +342,7 @@ def run_lane(run, header, netlist, vdd, codes, minutes, stand_ins=(), plot=None,
     write_deck(run, header, netlist, patterns, vdd, stop, stand_ins, codes, trip_nodes, spice)
     cpu = run_ngspice(run, minutes)
     waves = read_raw(run / "lane.raw")
-    result = figures(waves, patterns, vdd, sent)
+    result = figures(waves, patterns, vdd, sent, gate_time=codes["gate_cycle"] * CLK_PERIOD)
     result["cpu_s"] = cpu
     result.update(sizes)
 
