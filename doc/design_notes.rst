@@ -781,6 +781,15 @@ A layout fault that the flow catches
    density was too low for the free area (GPL-0302), set it to 0.46 itself and went on, so the
    run was stopped after placement and the slip is not a catch.
 
+   The landed slip is the detailed router's last iteration left at 2 in ``flow/config.mk``, a
+   setting for a quick look at a route that then gets committed
+   (``tests/faults/flow_route_iterations_cut.patch``). In a copy of the project with the patch
+   applied, the flow was rerun from placement on the landed floorplan (``benches/flow.py`` by
+   hand, about 20 minutes on four cores): the router stopped after its third pass with 158
+   violations, so ``flow_violations`` fails, while the slacks stayed where they were (9.32 ps
+   slow setup, 13.28 ps fast hold) and the area did not move. The fault run in CI reruns the
+   whole flow, about 45 minutes on four cores, less the router passes it skips.
+
 Crossed corners
 ---------------
 
@@ -1232,3 +1241,46 @@ a deck that read the file while another was writing it started without the devic
 (``Unknown model type bsimcmg_va``). The runs by hand had not hit it. The draw now writes the
 file under a name of its own and moves it into place whole, and the three benches were rerun by
 hand with ``signoff sim`` after the fix.
+
+First data bit at ss
+   The one error of the ss lane is data bit 0, the first 0 after the preamble's sixteen 1s. We
+   ran the lane at ss by hand (``benches/lane.py --corner ss`` on the sign-off cells and header
+   of the ``signoff sim`` run at e041285, transistors) on codes around the trained ones (tcode 24,
+   deskew 14, trim 16, gate cycle 3, fine 2):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Codes changed
+        - Errors (bits)
+        - Lane gap
+        - Latest change / earliest departure
+      * - deskew 16
+        - 1 (bit 0)
+        - 30.7 ps
+        - 16.0 / 46.8 ps
+      * - deskew 18
+        - 2 (bits 87 and 127)
+        - -52.3 ps
+        - 8.0 / -44.3 ps
+      * - tcode 22
+        - 1 (bit 0)
+        - 36.1 ps
+        - 20.3 / 56.4 ps
+      * - tcode 20
+        - 0
+        - -16.3 ps
+        - 13.8 / -2.5 ps
+
+   The pin waveform is not the cause: the model's ``rx`` and the lane's agree within 1 mV from
+   the bit's driver edge on, and the comparator's delay from ``rx`` crossing 0.53 V to ``out_a``
+   is 287 ps for bit 0 against 286 ps for a fall after four 1s. What differs is ``out_a`` itself,
+   which falls slowly on bit 0 (34 ps from 90 to 10 %, against 17 ps on most changes), so ``held`` is still at 0.37 V
+   when the connected gate breaks 27 ps after the strobe-copy edge. The next gate then takes
+   ``held`` to 0 V, too late for the demux. The model places this change 11.7 ps after the edge,
+   the latest of the burst but 16 ps before the break, so it trains to codes that lose it. A
+   higher trip point (tcode 20) saves bit 0 but brings the no-change departures in before the
+   break. The fix belongs with the departure law's slope-dependent delay (the inertia law that
+   reads the response's slope at its threshold), which would put the slow first change where
+   the lane has it, or with a comparator whose last stages answer a slow input as fast as a
+   steep one.
