@@ -347,8 +347,10 @@ built in.
      - The model bench draws 24 comparators against the offset bench's 64, about 1.9 mV less
        worst offset, and the CPU budgets are out of date.
      - medium
-     - The model draws 64 comparators, and every bench prints its CPU seconds.
-     - Not built yet. Listed in ``signoff/pending``.
+     - The model and lane benches draw 64 comparators at their corner, the seeds of the
+       ``offset`` bench, and every bench prints its CPU seconds (``cpu_s``). The CPU table per
+       bench is in the datasheet.
+     - Built; its figures come from the sign-off run named in the datasheet.
    * - DR32
      - Training at ss depends on the burst's start state. From another PRBS7 start state the
        gate step fails at ss and the lane makes 2 errors.
