@@ -32,6 +32,9 @@ SCALES = {"cap_scale", "res_scale"}
 BIT = "bit"
 STROBE_PATH = "strobe_path"
 LANE_DECKS = ("bit.spice", "strobe_path.spice")
+# The spine repeaters sit in the byte routes of the lane deck and count with the strobe path
+SPINE_DECKS = ("wire.spice", "lane.spice")
+SPINE_REPEATER = "spine_repeater"
 
 
 class AreaError(ValueError):
@@ -177,6 +180,11 @@ def lane_area(netlist, spice=ROOT / "spice"):
         text += "\n" + (Path(spice) / deck).read_text()
     cells = subcircuits(text)
     bit, strobe = area_of(cells, BIT), area_of(cells, STROBE_PATH)
+
+    spine = subcircuits("\n".join((Path(spice) / deck).read_text() for deck in SPINE_DECKS))
+    repeaters = sum(1 for line in spine.get("lane", []) if line.split()[-1].lower() == SPINE_REPEATER)
+    if repeaters:
+        strobe.add(area_of(spine, SPINE_REPEATER), repeaters)
     return {"active_area_um2": bit.total_um2 + strobe.total_um2, "bit_area_um2": bit.total_um2,
             "strobe_path_area_um2": strobe.total_um2}, {BIT: bit, STROBE_PATH: strobe}
 

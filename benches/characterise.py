@@ -123,6 +123,9 @@ BIT_TAPS = (0, 1, 2, 3, 6, 7, 8, 9)
 VICTIM_TAP = 1
 # Tracks of byte_bundle in its port order
 BYTE_TRACKS = ("strobe_t", "strobe_c", "gate", "sl", "slb", "vtrip")
+# sl_delayed and its dummy are repeated at these taps; the tap's bit hangs on the repeater output
+SPINE_TRACKS = ("sl", "slb")
+REPEATER_TAPS = (3, 1, 6, 8)
 
 LOG_FAILURES = re.compile(
     r"error|abort|fatal|singular|timestep too small|no such vector|not found|cannot|can't|"
@@ -322,23 +325,37 @@ def instance(name, cell, ports, **nodes):
     return f"{name} {' '.join(str(nodes[port]) for port in order)} {cell}"
 
 
-def byte_routes(routes, name="xbundle"):
-    """Sections of byte_bundle from the middle of the byte to both ends.
+def byte_routes(routes, name="xbundle", vdd="vdd", vss="0"):
+    """Sections of byte_bundle from the middle of the byte to both ends, with the spine repeaters.
 
     routes maps a track to its node prefix: prefix_mid in the middle and prefix0 to prefix9 at
-    the taps. A track left out is tied to ground, which is what a static neighbour is.
+    the taps. A track left out is tied to ground, which is what a static neighbour is. On sl and
+    slb a repeater tap k splits the route into prefixk_in, the wire's end, and prefixk, the
+    repeater's output.
     """
     unknown = set(routes) - set(BYTE_TRACKS)
     if unknown:
         raise MeasureError(f"no byte track named {', '.join(sorted(unknown))}")
 
-    def ends(point):
-        return [f"{routes[track]}{point}" if track in routes else "0" for track in BYTE_TRACKS]
+    def ends(point, outer):
+        nodes = []
+        for track in BYTE_TRACKS:
+            if track not in routes:
+                nodes.append("0")
+                continue
+            into_repeater = outer and track in SPINE_TRACKS and point in REPEATER_TAPS
+            nodes.append(f"{routes[track]}{point}{'_in' if into_repeater else ''}")
+        return nodes
 
-    sections = [("_left", "_mid", 4, 20), ("_right", "_mid", 5, 20)]
-    sections += [(str(tap), tap, tap + 1, 40) for tap in range(9) if tap != 4]
-    return [f"{name}{label} {' '.join(ends(start) + ends(stop))} byte_bundle len={length}"
-            for label, start, stop, length in sections]
+    # each section as (label, lower end, upper end, length, which end lies away from the middle)
+    sections = [("_left", "_mid", 4, 20, "upper"), ("_right", "_mid", 5, 20, "upper")]
+    sections += [(str(tap), tap, tap + 1, 40, "lower" if tap < 4 else "upper") for tap in range(9) if tap != 4]
+    lines = [f"{name}{label} {' '.join(ends(lower, outer == 'lower') + ends(upper, outer == 'upper'))} "
+             f"byte_bundle len={length}" for label, lower, upper, length, outer in sections]
+
+    lines += [f"xrepeat_{track}{tap} {routes[track]}{tap}_in {routes[track]}{tap} {vdd} {vss} spine_repeater"
+              for track in SPINE_TRACKS if track in routes for tap in REPEATER_TAPS]
+    return lines
 
 
 def code_nodes(prefix, code, width=5):

@@ -16,8 +16,8 @@ sys.path.insert(0, str(ROOT / "benches"))
 from characterise import (BIT_TAPS, CODES, STROBE_PULL_DOWN, TRIP_CODE_MIDDLE, VICTIM_TAP,  # noqa: E402
                           Simulator, add_corner_arguments, byte_routes, cell_ports, check_settled, code_nodes,
                           control, corner_overrides, head, instance, load_figures, loads_deck, paired_delays,
-                          print_figures, setup_corner, split_rise_fall, termination_deck, termination_figures,
-                          transient, trip_bias_deck, trip_bias_level)
+                          print_figures, pwl, setup_corner, split_rise_fall, termination_deck,
+                          termination_figures, transient, trip_bias_deck, trip_bias_level)
 from lane import BLANKED_EDGES  # noqa: E402
 from lane_measure import MeasureError, crossings, read_raw  # noqa: E402
 from model import burst  # noqa: E402
@@ -56,6 +56,13 @@ STAGES = ("rx", "sl", "sl_delayed", "deskew_in", "sl_copy")
 BLANKED_STAGES = ("sl_delayed", "deskew_in", "sl_copy")
 STAGE_NODES = {"sl": "v(sl)", "sl_delayed": "v(ws_mid)", "deskew_in": f"v(ws{VICTIM_TAP})",
                "sl_copy": "v(sl_copy)"}
+
+# Spine check: one 60 ps pulse of each sign into gate_delay, with the gate low so that sl passes.
+# Each pulse is 300 ps clear of the next edge, more than the spine's delay, so it is read alone.
+SPINE_PULSE = 60e-12
+SPINE_START = 300e-12
+SPINE_CLEAR = 300e-12
+SPINE_EDGE = 15e-12
 
 
 # Decks
@@ -96,6 +103,36 @@ def step_deck(corner, ports, name):
     stop = STEP_START + max(STEADY_EDGES) * UNIT_INTERVAL + STEP_TAIL
     lines += solver(stop)
     save = [f"v(in{code})" for code in range(CODES)] + [f"v(sl_copy{code})" for code in range(CODES)]
+    return "\n".join(lines + control(["run"], save=save, name=name)) + "\n"
+
+
+def spine_pulse_times():
+    """Start of the high pulse, start of the low pulse and the end of the run."""
+    high = SPINE_START
+    low = high + SPINE_PULSE + SPINE_CLEAR + SPINE_CLEAR
+    return high, low, low + SPINE_PULSE + SPINE_CLEAR + SPINE_CLEAR
+
+
+def spine_deck(corner, ports, loads, name):
+    """gate_delay driving both spines through their repeaters to every deskew input."""
+    high, low, stop = spine_pulse_times()
+    edges = [high, high + SPINE_PULSE, high + SPINE_PULSE + SPINE_CLEAR, low, low + SPINE_PULSE,
+             low + SPINE_PULSE + SPINE_CLEAR]
+    points, level = [(0.0, 0.0)], 0.0
+    for edge in edges:
+        points += [(edge, level * corner.vdd), (edge + SPINE_EDGE, (1 - level) * corner.vdd)]
+        level = 1 - level
+    inverse = [(time, corner.vdd - value) for time, value in points]
+    lines = head(corner, "Spine repeaters on a 60 ps pulse of each sign", power_up=True)
+    lines += [pwl("vsl", "sl", points), pwl("vslb", "slb", inverse),
+              instance("xdelay", "gate_delay", ports, sl="sl", slb="slb", gate_in="0", **code_nodes("fine", 0, 3),
+                       sl_delayed="ws_mid", slb_delayed="wsb_mid", gate="wg_mid", rclk="rclk", vdd="vdd", vss="0"),
+              "crclk rclk 0 5f"]
+    lines += byte_routes({"gate": "wg", "sl": "ws", "slb": "wsb"})
+    lines += [f"cdeskew{tap} ws{tap} 0 {loads['deskew_input_c']:.6g}" for tap in BIT_TAPS]
+    lines += [f"cgate{tap} wg{tap} 0 {2 * loads['gate_pin_c'] + loads['demux_gate_c']:.6g}" for tap in BIT_TAPS]
+    lines += solver(stop)
+    save = [f"v({route}{tap})" for route in ("ws", "wsb") for tap in BIT_TAPS] + ["v(ws_mid)", "v(wsb_mid)"]
     return "\n".join(lines + control(["run"], save=save, name=name)) + "\n"
 
 
@@ -287,6 +324,33 @@ def stage_half_periods(waves, vdd, start, sent):
     return found
 
 
+def spine_swing(waves, vdd):
+    """Peak of the high pulse and trough of the low pulse at every spine tap, in % of vdd.
+
+    The worst tap sets spine_high_min_pct and spine_low_max_pct; full swing is 90 and 10.
+    """
+    time = waves["time"]
+    high, low, _ = spine_pulse_times()
+    windows = {"high": (high, high + SPINE_PULSE + SPINE_CLEAR), "low": (low, low + SPINE_PULSE + SPINE_CLEAR)}
+    spans = {}
+    for sign, (start, stop) in windows.items():
+        spans[sign] = (time >= start) & (time <= stop)
+        if np.count_nonzero(spans[sign]) < 3:
+            raise MeasureError(f"too few points in the {sign} pulse window of the spine run")
+    peaks, troughs = {}, {}
+    for route in ("ws", "wsb"):
+        for tap in BIT_TAPS:
+            wave = waves[f"v({route}{tap})"]
+            first, second = (spans["high"], spans["low"]) if route == "ws" else (spans["low"], spans["high"])
+            peaks[f"{route}{tap}"] = 100 * float(wave[first].max()) / vdd
+            troughs[f"{route}{tap}"] = 100 * float(wave[second].min()) / vdd
+    worst_high = min(peaks, key=peaks.get)
+    worst_low = max(troughs, key=troughs.get)
+    figures = {"spine_high_min_pct": peaks[worst_high], "spine_low_max_pct": troughs[worst_low]}
+    notes = [f"spine: lowest pulse peak at {worst_high}, highest pulse trough at {worst_low}"]
+    return figures, notes
+
+
 # Orchestration
 
 class DeskewBench:
@@ -328,14 +392,21 @@ class DeskewBench:
         _, start, sent = path_burst()
         return stage_half_periods(waves, self.corner.vdd, start, sent)
 
+    def spine(self, loads):
+        name = "spine"
+        waves = self.simulator.run(name, spine_deck(self.corner, self.ports, loads, name), raw=True).waves
+        return spine_swing(waves, self.corner.vdd)
+
     def run(self):
         loads = self.loads()
         with concurrent.futures.ThreadPoolExecutor(PARALLEL) as pool:
             step_job = pool.submit(self.steps)
             path_jobs = {code: pool.submit(self.path, loads, code) for code in PATH_CODES}
+            spine_job = pool.submit(self.spine, loads)
             rises, falls = step_job.result()
             paths = {code: job.result() for code, job in path_jobs.items()}
-        return rises, falls, paths
+            spine = spine_job.result()
+        return rises, falls, paths, spine
 
 
 def step_figures(rises, falls):
@@ -397,9 +468,11 @@ def main():
     start = resource.getrusage(resource.RUSAGE_SELF)
     try:
         bench = DeskewBench(corner)
-        rises, falls, paths = bench.run()
+        rises, falls, paths, spine = bench.run()
         figures, notes = step_figures(rises, falls)
         more, path_notes = path_figures(paths, path_burst()[2])
+        figures.update(spine[0])
+        path_notes += spine[1]
     except (MeasureError, OSError, KeyError) as error:
         print(f"deskew bench failed: {error}", file=sys.stderr)
         return 1

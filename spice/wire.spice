@@ -37,3 +37,14 @@ Cgs_b g_b s_b {0.025f*len*cap_scale*wire_scale}
 Cssb_a s_a sb_a {0.025f*len*cap_scale*wire_scale}
 Cssb_b s_b sb_b {0.025f*len*cap_scale*wire_scale}
 .ends byte_bundle
+
+* Spine repeater of sl_delayed and its dummy, non-inverting so the two spines keep their phases
+.subckt spine_repeater in out vdd vss
+* input stage, fanout of four
+Nin_p mid in vdd vdd pmos_lvt l=21n nfin=20 asej=17820e-18 adej=17820e-18 psej=606n pdej=606n
+Nin_n mid in vss vss nmos_lvt l=21n nfin=15 asej=13365e-18 adej=13365e-18 psej=471n pdej=471n
+* output stage, 60 ps pulses over 80 um at ss with doubled wires
+Nout_p out mid vdd vdd pmos_lvt l=21n nfin=80 asej=71280e-18 adej=71280e-18 psej=2226n pdej=2226n
+Nout_n out mid vss vss nmos_lvt l=21n nfin=60 asej=53460e-18 adej=53460e-18 psej=1686n pdej=1686n
+Cw_mid mid vss {0.15f*wire_scale*cap_scale}
+.ends spine_repeater

@@ -47,9 +47,15 @@ def test_lane_area_adds_bit_and_strobe_path(tmp_path):
     (tmp_path / "cells.spice").write_text(text[:bit_start])
     (tmp_path / "bit.spice").write_text(text[bit_start:strobe_start])
     (tmp_path / "strobe_path.spice").write_text(text[strobe_start:])
+    (tmp_path / "wire.spice").write_text(".subckt spine_repeater in out vdd vss\n"
+                                         "Nn out in vss vss nmos_lvt l=21n nfin=2\n.ends\n")
+    (tmp_path / "lane.spice").write_text(".subckt lane a b c vdd vss\nXr1 a b vdd vss spine_repeater\n"
+                                         "Xr2 b c vdd vss spine_repeater\n.ends\n")
     sizes, parts = area.lane_area(tmp_path / "cells.spice", tmp_path)
     assert sizes["active_area_um2"] == pytest.approx(sizes["bit_area_um2"] + sizes["strobe_path_area_um2"])
     assert sizes["bit_area_um2"] == pytest.approx(parts["bit"].total_um2)
+    strobe = area.area_of(cells(), "strobe_path")
+    assert parts["strobe_path"].total_um2 == pytest.approx(strobe.total_um2 + 2 * FINGER[2])
 
 
 @pytest.mark.parametrize("line, message", [

@@ -78,10 +78,26 @@ def test_code_nodes():
 
 def test_byte_routes_tie_absent_tracks_to_ground():
     lines = ch.byte_routes({"sl": "ws", "slb": "wsb"})
-    assert len(lines) == 10
+    assert len(lines) == 10 + 2 * len(ch.REPEATER_TAPS)
     assert lines[0] == "xbundle_left 0 0 0 ws_mid wsb_mid 0 0 0 0 ws4 wsb4 0 byte_bundle len=20"
     assert lines[2] == "xbundle0 0 0 0 ws0 wsb0 0 0 0 0 ws1 wsb1 0 byte_bundle len=40"
     assert not any(line.startswith("xbundle4 ") for line in lines)
+    assert ch.byte_routes({"gate": "wg"})[2] == "xbundle0 0 0 wg0 0 0 0 0 0 wg1 0 0 0 byte_bundle len=40"
+
+
+def test_byte_routes_break_the_spine_at_the_repeaters():
+    lines = ch.byte_routes({"sl": "ws", "slb": "wsb"}, vdd="vdd_strobe", vss="vss")
+    assert "xbundle1 0 0 0 ws1_in wsb1_in 0 0 0 0 ws2 wsb2 0 byte_bundle len=40" in lines
+    assert "xbundle7 0 0 0 ws7 wsb7 0 0 0 0 ws8_in wsb8_in 0 byte_bundle len=40" in lines
+    assert "xrepeat_slb6 wsb6_in wsb6 vdd_strobe vss spine_repeater" in lines
+    assert len(ch.byte_routes({"gate": "wg"})) == 10
+
+
+def test_lane_deck_routes_are_the_benches_routes():
+    lane = (Path(__file__).resolve().parent.parent / "spice/lane.spice").read_text()
+    found = [line.lower() for line in lane.splitlines() if line.lower().startswith(("xbundle", "xrepeat"))]
+    tracks = {"strobe_t": "wt", "strobe_c": "wc", "gate": "wg", "sl": "ws", "slb": "wsb", "vtrip": "wv"}
+    assert found == ch.byte_routes(tracks, vdd="vdd_strobe", vss="vss")
 
 
 def test_byte_routes_match_the_bundle_ports():
