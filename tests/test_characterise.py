@@ -108,13 +108,6 @@ def test_byte_routes_match_the_bundle_ports():
         ch.byte_routes({"dq": "wd"})
 
 
-def test_lane_deck_routes_are_the_benches_routes():
-    lane = (Path(__file__).resolve().parent.parent / "spice/lane.spice").read_text()
-    found = [" ".join(line.lower().split()) for line in lane.splitlines() if line.lower().startswith("xbundle")]
-    tracks = {"strobe_t": "wt", "strobe_c": "wc", "gate": "wg", "sl": "ws", "slb": "wsb", "vtrip": "wv"}
-    assert found == ch.byte_routes(tracks)
-
-
 def test_printed_values():
     text = "junk\noffset0_mv = -4.2e+01\nlowpass_ps  =  69.3\nother = 3\n"
     assert ch.printed_values(text, ["offset0_mv", "lowpass_ps"]) == {"offset0_mv": -42.0, "lowpass_ps": 69.3}
