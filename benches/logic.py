@@ -10,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import blocks, search, tables, timing  # noqa: E402
+from model import blocks, burst, search, tables, timing, waveform  # noqa: E402
 from model.blocks import ModelError  # noqa: E402
 
 BINARY = ROOT / "build" / "logic" / "umari_logic_bench"
@@ -18,16 +18,25 @@ RESET_TEST = ROOT / "build" / "logic" / "reset_test.vvp"
 CASES = ROOT / "tests" / "cases"
 CASE_SECONDS = 120
 
-# Bytes whose tables the cases read: corner, skews (ps) and the strobe receiver's offset (mV).
-# Line 5 at 80 ps lies beyond the deskew range; line 2 at 20 ps has its window cut by code 31.
+# Bytes whose tables the cases read: block parameters in tests/cases, skews (ps), the strobe
+# receiver's offset (mV), and the burst's PRBS7 start state with its neighbours' seeds (None for
+# the lane's own burst). Line 5 at 80 ps lies beyond the deskew range; line 2 at 24 ps has its
+# window cut by code 31. The ss bytes on the sign-off parameters move every path 20 ps either
+# way, or 6 ps early, which puts the pass region's deskew centre midway between the coarse
+# grid's codes 10 and 14 with at most two grid points of it at any trip code. Start state 0x18
+# opens the data with lone 0s after the preamble's 1s.
 BYTES = {
-    "tt": ("tt", [0] * 8, 0.0),
-    "ss": ("ss", [0] * 8, 0.0),
-    "ff": ("ff", [0] * 8, 0.0),
-    "beyond_range": ("tt", [0, 0, 0, 0, 0, 80, 0, 0], 0.0),
-    "window_31": ("tt", [0, 0, 20, 0, 0, 0, 0, 0], 0.0),
-    "strobe_offset": ("tt", [0] * 8, 10.0),
-    "skew30": ("tt", [0, 0, 0, 0, 0, 0, 30, 0], 0.0),
+    "tt": ("blocks_tt", [0] * 8, 0.0, None),
+    "ss": ("blocks_ss", [0] * 8, 0.0, None),
+    "ff": ("blocks_ff", [0] * 8, 0.0, None),
+    "beyond_range": ("blocks_tt", [0, 0, 0, 0, 0, 80, 0, 0], 0.0, None),
+    "window_31": ("blocks_tt", [0, 0, 24, 0, 0, 0, 0, 0], 0.0, None),
+    "strobe_offset": ("blocks_tt", [0] * 8, 10.0, None),
+    "skew30": ("blocks_tt", [0, 0, 0, 0, 0, 0, 30, 0], 0.0, None),
+    "late_ss": ("signoff_blocks_ss", [20] * 8, 0.0, None),
+    "early_ss": ("signoff_blocks_ss", [-20] * 8, 0.0, None),
+    "between_grid_ss": ("signoff_blocks_ss", [-6] * 8, 0.0, None),
+    "lone_zeros_ss": ("signoff_blocks_ss", [0] * 8, 0.0, (0x18, 801, 802)),
 }
 
 # Case, label, tables, line
@@ -45,6 +54,11 @@ CASE_LIST = [
     ("lost_edge", "lost_edge", "tt", None),
     ("step_timeout", "step_timeout", "tt", None),
     ("override", "override", "tt", None),
+    ("normal", "late_ss", "late_ss", None),
+    ("normal", "early_ss", "early_ss", None),
+    ("normal", "between_grid_ss", "between_grid_ss", None),
+    ("normal", "lone_zeros_ss", "lone_zeros_ss", None),
+    ("no_region", "no_region", "tt", None),
 ]
 
 CASE_LINE = re.compile(r"^(\w+): (pass|FAIL), .*$")
@@ -82,9 +96,14 @@ def figures(lines, keys):
 def write_tables(folder):
     """Model tables of every byte, with the model's own centring of each."""
     written = {}
-    for name, (corner, skews, offset) in BYTES.items():
-        params = blocks.load(CASES / f"blocks_{corner}.json")
-        byte = timing.Byte(params, 8, skews_ps=skews, receiver_offset_mv=offset)
+    for name, (parameters, skews, offset, start) in BYTES.items():
+        params = blocks.load(CASES / f"{parameters}.json")
+        pattern = None
+        if start is not None:
+            state, *seeds = start
+            pattern = waveform.lane_pattern(burst.prbs7(burst.DATA_BITS, state),
+                                            neighbours={"dq0": seeds[0], "dq2": seeds[1]})
+        byte = timing.Byte(params, 8, skews_ps=skews, receiver_offset_mv=offset, pattern=pattern)
         centred = search.centre(byte)
         tables.write(byte, folder / name, centred["tcode"], centred["trim"])
         written[name] = (byte, centred)
@@ -93,12 +112,12 @@ def write_tables(folder):
 
 def normal_options(byte, centred, folder, run_folder):
     """The model's codes where they compare with the logic's: the centred trip code and trim,
-    and each line's deskew centred by the model at the logic's own first trip code and trim."""
+    and each line's deskew centred by the model at the logic's own final trip code and trim."""
     trained = figures(run([BINARY, "train", folder, run_folder / "trace.csv"]),
-                      ["tcode_first", "trim", "failed"])
+                      ["tcode", "trim", "failed"])
     if trained["failed"]:
         raise BenchError(f"training on {folder.name} failed before the comparison")
-    deskew = [search.centre_deskew(byte, line, trained["tcode_first"], trained["trim"])[0]
+    deskew = [search.centre_deskew(byte, line, trained["tcode"], trained["trim"])[0]
               for line in range(byte.BITS)]
     return ["--tcode", centred["tcode"], "--trim", centred["trim"],
             "--deskew", ",".join(str(code) for code in deskew)]

@@ -1,6 +1,7 @@
 """Centring of the trip code, the strobe trim and each bit's deskew code on the model.
 
-The order is the logic's: trip code at deskew 16, trim, deskew, then the trip code again.
+The order is the logic's: a coarse search over trip and deskew codes together, the trip code
+at the deskew code it found, trim, deskew, the trip code again, then the deskew again.
 """
 
 import numpy as np
@@ -10,6 +11,8 @@ from model.blocks import CENTRE_CODE, CODES, ModelError, code, trip_mv
 
 
 TCODE_REACH = 4
+# Every fourth code from 2, on both axes of the coarse search
+COARSE_CODES = tuple(range(2, CODES, 4))
 
 
 def deskew_list(deskew, bits=timing.Byte.BITS):
@@ -63,6 +66,51 @@ def tcode_passes(byte, deskew, trim=CENTRE_CODE):
             change, departure = bit.times(trip, trip, edges)
             flags[lane_bit, tcode] = timing.passes(change, departure, break_ps)
     return flags
+
+
+def coarse_passes(byte, trim=CENTRE_CODE):
+    """(trip codes, deskew codes) flags on the coarse grid: a majority of the bits read every
+    data bit, even and odd, with every deskew code alike."""
+    break_ps = byte.params["steering"]["break_ps"]
+    count = np.zeros((len(COARSE_CODES), len(COARSE_CODES)), dtype=int)
+    for lane_bit in range(byte.BITS):
+        bit = byte.bit(lane_bit)
+        edges = byte.edges_all_codes(lane_bit, trim)[:, list(COARSE_CODES)]
+        for row, tcode in enumerate(COARSE_CODES):
+            trip = trip_mv(byte.params, tcode)
+            change, departure = bit.times(trip, trip, edges)
+            count[row] += timing.passes(change, departure, break_ps)
+    return count > byte.BITS / 2
+
+
+def coarse_codes(byte, trim=CENTRE_CODE):
+    """Trip and deskew code of the coarse search, as the logic finds them, or None where no
+    grid point passes.
+
+    Each trip code's first longest run of passing deskew codes is taken, in sweep order (trip
+    code outer, both rising). The first trip code with the longest run and the adjacent ones
+    whose runs are as long give the trip code in their middle and the deskew code at the mean
+    centre of the first and last of those runs.
+    """
+    first = last = None
+    tied = False
+    for column, row in enumerate(coarse_passes(byte, trim)):
+        run = longest_run(row)
+        width = None if run is None else run[1] - run[0]
+        best = None if first is None else first[1][1] - first[1][0]
+        longer = width is not None and (best is None or width > best)
+        level = width is not None and tied and width == best
+        if longer:
+            first = (column, run)
+        if longer or level:
+            last = (column, run)
+        tied = longer or level
+    if first is None:
+        return None
+    code = lambda index: COARSE_CODES[index]  # noqa: E731
+    tcode = (code(first[0]) + code(last[0]) + 1) // 2
+    deskew = (sum(code(index) for index in (*first[1], *last[1])) + 2) // 4
+    return tcode, deskew
 
 
 def window(flags, around=None):
@@ -139,15 +187,20 @@ def centre_trim(byte, tcode):
 def centre(byte):
     """Trained codes and the trip window as the logic would find them on this model.
 
-    The trip code is centred in the passing window, first on a majority of the bits at deskew
-    16 and then on every bit at the trained deskew codes within 4 codes of the first. The
-    comparator's inertia makes the window lopsided about the middle of the equal states, so
-    that middle only stands in where no code passes.
+    The trip code is centred in the passing window within 4 codes of the coarse search's
+    trip code, first on a majority of the bits at its deskew code and then on every bit at the
+    trained deskew codes within 4 codes of the first centre. The deskew is centred at the first
+    trip code and again at the final one. The comparator's inertia makes the window lopsided
+    about the middle of the equal states, so that middle only stands in where no code passes.
+    Where the coarse search finds nothing the logic fails, and the model goes on from codes 16.
     """
-    start = [CENTRE_CODE] * byte.BITS
+    coarse = coarse_codes(byte)
+    coarse_tcode, coarse_deskew = (CENTRE_CODE, CENTRE_CODE) if coarse is None else coarse
+    start = [coarse_deskew] * byte.BITS
     first = window_middle(byte, start)
     majority = tcode_passes(byte, start).sum(axis=0) > byte.BITS / 2
-    window_first = longest_run(majority)
+    window_first = longest_run(majority, max(coarse_tcode - TCODE_REACH, 0),
+                               min(coarse_tcode + TCODE_REACH, CODES - 1))
     tcode_first = run_centre(window_first) if window_first else nearest_tcode(byte.params, first["middle_mv"])
 
     trim = centre_trim(byte, tcode_first)
@@ -162,9 +215,16 @@ def centre(byte):
     near = longest_run(every, max(tcode_first - TCODE_REACH, 0), min(tcode_first + TCODE_REACH, CODES - 1))
     tcode = run_centre(near) if near else tcode_first
     trip = trip_mv(byte.params, tcode)
+
+    deskew_first = deskew
+    deskew, deskew_margin = [], []
+    for lane_bit in range(byte.BITS):
+        chosen, margin = centre_deskew(byte, lane_bit, tcode, trim)
+        deskew.append(chosen)
+        deskew_margin.append(margin)
     return {
         "tcode": tcode, "tcode_first": tcode_first, "trim": trim, "deskew": deskew,
-        "deskew_margin_ps": deskew_margin,
+        "deskew_first": deskew_first, "coarse": coarse, "deskew_margin_ps": deskew_margin,
         "tcode_window": window(every, tcode), "tcode_window_first": window_first,
         "equal_high_mv": middle["equal_high_mv"], "equal_low_mv": middle["equal_low_mv"],
         "middle_mv": middle["middle_mv"], "trip_mv": trip,

@@ -1,9 +1,9 @@
 // Trip code trainer, run twice (DR13).
-// The first pass sweeps tcode over 0 to 31 with every deskew code at 16 and centres the
-// run of codes that passes on a majority of lines, because a skewed line may have no code
-// at all that passes at deskew 16. The second pass, after the deskew, sweeps 4 codes either
-// side of that centre at the trained deskew codes and centres the run that passes on every
-// line.
+// Each pass sweeps tcode 4 codes either side of a centre and centres the longest passing run.
+// The first pass takes the coarse search's codes, every deskew code at its deskew code, and
+// passes a code on a majority of lines, because a skewed line may have no code at all that
+// passes there. The second pass, after the deskew, takes the first pass's centre at the
+// trained deskew codes and passes a code on every line.
 
 module trip_trainer (
     input  logic       clk,
@@ -76,8 +76,8 @@ module trip_trainer (
 
             if (start) begin
                 every        <= second;
-                value        <= second ? (centre < REACH ? 7'd0 : 7'(centre - REACH)) : 7'd0;
-                last         <= second ? (centre > 5'd31 - REACH ? 5'd31 : centre + REACH) : 5'd31;
+                value        <= centre < REACH ? 7'd0 : 7'(centre - REACH);
+                last         <= centre > 5'd31 - REACH ? 5'd31 : centre + REACH;
                 issued_all   <= 1'b0;
                 outstanding  <= '0;
                 ever_ok      <= '0;

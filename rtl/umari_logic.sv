@@ -1,6 +1,7 @@
 // Umari read logic: the read FIFO, word building, PRBS checking and training.
-// Training runs gate, trip code, strobe trim, deskew and trip code again, each step asking
-// for read bursts through the scheduler and judging them as they close. A step that fails
+// Training runs gate, trip code, strobe trim, deskew, trip code again and deskew again, each
+// step asking for read bursts through the scheduler and judging them as they close. The trip
+// step opens with a coarse search over the trip and deskew codes together. A step that fails
 // ends training with a flag naming the step and the lines. Host reads then use the trained
 // codes, or the override registers.
 
@@ -102,16 +103,17 @@ module umari_logic (
         .errors_even, .errors_odd);
 
     // Trainers
-    logic       gate_want, strobe_want, trip_want, deskew_want;
-    logic [6:0] gate_value, strobe_value, trip_value, deskew_value;
-    logic       gate_done, strobe_done, trip_done, deskew_done;
-    logic       gate_fail, strobe_fail, trip_fail, deskew_fail;
-    logic [7:0] gate_mask, strobe_mask, trip_mask, deskew_mask;
+    logic       gate_want, strobe_want, trip_want, deskew_want, coarse_want;
+    logic [6:0] gate_value, strobe_value, trip_value, deskew_value, coarse_value;
+    logic       gate_done, strobe_done, trip_done, deskew_done, coarse_done;
+    logic       gate_fail, strobe_fail, trip_fail, deskew_fail, coarse_fail;
+    logic [7:0] gate_mask, strobe_mask, trip_mask, deskew_mask, coarse_mask;
     logic [3:0] gate_cycle_found;
     logic [2:0] gate_fine_found;
-    logic [4:0] trim_trial, tcode_found;
+    logic [4:0] trim_trial, tcode_found, coarse_tcode_found, coarse_tcode, coarse_found, coarse_deskew;
     logic [7:0][4:0] deskew_found;
     logic       step_start;
+    logic       coarse, again;
 
     // Scheduler
     logic       want, issued, apply, gate, gate_tag, close, accept_tag, scheduler_idle;
@@ -123,7 +125,7 @@ module umari_logic (
     logic [3:0] host_pending;
 
     wire [3:0] gate_cycle_swept = gate_value[6:3];
-    wire [4:0] trip_tcode = trip_value[4:0];
+    wire [4:0] trip_tcode = coarse ? {coarse_value[5:3], 2'b10} : trip_value[4:0];
 
     always_comb begin
         want = 1'b0;
@@ -145,8 +147,8 @@ module umari_logic (
                 want_value = strobe_value;
             end
             TRIP, TRIP_AGAIN: begin
-                want = trip_want;
-                want_value = trip_value;
+                want = coarse ? coarse_want : trip_want;
+                want_value = coarse ? coarse_value : trip_value;
                 want_tcode = trip_tcode;
             end
             DESKEW: begin
@@ -234,11 +236,21 @@ module umari_logic (
         .even_ok, .odd_ok,
         .done(strobe_done), .fail(strobe_fail), .fail_mask(strobe_mask), .trim(trim_trial));
 
+    wire tripping = step == TRIP || step == TRIP_AGAIN;
+
+    coarse_search coarse_searching (
+        .clk, .rst_n(reset_n), .start(step_start && step == TRIP && coarse),
+        .want(coarse_want), .value(coarse_value), .issued(issued && tripping && coarse),
+        .close(training_close && tripping && coarse), .close_value(close_value[5:0]),
+        .scheduler_idle, .line_ok(even_ok & odd_ok),
+        .done(coarse_done), .fail(coarse_fail), .fail_mask(coarse_mask),
+        .tcode(coarse_tcode_found), .deskew(coarse_found));
+
     trip_trainer trip_training (
-        .clk, .rst_n(reset_n), .start(step_start && (step == TRIP || step == TRIP_AGAIN)),
-        .second(step == TRIP_AGAIN), .centre(trained_tcode),
-        .want(trip_want), .value(trip_value), .issued(issued && (step == TRIP || step == TRIP_AGAIN)),
-        .close(training_close && (step == TRIP || step == TRIP_AGAIN)), .close_value(close_value[4:0]),
+        .clk, .rst_n(reset_n), .start(step_start && tripping && !coarse),
+        .second(step == TRIP_AGAIN), .centre(step == TRIP ? coarse_tcode : trained_tcode),
+        .want(trip_want), .value(trip_value), .issued(issued && tripping && !coarse),
+        .close(training_close && tripping && !coarse), .close_value(close_value[4:0]),
         .scheduler_idle, .line_ok(even_ok & odd_ok),
         .done(trip_done), .fail(trip_fail), .fail_mask(trip_mask), .tcode(tcode_found));
 
@@ -272,7 +284,10 @@ module umari_logic (
         case (step)
             GATE:             begin step_fail = gate_fail;   step_mask = gate_mask;   end
             STROBE:           begin step_fail = strobe_fail; step_mask = strobe_mask; end
-            TRIP, TRIP_AGAIN: begin step_fail = trip_fail;   step_mask = trip_mask;   end
+            TRIP, TRIP_AGAIN: begin
+                step_fail = coarse ? coarse_fail : trip_fail;
+                step_mask = coarse ? coarse_mask : trip_mask;
+            end
             DESKEW:           begin step_fail = deskew_fail; step_mask = deskew_mask; end
             default: ;
         endcase
@@ -292,6 +307,10 @@ module umari_logic (
             host_pending       <= '0;
             trained_tcode      <= 5'd16;
             tcode_first        <= 5'd16;
+            coarse_tcode       <= 5'd16;
+            coarse_deskew      <= 5'd16;
+            coarse             <= 1'b0;
+            again              <= 1'b0;
             trained_trim       <= 5'd16;
             trained_gate_fine  <= 3'd3;
             trained_gate_cycle <= 4'd3;
@@ -320,6 +339,9 @@ module umari_logic (
                 trained_tcode      <= 5'd16;
                 trained_trim       <= 5'd16;
                 trained_deskew     <= {8{5'd16}};
+                coarse_deskew      <= 5'd16;
+                coarse             <= 1'b0;
+                again              <= 1'b0;
                 step               <= STARTING;
             end else if (busy) begin
                 case (step)
@@ -349,11 +371,18 @@ module umari_logic (
                                 GATE: if (gate_done) begin
                                     trained_gate_cycle <= gate_cycle_found;
                                     trained_gate_fine  <= gate_fine_found;
+                                    coarse <= 1'b1;
                                     step <= TRIP;
                                 end else step_start <= 1'b0;
                                 // The trip code goes first: far from it the even or odd
                                 // windows that the trim compares can be empty at tcode 16.
-                                TRIP: if (trip_done) begin
+                                // The coarse search's own start also restarts the step's
+                                // watchdog, so that the step limit holds for each sweep.
+                                TRIP: if (coarse && coarse_done) begin
+                                    coarse_tcode  <= coarse_tcode_found;
+                                    coarse_deskew <= coarse_found;
+                                    coarse <= 1'b0;
+                                end else if (!coarse && trip_done) begin
                                     trained_tcode <= tcode_found;
                                     tcode_first   <= tcode_found;
                                     step <= STROBE;
@@ -362,14 +391,19 @@ module umari_logic (
                                     trained_trim <= trim_trial;
                                     step <= DESKEW;
                                 end else step_start <= 1'b0;
+                                // The deskew runs again at the final trip code, which moves
+                                // the slice within the gap
                                 DESKEW: if (deskew_done) begin
                                     trained_deskew <= deskew_found;
-                                    step <= TRIP_AGAIN;
+                                    if (again) begin
+                                        step_start <= 1'b0;
+                                        step <= DRAIN;
+                                    end else step <= TRIP_AGAIN;
                                 end else step_start <= 1'b0;
                                 TRIP_AGAIN: if (trip_done) begin
                                     trained_tcode <= tcode_found;
-                                    step_start <= 1'b0;
-                                    step <= DRAIN;
+                                    again <= 1'b1;
+                                    step <= DESKEW;
                                 end else step_start <= 1'b0;
                                 default: step_start <= 1'b0;
                             endcase
@@ -407,8 +441,8 @@ module umari_logic (
                     deskew <= {8{apply_value[4:0]}};
                 end
                 TRIP: begin
-                    tcode  <= apply_value[4:0];
-                    deskew <= {8{5'd16}};
+                    tcode  <= coarse ? {apply_value[5:3], 2'b10} : apply_value[4:0];
+                    deskew <= {8{coarse ? {apply_value[2:0], 2'b10} : coarse_deskew}};
                 end
                 DESKEW: deskew <= {8{apply_value[4:0]}};
                 TRIP_AGAIN: tcode <= apply_value[4:0];
@@ -422,6 +456,6 @@ module umari_logic (
         end
     end
 
-    wire unused = &{1'b0, apply_value[6:5]};
+    wire unused = &{1'b0, apply_value[6]};
 
 endmodule

@@ -794,6 +794,8 @@ int run_case(const Options& options) {
     std::string summary;
     Lane::Options lane;
     const std::string& name = options.name;
+    // No PRBS7 burst passes at any codes, while the gate pattern still does
+    if (name == "no_region") std::fill(tables.pass.begin(), tables.pass.end(), 0u);
     if (name == "gate_never") lane.no_window = true;
     if (name == "lost_edge") lane.lost_first = true;
     if (name == "back_to_back") lane.phase_ps = 170;
@@ -829,13 +831,12 @@ int run_case(const Options& options) {
         checks.check(std::abs(trained.codes.tcode - options.expect_tcode) <= 1,
                      "tcode within a code of the model's centred " + std::to_string(options.expect_tcode));
 
-        // Deskew codes against the model's centring at the logic's own first trip code and trim.
-        // A window cut by code 0 or 31 is centred on its visible part instead, so it is checked there.
-        Codes first = trained.codes;
-        first.tcode = trained.tcode_first;
+        // Deskew codes against the model's centring at the logic's own final trip code and trim,
+        // where the deskew step runs the second time. A window cut by code 0 or 31 is centred on
+        // its visible part instead, so it is checked there.
         int compared = 0, cut = 0;
         for (int line = 0; line < LINES; line++) {
-            auto window = lane_window(tables, line, first);
+            auto window = lane_window(tables, line, trained.codes);
             int code = trained.codes.deskew[line];
             std::string which = "deskew of line " + std::to_string(line);
             if (window.first == 0 || window.second == CODES - 1) {
@@ -853,7 +854,7 @@ int run_case(const Options& options) {
         }
         summary += ", first trip code " + std::to_string(trained.tcode_first) + "; model tcode " +
                    std::to_string(options.expect_tcode) + " trim " + std::to_string(options.expect_trim) +
-                   " deskew " + join(options.expect_deskew) + " at the logic's first trip code; " +
+                   " deskew " + join(options.expect_deskew) + " at the logic's final trip code; " +
                    std::to_string(compared) + " lines compared, " + std::to_string(cut) + " cut by the code range";
         if (cut_lines)
             summary += "; trim not compared, " + std::to_string(cut_lines) +
@@ -867,9 +868,7 @@ int run_case(const Options& options) {
         summary = "training failed in " + std::to_string(trained.cycles) + " cycles, flags " + hex(trained.flags) +
                   " (window, step deskew, line " + std::to_string(options.line) + ")";
     } else if (name == "window_31") {
-        Codes at = trained.codes;
-        at.tcode = trained.tcode_first;
-        auto window = lane_window(tables, options.line, at);
+        auto window = lane_window(tables, options.line, trained.codes);
         checks.check(window.second == CODES - 1 && window.first > 0,
                      "line window touches code 31 at the deskew step's codes (" + std::to_string(window.first) +
                          ".." + std::to_string(window.second) + ")");
@@ -879,6 +878,13 @@ int run_case(const Options& options) {
         summary += ", line " + std::to_string(options.line) + " window " + std::to_string(window.first) + ".." +
                    std::to_string(window.second);
         check_prbs_burst(checks, bench, summary);
+    } else if (name == "no_region") {
+        int expected = WINDOW | (TRIP << 8) | 0xff;
+        checks.check(ended && trained.failed, "training ends failed");
+        checks.check(trained.flags == expected, "coarse search flags an empty window on every line in the trip step (" +
+                                                    hex(trained.flags) + ")");
+        summary = "training failed in " + std::to_string(trained.cycles) + " cycles, flags " + hex(trained.flags) +
+                  " (window, step trip, every line)";
     } else if (name == "gate_never") {
         checks.check(ended && trained.failed, "training ends failed");
         checks.check((trained.flags & ~0xff) == (NO_STROBE | (GATE << 8)),
