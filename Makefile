@@ -7,7 +7,8 @@ export PDK_ROOT ?= /opt/pdk
 export FLOW_HOME ?= /opt/orfs/flow
 PYTHON_EXE ?= $(PYTHON)
 
-.PHONY: all setup tools netlists channels lane flow test crossed crossed-lane temperature wire-sweep clean
+.PHONY: all setup tools netlists channels lane flow test crossed crossed-lane temperature wire-sweep \
+	start-states coarse-grid clean
 
 all: setup netlists channels build/logic/umari_logic_bench build/logic/reset_test.vvp
 
@@ -60,6 +61,14 @@ crossed-lane: all
 # Trip code trained at 0 C and run at 105 C, and the other way, on the model
 temperature: all
 	$(PYTHON) benches/temperature.py
+
+# Training by the RTL on the model at ss over eight PRBS7 start states, outside CI
+start-states: setup build/logic/umari_logic_bench
+	$(PYTHON) benches/start_states.py --run build/start_states
+
+# The pass region's extent at tt, ss and ff against the coarse search's grid, on the model
+coarse-grid: setup
+	$(PYTHON) benches/coarse_grid.py
 
 # Logic layout: the stock OpenROAD flow into build/flow, its figures, and the routed block drawn
 flow: setup

@@ -68,6 +68,30 @@ def tcode_passes(byte, deskew, trim=CENTRE_CODE):
     return flags
 
 
+def pass_region(byte, trim=CENTRE_CODE):
+    """(deskew codes, trip codes) flags over every code: a majority of the bits read every data
+    bit, even and odd, with every deskew code alike."""
+    break_ps = byte.params["steering"]["break_ps"]
+    count = np.zeros((CODES, CODES), dtype=int)
+    for lane_bit in range(byte.BITS):
+        bit = byte.bit(lane_bit)
+        edges = byte.edges_all_codes(lane_bit, trim)
+        for tcode in range(CODES):
+            trip = trip_mv(byte.params, tcode)
+            change, departure = bit.times(trip, trip, edges)
+            count[:, tcode] += timing.passes(change, departure, break_ps)
+    return count > byte.BITS / 2
+
+
+def region_extent(region):
+    """Longest run of the pass region along the trip codes and along the deskew codes, in codes."""
+    def longest(rows):
+        runs = [longest_run(row) for row in rows]
+        return max((run[1] - run[0] + 1 for run in runs if run is not None), default=0)
+    region = np.asarray(region, dtype=bool)
+    return {"tcode": longest(region), "deskew": longest(region.T)}
+
+
 def coarse_passes(byte, trim=CENTRE_CODE):
     """(trip codes, deskew codes) flags on the coarse grid: a majority of the bits read every
     data bit, even and odd, with every deskew code alike."""
@@ -92,9 +116,14 @@ def coarse_codes(byte, trim=CENTRE_CODE):
     whose runs are as long give the trip code in their middle and the deskew code at the mean
     centre of the first and last of those runs.
     """
+    return coarse_choice(coarse_passes(byte, trim))
+
+
+def coarse_choice(flags):
+    """coarse_codes on the grid's flags, (trip code, deskew code) rows and columns."""
     first = last = None
     tied = False
-    for column, row in enumerate(coarse_passes(byte, trim)):
+    for column, row in enumerate(flags):
         run = longest_run(row)
         width = None if run is None else run[1] - run[0]
         best = None if first is None else first[1][1] - first[1][0]
@@ -107,9 +136,9 @@ def coarse_codes(byte, trim=CENTRE_CODE):
         tied = longer or level
     if first is None:
         return None
-    code = lambda index: COARSE_CODES[index]  # noqa: E731
-    tcode = (code(first[0]) + code(last[0]) + 1) // 2
-    deskew = (sum(code(index) for index in (*first[1], *last[1])) + 2) // 4
+    (first_column, first_run), (last_column, last_run) = first, last
+    tcode = (COARSE_CODES[first_column] + COARSE_CODES[last_column] + 1) // 2
+    deskew = (sum(COARSE_CODES[index] for index in (*first_run, *last_run)) + 2) // 4
     return tcode, deskew
 
 

@@ -33,3 +33,10 @@ def test_missing_binary_fails(tmp_path, monkeypatch):
 def test_every_case_has_its_tables():
     for _case, _label, table, _line in logic.CASE_LIST:
         assert table in logic.BYTES
+
+
+def test_every_byte_has_its_parameters():
+    for parameters, skews, _offset, start in logic.BYTES.values():
+        assert (logic.CASES / f"{parameters}.json").is_file()
+        assert len(skews) == 8
+        assert start is None or len(start) == 3
