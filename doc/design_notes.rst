@@ -750,6 +750,85 @@ A stale first FIFO entry
    catch a trainer that checks the stale entry too, because inside the passing window every
    burst follows one that ended on 1111.
 
+Coarse search ahead of the first trip sweep
+   The first trip sweep ran with every deskew code at 16. On the sign-off block parameters the
+   pass region (every data bit read on a majority of lines, trim 16) leans, because a higher
+   trip code wants a later slice, and at ss with every path 20 ps early it lies at deskew 4 to
+   13, so no trip code passed at 16. The trip step now opens with a coarse search on a grid of
+   trip and deskew codes 2, 6, ... 30 (64 bursts, trip code in the outer loop so that ``vtrip``
+   settles once per column). We take the trip codes whose run of passing deskew codes is the
+   longest, with the adjacent ones that tie, and hand on the middle of those trip codes and
+   the mean centre of the first and last runs. The first trip sweep then covers 4 codes either
+   side of that trip code at that deskew code. A byte with no passing grid point ends with the
+   window flag of the trip step and every line that never passed (0x23ff in the ``no_region``
+   case).
+
+   The grid step comes from the region's extent on the model (``make coarse-grid``, sign-off
+   parameters, trim 16). It must be at most half the smallest extent, which is 5 codes at ss,
+   so we chose 4, which also packs a grid point into the burst's value as two 3-bit indices.
+   With every path 20 ps early the ss extent along the deskew falls to 9 codes, still at least
+   twice the step.
+
+   ======  ===================  =====================  ======================================
+   Corner  Extent in trip code  Extent in deskew code  Grid points in the region with every
+                                                       path moved -20, -15, +15, +20 ps
+   ======  ===================  =====================  ======================================
+   tt      26                   20                     15, 16, 19, 22
+   ss      21                   10                     6, 7, 10, 10
+   ff      25                   30                     22, 26, 25, 23
+   ======  ===================  =====================  ======================================
+
+   A first version kept only the first widest column and swept the trip code over 0 to 31 at
+   its deskew code. For PRBS7 start state 0x18 at ss that centred the trip code at 16, where
+   the deskew window was 7 codes wide, under the minimum width of 8, and the deskew step
+   failed. With the middle of the tied columns it trains to 19. The step's watchdog restarts
+   when the trip sweep follows the coarse search, so the step limit holds for each of them.
+
+Deskew centred again at the final trip code
+   The deskew was centred at the first trip code only, so a second trip sweep that moved the
+   code left the slice off the gap's centre. The deskew step now runs again after the second
+   trip sweep, and a flag from that run names the deskew step. The model's centring takes the
+   same order. In the runs below the second trip sweep did not move the code, so the second
+   deskew run gave the same codes as the first.
+
+   Training takes 2.35 us in the ``logic`` bench at tt and ss and 2.39 us at ff (1.96 us
+   before). On the model with the sign-off parameters (tables at the model's centring, then
+   ``benches/training.py``) it trains with no flag at tt (``tcode`` 14, deskew 13, trim 17), ss
+   (22, 13, 17) and ff (12, 16, 19) in 2.35 us.
+
+Gate pattern at untrained codes
+   The gate step reads its 0000 1111 pattern at ``tcode`` 16, deskew 16 and trim 16. On the
+   model with the sign-off parameters both parities pass there at tt, ss and ff
+   (``tests/test_model_search.py``). With every path 20 ps early at ss the odd bits fail there
+   (they pass only at trip codes 18 to 20). Note that the ``logic`` bench does not see that
+   failure, because its lane reads a failing parity as each bit taking the one before it, and
+   no odd bit of the gate pattern changes. The ``early_ss`` case therefore passes the gate step
+   in the bench, and would not be expected to in the lane.
+
+Training over PRBS7 start states
+   ``make start-states`` trains the RTL on the model at ss (sign-off parameters) with the
+   burst's data from eight PRBS7 start states, each with its own neighbour seeds. Every one
+   trains with no flag in 2.35 us. Start states 0x18 and 0x1c open with lone 0s after the
+   preamble's 1s.
+
+   ======  ==========  =====  =====  ==========  ====  ======  ==========
+   State   Neighbours  Flags  tcode  Model's     Trim  Deskew  Time (us)
+                                     ``tcode``
+   ======  ==========  =====  =====  ==========  ====  ======  ==========
+   0x7f    701, 702    0      22     22          17    13      2.347
+   0x18    801, 802    0      19     18          15    12      2.347
+   0x1c    803, 804    0      18     18          15    13      2.347
+   0x01    805, 806    0      18     18          15    13      2.347
+   0x2a    807, 808    0      22     19          10    13      2.347
+   0x40    809, 810    0      18     20          12    12      2.347
+   0x55    811, 812    0      20     20          16    13      2.347
+   0x33    813, 814    0      20     20          13    12      2.347
+   ======  ==========  =====  =====  ==========  ====  ======  ==========
+
+   Every line trained to the same deskew code and the gate to cycle 3, fine code 2. The logic
+   and the model differ by 3 trip codes at 0x2a and 2 at 0x40, where the model centres the
+   deskew and trim on margin and the logic on window edges.
+
 Logic layout
 ------------
 

@@ -1,12 +1,9 @@
 // Coarse search of the trip code and the deskew code together.
-// Before the first trip-code sweep we read PRBS7 bursts on a grid of every fourth trip code and
-// every fourth deskew code (2, 6, ... 30 on both), all eight deskew codes alike, with the trip
-// code in the outer loop because each change of it waits for vtrip to settle. A grid point
-// passes on a majority of lines. We keep the trip codes whose run of passing deskew codes is
-// the longest, with the adjacent ones that tie with it, and hand on the middle of those trip
-// codes and the mean centre of the first and last runs. The pass region leans (a higher trip
-// code wants a later slice), so the middle of the widest columns lies nearer its centre than a
-// sweep along one deskew code would find.
+// PRBS7 bursts are read on a grid of trip and deskew codes 2, 6, ... 30, every line at the same
+// deskew code and the trip code in the outer loop, so that vtrip settles once per column. A
+// grid point passes on a majority of lines. The pass region leans (a higher trip code wants a
+// later slice), so we hand on the middle of the trip codes with the longest run of passing
+// deskew codes, and the mean centre of the first and last of those runs.
 
 module coarse_search (
     input  logic       clk,
