@@ -6,7 +6,7 @@ import numpy as np
 from scipy.special import erfc
 
 from model import blocks, search, timing
-from model.blocks import CENTRE_CODE, UI_PS, ModelError, trip_mv
+from model.blocks import CENTRE_CODE, CODES, UI_PS, ModelError, trip_mv
 
 Q_1E12 = 7.034
 JITTER_RMS_PS = 1.0
@@ -18,17 +18,25 @@ def offset_signs(worst_mv):
     return [(a * worst_mv, b * worst_mv) for a in (1, -1) for b in (1, -1)]
 
 
-def offset_gap(byte, lane_bit, tcode, deskew, trim=CENTRE_CODE, offset_mv=0.0, signs=None):
+def lane_times(byte, lane_bit, trip_a, trip_b, deskew, trim=CENTRE_CODE, searched=None):
+    """Change and departure of one DQ bit's PRBS7 burst, then of the searched patterns if any."""
+    bit = byte.bit(lane_bit)
+    change, departure = bit.times(trip_a, trip_b, byte.edges(lane_bit, deskew, trim))
+    if searched is None:
+        return change, departure
+    more_change, more_departure = searched.times(lane_bit, trip_a, trip_b, deskew, trim)
+    return np.concatenate([change, more_change]), np.concatenate([departure, more_departure])
+
+
+def offset_gap(byte, lane_bit, tcode, deskew, trim=CENTRE_CODE, offset_mv=0.0, signs=None, searched=None):
     """Gap with both comparators' trip points moved by +-offset_mv, worst of the four signs.
 
     A combination in which some change never crosses gives a closed gap (-inf).
     """
-    bit = byte.bit(lane_bit)
-    edges = byte.edges(lane_bit, deskew, trim)
     trip = trip_mv(byte.params, tcode)
     worst = None
     for offset_a, offset_b in offset_signs(offset_mv) if signs is None else signs:
-        change, departure = bit.times(trip + offset_a, trip + offset_b, edges)
+        change, departure = lane_times(byte, lane_bit, trip + offset_a, trip + offset_b, deskew, trim, searched)
         try:
             found = timing.gap(change, departure)
         except ModelError:
@@ -45,6 +53,50 @@ def offset_gap(byte, lane_bit, tcode, deskew, trim=CENTRE_CODE, offset_mv=0.0, s
 def margin_1e12(params, gap_ps):
     """Half the gap less jitter at 1e-12 (1 ps rms), residual skew and the trim residual."""
     return (gap_ps / 2 - Q_1E12 * JITTER_RMS_PS - RESIDUAL_SKEW_PS
+            - blocks.residual_trim_ps(params))
+
+
+def trip_step_mv(params, tcode):
+    """The larger trip step either side of a code."""
+    trips = params["comparator"]["trip_mv"]
+    return max(abs(trips[other] - trips[tcode]) for other in (tcode - 1, tcode + 1) if 0 <= other < CODES)
+
+
+def deskew_step_ps(params, code):
+    """The larger deskew step either side of a code, rising or falling."""
+    path = params["strobe_path"]
+    return max(abs(table[other] - table[code]) for table in (path["deskew_rise_ps"], path["deskew_fall_ps"])
+               for other in (code - 1, code + 1) if 0 <= other < CODES)
+
+
+def slice_sides(byte, lane_bit, tcode, deskew, trim=CENTRE_CODE, offset_mv=0.0, searched=None):
+    """Room (ps) from the latest change to the slice and from the slice to the earliest
+    departure, each at its own worst signs of the offset on the two comparators.
+
+    The offset grows by half a trip step, since the trained code can sit that far from the best
+    one, and each side loses half a deskew step for the same reason.
+    """
+    params = byte.params
+    break_ps = params["steering"]["break_ps"]
+    trip = trip_mv(params, tcode)
+    offset = offset_mv + trip_step_mv(params, tcode) / 2
+    change_side = departure_side = math.inf
+    for offset_a, offset_b in offset_signs(offset):
+        change, departure = lane_times(byte, lane_bit, trip + offset_a, trip + offset_b, deskew, trim, searched)
+        change_side = min(change_side, break_ps - np.nanmax(change))
+        departure_side = min(departure_side, np.nanmin(departure) - break_ps)
+    half_step = deskew_step_ps(params, deskew) / 2
+    return float(change_side - half_step), float(departure_side - half_step)
+
+
+def margin_at_slice(params, change_side_ps, departure_side_ps):
+    """The smaller side less jitter at 1e-12, residual skew and the strobe receiver's residual
+    after trim.
+
+    The bench's byte has no receiver offset, so its edges do not hold that residual and it is
+    taken off here.
+    """
+    return (min(change_side_ps, departure_side_ps) - Q_1E12 * JITTER_RMS_PS - RESIDUAL_SKEW_PS
             - blocks.residual_trim_ps(params))
 
 
@@ -80,10 +132,11 @@ def bathtub(params, change, departure, positions=None):
     return {"position_ps": positions, "ber": ber, "width_1e12_ps": width}
 
 
-def figures(byte, tcode, deskew=None, trim=None, offset_mv=None):
+def figures(byte, tcode, deskew=None, trim=None, offset_mv=None, searched=None):
     """Gap, gap after offset, margin and bathtub of every DQ bit; the byte's worst bit leads.
 
-    Deskew and trim default to the model's centring at this trip code.
+    Deskew and trim default to the model's centring at this trip code. With searched patterns
+    (model.patterns.Search) every figure covers their bits as well as the PRBS7 burst's.
     """
     params = byte.params
     offset_mv = params["offset"]["worst_mv"] if offset_mv is None else float(offset_mv)
@@ -98,10 +151,13 @@ def figures(byte, tcode, deskew=None, trim=None, offset_mv=None):
     # A change that the comparator never answers, even with no offset, closes the gap (-inf)
     rows = []
     for lane_bit in range(byte.BITS):
-        plain = offset_gap(byte, lane_bit, tcode, deskew[lane_bit], trim, 0.0)
-        moved = offset_gap(byte, lane_bit, tcode, deskew[lane_bit], trim, offset_mv)
-        rows.append((lane_bit, plain, moved))
-    lane_bit, plain, moved = min(rows, key=lambda row: (row[2]["gap_ps"], row[1]["gap_ps"]))
+        plain = offset_gap(byte, lane_bit, tcode, deskew[lane_bit], trim, 0.0, searched=searched)
+        moved = offset_gap(byte, lane_bit, tcode, deskew[lane_bit], trim, offset_mv, searched=searched)
+        sides = slice_sides(byte, lane_bit, tcode, deskew[lane_bit], trim, offset_mv, searched)
+        rows.append((lane_bit, plain, moved, sides))
+    lane_bit, plain, moved, _ = min(rows, key=lambda row: (row[2]["gap_ps"], row[1]["gap_ps"]))
+    change_side = min(row[3][0] for row in rows)
+    departure_side = min(row[3][1] for row in rows)
     gap_offset = moved["gap_ps"]
     result = {
         "lane_bit": lane_bit, "tcode": tcode, "trim": trim, "deskew": deskew,
@@ -111,15 +167,32 @@ def figures(byte, tcode, deskew=None, trim=None, offset_mv=None):
         "earliest_departure_ps": plain["earliest_departure_ps"],
         "gap_offset_ps": gap_offset,
         "offset_signs_mv": (moved["offset_a_mv"], moved["offset_b_mv"]),
-        "margin_ps": margin_1e12(params, gap_offset),
+        "margin_change_side_ps": change_side,
+        "margin_departure_side_ps": departure_side,
+        "margin_ps": margin_at_slice(params, change_side, departure_side),
+        "margin_gap_centre_ps": margin_1e12(params, gap_offset),
         "ps_per_mv": (plain["gap_ps"] - gap_offset) / offset_mv if offset_mv else math.nan,
     }
+    if searched is not None:
+        result.update(searched_figures(byte, lane_bit, tcode, deskew[lane_bit], trim, searched))
     if math.isfinite(gap_offset):
         curve = bathtub(params, moved["change"], moved["departure"])
         result["bathtub"] = curve
         result["bathtub_width_1e12_ps"] = curve["width_1e12_ps"]
         at_slice = bathtub(params, moved["change"], moved["departure"], params["steering"]["break_ps"])
         result["log10_ber_at_slice"] = float(np.log10(max(at_slice["ber"][0], 1e-300)))
+    return result
+
+
+def searched_figures(byte, lane_bit, tcode, deskew, trim, searched):
+    """Gap of the PRBS7 burst and of the searched patterns alone, no offset, and the patterns
+    that hold the latest change and the earliest departure."""
+    trip = trip_mv(byte.params, tcode)
+    result = {"prbs7_gap_ps": offset_gap(byte, lane_bit, tcode, deskew, trim)["gap_ps"]}
+    change, departure = searched.times(lane_bit, trip, trip, deskew, trim)
+    late, early = np.nanmax(change), np.nanmin(departure)
+    result["worst_gap_ps"] = float(early - late)
+    result["worst_change_pattern"], result["worst_departure_pattern"] = searched.worst(change, departure)
     return result
 
 

@@ -25,7 +25,7 @@ class LaneBit:
     (shifts of the slice) be tried in one pass.
     """
 
-    def __init__(self, params, wave, skew_ps=0.0, crossings=None, first=FIRST_DATA_BIT):
+    def __init__(self, params, wave, skew_ps=0.0, crossings=None, first=FIRST_DATA_BIT, rows=None):
         self.params = params
         stream = wave.pattern.stream
         if crossings is None:
@@ -34,7 +34,10 @@ class LaneBit:
             raise ModelError("fewer strobe crossings than bits")
         if first < 1:
             raise ModelError("the first bit needs one before it")
-        rows = np.arange(first, len(stream))
+        # rows picks some bits of the stream, so a long burst costs only the bits of interest
+        rows = np.arange(first, len(stream)) if rows is None else np.asarray(rows, dtype=int)
+        if rows.ndim != 1 or rows.size == 0 or rows.min() < first or rows.max() >= len(stream):
+            raise ModelError(f"rows must be stream bits from {first} to {len(stream) - 1}")
         self.index = rows
         self.value = stream[rows].astype(int)
         self.change = stream[rows] != stream[rows - 1]
@@ -69,6 +72,11 @@ class LaneBit:
         self.slew = slew_table(params)
         self._memo = {}
         self._drives = {}
+
+    def forget(self):
+        """Drop the cached drives and times, which hold a waveform per trip point."""
+        self._memo.clear()
+        self._drives.clear()
 
     def _sampled(self, waves):
         """Each row's connected comparator's waveform on the bit's own grid."""

@@ -38,14 +38,22 @@ class Pattern:
 
 
 def lane_pattern(data=None, neighbours=None):
-    """Driver controls per UI (1 pulls low) of the victim, its two neighbours and the strobes."""
+    """Driver controls per UI (1 pulls low) of the victim, its two neighbours and the strobes.
+
+    neighbours maps a neighbour's pin to a seed of its random data or to its own data bits.
+    """
     data = burst.prbs7(burst.DATA_BITS) if data is None else np.asarray(data)
     victim = burst.read_burst(data, IDLE_BEFORE_UI, STATIC_POSTAMBLE_UI, 0)
     controls = {"dq1": victim.ctl("dq"), "st": victim.ctl("strobe_t"), "sc": victim.ctl("strobe_c")}
     neighbours = NEIGHBOURS if neighbours is None else neighbours
-    for pin, seed in neighbours.items():
-        other = burst.read_burst(burst.neighbour_data(seed, len(data)), IDLE_BEFORE_UI,
-                                 STATIC_POSTAMBLE_UI, 0)
+    for pin, source in neighbours.items():
+        if np.ndim(source) == 0:
+            bits = burst.neighbour_data(source, len(data))
+        else:
+            bits = np.asarray(source)
+            if bits.shape != np.shape(data):
+                raise ModelError(f"{pin} carries {bits.size} bits against the victim's {len(data)}")
+        other = burst.read_burst(bits, IDLE_BEFORE_UI, STATIC_POSTAMBLE_UI, 0)
         controls[pin] = other.ctl("dq")
     return Pattern(controls, victim.dq[slice(*victim.fields["data"])].copy(), victim.fields)
 
