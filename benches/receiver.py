@@ -21,7 +21,7 @@ import training  # noqa: E402
 from characterise import print_figures  # noqa: E402
 from lane import run_lane  # noqa: E402
 from lane_measure import MeasureError  # noqa: E402
-from model import margin, search, tables, timing  # noqa: E402
+from model import margin, patterns, search, tables, timing  # noqa: E402
 from model.blocks import ModelError  # noqa: E402
 
 # 12 seeds give 24 comparators (A and B of a bit), which keeps the model part within 4 CPU minutes
@@ -92,8 +92,18 @@ def run_model(params, folder, corner_name):
                 held, None, None)
 
     tcode, deskew, trim = trained["tcode"], trained["deskew"], trained["trim"]
-    found = margin.figures(byte, tcode, deskew, trim)
+    search_start = cpu_seconds()
+    searched = patterns.search(byte)
+    worst_window = search.window(searched.tcode_passes(centred["deskew"], centred["trim"]), centred["tcode"])
+    found = margin.figures(byte, tcode, deskew, trim, searched=searched)
     victim = timing.Byte.VICTIM
+    directed = patterns.directed(searched, tcode, deskew[victim], trim)
+    verdicts = patterns.directed_verdicts(byte, directed, tcode, deskew[victim], trim)
+    write_directed(directed, verdicts, folder / "directed_burst.json", corner_name, codes_text(tcode, deskew, trim))
+    closing_mv = margin.closing_offset(byte, tcode, deskew, trim)
+    cpu_search = cpu_seconds() - search_start
+    print(f"worst change: {found['worst_change_bit']}", file=sys.stderr)
+    print(f"worst departure: {found['worst_departure_bit']}", file=sys.stderr)
     # The lane still runs when the prediction fails, so that its bits are compared; the
     # agreement figures are then missing and their rows fail.
     try:
@@ -102,7 +112,8 @@ def run_model(params, folder, corner_name):
         print(f"no lane prediction: {error}", file=sys.stderr)
         lane = None
 
-    # The 10 dB channel is scored at the model's own centring, not trained
+    # The 10 dB channel is scored at the model's own centring, not trained, and on the PRBS7
+    # burst alone, which keeps the pattern search to one channel's CPU time
     longer = timing.Byte(params, LOSSES[1])
     centred_longer = search.centre(longer)
     found_longer = margin.figures(longer, centred_longer["tcode"], centred_longer["deskew"],
@@ -130,6 +141,19 @@ def run_model(params, folder, corner_name):
         "bathtub_width_1e12_ps": found.get("bathtub_width_1e12_ps", math.nan),
         "log10_ber_at_slice": found.get("log10_ber_at_slice", math.nan),
         "tcode_10db": centred_longer["tcode"], "deskew_code_10db": centred_longer["deskew"][victim],
+        "margin_change_side_ps": found["margin_change_side_ps"],
+        "margin_departure_side_ps": found["margin_departure_side_ps"],
+        "margin_gap_centre_ps": found["margin_gap_centre_ps"],
+        "prbs7_gap_ps": found["prbs7_gap_ps"], "worst_gap_ps": found["worst_gap_ps"],
+        "worst_tcode_window_low": worst_window[0] if worst_window else math.nan,
+        "worst_tcode_window_high": worst_window[1] if worst_window else math.nan,
+        "worst_change_pattern": found["worst_change_pattern"].code,
+        "worst_departure_pattern": found["worst_departure_pattern"].code,
+        "prbs7_closing_offset_mv": closing_mv,
+        "settling_ui": searched.settling_ui, "searched_patterns": len(searched.candidates),
+        "searched_bursts": len(searched.bursts), "directed_patterns": len(directed.placed),
+        "directed_errors_model": int(np.count_nonzero(~verdicts["right"])),
+        "cpu_pattern_search_s": cpu_search,
     }
     if lane is not None:
         figures.update({"lane_prediction_gap_ps": lane["gap_ps"],
@@ -138,6 +162,27 @@ def run_model(params, folder, corner_name):
     codes = {"tcode": tcode, "deskew": deskew[victim], "trim": trim,
              "gate_cycle": trained["gate_cycle"], "gate_fine": trained["gate_fine"]}
     return figures, codes, lane, found.get("bathtub")
+
+
+def codes_text(tcode, deskew, trim):
+    return f"tcode {tcode}, deskew {' '.join(str(code) for code in deskew)}, trim {trim}"
+
+
+def write_directed(directed, verdicts, path, corner_name, codes):
+    """The directed burst for the lane: the victim's and the coupled neighbours' data bits, the
+    patterns placed in it and the model's reading of every bit."""
+    def bits(array):
+        return "".join(str(int(bit)) for bit in array)
+
+    text = {
+        "generator": f"benches/receiver.py at {corner_name} (model.patterns.directed, {codes})",
+        "dq1": bits(directed.data),
+        **{pin: bits(directed.neighbours[pin]) for pin in patterns.COUPLED},
+        "placed": [{"bit": at, "pattern": candidate.name, "code": candidate.code}
+                   for candidate, at in directed.placed],
+        "model_right": bits(verdicts["right"]),
+    }
+    path.write_text(json.dumps(text, indent=1) + "\n")
 
 
 def bathtub_plot(curve, break_ps, path, title):

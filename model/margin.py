@@ -50,6 +50,26 @@ def offset_gap(byte, lane_bit, tcode, deskew, trim=CENTRE_CODE, offset_mv=0.0, s
     return worst
 
 
+def closing_offset(byte, tcode, deskew, trim=CENTRE_CODE, searched=None, reach_mv=100.0, halvings=16):
+    """Least offset (mV, to reach_mv / 2**halvings) on both comparators, at its worst signs, that
+    closes the gap of some DQ bit; 0 when the gap is closed already, reach_mv when it never is."""
+    deskew = search.deskew_list(deskew)
+
+    def closed(offset_mv):
+        return any(offset_gap(byte, lane_bit, tcode, deskew[lane_bit], trim, offset_mv, searched=searched)["gap_ps"] <= 0
+                   for lane_bit in range(byte.BITS))
+
+    if closed(0.0):
+        return 0.0
+    if not closed(reach_mv):
+        return reach_mv
+    low, high = 0.0, reach_mv
+    for _ in range(halvings):
+        middle = (low + high) / 2
+        low, high = (low, middle) if closed(middle) else (middle, high)
+    return high
+
+
 def margin_1e12(params, gap_ps):
     """Half the gap less jitter at 1e-12 (1 ps rms), residual skew and the trim residual."""
     return (gap_ps / 2 - Q_1E12 * JITTER_RMS_PS - RESIDUAL_SKEW_PS
@@ -193,6 +213,7 @@ def searched_figures(byte, lane_bit, tcode, deskew, trim, searched):
     late, early = np.nanmax(change), np.nanmin(departure)
     result["worst_gap_ps"] = float(early - late)
     result["worst_change_pattern"], result["worst_departure_pattern"] = searched.worst(change, departure)
+    result["worst_change_bit"], result["worst_departure_bit"] = searched.worst_bits(change, departure)
     return result
 
 

@@ -245,15 +245,17 @@ class Search:
         self.longest_run = self.settling_ui if longest_run is None else int(longest_run)
         self.candidates = candidates(self.longest_run)
         self.bursts = pack(self.candidates)
-        self.bits, owners = [], []
+        self.bits, self.owners, self.positions = [], [], []
         for found in self.bursts:
             wave = make_wave(found.pattern)
             crossings = waveform.strobe_crossings(wave)
             rows, owner = found.rows()
             self.bits.append({skew: timing.LaneBit(params, wave, skew, crossings, rows=rows)
                               for skew in set(self.skews)})
-            owners.append([found.placed[index][0] for index in owner])
-        self.owners = [candidate for burst_owners in owners for candidate in burst_owners]
+            for row, index in zip(rows, owner):
+                candidate, at = found.placed[index]
+                self.owners.append(candidate)
+                self.positions.append(int(row - PREAMBLE_BITS - at))
         self._memo = {}
 
     def times(self, lane_bit, trip_a, trip_b, deskew, trim):
@@ -311,9 +313,21 @@ class Search:
 
     def worst(self, change, departure):
         """Candidates of the latest change and of the earliest departure."""
-        late = np.where(np.isnan(change), -np.inf, change)
-        early = np.where(np.isnan(departure), np.inf, departure)
-        return self.owners[int(np.argmax(late))], self.owners[int(np.argmin(early))]
+        return self.owners[self._latest(change)], self.owners[self._earliest(departure)]
+
+    def worst_bits(self, change, departure):
+        """Names of the latest change's and the earliest departure's bits: the candidate and
+        the bit's place from the pulse's first bit."""
+        return tuple(f"{self.owners[row].name}, bit {self.positions[row]:+d}"
+                     for row in (self._latest(change), self._earliest(departure)))
+
+    @staticmethod
+    def _latest(change):
+        return int(np.argmax(np.where(np.isnan(change), -np.inf, change)))
+
+    @staticmethod
+    def _earliest(departure):
+        return int(np.argmin(np.where(np.isnan(departure), np.inf, departure)))
 
 
 def search(byte):

@@ -149,7 +149,8 @@ def test_search_finds_the_worst_change_and_departure_by_hand(params, searched):
     edge = min(rising, falling)
     settled = (fall - CROSSING_LAG + params["comparator"]["delay_fall_ps"] + params["steering"]["tg_delay_ps"]
                - edge)
-    assert np.nanmax(change) == pytest.approx(settled, abs=SWING * math.exp(-4 * UI / TAU))
+    residual = math.exp(-4 * UI / TAU) * SWING
+    assert np.nanmax(change) == pytest.approx(settled, abs=TAU * math.log(1 + residual / (SWING / 2 + TRIP)))
 
 
 def test_every_candidate_is_placed_once_on_its_parity_and_comparator(searched):
