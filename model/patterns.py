@@ -8,7 +8,8 @@ import numpy as np
 from model import burst, timing, waveform
 from model.blocks import CODES, UI_PS, ModelError, trip_mv
 
-# A run has settled once the pin stays within 1 % of its swing, about a third of a trip step at ss
+# A run has settled once the pin stays within 1 % of its swing, 2.3 mV at rx at ss and so under
+# one trip step
 SETTLED_SHARE = 0.01
 STEP_RUN_UI = 64
 
@@ -85,7 +86,8 @@ def settling_ui(make_wave):
     start = pattern.fields["data"][0]
     longest = 0.0
     for step in (1, 2):
-        inside = (time >= (start + step * STEP_RUN_UI) * UI_PS) & (time < (start + (step + 1) * STEP_RUN_UI) * UI_PS)
+        begin, end = (start + step * STEP_RUN_UI) * UI_PS, (start + (step + 1) * STEP_RUN_UI) * UI_PS
+        inside = (time >= begin) & (time < end)
         span_time, span = time[inside], pin[inside]
         before, final = span[0], span[-1]
         swing = abs(final - before)
@@ -100,7 +102,7 @@ def settling_ui(make_wave):
 # Packing
 
 class Filler:
-    """PRBS7 bits taken in turn, so the bits between candidates never repeat a short cycle."""
+    """PRBS7 bits taken in turn, across candidates and bursts."""
 
     def __init__(self):
         self.bits = burst.prbs7(127)
@@ -171,10 +173,10 @@ class Packer:
         return False
 
     def place(self, candidate):
-        guard_value = candidate.value
+        """Place the candidate in the open burst; False when it no longer fits."""
         for filler_bits, guard_bits in itertools.product(FILLER_BITS, GUARD_BITS):
-            filler = self.filler.peek(filler_bits)
-            tail = filler + [guard_value] * guard_bits + candidate.bits
+            tail = self.filler.peek(filler_bits) + [candidate.value] * guard_bits + candidate.bits
+            # the end bits and up to 3 more, to a multiple of 4, must still fit
             if len(self.data) + len(tail) + END_BITS + 3 > self.length:
                 return False
             at = len(self.data) + filler_bits + guard_bits + candidate.run
