@@ -1232,3 +1232,115 @@ a deck that read the file while another was writing it started without the devic
 (``Unknown model type bsimcmg_va``). The runs by hand had not hit it. The draw now writes the
 file under a name of its own and moves it into place whole, and the three benches were rerun by
 hand with ``signoff sim`` after the fix.
+
+Worst patterns and the margin at the slice
+------------------------------------------
+
+One PRBS7 burst of 128 bits holds only a few lone bits after long runs, so the model also
+searches the patterns that close the gap (``model/patterns.py``). A candidate is a lone bit or
+a two-UI pulse of either value after a run of the other value, from 1 UI out to the channel's
+settling time, on an even or an odd bit, with the coupled neighbours dq0 and dq2 held static,
+switching with the victim or switching against it over the candidate. The comparator on
+``held`` follows from a bit's parity and the value before it, because a change keeps the
+comparator and a no-change swaps it, so the two parities put each candidate on A and on B. The
+settling time comes from the victim's step response at ``rx``: from the step's 50 % point until
+the pin stays within 1 % of its swing (2.3 mV at ss, under one trip step). On the 8 dB channel
+it is 14 UI at ss and 15 UI at tt and ff, which gives 336 and 360 candidates.
+
+The candidates are packed into bursts of 216 data bits, the longest that the model's frequency
+grid holds, with 3 to 18 PRBS7 bits and a guard of one or two bits before each run. The
+filler's length puts the pulse on its parity. Only each candidate's own bits are timed (the
+run's last bit, the pulse and the bit after it), because the run's first bits have the filler's
+history and would be named after the wrong candidate. The neighbour modes are set over the
+candidate's bits only, and the neighbours carry their usual random data between candidates
+(``waveform.lane_pattern`` now takes a neighbour's bits as well as its seed).
+
+The gap, the bathtub and the margin of ``margin.figures`` now cover the searched bits as well as
+the PRBS7 burst. The margin is taken at the trained slice, which sits ``break_ps`` after each
+bit's strobe-copy edge. The latest change and the earliest departure are found after the worst
+offset plus half a trip step on both comparators, each side at its own worst signs, and half a
+deskew step is taken off each side. ``margin_ps`` is then the smaller side less 7.03 ps of
+jitter at 1e-12, 5 ps of residual skew and the strobe receiver's residual after trim. The model
+bench has no receiver offset, so its edges do not hold that residual. The old figure, half the
+gap less the same terms, is printed as ``margin_gap_centre_ps``.
+
+The figures below are from the model alone, run by hand on the committed sign-off block
+parameters (``tests/cases/signoff_blocks_*.json``) at the codes trained on them. The trip-code
+windows are at those deskew and trim codes.
+
+.. list-table:: Model at the sign-off block parameters, 8 dB, worst offset of each file's draw
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - tcode, deskew, trim
+     - 15, 14, 16
+     - 24, 14, 16
+     - 11, 16, 16
+   * - PRBS7 tcode window
+     - 3 to 25
+     - 12 to 31
+     - 1 to 21
+   * - Searched-pattern tcode window
+     - 4 to 23
+     - none
+     - 2 to 20
+   * - PRBS7 gap (ps)
+     - 51.7
+     - 32.5
+     - 54.5
+   * - Gap with the searched patterns (ps)
+     - 39.0
+     - closed
+     - 51.2
+   * - Change side, departure side (ps)
+     - 1.90, 4.64
+     - closed, -20.9
+     - 6.99, 16.25
+   * - ``margin_ps`` (ps)
+     - -11.1
+     - none
+     - -6.2
+   * - ``margin_ps`` on PRBS7 alone (ps)
+     - -6.6
+     - none
+     - -3.7
+   * - Offset that closes the PRBS7 gap (mV)
+     - 33.4
+     - 12.8
+     - 37.0
+   * - Latest change
+     - first bit of 00 after 14 1s, odd, B, neighbours switching with it
+     - bit after a lone 0 after 11 1s, odd, B, neighbours static
+     - first bit of 11 after 5 0s, even, B, neighbours switching with it
+   * - Earliest departure
+     - second bit of 00 after 15 1s, odd, B, neighbours against it
+     - second bit of 00 after 14 1s, odd, B, neighbours against it
+     - second bit of 11 after 4 0s, odd, A, neighbours against it
+
+At ss no trip code passes every searched pattern at deskew 14. From tcode 18 to 22 every change
+comes in time, but the earliest departure (22.3 to 26.1 ps) always falls before the slice at
+27.7 ps, so the searched patterns would need the slice about two deskew codes earlier. From
+tcode 23 up the bit after a lone 0 after eleven or more 1s is never answered. For that bit the
+law's response dips to about -4 mV during the lone 0, past the falling threshold (+4.7 mV) but
+never back below the rising one (-5.7 mV), so by the law ``out`` stays low through the next 1.
+
+The search costs 13 to 24 CPU s a corner in these runs (build 8 to 11 s, the trip-code sweep 1
+to 9 s, figures and the directed burst the rest). The model part of the bench (``run_model`` of
+``benches/receiver.py``, with training by the RTL on the model's tables) was also run by hand on
+the same three files. Training landed on tcode 15, deskew 14, trim 17 at tt, on 24, 14, 16 at
+ss and on 11, 16, 18 at ff. The bench then printed a ``margin_ps`` of -13.1 ps at tt (sides
+-0.10 and 2.64 ps) and -10.9 ps at ff (sides 2.32 and 11.57 ps), none at ss, and a
+``cpu_pattern_search_s`` of 24.8, 14.7 and 31.6 s.
+
+For the transistor lane, ``patterns.directed`` builds a burst of 128 bits from the search at the
+trained codes: the worst lone bit and two-UI pulse of each value on each parity (of each kind the
+shortest run within 1 ps of the worst), worst first, with PRBS7 between them and the neighbours'
+bits in their worst mode. ``patterns.directed_verdicts`` gives the model's change, departure and
+verdict for every bit of it. The model bench writes the burst and the model's verdicts to
+``directed_burst.json`` in its run folder. At the codes above the burst holds 8 patterns at tt
+and ff, and 7 at ss, where the even-bit 11 pulse no longer fits. The model reads every bit right
+at tt and ff, and misreads one bit at ss, the second bit of a 00 pulse after eleven 1s, which
+departs 23.3 ps after its edge.
