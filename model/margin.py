@@ -56,8 +56,9 @@ def closing_offset(byte, tcode, deskew, trim=CENTRE_CODE, searched=None, reach_m
     deskew = search.deskew_list(deskew)
 
     def closed(offset_mv):
-        return any(offset_gap(byte, lane_bit, tcode, deskew[lane_bit], trim, offset_mv, searched=searched)["gap_ps"] <= 0
-                   for lane_bit in range(byte.BITS))
+        gaps = [offset_gap(byte, lane_bit, tcode, deskew[lane_bit], trim, offset_mv, searched=searched)["gap_ps"]
+                for lane_bit in range(byte.BITS)]
+        return min(gaps) <= 0
 
     if closed(0.0):
         return 0.0

@@ -196,6 +196,19 @@ def test_lane_pattern_takes_neighbour_bits_and_keeps_its_default():
         waveform.lane_pattern(data, neighbours={"dq0": np.ones(12, dtype=np.int8)})
 
 
+def test_picked_rows_time_as_in_the_whole_burst(params):
+    pattern = waveform.lane_pattern(burst.prbs7(burst.DATA_BITS))
+    wave = single_pole(params)(pattern)
+    whole = timing.LaneBit(params, wave)
+    rows = np.array([9, 10, 40, 41, 42, 100])
+    picked = timing.LaneBit(params, wave, rows=rows)
+    for found, full in zip(picked.times(TRIP, TRIP, picked.edges()), whole.times(TRIP, TRIP, whole.edges())):
+        assert np.array_equal(found, full[rows - timing.FIRST_DATA_BIT], equal_nan=True)
+    assert np.array_equal(picked.connected, whole.connected[rows - timing.FIRST_DATA_BIT])
+    with pytest.raises(ModelError):
+        timing.LaneBit(params, wave, rows=np.array([3, 9]))
+
+
 def test_candidate_names_and_codes():
     candidate = patterns.Candidate(0, 1, 13, 1, "opposite")
     assert candidate.name == "lone 0 after 13x1 odd B opposite"
