@@ -125,7 +125,17 @@ module umari_logic (
     logic [3:0] host_pending;
 
     wire [3:0] gate_cycle_swept = gate_value[6:3];
-    wire [4:0] trip_tcode = coarse ? {coarse_value[5:3], 2'b10} : trip_value[4:0];
+
+    // The trip code asked for trails the trainers' values by a cycle, which keeps the coarse
+    // search's select off the scheduler's issue path. Each trainer holds its want low in the
+    // cycle after its start, and bursts are spaced by more than a cycle, so the code is current
+    // whenever a burst can issue.
+    logic [4:0] trip_tcode;
+
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) trip_tcode <= 5'd16;
+        else          trip_tcode <= coarse ? {coarse_value[5:3], 2'b10} : trip_value[4:0];
+    end
 
     always_comb begin
         want = 1'b0;
