@@ -242,14 +242,21 @@ built in.
      - The model searches the worst patterns (lone bits and two-UI pulses after long runs, both
        parities, both comparators, neighbours at their worst), its margin and pass tables cover
        them, and the lane carries a directed burst built from that search at every corner.
-     - Not built yet. Listed in ``signoff/pending``.
+     - Built in part. The model's search (lone bits and two-UI pulses after runs out to the
+       channel's settling time, both parities, neighbours static, with or against the victim)
+       and the gap, margin and bathtub over it are covered by ``tests/test_model_patterns.py``
+       (a single-pole channel worked by hand) and ``tests/test_model_signoff_cases.py``. The
+       directed burst is written by the ``model`` bench but not yet run in the lane. Listed in
+       ``signoff/pending``.
    * - DR20
      - The margin is taken at the gap's centre. At ss the trained slice sits 4.4 ps off it,
        because the deskew is centred at the first trip code and not again at the final one.
      - medium
      - The margin is taken at the trained slice after the worst offset, and the deskew is
        centred again after the final trip code, in the model and in the RTL.
-     - Not built yet. Listed in ``signoff/pending``.
+     - Built. ``tests/test_model_patterns.py`` moves a slice 4 ps either way off a known gap's
+       centre; the ``logic`` bench's normal cases compare the deskew at the final trip code.
+       In the runs so far the second trip sweep did not move the code.
    * - DR21
      - The model's no-change departures come about 7 ps early at ss, which is the whole of the
        33 % disagreement on the sampling margin.
@@ -264,7 +271,10 @@ built in.
      - medium
      - A first sweep over ``tcode`` and deskew together, with at least 15 ps of capture either
        side at every corner.
-     - Not built yet. Listed in ``signoff/pending``.
+     - Built: a coarse search over trip and deskew codes 2, 6, ... 30 opens the trip step. The
+       ``logic`` bench's ``late_ss`` and ``early_ss`` cases (every path 20 ps late or early on
+       the ss parameters) train, and ``make coarse-grid`` prints the grid points inside the
+       region with every path moved by 15 and 20 ps either way at tt, ss and ff.
    * - DR23
      - The byte routes had no coupling, while ``vtrip``, a high-impedance bias, runs beside the
        full-swing ``sl``, ``slb`` and ``gate``.
@@ -316,7 +326,9 @@ built in.
      - high
      - The comparator's target is the row itself: at ss both sides of the slice at least
        19.5 ps after the worst offset and both quantisations.
-     - Not built yet. The ``margin`` row stays in ``signoff/pending``.
+     - Built in part: the ``model`` bench prints both sides of the trained slice
+       (``margin_change_side_ps``, ``margin_departure_side_ps``) at every corner. The target is
+       not met, and the ``margin`` row stays in ``signoff/pending``.
    * - DR28
      - Training bursts restart PRBS7 from all ones, so they carry no lone 0 after 1s, while the
        pass tables judge the lane's 128-bit burst.
@@ -330,7 +342,10 @@ built in.
      - high
      - A grid step of at most half the smallest extent of the region that the model prints at
        each corner, or a staggered grid.
-     - Not built yet. Listed in ``signoff/pending``.
+     - Built: a grid step of 4 codes against the smallest extent of 10 deskew codes at ss
+       (``make coarse-grid``, design notes, Coarse search ahead of the first trip sweep). The
+       ``logic`` bench's ``between_grid_ss`` case puts the region's centre midway between grid
+       codes and trains.
    * - DR30
      - ``vtrip`` settled in 35 to 40 ns behind 250 fF of decoupling and an 80 kohm replica, while
        the trainer changes ``tcode`` every 6 ns burst.
@@ -357,7 +372,11 @@ built in.
      - high
      - The gate step passes on its own pattern at untrained codes at every corner (or the
        coarse search runs first), and training is run at ss over eight start states.
-     - Not built yet. Listed in ``signoff/pending``.
+     - Built in part: ``make start-states`` trains on the model at ss over eight start states
+       and neighbour seeds, all with no flag; ``tests/test_model_search.py`` passes the gate
+       pattern at untrained codes at tt, ss and ff; the ``logic`` bench's ``lone_zeros_ss``
+       case starts on lone 0s after the preamble. The lane on two other start states is not
+       run yet. Listed in ``signoff/pending``.
    * - R1
      - Each burst writes an odd number of FIFO entries. A 16-bit burst makes 28 strobe edges
        with the gate high, so ``rclk`` writes 7 entries (the demux's reset contents, two
