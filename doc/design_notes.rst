@@ -313,9 +313,10 @@ Byte routes without coupling
 Spine too slow for doubled wires
    With doubled wires at ss the far end of the ``sl_delayed`` spine swung only 11 to 87 % on the
    steady strobe, because ``gate_delay`` drives 180 um of spine on each side in one piece. The
-   repeaters below were tried on a copy of the cells and are not
-   in the landed lane, because the ss lane behind them lost its training (see Training lost at
-   ss behind the repeaters). In that trial each
+   repeaters below are landed. A first trial behind the first comparator was not landed,
+   because the ss lane behind them lost its training (see Training lost at ss behind the
+   repeaters), and the coarse search of the training logic now finds the region there (see
+   Repeaters landed with the coarse search). Each
    spine (``sl`` and its dummy ``slb``) had non-inverting repeaters at taps 3 and 1 on the
    left and at taps 6 and 8 on the right, so the pieces are 60 um from ``gate_delay`` to the
    first repeater, 80 um to the second and 40 um to the end. The bit at a repeater's tap hangs
@@ -395,6 +396,64 @@ Read gate one fine step late
    and fine 4 at 648 ps from ``gate_in``), and the later gate reached ``gate_delay`` after the
    first rising edge of ``sl``, so the blanking took one more cycle. This is the hazard of the
    kept blanking above, and it stays open until the blanking is cut back.
+
+Repeaters landed with the coarse search
+   On the second comparator the repeaters put the strobe path at code 0 at 284 ps at ss (byte
+   wire 42.6 ps) and 373 ps with doubled wires (byte wire 70.4 ps), against the comparator's
+   281 and 266 ps. The pass region at ss then lies at deskew codes 4 to 13, so the first trip
+   sweep at deskew 16 found nothing and training stopped in the trip step (flags 0x23ff, and
+   0x21ff in the gate step with doubled wires). On the codes the logic then held (``tcode``
+   16, deskew 16) the ss lane made 0 errors with a gap of 65.7 ps. With the coarse search ahead
+   of the first trip sweep, training on the model succeeds at every corner, doubled wires at
+   ss included, and the cells with the repeaters are landed. Lane figures on the trained codes
+   (``signoff sim signoff/umari.toml lane --corner ss -j 2`` and ``benches/receiver.py lane``
+   at tt and ff, by hand, transistors):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Trained codes (tcode, deskew, trim, gate)
+        - Errors in 128
+        - Lane gap
+        - Agreement gap / margin
+      * - ss
+        - 20, 8, 17, 3/2
+        - 1 (bit 0)
+        - 43.7 ps
+        - 15.1 % / 61.5 %
+      * - ss, doubled wires
+        - 20, 8, 16, 3/2
+        - 10
+        - none
+        - none
+      * - tt
+        - 14, 9, 16, 3/3
+        - 0
+        - 54.6 ps
+        - 4.1 % / 1.0 %
+      * - ff
+        - 14, 15, 15, 3/5
+        - 0
+        - 45.3 ps
+        - 12.1 % / 14.2 %
+
+   At ss the lane is good at deskew 16 but the model centres the slice at 8: the model's
+   margin there is 17.0 ps against the lane's 10.5 ps, so the model's picture of the strobe
+   path behind the repeaters is about 8 deskew codes late, which is open. With doubled wires
+   every strobe-copy edge arrives after the gate, but five pulses in the burst stop 5 to 20 mV
+   short of the full-swing bounds (``min_half_period_ps`` 0) and the lane makes 10 errors. The
+   gate line at the victim rises to 576 mV at ss (464 mV with doubled wires) during the
+   supply ramp, coupled from the spine that the repeaters restore to full swing, and the lane
+   now looks for the read gate only after the logic raises it and prints that peak
+   (``gate_before_rise_peak_mv``; 685 mV at tt and 745 mV at ff). The bench ramps the supplies
+   in 100 ps, far faster than a chip powers up, and the lane trains and receives after it at
+   every corner, but the peak is large and is recorded here. Energy at tt is 63.4 fJ/bit (59.4
+   before the repeaters) and 85.5 fJ/bit at ff. The ``deskew`` bench with the repeaters
+   (``signoff sim signoff/umari.toml deskew``, every corner) meets its rows: least step
+   1.51 ps at ff, largest 4.27 ps at ss, range at least 52.9 ps, narrowest first half-period
+   102.7 ps at ss and 102.6 ps at ss with doubled wires. The blanking in ``gate_delay`` stays
+   for the reason above.
 
 Steering
 --------
