@@ -256,6 +256,13 @@ rclk setup lost to junction capacitance
    180.0 ps at tt, 175.6 and 176.6 ps at ss, and 264.5 and 175.3 ps at ff (``signoff sim signoff/umari.toml rclk``, by
    corner, transistors).
 
+rclk placed again behind the spine repeaters
+   The repeaters bring ``q`` about 26 ps later at ss, and the ``rclk`` bench there gave 145.9 ps
+   of setup against 205.6 ps of hold (in the ``.ci/run`` at ef13c33, stopped before its faults
+   check for this). ``Crclk_slow`` went from 13 to 16 fF, which gives 225.0 and 182.4 ps at tt,
+   168.7 and 175.7 ps at ss, and 263.9 and 175.8 ps at ff; 17 fF gave 176.2 and 157.4 ps at ss
+   (``signoff sim signoff/umari.toml rclk`` on copies, transistors).
+
 Fine-code bench stalled
    The characterisation's gate deck stopped with "timestep too small" once the blanking
    latches were in ``gate_delay``. A 1 ps step limit in that deck mends it.
