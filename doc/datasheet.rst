@@ -450,77 +450,91 @@ and nibble k is read at strobe-copy edge 4k+5 after the gate.
      - ss
      - ff
    * - Codes (``tcode``, deskew, trim, gate cycle / fine), trained on the model
-     - 15, 14, 17, 3 / 3
-     - 24, 14, 16, 3 / 2
-     - 11, 16, 18, 3 / 3
+     - 14, 9, 16, 3 / 3
+     - 20, 8, 17, 3 / 2
+     - 14, 15, 15, 3 / 5
    * - Bit errors in 128 PRBS7 bits
      - 0
      - 1 (the first data bit)
      - 0
    * - Time gap at ``held`` (ps)
-     - 54.3
-     - none (no ``held`` crossing for the change of bit 4)
-     - 56.0
+     - 54.6
+     - 43.7
+     - 45.3
    * - Latest change, earliest departure from the strobe-copy edge (ps)
-     - -1.7, +52.6
-     - none
-     - -8.7, +47.3
+     - -3.2, +51.4
+     - +17.2, +61.0
+     - -9.5, +35.8
    * - Model's gap on the same bits, and its error
-     - 51.7 ps, 4.7 %
-     - 32.5 ps, none
-     - 52.1 ps, 7.0 %
+     - 52.3 ps, 4.1 %
+     - 37.1 ps, 15.1 %
+     - 50.8 ps, 12.1 %
    * - Sampling margin, model's, and its error
-     - 22.8 ps, 24.1 ps, 5.5 %
-     - none, 16.0 ps
-     - 24.8 ps, 24.5 ps, 1.3 %
+     - 24.4 ps, 24.1 ps, 1.0 %
+     - 10.5 ps, 17.0 ps, 61.5 %
+     - 19.8 ps, 22.6 ps, 14.2 %
    * - ``vtrip`` ripple at the victim during data (mV)
-     - 0.10
-     - 0.52
-     - 0.005
+     - 0.07
+     - 0.46
+     - 0.009
    * - Narrowest strobe-copy half-period after the gate (ps)
-     - 116.1
-     - 105.4
-     - 110.6
-   * - ``rclk`` setup and hold against ``q`` (ps)
-     - 275.2, 203.4
-     - 237.2, 222.3
-     - 298.3, 184.8
+     - 117.9
+     - 104.5
+     - 115.0
+   * - Peak of the gate line at the victim before the logic raises it (mV)
+     - 685
+     - 576
+     - 745
    * - Energy, victim bit and an eighth of the strobe path and ``trip_bias`` (fJ/bit)
-     - 59.4
-     - 45.6
-     - 79.9
+     - 63.4
+     - 48.9
+     - 85.5
    * - CPU seconds, model part and lane
-     - 363, 784
-     - 318, 794
-     - 652, 1166
+     - 885, 1269
+     - 632, 1226
+     - 1070, 1333
 
-Every transistor carries junction area and perimeter, the byte routes are coupled and ``vtrip``
-is driven by its closed loop in these runs, on the comparator's second cut. The ff column is the
-``lane`` bench in ``.ci/run`` on a clean clone at commit 38f59c3; the tt and ss columns are
-``signoff sim signoff/umari.toml lane`` runs by hand at commit e041285, because in that
-``.ci/run`` the lane at tt and ss stopped in its offset draw (design notes, Comparator second
-cut). At ss the model trains again, and the lane loses the
-first data bit, a 0 after the eight preamble 1s, whose change reaches ``out`` at the slice; the
-model does not see that bit's slow recovery after the static preamble.
+Every transistor carries junction area and perimeter, the byte routes are coupled, ``vtrip``
+is driven by its closed loop and both strobe spines carry repeaters in these runs, on the
+comparator's second cut. The figures are the ``lane`` bench's in the ``.ci/run`` on a clean
+clone at commit ef13c33, which was stopped before its faults check once its ``rclk`` bench had
+shown the setup lost behind the repeaters; ``rclk`` was then placed again (design notes, rclk
+placed again behind the spine repeaters), which leaves the data path and these figures as they
+are and moves the lane's ``rclk`` figures, given with the ``rclk`` bench. At ss the lane loses
+the first data bit, a 0 after the preamble's sixteen 1s, whose change is still mid-swing at
+``held`` when the connected gate breaks (design notes, First data bit at ss). The model's
+sampling margin at ss is 17.0 ps against the lane's 10.5 ps, because it places the pass region
+behind the repeaters about eight deskew codes earlier than the lane has it. The gate line's
+peak comes from the 100 ps supply ramp of the bench, coupled from the spine.
 
 The lane measures its energy on three supplies: the victim bit, the strobe path and
 ``trip_bias``, the last two shared over eight bits. At tt (the lane run above) the bit takes
-43.0 fJ/bit, an eighth of the strobe path 15.6 fJ/bit and an eighth of ``trip_bias``
-0.78 fJ/bit, 59.4 fJ/bit in all. The bit grew by 17 fJ/bit with the comparator's second cut,
-whose two copies draw about 166 uA each at tt. The split inside the bit is not measured on the
+42.6 fJ/bit, an eighth of the strobe path 20.0 fJ/bit and an eighth of ``trip_bias``
+0.78 fJ/bit, 63.4 fJ/bit in all. The bit grew by 17 fJ/bit with the comparator's second cut,
+whose two copies draw about 166 uA each at tt, and the strobe path by 4.4 fJ/bit with the
+spine repeaters. The split inside the bit is not measured on the
 current cells; a split from each block's own supply current in the lane is still to come.
 
 128 bits prove no low error rate, and the simulator's devices are noiseless. The eyes at
 ``held`` are in ``doc/eye_held_tt.png`` and ``doc/eye_held_ss.png``, and the training trace at
-ss in ``doc/training_ss.png``, all three from the ``signoff sim`` lane runs at tt and ss at
-e041285 on the second cut (transistor lane; the trace is the RTL on the model).
+ss in ``doc/training_ss.png``, all three from the ``lane`` bench at tt and ss in the ``.ci/run``
+at ef13c33 (transistor lane; the trace is the RTL on the model, with its coarse search).
 
 Doubled wire loads
 ------------------
 
 Nothing analog is drawn on this kit, so every estimated wire load (the ``Cw_*`` capacitors in
 the cells, the byte-wire RC sections, the strobe-copy wires and the logic drivers' outputs) is
-doubled to stand in for extraction. ``make wire-sweep`` reruns the whole ``lane`` bench at ss
+doubled to stand in for extraction. On the landed cells, with the spine repeaters and the
+coarse search, the ``lane`` bench at ss with every wire doubled (``.ci/run`` at ef13c33) trains
+on the model with no flag (``tcode`` 20, deskew 8, trim 16, gate 3 / 2) and makes 10 errors in
+128 PRBS7 bits. Every strobe-copy edge arrives after the gate, but five pulses in the burst stop
+5 to 20 mV short of the full-swing bounds, so the narrowest half-period has no value, and no
+time gap is measured. The model's gap over PRBS7 there is 27.2 ps, and its worst offset of
+28.6 mV closes it. The sweep below is older: it ran on the cells before junction capacitance,
+the second comparator and the repeaters, and ``make wire-sweep`` has not been run since.
+
+``make wire-sweep`` reruns the whole ``lane`` bench at ss
 (blocks, model, training on the RTL, transistor lane) with the wires of one block doubled at a
 time, the steering first, and then with every wire doubled. When training fails, the lane still
 runs, on the codes that the logic holds after the failure, as the part would. The table is from
@@ -617,8 +631,8 @@ Area
 The lane bench estimates the active area from the netlists. Every FinFET finger takes
 (nfin + 2) fin pitches of 27 nm by two poly pitches of 54 nm, and every designed capacitor
 counts as a MOS capacitor at 15 fF/um2 (an ``nmos_lvt`` of ten fins at half the supply, under
-the same rule). Estimated wire loads are routing and have no area. The ideal resistors (16 in a
-bit, 13 in the strobe path) are left out, because the kit has no resistor device to size them.
+the same rule). Estimated wire loads are routing and have no area. The ideal resistors (24 in a
+bit, 16 in the strobe path) are left out, because the kit has no resistor device to size them.
 
 .. list-table::
    :header-rows: 1
@@ -629,25 +643,25 @@ bit, 13 in the strobe path) are left out, because the kit has no resistor device
      - Capacitors (fF, um2)
      - Total (um2)
    * - One bit
-     - 978
-     - 4.85
-     - 45.7, 3.04
-     - 7.90
-   * - Strobe path and ``trip_bias``
-     - 2265
-     - 8.69
-     - 51.7, 3.45
-     - 12.14
+     - 1056
+     - 5.38
+     - 82.1, 5.47
+     - 10.85
+   * - Strobe path, ``trip_bias`` and the eight spine repeaters
+     - 3665
+     - 12.96
+     - 54.7, 3.65
+     - 16.61
    * - ``active_area_um2`` (one bit and the strobe path)
      -
      -
      -
-     - 20.04
+     - 27.46
 
-A byte is then eight bits and one strobe path, about 75 um2. ``vtrip`` no longer has a 250 fF
-capacitor in ``trip_bias``. Its closed-loop driver needs none, and each bit carries 10 fF of
-``vtrip`` decoupling instead. From ``python3 benches/area.py`` on the landed netlists
-(``Crclk_slow`` at 13 fF), the same figure that the lane runs above print.
+A byte is then eight bits and one strobe path, about 104 um2. The spine repeaters take 1400 of
+the strobe path's fins. From ``benches/area.py``'s ``lane_area`` on the landed netlists
+(``Crclk_slow`` at 16 fF), the function that the ``lane`` bench prints from; the lane runs of
+the table above, with ``Crclk_slow`` at 13 fF, print 27.26 um2.
 
 Crossed corners
 ---------------
@@ -715,8 +729,10 @@ entries into the 64-bit byte word, restarts its pairing at every first-nibble fl
 leftover entry. One PRBS7 checker a line is loaded with the known starting state at the first
 data nibble and counts even and odd errors apart.
 
-Training requests its own bursts and runs five steps in order. The trip code comes before the
-strobe trim, because far from it the even or odd windows that the trim compares can be empty:
+Training requests its own bursts and runs six steps in order. The trip code comes before the
+strobe trim, because far from it the even or odd windows that the trim compares can be empty,
+and it opens with a coarse search over the trip and deskew codes together, because the pass
+region leans and at ss behind the spine repeaters it lies at deskew codes 4 to 13:
 
 .. list-table::
    :header-rows: 1
@@ -730,9 +746,11 @@ strobe trim, because far from it the even or odd windows that the trim compares 
        a setting passes when the preamble nibble and the data land in place on a majority
        of lines
    * - Trip code
-     - 32, PRBS7
-     - ``tcode``, the centre of the window passing on a majority of lines, every deskew code
-       at 16
+     - 64 for the coarse search, then 9, PRBS7
+     - a grid of trip and deskew codes 2, 6, ... 30 passing on a majority of lines; the middle
+       of the trip codes with the longest run of passing deskew codes, and the centre of those
+       runs; then ``tcode`` over 4 codes either side at that deskew code, the centre of the
+       window passing on a majority of lines
    * - Strobe trim
      - 160
      - the strobe receiver's trim, so that the even and odd windows share a centre
@@ -744,6 +762,9 @@ strobe trim, because far from it the even or odd windows that the trim compares 
    * - Trip code again
      - 9, PRBS7
      - ``tcode`` over 4 codes either side, centred on the window passing on every line
+   * - Deskew again
+     - 32, PRBS7
+     - each line's deskew code at the final trip code, as in the first deskew step
 
 Bursts carry 16 PRBS7 bits and start every 12 ``clk`` cycles. A step that does not finish
 within its limit, or a byte with no strobe, ends training with a flag.
@@ -763,7 +784,8 @@ within its limit, or a byte with no strobe, ends training with a flag.
      - bit 0 busy, bit 1 done, bit 2 fail, [6:4] step, bit 8 FIFO overflow
    * - 2
      - FLAGS
-     - [7:0] lines, [10:8] step (1 gate, 2 strobe trim, 3 trip, 4 deskew, 5 trip again),
+     - [7:0] lines, [10:8] step (1 gate, 2 strobe trim, 3 trip with the coarse search,
+       4 deskew either time, 5 trip again),
        bit 11 no strobe, bit 12 step time-out, bit 13 window, bit 14 overflow
    * - 3
      - CODES
@@ -844,18 +866,121 @@ change crossing and no-change departure against the trip point. The comparator a
 excursion through a law fitted at the corner to a pulse deck (see the design notes): a clip, one
 pole and, for the second cut's peaking pair, a zero, so a short, small excursion does not move
 its output and a weak one moves it late. The model
-moves the trip point by the worst offset of its own draw for both crossings and departures,
-and adds 5 ps of residual skew, half a trim step of strobe-receiver residual and 1 ps rms
-Gaussian jitter. On the second cut it gives a deterministic gap of 51.7, 32.5 and 52.1 ps at
-tt, ss and ff, and 29.8 and 28.9 ps after the worst offset at tt and ff, which leaves a margin
-of 1.85 and 1.27 ps at an estimated 1e-12. At ss the 17.0 mV worst offset of its draw of 24
-closes the gap, so the margin row (7.5 ps at ss) is unmet. (On the first comparator, by hand:
-gaps of 54.2, 34.3 and 57.2 ps, margins of 1.94 and 3.62 ps at tt and ff, ``doc/bathtub_tt.png``.)
+moves the trip point by the worst offset of its own draw of 64 (the ``offset`` bench's seeds at
+its corner) for both crossings and departures, on both comparators with the worst signs, and
+adds half a trip-code step to it. Besides the PRBS7 burst it times the worst patterns that it
+searches: lone bits and two-UI pulses of either value after runs out to the channel's settling
+time (14 UI at ss, 15 at tt and ff), on even and odd bits, with the coupled neighbours static,
+switching with the victim or against it. The margin is taken at the trained slice: the room from
+the latest change to the slice and from the slice to the earliest departure, each less half a
+deskew step, and the smaller side less 7.03 ps of jitter at 1e-12 (1 ps rms), 5 ps of residual
+skew and half a trim step of strobe-receiver residual.
+
+.. list-table:: Model at the trained codes (``model`` bench in the ``.ci/run`` at ef13c33)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Worst offset of the draw of 64 (mV)
+     - 23.0
+     - 28.6
+     - 21.7
+   * - PRBS7 gap, no offset (ps)
+     - 52.3
+     - 37.1
+     - 50.8
+   * - Gap over PRBS7 and the searched patterns, no offset (ps)
+     - 40.3
+     - 8.1
+     - 38.7
+   * - Offset that closes the PRBS7 gap (mV)
+     - 34.0
+     - 21.4
+     - 28.5
+   * - Change side, departure side at the slice, after the offset (ps)
+     - -1.3, 1.4
+     - closed, -19.8
+     - 3.7, -6.7
+   * - Margin at an estimated 1e-12 (ps)
+     - -14.4
+     - none
+     - -19.9
+   * - ``tcode`` window over PRBS7, over the searched patterns
+     - 4 to 24, 5 to 22
+     - 12 to 28, 19 to 21
+     - 0 to 23, 1 to 21
+
+No corner has margin on this measure, and at ss the worst offset closes the gap of the searched
+patterns, so the margin row (7.5 ps at ss) is unmet. ``doc/bathtub_tt.png`` draws the
+estimated error rate at tt against the slice, over PRBS7 and the searched patterns after the
+worst offset (the ``lane`` bench's model part in the same run). The model also writes a 128-bit
+directed burst from its search for the transistor lane, which the ``lane`` bench does not run
+yet.
 
 The ``offset`` bench draws 32 fixed seeds at tt, comparators A and B of a bit at each (64
 samples), every unit device with its own 10 mV sigma threshold shift (``delvtrand``). On the
-second cut in ``.ci/run`` at 38f59c3: worst 23.0 mV, against the specification's 45 mV and the
-design target of 12 mV, which is missed (13.8 mV and 5.3 mV sigma on the first comparator). Its
-comparators now run eight to a deck, four decks at a time. The strobe receiver's untrimmed worst is 31.2 mV of 32
+second cut in ``.ci/run`` at ef13c33: worst 23.0 mV and 8.9 mV sigma, against the
+specification's 45 mV and the design target of 12 mV, which is missed (13.8 mV and 5.3 mV sigma
+on the first comparator). Its comparators run eight to a deck, four decks at a time. The strobe receiver's untrimmed worst is 31.2 mV of 32
 draws, inside its trim, with a worst split of 17.3 mV (11.7 ps) between ``sl`` and ``slb``. The
-bench took 358 CPU seconds.
+bench took 565 CPU seconds.
+
+Simulation cost
+---------------
+
+Every bench prints the CPU seconds of its own process and of every tool it waited for
+(``cpu_s``, and for the ``lane`` bench ``total_cpu_s`` with its model part as
+``model_cpu_s``). From the ``.ci/run`` at ef13c33 on 8 cores:
+
+.. list-table:: CPU seconds per bench run
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss
+     - ff
+     - ss, doubled wires
+   * - ``lane`` (model part included)
+     - 2158
+     - 1863
+     - 2407
+     - 1785
+   * - ``model``
+     - 939
+     - 686
+     - 1105
+     - 642
+   * - ``deskew``
+     - 480
+     - 467
+     - 500
+     - 521
+   * - ``rclk``
+     - 343
+     - 356
+     - 373
+     -
+   * - ``offset``
+     - 565
+     -
+     -
+     -
+   * - ``logic``
+     - 133
+     -
+     -
+     -
+   * - ``channel``
+     - 4
+     -
+     -
+     -
+
+The ``flow`` bench takes about 45 minutes on four cores (``NUM_CORES`` 4), most of it in
+detailed routing, and the faults check runs it once more for the layout fault. CI's aim of
+30 minutes does not hold: the benches alone take about an hour of wall time on 8 cores, because
+each transistor lane is one ngspice thread of 15 to 20 minutes behind about 10 minutes of block
+simulations and offset draw, and the faults check adds a whole flow and three more model runs
+after them.

@@ -290,11 +290,16 @@ built in.
      - The strobe spine is RC-limited. With doubled wires its far end swings 11 to 87 %, and
        ``gate_delay``'s blanking of the first two strobe cycles works round it.
      - medium
-     - Repeaters on both spines were tried. They bring a 60 ps pulse to 93 % and 6 % at every
-       deskew input at ss with doubled wires, but add about 30 ps to the strobe path, and the
-       ss lane behind them lost its training, so they are not landed and the blanking stays.
-     - Open. Listed in ``signoff/pending``. The trial is in the design notes (Spine too slow for
-       doubled wires, Read gate one fine step late).
+     - Repeaters on both spines are landed. They bring a 60 ps pulse to full swing at every
+       deskew input at ss with doubled wires and add about 26 ps to the strobe path at ss,
+       which the coarse search of the training logic finds. The blanking stays, because the
+       gate trainer, the model's gate table and the benches count the data from the third
+       strobe cycle and must change together.
+     - Built in part. The ``deskew`` bench's spine check and narrowest half-period with doubled
+       wires (102.6 ps at ss), and the ``lane`` bench with doubled wires at ss (trains, 10
+       errors). The lane with the gate one fine step late is not rerun. Listed in
+       ``signoff/pending`` (design notes, Spine too slow for doubled wires, Repeaters landed
+       with the coarse search).
    * - DR25
      - The comparator's block bench uses a strobe at 0.64 V against the lane's mean of about
        0.62 V at tt and 0.58 V at ss, times the delay with 60 mV or more of overdrive, and hides

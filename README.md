@@ -11,7 +11,7 @@ models, the lane is simulated in ngspice, and the logic and the model follow.
  DQ pad ─ termination ─ rx ──┬─ comparator A (pin vs strobe_t) ─┐
                              └─ comparator B (pin vs strobe_c) ─┤
                                                                 steering ── held ── sn ── demux ── q[3:0]
- DQS_t/DQS_c pads ─ terminations ─ strobe_receiver ─ gate_delay ─ byte wire ─ deskew ─ sl_copy ─┘
+ DQS_t/DQS_c pads ─ terminations ─ strobe_receiver ─ gate_delay ─ spine, repeaters ─ deskew ─ sl_copy ─┘
                                                          │
  gate_in (logic) ───────────────────────────────────────┴─ gate (to all NANDs and demux resets), rclk
 ```
@@ -28,8 +28,9 @@ The receiver has two references, and both are trained at every corner. The trip 
 moved by a byte-level 5-bit code `tcode`: the `trip_bias` cell turns it into the bias `vtrip`,
 which sets a small current through the resistor of every comparator's strobe low-pass. The slice is
 placed by the per-bit deskew code. The training logic in `rtl/` (SystemVerilog, on the 2 GHz
-host clock) trains the read gate, the strobe receiver's trim, `tcode` and the eight deskew
-codes in that order, then `tcode` again at the trained deskew codes. A timing model in
+host clock) trains the read gate, then `tcode` after a coarse search over `tcode` and deskew
+together, the strobe receiver's trim and the eight deskew codes, then `tcode` again at the
+trained deskew codes and the deskew codes once more. A timing model in
 `model/`, fed by block simulations at the same corner, writes per-bit pass tables, and the
 `model` and `lane` benches run the RTL in Verilator around those tables and hand the trained
 codes to the transistor lane.
@@ -45,62 +46,52 @@ strobe-receiver residual and the worst comparator offset of the model bench's ow
 | Figure | Result | Limit | Run | Source |
 |---|---|---|---|---|
 | Bit errors, 128 PRBS7 bits, 8 dB channel, neighbours switching, codes trained by the RTL on the model | 0 at tt and ff; 1 at ss, the first data bit after the preamble | 0 at every corner | `lane` bench | transistors |
-| Bit errors at ss with every wire load doubled | no figure: on the cells with junction capacitance the lane bench stops in its block characterisation, where an edge of the strobe path is lost; 17 before junctions | 0 | `lane` bench | model and transistors |
-| Time gap at `held` | none measured at ss (no `held` crossing for the change of bit 4); 54.3 ps at tt, 56.0 ps at ff | at least 30 ps at ss | `lane` bench | transistors |
-| Training time, read gate included | 1.96 us at tt, ss and ff | at most 5 us | `model` bench | RTL in Verilator on the model |
-| Trained codes (`tcode`, deskew, trim, gate cycle / fine) | tt 15, 14, 17, 3 / 3; ss 24, 14, 16, 3 / 2; ff 11, 16, 18, 3 / 3 (lane bench) | | `model` and `lane` benches | RTL on the model |
+| Bit errors at ss with every wire load doubled | 10, on codes trained on the model behind the spine repeaters | 0 | `lane` bench | model and transistors |
+| Time gap at `held` | 43.7 ps at ss; 54.6 ps at tt, 45.3 ps at ff; none at ss with doubled wires | at least 30 ps at ss | `lane` bench | transistors |
+| Training time, read gate included | 2.35 us at tt and ss, 2.39 us at ff | at most 5 us | `model` bench | RTL in Verilator on the model |
+| Trained codes (`tcode`, deskew, trim, gate cycle / fine) | tt 14, 9, 16, 3 / 3; ss 20, 8, 17, 3 / 2; ff 14, 15, 15, 3 / 5 (lane bench) | | `model` and `lane` benches | RTL on the model |
 | `vtrip` settling within 0.5 mV after a step of 1, 4 or 28 codes | at most 3.6 ns at tt and ff, 3.3 ns at ss, 4.8 ns at ss with doubled wires; phase margin 53 to 59 degrees | a few ns | `benches/blocks/trip_bias_settling.sp` by hand | transistors |
-| `vtrip` ripple at the victim during data | 0.10 mV at tt, 0.005 mV at ff, 0.52 mV at ss | | `lane` bench | transistors |
+| `vtrip` ripple at the victim during data | 0.07 mV at tt, 0.46 mV at ss, 0.01 mV at ff | | `lane` bench | transistors |
 | Deskew least and largest step, range | 1.51 to 3.45 ps, 1.99 to 4.27 ps, 52.9 to 117.3 ps over tt, ss and ff; 2.46 ps, 4.96 ps and 99.0 ps at ss with doubled wires | 1.5 to 5 ps, at least 45 ps | `deskew` bench | transistors |
-| Narrowest strobe-copy half-period after the gate | 116.1 ps in the lane at tt, 105.4 ps at ss, 110.6 ps at ff; 98.9 ps in the deskew bench at ss, 87.3 ps there with doubled wires | at least 40 ps (project row) | `lane` and `deskew` benches | transistors |
+| Narrowest strobe-copy half-period after the gate | 117.9 ps in the lane at tt, 104.5 ps at ss, 115.0 ps at ff, none at ss with doubled wires (five pulses short of full swing); 102.7 ps in the deskew bench at ss, 102.6 ps there with doubled wires | at least 40 ps (project row) | `lane` and `deskew` benches | transistors |
 | `rclk` against the demux outputs, codes 0, 16 and 31 | at least 175.6 ps of setup and 175.3 ps of hold over tt, ss and ff; in the lane at its code at least 237.2 and 184.8 ps | at least 150 ps (project row) | `rclk` bench | transistors |
-| Receiver energy, strobe path and `trip_bias` shared over eight bits | 59.4 fJ/bit at tt: 43.0 in the bit, 15.6 in the strobe path, 0.8 in `trip_bias` (79.9 at ff, 45.6 at ss) | at most 100 fJ/bit at tt | `lane` bench | transistors |
+| Receiver energy, strobe path and `trip_bias` shared over eight bits | 63.4 fJ/bit at tt: 42.6 in the bit, 20.0 in the strobe path, 0.8 in `trip_bias` (85.5 at ff, 48.9 at ss) | at most 100 fJ/bit at tt | `lane` bench | transistors |
 | Lone UI after a long run that moves the comparator, rising / falling | 0 / -4 mV past the trip point at tt and ss, 0 / 0 mV at ff | at most 8 mV at ss (design target) | `model` and `lane` benches, pulse deck | transistors |
 | Worst comparator offset, 64 samples, untrimmed | 23.0 mV at tt | at most 45 mV | `offset` bench | transistors, seeded draw |
-| Timing margin at an estimated 1e-12 | none at ss, where the 17.0 mV worst offset of the model's draw closes its 32.5 ps gap; 1.85 ps at tt, 1.27 ps at ff | at least 7.5 ps at ss | `model` bench | model on block simulations |
-| Model against transistors, gap and sampling margin | 4.7 % and 5.5 % at tt, 7.0 % and 1.3 % at ff; none at ss | within 20 % | `lane` bench | model and transistors |
-| Logic bench | 139 checks over 13 cases, no failure; no output unknown after reset in Icarus | no failure | `logic` bench | RTL |
+| Timing margin at an estimated 1e-12, at the trained slice, over PRBS7 and the searched worst patterns | none at ss, where the 28.6 mV worst offset of the model's draw of 64 closes the gap; -14.4 ps at tt (sides -1.3 and 1.4 ps), -19.9 ps at ff (sides 3.7 and -6.7 ps) | at least 7.5 ps at ss | `model` bench | model on block simulations |
+| Model against transistors, gap and sampling margin | 4.1 % and 1.0 % at tt, 15.1 % and 61.5 % at ss, 12.1 % and 14.2 % at ff | within 20 % | `lane` bench | model and transistors |
+| Logic bench | 222 checks over 18 cases, no failure; no output unknown after reset in Icarus | no failure | `logic` bench | RTL |
 | Logic after the stock OpenROAD flow, 5 % derate | setup slack 9.6 ps slow and 137.9 ps fast, hold slack 24.4 and 13.3 ps, no route violation, 2427 um2 of placed cells | no negative slack, no violation | `flow` bench | routed layout |
-| Active area, one bit and the shared strobe path | 23.0 um2 (10.9 and 12.1 um2), from fin counts and capacitor sizes | | `lane` bench, `benches/area.py` | netlists |
+| Active area, one bit and the shared strobe path | 27.3 um2 (10.9 and 16.4 um2), from fin counts and capacitor sizes | | `lane` bench, `benches/area.py` | netlists |
 | Planted faults | three: deskew (least step) and logic (logic bench) caught in the whole run at e8ad640; the comparator's slip, written again for the new delay chain, stopped training at tt, ss and ff (flags 0x21ff) in a `signoff run --only faults` by hand at 3736685, whose verdict this stop did not wait for; no layout fault is landed | four, every one caught | faults check of `signoff run` | |
 | Channel loss and FEXT at 4 GHz | 8.00 dB, -28.0 dB | 7.5 to 8.5 dB, -29 to -27 dB | `channel` bench | channel model |
 | Static data and strobe swing at the pad | 248.1 mV, 149.0 mV at tt | 240 to 260 mV, 140 to 160 mV | `channel` bench | transistor termination |
 
 Every transistor carries source and drain junction area and perimeter (see
-`xschem/devices/README.md`), the byte routes are coupled to their neighbours, and `vtrip` is
-driven by a closed loop that settles in a few ns. The figures are from `.ci/run` on a clean clone
-at commit 38f59c3 with an empty HOME, except three benches that failed in that run and the `vtrip`
-settling. The lane at tt and ss and the model at ss stopped in their offset draw there (see below)
-and come from `signoff sim` runs by hand after the fix, at commit e041285; the `vtrip` settling
-comes from its block bench run by hand at each corner.
+`xschem/devices/README.md`), the byte routes are coupled to their neighbours, `vtrip` is driven
+by a closed loop that settles in a few ns, and both strobe spines carry repeaters. PROVENANCE
 
 The comparator is in its second cut: equal input arrays on resistor loads, a second pair that
 peaks against the channel's loss, a mirror stage, and a matched delay of eighteen light stages.
-It answers a lone UI after a long run at ss with no overdrive (35 to 65 mV before), so training
-on the model succeeds at ss again, and the lane there loses only the first data bit after the
-preamble (9 errors before). The model's inertia law gained a zero to follow the peaking. The
-cost is current and offset: 59.4 fJ/bit at tt against 42.5, and 23.0 mV worst offset against
-13.8. The attempts and the cell are in the design notes (Comparator second cut). The
+It answers a lone UI after a long run at ss with no overdrive (35 to 65 mV before). The spine
+repeaters bring a 60 ps pulse to full swing at every deskew input at ss with doubled wires, and
+the training logic opens its trip step with a coarse search over the trip and deskew codes
+together, which finds the pass region where the repeaters move it. The lane at ss then loses
+only the first data bit after the preamble, whose change is still mid-swing at the slice, and
+with doubled wires it trains and loses 10 bits. The model now searches the worst patterns (lone
+bits and two-UI pulses after runs out to the channel's settling time) and takes its margin at
+the trained slice after the worst offset of a draw of 64, and on that honest measure no corner
+has margin yet. The attempts are in the design notes (Comparator second cut, First data bit at
+ss, Repeaters landed with the coarse search, Worst patterns and the margin at the slice). The
 steering cell's block bench still fails at ss (design notes, Steering).
 
 Open rows are listed, each with its reason, its best figure and its recorded attempts, in
 `signoff/pending`, which CI prints. It also lists the design-review cases that are not built
 yet.
 
-The whole `.ci/run` at 38f59c3 did not pass. Its unit tests passed (365) and the spec check ran
-in 59 minutes, but the `lane` bench at tt and ss and the `model` bench at ss failed in their
-comparator offset draw: its decks, now run side by side, shared one `.spiceinit` that each
-rewrote, and a deck that read it half written started without the device models. The spec check
-then counted 23 of 37 items, with errors on rows that those three runs carry, and the run was
-stopped during the faults check (where the comparator's slip had already stopped training at tt
-and ss). The draw now replaces that file whole. The three benches were rerun with `signoff sim`
-after the fix and gave the figures above; the whole `.ci/run` was not run again, for lack of time
-in this stop.
-
 The release check, `signoff run signoff/umari.toml --release`, has not been run. A release
 admits no open item, and `signoff/pending` holds open rows, so its verdict could only be a
-failure; a whole run takes about an hour on 8 cores, and the time went into the lane at the
-slow corner instead.
+failure; it is left until the open rows are closed or carry their three recorded attempts.
 
 ## Getting started
 
@@ -133,6 +124,8 @@ and rows in `signoff/umari.limits.toml`. Only its last line `SIGNOFF PASS` is a 
 | `make crossed` | The comparator, `trip_bias`, strobe receiver and deskew block benches at the four crossed corners, outside CI |
 | `make crossed-lane` | The lane bench at the four crossed corners with codes trained there, outside CI |
 | `make temperature` | `tcode` trained on the model at 0 C and run at 105 C, and the other way round, outside CI |
+| `make coarse-grid` | The pass region's extent in trip and deskew codes on the model at tt, ss and ff, and the coarse grid's points inside it with every path moved, outside CI |
+| `make start-states` | Training on the model at ss over eight PRBS7 start states with their own neighbour seeds, outside CI |
 
 `.ci/run` installs what it uses and runs `make` and `make test`. A block bench can be run alone
 while designing with `tclsh benches/blocksim.tcl benches/blocks/CELL.sp CORNER [temp=T vdd=V ...]`,
