@@ -660,8 +660,8 @@ bit, 16 in the strobe path) are left out, because the kit has no resistor device
 
 A byte is then eight bits and one strobe path, about 104 um2. The spine repeaters take 1400 of
 the strobe path's fins. From ``benches/area.py``'s ``lane_area`` on the landed netlists
-(``Crclk_slow`` at 16 fF), the function that the ``lane`` bench prints from; the lane runs of
-the table above, with ``Crclk_slow`` at 13 fF, print 27.26 um2.
+(``Crclk_slow`` at 16 fF), the function that the ``lane`` bench prints from, and the same
+figure that the ``lane`` bench printed in the final ``.ci/run``.
 
 Crossed corners
 ---------------

@@ -54,7 +54,7 @@ strobe-receiver residual and the worst comparator offset of the model bench's ow
 | `vtrip` ripple at the victim during data | 0.07 mV at tt, 0.46 mV at ss, 0.01 mV at ff | | `lane` bench | transistors |
 | Deskew least and largest step, range | 1.51 to 3.45 ps, 1.99 to 4.27 ps, 52.9 to 117.3 ps over tt, ss and ff; 2.46 ps, 4.96 ps and 99.0 ps at ss with doubled wires | 1.5 to 5 ps, at least 45 ps | `deskew` bench | transistors |
 | Narrowest strobe-copy half-period after the gate | 117.9 ps in the lane at tt, 104.5 ps at ss, 115.0 ps at ff, none at ss with doubled wires (five pulses short of full swing); 102.7 ps in the deskew bench at ss, 102.6 ps there with doubled wires | at least 40 ps (project row) | `lane` and `deskew` benches | transistors |
-| `rclk` against the demux outputs, codes 0, 16 and 31 | at least 168.7 ps of setup and 175.7 ps of hold over tt, ss and ff with `Crclk_slow` at 16 fF (`signoff sim` by hand at each corner); in the lane at its code at least 234.3 and 213.1 ps before that change | at least 150 ps (project row) | `rclk` bench | transistors |
+| `rclk` against the demux outputs, codes 0, 16 and 31 | at least 168.7 ps of setup and 175.7 ps of hold over tt, ss and ff; in the lane at its code at least 255.8 and 190.3 ps | at least 150 ps (project row) | `rclk` and `lane` benches | transistors |
 | Receiver energy, strobe path and `trip_bias` shared over eight bits | 63.4 fJ/bit at tt: 42.6 in the bit, 20.0 in the strobe path, 0.8 in `trip_bias` (85.5 at ff, 48.9 at ss) | at most 100 fJ/bit at tt | `lane` bench | transistors |
 | Lone UI after a long run that moves the comparator, rising / falling | 0 / -4 mV past the trip point at tt and ss, 0 / 0 mV at ff | at most 8 mV at ss (design target) | `model` and `lane` benches, pulse deck | transistors |
 | Worst comparator offset, 64 samples, untrimmed | 23.0 mV at tt | at most 45 mV | `offset` bench | transistors, seeded draw |
@@ -62,7 +62,7 @@ strobe-receiver residual and the worst comparator offset of the model bench's ow
 | Model against transistors, gap and sampling margin | 4.1 % and 1.0 % at tt, 15.1 % and 61.5 % at ss, 12.1 % and 14.2 % at ff | within 20 % | `lane` bench | model and transistors |
 | Logic bench | 222 checks over 18 cases, no failure; no output unknown after reset in Icarus | no failure | `logic` bench | RTL |
 | Logic after the stock OpenROAD flow, 5 % derate | setup slack 9.6 ps slow and 137.9 ps fast, hold slack 24.4 and 13.3 ps, no route violation, 2427 um2 of placed cells, on the logic before the coarse search (run at 38f59c3); the new logic's global route gave 13.7 ps of estimated setup slack in a flow stopped in detailed routing | no negative slack, no violation | `flow` bench | routed layout |
-| Active area, one bit and the shared strobe path | 27.3 um2 (10.9 and 16.4 um2), from fin counts and capacitor sizes | | `lane` bench, `benches/area.py` | netlists |
+| Active area, one bit and the shared strobe path | 27.5 um2 (10.9 and 16.6 um2, the spine repeaters included), from fin counts and capacitor sizes | | `lane` bench, `benches/area.py` | netlists |
 | Planted faults | four: deskew (least step) and logic (logic bench) caught in the whole run at e8ad640; the comparator's slip stopped training at tt, ss and ff (flags 0x21ff) in a `signoff run --only faults` by hand at 3736685; the layout slip (the detailed router's last iteration cut to 2) left 158 route violations in a flow rerun by hand from placement | four, every one caught | faults check of `signoff run` | |
 | Channel loss and FEXT at 4 GHz | 8.00 dB, -28.0 dB | 7.5 to 8.5 dB, -29 to -27 dB | `channel` bench | channel model |
 | Static data and strobe swing at the pad | 248.1 mV, 149.0 mV at tt | 240 to 260 mV, 140 to 160 mV | `channel` bench | transistor termination |
