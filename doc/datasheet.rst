@@ -830,8 +830,8 @@ the read FIFO bounded by one period of datapath delay (two for the FIFO entries,
 two ``clk`` edges after their pointer), the controller's ports at 30 % of the period and a 5 %
 derate. Synthesis maps to the super-low-threshold cells at the slow corner, and the flow
 repairs both corners. The ``flow`` bench reads the routed block with one corner loaded at a
-time. From the ``flow`` bench by hand (``python3 benches/flow.py``, routed layout) on the logic
-whose burst scheduler waits for ``vtrip``:
+time. From the ``flow`` bench in the final ``.ci/run`` (routed layout), on the logic with the
+coarse search and the second deskew run:
 
 .. list-table::
    :header-rows: 1
@@ -840,22 +840,23 @@ whose burst scheduler waits for ``vtrip``:
      - Slow
      - Fast
    * - Worst setup slack, 5 % derate (ps)
-     - 9.6
-     - 137.9
+     - 27.9
+     - 138.7
    * - Worst hold slack, 5 % derate (ps)
-     - 24.4
-     - 13.3
+     - 30.3
+     - 17.3
    * - Detailed-route violations
      - 0
      -
    * - Placed cell area (um2)
-     - 2427
+     - 2535
      -
 
-In the previous sign-off run, before the scheduler's wait, the block held 2342 flip-flops and
-about 14,400 other cells and buffers, besides tie, tap and fill cells, at 46 % utilisation. The
-flow took 56 minutes by hand on a loaded machine, most of it in detailed routing. Receiver pins sit on the bottom edge and controller pins on the top, and signals
-route on M2 to M7. The routed block of the run above is drawn in ``doc/logic_layout.png`` (M3 to M7).
+The coarse search added about 108 um2 of cells. The trip code that the burst scheduler asks for
+now comes from a register, off its issue path, which is where the worst setup path lay before
+(9.6 ps). The flow took 8449 CPU seconds, most of them in detailed routing. Receiver pins sit on
+the bottom edge and controller pins on the top, and signals route on M2 to M7. The routed block
+of that run is drawn in ``doc/logic_layout.png`` (M3 to M7).
 
 Model and offset
 ----------------

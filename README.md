@@ -61,7 +61,7 @@ strobe-receiver residual and the worst comparator offset of the model bench's ow
 | Timing margin at an estimated 1e-12, at the trained slice, over PRBS7 and the searched worst patterns | none at ss, where the 28.6 mV worst offset of the model's draw of 64 closes the gap; -14.4 ps at tt (sides -1.3 and 1.4 ps), -19.9 ps at ff (sides 3.7 and -6.7 ps) | at least 7.5 ps at ss | `model` bench | model on block simulations |
 | Model against transistors, gap and sampling margin | 4.1 % and 1.0 % at tt, 15.1 % and 61.5 % at ss, 12.1 % and 14.2 % at ff | within 20 % | `lane` bench | model and transistors |
 | Logic bench | 222 checks over 18 cases, no failure; no output unknown after reset in Icarus | no failure | `logic` bench | RTL |
-| Logic after the stock OpenROAD flow, 5 % derate | setup slack 9.6 ps slow and 137.9 ps fast, hold slack 24.4 and 13.3 ps, no route violation, 2427 um2 of placed cells, on the logic before the coarse search (run at 38f59c3); the new logic's global route gave 13.7 ps of estimated setup slack in a flow stopped in detailed routing | no negative slack, no violation | `flow` bench | routed layout |
+| Logic after the stock OpenROAD flow, 5 % derate | setup slack 27.9 ps slow and 138.7 ps fast, hold slack 30.3 and 17.3 ps, no route violation, 2535 um2 of placed cells | no negative slack, no violation | `flow` bench | routed layout |
 | Active area, one bit and the shared strobe path | 27.5 um2 (10.9 and 16.6 um2, the spine repeaters included), from fin counts and capacitor sizes | | `lane` bench, `benches/area.py` | netlists |
 | Planted faults | four: deskew (least step) and logic (logic bench) caught in the whole run at e8ad640; the comparator's slip stopped training at tt, ss and ff (flags 0x21ff) in a `signoff run --only faults` by hand at 3736685; the layout slip (the detailed router's last iteration cut to 2) left 158 route violations in a flow rerun by hand from placement | four, every one caught | faults check of `signoff run` | |
 | Channel loss and FEXT at 4 GHz | 8.00 dB, -28.0 dB | 7.5 to 8.5 dB, -29 to -27 dB | `channel` bench | channel model |
