@@ -852,9 +852,10 @@ coarse search and the second deskew run:
      - 2535
      -
 
-The coarse search added about 108 um2 of cells. The trip code that the burst scheduler asks for
-now comes from a register, off its issue path, which is where the worst setup path lay before
-(9.6 ps). The flow took 8449 CPU seconds, most of them in detailed routing. Receiver pins sit on
+The coarse search added about 108 um2 of cells, and the trip code that the burst scheduler asks
+for now comes from a register. The worst slow setup slack was 9.6 ps before, on a path into the
+scheduler's burst tag; the path that sets today's 27.9 ps was not looked into. The flow took
+8449 CPU seconds, most of them in detailed routing. Receiver pins sit on
 the bottom edge and controller pins on the top, and signals route on M2 to M7. The routed block
 of that run is drawn in ``doc/logic_layout.png`` (M3 to M7).
 
