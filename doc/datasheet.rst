@@ -490,21 +490,23 @@ and nibble k is read at strobe-copy edge 4k+5 after the gate.
      - 48.9
      - 85.5
    * - CPU seconds, model part and lane
-     - 885, 1269
-     - 632, 1226
-     - 1070, 1333
+     - 886, 1028
+     - 639, 1043
+     - 1032, 1089
 
 Every transistor carries junction area and perimeter, the byte routes are coupled, ``vtrip``
 is driven by its closed loop and both strobe spines carry repeaters in these runs, on the
-comparator's second cut. The figures are the ``lane`` bench's in the ``.ci/run`` on a clean
-clone at commit ef13c33, which was stopped before its faults check once its ``rclk`` bench had
-shown the setup lost behind the repeaters; ``rclk`` was then placed again (design notes, rclk
-placed again behind the spine repeaters), which leaves the data path and these figures as they
-are and moves the lane's ``rclk`` figures, given with the ``rclk`` bench. At ss the lane loses
+comparator's second cut. The figures are the ``lane`` bench's in the final ``.ci/run`` on a
+clean clone at commit 3b66be3. An earlier run at ef13c33, stopped before its faults check once
+its ``rclk`` bench had shown the setup lost behind the repeaters, gave the same figures; only
+``rclk`` was placed again between the two (design notes, rclk placed again behind the spine
+repeaters). At ss the lane loses
 the first data bit, a 0 after the preamble's sixteen 1s, whose change is still mid-swing at
 ``held`` when the connected gate breaks (design notes, First data bit at ss). The model's
-sampling margin at ss is 17.0 ps against the lane's 10.5 ps, because it places the pass region
-behind the repeaters about eight deskew codes earlier than the lane has it. The gate line's
+sampling margin at ss is 17.0 ps against the lane's 10.5 ps. Its pass region behind the
+repeaters lies at deskew codes 4 to 13, while the lane at ss received every bit at deskew 16
+(``tcode`` 16) in a run by hand, so the model's strobe path there looks late by several codes,
+which is open. The gate line's
 peak comes from the 100 ps supply ramp of the bench, coupled from the spine.
 
 The lane measures its energy on three supplies: the victim bit, the strobe path and
@@ -518,7 +520,7 @@ current cells; a split from each block's own supply current in the lane is still
 128 bits prove no low error rate, and the simulator's devices are noiseless. The eyes at
 ``held`` are in ``doc/eye_held_tt.png`` and ``doc/eye_held_ss.png``, and the training trace at
 ss in ``doc/training_ss.png``, all three from the ``lane`` bench at tt and ss in the ``.ci/run``
-at ef13c33 (transistor lane; the trace is the RTL on the model, with its coarse search).
+at 3b66be3 (transistor lane; the trace is the RTL on the model, with its coarse search).
 
 Doubled wire loads
 ------------------
@@ -526,7 +528,7 @@ Doubled wire loads
 Nothing analog is drawn on this kit, so every estimated wire load (the ``Cw_*`` capacitors in
 the cells, the byte-wire RC sections, the strobe-copy wires and the logic drivers' outputs) is
 doubled to stand in for extraction. On the landed cells, with the spine repeaters and the
-coarse search, the ``lane`` bench at ss with every wire doubled (``.ci/run`` at ef13c33) trains
+coarse search, the ``lane`` bench at ss with every wire doubled (``.ci/run`` at 3b66be3) trains
 on the model with no flag (``tcode`` 20, deskew 8, trim 16, gate 3 / 2) and makes 10 errors in
 128 PRBS7 bits. Every strobe-copy edge arrives after the gate, but five pulses in the burst stop
 5 to 20 mV short of the full-swing bounds, so the narrowest half-period has no value, and no
@@ -878,7 +880,7 @@ the latest change to the slice and from the slice to the earliest departure, eac
 deskew step, and the smaller side less 7.03 ps of jitter at 1e-12 (1 ps rms), 5 ps of residual
 skew and half a trim step of strobe-receiver residual.
 
-.. list-table:: Model at the trained codes (``model`` bench in the ``.ci/run`` at ef13c33)
+.. list-table:: Model at the trained codes (``model`` bench in the ``.ci/run`` at 3b66be3)
    :header-rows: 1
 
    * - Figure
@@ -923,18 +925,18 @@ yet.
 
 The ``offset`` bench draws 32 fixed seeds at tt, comparators A and B of a bit at each (64
 samples), every unit device with its own 10 mV sigma threshold shift (``delvtrand``). On the
-second cut in ``.ci/run`` at ef13c33: worst 23.0 mV and 8.9 mV sigma, against the
+second cut in ``.ci/run`` at 3b66be3: worst 23.0 mV and 8.9 mV sigma, against the
 specification's 45 mV and the design target of 12 mV, which is missed (13.8 mV and 5.3 mV sigma
 on the first comparator). Its comparators run eight to a deck, four decks at a time. The strobe receiver's untrimmed worst is 31.2 mV of 32
 draws, inside its trim, with a worst split of 17.3 mV (11.7 ps) between ``sl`` and ``slb``. The
-bench took 565 CPU seconds.
+bench took 605 CPU seconds.
 
 Simulation cost
 ---------------
 
 Every bench prints the CPU seconds of its own process and of every tool it waited for
 (``cpu_s``, and for the ``lane`` bench ``total_cpu_s`` with its model part as
-``model_cpu_s``). From the ``.ci/run`` at ef13c33 on 8 cores:
+``model_cpu_s``). From the ``.ci/run`` at 3b66be3 on 8 cores:
 
 .. list-table:: CPU seconds per bench run
    :header-rows: 1
@@ -945,37 +947,42 @@ Every bench prints the CPU seconds of its own process and of every tool it waite
      - ff
      - ss, doubled wires
    * - ``lane`` (model part included)
-     - 2158
-     - 1863
-     - 2407
-     - 1785
+     - 1917
+     - 1686
+     - 2125
+     - 1621
    * - ``model``
-     - 939
-     - 686
-     - 1105
-     - 642
+     - 907
+     - 615
+     - 1110
+     - 591
    * - ``deskew``
-     - 480
-     - 467
-     - 500
-     - 521
+     - 501
+     - 488
+     - 507
+     - 498
    * - ``rclk``
-     - 343
-     - 356
-     - 373
+     - 300
+     - 296
+     - 253
      -
    * - ``offset``
-     - 565
+     - 605
      -
      -
      -
    * - ``logic``
-     - 133
+     - 139
+     -
+     -
+     -
+   * - ``flow``
+     - 8449
      -
      -
      -
    * - ``channel``
-     - 4
+     - 3
      -
      -
      -

@@ -70,11 +70,10 @@ strobe-receiver residual and the worst comparator offset of the model bench's ow
 Every transistor carries source and drain junction area and perimeter (see
 `xschem/devices/README.md`), the byte routes are coupled to their neighbours, `vtrip` is driven
 by a closed loop that settles in a few ns, and both strobe spines carry repeaters. The figures are from `.ci/run` on a
-clean clone at commit ef13c33 with an empty HOME. That run was stopped before its faults check,
-once its `rclk` bench had shown 145.9 ps of setup at ss behind the repeaters, under the 150 ps
-row; `rclk` was then placed again (design notes, rclk placed again behind the spine repeaters),
-which leaves the lane's data path as it was. The `rclk`, `flow` and faults rows are from the
-runs they name.
+clean clone at commit 3b66be3 with an empty HOME. An earlier run at ef13c33 gave the same lane
+and model figures but was stopped before its faults check, once its `rclk` bench had shown
+145.9 ps of setup at ss behind the repeaters, under the 150 ps row; `rclk` was then placed again
+(design notes, rclk placed again behind the spine repeaters). CI_VERDICT
 
 The comparator is in its second cut: equal input arrays on resistor loads, a second pair that
 peaks against the channel's loss, a mirror stage, and a matched delay of eighteen light stages.
