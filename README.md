@@ -63,7 +63,7 @@ strobe-receiver residual and the worst comparator offset of the model bench's ow
 | Logic bench | 222 checks over 18 cases, no failure; no output unknown after reset in Icarus | no failure | `logic` bench | RTL |
 | Logic after the stock OpenROAD flow, 5 % derate | setup slack 27.9 ps slow and 138.7 ps fast, hold slack 30.3 and 17.3 ps, no route violation, 2535 um2 of placed cells | no negative slack, no violation | `flow` bench | routed layout |
 | Active area, one bit and the shared strobe path | 27.5 um2 (10.9 and 16.6 um2, the spine repeaters included), from fin counts and capacitor sizes | | `lane` bench, `benches/area.py` | netlists |
-| Planted faults | four: deskew (least step) and logic (logic bench) caught in the whole run at e8ad640; the comparator's slip stopped training at tt, ss and ff (flags 0x21ff) in a `signoff run --only faults` by hand at 3736685; the layout slip (the detailed router's last iteration cut to 2) left 158 route violations in a flow rerun by hand from placement | four, every one caught | faults check of `signoff run` | |
+| Planted faults | four: the comparator's slip (training row, no training figure at tt, ss or ff), the deskew's (least step) and the logic's (logic bench) caught in the run at 3b66be3; the layout slip (the detailed router's last iteration cut to 2) left 158 route violations in a flow rerun by hand from placement, and its fault run at 3b66be3 had not finished when this README was written | four, every one caught | faults check of `signoff run` | |
 | Channel loss and FEXT at 4 GHz | 8.00 dB, -28.0 dB | 7.5 to 8.5 dB, -29 to -27 dB | `channel` bench | channel model |
 | Static data and strobe swing at the pad | 248.1 mV, 149.0 mV at tt | 240 to 260 mV, 140 to 160 mV | `channel` bench | transistor termination |
 
@@ -73,7 +73,11 @@ by a closed loop that settles in a few ns, and both strobe spines carry repeater
 clean clone at commit 3b66be3 with an empty HOME. An earlier run at ef13c33 gave the same lane
 and model figures but was stopped before its faults check, once its `rclk` bench had shown
 145.9 ps of setup at ss behind the repeaters, under the 150 ps row; `rclk` was then placed again
-(design notes, rclk placed again behind the spine repeaters). CI_VERDICT
+(design notes, rclk placed again behind the spine repeaters). In the run at 3b66be3 the unit tests passed (398), the spec check was OPEN with 32 of 37 items
+met and the five others on the pending list, and three of the four faults were caught (the
+comparator's, the deskew's and the logic's); the layout fault's flow was still in detailed
+routing when this README was written, so its verdict and the run's last line are not recorded
+here.
 
 The comparator is in its second cut: equal input arrays on resistor loads, a second pair that
 peaks against the channel's loss, a mirror stage, and a matched delay of eighteen light stages.
