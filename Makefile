@@ -1,38 +1,36 @@
-CELLS := termination comparator trip_bias strobe_receiver gate_delay deskew steering demux
+CELLS := termination equaliser comparator trip_bias strobe_receiver gate_delay deskew steering demux
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CHANNELS := build/channel/channel_8db.spice
-PYTHON ?= python3
+SYSTEM_PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 CORNER ?= tt
 export PDK_ROOT ?= /opt/pdk
 export FLOW_HOME ?= /opt/orfs/flow
 PYTHON_EXE ?= $(PYTHON)
 
 .PHONY: all setup tools netlists channels lane flow test crossed crossed-lane temperature wire-sweep \
-	start-states coarse-grid clean
+	start-states coarse-grid equaliser-plot clean
 
 all: setup netlists channels build/logic/umari_logic_bench build/logic/reset_test.vvp
 
-# Setup: the tools must be on PATH; the pinned Python packages are installed when one is missing
-# or at another version.
+# Setup: tools on PATH, pinned Python packages in a venv
 TOOLS := ngspice xschem verilator iverilog vvp tclsh g++ openroad yosys signoff
-PINNED := import sys, importlib.metadata as m
-PINNED += ; pins = [line.split('==') for line in open('requirements.txt') if '==' in line]
-PINNED += ; have = lambda name: next((found.version for found in m.distributions(name=name)), None)
-PINNED += ; sys.exit(any(have(name.strip()) != version.strip() for name, version in pins))
 
-setup: tools build/python.stamp
+setup: tools $(VENV)
 
 tools:
 	@for tool in $(TOOLS); do command -v $$tool >/dev/null || { echo "missing tool: $$tool is not on PATH (see the README)"; exit 1; }; done
 	@[ -f "$(PDK_ROOT)/asap7/models/osdi/bsimcmg.osdi" ] || { echo "missing kit: no ASAP7 OSDI model under PDK_ROOT=$(PDK_ROOT)"; exit 1; }
 
-build/python.stamp: requirements.txt
-	@mkdir -p build
-	@command -v $(PYTHON) >/dev/null || { echo "missing tool: $(PYTHON)"; exit 1; }
-	@$(PYTHON) -c "$(PINNED)" 2>/dev/null || { \
-		$(PYTHON) -m pip --version >/dev/null 2>&1 || { echo "missing tool: pip for $(PYTHON)"; exit 1; }; \
-		echo "installing the pinned Python packages of requirements.txt"; \
-		$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt; }
+# A failed install dates the venv back to 1970 to have the next make try again.
+$(VENV): requirements.txt
+	@command -v $(SYSTEM_PYTHON) >/dev/null || { echo "missing tool: $(SYSTEM_PYTHON)"; exit 1; }
+	@$(SYSTEM_PYTHON) -c "import venv, ensurepip" 2>/dev/null || { \
+		echo "missing package: $(SYSTEM_PYTHON) has no venv or ensurepip module (python3-venv on Debian or Ubuntu)"; exit 1; }
+	@[ -x $(PYTHON) ] || { rm -rf $@ && mkdir -p build && $(SYSTEM_PYTHON) -m venv $@; } || { rm -rf $@; exit 1; }
+	@echo "installing the pinned Python packages of requirements.txt into $@"
+	@$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt || { touch -d @0 $@; exit 1; }
 	@touch $@
 
 netlists: $(NETLISTS)
@@ -50,7 +48,7 @@ $(CHANNELS): model/channel.py | setup
 lane: all
 	$(PYTHON) benches/receiver.py lane --corner $(CORNER) --run build/lane/$(CORNER)
 
-# Block benches at the crossed corners, outside CI
+# Block benches at the crossed corners, the equaliser first, outside CI
 crossed: netlists
 	tclsh benches/crossed.tcl
 
@@ -76,6 +74,10 @@ flow: setup
 	$(PYTHON) benches/flow.py
 	$(PYTHON_EXE) flow/draw.py
 
+# The equaliser's transfer at every boost code at tt, ss and ff, drawn into doc/equaliser.png
+equaliser-plot: setup netlists
+	$(PYTHON) benches/equaliser_plot.py --run build/equaliser_plot --plot doc/equaliser.png
+
 # The lane at ss with the wires of one block doubled at a time, two runs side by side, outside CI
 wire-sweep: all
 	$(PYTHON) benches/wire_sweep.py --out build/wire_sweep --plot doc/wire_sweep.png
@@ -85,7 +87,7 @@ RTL := $(wildcard rtl/*.sv)
 
 .PHONY: logic
 
-logic: build/logic/umari_logic_bench build/logic/reset_test.vvp
+logic: setup build/logic/umari_logic_bench build/logic/reset_test.vvp
 	$(PYTHON) benches/logic.py
 
 build/logic/umari_logic_bench: $(RTL) benches/logic/bench.cpp

@@ -8,6 +8,7 @@ set crossings {
     {ss --res-scale 0.8 --cap-scale 0.85}
     {ff --res-scale 1.2 --cap-scale 1.15}
 }
+set python [file join $root build venv bin python]
 set chosen $argv
 if {[llength $chosen] == 0} {
     set chosen {0 1 2 3}
@@ -26,7 +27,7 @@ foreach index $chosen {
     file mkdir $folder
     puts "== lane $crossing"
     # whole lane bench: blocks, model, training, transistor lane
-    set command [list python3 [file join $root benches receiver.py] lane --corner $corner \
+    set command [list $python [file join $root benches receiver.py] lane --corner $corner \
                      {*}[lrange $crossing 1 end] --run $folder]
     if {[catch {exec {*}$command > [file join $folder bench.log] 2> [file join $folder bench.err]}]} {
         puts "FAILED, see $folder"
