@@ -21,13 +21,14 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from lane_measure import MeasureError, check_log, crossings, read_raw  # noqa: E402
-from model import burst, inertia, pulse  # noqa: E402
+from model import burst, front_end, inertia, pulse  # noqa: E402
+from model.blocks import ModelError  # noqa: E402
 from model.channel import Z0  # noqa: E402
 
 UNIT_INTERVAL = 125e-12
 CODES = 32
 TRIP_CODE_MIDDLE = 16
-CELLS = ["termination", "comparator", "trip_bias", "strobe_receiver", "gate_delay", "deskew", "steering",
+CELLS = ["termination", "equaliser", "comparator", "trip_bias", "strobe_receiver", "gate_delay", "deskew", "steering",
          "demux"]
 LIMITS = ROOT / "signoff/umari.limits.toml"
 SPICE = ROOT / "spice"
@@ -706,9 +707,10 @@ def trip_bias_line(ports, name, code, vtrip):
     return instance(name, "trip_bias", ports, **code_nodes("tcode", code), vtrip=vtrip, vdd="vdd", vss="0")
 
 
-def comparator_line(ports, name, pin, strobe, gate, vtrip, out):
+def comparator_line(ports, name, pin, strobe, gate, vtrip, out, boost="0"):
+    """A comparator with no equaliser returns its strobe low-pass to ground."""
     return instance(name, "comparator", ports, pin=pin, strobe=strobe, gate=gate, vtrip=vtrip, out=out,
-                    vdd="vdd", vss="0")
+                    boost=boost, vdd="vdd", vss="0")
 
 
 def loads_deck(corner, ports, levels, vtrip):
@@ -766,6 +768,70 @@ def load_figures(values):
         if not value > 0:
             raise MeasureError(f"load {key} = {value} is not positive")
     return loads, values["lowpass_ps"]
+
+
+EQUALISER_CODES = 4
+# Orders tried in turn; the first that fits within the front end's tolerance and holds the DC
+# gain is kept. The coupling capacitors leave a pole and zero near 90 MHz that a lower order
+# averages into a DC gain 4 % low, which would move every long run's level.
+EQUALISER_ORDERS = ((2, 2), (3, 3), (4, 4), (5, 5))
+EQUALISER_DC_TOLERANCE = 0.002
+
+
+def equaliser_deck(corner, ports, levels, vtrip):
+    """The equaliser beside both comparators, the pin at rx, each strobe held at its toggling
+    mean through 40 ohm: pin less comparator A's filtered strobe over the pin at each code."""
+    lines = head(corner, "Equaliser transfer at each boost code")
+    lines += [f"vrx rx 0 dc {corner.vdd:.6g} ac 1",
+              f"vstrobe strobe_src 0 {levels['strobe_dc']:.6g}", "rstrobe strobe_src strobe 40",
+              f"vtrip vtrip 0 {vtrip:.6g}",
+              "vboost0 boost0 0 0", "vboost1 boost1 0 0", "vsupply_eq vdd_eq 0 {vdd}",
+              instance("xeq", "equaliser", ports, rx="rx", boost0="boost0", boost1="boost1", drive_a="drive_a",
+                       drive_b="drive_b", vdd="vdd_eq", vss="0"),
+              comparator_line(ports, "xa", "rx", "strobe", "vdd", "vtrip", "out_a", boost="drive_a"),
+              comparator_line(ports, "xb", "rx", "strobe", "vdd", "vtrip", "out_b", boost="drive_b"),
+              "cout_a out_a 0 {1f*cap_scale}", "cout_b out_b 0 {1f*cap_scale}"]
+    analyses = ["op", "let equaliser_current = -i(vsupply_eq)", "print equaliser_current"]
+    for code in range(EQUALISER_CODES):
+        analyses += [f"alter vboost0 dc = {corner.vdd * (code & 1):.6g}",
+                     f"alter vboost1 dc = {corner.vdd * (code >> 1):.6g}",
+                     "ac dec 40 1e7 4e10",
+                     "let h = (v(rx) - v(xa.strobe_filtered)) / v(rx)",
+                     "let h_re = real(h)", "let h_im = imag(h)",
+                     f"wrdata equaliser_code{code}.txt h_re h_im"]
+    return "\n".join(lines + control(analyses)) + "\n", ["equaliser_current"]
+
+
+def equaliser_figures(folder):
+    """Fitted transfer of every code from the deck's tables of frequency, real and imaginary part."""
+    codes = []
+    for code in range(EQUALISER_CODES):
+        path = Path(folder) / f"equaliser_code{code}.txt"
+        try:
+            table = np.loadtxt(path)
+        except (OSError, ValueError) as error:
+            raise MeasureError(f"equaliser code {code}: {error}") from None
+        if table.ndim != 2 or table.shape[1] < 4 or table.shape[0] < 10:
+            raise MeasureError(f"equaliser code {code}: {path.name} is not a table of frequency and response")
+        frequency, response = table[:, 0], table[:, 1] + 1j * table[:, 3]
+        errors = []
+        for zeros, poles in EQUALISER_ORDERS:
+            try:
+                entry = front_end.fit_rational(frequency, response, zeros, poles)
+            except ModelError as error:
+                errors.append(str(error))
+                continue
+            lowest = abs(response[np.argmin(frequency)])
+            if abs(entry["dc_gain"] - lowest) <= EQUALISER_DC_TOLERANCE:
+                entry["order"] = [zeros, poles]
+                break
+            errors.append(f"the fit of order {zeros} gives a DC gain of {entry['dc_gain']:.4f} against {lowest:.4f}")
+        else:
+            raise MeasureError(f"equaliser code {code}: no fit ({errors[-1]})")
+        # measured, not fitted
+        entry["gain_4ghz_db"] = float(20 * np.log10(np.interp(np.log(4e9), np.log(frequency), np.abs(response))))
+        codes.append(entry)
+    return {"codes": codes}
 
 
 def trip_deck(corner, ports, levels, vtrips, codes, centres, name):
@@ -1516,6 +1582,9 @@ class Characterisation:
         vtrips = [trip_bias_level(read_raw(sim.folder / f"trip_bias_{code}.raw")) for code in range(CODES)]
         text, prints = loads_deck(corner, ports, levels, vtrips[TRIP_CODE_MIDDLE])
         loads, lowpass = load_figures(sim.run("loads", text, prints).values)
+        text, prints = equaliser_deck(corner, ports, levels, vtrips[TRIP_CODE_MIDDLE])
+        equaliser_current = sim.run("equaliser", text, prints).values["equaliser_current"]
+        equaliser = equaliser_figures(sim.folder)
 
         with concurrent.futures.ThreadPoolExecutor(PARALLEL) as pool:
             channel_job = pool.submit(self._strobe_channel, loads)
@@ -1564,6 +1633,7 @@ class Characterisation:
         parameters = {
             **corner.settings(),
             **termination,
+            "equaliser": equaliser,
             "comparator": {
                 "trip_mv": [fine[code]["trip"] * 1e3 for code in range(CODES)], "gain": gain,
                 "lowpass_ps": lowpass, "delay_rise_ps": bit["delay_rise_ps"], "delay_fall_ps": bit["delay_fall_ps"],
@@ -1591,6 +1661,13 @@ class Characterisation:
                          "break_rise_ps": path["break_rise_ps"], "break_fall_ps": path["break_fall_ps"]},
         }
         figures = self._figures(parameters, path, route, loads, fine, deskew_correction)
+        figures["equaliser_current_ua"] = equaliser_current * 1e6
+        for code, entry in enumerate(equaliser["codes"]):
+            figures[f"equaliser_gain_4ghz_db_code{code}"] = entry["gain_4ghz_db"]
+            figures[f"equaliser_dc_gain_code{code}"] = entry["dc_gain"]
+            for kind in ("zeros", "poles"):
+                for index, value in enumerate(entry[f"{kind}_ghz"]):
+                    figures[f"equaliser_{kind[:-1]}{index + 1}_ghz_code{code}"] = value
         figures.update({f"inertia_{key}": value for key, value in parameters["comparator"]["inertia"].items()})
         figures.update(inertia_fit)
         figures.update(pulse_overdrives(pulses))

@@ -26,10 +26,13 @@ def grid_step():
 
 
 def corner_figures(params):
-    nominal = search.region_extent(search.pass_region(timing.Byte(params, 8)))
+    """Extent of the pass region and the coarse grid's points in it with every path moved, at the
+    model's own boost code."""
+    byte, centred = search.centre_boost(timing.Byte(params, 8, boost=0))
+    nominal = search.region_extent(search.pass_region(byte))
     hits = {}
     for shift in CAPTURE_PS:
-        byte = timing.Byte(params, 8, skews_ps=[shift] * timing.Byte.BITS)
+        byte = timing.Byte(params, 8, skews_ps=[shift] * timing.Byte.BITS, boost=centred["boost"])
         hits[shift] = int(search.coarse_passes(byte).sum())
     return nominal, hits
 

@@ -10,7 +10,7 @@ set crossings {
 }
 set decks $argv
 if {[llength $decks] == 0} {
-    set decks [lmap cell {comparator trip_bias strobe_receiver deskew} {
+    set decks [lmap cell {equaliser comparator trip_bias strobe_receiver deskew} {
         file join $root benches blocks $cell.sp
     }]
 }

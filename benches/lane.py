@@ -2,11 +2,12 @@
 """Lane bench: a PRBS7 read burst through the channel into the transistor byte."""
 
 import argparse
+import json
 import os
 import re
-import resource
 import subprocess
 import sys
+import time as clock
 import tomllib
 from pathlib import Path
 
@@ -19,8 +20,8 @@ sys.path.insert(0, str(ROOT / "benches"))
 import area  # noqa: E402
 from lane_measure import (MeasureError, check_log, count_errors, crossings, energy_per_bit,  # noqa: E402
                           narrowest_half_period, nibble_bits, peak_to_peak, rclk_margins, read_raw, slice_edges,
-                          time_gap)
-from model import burst  # noqa: E402
+                          smallest_gap, time_gap)
+from model import burst, patterns as worst_patterns  # noqa: E402
 
 UNIT_INTERVAL = 125e-12
 CLK_PERIOD = 500e-12
@@ -32,7 +33,7 @@ STATIC_POSTAMBLE_UI = 6
 IDLE_AFTER_UI = 0
 
 # Codes of a lane run by hand; the lane bench takes the codes trained on the model
-DEFAULT_CODES = {"tcode": 16, "deskew": 16, "trim": 16, "gate_cycle": 3, "gate_fine": 3}
+DEFAULT_CODES = {"tcode": 16, "deskew": 16, "trim": 16, "gate_cycle": 3, "gate_fine": 3, "boost": 3}
 # Read gate length on the clk grid; it rises on the trained cycle from time zero
 GATE_LENGTH_CYCLES = 36
 # gate_delay holds the strobe copy low for the first two strobe cycles after the gate, so the
@@ -40,17 +41,18 @@ GATE_LENGTH_CYCLES = 36
 BLANKED_EDGES = 4
 PREAMBLE_BITS = burst.TOGGLING_PREAMBLE - BLANKED_EDGES
 
-SUPPLIES = [("vq", "vddq"), ("vbit", "vdd_bit"), ("vstrobe", "vdd_strobe"), ("vrest", "vdd_rest"),
-            ("vlogic", "vdd_logic")]
-CELLS = ["termination", "comparator", "trip_bias", "strobe_receiver", "gate_delay", "deskew", "steering",
+SUPPLIES = [("vq", "vddq"), ("vbit", "vdd_bit"), ("veq", "vdd_eq"), ("vstrobe", "vdd_strobe"),
+            ("vrest", "vdd_rest"), ("vlogic", "vdd_logic")]
+CELLS = ["termination", "equaliser", "comparator", "trip_bias", "strobe_receiver", "gate_delay", "deskew", "steering",
          "demux"]
 LANE_SPICE = ["wire.spice", "logic_driver.spice", "bit.spice", "load_bit.spice",
               "strobe_path.spice", "lane.spice", "bench_dram.spice"]
 
 VICTIM = "xlane.xdq1"
-# The bit, the strobe path and trip_bias each have a supply of their own. Zero-volt meters
-# inside the bit and the strobe path stopped the lane's start (timestep too small at 34 ps).
-SUPPLY_SHARES = {"bit": 1, "strobe": 1 / 8, "trip": 1 / 8}
+# The victim's equaliser, the rest of the bit, the strobe path and trip_bias each have a supply
+# of their own. Zero-volt meters inside the bit and the strobe path stopped the lane's start
+# (timestep too small at 34 ps).
+SUPPLY_SHARES = {"equaliser": 1, "bit": 1, "strobe": 1 / 8, "trip": 1 / 8}
 PROBES = {
     "held": f"v({VICTIM}.xsteer.held)",
     "out_a": f"v({VICTIM}.out_a)",
@@ -58,11 +60,13 @@ PROBES = {
     "sl_copy": f"v({VICTIM}.sl_copy)",
     "sn": f"v({VICTIM}.sn)",
     "rx": f"v({VICTIM}.rx)",
+    "drive_a": f"v({VICTIM}.drive_a)",
     "gate": "v(xlane.wg1)",
     "strobe_t": "v(xlane.wt1)",
     "strobe_c": "v(xlane.wc1)",
     "q0": "v(q0)", "q1": "v(q1)", "q2": "v(q2)", "q3": "v(q3)",
     "rclk": "v(rclk)",
+    "i_equaliser": "i(veq)",
     "i_bit": "i(vbit)",
     "i_strobe": "i(vstrobe)",
     "i_trip": "i(vtrip_supply)",
@@ -86,23 +90,48 @@ def corner_header(corner, limits, path):
     return float(entry["vdd"])
 
 
-def lane_patterns():
-    """Driver controls per UI (1 pulls low) for every pin, and the victim's data bits."""
-    sent = burst.prbs7(burst.DATA_BITS)
+def lane_patterns(data=None, coupled=None):
+    """Driver controls per UI (1 pulls low) for every pin, and the victim's data bits.
+
+    The victim sends PRBS7 unless data is given, and a neighbour its seeded bits unless coupled
+    gives its own.
+    """
+    sent = burst.prbs7(burst.DATA_BITS) if data is None else np.asarray(data, dtype=np.int8)
+    coupled = coupled or {}
     idle_before = round(IDLE_BEFORE / UNIT_INTERVAL)
     victim = burst.read_burst(sent, idle_before, STATIC_POSTAMBLE_UI, IDLE_AFTER_UI)
     controls = {"dq1": victim.ctl("dq"), "st": victim.ctl("strobe_t"), "sc": victim.ctl("strobe_c")}
     others = ("dq0", "dq2", "dq3", "dq4", "dq5", "dq6", "dq7")
     for pin, seed in zip(others, burst.NEIGHBOUR_SEEDS):
-        neighbour = burst.read_burst(burst.neighbour_data(seed), idle_before, STATIC_POSTAMBLE_UI,
-                                     IDLE_AFTER_UI)
+        bits = coupled[pin] if pin in coupled else burst.neighbour_data(seed, len(sent))
+        neighbour = burst.read_burst(bits, idle_before, STATIC_POSTAMBLE_UI, IDLE_AFTER_UI)
         controls[pin] = neighbour.ctl("dq")
     return controls, sent
 
 
+def read_directed(path):
+    """Victim and coupled neighbours' data bits of the model's directed burst."""
+    try:
+        found = json.loads(Path(path).read_text())
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"directed burst {path}: {error}") from None
+    pins = ("dq1", *worst_patterns.COUPLED)
+    if not isinstance(found, dict) or any(not isinstance(found.get(pin), str) for pin in pins):
+        raise MeasureError(f"directed burst {path} lacks the bits of {', '.join(pins)}")
+    bits = {}
+    for pin in pins:
+        text = found[pin]
+        if len(text) != burst.DATA_BITS or set(text) - {"0", "1"}:
+            raise MeasureError(f"directed burst {path}: {pin} is not {burst.DATA_BITS} bits of 0 and 1")
+        bits[pin] = np.array([int(bit) for bit in text], dtype=np.int8)
+    return bits.pop("dq1"), bits
+
+
 def code_bits(codes):
-    """Static logic inputs of the lane deck, one per code bit."""
-    widths = {"deskew": ("code", 5), "gate_fine": ("fine", 3), "trim": ("trim", 5), "tcode": ("tcode", 5)}
+    """Static logic inputs of the lane deck, one per code bit; the boost code defaults to DEFAULT_CODES."""
+    widths = {"deskew": ("code", 5), "gate_fine": ("fine", 3), "trim": ("trim", 5), "tcode": ("tcode", 5),
+              "boost": ("boost", 2)}
+    codes = {"boost": DEFAULT_CODES["boost"], **codes}
     cycle = codes["gate_cycle"]
     if isinstance(cycle, bool) or int(cycle) != cycle or not 0 <= cycle < 16:
         raise ValueError(f"gate cycle {cycle!r} is not within 0 to 15")
@@ -145,7 +174,8 @@ def trip_bias_point(run, header, netlist, codes):
     return nodes
 
 
-def write_deck(run, header, netlist, patterns, vdd, stop, stand_ins, codes, trip_nodes, spice=ROOT / "spice"):
+def write_deck(run, header, netlist, patterns, vdd, stop, stand_ins, codes, trip_nodes, spice=ROOT / "spice",
+               name="lane", title="PRBS7"):
     includes = [f".include {header}", f".include {netlist}"]
     if stand_ins:
         includes.append(f".include {run / 'stand_ins.spice'}")
@@ -159,7 +189,7 @@ def write_deck(run, header, netlist, patterns, vdd, stop, stand_ins, codes, trip
     gate_rise = codes["gate_cycle"] * CLK_PERIOD
     gate_fall = gate_rise + GATE_LENGTH_CYCLES * CLK_PERIOD
 
-    lines = ["* Umari lane at one corner", *includes, "",
+    lines = [f"* Umari lane at one corner, {title} burst", *includes, "",
              "* supplies ramp up from zero before the burst",
              *[f"{name} {node} 0 pwl(0 0 {POWER_UP:.3e} {{vdd}})" for name, node in SUPPLIES],
              "* trip_bias and its code are powered from the start and begin at their operating point",
@@ -183,15 +213,15 @@ def write_deck(run, header, netlist, patterns, vdd, stop, stand_ins, codes, trip
               f"{gate_fall:.6e} {{vdd}} {gate_fall + 20e-12:.6e} 0)",
               "xdrv_gate gate_src gate_in vdd_logic 0 logic_driver",
               "xdrv_odt 0 odt_n vdd_logic 0 logic_driver"]
-    for name, value in code_bits(codes).items():
-        supply = "vdd_trip" if name.startswith("tcode") else "vdd_logic"
-        lines.append(f"v{name} {name}_src 0 {'{vdd}' if value else 0}")
-        lines.append(f"xdrv_{name} {name}_src {name} {supply} 0 logic_driver")
+    for bit, value in code_bits(codes).items():
+        supply = "vdd_trip" if bit.startswith("tcode") else "vdd_logic"
+        lines.append(f"v{bit} {bit}_src 0 {'{vdd}' if value else 0}")
+        lines.append(f"xdrv_{bit} {bit}_src {bit} {supply} 0 logic_driver")
     lines += ["",
               "xlane pad_dq0 pad_dq1 pad_dq2 pad_dq3 pad_dq4 pad_dq5 pad_dq6 pad_dq7 pad_st pad_sc",
               "+ gate_in fine0 fine1 fine2 trim0 trim1 trim2 trim3 trim4 tcode0 tcode1 tcode2 tcode3 tcode4",
-              "+ code0 code1 code2 code3 code4 q0 q1 q2 q3 rclk odt_n vddq vdd_bit vdd_strobe vdd_rest vdd_trip",
-              "+ 0 lane",
+              "+ code0 code1 code2 code3 code4 boost0 boost1 q0 q1 q2 q3 rclk odt_n vddq vdd_bit vdd_eq vdd_strobe",
+              "+ vdd_rest vdd_trip 0 lane",
               "cq0 q0 0 2f", "cq1 q1 0 2f", "cq2 q2 0 2f", "cq3 q3 0 2f", "crclk rclk 0 5f", "",
               "* vtrip and trip_bias start from their operating point at this code",
               *trip_initial_conditions(trip_nodes), "",
@@ -200,8 +230,8 @@ def write_deck(run, header, netlist, patterns, vdd, stop, stand_ins, codes, trip
               ".options method=gear rshunt=1e9 klu",
               f".save {' '.join(PROBES.values())}",
               f".tran {TIME_STEP:.2e} {stop:.6e} uic",
-              ".control", "set filetype=binary", "run", "write lane.raw", "quit", ".endc", ".end"]
-    (run / "lane.sp").write_text("\n".join(lines) + "\n")
+              ".control", "set filetype=binary", "run", f"write {name}.raw", "quit", ".endc", ".end"]
+    (run / f"{name}.sp").write_text("\n".join(lines) + "\n")
     return gate_rise, gate_fall
 
 
@@ -221,22 +251,78 @@ def write_spiceinit(run):
         f"osdi {os.environ['PDK_ROOT']}/asap7/models/osdi/bsimcmg.osdi\n")
 
 
-def run_ngspice(run, minutes):
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    with open(run / "ngspice.log", "w") as log, open(run / "ngspice.err", "w") as err:
-        result = subprocess.run(["ngspice", "-b", "lane.sp"], cwd=run, stdout=log, stderr=err,
-                                timeout=minutes * 60)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    text = (run / "ngspice.log").read_text(errors="replace")
-    check_log(text)
-    if result.returncode != 0:
-        raise MeasureError(f"ngspice exited with {result.returncode}")
-    return cpu
+def run_transients(run, names, minutes):
+    """Run the decks side by side, one ngspice each, within minutes of wall time.
+
+    Returns each deck's CPU seconds and, for a deck whose run failed, the reason.
+    """
+    processes, cpu, failures = {}, {}, {}
+    deadline = clock.monotonic() + minutes * 60
+    try:
+        for name in names:
+            with open(run / f"{name}.log", "w") as log, open(run / f"{name}.err", "w") as err:
+                processes[name] = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=run, stdout=log,
+                                                   stderr=err, stdin=subprocess.DEVNULL)
+        while len(cpu) < len(processes):
+            # wait4 gives each child its own CPU time
+            for name, process in processes.items():
+                if name in cpu:
+                    continue
+                pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+                if pid:
+                    process.returncode = os.waitstatus_to_exitcode(status)
+                    cpu[name] = usage.ru_utime + usage.ru_stime
+            if len(cpu) < len(processes):
+                if clock.monotonic() > deadline:
+                    raise subprocess.TimeoutExpired(f"ngspice {' '.join(names)}", minutes * 60)
+                clock.sleep(1)
+    finally:
+        for process in processes.values():
+            if process.returncode is None:
+                process.kill()
+                process.wait()
+
+    for name, process in processes.items():
+        try:
+            check_log((run / f"{name}.log").read_text(errors="replace"))
+            if process.returncode != 0:
+                raise MeasureError(f"ngspice exited with {process.returncode}")
+        except MeasureError as error:
+            failures[name] = str(error)
+    return cpu, failures
+
+
+def compared_bits(time, probe, vdd, sent, after):
+    """Strobe-copy edges after the gate, and the data and preamble bits read wrong."""
+    bits_after_gate = PREAMBLE_BITS + len(sent) + burst.TOGGLING_POSTAMBLE
+    edges = slice_edges(time, probe["sl_copy"], probe["gate"], vdd, bits_after_gate, after=after)
+    nibbles = bits_after_gate // 4 - 1
+    received = nibble_bits(time, [probe[f"q{bit}"] for bit in range(4)], edges, nibbles, vdd)
+    start = PREAMBLE_BITS
+    errors = count_errors(received[start:start + len(sent)], sent)
+    preamble_errors = count_errors(received[:start], np.ones(start, dtype=int))
+    return edges, errors, preamble_errors
+
+
+def burst_gap(time, probe, edges, sent, vdd, name):
+    """Time gap figures of one burst, empty when the gap cannot be measured."""
+    stream = np.concatenate([np.ones(PREAMBLE_BITS, dtype=int), sent])
+    try:
+        return time_gap(time, probe["held"], probe["out_a"], probe["out_b"], edges, stream, vdd,
+                        UNIT_INTERVAL, first=PREAMBLE_BITS)
+    except MeasureError as error:
+        # The bits were compared, so they stand; the gap rows then fail on their missing figure.
+        print(f"time gap not measured on the {name} burst: {error}", file=sys.stderr)
+        return {}
+
+
+def probes(waves):
+    return {name: waves[expr.lower()] for name, expr in PROBES.items()}
 
 
 def figures(waves, patterns, vdd, sent, gate_time=IDLE_BEFORE / 2):
     time = waves["time"]
-    probe = {name: waves[expr.lower()] for name, expr in PROBES.items()}
+    probe = probes(waves)
     bits_after_gate = PREAMBLE_BITS + len(sent) + burst.TOGGLING_POSTAMBLE
 
     # The gate line at the victim can rise only after the logic raises it. Before that it
@@ -257,24 +343,12 @@ def figures(waves, patterns, vdd, sent, gate_time=IDLE_BEFORE / 2):
         print("the strobe copy lost or gained an edge after the gate, or a pulse missed full swing",
               file=sys.stderr)
 
-    edges = slice_edges(time, probe["sl_copy"], probe["gate"], vdd, bits_after_gate, after=after)
-
-    nibbles = bits_after_gate // 4 - 1
-    received = nibble_bits(time, [probe[f"q{bit}"] for bit in range(4)], edges, nibbles, vdd)
+    edges, errors, preamble_errors = compared_bits(time, probe, vdd, sent, after)
     start = PREAMBLE_BITS
-    errors = count_errors(received[start:start + len(sent)], sent)
-    preamble_errors = count_errors(received[:start], np.ones(start, dtype=int))
-
     print(f"errors = {errors}\nbits = {len(sent)}\npreamble_errors = {preamble_errors}", flush=True)
-
-    stream = np.concatenate([np.ones(start, dtype=int), sent])
-    try:
-        gap = time_gap(time, probe["held"], probe["out_a"], probe["out_b"], edges, stream, vdd,
-                       UNIT_INTERVAL, first=start)
-    except MeasureError as error:
-        # The bits were compared, so they stand; the gap row then fails on its missing figure.
-        print(f"time gap not measured: {error}", file=sys.stderr)
-        gap = {}
+    gap = burst_gap(time, probe, edges, sent, vdd, "PRBS7")
+    if "gap_ps" in gap:
+        gap["lane_prbs7_gap_ps"] = gap.pop("gap_ps")
 
     # rclk edges that write the data, from the first data bit to the postamble's end
     setup, hold = rclk_margins(time, probe["rclk"], [probe[f"q{bit}"] for bit in range(4)], vdd,
@@ -294,6 +368,19 @@ def figures(waves, patterns, vdd, sent, gate_time=IDLE_BEFORE / 2):
     return {"errors": errors, "bits": len(sent), "preamble_errors": preamble_errors,
             "vtrip_ripple_mv": ripple * 1e3, "energy_pj_per_bit": energy * 1e12, "min_half_period_ps": narrowest * 1e12,
             "rclk_setup_ps": setup * 1e12, "rclk_hold_ps": hold * 1e12, **gap, "edges": edges, "probe": probe}
+
+
+def directed_figures(waves, vdd, sent, gate_time=IDLE_BEFORE / 2):
+    """Bits and time gap of the directed burst, under names of their own."""
+    time = waves["time"]
+    probe = probes(waves)
+    after = max(IDLE_BEFORE / 2, gate_time)
+    edges, errors, preamble_errors = compared_bits(time, probe, vdd, sent, after)
+    print(f"directed_errors = {errors}\ndirected_bits = {len(sent)}\n"
+          f"directed_preamble_errors = {preamble_errors}", flush=True)
+    gap = burst_gap(time, probe, edges, sent, vdd, "directed")
+    return {"directed_errors": errors, "directed_bits": len(sent), "directed_preamble_errors": preamble_errors,
+            **{f"directed_{name}": value for name, value in gap.items()}}
 
 
 def eye_plot(result, sent, path):
@@ -316,16 +403,32 @@ def eye_plot(result, sent, path):
     figure.savefig(path, pil_kwargs={"optimize": True})
 
 
+def print_named(result, names):
+    for name in names:
+        if name not in result:
+            continue
+        value = result[name]
+        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}", flush=True)
+
+
 def run_lane(run, header, netlist, vdd, codes, minutes, stand_ins=(), plot=None, title="lane",
-             spice=ROOT / "spice"):
+             spice=ROOT / "spice", directed=None):
     """The transistor lane at one corner with the given codes; prints and returns its figures.
 
-    Raises MeasureError, ValueError, subprocess.TimeoutExpired or OSError when the run, a
+    directed holds the victim's bits and the coupled neighbours' bits of the model's directed
+    burst (read_directed). It runs as a second transient beside the PRBS7 burst, and gap_ps is
+    the smaller of the two bursts' gaps; without it gap_ps is left out.
+
+    Raises MeasureError, ValueError, subprocess.TimeoutExpired or OSError when a run, a
     measure or the area fails.
     """
     run = Path(run)
-    for stale in ("lane.raw", "ngspice.log"):
-        (run / stale).unlink(missing_ok=True)
+    decks = {"lane": ("PRBS7", *lane_patterns())}
+    if directed is not None:
+        decks["directed"] = ("directed", *lane_patterns(*directed))
+    for name in decks:
+        for suffix in ("raw", "log"):
+            (run / f"{name}.{suffix}").unlink(missing_ok=True)
 
     # behavioural stand-ins have no devices to count
     sizes = {}
@@ -334,30 +437,53 @@ def run_lane(run, header, netlist, vdd, codes, minutes, stand_ins=(), plot=None,
         for name, value in sizes.items():
             print(f"{name} = {value:.4g}", flush=True)
 
-    patterns, sent = lane_patterns()
-    # the slow corner with doubled wires needs the strobe path's last edges
-    stop = len(patterns["dq1"]) * UNIT_INTERVAL + 0.8e-9
     write_spiceinit(run)
     trip_nodes = trip_bias_point(run, header, netlist, codes)
-    write_deck(run, header, netlist, patterns, vdd, stop, stand_ins, codes, trip_nodes, spice)
-    cpu = run_ngspice(run, minutes)
-    waves = read_raw(run / "lane.raw")
-    result = figures(waves, patterns, vdd, sent, gate_time=codes["gate_cycle"] * CLK_PERIOD)
-    result["cpu_s"] = cpu
-    result.update(sizes)
+    for name, (label, patterns, _) in decks.items():
+        # the slow corner with doubled wires needs the strobe path's last edges
+        stop = len(patterns["dq1"]) * UNIT_INTERVAL + 0.8e-9
+        write_deck(run, header, netlist, patterns, vdd, stop, stand_ins, codes, trip_nodes, spice, name, label)
+    cpu, failures = run_transients(run, list(decks), minutes)
 
-    for name in ("gap_ps", "latest_change_ps",
-                 "earliest_departure_ps", "tg_delay_ps", "energy_pj_per_bit", "cpu_s"):
-        if name not in result:
-            continue
-        value = result[name]
-        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}", flush=True)
+    # PRBS7 burst
+    if "lane" in failures:
+        raise MeasureError(failures["lane"])
+    _, patterns, sent = decks["lane"]
+    gate_time = codes["gate_cycle"] * CLK_PERIOD
+    waves = read_raw(run / "lane.raw")
+    result = figures(waves, patterns, vdd, sent, gate_time=gate_time)
+    result["cpu_prbs7_s"] = cpu["lane"]
+    result.update(sizes)
+    print_named(result, ("lane_prbs7_gap_ps", "latest_change_ps", "earliest_departure_ps", "tg_delay_ps",
+                           "energy_pj_per_bit", "cpu_prbs7_s"))
     if plot:
         result["time"] = waves["time"]
         result["title"] = (f"held, {title}, {result['bits']} PRBS7 bits, "
                            f"{result['errors']} errors "
                            f"({'with stand-ins' if stand_ins else 'transistor lane'})")
         eye_plot(result, sent, plot)
+
+    # directed burst
+    result["cpu_s"] = sum(cpu.values())
+    if directed is None:
+        print("no directed burst was run, so the lane has no gap_ps", file=sys.stderr)
+        print_named(result, ("cpu_s",))
+        return result
+    if "directed" in failures:
+        raise MeasureError(f"directed burst: {failures['directed']}")
+    waves = read_raw(run / "directed.raw")
+    result.update(directed_figures(waves, vdd, decks["directed"][2], gate_time=gate_time))
+    result["cpu_directed_s"] = cpu["directed"]
+    print_named(result, ("directed_gap_ps", "directed_latest_change_ps", "directed_earliest_departure_ps",
+                           "directed_tg_delay_ps", "cpu_directed_s"))
+
+    try:
+        worst, result["gap_ps"] = smallest_gap({"PRBS7": result.get("lane_prbs7_gap_ps"),
+                                                "directed": result.get("directed_gap_ps")})
+        print(f"the lane's gap is the {worst} burst's", file=sys.stderr)
+    except MeasureError as error:
+        print(f"the lane has no gap_ps: {error}", file=sys.stderr)
+    print_named(result, ("gap_ps", "cpu_s"))
     return result
 
 
@@ -367,6 +493,7 @@ def main():
     parser.add_argument("--stand-ins", default="", help="comma list of cells run behaviourally")
     parser.add_argument("--plot", help="write the eye at held to this PNG")
     parser.add_argument("--minutes", type=float, default=20)
+    parser.add_argument("--directed", help="directed_burst.json of a model run at these codes")
     for key, value in DEFAULT_CODES.items():
         parser.add_argument(f"--{key.replace('_', '-')}", type=int, default=value)
     args = parser.parse_args()
@@ -398,7 +525,9 @@ def main():
 
     codes = {key: getattr(args, key) for key in DEFAULT_CODES}
     try:
-        run_lane(run, header, netlist, vdd, codes, args.minutes, stand_ins, args.plot, args.corner)
+        directed = read_directed(args.directed) if args.directed else None
+        run_lane(run, header, netlist, vdd, codes, args.minutes, stand_ins, args.plot, args.corner,
+                 directed=directed)
     except (MeasureError, ValueError, subprocess.TimeoutExpired, OSError) as error:
         print(f"lane bench failed: {error}", file=sys.stderr)
         return 1

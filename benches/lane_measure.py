@@ -249,6 +249,22 @@ def time_gap(time, held, out_a, out_b, edges, bits, vdd, unit_interval, first=8)
     }
 
 
+def smallest_gap(gaps):
+    """The burst whose time gap is the smallest, and that gap; every burst must have one."""
+    if not gaps:
+        raise MeasureError("no burst to take a gap from")
+    values = {}
+    for name, gap in gaps.items():
+        try:
+            values[name] = float(gap)
+        except (TypeError, ValueError):
+            raise MeasureError(f"the {name} burst has no time gap") from None
+        if not np.isfinite(values[name]):
+            raise MeasureError(f"the {name} burst has no time gap")
+    name = min(values, key=values.get)
+    return name, values[name]
+
+
 def peak_to_peak(time, wave, start, stop):
     """Peak-to-peak excursion of a wave over [start, stop]."""
     if stop <= start:

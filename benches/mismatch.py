@@ -1,4 +1,4 @@
-"""Seeded threshold mismatch of the comparator and the strobe receiver."""
+"""Seeded threshold mismatch of the comparator with its equaliser, and of the strobe receiver."""
 
 import os
 import re
@@ -21,6 +21,13 @@ TRIP_BIAS = "trip_bias"
 RECEIVER = "strobe_receiver"
 TRIP_CODE = 16
 RECEIVER_TRIM = 16
+
+# Each comparator is drawn with its own drawn equaliser at this code, as it sits in the lane.
+# The equaliser's drive returns the comparator's strobe low-pass capacitor, so no DC path joins
+# them; the draw shows that the equaliser's devices leave the trip point where it is.
+EQUALISER = "equaliser"
+EQUALISER_BOOST = 3
+STROBE_LOWPASS = "{6.5f*cap_scale}"
 
 # Comparator ramps
 STROBE_LEVEL = 0.64
@@ -200,12 +207,20 @@ def _copy(netlist_text, cell, name, shifts, used):
 
 def draw_shifts(seed, copies, count, sigma=SIGMA_V):
     """Threshold shifts in volts, one row per copy, all from numpy.random.default_rng(seed)."""
+    return draw_stage_shifts(seed, copies, [count], sigma)[0]
+
+
+def draw_stage_shifts(seed, copies, counts, sigma=SIGMA_V):
+    """Shifts of several cells from one numpy.random.default_rng(seed), one array per cell.
+
+    The first cell draws first, so its shifts are those that draw_shifts gives it alone.
+    """
     if isinstance(seed, bool) or not isinstance(seed, (int, np.integer)) or seed < 0:
         raise MismatchError(f"seed must be a non-negative integer, not {seed!r}")
-    if copies < 1 or count < 1:
+    if copies < 1 or not counts or min(counts) < 1:
         raise MismatchError("a draw needs at least one copy and one device")
     generator = np.random.default_rng(int(seed))
-    return generator.normal(0.0, sigma, size=(copies, count))
+    return [generator.normal(0.0, sigma, size=(copies, count)) for count in counts]
 
 
 def sample_name(cell, seed, copy):
@@ -214,18 +229,31 @@ def sample_name(cell, seed, copy):
 
 def drawn_cells(netlist_text, cell, seeds, copies, sigma=SIGMA_V):
     """Names and text of the drawn copies, seed by seed and copy by copy."""
-    count = device_count(netlist_text, cell)
-    if count == 0:
-        raise MismatchError(f"subcircuit {cell} holds no devices")
-    names, texts = [], []
+    samples, text = drawn_chains(netlist_text, [cell], seeds, copies, sigma)
+    return [sample[0] for sample in samples], text
+
+
+def drawn_chains(netlist_text, cells, seeds, copies, sigma=SIGMA_V):
+    """Drawn copies of cells that make up one sample together, seed by seed and copy by copy.
+
+    Returns one tuple of names per sample, in the order of cells, and the text of all copies.
+    """
+    counts = [device_count(netlist_text, cell) for cell in cells]
+    for cell, count in zip(cells, counts):
+        if count == 0:
+            raise MismatchError(f"subcircuit {cell} holds no devices")
+    samples, texts = [], []
     for seed in seeds:
-        for copy, shifts in enumerate(draw_shifts(seed, copies, count, sigma)):
-            name = sample_name(cell, seed, copy)
-            names.append(name)
-            texts.append(drawn_subckt(netlist_text, cell, name, shifts))
+        shifts = draw_stage_shifts(seed, copies, counts, sigma)
+        for copy in range(copies):
+            names = tuple(sample_name(cell, seed, copy) for cell in cells)
+            samples.append(names)
+            texts += [drawn_subckt(netlist_text, cell, name, rows[copy])
+                      for cell, name, rows in zip(cells, names, shifts)]
+    names = [name for sample in samples for name in sample]
     if len(set(names)) != len(names):
         raise MismatchError("seeds repeat in one draw")
-    return names, "".join(texts)
+    return samples, "".join(texts)
 
 
 # Results
@@ -370,7 +398,9 @@ def _pwl_value(points, time):
 
 
 def _comparator_deck(name, header, netlist_path, drawn_path, ports, trip_bias_ports, cells,
-                     ramps, step, guess):
+                     ramps, step, guess, front_ports=None):
+    """Deck of comparators on their own pin ramps. Each entry of cells names a comparator, or a
+    comparator and the equaliser beside it, which the same ramp drives."""
     lines = _deck_head(f"Comparator trip points, {name}", header, netlist_path, drawn_path)
     # The read gate rises over 50 ps just after the operating point. With it high from the
     # start the operating point failed at ss, and a 10 ps edge stopped ff on a time step.
@@ -380,11 +410,18 @@ def _comparator_deck(name, header, netlist_path, drawn_path, ports, trip_bias_po
         nodes = {**_code_nodes("tcode", TRIP_CODE, 5), "vtrip": "vtrip", "vdd": "vdd", "vss": "0"}
         lines.append(f"xtrip {connect(trip_bias_ports, nodes, TRIP_BIAS)} {TRIP_BIAS}")
     outputs = []
-    for index, (cell, points) in enumerate(zip(cells, ramps)):
+    for index, (sample, points) in enumerate(zip(cells, ramps)):
         nodes = {"pin": f"pin{index}", "strobe": "strobe", "gate": "gate", "vtrip": "vtrip",
-                 "out": f"out{index}", "vdd": "vdd", "vss": "0"}
-        lines += [f"vpin{index} pin{index} 0 {_pwl_text(points)}",
-                  f"x{index} {connect(ports, nodes, COMPARATOR)} {cell}",
+                 "out": f"out{index}", "boost": "0", "vdd": "vdd", "vss": "0"}
+        lines.append(f"vpin{index} pin{index} 0 {_pwl_text(points)}")
+        if len(sample) > 1:
+            # drive_b stands for comparator B's strobe low-pass
+            nodes["boost"] = f"drive{index}"
+            front = {"rx": f"pin{index}", "drive_a": f"drive{index}", "drive_b": f"drive_b{index}",
+                     "vdd": "vdd", "vss": "0", **_code_nodes("boost", EQUALISER_BOOST, 2)}
+            lines += [f"xeq{index} {connect(front_ports, front, EQUALISER)} {sample[1]}",
+                      f"cdrive_b{index} drive_b{index} 0 {STROBE_LOWPASS}"]
+        lines += [f"x{index} {connect(ports, nodes, COMPARATOR)} {sample[0]}",
                   f"cout{index} out{index} 0 {{1f*cap_scale}}"]
         outputs.append(f"v(out{index})")
 
@@ -393,10 +430,11 @@ def _comparator_deck(name, header, netlist_path, drawn_path, ports, trip_bias_po
     if guess:
         lines.append("")
         for node, value in sorted(guess.items()):
-            if node.startswith("x0."):
-                lines += [f".nodeset v(x{index}.{node[3:]})={value:.6g}"
+            instance, _, inner = node.partition(".")
+            if instance in ("x0", "xeq0") and inner:
+                lines += [f".nodeset v({instance[:-1]}{index}.{inner})={value:.6g}"
                           for index in range(len(cells))]
-            elif not node.startswith(("pin", "out")):
+            elif not node.startswith(("pin", "out", "drive")):
                 lines.append(f".nodeset v({node})={value:.6g}")
 
     stop = max(points[-1][0] for points in ramps)
@@ -460,12 +498,22 @@ def ramp_trip_points(time, table, outputs, ramps, vdd):
 
 
 def _comparator_run(folder, header, netlist_path, drawn_path, ports, trip_bias_ports, name, cells,
-                    centres, half_range, rate, step, vdd, guess=None):
+                    centres, half_range, rate, step, vdd, guess=None, front_ports=None):
     ramps = [ramp_points(STROBE_LEVEL + centre - half_range, STROBE_LEVEL + centre + half_range,
                          rate, RAMP_SETTLE) for centre in centres]
     deck, outputs = _comparator_deck(name, header, netlist_path, drawn_path, ports,
-                                     trip_bias_ports, cells, ramps, step, guess)
-    cpu = run_ngspice(folder, name, deck)
+                                     trip_bias_ports, cells, ramps, step, guess, front_ports)
+    try:
+        cpu = run_ngspice(folder, name, deck)
+    except MismatchError as error:
+        # At ff a drawn comparator with its equaliser stopped on "timestep too small" near its
+        # trip point at a 10 ps step and ran at 5 ps, so such a deck is run once more at half
+        # the step; any other failure stands.
+        if "Timestep too small" not in str(error):
+            raise
+        deck, outputs = _comparator_deck(name, header, netlist_path, drawn_path, ports,
+                                         trip_bias_ports, cells, ramps, step / 2, guess, front_ports)
+        cpu = run_ngspice(folder, name, deck)
     time, table = read_table(Path(folder) / f"{name}.dat", outputs)
     stop = ramps[0][-1][0]
     if time[-1] < 0.999 * stop:
@@ -481,41 +529,47 @@ class ComparatorDraw:
     cpu_s: float
 
 
-def _netlist_files(netlist_text, folder, cell, seeds, copies):
+def _netlist_files(netlist_text, folder, cells, seeds, copies):
+    """The cells and their drawn copies written into the run folder, and the samples' names."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     netlist_path = folder / "cells.spice"
     netlist_path.write_text(netlist_text)
-    names, text = drawn_cells(netlist_text, cell, seeds, copies)
-    drawn_path = folder / f"drawn_{cell}.spice"
+    samples, text = drawn_chains(netlist_text, cells, seeds, copies)
+    drawn_path = folder / f"drawn_{cells[0]}.spice"
     drawn_path.write_text(text)
-    return netlist_path, drawn_path, names
+    return netlist_path, drawn_path, samples
 
 
 def draw_comparator_offsets(netlist_text, header_path, run_folder, seeds=SEEDS, copies=2,
-                            vdd=None, step=RAMP_STEP):
+                            vdd=None, step=RAMP_STEP, front=EQUALISER):
     """Trip point of every drawn comparator less that of the undrawn one, in mV.
 
     Each seed gives `copies` comparators (A and B of a bit), drawn one after the other from
-    numpy.random.default_rng(seed). The undrawn comparator alone is ramped first to find
-    the trip point. Then all of them run in one deck, each on its own pin ramp against a
-    fixed strobe: a fast wide pass, and a slow narrow one centred on each sample's own
-    result of the first.
+    numpy.random.default_rng(seed), each with its own copy of the front cell (the
+    equaliser, on the same pin, its drive on the comparator's boost port), which the same
+    generator draws next. With front None the comparators stand
+    alone. The undrawn sample alone is ramped first to find the trip point. Then all of
+    them run in decks of a few, each on its own pin ramp against a fixed strobe: a fast wide
+    pass, and a slow narrow one centred on each sample's own result of the first.
     """
     vdd = _vdd(header_path, vdd)
     ports = subckt_ports(netlist_text, COMPARATOR)
     trip_bias_ports = subckt_ports(netlist_text, TRIP_BIAS) if "vtrip" in ports else None
-    netlist_path, drawn_path, names = _netlist_files(netlist_text, run_folder, COMPARATOR, seeds,
-                                                     copies)
-    cells = [COMPARATOR] + names
+    front_ports = subckt_ports(netlist_text, front) if front else None
+    chain = (COMPARATOR, front) if front else (COMPARATOR,)
+    netlist_path, drawn_path, samples = _netlist_files(netlist_text, run_folder, chain, seeds,
+                                                       copies)
+    cells = [chain] + samples
+    names = [sample[0] for sample in samples]
     ramps = partial(_comparator_run, run_folder, header_path, netlist_path, drawn_path, ports,
-                    trip_bias_ports, step=step, vdd=vdd)
+                    trip_bias_ports, step=step, vdd=vdd, front_ports=front_ports)
 
     # A DC sweep through the trip point does not converge, so slow ramps up and down are
     # averaged instead, which also cancels the comparator's delay to first order. What is
     # left grows with the ramp rate (0.14 mV at 50 mV/ns, 0.02 mV at 10 mV/ns), hence the
     # slow second pass.
-    search, cpu = ramps("search", [COMPARATOR], [0.0], SEARCH_HALF_RANGE, SEARCH_RATE)
+    search, cpu = ramps("search", [chain], [0.0], SEARCH_HALF_RANGE, SEARCH_RATE)
     guess = read_operating_point(Path(run_folder) / "search_op.raw")
     coarse, cpu_coarse = _in_decks(ramps, "coarse", cells, [float(search[0])] * len(cells),
                                    COARSE_HALF_RANGE, COARSE_RATE, guess)
@@ -649,7 +703,8 @@ def draw_receiver_offsets(netlist_text, header_path, run_folder, seeds=SEEDS, vd
     """
     vdd = _vdd(header_path, vdd)
     ports = subckt_ports(netlist_text, RECEIVER)
-    netlist_path, drawn_path, names = _netlist_files(netlist_text, run_folder, RECEIVER, seeds, 1)
+    netlist_path, drawn_path, samples = _netlist_files(netlist_text, run_folder, (RECEIVER,), seeds, 1)
+    names = [sample[0] for sample in samples]
 
     # Every receiver gets its own deck, because a DC sweep of many at once falls back to
     # gmin stepping for all of them wherever one receiver's keepers snap over.

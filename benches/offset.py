@@ -13,9 +13,9 @@ import mismatch  # noqa: E402
 from lane import corner_header  # noqa: E402
 from cpu import cpu_seconds  # noqa: E402
 
-# Comparators A and B of a bit at every seed
+# Comparators A and B of a bit at every seed, each behind its own equaliser
 COPIES = 2
-CELLS = ("comparator", "trip_bias", "strobe_receiver")
+CELLS = ("equaliser", "comparator", "trip_bias", "strobe_receiver")
 
 
 def netlist_text():

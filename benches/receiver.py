@@ -19,7 +19,7 @@ from cpu import cpu_seconds  # noqa: E402
 import mismatch  # noqa: E402
 import training  # noqa: E402
 from characterise import print_figures  # noqa: E402
-from lane import run_lane  # noqa: E402
+from lane import DEFAULT_CODES, read_directed, run_lane  # noqa: E402
 from lane_measure import MeasureError  # noqa: E402
 from model import margin, patterns, search, tables, timing  # noqa: E402
 from model.blocks import ModelError  # noqa: E402
@@ -28,11 +28,12 @@ from model.blocks import ModelError  # noqa: E402
 OFFSET_SEEDS = 32
 COMPARATOR_COPIES = 2
 LOSSES = (8, 10)
-LANE_MINUTES = 30
+LANE_MINUTES = 55
 
 
 def offset_draw(corner, folder, seeds):
-    """Worst comparator offset of a seeded draw at this corner (mV).
+    """Worst comparator offset of a seeded draw at this corner (mV), each comparator with its
+    own drawn equaliser.
 
     The strobe receiver's offset is trimmed, and the model takes only its residual, half a
     trim step, so its draw stays in the offset bench.
@@ -53,9 +54,10 @@ def offset_draw(corner, folder, seeds):
     return draw, {"cpu_offset_comparator_s": comparators.cpu_s}
 
 
-def lane_margin(lane, break_ps):
-    """Deterministic sampling margin of the lane around its slice."""
-    return min(break_ps - lane["latest_change_ps"], lane["earliest_departure_ps"] - break_ps)
+def lane_margin(lane, break_ps, burst=""):
+    """Deterministic sampling margin of the lane around its slice, on the PRBS7 burst or, with
+    burst "directed_", on the directed one."""
+    return min(break_ps - lane[f"{burst}latest_change_ps"], lane[f"{burst}earliest_departure_ps"] - break_ps)
 
 
 def error_pct(model_value, lane_value):
@@ -66,10 +68,10 @@ def error_pct(model_value, lane_value):
 
 
 def run_model(params, folder, corner_name):
-    """Tables from the model, training by the RTL on them, then margins at the trained codes."""
-    byte = timing.Byte(params, 8)
-    centred = search.centre(byte)
-    tables.write(byte, folder / "tables", centred["tcode"], centred["trim"])
+    """Tables from the model at every boost code, training by the RTL on them, then margins at
+    the trained codes."""
+    model_byte, centred = search.centre_boost(timing.Byte(params, 8, boost=0))
+    tables.write(model_byte, folder / "tables", centred["tcode"], centred["trim"])
     trained = training.train(folder / "tables", folder / "training")
     training.trace_plot(folder / "training" / "trace.csv", folder / f"training_{corner_name}.png",
                         f"training on the model, {corner_name}, 8 dB")
@@ -78,15 +80,23 @@ def run_model(params, folder, corner_name):
         # that the logic's outputs hold once it stops, reset values included, as the chip would.
         print(f"training on the model failed with flags {trained['flags']:#x}", file=sys.stderr)
         held = {"tcode": trained["tcode"], "deskew": trained["deskew"][timing.Byte.VICTIM], "trim": trained["trim"],
-                "gate_cycle": trained["gate_cycle"], "gate_fine": trained["gate_fine"]}
+                "gate_cycle": trained["gate_cycle"], "gate_fine": trained["gate_fine"], "boost": trained["boost"]}
         return ({"training_failed": 1, "training_flags": trained["flags"], "model_tcode": centred["tcode"],
-                 "model_trim": centred["trim"], "model_deskew_code": centred["deskew"][timing.Byte.VICTIM]},
+                 "model_trim": centred["trim"], "model_deskew_code": centred["deskew"][timing.Byte.VICTIM],
+                 "model_boost": centred["boost"]},
                 held, None, None)
 
-    tcode, deskew, trim = trained["tcode"], trained["deskew"], trained["trim"]
+    tcode, deskew, trim, boost = trained["tcode"], trained["deskew"], trained["trim"], trained["boost"]
+    byte = model_byte.at_boost(boost)
     search_start = cpu_seconds()
-    searched = patterns.search(byte)
-    worst_window = search.window(searched.tcode_passes(centred["deskew"], centred["trim"]), centred["tcode"])
+    # Every code's worst patterns, for the model's best codes beside the trained ones
+    searched_by_code = {code: patterns.search(byte if code == boost else model_byte.at_boost(code))
+                        for code in range(training.BOOST_CODES)}
+    searched = searched_by_code[boost]
+    best = tables.best_codes(searched_by_code, {code: (centred["tcode"], centred["trim"])
+                                                for code in searched_by_code})
+    worst_window = search.window(searched_by_code[centred["boost"]].tcode_passes(centred["deskew"], centred["trim"]),
+                                 centred["tcode"])
     found = margin.figures(byte, tcode, deskew, trim, searched=searched)
     victim = timing.Byte.VICTIM
     directed = patterns.directed(searched, tcode, deskew[victim], trim)
@@ -104,10 +114,9 @@ def run_model(params, folder, corner_name):
         print(f"no lane prediction: {error}", file=sys.stderr)
         lane = None
 
-    # The 10 dB channel is scored at the model's own centring, not trained, and on the PRBS7
-    # burst alone, which keeps the pattern search to one channel's CPU time
-    longer = timing.Byte(params, LOSSES[1])
-    centred_longer = search.centre(longer)
+    # The 10 dB channel is scored at the model's own centring and boost, not trained, and on the
+    # PRBS7 burst alone, which keeps the pattern search to one channel's CPU time
+    longer, centred_longer = search.centre_boost(timing.Byte(params, LOSSES[1], boost=0))
     found_longer = margin.figures(longer, centred_longer["tcode"], centred_longer["deskew"],
                                   centred_longer["trim"])
 
@@ -117,12 +126,15 @@ def run_model(params, folder, corner_name):
         "model_gap_ps": found["gap_ps"], "gap_after_offset_ps": found["gap_offset_ps"],
         "gap_after_offset_10db_ps": found_longer["gap_offset_ps"],
         "training_us": trained["training_us"], "training_cycles": trained["training_cycles"],
+        **{f"training_{step}_us": value for step, value in trained["step_us"].items()},
         "training_failed": 0, "training_flags": trained["flags"],
-        "tcode": tcode, "trim_code": trim, "deskew_code": deskew[victim],
+        "tcode": tcode, "trim_code": trim, "deskew_code": deskew[victim], "boost_code": boost,
         "deskew_code_min": min(deskew), "deskew_code_max": max(deskew),
         "gate_cycle": trained["gate_cycle"], "gate_fine_code": trained["gate_fine"],
         "model_tcode": centred["tcode"], "model_trim": centred["trim"],
-        "model_deskew_code": centred["deskew"][victim],
+        "model_deskew_code": centred["deskew"][victim], "model_boost": centred["boost"],
+        "best_tcode": best["tcode"], "best_trim": best["trim"], "best_deskew_code": best["deskew"],
+        "best_boost": best["boost"], "best_room_ps": best["room_ps"],
         "trip_mv": centred["trip_mv"], "window_middle_mv": centred["middle_mv"],
         "trip_error_mv": centred["trip_minus_middle_mv"],
         "equal_high_mv": centred["equal_high_mv"], "equal_low_mv": centred["equal_low_mv"],
@@ -133,6 +145,7 @@ def run_model(params, folder, corner_name):
         "bathtub_width_1e12_ps": found.get("bathtub_width_1e12_ps", math.nan),
         "log10_ber_at_slice": found.get("log10_ber_at_slice", math.nan),
         "tcode_10db": centred_longer["tcode"], "deskew_code_10db": centred_longer["deskew"][victim],
+        "boost_10db": centred_longer["boost"],
         "margin_change_side_ps": found["margin_change_side_ps"],
         "margin_departure_side_ps": found["margin_departure_side_ps"],
         "margin_gap_centre_ps": found["margin_gap_centre_ps"],
@@ -152,7 +165,7 @@ def run_model(params, folder, corner_name):
                         "lane_prediction_margin_ps": lane["margin_ps"],
                         "lane_prediction_errors": lane["errors_expected"]})
     codes = {"tcode": tcode, "deskew": deskew[victim], "trim": trim,
-             "gate_cycle": trained["gate_cycle"], "gate_fine": trained["gate_fine"]}
+             "gate_cycle": trained["gate_cycle"], "gate_fine": trained["gate_fine"], "boost": boost}
     return figures, codes, lane, found.get("bathtub")
 
 
@@ -240,28 +253,49 @@ def main():
         return 0
     # The lane prints its own figures, cpu_s among them, so the model part's total is renamed.
     print(f"model_cpu_s = {total:.1f}", flush=True)
+    codes = {"boost": DEFAULT_CODES["boost"], **codes}
     print("lane_codes = " + " ".join(f"{key}:{value}" for key, value in codes.items()), file=sys.stderr)
+
+    # the model writes its directed burst only once training has passed
+    directed = None
+    if figures.get("training_failed"):
+        print("lane bench: training failed, so there is no directed burst and the lane has no gap_ps",
+              file=sys.stderr)
+    else:
+        try:
+            directed = read_directed(run / "directed_burst.json")
+        except MeasureError as error:
+            print(f"lane bench failed: {error}", file=sys.stderr)
+            return 1
+
     # the lane's trip_bias operating point runs before the lane writes its own .spiceinit
     folder = characterise.Simulator(run / "lane").folder
     try:
         result = run_lane(folder, corner.header, corner.netlist, corner.vdd, codes, args.minutes,
-                          plot=run / f"eye_held_{corner.name}.png", title=corner.name, spice=corner.spice)
+                          plot=run / f"eye_held_{corner.name}.png", title=corner.name, spice=corner.spice,
+                          directed=directed)
     except (MeasureError, ValueError, subprocess.TimeoutExpired, OSError) as error:
         print(f"lane bench failed: {error}", file=sys.stderr)
         return 1
-    if "gap_ps" not in result:
-        print("lane bench: the lane measured no time gap, so no agreement figure", file=sys.stderr)
+    break_ps = parameters["steering"]["break_ps"]
+    if "directed_gap_ps" in result:
+        print_figures({"directed_lane_margin_ps": lane_margin(result, break_ps, "directed_")})
+
+    # The model predicts the lane on the PRBS7 burst alone, so the agreement is taken there.
+    if "lane_prbs7_gap_ps" not in result:
+        print("lane bench: the lane measured no time gap on the PRBS7 burst, so no agreement figure",
+              file=sys.stderr)
         print_figures({"total_cpu_s": cpu_seconds()})
         return 0
 
-    measured_margin = lane_margin(result, parameters["steering"]["break_ps"])
+    measured_margin = lane_margin(result, break_ps)
     print_figures({"lane_margin_ps": measured_margin})
     if prediction is None:
         print("lane bench: the model made no prediction, so no agreement figure", file=sys.stderr)
         print_figures({"total_cpu_s": cpu_seconds()})
         return 0
 
-    gap_error = error_pct(prediction["gap_ps"], result["gap_ps"])
+    gap_error = error_pct(prediction["gap_ps"], result["lane_prbs7_gap_ps"])
     margin_error = error_pct(prediction["margin_ps"], measured_margin)
     print_figures({"gap_error_pct": abs(gap_error), "gap_error_signed_pct": gap_error,
                    "margin_error_pct": abs(margin_error), "margin_error_signed_pct": margin_error,

@@ -28,15 +28,15 @@ START_STATES = (
 TRAINING_LIMIT_US = 5.0
 
 
-def start_state_byte(params, state, neighbours, loss_db=8):
+def start_state_byte(params, state, neighbours, boost, loss_db=8):
     pattern = waveform.lane_pattern(burst.prbs7(burst.DATA_BITS, state),
                                     neighbours={"dq0": neighbours[0], "dq2": neighbours[1]})
-    return timing.Byte(params, loss_db, pattern=pattern)
+    return timing.Byte(params, loss_db, pattern=pattern, boost=boost)
 
 
 def train_state(params, state, neighbours, folder):
-    byte = start_state_byte(params, state, neighbours)
-    centred = search.centre(byte)
+    # the logic trains no boost yet, so its tables are those of the model's own boost
+    byte, centred = search.centre_boost(start_state_byte(params, state, neighbours, 0))
     tables.write(byte, folder / "tables", centred["tcode"], centred["trim"])
     return centred, training.train(folder / "tables", folder / "training")
 
@@ -58,7 +58,8 @@ def main():
             rows.append((state, neighbours, centred, trained, good))
             deskew = ",".join(str(code) for code in trained["deskew"])
             print(f"state 0x{state:02x} neighbours {neighbours[0]},{neighbours[1]}: flags {trained['flags']:#06x}, "
-                  f"tcode {trained['tcode']} (first {trained['tcode_first']}, model {centred['tcode']}), "
+                  f"boost {centred['boost']}, tcode {trained['tcode']} (first {trained['tcode_first']}, "
+                  f"model {centred['tcode']}), "
                   f"trim {trained['trim']}, deskew {deskew}, gate {trained['gate_cycle']}/{trained['gate_fine']}, "
                   f"{trained['training_us']:.3f} us, {'pass' if good else 'FAIL'}", flush=True)
     except (ModelError, training.TrainingError, OSError) as error:

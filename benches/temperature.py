@@ -41,7 +41,7 @@ def main():
 
     try:
         at = {temp: parameters_at(args.corner, temp, run / f"{args.corner}_{temp:g}C") for temp in ENDS}
-        trained = {temp: search.centre(timing.Byte(at[temp])) for temp in ENDS}
+        trained = {temp: search.centre_boost(timing.Byte(at[temp], boost=0))[1] for temp in ENDS}
     except (MeasureError, ModelError, OSError, KeyError) as error:
         print(f"temperature run failed: {error}", file=sys.stderr)
         return 1
@@ -57,6 +57,7 @@ def main():
         failures += not ok
         tag = f"train_{train:g}c_run_{use:g}c"
         print(f"{tag}_tcode = {code}")
+        print(f"{tag}_boost = {trained[train]['boost']}")
         print(f"{tag}_trip_trained_mv = {placed:.2f}")
         print(f"{tag}_trip_run_mv = {moved:.2f}")
         print(f"{tag}_drift_mv = {drift:.2f}")

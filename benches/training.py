@@ -10,11 +10,15 @@ BINARY = ROOT / "build" / "logic" / "umari_logic_bench"
 CLK_GHZ = 2.0
 TIMEOUT_S = 300
 LINES = 8
-TABLES = ("pass.hex", "pattern.hex", "trim.hex", "gate.hex")
+BOOST_CODES = 4
+TABLES = ("pass.hex", "pattern.hex", "directed.hex", "trim.hex", "gate.hex")
+# Training steps in order; the last is the trip code again with the deskew again
+STEPS = ("gate", "trip", "trim", "deskew", "boost", "final")
 
 KEYS = ["training_cycles", "tcode", "tcode_first", "trim",
         *[f"deskew{line}" for line in range(LINES)],
-        "gate_cycle", "gate_fine", "flags", "failed", "lane_faults"]
+        "gate_cycle", "gate_fine", "boost", "flags", "failed", "lane_faults",
+        *[f"{step}_cycles" for step in STEPS]]
 FIGURE = re.compile(r"^(\w+) = (-?\d+)$")
 
 
@@ -44,6 +48,14 @@ def parse(text):
         raise TrainingError(f"failed must be 0 or 1, not {found['failed']}")
     if found["training_cycles"] <= 0:
         raise TrainingError("training took no clk cycle")
+    if not 0 <= found["boost"] < BOOST_CODES:
+        raise TrainingError(f"boost must be a code 0 to {BOOST_CODES - 1}, not {found['boost']}")
+    steps = {step: found[f"{step}_cycles"] for step in STEPS}
+    if any(cycles < 0 for cycles in steps.values()):
+        raise TrainingError("a step took a negative number of cycles")
+    if sum(steps.values()) > found["training_cycles"]:
+        raise TrainingError(f"the steps add up to {sum(steps.values())} cycles, more than the "
+                            f"training's {found['training_cycles']}")
     return {
         "training_cycles": found["training_cycles"],
         "training_us": found["training_cycles"] / (CLK_GHZ * 1e3),
@@ -53,6 +65,8 @@ def parse(text):
         "deskew": [found[f"deskew{line}"] for line in range(LINES)],
         "gate_cycle": found["gate_cycle"],
         "gate_fine": found["gate_fine"],
+        "boost": found["boost"],
+        "step_us": {step: cycles / (CLK_GHZ * 1e3) for step, cycles in steps.items()},
         "flags": found["flags"],
         "failed": bool(found["failed"]),
         "lane_faults": found["lane_faults"],
@@ -60,14 +74,15 @@ def parse(text):
 
 
 def train(tables_folder, run_folder, binary=BINARY):
-    """Runs the logic's training on pass.hex, pattern.hex, trim.hex and gate.hex in
-    tables_folder and returns the trained codes; the trace goes to run_folder/trace.csv."""
+    """Runs the logic's training on the tables of every boost code in tables_folder/boost0 to
+    boost3 and returns the trained codes; the trace goes to run_folder/trace.csv."""
     binary, tables_folder, run_folder = Path(binary), Path(tables_folder), Path(run_folder)
     if not binary.is_file():
         raise TrainingError(f"{binary} is missing: build it with `make build/logic/umari_logic_bench`")
-    for name in TABLES:
-        if not (tables_folder / name).is_file():
-            raise TrainingError(f"{tables_folder / name} is missing")
+    for code in range(BOOST_CODES):
+        for name in TABLES:
+            if not (tables_folder / f"boost{code}" / name).is_file():
+                raise TrainingError(f"{tables_folder / f'boost{code}' / name} is missing")
     run_folder.mkdir(parents=True, exist_ok=True)
     trace = run_folder / "trace.csv"
 
@@ -107,8 +122,9 @@ def trace_plot(csv_path, png_path, title):
     codes.plot(time_us, [int(row["deskew0"]) for row in rows], ".", markersize=2, label="deskew 0")
     codes.plot(time_us, [8 * int(row["gate_cycle"]) + int(row["gate_fine"]) for row in rows], ".",
                markersize=2, label="gate 8k+f")
+    codes.plot(time_us, [int(row["boost"]) for row in rows], ".", markersize=2, label="boost")
     codes.set_ylabel("code")
-    codes.legend(fontsize=6, ncol=4, loc="upper right")
+    codes.legend(fontsize=6, ncol=5, loc="upper right")
     codes.set_title(title, fontsize=9)
     codes.grid(alpha=0.3)
     errors.plot(time_us, [int(row["errors"]) for row in rows], ".", markersize=2, color="tab:red")

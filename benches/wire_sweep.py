@@ -43,6 +43,7 @@ CASES = [
     Case("gate_delay", "gate_delay", 1, ("gate_delay",)),
     Case("byte_wires", "byte_wires", 1, ("byte_wires",)),
     Case("deskew", "deskew", 1, ("deskew",)),
+    Case("equaliser", "equaliser", 1, ("equaliser",)),
     Case("comparator", "comparator", 1, ("comparator",)),
     Case("demux", "demux", 1, ("demux",)),
     Case("termination", "termination", 1, ("termination",)),
@@ -52,7 +53,8 @@ CASES = [
 ]
 
 FIELDS = ["case", "doubled", "wire_scale", "exit_code", "failure", "note", "training_failed", "training_flags",
-          "tcode", "trim", "deskew", "gate_cycle", "gate_fine", "errors", "bits", "gap_ps", "lane_margin_ps",
+          "tcode", "trim", "deskew", "gate_cycle", "gate_fine", "errors", "bits", "directed_errors", "gap_ps",
+          "lane_prbs7_gap_ps", "directed_gap_ps", "lane_margin_ps",
           "margin_ps", "gap_after_offset_ps", "model_gap_ps", "lane_prediction_gap_ps", "lane_prediction_margin_ps",
           "model_codes", "min_half_period_ps", "rclk_setup_ps", "rclk_hold_ps", "total_cpu_s", "inputs", "folder"]
 MODEL_FIGURES = ("margin_ps", "gap_after_offset_ps", "model_gap_ps", "lane_prediction_gap_ps",
@@ -149,7 +151,9 @@ def model_at_held_codes(folder):
         raise ModelError(f"{len(found)} block parameter files in {folder}")
     params = json.loads(found[0].read_text())
     held = training.parse((folder / "training/training.out").read_text())
-    byte = timing.Byte(params, 8)
+    if "boost" not in held:
+        raise ModelError("the training output holds no boost code")
+    byte = timing.Byte(params, 8, boost=held["boost"])
     figures = margin.figures(byte, held["tcode"], held["deskew"], held["trim"])
     lane = margin.predict_lane(byte, held["tcode"], held["deskew"], held["trim"])
     return {"margin_ps": figures["margin_ps"], "gap_after_offset_ps": figures["gap_offset_ps"],

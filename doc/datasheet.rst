@@ -148,6 +148,16 @@ Currents are from the block benches in ``benches/blocks/`` at tt.
      - 49.7, 48.8
      - 67.6, 65.4
      - 38.2, 37.8
+   * - ``equaliser`` (8, 16)
+     - Gain of pin less filtered strobe at 4 GHz, ``boost`` 0 to 3 (dB)
+     - 3.7, 4.9, 6.5, 7.2
+     - 4.0, 5.0, 6.5, 7.2
+     - 3.2, 4.3, 5.8, 6.6
+   * -
+     - DC gain, driver level (V), supply current, both drivers
+     - 0.999, 0.337, 78 uA
+     - 0.999, 0.326, 60 uA
+     - 0.999, 0.351, 120 uA
    * - ``comparator`` (16, 96)
      - Trip point at ``tcode`` 16 (mV of pin less strobe)
      - -51.1
@@ -223,6 +233,22 @@ Currents are from the block benches in ``benches/blocks/`` at tt.
      - 58, 56, 75 ps, 31 uA
      -
      -
+
+The equaliser boosts the pin alone. Each comparator's strobe low-pass capacitor returns to the
+equaliser's drive instead of ground, and the drive is an inverted high-pass copy of the pin, so
+the comparator sees the pin with 1 + K c s tau / (1 + s tau), tau the strobe low-pass and c
+about 0.9, and the strobe as before. Each comparator has its own driver, a self-biased inverter
+with shunt feedback, AC-coupled from ``rx``; ``boost`` widens its feedback resistor (K about 0.7
+to 1.6). The drive is coupled through capacitors only, so no DC level the comparator sees moves
+with the pin or the code, and the equaliser's mismatch cannot reach the trip point. Its figures
+are from ``benches/blocks/equaliser.sp``; the model takes the transfer fitted at its own corner
+(real and complex zeros and poles, with the DC gain held within 0.2 %). At the crossed corners
+code 3 gives 7.4 dB at ss and 0 C and 6.3 dB at ff, 105 C and 0.665 V (``make crossed``).
+
+.. figure:: equaliser.png
+
+   The equaliser's transfer at the four codes at tt, ss and ff, measured and fitted
+   (``make equaliser-plot``, block characterisation decks, schematic).
 
 At ss the termination's PMOS is weaker and the resistors 20 % higher, so its impedance rises
 to 68 ohm and both swings grow. The trained ``tcode`` takes up the trip point's move with the
@@ -731,7 +757,7 @@ entries into the 64-bit byte word, restarts its pairing at every first-nibble fl
 leftover entry. One PRBS7 checker a line is loaded with the known starting state at the first
 data nibble and counts even and odd errors apart.
 
-Training requests its own bursts and runs six steps in order. The trip code comes before the
+Training requests its own bursts and runs seven steps in order. The trip code comes before the
 strobe trim, because far from it the even or odd windows that the trim compares can be empty,
 and it opens with a coarse search over the trip and deskew codes together, because the pass
 region leans and at ss behind the spine repeaters it lies at deskew codes 4 to 13:
@@ -761,6 +787,13 @@ region leans and at ss behind the spine repeaters it lies at deskew codes 4 to 1
      - each line's deskew code, the centre of its window (a window cut by code 0 or 31 is
        centred on its visible part, and flagged only when that part is narrower than the
        minimum width)
+   * - Boost
+     - 4 times 32, directed
+     - the equaliser's ``boost``: every code is swept over deskew codes 0 to 31 at the trained
+       trip code on one directed burst of 32 data bits (``00111111100100000000110000000110``,
+       pulses of both values on both parities after runs of 7 to 8), and the code whose
+       narrowest line window is widest is kept (ties to the lower code); no code with a window
+       ends training with a flag
    * - Trip code again
      - 9, PRBS7
      - ``tcode`` over 4 codes either side, centred on the window passing on every line
@@ -768,8 +801,14 @@ region leans and at ss behind the spine repeaters it lies at deskew codes 4 to 1
      - 32, PRBS7
      - each line's deskew code at the final trip code, as in the first deskew step
 
-Bursts carry 16 PRBS7 bits and start every 12 ``clk`` cycles. A step that does not finish
-within its limit, or a byte with no strobe, ends training with a flag.
+Bursts carry 16 PRBS7 bits, or the 32 directed bits in the boost step, and start every 12
+``clk`` cycles. A step that does not finish within its limit, or a byte with no strobe, ends
+training with a flag. The model bench prints each step's time. At ss (``signoff sim
+signoff/umari.toml model --corner ss``) they are 0.27 us for the gate, 0.53 us for the trip
+code with the coarse search, 1.04 us for the trim, 0.20 us for the deskew, 1.04 us for the
+boost and 0.31 us for the trip code and deskew again, 3.39 us in all, against the plan's
+3.7 us and the specification's 5 us. The plan's 0.25 us of termination calibration is not
+built yet.
 
 .. list-table:: Registers (word addresses; read data one cycle late)
    :header-rows: 1
@@ -783,15 +822,16 @@ within its limit, or a byte with no strobe, ends training with a flag.
        [13:8] host read nibbles (32)
    * - 1
      - STATUS
-     - bit 0 busy, bit 1 done, bit 2 fail, [6:4] step, bit 8 FIFO overflow
+     - bit 0 busy, bit 1 done, bit 2 fail, [7:4] step, bit 8 FIFO overflow
    * - 2
      - FLAGS
      - [7:0] lines, [10:8] step (1 gate, 2 strobe trim, 3 trip with the coarse search,
-       4 deskew either time, 5 trip again),
+       4 deskew either time, 5 trip again, 7 boost),
        bit 11 no strobe, bit 12 step time-out, bit 13 window, bit 14 overflow
    * - 3
      - CODES
-     - codes in use: [4:0] ``tcode``, [12:8] trim, [18:16] gate fine, [23:20] gate cycle
+     - codes in use: [4:0] ``tcode``, [12:8] trim, [18:16] gate fine, [23:20] gate cycle,
+       [25:24] ``boost``
    * - 4, 5
      - DESKEW_LOW, DESKEW_HIGH
      - deskew codes of lines 0 to 3 and 4 to 7, a byte each

@@ -1541,3 +1541,80 @@ verdict for every bit of it. The model bench writes the burst and the model's ve
 and ff, and 7 at ss, where the even-bit 11 pulse no longer fits. The model reads every bit right
 at tt and ff, and misreads one bit at ss, the second bit of a 00 pulse after eleven 1s, which
 departs 23.3 ps after its edge.
+
+Equaliser
+---------
+
+At ss the data lines' ISI closed the window before any offset (17.4 ps with no offset, closed
+from about 8 mV). The equaliser boosts the pin alone. Each comparator's strobe low-pass
+capacitor (``Clp``, 6.5 fF behind the 10 kohm ``Rlp``) no longer returns to ground but to a port
+``boost``, and the equaliser drives that port with minus K times a high-pass copy of the pin.
+The comparator then sees
+
+    pin - filtered strobe = pin * (1 + K c s tau / (1 + s tau)) - strobe / (1 + s tau)
+
+with tau the strobe low-pass and c the share of ``Clp`` in the node's capacitance (about 0.9).
+The strobe's own path is unchanged, the pin reaches the comparator directly, and the drive is
+coupled through capacitors only, so no DC level that the first pair sees moves, at any code.
+The equaliser's devices have no DC path to the trip point, so their mismatch cannot reach the
+offset (the ``offset`` draw confirms it, below).
+
+Each comparator has its own driver, because one driver shared by A and B would couple their
+strobe low-passes through its output, which leaks ``strobe_c`` into A's reference. A driver is
+one 8-fin inverter with shunt feedback, AC-coupled from ``rx`` through 60 fF and 20 kohm. The
+feedback resistor is 12 kohm at code 0 and grows by 10 and 22 kohm with ``boost[0]`` and
+``boost[1]`` (transmission gates short the segments), so K runs from about 0.7 to 1.6.
+
+.. list-table:: Equaliser block bench (``benches/blocks/equaliser.sp``), gain of pin less filtered strobe over pin at 4 GHz
+   :header-rows: 1
+
+   * - Code
+     - tt
+     - ss
+     - ff
+   * - 0
+     - 3.7 dB
+     - 4.0 dB
+     - 3.2 dB
+   * - 1
+     - 4.9 dB
+     - 5.0 dB
+     - 4.3 dB
+   * - 2
+     - 6.5 dB
+     - 6.5 dB
+     - 5.8 dB
+   * - 3
+     - 7.2 dB
+     - 7.2 dB
+     - 6.6 dB
+   * - Supply current (both drivers)
+     - 78 uA
+     - 60 uA
+     - 120 uA
+
+The DC gain is 0.999 at every code and corner, and both drivers sit at 0.33 to 0.35 V whether
+the pin is at ``vddq`` or at its lowest level, with at least 0.13 V of Vds - Vdsat on every
+driver device at ss. At the crossed corners (``make crossed``) code 3 gives 7.4 dB at ss and
+0 C and 6.3 dB at ff and 105 C with 0.665 V.
+
+Problems found, with cause and fix:
+
+- A separate stage on the pin with DC gain 1 was tried first on paper and in a scratch bench:
+  the pin fed the comparators through a resistor and a non-inverting driver boosted it through
+  a capacitor. The boost on a node whose capacitance the driver must swing needs a driver gain
+  above the boost itself, so for 6 to 8 dB its output swung 0.05 to 0.57 V on the lone bits
+  after long runs at ss and clipped (up to 80 mV away from a linear filter on the first bits
+  after the preamble). Injecting into the strobe low-pass needs only the boost less one from the
+  driver, and keeps the driver within 0.16 to 0.56 V at code 3 on the same waveform (16 mV at
+  most from the linear filter, 4 mV rms on the first bits, 1 mV rms later).
+- Summing a high-pass current into the first stage's loads was not taken: the boost current
+  would take its share of the loads' 0.14 V drop at ss, so the first stage's DC gain, already
+  1.24 at ss, would fall by the boost ratio, and its tails' mismatch would add offset.
+- The fitted transfer first came out with a DC gain of 0.96. The coupling capacitors leave a
+  pole and zero near 90 MHz and a shallow dip below 0 dB, which a low-order fit averages away,
+  and a 4 % low DC gain moves every long run's level. The characterisation now tries orders
+  from 2 over 2 upward and keeps the first within 3 % of the response that also holds the DC
+  gain within 0.2 %. The driver's feedback loop also leaves a complex pair near 13 to 20 GHz,
+  so the model takes complex pairs of zeros and poles as well as real ones.
+- ngspice takes a net called ``eq`` for an operator, so the cell has none.

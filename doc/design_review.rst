@@ -6,7 +6,10 @@ concrete cases through it by reading and arithmetic, and the plan was fixed for 
 A second reading of the plan and the specification added R1 to R4, all in the logic. No limit
 was eased for any of them. The first transistor cut was then read against its own runs, and
 DR9 to DR16 came from that reading and a review of the amended plan. The trained lane was read again as a
-design review, with a second reading of the amended plan, and gave DR17 to DR32.
+design review, with a second reading of the amended plan, and gave DR17 to DR32. A fourth
+reading, of the lane after junction capacitance and the comparator's second cut, made a budget of
+the time window at ss with the model and gave DR33 to DR40, and a reading of the amended plan
+gave DR41 to DR45.
 
 The last column says which test or run covers the case today. A case whose part is not built
 yet is also listed in ``signoff/pending``, and the part's rule is written there so that it is
@@ -382,6 +385,102 @@ built in.
        pattern at untrained codes at tt, ss and ff; the ``logic`` bench's ``lone_zeros_ss``
        case starts on lone 0s after the preamble. The lane on two other start states is not
        run yet. Listed in ``signoff/pending``.
+   * - DR33
+     - The data lines' ISI closes the window at ss before any offset: 17.4 ps with no offset,
+       closed from about 8 mV, and an instantaneous comparator only reaches 18.5 ps. The
+       latest changes are lone bits and two-UI pulses after 13- to 14-bit runs.
+     - high
+     - A per-bit equaliser boosts the pin alone. It drives each comparator's strobe low-pass
+       capacitor with minus a high-pass copy of the pin, so pin less strobe sees the pin boosted
+       by 3.2 to 7.2 dB at 4 GHz over the four ``boost`` codes and corners while the strobe's
+       path and every DC level stay as they were. ``boost`` is trained.
+     - ``benches/blocks/equaliser.sp`` at tt, ss, ff and ``make crossed``; the model applies the
+       fitted transfer of every code; the ``model`` bench at ss (window 46.7 ps with no offset,
+       25.5 ps after 28.5 mV); the ``lane`` bench at every corner on PRBS7 and the directed
+       burst.
+   * - DR34
+     - The comparator's first stage has a gain of 1.24 at ss, so its later stages set a sigma of
+       10.7 mV and a worst of 28.6 mV over 64 at ss.
+     - high
+     - A first-stage gain of at least 3 and unit arrays in every stage whose mismatch reaches the
+       input (comparator's third cut).
+     - Not built yet. Listed in ``signoff/pending``.
+   * - DR35
+     - Rows that were met stood in the pending list: ``prbs`` (1 error at ss) and
+       ``first_half_period_wire2x``.
+     - high
+     - Mend the design; a met row never returns to the pending list.
+     - Built in part: ``prbs`` is met at tt, ss and ff with the equaliser and has left
+       ``signoff/pending``. ``first_half_period_wire2x`` is not mended yet and stays listed.
+   * - DR36
+     - The termination is not calibrated: 49.7, 67.6 and 38.2 ohm at tt, ss and ff.
+     - high
+     - Termination legs switched by ``zcode`` and calibrated against the board's precision
+       resistor by the ``zq`` cell and the logic.
+     - Not built yet. Listed in ``signoff/pending``.
+   * - DR37
+     - The time-gap row reads the PRBS7 burst only, where the worst patterns give much less.
+     - medium
+     - The lane also runs the model's directed burst of the worst patterns at the same codes, and
+       its ``gap_ps`` is the smaller of the two bursts' gaps.
+     - ``lane`` bench at every corner: ``directed_errors``, ``directed_gap_ps``,
+       ``lane_prbs7_gap_ps`` and ``gap_ps``; the project row ``directed``.
+   * - DR38
+     - A departure is counted at 10 % off the rail and a change at mid-rail, and nothing shows
+       which excursion of ``held`` disturbs ``sn``.
+     - medium
+     - A steering bench that injects excursions of ``held`` before the slice decides the
+       departure threshold.
+     - Not built yet. Listed in ``signoff/pending``.
+   * - DR39
+     - Training places the trim and trip code away from the worst patterns' best (trim 16 or 17
+       where 14 aligns the even and odd windows at ss).
+     - medium
+     - The trim trainer aligns the even and odd windows' centres on the bursts it is judged on.
+     - Built in part: the trainer already aligns the centres, on PRBS7. Judging the trim and the
+       deskew on the directed burst together is not built. The ``model`` bench prints the trained
+       codes beside the best ones on the searched patterns. Listed in ``signoff/pending``.
+   * - DR40
+     - Setup fails on a stock Debian or Ubuntu Python, which refuses ``pip install``.
+     - low
+     - The Makefile makes a virtual environment under ``build/`` and runs every Python step
+       through it.
+     - ``.ci/run`` on a clean clone with the system Python first on the PATH.
+   * - DR41
+     - A DC-gain-1 equaliser stage at ss drops the comparator below its input range, and one zero
+       gives at most 9.1 dB at 4 GHz.
+     - high
+     - No separate stage: the boost enters through the strobe low-pass capacitor, so every DC
+       level the comparator sees stays; the code switches the drivers' feedback resistors, not a
+       DC path.
+     - ``benches/blocks/equaliser.sp``: DC gain 0.999, drivers at 0.33 to 0.35 V with the pin at
+       ``vddq`` and at its lowest level, at least 0.13 V of Vds - Vdsat at ss.
+   * - DR42
+     - One shared strobe copy per strobe cannot drive the byte's route.
+     - high
+     - No strobe copy is needed, since no DC level moves; each comparator has its own driver.
+     - ``lane`` bench at ss, first data bit read right on both bursts.
+   * - DR43
+     - The boost step with a deskew sweep at each code breaks the 5 us row, and a 16-bit burst
+       holds none of the worst patterns.
+     - high
+     - The boost step judges every point on one directed burst of 32 data bits, and the model
+       bench prints each step's time.
+     - Built in part: ``model`` bench (3.39 us at ss, boost step 1.04 us); ``logic`` bench cases
+       ``boost_high_ss``, ``boost_middle_ss`` and ``no_boost``. The other steps still judge PRBS7.
+   * - DR44
+     - The calibrated termination does not hold 10 % without unit arrays, swapped passes and
+       recalibration.
+     - medium
+     - As planned for the ``zq`` cell and ``zq_calibrator``.
+     - Not built yet. Listed in ``signoff/pending``.
+   * - DR45
+     - Offset ahead of the comparator is in no draw.
+     - medium
+     - The equaliser's devices are drawn with each comparator in the ``offset`` bench and the
+       model's draw. Its drive is coupled through capacitors, so they cannot move the trip point.
+     - ``offset`` bench and the ``model`` bench's draw (28.5 mV worst and 10.6 mV sigma over 64
+       at ss, against 28.6 mV without the equaliser).
    * - R1
      - Each burst writes an odd number of FIFO entries. A 16-bit burst makes 28 strobe edges
        with the gate high, so ``rclk`` writes 7 entries (the demux's reset contents, two

@@ -27,7 +27,7 @@ set_max_delay [expr {2 * $clk_period}] -ignore_clock_latency -from [get_cells fi
 
 # Ports
 set controller_inputs [get_ports {rst_n reg_address* reg_write_data* reg_write}]
-set controller_outputs [get_ports {read_* reg_read_data* word* training_* gate_* tcode* trim* deskew*}]
+set controller_outputs [get_ports {read_* reg_read_data* word* training_* gate_* tcode* trim* deskew* boost*}]
 
 # The controller launches from its own registers on clk and captures ours on the next edge.
 # It takes 30 % of the period on either side.

@@ -1,4 +1,11 @@
-"""Block parameters of one corner: loading, checks and the quantities derived from them."""
+"""Block parameters of one corner: loading, checks and the quantities derived from them.
+
+    rx share = (termination - series) / termination
+    strobe path(code) = receiver + gate_delay + byte_wire + deskew(code)
+    receiver = receiver_rise + shift (rising sl),  receiver_fall - shift (falling sl)
+    shift = ps_per_mv * (receiver offset + (trim - 16) * trim_step)
+    gate(fine) = gate_code0 + gate_fine[fine] - gate_fine[0]
+"""
 
 import copy
 import json
@@ -124,12 +131,16 @@ def check(params):
             raise ModelError(f"comparator.{key} must be positive")
     slew_table(params)
     inertia_law(params)
+    # front_end takes ModelError from this module, so it comes in here
+    from model import front_end
+    equaliser = front_end.check(params)
     result = copy.deepcopy(dict(params))
     for key, value in checked.items():
         if isinstance(value, dict):
             result[key] = {**params[key], **value}
         else:
             result[key] = value
+    result["equaliser"]["codes"] = equaliser["codes"]
     return result
 
 

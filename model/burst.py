@@ -1,4 +1,9 @@
-"""Read bursts of the bench DRAM and the PWL controls of its open-drain drivers."""
+"""Read bursts of the bench DRAM and the PWL controls of its open-drain drivers.
+
+    b[n] = b[n-7] xor b[n-6]                                 PRBS7 data
+    burst = 8 UI static preamble, 8 UI toggling, data, 4 UI toggling, static postamble
+    control(t) ramps linearly over 25 ps from each UI boundary at which it changes
+"""
 
 import dataclasses
 

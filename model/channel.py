@@ -1,6 +1,11 @@
 #!/usr/bin/env python3
 """Bench channel of the read path: package, board and package as lumped RLGC ladders.
 
+    Z(f) = R + j w L + sum_k (R_k * j w L_k) / (R_k + j w L_k)          skin branches
+    Y(f) = j w C + sum_k j w C_k / (1 + j w R_k C_k)                    dielectric branches
+    [V; I]_near = prod over sections of [[1, 0], [Y, 1]] [[1, Z], [0, 1]] [V; I]_far
+    S from the chain with every port in Z0 = 50 ohm
+
 The ladders are written as SPICE subcircuits and solved here by chained ABCD matrices. Port
 `near` is the driving end and `far` the receiving end, as in crosstalk terms. Every ladder is
 mirror-symmetric, so a deck may turn it either way round.

@@ -1,4 +1,10 @@
-"""The comparator's inertia: whether and when its output answers a short excursion."""
+"""The comparator's inertia: whether and when its output answers a short excursion.
+
+    x = clip(input - trip, -clip_low, clip_high)
+    r(t) = zero_ratio * x + (1 - zero_ratio) * x through 1 / (1 + j w tau)
+    t_rise = t(r climbs past +threshold_rise) + delay_rise
+    t_fall = t(r drops past -threshold_fall) + delay_fall
+"""
 
 import math
 

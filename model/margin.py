@@ -1,4 +1,12 @@
-"""Time gap after offset, sampling margin at an estimated 1e-12, bathtub and the DR14 levers."""
+"""Time gap after offset, sampling margin at an estimated 1e-12, bathtub and the DR14 levers.
+
+    L', E' = latest change, earliest departure with both trip points moved by the worst offset
+             and half a trip step
+    margin = min(break_ps - L', E' - break_ps) - Q sigma_j - skew - trim residual
+             Q = 7.034, sigma_j = 1 ps, skew = 5 ps, each side less half a deskew step
+    BER(t) = mean over bits of 1/2 erfc((t - change - a) / (sigma_j sqrt 2))
+             or 1/2 erfc((departure - a - t) / (sigma_j sqrt 2)),  a = skew + trim residual
+"""
 
 import math
 
@@ -265,14 +273,14 @@ def predict_lane(byte, tcode, deskew, trim=CENTRE_CODE):
     return found
 
 
-def levers(params, tcode, loss_db=8, skews_ps=None):
+def levers(params, tcode, loss_db=8, skews_ps=None, *, boost):
     """Margin at an estimated 1e-12 with each DR14 lever alone, ranked by the margin gained.
 
-    Each lever keeps the given trip code with deskew and trim centred at it, except the one
-    that takes every code from the model's training.
+    Each lever keeps the given trip code and boost code with deskew and trim centred at them,
+    except the one that takes every other code from the model's training.
     """
     def margin_of(changed, centred=False):
-        byte = timing.Byte(changed, loss_db, skews_ps)
+        byte = timing.Byte(changed, loss_db, skews_ps, boost=boost)
         if centred:
             trained = search.centre(byte)
             found = figures(byte, trained["tcode"], trained["deskew"], trained["trim"])

@@ -1,4 +1,9 @@
-"""Worst read patterns: lone bits and two-UI pulses after runs, packed into PRBS7 bursts."""
+"""Worst read patterns: lone bits and two-UI pulses after runs, packed into PRBS7 bursts.
+
+    candidate = run x (1 - value), width x value, 1 x (1 - value)     width 1 or 2
+    settling = last t with |pin - final| > 1 % of the step, less the step's 50 % point
+    room = min(break_ps - change, departure - break_ps) over a candidate's bits
+"""
 
 import dataclasses
 import itertools
@@ -236,11 +241,12 @@ class Search:
     """Every candidate out to the channel's settling time, timed in as few bursts as fit them.
 
     make_wave turns a waveform.Pattern into waveform.Waves; the bench's channel is
-    waveform.waves at the given loss.
+    waveform.waves at the given loss. The pins pass through the equaliser at the boost code.
     """
 
-    def __init__(self, params, make_wave, skews_ps=None, receiver_offset_mv=0.0, longest_run=None):
+    def __init__(self, params, make_wave, skews_ps=None, receiver_offset_mv=0.0, longest_run=None, *, boost):
         self.params = params
+        self.boost = boost
         self.receiver_offset_mv = float(receiver_offset_mv)
         self.skews = [0.0] * timing.Byte.BITS if skews_ps is None else [float(skew) for skew in skews_ps]
         self.settling_ui = settling_ui(make_wave)
@@ -252,7 +258,7 @@ class Search:
             wave = make_wave(found.pattern)
             crossings = waveform.strobe_crossings(wave)
             rows, owner = found.rows()
-            self.bits.append({skew: timing.LaneBit(params, wave, skew, crossings, rows=rows)
+            self.bits.append({skew: timing.LaneBit(params, wave, skew, crossings, rows=rows, boost=boost)
                               for skew in set(self.skews)})
             for row, index in zip(rows, owner):
                 candidate, at = found.placed[index]
@@ -333,9 +339,9 @@ class Search:
 
 
 def search(byte):
-    """The search on a byte's own channel, skews and receiver offset."""
+    """The search on a byte's own channel, skews, receiver offset and boost code."""
     return Search(byte.params, lambda pattern: waveform.waves(byte.params, byte.loss_db, pattern),
-                  byte.skews, byte.receiver_offset_mv)
+                  byte.skews, byte.receiver_offset_mv, boost=byte.boost)
 
 
 # Directed burst for the transistor lane
@@ -375,7 +381,8 @@ def directed_verdicts(byte, found, tcode, deskew, trim, offsets_mv=(0.0, 0.0)):
     victim: its value, whether it changes, change and departure from its own edge (ps) and
     whether the slice reads it right."""
     params = byte.params
-    directed_byte = timing.Byte(params, byte.loss_db, byte.skews, byte.receiver_offset_mv, found.pattern)
+    directed_byte = timing.Byte(params, byte.loss_db, byte.skews, byte.receiver_offset_mv, found.pattern,
+                                boost=byte.boost)
     bit = directed_byte.bit(directed_byte.VICTIM)
     trip = trip_mv(params, tcode)
     change, departure = bit.times(trip + offsets_mv[0], trip + offsets_mv[1],

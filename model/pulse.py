@@ -1,4 +1,9 @@
-"""Terminated channel responses: pulses and edges from the channel generator's S matrices."""
+"""Terminated channel responses: pulses and edges from the channel generator's S matrices.
+
+    v_port(f) = (I + S) a,  (I - Gamma S) a = incident,  Gamma = (R - Z0) / (R + Z0) at each end
+    edge(t) = cumsum IFFT{ T(f) sinc(f t_edge) e^(-j pi f t_edge) }   0 to 1 V over t_edge
+    pulse(t) = edge(t - start) - edge(t - start - width)
+"""
 
 import functools
 

@@ -40,13 +40,18 @@ def run(params, current=None, losses=(8, 10), skews_ps=None, receiver_offset_mv=
     result = {"pulse_error_pct": pulse.check_against_s21("channel_8db")}
     result.update(static_levels(params))
 
+    lever_boost = None
     for loss_db in losses:
         tag = "" if loss_db == 8 else f"_{loss_db}db"
-        byte = timing.Byte(params, loss_db, skews_ps, receiver_offset_mv)
-        trained = search.centre(byte)
+        byte, trained = search.centre_boost(timing.Byte(params, loss_db, skews_ps, receiver_offset_mv, boost=0))
         found = margin.figures(byte, trained["tcode"], trained["deskew"], trained["trim"])
-        at_current = margin.figures(byte, current["tcode"])
-        result[f"codes{tag}"] = {key: trained[key] for key in ("tcode", "deskew", "trim")}
+        # the current codes take the trained boost unless they name one
+        current_byte = byte.at_boost(current["boost"]) if "boost" in current else byte
+        if loss_db == 8:
+            lever_boost = current_byte.boost
+        at_current = margin.figures(current_byte, current["tcode"])
+        result[f"codes{tag}"] = {key: trained[key] for key in ("tcode", "deskew", "trim", "boost")}
+        result[f"boost_window_ps{tag}"] = trained["boost_windows_ps"]
         result[f"tcode_window{tag}"] = trained["tcode_window"]
         result[f"tcode_window_first{tag}"] = trained["tcode_window_first"]
         for key in ("equal_high_mv", "equal_low_mv", "middle_mv", "trip_mv", "trip_minus_middle_mv"):
@@ -59,7 +64,7 @@ def run(params, current=None, losses=(8, 10), skews_ps=None, receiver_offset_mv=
         result[f"gap_offset_current_tcode_ps{tag}"] = at_current["gap_offset_ps"]
 
         try:
-            lane = margin.predict_lane(byte, current["tcode"], current["deskew"], current["trim"])
+            lane = margin.predict_lane(current_byte, current["tcode"], current["deskew"], current["trim"])
             result[f"lane_current{tag}"] = lane
         except ModelError as error:
             result[f"lane_current{tag}"] = {"error": str(error)}
@@ -69,7 +74,7 @@ def run(params, current=None, losses=(8, 10), skews_ps=None, receiver_offset_mv=
             tables.write(byte, table_folder, trained["tcode"], trained["trim"])
 
     if with_levers:
-        base, ranked = margin.levers(params, current["tcode"], 8, skews_ps)
+        base, ranked = margin.levers(params, current["tcode"], 8, skews_ps, boost=lever_boost)
         result["lever_base_margin_ps"] = base
         result["levers"] = ranked
     return result
@@ -101,7 +106,7 @@ def cpu_seconds():
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("blocks", help="block parameters (JSON)")
-    parser.add_argument("--codes", help="current codes as JSON, e.g. '{\"tcode\": 16}'")
+    parser.add_argument("--codes", help="current codes as JSON, e.g. '{\"tcode\": 16, \"boost\": 2}'")
     parser.add_argument("--skews", help="eight skews in ps, comma-separated")
     parser.add_argument("--receiver-offset", type=float, default=0.0, help="strobe receiver offset, mV")
     parser.add_argument("--tables", help="folder for the logic's pass tables")

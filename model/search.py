@@ -1,12 +1,19 @@
 """Centring of the trip code, the strobe trim and each bit's deskew code on the model.
 
+    side(parity) = min(break_ps - latest change, earliest departure - break_ps)
+    deskew = argmax over codes of min(side(even), side(odd))
+    window(boost) = least gap over the bits at the codes centred at that boost
+    boost = argmax window(boost), the lower code on a tie
+
 The order is the logic's: a coarse search over trip and deskew codes together, the trip code
 at the deskew code it found, trim, deskew, the trip code again, then the deskew again.
 """
 
+import math
+
 import numpy as np
 
-from model import timing
+from model import front_end, timing
 from model.blocks import CENTRE_CODE, CODES, ModelError, code, trip_mv
 
 
@@ -259,3 +266,52 @@ def centre(byte):
         "middle_mv": middle["middle_mv"], "trip_mv": trip,
         "trip_minus_middle_mv": trip - middle["middle_mv"],
     }
+
+
+# Boost
+
+def byte_window(byte, centred):
+    """Least gap (ps) over the byte's bits at the centred codes with no offset: the earliest
+    departure less the latest change, -inf where some change never crosses."""
+    trip = trip_mv(byte.params, centred["tcode"])
+    deskew = deskew_list(centred["deskew"])
+    least = math.inf
+    for lane_bit in range(byte.BITS):
+        edges = byte.edges(lane_bit, deskew[lane_bit], centred["trim"])
+        change, departure = byte.bit(lane_bit).times(trip, trip, edges)
+        if np.any(np.isinf(change)):
+            return -math.inf
+        least = min(least, timing.gap(change, departure)["gap_ps"])
+    return least
+
+
+def best_boost(bytes_by_code, centred=None, window=byte_window):
+    """Boost code whose byte has the widest window, and every code's window (ps).
+
+    bytes_by_code maps boost codes to the same byte at each code, and centred, when given, maps
+    them to search.centre of those bytes. window(byte, centred) gives a byte's window. Ties go
+    to the lower code.
+    """
+    if not isinstance(bytes_by_code, dict) or not bytes_by_code:
+        raise ModelError("best_boost needs a dict of bytes by boost code")
+    windows = {}
+    for boost in sorted(front_end.boost_code(value) for value in bytes_by_code):
+        byte = bytes_by_code[boost]
+        if centred is not None and boost not in centred:
+            raise ModelError(f"no centred codes at boost code {boost}")
+        found = centre(byte) if centred is None else centred[boost]
+        width = float(window(byte, found))
+        if math.isnan(width):
+            raise ModelError(f"the window at boost code {boost} is not a number")
+        windows[boost] = width
+    best = max(windows, key=lambda boost: (windows[boost], -boost))
+    return best, windows
+
+
+def centre_boost(byte):
+    """The model's centring at the boost code whose window is widest: that code's byte and its
+    centred codes, with the boost and every code's window added."""
+    bytes_by_code = {boost: byte.at_boost(boost) for boost in range(front_end.BOOST_CODES)}
+    centred = {boost: centre(other) for boost, other in bytes_by_code.items()}
+    boost, windows = best_boost(bytes_by_code, centred)
+    return bytes_by_code[boost], {**centred[boost], "boost": boost, "boost_windows_ps": windows}

@@ -1,9 +1,11 @@
 """Per-bit pass tables for the logic bench, written as $readmemh files.
 
+    pass(bit, parity, deskew, tcode) = every change < break_ps < every departure
+
 Every file holds one hexadecimal word a line, with `//` comment lines above the data that
-give the corner, the channel and the codes held fixed. A pass means that every even (or odd)
+give the corner, the channel, the boost code and the codes held fixed. A pass means that every even (or odd)
 data bit of the burst is sliced between its latest change and its earliest departure, with no
-offset and no jitter. The burst is the lane's PRBS7 burst except in pattern.hex.
+offset and no jitter. The burst is the lane's PRBS7 burst except in pattern.hex and directed.hex.
 
 pass.hex, 512 words of 32 bits, at the centred trim:
     address bit*64 + parity*32 + deskew (parity 0 even, 1 odd); bit t of the word is the pass
@@ -22,13 +24,18 @@ gate.hex, 128 words of 1 bit, at deskew code 16:
     static postamble at sl_copy, each with half a UI to spare. A gate that rises after the
     first rising edge of sl blanks one strobe cycle too many, so its data lands late. The
     header line `gate_fine_ps` gives gate_in to the gate at the victim's tap at each fine code.
+directed.hex, the same as pass.hex but on the directed burst, whose data line gives its bits.
+    Every DQ line carries them, so the coupled neighbours do too.
+
+The logic drives one boost code at a time, so every code gets its own folder boost0 to boost3
+with all five tables. gate.hex is the same in each, the equaliser being on DQ alone.
 """
 
 from pathlib import Path
 
 import numpy as np
 
-from model import burst, search, timing, waveform
+from model import burst, front_end, search, timing, waveform
 from model.blocks import (CENTRE_CODE, CODES, FINE_CODES, UI_PS, ModelError, gate_delay_ps, receiver_ps,
                           trip_mv)
 
@@ -36,6 +43,13 @@ CLK_PS = 500.0
 GATE_CYCLES = 16
 GATE_SPARE_PS = UI_PS / 2
 GATE_PATTERN = np.tile(np.array([0, 0, 0, 0, 1, 1, 1, 1], dtype=np.int8), burst.DATA_BITS // 8)
+
+# The directed burst of the boost step, data bit 0 first, as rtl/directed_checker.sv holds it:
+# two-UI pulses of 0 after the preamble's ones and after 7 ones, and of 1 after 8 and 7 zeros,
+# starting on even, odd, even and odd bits. A pulse's first bit is a late change and its second
+# an early departure, so the burst closes both sides of the window.
+DIRECTED_BITS = "00111111100100000000110000000110"
+DIRECTED_PATTERN = np.array([int(bit) for bit in DIRECTED_BITS], dtype=np.int8)
 
 
 def pass_grid(byte, lane_bit, trim):
@@ -56,7 +70,16 @@ def gate_pattern_byte(byte):
     """The same byte and channel on the gate trainer's burst."""
     return timing.Byte(byte.params, byte.loss_db, skews_ps=byte.skews,
                        receiver_offset_mv=byte.receiver_offset_mv,
-                       pattern=waveform.lane_pattern(GATE_PATTERN))
+                       pattern=waveform.lane_pattern(GATE_PATTERN), boost=byte.boost)
+
+
+def directed_byte(byte):
+    """The same byte and channel on the directed burst, its coupled neighbours carrying the same
+    bits."""
+    pattern = waveform.lane_pattern(DIRECTED_PATTERN, neighbours={"dq0": DIRECTED_PATTERN,
+                                                                  "dq2": DIRECTED_PATTERN})
+    return timing.Byte(byte.params, byte.loss_db, skews_ps=byte.skews,
+                       receiver_offset_mv=byte.receiver_offset_mv, pattern=pattern, boost=byte.boost)
 
 
 def pass_words(byte, trim):
@@ -148,13 +171,37 @@ def gate_table(byte, deskew=CENTRE_CODE, clk_phase_ps=0.0):
 
 def _header(byte, lines):
     params = byte.params
-    return [f"// Umari model, corner {params['corner']}, {byte.loss_db} dB channel",
+    return [f"// Umari model, corner {params['corner']}, {byte.loss_db} dB channel, boost {byte.boost}",
             f"// skews_ps {' '.join(f'{skew:g}' for skew in byte.skews)}, "
             f"receiver offset {byte.receiver_offset_mv:g} mV", *[f"// {line}" for line in lines]]
 
 
 def write(byte, folder, tcode, trim, clk_phase_ps=0.0):
-    """Write pass.hex, pattern.hex, trim.hex and gate.hex into folder; returns their paths."""
+    """Write every boost code's tables into folder/boost0 to boost3.
+
+    byte is one byte, whose other codes come from byte.at_boost, or a dict of the byte at every
+    code. Returns the paths of one code's tables by name, that of byte's own code or code 0 for
+    a dict, with every code's under "codes".
+    """
+    if isinstance(byte, dict):
+        by_code = {front_end.boost_code(code): found for code, found in byte.items()}
+        shown = 0
+    else:
+        by_code = {code: byte.at_boost(code) for code in range(front_end.BOOST_CODES)}
+        shown = byte.boost
+    if sorted(by_code) != list(range(front_end.BOOST_CODES)):
+        raise ModelError(f"tables need a byte at every boost code 0 to {front_end.BOOST_CODES - 1}")
+    for code, found in by_code.items():
+        if found.boost != code:
+            raise ModelError(f"the byte given for boost code {code} is at code {found.boost}")
+    codes = {code: write_code(found, Path(folder) / f"boost{code}", tcode, trim, clk_phase_ps)
+             for code, found in by_code.items()}
+    return {**codes[shown], "codes": codes}
+
+
+def write_code(byte, folder, tcode, trim, clk_phase_ps=0.0):
+    """Write pass.hex, pattern.hex, directed.hex, trim.hex and gate.hex of one boost code into
+    folder; returns their paths."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     written = {}
@@ -168,6 +215,11 @@ def write(byte, folder, tcode, trim, clk_phase_ps=0.0):
     written["pattern"] = folder / "pattern.hex"
     words = pass_words(gate_pattern_byte(byte), trim)
     written["pattern"].write_text("\n".join(text + [f"{word:08x}" for word in words]) + "\n")
+
+    text = _header(byte, ["directed training burst", f"data {DIRECTED_BITS}", layout])
+    written["directed"] = folder / "directed.hex"
+    words = pass_words(directed_byte(byte), trim)
+    written["directed"].write_text("\n".join(text + [f"{word:08x}" for word in words]) + "\n")
 
     words = []
     for lane_bit in range(byte.BITS):
@@ -187,6 +239,98 @@ def write(byte, folder, tcode, trim, clk_phase_ps=0.0):
     written["gate"] = folder / "gate.hex"
     written["gate"].write_text("\n".join(text + [f"{int(flag):x}" for flag in table.ravel()]) + "\n")
     return written
+
+
+# What the logic should find
+
+def boost_windows(bytes_by_code, tcode, trim):
+    """Per boost code, the narrowest bit's deskew window in codes at this trip code and trim, both
+    parities together, as the boost step measures it: {code: width}, 0 where some bit has none."""
+    found = {}
+    for code, byte in sorted(bytes_by_code.items()):
+        trip = trip_mv(byte.params, tcode)
+        break_ps = byte.params["steering"]["break_ps"]
+        narrowest = CODES
+        for lane_bit in range(byte.BITS):
+            change, departure = byte.bit(lane_bit).times(trip, trip, byte.edges_all_codes(lane_bit, trim))
+            run = search.longest_run(timing.passes(change, departure, break_ps))
+            narrowest = 0 if run is None else min(narrowest, run[1] - run[0] + 1)
+        found[code] = narrowest
+    return found
+
+
+def widest_code(values):
+    """Boost code with the largest value, the lower code on a tie, from {code: value}."""
+    if not values:
+        raise ModelError("no boost code to choose from")
+    for code, value in values.items():
+        front_end.boost_code(code)
+        if isinstance(value, bool) or not isinstance(value, (int, float, np.integer, np.floating)) \
+                or np.isnan(value):
+            raise ModelError(f"the value at boost code {code} must be a number, not {value!r}")
+    return min(values, key=lambda code: (-values[code], code))
+
+
+# Codes either side of the starting trip code and trim that the search of the best codes tries
+BEST_REACH = 8
+
+
+def _best_code(values, codes=None):
+    """Code of the largest value, the nearer to 16 on a tie; codes names the values' codes."""
+    values = np.asarray(values, dtype=float)
+    codes = np.arange(len(values)) if codes is None else np.asarray(codes)
+    best = codes[np.flatnonzero(values == values.max())]
+    return int(best[np.argmin(np.abs(best - CENTRE_CODE))])
+
+
+def _near(code):
+    return range(max(code - BEST_REACH, 0), min(code + BEST_REACH, CODES - 1) + 1)
+
+
+def searched_rooms(searched, tcode, trim, lane_bit=timing.Byte.VICTIM):
+    """(32,) least room (ps) at each deskew code over every timed bit of a pattern search, with
+    no offset: slice less change, or departure less slice."""
+    params = searched.params
+    trip = trip_mv(params, tcode)
+    break_ps = params["steering"]["break_ps"]
+    skew = searched.skews[lane_bit]
+    if not searched.bits:
+        raise ModelError("the pattern search holds no burst")
+    least = np.full(CODES, np.inf)
+    for bits in searched.bits:
+        bit = bits[skew]
+        change, departure = bit.times(trip, trip, bit.edges_all_codes(trim, searched.receiver_offset_mv))
+        bit.forget()
+        room = np.where(np.isnan(change), departure - break_ps, break_ps - change)
+        if room.ndim != 2 or room.shape[1] != CODES:
+            raise ModelError(f"a searched burst gave times of shape {room.shape}, not (bits, {CODES})")
+        least = np.minimum(least, room.min(axis=0))
+    return least
+
+
+def best_codes(searched_by_code, starts):
+    """The model's best codes on the searched worst patterns, with no offset.
+
+    searched_by_code maps boost codes to patterns.search of the byte at that code, and starts
+    maps them to the (trip code, trim) to begin at. At each boost code the trim with the most
+    room at the starting trip code is taken, within BEST_REACH of the starting trim, then the
+    trip code with the most room at that trim, within BEST_REACH of the starting one, then the
+    deskew code. The boost code with the most room wins, the lower on a tie.
+    """
+    found = {}
+    for code, searched in sorted(searched_by_code.items()):
+        if code not in starts:
+            raise ModelError(f"no codes to start from at boost code {code}")
+        start_tcode, start_trim = starts[code]
+        trims = _near(start_trim)
+        trim = _best_code([searched_rooms(searched, start_tcode, trim).max() for trim in trims], trims)
+        tcodes = _near(start_tcode)
+        tcode = _best_code([searched_rooms(searched, tcode, trim).max() for tcode in tcodes], tcodes)
+        rooms = searched_rooms(searched, tcode, trim)
+        deskew = _best_code(rooms)
+        found[code] = {"tcode": tcode, "trim": trim, "deskew": deskew, "room_ps": float(rooms[deskew])}
+    boost = widest_code({code: value["room_ps"] for code, value in found.items()})
+    return {"boost": boost, **found[boost], "codes": found}
 
 
 def read(path):

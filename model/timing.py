@@ -1,8 +1,17 @@
-"""Change crossings, no-change departures and slices of every bit, referred to held."""
+"""Change crossings, no-change departures and slices of every bit, referred to held.
+
+    comparator on held(n) = (number of no-change bits up to n) mod 2       0 is A, 1 is B
+    change = t(input crosses trip) + delay(slope) + tg_delay - edge
+    departure = t(input reaches trip +- departure_mv from its held side) + leave(slope) + tg_delay - edge
+    gap = earliest departure - latest change
+    pass = every change < break_ps < every departure
+"""
+
+import copy
 
 import numpy as np
 
-from model import inertia, waveform
+from model import front_end, inertia, waveform
 from model.blocks import (CENTRE_CODE, CODES, UI_PS, ModelError, at_slope, departure_delays, inertia_law,
                           slew_table, strobe_path_ps)
 
@@ -25,8 +34,10 @@ class LaneBit:
     (shifts of the slice) be tried in one pass.
     """
 
-    def __init__(self, params, wave, skew_ps=0.0, crossings=None, first=FIRST_DATA_BIT, rows=None):
+    def __init__(self, params, wave, skew_ps=0.0, crossings=None, first=FIRST_DATA_BIT, rows=None, *, boost):
         self.params = params
+        self.boost = front_end.boost_code(boost)
+        self.equaliser = front_end.entry(params, self.boost)
         stream = wave.pattern.stream
         if crossings is None:
             crossings = waveform.strobe_crossings(wave)
@@ -54,7 +65,7 @@ class LaneBit:
             raise ModelError("a bit's window runs past the simulated waveform")
         self.instants = instants
         self.wave_time = wave.time_ps
-        self.wave_inputs = waveform.comparator_inputs(wave, skew_ps)
+        self.wave_inputs = waveform.comparator_inputs(wave, skew_ps, self.equaliser)
         self.inputs = self._sampled(self.wave_inputs)
 
         # A change to 1 and a departure from a held 0 both make out rise
@@ -311,14 +322,16 @@ def equal_states(bit, edges):
 
 class Byte:
     """Waveforms of one channel and the eight DQ bits, each the victim's pattern shifted by its
-    own skew (ps, positive is later)."""
+    own skew (ps, positive is later), with every pin through the equaliser at one boost code."""
 
     BITS = 8
     VICTIM = 1
 
-    def __init__(self, params, loss_db=8, skews_ps=None, receiver_offset_mv=0.0, pattern=None):
+    def __init__(self, params, loss_db=8, skews_ps=None, receiver_offset_mv=0.0, pattern=None, *, boost):
         self.params = params
         self.loss_db = loss_db
+        self.boost = front_end.boost_code(boost)
+        front_end.entry(params, self.boost)
         skews = [0.0] * self.BITS if skews_ps is None else list(skews_ps)
         if len(skews) != self.BITS:
             raise ModelError(f"skews must list {self.BITS} bits, not {len(skews)}")
@@ -333,12 +346,20 @@ class Byte:
         self.crossings = waveform.strobe_crossings(self.wave)
         self._bits = {}
 
+    def at_boost(self, boost):
+        """The same byte at another boost code; the channel's waveforms are shared, not rebuilt."""
+        other = copy.copy(self)
+        other.boost = front_end.boost_code(boost)
+        front_end.entry(self.params, other.boost)
+        other._bits = {}
+        return other
+
     def bit(self, lane_bit):
         if not 0 <= lane_bit < self.BITS:
             raise ModelError(f"no DQ bit {lane_bit}")
         skew = self.skews[lane_bit]
         if skew not in self._bits:
-            self._bits[skew] = LaneBit(self.params, self.wave, skew, self.crossings)
+            self._bits[skew] = LaneBit(self.params, self.wave, skew, self.crossings, boost=self.boost)
         return self._bits[skew]
 
     def edges(self, lane_bit, code, trim=CENTRE_CODE):

@@ -1,10 +1,17 @@
-"""Pin and strobe waveforms of a read burst at rx, from open-drain drivers through the channel."""
+"""Pin and strobe waveforms of a read burst at rx, from open-drain drivers through the channel.
+
+    i = g v_near,  v_near = vddq - Z i     solved as i = g (vddq - (Z - Z0) i) / (1 + g Z0)
+    v_pad = vddq - Z_far i
+    v_rx = vddq - rx share * (vddq - v_pad)
+    strobe_cmp = strobe_rx delayed by the strobe route, through 1 / (1 + j w lowpass)
+    A = pin - strobe_t_cmp,  B = pin - strobe_c_cmp,  pin = eq(dq_rx) (see front_end)
+"""
 
 import dataclasses
 
 import numpy as np
 
-from model import burst, channel, pulse
+from model import burst, channel, front_end, pulse
 from model.blocks import DATA_DRIVER_OHM, STROBE_DRIVER_OHM, UI_PS, ModelError, rx_factor
 
 # Burst framing of the lane bench: 0.8 ns of idle rounds to 6 UI, 6 UI of static postamble
@@ -186,9 +193,15 @@ def waves(params, loss_db=8, pattern=None, step_ps=pulse.STEP_PS):
         pattern=pattern, loss_db=loss_db)
 
 
-def comparator_inputs(wave, skew_ps=0.0):
-    """Pin less strobe in mV of comparators A (strobe_t) and B (strobe_c); skew delays the pin."""
+def comparator_inputs(wave, skew_ps=0.0, equaliser=None):
+    """Pin less strobe in mV of comparators A (strobe_t) and B (strobe_c); skew delays the pin.
+
+    With an equaliser code entry the pin is dq_rx through that code's transfer. The strobes
+    are never equalised.
+    """
     pin = wave.dq_rx
+    if equaliser is not None:
+        pin = front_end.equalise(wave.time_ps, pin, equaliser, wave.vddq)
     if skew_ps:
         pin = pulse.shifted(wave.time_ps, pin, skew_ps)
     return 1e3 * (pin - wave.strobe_t_cmp), 1e3 * (pin - wave.strobe_c_cmp)

@@ -20,6 +20,7 @@ module burst_scheduler (
 
     output logic        read_request,
     output logic        read_pattern,
+    output logic        read_directed,
     output logic [5:0]  read_nibbles,
 
     output logic        apply,
@@ -36,8 +37,9 @@ module burst_scheduler (
     output logic        idle
 );
 
-    // Kind of burst that asks the controller for the gate pattern
+    // Kinds of burst that ask the controller for the gate pattern and for the directed burst
     localparam logic [1:0] PATTERN = 2'd2;
+    localparam logic [1:0] DIRECTED = 2'd3;
 
     // Closed this many cycles after the gate falls: two synchroniser flops, the read, the
     // pairing and the checkers, with a spare cycle for an rclk edge right at the fall
@@ -109,6 +111,7 @@ module burst_scheduler (
             issued        <= 1'b0;
             read_request  <= 1'b0;
             read_pattern  <= 1'b0;
+            read_directed <= 1'b0;
             read_nibbles  <= '0;
             apply         <= 1'b0;
             apply_value   <= '0;
@@ -147,6 +150,7 @@ module burst_scheduler (
                 issued       <= 1'b1;
                 read_request <= 1'b1;
                 read_pattern <= want_kind == PATTERN;
+                read_directed <= want_kind == DIRECTED;
                 read_nibbles <= want_nibbles;
             end
 

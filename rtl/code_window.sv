@@ -14,9 +14,12 @@ module code_window (
 
     logic       running;
     logic [4:0] run_low;
+    logic [4:0] width;
 
+    // width holds high - low, so that only one subtraction lies on the path from code
     wire [4:0] start  = running ? run_low : code;
-    wire       longer = !found || (code - start) > (high - low);
+    wire [4:0] span   = code - start;
+    wire       longer = !found || span > width;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -25,11 +28,13 @@ module code_window (
             found   <= 1'b0;
             low     <= '0;
             high    <= '0;
+            width   <= '0;
         end else if (clear) begin
             running <= 1'b0;
             found   <= 1'b0;
             low     <= '0;
             high    <= '0;
+            width   <= '0;
         end else if (sample) begin
             running <= pass;
             run_low <= start;
@@ -37,6 +42,7 @@ module code_window (
                 found <= 1'b1;
                 low   <= start;
                 high  <= code;
+                width <= span;
             end
         end
     end

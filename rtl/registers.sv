@@ -17,6 +17,7 @@ module registers (
     output logic [4:0]  override_trim,
     output logic [2:0]  override_gate_fine,
     output logic [3:0]  override_gate_cycle,
+    output logic [1:0]  override_boost,
     output logic [7:0][4:0] override_deskew,
     output logic [15:0] step_limit,
     output logic [15:0] strobe_limit,
@@ -26,13 +27,14 @@ module registers (
     input  logic        busy,
     input  logic        done,
     input  logic        fail,
-    input  logic [2:0]  step,
+    input  logic [3:0]  step,
     input  logic        overflow,
     input  logic [15:0] flags,
     input  logic [4:0]  tcode,
     input  logic [4:0]  trim,
     input  logic [2:0]  gate_fine,
     input  logic [3:0]  gate_cycle,
+    input  logic [1:0]  boost,
     input  logic [7:0][4:0] deskew,
     input  logic [15:0] training_cycles,
     input  logic [4:0]  tcode_first,
@@ -57,8 +59,9 @@ module registers (
     localparam logic [5:0] ERRORS = 6'd16;
 
     function automatic logic [31:0] codes_word(input logic [4:0] t, input logic [4:0] s,
-                                               input logic [2:0] fine, input logic [3:0] cycle);
-        codes_word = {8'd0, cycle, 1'b0, fine, 3'd0, s, 3'd0, t};
+                                               input logic [2:0] fine, input logic [3:0] cycle,
+                                               input logic [1:0] b);
+        codes_word = {6'd0, b, cycle, 1'b0, fine, 3'd0, s, 3'd0, t};
     endfunction
 
     function automatic logic [31:0] four_codes(input logic [4:0] a, input logic [4:0] b,
@@ -79,6 +82,7 @@ module registers (
             override_trim       <= 5'd16;
             override_gate_fine  <= 3'd3;
             override_gate_cycle <= 4'd3;
+            override_boost      <= 2'd3;
             override_deskew     <= {8{5'd16}};
             step_limit          <= 16'd4000;
             strobe_limit        <= 16'd1024;
@@ -101,6 +105,7 @@ module registers (
                         override_trim       <= write_data[12:8];
                         override_gate_fine  <= write_data[18:16];
                         override_gate_cycle <= write_data[23:20];
+                        override_boost      <= write_data[25:24];
                     end
                     OVERRIDE_DESKEW_LOW:
                         for (int line = 0; line < 4; line++)
@@ -123,13 +128,14 @@ module registers (
 
             case (address)
                 CONTROL:              read_data <= {18'd0, read_nibbles, 4'd0, override, 3'd0};
-                STATUS:               read_data <= {23'd0, overflow, 1'b0, step, 1'b0, fail, done, busy};
+                STATUS:               read_data <= {23'd0, overflow, step, 1'b0, fail, done, busy};
                 FLAGS:                read_data <= {16'd0, flags};
-                CODES:                read_data <= codes_word(tcode, trim, gate_fine, gate_cycle);
+                CODES:                read_data <= codes_word(tcode, trim, gate_fine, gate_cycle, boost);
                 DESKEW_LOW:           read_data <= four_codes(deskew[0], deskew[1], deskew[2], deskew[3]);
                 DESKEW_HIGH:          read_data <= four_codes(deskew[4], deskew[5], deskew[6], deskew[7]);
                 OVERRIDE_CODES:       read_data <= codes_word(override_tcode, override_trim,
-                                                              override_gate_fine, override_gate_cycle);
+                                                              override_gate_fine, override_gate_cycle,
+                                                              override_boost);
                 OVERRIDE_DESKEW_LOW:  read_data <= four_codes(override_deskew[0], override_deskew[1],
                                                               override_deskew[2], override_deskew[3]);
                 OVERRIDE_DESKEW_HIGH: read_data <= four_codes(override_deskew[4], override_deskew[5],

@@ -1,9 +1,9 @@
 // Umari read logic: the read FIFO, word building, PRBS checking and training.
-// Training runs gate, trip code, strobe trim, deskew, trip code again and deskew again, each
-// step asking for read bursts through the scheduler and judging them as they close. The trip
-// step opens with a coarse search over the trip and deskew codes together. A step that fails
-// ends training with a flag naming the step and the lines. Host reads then use the trained
-// codes, or the override registers.
+// Training runs gate, trip code, strobe trim, deskew, equaliser boost, trip code again and
+// deskew again, each step asking for read bursts through the scheduler and judging them as they
+// close. The trip step opens with a coarse search over the trip and deskew codes together, and
+// the boost step reads the directed burst. A step that fails ends training with a flag naming
+// the step and the lines. Host reads then use the trained codes, or the override registers.
 
 module umari_logic (
     input  logic            clk,
@@ -16,8 +16,10 @@ module umari_logic (
     output logic [4:0]      tcode,
     output logic [4:0]      trim,
     output logic [7:0][4:0] deskew,
+    output logic [1:0]      boost,
     output logic            read_request,
     output logic            read_pattern,
+    output logic            read_directed,
     output logic [5:0]      read_nibbles,
 
     input  logic [5:0]      reg_address,
@@ -30,15 +32,18 @@ module umari_logic (
     output logic            training_fail
 );
 
-    typedef enum logic [2:0] {
-        IDLE = 3'd0, GATE = 3'd1, STROBE = 3'd2, TRIP = 3'd3, DESKEW = 3'd4, TRIP_AGAIN = 3'd5,
-        DRAIN = 3'd6, STARTING = 3'd7
+    // Every step that can raise a flag fits the flag's three bits
+    typedef enum logic [3:0] {
+        IDLE = 4'd0, GATE = 4'd1, STROBE = 4'd2, TRIP = 4'd3, DESKEW = 4'd4, TRIP_AGAIN = 4'd5,
+        DRAIN = 4'd6, BOOST = 4'd7, STARTING = 4'd8
     } step_t;
 
     localparam logic [1:0] HOST = 2'd0;
     localparam logic [1:0] TRAIN = 2'd1;
     localparam logic [1:0] PATTERN = 2'd2;
+    localparam logic [1:0] DIRECTED = 2'd3;
     localparam logic [5:0] TRAINING_NIBBLES = 6'd4;
+    localparam logic [5:0] DIRECTED_NIBBLES = 6'd8;
 
     // Flag causes
     localparam int NO_STROBE = 0;
@@ -67,6 +72,7 @@ module umari_logic (
     logic [4:0]      override_tcode, override_trim;
     logic [2:0]      override_gate_fine;
     logic [3:0]      override_gate_cycle;
+    logic [1:0]      override_boost;
     logic [7:0][4:0] override_deskew;
     logic [15:0]     step_limit, strobe_limit;
     logic [5:0]      read_latency;
@@ -81,6 +87,7 @@ module umari_logic (
     logic [4:0]      trained_tcode, trained_trim, tcode_first;
     logic [2:0]      trained_gate_fine;
     logic [3:0]      trained_gate_cycle;
+    logic [1:0]      trained_boost;
     logic [7:0][4:0] trained_deskew;
     logic [7:0][15:0] errors_even, errors_odd;
 
@@ -88,6 +95,7 @@ module umari_logic (
     wire [4:0]      host_trim = override ? override_trim : trained_trim;
     wire [2:0]      host_gate_fine = override ? override_gate_fine : trained_gate_fine;
     wire [3:0]      host_gate_cycle = override ? override_gate_cycle : trained_gate_cycle;
+    wire [1:0]      host_boost = override ? override_boost : trained_boost;
     wire [7:0][4:0] host_deskew = override ? override_deskew : trained_deskew;
 
     registers registers (
@@ -95,23 +103,24 @@ module umari_logic (
         .address(reg_address), .write_data(reg_write_data), .write_enable(reg_write),
         .read_data(reg_read_data),
         .train_start, .host_read, .errors_clear, .override, .read_nibbles(host_nibbles),
-        .override_tcode, .override_trim, .override_gate_fine, .override_gate_cycle,
+        .override_tcode, .override_trim, .override_gate_fine, .override_gate_cycle, .override_boost,
         .override_deskew, .step_limit, .strobe_limit, .read_latency, .minimum_width,
         .busy, .done(finished), .fail(failed), .step(step), .overflow(overflow_sync), .flags,
         .tcode(host_tcode), .trim(host_trim), .gate_fine(host_gate_fine),
-        .gate_cycle(host_gate_cycle), .deskew(host_deskew), .training_cycles, .tcode_first,
-        .errors_even, .errors_odd);
+        .gate_cycle(host_gate_cycle), .boost(host_boost), .deskew(host_deskew), .training_cycles,
+        .tcode_first, .errors_even, .errors_odd);
 
     // Trainers
-    logic       gate_want, strobe_want, trip_want, deskew_want, coarse_want;
-    logic [6:0] gate_value, strobe_value, trip_value, deskew_value, coarse_value;
-    logic       gate_done, strobe_done, trip_done, deskew_done, coarse_done;
-    logic       gate_fail, strobe_fail, trip_fail, deskew_fail, coarse_fail;
-    logic [7:0] gate_mask, strobe_mask, trip_mask, deskew_mask, coarse_mask;
+    logic       gate_want, strobe_want, trip_want, deskew_want, coarse_want, boost_want;
+    logic [6:0] gate_value, strobe_value, trip_value, deskew_value, coarse_value, boost_value;
+    logic       gate_done, strobe_done, trip_done, deskew_done, coarse_done, boost_done;
+    logic       gate_fail, strobe_fail, trip_fail, deskew_fail, coarse_fail, boost_fail;
+    logic [7:0] gate_mask, strobe_mask, trip_mask, deskew_mask, coarse_mask, boost_mask;
     logic [3:0] gate_cycle_found;
     logic [2:0] gate_fine_found;
     logic [4:0] trim_trial, tcode_found, coarse_tcode_found, coarse_tcode, coarse_found, coarse_deskew;
-    logic [7:0][4:0] deskew_found;
+    logic [7:0][4:0] deskew_found, boost_deskew;
+    logic [1:0] boost_found;
     logic       step_start;
     logic       coarse, again;
 
@@ -165,6 +174,12 @@ module umari_logic (
                 want = deskew_want;
                 want_value = deskew_value;
             end
+            BOOST: begin
+                want = boost_want;
+                want_value = boost_value;
+                want_kind = DIRECTED;
+                want_nibbles = DIRECTED_NIBBLES;
+            end
             IDLE: begin
                 want = host_pending != '0;
                 want_kind = HOST;
@@ -177,7 +192,7 @@ module umari_logic (
     burst_scheduler scheduler (
         .clk, .rst_n(reset_n), .read_latency,
         .want, .want_value, .want_gate_cycle, .want_kind, .want_nibbles, .want_tcode, .issued,
-        .read_request, .read_pattern, .read_nibbles,
+        .read_request, .read_pattern, .read_directed, .read_nibbles,
         .apply, .apply_value, .gate, .gate_tag,
         .close, .close_value, .close_kind, .close_nibbles, .accept_tag, .accept_kind,
         .idle(scheduler_idle));
@@ -207,23 +222,36 @@ module umari_logic (
     // Per-burst results
     logic [5:0]      burst_words;
     logic [7:0][7:0] burst_even, burst_odd;
+    logic [7:0]      directed_even, directed_odd;
     logic [7:0]      even_ok, odd_ok;
 
     wire burst_whole = burst_words == 6'(close_nibbles >> 1) + 6'd1 && !holding;
+    wire directed_burst = accept_kind == DIRECTED;
 
-    always_comb begin
-        for (int line = 0; line < 8; line++) begin
-            even_ok[line] = burst_whole && burst_even[line] == '0;
-            odd_ok[line]  = burst_whole && burst_odd[line] == '0;
+    // The verdicts are registered to take the checkers' counts off the trainers' paths. The
+    // close comes a spare cycle after the last word, so the registered verdict is already whole.
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            even_ok <= '0;
+            odd_ok  <= '0;
+        end else begin
+            for (int line = 0; line < 8; line++) begin
+                even_ok[line] <= burst_whole && (directed_burst ? !directed_even[line] : burst_even[line] == '0);
+                odd_ok[line]  <= burst_whole && (directed_burst ? !directed_odd[line] : burst_odd[line] == '0);
+            end
         end
     end
+
+    directed_checker directed_check (
+        .clk, .rst_n(reset_n), .word(built), .word_strobe(word_valid), .word_index,
+        .enable(directed_burst), .burst_clear(close), .even_wrong(directed_even), .odd_wrong(directed_odd));
 
     for (genvar line = 0; line < 8; line++) begin : g_checker
         logic [7:0] bits;
         always_comb for (int ui = 0; ui < 8; ui++) bits[ui] = built[8 * ui + line];
         prbs_checker prbs (
             .clk, .rst_n(reset_n), .bits, .bits_strobe(word_valid),
-            .first_data(word_index == 6'd1), .enable(accept_kind != PATTERN),
+            .first_data(word_index == 6'd1), .enable(accept_kind == TRAIN || accept_kind == HOST),
             .count_total(accept_kind == HOST), .burst_clear(close), .total_clear(errors_clear),
             .burst_even(burst_even[line]), .burst_odd(burst_odd[line]),
             .total_even(errors_even[line]), .total_odd(errors_odd[line]));
@@ -271,6 +299,14 @@ module umari_logic (
         .line_ok(even_ok & odd_ok),
         .done(deskew_done), .fail(deskew_fail), .fail_mask(deskew_mask), .deskew(deskew_found));
 
+    boost_trainer boost_training (
+        .clk, .rst_n(reset_n), .start(step_start && step == BOOST),
+        .want(boost_want), .value(boost_value), .issued(issued && step == BOOST),
+        .close(training_close && step == BOOST), .close_value, .scheduler_idle,
+        .line_ok(even_ok & odd_ok),
+        .done(boost_done), .fail(boost_fail), .fail_mask(boost_mask), .boost(boost_found),
+        .deskew(boost_deskew));
+
     logic step_timeout, no_strobe;
 
     timeouts watchdogs (
@@ -278,7 +314,7 @@ module umari_logic (
         .step_start, .rclk_seen(written), .step_limit, .strobe_limit, .step_timeout, .no_strobe);
 
     // Training sequence
-    function automatic logic [15:0] flag(input int cause, input step_t at, input logic [7:0] lines);
+    function automatic logic [15:0] flag(input int cause, input logic [2:0] at, input logic [7:0] lines);
         flag = '0;
         flag[11 + cause] = 1'b1;
         flag[10:8] = at;
@@ -299,6 +335,7 @@ module umari_logic (
                 step_mask = coarse ? coarse_mask : trip_mask;
             end
             DESKEW:           begin step_fail = deskew_fail; step_mask = deskew_mask; end
+            BOOST:            begin step_fail = boost_fail;  step_mask = boost_mask;  end
             default: ;
         endcase
     end
@@ -324,6 +361,7 @@ module umari_logic (
             trained_trim       <= 5'd16;
             trained_gate_fine  <= 3'd3;
             trained_gate_cycle <= 4'd3;
+            trained_boost      <= 2'd3;
             trained_deskew     <= {8{5'd16}};
             burst_words        <= '0;
         end else begin
@@ -348,6 +386,7 @@ module umari_logic (
                 host_pending       <= '0;
                 trained_tcode      <= 5'd16;
                 trained_trim       <= 5'd16;
+                trained_boost      <= 2'd3;
                 trained_deskew     <= {8{5'd16}};
                 coarse_deskew      <= 5'd16;
                 coarse             <= 1'b0;
@@ -369,10 +408,10 @@ module umari_logic (
 
                     default: begin
                         if (no_strobe || step_timeout || overflow_sync || step_fail) begin
-                            if (no_strobe)          flags <= flag(NO_STROBE, step, 8'hff);
-                            else if (step_timeout)  flags <= flag(STEP_TIMEOUT, step, 8'hff);
-                            else if (overflow_sync) flags <= flag(OVERFLOW, step, 8'hff);
-                            else                    flags <= flag(WINDOW, step, step_mask);
+                            if (no_strobe)          flags <= flag(NO_STROBE, step[2:0], 8'hff);
+                            else if (step_timeout)  flags <= flag(STEP_TIMEOUT, step[2:0], 8'hff);
+                            else if (overflow_sync) flags <= flag(OVERFLOW, step[2:0], 8'hff);
+                            else                    flags <= flag(WINDOW, step[2:0], step_mask);
                             failed <= 1'b1;
                             step   <= DRAIN;
                         end else begin
@@ -408,7 +447,12 @@ module umari_logic (
                                     if (again) begin
                                         step_start <= 1'b0;
                                         step <= DRAIN;
-                                    end else step <= TRIP_AGAIN;
+                                    end else step <= BOOST;
+                                end else step_start <= 1'b0;
+                                BOOST: if (boost_done) begin
+                                    trained_boost  <= boost_found;
+                                    trained_deskew <= boost_deskew;
+                                    step <= TRIP_AGAIN;
                                 end else step_start <= 1'b0;
                                 TRIP_AGAIN: if (trip_done) begin
                                     trained_tcode <= tcode_found;
@@ -434,17 +478,20 @@ module umari_logic (
             tcode     <= 5'd16;
             trim      <= 5'd16;
             deskew    <= {8{5'd16}};
+            boost     <= 2'd3;
         end else if (apply) begin
             gate_fine <= host_gate_fine;
             tcode     <= host_tcode;
             trim      <= host_trim;
             deskew    <= host_deskew;
+            boost     <= host_boost;
             case (step)
                 GATE: begin
                     gate_fine <= apply_value[2:0];
                     tcode     <= trained_tcode;
                     trim      <= trained_trim;
                     deskew    <= trained_deskew;
+                    boost     <= trained_boost;
                 end
                 STROBE: begin
                     trim   <= trim_trial;
@@ -456,6 +503,12 @@ module umari_logic (
                 end
                 DESKEW: deskew <= {8{apply_value[4:0]}};
                 TRIP_AGAIN: tcode <= apply_value[4:0];
+                // The boost code takes the deskew's short lead and no settling wait, because the
+                // code does not move the equaliser's DC level
+                BOOST: begin
+                    boost  <= apply_value[6:5];
+                    deskew <= {8{apply_value[4:0]}};
+                end
                 default: ;
             endcase
         end else if (!busy && scheduler_idle) begin
@@ -463,9 +516,8 @@ module umari_logic (
             tcode     <= host_tcode;
             trim      <= host_trim;
             deskew    <= host_deskew;
+            boost     <= host_boost;
         end
     end
-
-    wire unused = &{1'b0, apply_value[6]};
 
 endmodule

@@ -1,9 +1,11 @@
 * Victim bit: the whole data path of one DQ
 .subckt bit pad strobe_t strobe_c gate vtrip sl_delayed code0 code1 code2 code3 code4
-+ q0 q1 q2 q3 odt_n vddq vdd vss
++ boost0 boost1 q0 q1 q2 q3 odt_n vddq vdd vdd_eq vss
 Xterm pad rx odt_n vddq vss termination
-Xa rx strobe_t gate vtrip out_a vdd vss comparator
-Xb rx strobe_c gate vtrip out_b vdd vss comparator
+* the equaliser has a supply of its own so that its energy is measured apart
+Xeq rx boost0 boost1 drive_a drive_b vdd_eq vss equaliser
+Xa rx strobe_t gate vtrip out_a drive_a vdd vss comparator
+Xb rx strobe_c gate vtrip out_b drive_b vdd vss comparator
 Xdeskew sl_delayed code0 code1 code2 code3 code4 sl_copy slb_copy vdd vss deskew
 Xsteer out_a out_b sl_copy sn vdd vss steering
 Xdemux sn sl_copy slb_copy gate q0 q1 q2 q3 vdd vss demux

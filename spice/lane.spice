@@ -3,7 +3,8 @@
 * dq1 is the victim bit, the others are loads
 .subckt lane pad_dq0 pad_dq1 pad_dq2 pad_dq3 pad_dq4 pad_dq5 pad_dq6 pad_dq7 pad_st pad_sc
 + gate_in fine0 fine1 fine2 trim0 trim1 trim2 trim3 trim4 tcode0 tcode1 tcode2 tcode3 tcode4
-+ code0 code1 code2 code3 code4 q0 q1 q2 q3 rclk odt_n vddq vdd_bit vdd_strobe vdd_rest vdd_trip vss
++ code0 code1 code2 code3 code4 boost0 boost1 q0 q1 q2 q3 rclk odt_n vddq vdd_bit vdd_eq vdd_strobe vdd_rest
++ vdd_trip vss
 
 * strobe path at the middle of the byte
 Xstrobe pad_st pad_sc wt4 wc5 trim0 trim1 trim2 trim3 trim4 gate_in fine0 fine1 fine2
@@ -35,16 +36,17 @@ Xrepeat_slb6 wsb6_in wsb6 vdd_strobe vss spine_repeater
 Xrepeat_slb8 wsb8_in wsb8 vdd_strobe vss spine_repeater
 
 * victim
-Xdq1 pad_dq1 wt1 wc1 wg1 wv1 ws1 code0 code1 code2 code3 code4 q0 q1 q2 q3 odt_n vddq vdd_bit vss bit
+Xdq1 pad_dq1 wt1 wc1 wg1 wv1 ws1 code0 code1 code2 code3 code4 boost0 boost1 q0 q1 q2 q3 odt_n vddq vdd_bit
++ vdd_eq vss bit
 
 * loads
-Xdq0 pad_dq0 wt0 wc0 wg0 wv0 ws0 code0 code1 code2 code3 code4 odt_n vddq vdd_rest vss load_bit
-Xdq2 pad_dq2 wt2 wc2 wg2 wv2 ws2 code0 code1 code2 code3 code4 odt_n vddq vdd_rest vss load_bit
-Xdq3 pad_dq3 wt3 wc3 wg3 wv3 ws3 code0 code1 code2 code3 code4 odt_n vddq vdd_rest vss load_bit
-Xdq4 pad_dq4 wt6 wc6 wg6 wv6 ws6 code0 code1 code2 code3 code4 odt_n vddq vdd_rest vss load_bit
-Xdq5 pad_dq5 wt7 wc7 wg7 wv7 ws7 code0 code1 code2 code3 code4 odt_n vddq vdd_rest vss load_bit
-Xdq6 pad_dq6 wt8 wc8 wg8 wv8 ws8 code0 code1 code2 code3 code4 odt_n vddq vdd_rest vss load_bit
-Xdq7 pad_dq7 wt9 wc9 wg9 wv9 ws9 code0 code1 code2 code3 code4 odt_n vddq vdd_rest vss load_bit
+Xdq0 pad_dq0 wt0 wc0 wg0 wv0 ws0 code0 code1 code2 code3 code4 boost0 boost1 odt_n vddq vdd_rest vss load_bit
+Xdq2 pad_dq2 wt2 wc2 wg2 wv2 ws2 code0 code1 code2 code3 code4 boost0 boost1 odt_n vddq vdd_rest vss load_bit
+Xdq3 pad_dq3 wt3 wc3 wg3 wv3 ws3 code0 code1 code2 code3 code4 boost0 boost1 odt_n vddq vdd_rest vss load_bit
+Xdq4 pad_dq4 wt6 wc6 wg6 wv6 ws6 code0 code1 code2 code3 code4 boost0 boost1 odt_n vddq vdd_rest vss load_bit
+Xdq5 pad_dq5 wt7 wc7 wg7 wv7 ws7 code0 code1 code2 code3 code4 boost0 boost1 odt_n vddq vdd_rest vss load_bit
+Xdq6 pad_dq6 wt8 wc8 wg8 wv8 ws8 code0 code1 code2 code3 code4 boost0 boost1 odt_n vddq vdd_rest vss load_bit
+Xdq7 pad_dq7 wt9 wc9 wg9 wv9 ws9 code0 code1 code2 code3 code4 boost0 boost1 odt_n vddq vdd_rest vss load_bit
 
 * demux resets of the seven load bits
 Cdemux_gate0 wg0 vss {0.5f*cap_scale}

@@ -1,10 +1,11 @@
 * Another bit of the byte, kept as a load on the pads and the byte wires
 * Steering and demux are left out, so their input loads stand as capacitors.
 .subckt load_bit pad strobe_t strobe_c gate vtrip sl_delayed code0 code1 code2 code3 code4
-+ odt_n vddq vdd vss
++ boost0 boost1 odt_n vddq vdd vss
 Xterm pad rx odt_n vddq vss termination
-Xa rx strobe_t gate vtrip out_a vdd vss comparator
-Xb rx strobe_c gate vtrip out_b vdd vss comparator
+Xeq rx boost0 boost1 drive_a drive_b vdd vss equaliser
+Xa rx strobe_t gate vtrip out_a drive_a vdd vss comparator
+Xb rx strobe_c gate vtrip out_b drive_b vdd vss comparator
 Xdeskew sl_delayed code0 code1 code2 code3 code4 sl_copy slb_copy vdd vss deskew
 * steering gate and demux clock inputs
 Ca out_a vss {1f*cap_scale}

@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 from lane_measure import (MeasureError, check_log, count_errors, crossings, energy_per_bit,  # noqa: E402
                           half_periods, narrowest_half_period, nibble_bits, peak_to_peak, rclk_margins, read_raw,
-                          slice_edges, steering_choice, time_gap)
+                          slice_edges, smallest_gap, steering_choice, time_gap)
 
 VDD = 0.7
 UI = 125e-12
@@ -192,6 +192,21 @@ def test_time_gap_needs_both_kinds():
     held = np.zeros(time.shape)
     with pytest.raises(MeasureError):
         time_gap(time, held, held, held, edges, bits, VDD, UI, first=1)
+
+
+@pytest.mark.parametrize("gaps", [{"PRBS7": 37.1, "directed": 8.1}, {"directed": 8.1, "PRBS7": 37.1}])
+def test_smallest_gap_names_its_burst(gaps):
+    assert smallest_gap(gaps) == ("directed", pytest.approx(8.1))
+    swapped = {"PRBS7": 8.1, "directed": 37.1}
+    assert smallest_gap(swapped) == ("PRBS7", pytest.approx(8.1))
+    assert smallest_gap({"PRBS7": -3.5, "directed": 2.0}) == ("PRBS7", pytest.approx(-3.5))
+
+
+@pytest.mark.parametrize("gaps", [{}, {"PRBS7": 37.1, "directed": None}, {"PRBS7": float("nan"), "directed": 8.1},
+                                  {"PRBS7": 37.1, "directed": "closed"}])
+def test_smallest_gap_needs_every_burst(gaps):
+    with pytest.raises(MeasureError):
+        smallest_gap(gaps)
 
 
 def test_energy_per_bit():

@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -36,7 +37,41 @@ def test_every_case_has_its_tables():
 
 
 def test_every_byte_has_its_parameters():
-    for parameters, skews, _offset, start in logic.BYTES.values():
+    for parameters, skews, _offset, start, equaliser in logic.BYTES.values():
         assert (logic.CASES / f"{parameters}.json").is_file()
         assert len(skews) == 8
         assert start is None or len(start) == 3
+        assert equaliser in logic.EQUALISERS
+
+
+def test_equalisers_load_with_four_codes():
+    for name in logic.EQUALISERS:
+        codes = logic.case_parameters("blocks_tt", name)["equaliser"]["codes"]
+        assert len(codes) == 4
+        assert all(code["dc_gain"] == 1.0 for code in codes)
+    rising = [code["gain_4ghz_db"] for code in logic.case_parameters("blocks_tt", "rising")["equaliser"]["codes"]]
+    assert rising == pytest.approx([0.0, 2.0, 4.0, 8.0], abs=0.05)
+    flat = logic.case_parameters("blocks_tt", "flat")["equaliser"]["codes"]
+    assert all(code["gain_4ghz_db"] == 0.0 for code in flat)
+
+
+def test_garbled_case_file_fails(monkeypatch, tmp_path):
+    (tmp_path / "broken.json").write_text("{")
+    monkeypatch.setattr(logic, "CASES", tmp_path)
+    with pytest.raises(logic.BenchError, match="broken.json"):
+        logic.case_parameters("broken", "flat")
+
+
+def test_boost_cases_are_listed():
+    cases = {label: (case, table) for case, label, table, _line in logic.CASE_LIST}
+    assert cases["no_boost"][0] == "no_boost"
+    assert logic.BYTES[cases["boost_high_ss"][1]][4] == "rising"
+    assert logic.BYTES[cases["boost_middle_ss"][1]][4] == "peaked"
+
+
+def test_reset_boost_is_the_rtl_one():
+    text = (logic.ROOT / "rtl" / "umari_logic.sv").read_text()
+    resets = re.findall(r"trained_boost\s*<= 2'd(\d);", text)
+    assert len(resets) == 2 and {int(value) for value in resets} == {logic.RESET_BOOST}
+    bench = (logic.ROOT / "benches" / "logic" / "bench.cpp").read_text()
+    assert f"constexpr int RESET_BOOST = {logic.RESET_BOOST};" in bench

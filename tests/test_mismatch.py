@@ -275,3 +275,140 @@ def test_sweep_crossings_both_ways(tmp_path):
     for name, direction in (("up.dat", +1), ("down.dat", -1)):
         found = mismatch.sweep_crossings(tmp_path / name, 0.7, direction)
         assert found == pytest.approx((0.004, -0.002), abs=2e-5)
+
+
+# Comparator behind its own equaliser
+
+FRONT = """\
+.subckt equaliser rx boost0 boost1 drive_a drive_b vdd vss
+Cc rx tap {60f*cap_scale}
+Nz0 tap boost0 vss vss nmos_lvt l=21n nfin=2
+Nz1 tap boost1 vss vss nmos_lvt l=21n nfin=2
+Na drive_a tap vss vss nmos_lvt l=21n nfin=4
+Nb drive_b tap vss vss nmos_lvt l=21n nfin=4
+.ends
+.subckt comparator pin strobe gate vtrip out boost vdd vss
+Rlp strobe filtered {10k*res_scale}
+Clp filtered boost {6.5f*cap_scale}
+Nin out pin tail vss nmos_lvt l=21n nfin=2
+Nref vdd filtered tail vss nmos_lvt l=21n nfin=2
+Ntail tail vtrip vss vss nmos_lvt l=21n nfin=2
+.ends
+"""
+COMPARATOR_PORTS = ["pin", "strobe", "gate", "vtrip", "out", "boost", "vdd", "vss"]
+FRONT_PORTS = ["rx", "boost0", "boost1", "drive_a", "drive_b", "vdd", "vss"]
+
+
+def test_stage_draw_keeps_the_first_cells_shifts():
+    comparator, front = mismatch.draw_stage_shifts(11, 2, [3, 5])
+    assert np.array_equal(comparator, mismatch.draw_shifts(11, 2, 3))
+    assert front.shape == (2, 5)
+    assert not np.allclose(front[:, :3], comparator)
+    with pytest.raises(MismatchError):
+        mismatch.draw_stage_shifts(11, 2, [])
+    with pytest.raises(MismatchError):
+        mismatch.draw_stage_shifts(11, 2, [3, 0])
+
+
+def test_chain_draws_every_equaliser_device_and_keeps_the_comparators():
+    samples, text = mismatch.drawn_chains(FRONT, ["comparator", "equaliser"], [4, 9], 2)
+    assert samples[0] == ("comparator_seed4_a", "equaliser_seed4_a")
+    assert samples[-1] == ("comparator_seed9_b", "equaliser_seed9_b")
+    assert text.count(".subckt equaliser_seed") == 4 and text.count(".subckt comparator_seed") == 4
+    statements = text.splitlines()
+    devices = [line for line in statements if line.startswith("N")]
+    assert len(devices) == 4 * (3 + 4)
+    assert all(line.count("delvtrand=") == 1 for line in devices)
+    assert all("delvtrand" not in line for line in statements if line.startswith("R"))
+    alone, old = mismatch.drawn_cells(FRONT, "comparator", [4, 9], 2)
+    assert alone == [sample[0] for sample in samples]
+    kept = [line for line in statements if line.startswith(("Nin ", "Nref ", "Ntail "))]
+    assert kept == [line for line in old.splitlines() if line.startswith("N")]
+
+
+def comparator_deck(samples, front_ports):
+    ramps = [mismatch.ramp_points(0.6, 0.7, 100e6, 100e-12)] * len(samples)
+    deck, outputs = mismatch._comparator_deck("coarse0", "header.spice", "cells.spice", "drawn.spice",
+                                              COMPARATOR_PORTS, None, samples, ramps, 10e-12,
+                                              {"x0.tail": 0.1, "xeq0.tap": 0.2, "rx0": 0.6, "vdd": 0.7},
+                                              front_ports)
+    return deck.splitlines(), outputs
+
+
+def test_drawn_deck_gives_each_comparator_its_equaliser():
+    samples, _ = mismatch.drawn_chains(FRONT, ["comparator", "equaliser"], [4], 2)
+    lines, outputs = comparator_deck(samples, FRONT_PORTS)
+    assert outputs == ["v(out0)", "v(out1)"]
+    assert "xeq0 pin0 vdd vdd drive0 drive_b0 vdd 0 equaliser_seed4_a" in lines
+    assert "xeq1 pin1 vdd vdd drive1 drive_b1 vdd 0 equaliser_seed4_b" in lines
+    assert "x1 pin1 strobe gate vtrip out1 drive1 vdd 0 comparator_seed4_b" in lines
+    assert any(line.startswith("vpin1 pin1 0 pwl(") for line in lines)
+    assert "cdrive_b1 drive_b1 0 {6.5f*cap_scale}" in lines
+    assert ".nodeset v(xeq1.tap)=0.2" in lines and ".nodeset v(x1.tail)=0.1" in lines
+
+
+def test_comparators_alone_keep_the_old_deck():
+    lines, _ = comparator_deck([("comparator",), ("comparator_seed4_a",)], None)
+    assert not any(line.startswith(("xeq", "cdrive")) for line in lines)
+    assert any(line.startswith("vpin1 pin1 0 pwl(") for line in lines)
+    assert "x1 pin1 strobe gate vtrip out1 0 vdd 0 comparator_seed4_a" in lines
+
+
+def test_draw_without_the_equaliser_fails_before_simulating(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=0.7\n")
+    comparator_only = FRONT[FRONT.index(".subckt comparator"):]
+    comparator_only = comparator_only.replace(" vtrip out", " bias out")
+    with pytest.raises(MismatchError, match="no subcircuit equaliser"):
+        mismatch.draw_comparator_offsets(comparator_only, header, tmp_path / "comparator", [1])
+    with pytest.raises(MismatchError, match="boost1"):
+        mismatch.connect(FRONT_PORTS, {"rx": "pin0", "drive_a": "drive0", "drive_b": "drive_b0", "boost0": "vdd",
+                                        "vdd": "vdd", "vss": "0"},
+                         "equaliser")
+
+
+def test_drawn_file_holds_the_equaliser_copies(tmp_path):
+    _, drawn, samples = mismatch._netlist_files(FRONT, tmp_path, ("comparator", "equaliser"), [4], 2)
+    text = drawn.read_text()
+    assert drawn.name == "drawn_comparator.spice" and len(samples) == 2
+    for _, equaliser in samples:
+        start, stop = mismatch.subckt_span(text, equaliser)
+        body = text.splitlines()[start:stop + 1]
+        assert sum("delvtrand=" in line for line in body) == mismatch.device_count(FRONT, "equaliser") == 4
+
+
+def test_a_deck_stopped_on_its_time_step_runs_once_more_at_half_the_step(monkeypatch, tmp_path):
+    steps, decks = [], []
+
+    def fake_deck(*args):
+        steps.append(args[8])
+        return f"deck at {args[8]:g}", ["v(out0)"]
+
+    def fake_run(folder, name, deck):
+        decks.append(deck)
+        if len(decks) == 1:
+            raise MismatchError("coarse0 stderr: ngspice reports 'doAnalyses: TRAN:  Timestep too small; time = 2.6e-09'")
+        return 1.5
+
+    monkeypatch.setattr(mismatch, "_comparator_deck", fake_deck)
+    monkeypatch.setattr(mismatch, "run_ngspice", fake_run)
+    monkeypatch.setattr(mismatch, "read_table", lambda path, names: (np.array([0.0, 1e-12]), None))
+    with pytest.raises(MismatchError, match="ended"):
+        mismatch._comparator_run(tmp_path, "h", "n", "d", [], None, "coarse0", [("comparator",)], [0.0], 0.1,
+                                 1e8, 10e-12, 0.7)
+    assert steps == [10e-12, 5e-12] and len(decks) == 2
+
+
+def test_a_deck_that_fails_otherwise_is_not_run_again(monkeypatch, tmp_path):
+    runs = []
+    monkeypatch.setattr(mismatch, "_comparator_deck", lambda *args: ("deck", ["v(out0)"]))
+
+    def fake_run(folder, name, deck):
+        runs.append(deck)
+        raise MismatchError("coarse0: ngspice exited with 1")
+
+    monkeypatch.setattr(mismatch, "run_ngspice", fake_run)
+    with pytest.raises(MismatchError, match="exited with 1"):
+        mismatch._comparator_run(tmp_path, "h", "n", "d", [], None, "coarse0", [("comparator",)], [0.0], 0.1,
+                                 1e8, 10e-12, 0.7)
+    assert len(runs) == 1

@@ -13,15 +13,19 @@ from model import blocks  # noqa: E402
 from model.blocks import ModelError  # noqa: E402
 
 CASE = ROOT / "tests" / "cases" / "blocks_tt_first_cut.json"
+# The case was cut before the equaliser, so its pin passes straight through at every boost code
+BEFORE_EQUALISER = {"codes": [{"dc_gain": 1.0, "zeros_ghz": [], "poles_ghz": [], "gain_4ghz_db": 0.0}] * 4}
 
 
 @pytest.fixture
 def tree():
-    return json.loads(CASE.read_text())
+    return {**json.loads(CASE.read_text()), "equaliser": BEFORE_EQUALISER}
 
 
-def test_test_set_loads(tree):
-    params = blocks.load(CASE)
+def test_test_set_loads(tree, tmp_path):
+    path = tmp_path / "case.json"
+    path.write_text(json.dumps(tree))
+    params = blocks.load(path)
     assert params["comparator"]["trip_mv"][16] == pytest.approx(-39.7)
     assert params["source"].startswith("test input")
     assert blocks.load(tree) == params

@@ -78,7 +78,7 @@ def test_bit_figures_time_changes_on_the_connected_comparator():
 
 def test_bit_deck_uses_the_given_edges(tmp_path):
     ports = ch.cell_ports(
-        ".subckt comparator pin strobe gate vtrip out vdd vss\n.ends\n"
+        ".subckt comparator pin strobe gate vtrip out boost vdd vss\n.ends\n"
         ".subckt steering out_a out_b sl_copy sn vdd vss\n.ends\n")
     corner = ch.Corner("tt", VDD, 25.0, 1.0, 1.0, 1.0, tmp_path / "h.spice", tmp_path / "n.spice", tmp_path)
     levels = {"strobe_dc": 0.64, "rx_data_low": 0.5}

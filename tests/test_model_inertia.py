@@ -1,4 +1,5 @@
 import copy
+import json
 import math
 import sys
 from pathlib import Path
@@ -13,6 +14,8 @@ from model import blocks, inertia, tables, timing, waveform  # noqa: E402
 from model.blocks import ModelError  # noqa: E402
 
 CASE = ROOT / "tests" / "cases" / "blocks_tt_first_cut.json"
+# The case was cut before the equaliser, so its pin passes straight through at every boost code
+BEFORE_EQUALISER = {"codes": [{"dc_gain": 1.0, "zeros_ghz": [], "poles_ghz": [], "gain_4ghz_db": 0.0}] * 4}
 STEP = 0.5
 LAW = {"tau_ps": 50.0, "clip_low_mv": 40.0, "clip_high_mv": 60.0, "threshold_rise_mv": 5.0,
        "threshold_fall_mv": 8.0, "delay_rise_ps": 150.0, "delay_fall_ps": 160.0, "leave_rise_ps": 120.0,
@@ -98,7 +101,7 @@ def test_response_refuses_garbled_input():
 
 @pytest.fixture(scope="module")
 def params():
-    return blocks.load(CASE)
+    return blocks.load({**json.loads(CASE.read_text()), "equaliser": BEFORE_EQUALISER})
 
 
 def with_law(params, **changes):
@@ -153,7 +156,7 @@ def lone_one_bit(params, height_mv, trip):
     rail = np.full_like(time, vddq)
     wave = waveform.Waves(time, vddq, rail + pin_mv / 800, rail + pin_mv / 1000, rail, rail, rail,
                           rail, rail, rail, pattern, 8)
-    return timing.LaneBit(params, wave, crossings=crossings)
+    return timing.LaneBit(params, wave, crossings=crossings, boost=0)
 
 
 @pytest.mark.parametrize("height, answers", [(8.0, False), (40.0, True)])
@@ -183,8 +186,8 @@ def test_pass_table_carries_the_law(params, tmp_path):
                                leave_rise_ps=comparator["delay_rise_ps"] - lag,
                                leave_fall_ps=comparator["delay_fall_ps"] - lag,
                                threshold_rise_mv=15.0, threshold_fall_mv=15.0))
-    plain_grid = tables.pass_grid(timing.Byte(params, 8), 1, 16)
-    byte = timing.Byte(law, 8)
+    plain_grid = tables.pass_grid(timing.Byte(params, 8, boost=0), 1, 16)
+    byte = timing.Byte(law, 8, boost=0)
     grid = tables.pass_grid(byte, 1, 16)
     assert grid.sum() < plain_grid.sum()
     widest = [max(table[:, deskew].all(axis=0).sum() for deskew in range(32)) for table in (grid, plain_grid)]

@@ -1,3 +1,4 @@
+import json
 import math
 import sys
 from pathlib import Path
@@ -12,11 +13,17 @@ from model import blocks, margin, search, timing  # noqa: E402
 from model.blocks import ModelError  # noqa: E402
 
 CASE = ROOT / "tests" / "cases" / "blocks_tt_first_cut.json"
+# The case was cut before the equaliser, so its pin passes straight through at every boost code
+BEFORE_EQUALISER = {"codes": [{"dc_gain": 1.0, "zeros_ghz": [], "poles_ghz": [], "gain_4ghz_db": 0.0}] * 4}
+
+
+def load_case(path=CASE):
+    return blocks.load({**json.loads(path.read_text()), "equaliser": BEFORE_EQUALISER})
 
 
 @pytest.fixture(scope="module")
 def byte():
-    return timing.Byte(blocks.load(CASE), 8)
+    return timing.Byte(load_case(), 8, boost=0)
 
 
 @pytest.fixture(scope="module")

@@ -1,3 +1,4 @@
+import json
 import math
 import sys
 from pathlib import Path
@@ -13,6 +14,8 @@ from model import blocks, burst, margin, patterns, timing, waveform  # noqa: E40
 from model.blocks import ModelError  # noqa: E402
 
 CASE = ROOT / "tests" / "cases" / "blocks_tt_first_cut.json"
+# The case was cut before the equaliser, so its pin passes straight through at every boost code
+BEFORE_EQUALISER = {"codes": [{"dc_gain": 1.0, "zeros_ghz": [], "poles_ghz": [], "gain_4ghz_db": 0.0}] * 4}
 UI = 125.0
 STEP = 0.5
 TAIL = 800.0
@@ -29,7 +32,7 @@ CROSSING_LAG = 12.5
 
 @pytest.fixture(scope="module")
 def params():
-    return blocks.load(CASE)
+    return blocks.load({**json.loads(CASE.read_text()), "equaliser": BEFORE_EQUALISER})
 
 
 def single_pole(params):
@@ -106,7 +109,7 @@ def by_hand(params, pattern, rows, trip, code=16, trim=16):
 
 @pytest.fixture(scope="module")
 def searched(params):
-    return patterns.Search(params, single_pole(params))
+    return patterns.Search(params, single_pole(params), boost=0)
 
 
 def test_settling_time_of_a_single_pole(searched):
@@ -199,14 +202,14 @@ def test_lane_pattern_takes_neighbour_bits_and_keeps_its_default():
 def test_picked_rows_time_as_in_the_whole_burst(params):
     pattern = waveform.lane_pattern(burst.prbs7(burst.DATA_BITS))
     wave = single_pole(params)(pattern)
-    whole = timing.LaneBit(params, wave)
+    whole = timing.LaneBit(params, wave, boost=0)
     rows = np.array([9, 10, 40, 41, 42, 100])
-    picked = timing.LaneBit(params, wave, rows=rows)
+    picked = timing.LaneBit(params, wave, rows=rows, boost=0)
     for found, full in zip(picked.times(TRIP, TRIP, picked.edges()), whole.times(TRIP, TRIP, whole.edges())):
         assert np.array_equal(found, full[rows - timing.FIRST_DATA_BIT], equal_nan=True)
     assert np.array_equal(picked.connected, whole.connected[rows - timing.FIRST_DATA_BIT])
     with pytest.raises(ModelError):
-        timing.LaneBit(params, wave, rows=np.array([3, 9]))
+        timing.LaneBit(params, wave, rows=np.array([3, 9]), boost=0)
 
 
 def test_candidate_names_and_codes():
@@ -224,6 +227,7 @@ class SinglePoleByte(timing.Byte):
     def __init__(self, params, make_wave, pattern):
         self.params = params
         self.loss_db = 8
+        self.boost = 0
         self.skews = [0.0] * self.BITS
         self.receiver_offset_mv = 0.0
         self.wave = make_wave(pattern)

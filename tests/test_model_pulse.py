@@ -1,3 +1,4 @@
+import json
 import sys
 from pathlib import Path
 
@@ -11,6 +12,12 @@ from model import blocks, channel, pulse, report, waveform  # noqa: E402
 from model.blocks import ModelError  # noqa: E402
 
 CASE = ROOT / "tests" / "cases" / "blocks_tt_first_cut.json"
+# The case was cut before the equaliser, so its pin passes straight through at every boost code
+BEFORE_EQUALISER = {"codes": [{"dc_gain": 1.0, "zeros_ghz": [], "poles_ghz": [], "gain_4ghz_db": 0.0}] * 4}
+
+
+def load_case(path=CASE):
+    return blocks.load({**json.loads(path.read_text()), "equaliser": BEFORE_EQUALISER})
 
 
 def test_z0_pulse_matches_inverse_fft_of_s21():
@@ -27,7 +34,7 @@ def test_pulse_at_z0_is_half_the_source_through_a_long_pulse():
 
 
 def test_static_levels_match_dc_divider():
-    params = blocks.load(CASE)
+    params = load_case()
     levels = report.static_levels(params)
     assert levels["data_low_pad_v"] == pytest.approx(levels["data_low_divider_v"], abs=1e-6)
     assert levels["strobe_low_pad_v"] == pytest.approx(levels["strobe_low_divider_v"], abs=1e-6)
@@ -37,7 +44,7 @@ def test_static_levels_match_dc_divider():
 
 
 def test_waveform_settles_to_dc_divider_after_a_long_low():
-    params = blocks.load(CASE)
+    params = load_case()
     pattern = waveform.lane_pattern(np.zeros(128, dtype=np.int8), neighbours={})
     wave = waveform.waves(params, 8, pattern)
     end_of_data = pattern.fields["data"][1] * 125.0

@@ -1,3 +1,4 @@
+import json
 import sys
 from pathlib import Path
 
@@ -13,10 +14,13 @@ from model import blocks, search, tables, timing  # noqa: E402
 from model.blocks import CENTRE_CODE  # noqa: E402
 
 CORNERS = ("tt", "ss", "ff")
+# The cases were cut before the equaliser, so their pin passes straight through at every boost code
+BEFORE_EQUALISER = {"codes": [{"dc_gain": 1.0, "zeros_ghz": [], "poles_ghz": [], "gain_4ghz_db": 0.0}] * 4}
 
 
 def signoff_byte(corner, **options):
-    return timing.Byte(blocks.load(ROOT / "tests" / "cases" / f"signoff_blocks_{corner}.json"), 8, **options)
+    tree = json.loads((ROOT / "tests" / "cases" / f"signoff_blocks_{corner}.json").read_text())
+    return timing.Byte(blocks.load({**tree, "equaliser": BEFORE_EQUALISER}), 8, boost=0, **options)
 
 
 def grid(points):

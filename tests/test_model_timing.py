@@ -15,6 +15,8 @@ from model import blocks, timing, waveform  # noqa: E402
 from model.blocks import ModelError  # noqa: E402
 
 CASE = ROOT / "tests" / "cases" / "blocks_tt_first_cut.json"
+# The case was cut before the equaliser, so its pin passes straight through at every boost code
+BEFORE_EQUALISER = {"codes": [{"dc_gain": 1.0, "zeros_ghz": [], "poles_ghz": [], "gain_4ghz_db": 0.0}] * 4}
 UI = 125.0
 TAU = 30.0
 SWING = 100.0
@@ -36,12 +38,12 @@ def rc_byte_bit(params):
     rail = np.full_like(time, vddq)
     wave = waveform.Waves(time, vddq, rail + pin_mv / 800, rail + pin_mv / 1000, rail, rail, rail,
                           rail, rail, rail, pattern, 8)
-    return timing.LaneBit(params, wave, crossings=crossings), crossings
+    return timing.LaneBit(params, wave, crossings=crossings, boost=0), crossings
 
 
 @pytest.fixture(scope="module")
 def params():
-    return blocks.load(CASE)
+    return blocks.load({**json.loads(CASE.read_text()), "equaliser": BEFORE_EQUALISER})
 
 
 @pytest.mark.parametrize("windows", ["bit", "lane"])
@@ -115,9 +117,9 @@ def test_steering_choice_follows_the_lane():
 
 def test_skews_are_checked(params):
     with pytest.raises(ModelError):
-        timing.Byte(params, 8, skews_ps=[0.0] * 7)
+        timing.Byte(params, 8, skews_ps=[0.0] * 7, boost=0)
     with pytest.raises(ModelError):
-        timing.Byte(params, 8, skews_ps=[0.0] * 7 + [math.nan])
+        timing.Byte(params, 8, skews_ps=[0.0] * 7 + [math.nan], boost=0)
 
 
 SLEW = {"fall": {"slope_mv_per_ps": [1.0, 4.0], "delay_ps": [150.0, 130.0], "leave_ps": [135.0, 115.0]},

@@ -14,6 +14,7 @@ C {ipin.sym} -900 -640 0 0 {name=p2 lab=strobe}
 C {ipin.sym} -900 -580 0 0 {name=p3 lab=gate}
 C {ipin.sym} -900 -520 0 0 {name=p4 lab=vtrip}
 C {opin.sym} -900 -460 0 0 {name=p5 lab=out}
+C {ipin.sym} -900 -430 0 0 {name=p8 lab=boost}
 C {iopin.sym} -900 -400 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -900 -340 0 0 {name=p7 lab=vss}
 C {res.sym} -700 -950 0 0 {name=Rlp value="\{10k*res_scale\}"}
@@ -22,8 +23,8 @@ C {lab_pin.sym} -700 -920 0 0 {name=l2 lab=strobe_filtered}
 T {70 ps with gates} -740 -910 0 0 0.15 0.15 {}
 C {capa.sym} -700 -650 0 0 {name=Clp value="\{6.5f*cap_scale\}"}
 C {lab_pin.sym} -700 -680 0 0 {name=l3 lab=strobe_filtered}
-C {lab_pin.sym} -700 -620 0 0 {name=l4 lab=vss}
-T {70 ps with gates} -740 -610 0 0 0.15 0.15 {}
+C {lab_pin.sym} -700 -620 0 0 {name=l4 lab=boost}
+T {70 ps with gates, to the equaliser's drive} -740 -610 0 0 0.15 0.15 {}
 C {capa.sym} -700 -350 0 0 {name=Cw_strobe_filtered value="\{0.15f*wire_scale*cap_scale\}"}
 C {lab_pin.sym} -700 -380 0 0 {name=l5 lab=strobe_filtered}
 C {lab_pin.sym} -700 -320 0 0 {name=l6 lab=vss}

@@ -12,6 +12,7 @@ L 4 -100 -30 -80 -30 {}
 L 4 -100 -10 -80 -10 {}
 L 4 -100 10 -80 10 {}
 L 4 80 -50 100 -50 {}
+L 4 80 -30 100 -30 {}
 L 4 -100 30 -80 30 {}
 L 4 -100 50 -80 50 {}
 B 5 -102.5 -52.5 -97.5 -47.5 {name=pin dir=in}
@@ -19,6 +20,7 @@ B 5 -102.5 -32.5 -97.5 -27.5 {name=strobe dir=in}
 B 5 -102.5 -12.5 -97.5 -7.5 {name=gate dir=in}
 B 5 -102.5 7.5 -97.5 12.5 {name=vtrip dir=in}
 B 5 97.5 -52.5 102.5 -47.5 {name=out dir=out}
+B 5 97.5 -32.5 102.5 -27.5 {name=boost dir=in}
 B 5 -102.5 27.5 -97.5 32.5 {name=vdd dir=inout}
 B 5 -102.5 47.5 -97.5 52.5 {name=vss dir=inout}
 T {pin} -75 -55 0 0 0.15 0.15 {}
@@ -26,6 +28,7 @@ T {strobe} -75 -35 0 0 0.15 0.15 {}
 T {gate} -75 -15 0 0 0.15 0.15 {}
 T {vtrip} -75 5 0 0 0.15 0.15 {}
 T {out} 75 -55 0 1 0.15 0.15 {}
+T {boost} 75 -35 0 1 0.15 0.15 {}
 T {vdd} -75 25 0 0 0.15 0.15 {}
 T {vss} -75 45 0 0 0.15 0.15 {}
 T {@symname} -30 -90 0 0 0.2 0.2 {}

@@ -47,7 +47,7 @@ Rstb1 stb1_src stb1_far 40
 Xroute1 stb1_far stb1 route
 Vgate1 gate1_in 0 PWL(0 0 11.5n 0 11.52n {vdd})
 Xgate1 gate1_in gate1 vdd1 vss gate_driver
-X1 pin1 stb1 gate1 vtrip out1 vdd1 vss comparator
+X1 pin1 stb1 gate1 vtrip out1 vss vdd1 vss comparator
 Cout1 out1 0 {1f*cap_scale}
 
 * the same slow ramps 20 mV higher against a strobe level 20 mV higher: the trip point's
@@ -56,7 +56,7 @@ Vpin4 pin4 0 PWL(0 0.52 1n 0.56 5n 0.68 9n 0.56 9.2n 0.52)
 Vstb4 stb4_src 0 DC 0.66
 Rstb4 stb4_src stb4_far 40
 Xroute4 stb4_far stb4 route
-X4 pin4 stb4 gate1 vtrip out4 vdd2 vss comparator
+X4 pin4 stb4 gate1 vtrip out4 vss vdd2 vss comparator
 Cout4 out4 0 {1f*cap_scale}
 
 * gain and input admittance at the trip bias; the read gate is held low so the NAND and
@@ -64,11 +64,11 @@ Cout4 out4 0 {1f*cap_scale}
 * strobe, where the transient's operating point converges
 Vpin2 pin2 0 DC 0.55 AC 1
 Vstb2 stb2 0 DC 0.64
-X2 pin2 stb2 vss vtrip out2 vdd2 vss comparator
+X2 pin2 stb2 vss vtrip out2 vss vdd2 vss comparator
 Cout2 out2 0 {1f*cap_scale}
 Vpin3 pin3 0 DC 0.55
 Vstb3 stb3 0 DC 0.64 AC 1
-X3 pin3 stb3 vss vtrip out3 vdd2 vss comparator
+X3 pin3 stb3 vss vtrip out3 vss vdd2 vss comparator
 Cout3 out3 0 {1f*cap_scale}
 
 .control

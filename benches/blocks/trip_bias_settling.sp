@@ -37,29 +37,29 @@ Xwv8 wv8 wv9 route len=40
 
 * two comparators and a 10 fF decoupling capacitor at every bit
 Cdecap0 wv0 0 {10f*cap_scale}
-Xa0 pin strobe vss wv0 outa0 vdd vss comparator
-Xb0 pin strobe vss wv0 outb0 vdd vss comparator
+Xa0 pin strobe vss wv0 outa0 vss vdd vss comparator
+Xb0 pin strobe vss wv0 outb0 vss vdd vss comparator
 Cdecap1 wv1 0 {10f*cap_scale}
-Xa1 pin strobe vss wv1 outa1 vdd vss comparator
-Xb1 pin strobe vss wv1 outb1 vdd vss comparator
+Xa1 pin strobe vss wv1 outa1 vss vdd vss comparator
+Xb1 pin strobe vss wv1 outb1 vss vdd vss comparator
 Cdecap2 wv2 0 {10f*cap_scale}
-Xa2 pin strobe vss wv2 outa2 vdd vss comparator
-Xb2 pin strobe vss wv2 outb2 vdd vss comparator
+Xa2 pin strobe vss wv2 outa2 vss vdd vss comparator
+Xb2 pin strobe vss wv2 outb2 vss vdd vss comparator
 Cdecap3 wv3 0 {10f*cap_scale}
-Xa3 pin strobe vss wv3 outa3 vdd vss comparator
-Xb3 pin strobe vss wv3 outb3 vdd vss comparator
+Xa3 pin strobe vss wv3 outa3 vss vdd vss comparator
+Xb3 pin strobe vss wv3 outb3 vss vdd vss comparator
 Cdecap6 wv6 0 {10f*cap_scale}
-Xa6 pin strobe vss wv6 outa6 vdd vss comparator
-Xb6 pin strobe vss wv6 outb6 vdd vss comparator
+Xa6 pin strobe vss wv6 outa6 vss vdd vss comparator
+Xb6 pin strobe vss wv6 outb6 vss vdd vss comparator
 Cdecap7 wv7 0 {10f*cap_scale}
-Xa7 pin strobe vss wv7 outa7 vdd vss comparator
-Xb7 pin strobe vss wv7 outb7 vdd vss comparator
+Xa7 pin strobe vss wv7 outa7 vss vdd vss comparator
+Xb7 pin strobe vss wv7 outb7 vss vdd vss comparator
 Cdecap8 wv8 0 {10f*cap_scale}
-Xa8 pin strobe vss wv8 outa8 vdd vss comparator
-Xb8 pin strobe vss wv8 outb8 vdd vss comparator
+Xa8 pin strobe vss wv8 outa8 vss vdd vss comparator
+Xb8 pin strobe vss wv8 outb8 vss vdd vss comparator
 Cdecap9 wv9 0 {10f*cap_scale}
-Xa9 pin strobe vss wv9 outa9 vdd vss comparator
-Xb9 pin strobe vss wv9 outb9 vdd vss comparator
+Xa9 pin strobe vss wv9 outa9 vss vdd vss comparator
+Xb9 pin strobe vss wv9 outb9 vss vdd vss comparator
 
 .options method=gear
 .control

@@ -24,6 +24,7 @@ constexpr int LINES = 8;
 constexpr int CODES = 32;
 constexpr int FINE_CODES = 8;
 constexpr int GATE_CYCLES = 16;
+constexpr int BOOST_CODES = 4;
 constexpr int64_t CLK_PS = 500;
 constexpr int64_t UI_PS = 125;
 constexpr int READ_LATENCY = 10;
@@ -47,12 +48,12 @@ enum Register {
 };
 
 enum Cause { NO_STROBE = 1 << 11, STEP_TIMEOUT = 1 << 12, WINDOW = 1 << 13, OVERFLOW = 1 << 14 };
-enum Step { GATE = 1, STROBE = 2, TRIP = 3, DESKEW = 4, TRIP_AGAIN = 5 };
+enum Step { IDLE = 0, GATE = 1, STROBE = 2, TRIP = 3, DESKEW = 4, TRIP_AGAIN = 5, DRAIN = 6, BOOST = 7, STARTING = 8 };
 
 const char* step_name(int step) {
-    static const char* names[] = {"idle", "gate", "strobe", "trip", "deskew", "trip_again", "drain",
+    static const char* names[] = {"idle", "gate", "strobe", "trip", "deskew", "trip_again", "drain", "boost",
                                   "starting"};
-    return names[step & 7];
+    return step >= 0 && step <= STARTING ? names[step] : "unknown";
 }
 
 std::vector<int> prbs7(int count) {
@@ -68,10 +69,20 @@ std::vector<int> prbs7(int count) {
 
 // Model tables
 
-struct Tables {
-    std::vector<uint32_t> pass, pattern, trim, gate;
+enum Kind { PRBS = 0, PATTERN = 1, DIRECTED = 2 };
+
+struct CodeTables {
+    std::vector<uint32_t> pass, pattern, trim, directed;
     int centred_trim = -1;
+};
+
+// The tables of every boost code, each from its own folder. gate.hex must be the same at
+// every code, because the equaliser acts on DQ alone.
+struct Tables {
+    std::array<CodeTables, BOOST_CODES> boost;
+    std::vector<uint32_t> gate;
     std::vector<double> gate_fine_ps;
+    std::vector<int> directed_bits;
 
     // gate_in launched on clk cycle setting / 8 to the gate at the victim's tap, from time zero
     double setting_ps(int64_t cycle, int fine) const { return cycle * CLK_PS + gate_fine_ps[fine]; }
@@ -118,72 +129,110 @@ int table_trim(const std::vector<std::string>& comments) {
     return trim;
 }
 
-Tables load_tables(const std::string& folder) {
-    Tables tables;
+// The data bits of a "// data 0101..." line, empty without one
+std::vector<int> table_bits(const std::vector<std::string>& comments, const std::string& path) {
+    const std::string key = "// data ";
+    std::vector<int> bits;
+    for (const std::string& line : comments) {
+        if (line.rfind(key, 0) != 0) continue;
+        for (char bit : line.substr(key.size())) {
+            if (bit != '0' && bit != '1') throw std::runtime_error(path + ": garbled data line");
+            bits.push_back(bit - '0');
+        }
+    }
+    return bits;
+}
+
+void load_code(Tables& tables, int boost, const std::string& folder) {
+    CodeTables& code = tables.boost[boost];
     std::vector<std::string> comments;
-    tables.pass = read_table(folder + "/pass.hex", LINES * 2 * CODES, &comments);
-    tables.centred_trim = table_trim(comments);
-    if (tables.centred_trim < 0 || tables.centred_trim >= CODES)
+    code.pass = read_table(folder + "/pass.hex", LINES * 2 * CODES, &comments);
+    code.centred_trim = table_trim(comments);
+    if (code.centred_trim < 0 || code.centred_trim >= CODES)
         throw std::runtime_error(folder + "/pass.hex: no '// trim N' line");
 
-    // The trim shift below uses the PRBS7 centres of trim.hex for both tables, so they must
-    // share the centred trim
+    // The trim shift below uses the PRBS7 centres of trim.hex for every table of the code, so
+    // they must share the centred trim
     comments.clear();
-    tables.pattern = read_table(folder + "/pattern.hex", LINES * 2 * CODES, &comments);
-    if (table_trim(comments) != tables.centred_trim)
+    code.pattern = read_table(folder + "/pattern.hex", LINES * 2 * CODES, &comments);
+    if (table_trim(comments) != code.centred_trim)
         throw std::runtime_error(folder + "/pattern.hex: its '// trim N' line differs from pass.hex");
-    tables.trim = read_table(folder + "/trim.hex", LINES * CODES, nullptr);
+    comments.clear();
+    code.directed = read_table(folder + "/directed.hex", LINES * 2 * CODES, &comments);
+    if (table_trim(comments) != code.centred_trim)
+        throw std::runtime_error(folder + "/directed.hex: its '// trim N' line differs from pass.hex");
+    std::vector<int> bits = table_bits(comments, folder + "/directed.hex");
+    if (bits.empty() || bits.size() % 8)
+        throw std::runtime_error(folder + "/directed.hex: no '// data' line of whole bytes");
+    if (boost > 0 && bits != tables.directed_bits)
+        throw std::runtime_error(folder + "/directed.hex: its data differs from boost code 0's");
+    tables.directed_bits = bits;
+    code.trim = read_table(folder + "/trim.hex", LINES * CODES, nullptr);
 
     comments.clear();
-    tables.gate = read_table(folder + "/gate.hex", GATE_CYCLES * FINE_CODES, &comments);
+    std::vector<uint32_t> gate = read_table(folder + "/gate.hex", GATE_CYCLES * FINE_CODES, &comments);
+    std::vector<double> fine_ps;
     const std::string key = "// gate_fine_ps ";
     for (const std::string& line : comments) {
         if (line.rfind(key, 0) != 0) continue;
         std::stringstream stream(line.substr(key.size()));
         double delay;
-        while (stream >> delay) tables.gate_fine_ps.push_back(delay);
+        while (stream >> delay) fine_ps.push_back(delay);
         if (!stream.eof()) throw std::runtime_error(folder + "/gate.hex: garbled gate_fine_ps line");
     }
-    if (tables.gate_fine_ps.size() != FINE_CODES)
+    if (fine_ps.size() != FINE_CODES)
         throw std::runtime_error(folder + "/gate.hex: no '// gate_fine_ps' line of eight delays");
+    if (boost > 0 && (gate != tables.gate || fine_ps != tables.gate_fine_ps))
+        throw std::runtime_error(folder + "/gate.hex: differs from boost code 0's");
+    tables.gate = gate;
+    tables.gate_fine_ps = fine_ps;
+}
+
+Tables load_tables(const std::string& folder) {
+    Tables tables;
+    for (int boost = 0; boost < BOOST_CODES; boost++)
+        load_code(tables, boost, folder + "/boost" + std::to_string(boost));
     return tables;
 }
 
 struct Codes {
-    int tcode = 0, trim = 0, fine = 0;
+    int tcode = 0, trim = 0, fine = 0, boost = 0;
     std::array<int, LINES> deskew{};
     bool operator==(const Codes& other) const {
-        return tcode == other.tcode && trim == other.trim && fine == other.fine && deskew == other.deskew;
+        return tcode == other.tcode && trim == other.trim && fine == other.fine && boost == other.boost &&
+               deskew == other.deskew;
     }
 };
 
 // Window centre (half codes) and width of one parity at a trim, from trim.hex
-int trim_centre(const Tables& tables, int line, int parity, int trim) {
-    uint32_t word = tables.trim[line * CODES + trim];
+int trim_centre(const CodeTables& code, int line, int parity, int trim) {
+    uint32_t word = code.trim[line * CODES + trim];
     return parity == 0 ? (word >> 24) & 0xff : (word >> 8) & 0xff;
 }
 
-int trim_width(const Tables& tables, int line, int parity, int trim) {
-    uint32_t word = tables.trim[line * CODES + trim];
+int trim_width(const CodeTables& code, int line, int parity, int trim) {
+    uint32_t word = code.trim[line * CODES + trim];
     return parity == 0 ? (word >> 16) & 0xff : word & 0xff;
 }
 
-// A parity of one line is read correctly at these codes. The trim moves that parity's window
-// in deskew code by the change of its centre from the model's centred trim (trim.hex), so the
-// deskew index into pass.hex is shifted by the same amount, rounded half away from zero. An
-// index shifted past either end takes the end code, because the table stops there and a window
-// that reaches an end usually runs on past it. An empty window at the current trim fails the
-// parity. Gate-training bursts look up pattern.hex, every other burst pass.hex.
-bool parity_passes(const Tables& tables, int line, int parity, const Codes& codes, bool gate_pattern = false) {
-    int trim = codes.trim, centred = tables.centred_trim;
+// A parity of one line is read correctly at these codes, in the tables of the boost code in
+// use. The trim moves that parity's window in deskew code by the change of its centre from the
+// model's centred trim (trim.hex), so the deskew index into the table is shifted by the same
+// amount, rounded half away from zero. An index shifted past either end takes the end code,
+// because the table stops there and a window that reaches an end usually runs on past it. An
+// empty window at the current trim fails the parity. Gate-training bursts look up pattern.hex,
+// directed bursts directed.hex and every other burst pass.hex.
+bool parity_passes(const Tables& tables, int line, int parity, const Codes& codes, Kind kind = PRBS) {
+    const CodeTables& code = tables.boost[codes.boost];
+    int trim = codes.trim, centred = code.centred_trim;
     int shift = 0;
-    if (trim_width(tables, line, parity, trim) == 0) return false;
-    if (trim_width(tables, line, parity, centred) != 0) {
-        int change = trim_centre(tables, line, parity, trim) - trim_centre(tables, line, parity, centred);
+    if (trim_width(code, line, parity, trim) == 0) return false;
+    if (trim_width(code, line, parity, centred) != 0) {
+        int change = trim_centre(code, line, parity, trim) - trim_centre(code, line, parity, centred);
         shift = change >= 0 ? (change + 1) / 2 : -((1 - change) / 2);
     }
     int index = std::clamp(codes.deskew[line] - shift, 0, CODES - 1);
-    const std::vector<uint32_t>& table = gate_pattern ? tables.pattern : tables.pass;
+    const std::vector<uint32_t>& table = kind == PATTERN ? code.pattern : kind == DIRECTED ? code.directed : code.pass;
     return (table[line * 64 + parity * 32 + index] >> codes.tcode) & 1;
 }
 
@@ -214,8 +263,10 @@ double late_edge_ps(const Tables& tables) {
 // edge meets one chatter pulse, which ends the blanking a strobe cycle early, so two more
 // preamble edges (reading high) reach the demux. One after it blanks one more strobe cycle, and
 // one more for every further 2 UI. With no valid setting at all, rclk never toggles.
-// A parity that fails its table at the burst's codes (pattern.hex for the gate pattern, pass.hex
-// for PRBS7) reads each of its data bits as the bit before it, as a change read late does.
+// A parity that fails its table at the burst's codes (pattern.hex for the gate pattern,
+// directed.hex for the directed burst, pass.hex for PRBS7) reads each of its data bits as the bit
+// before it, as a change read late does. The directed burst carries the bits of directed.hex's
+// data line on every DQ line.
 class Lane {
 public:
     struct Options {
@@ -223,6 +274,7 @@ public:
         bool lost_first = false;    // the first edge after the blanking never reaches the demux
         int shorted_line = -1;      // DQ line held low
         int phase_ps = 40;          // rclk offset after its strobe edge
+        bool boost_blind = false;   // every directed burst of the boost step read wrong
     };
 
     struct Row {
@@ -261,8 +313,12 @@ public:
         if (top.read_request) {
             Burst burst;
             burst.time_zero = cycle + READ_LATENCY;
-            burst.pattern = top.read_pattern;
+            burst.kind = top.read_pattern ? PATTERN : top.read_directed ? DIRECTED : PRBS;
+            if (top.read_pattern && top.read_directed)
+                fault("a burst asked for the gate pattern and the directed burst");
             burst.nibbles = top.read_nibbles;
+            if (burst.kind == DIRECTED && 4 * burst.nibbles != static_cast<int>(tables_.directed_bits.size()))
+                fault("a directed burst asked for " + std::to_string(burst.nibbles) + " nibbles");
             bursts_.push_back(burst);
         }
 
@@ -313,7 +369,7 @@ public:
 private:
     struct Burst {
         int64_t time_zero = 0;
-        bool pattern = false;
+        Kind kind = PRBS;
         int nibbles = 0;
         bool gated = false;
         int64_t gate_cycle = -1;
@@ -347,6 +403,7 @@ private:
         codes.tcode = top.tcode;
         codes.trim = top.trim;
         codes.fine = top.gate_fine;
+        codes.boost = top.boost;
         uint64_t deskew = top.deskew;
         for (int line = 0; line < LINES; line++) codes.deskew[line] = (deskew >> (5 * line)) & 31;
         return codes;
@@ -373,17 +430,21 @@ private:
         burst.gate_setting = static_cast<int>(k * FINE_CODES + codes.fine);
         Codes judged = codes;
         if (cycle * CLK_PS - tcode_changed_ps_ < TRIP_SETTLE_PS) judged.tcode = tcode_before_;
-        schedule(index, k, judged);
+        bool blind = options_.boost_blind && burst.kind == DIRECTED && step_now == BOOST;
+        schedule(index, k, judged, blind);
     }
 
-    void schedule(int index, int64_t k, const Codes& codes) {
+    void schedule(int index, int64_t k, const Codes& codes, bool blind) {
         Burst& burst = bursts_[index];
         int data_bits = 4 * burst.nibbles;
         int total = PREAMBLE_BITS + data_bits + POSTAMBLE_BITS;
 
         std::vector<int> data;
-        if (burst.pattern)
+        if (burst.kind == PATTERN)
             for (int bit = 0; bit < data_bits; bit++) data.push_back((bit / 4) & 1);
+        else if (burst.kind == DIRECTED)
+            for (int bit = 0; bit < data_bits; bit++)
+                data.push_back(bit < static_cast<int>(tables_.directed_bits.size()) ? tables_.directed_bits[bit] : 1);
         else
             data = prbs7(data_bits);
 
@@ -393,8 +454,8 @@ private:
             ideal[edge].fill(level);
         }
         for (int line = 0; line < LINES; line++) {
-            bool ok[2] = {parity_passes(tables_, line, 0, codes, burst.pattern),
-                          parity_passes(tables_, line, 1, codes, burst.pattern)};
+            bool ok[2] = {!blind && parity_passes(tables_, line, 0, codes, burst.kind),
+                          !blind && parity_passes(tables_, line, 1, codes, burst.kind)};
             for (int edge = 0; edge < total; edge++) {
                 int bit = edge - PREAMBLE_BITS;
                 int level = ideal[edge][line];
@@ -544,12 +605,16 @@ public:
         return value;
     }
 
+    // Each step that training entered and the cycle it entered it, from STATUS
+    std::vector<std::pair<int, int64_t>> steps;
+
     // Runs until training ends; false if it never does
     bool train(int nibbles = 32) {
         control(1, nibbles);
         for (int count = 0; count < WAIT_LIMIT_CYCLES; count++) {
             cycle();
-            lane.step_now = (top_->reg_read_data >> 4) & 7;
+            lane.step_now = (top_->reg_read_data >> 4) & 15;
+            if (steps.empty() || steps.back().first != lane.step_now) steps.push_back({lane.step_now, cycles});
             if (top_->training_done) return true;
         }
         return false;
@@ -615,6 +680,7 @@ Trained read_trained(Bench& bench, bool ended) {
     trained.codes.trim = (codes >> 8) & 31;
     trained.codes.fine = (codes >> 16) & 7;
     trained.gate_cycle = (codes >> 20) & 15;
+    trained.codes.boost = (codes >> 24) & 3;
     trained.tcode_first = bench.read(TRIP_FIRST) & 31;
     trained.minimum_width = (bench.read(SETTINGS) >> 8) & 31;
     uint32_t low = bench.read(DESKEW_LOW), high = bench.read(DESKEW_HIGH);
@@ -655,7 +721,7 @@ struct Options {
     std::string name, label, tables;
     int line = -1;
     std::array<int, LINES> expect_deskew{};
-    int expect_tcode = -1, expect_trim = -1;
+    int expect_tcode = -1, expect_trim = -1, expect_boost = -1;
     bool have_deskew = false;
 };
 
@@ -666,14 +732,14 @@ int error_count(Bench& bench, int line, int parity) {
 
 // Deskew window of a line at given codes in the bench's own lane, over one parity (0 even,
 // 1 odd) or both (2)
-std::pair<int, int> lane_window(const Tables& tables, int line, Codes codes, int parity = 2) {
+std::pair<int, int> lane_window(const Tables& tables, int line, Codes codes, int parity = 2, Kind kind = PRBS) {
     int best_low = -1, best_high = -2, start = -1;
     for (int code = 0; code <= CODES; code++) {
         bool ok = false;
         if (code < CODES) {
             codes.deskew[line] = code;
-            ok = (parity == 1 || parity_passes(tables, line, 0, codes)) &&
-                 (parity == 0 || parity_passes(tables, line, 1, codes));
+            ok = (parity == 1 || parity_passes(tables, line, 0, codes, kind)) &&
+                 (parity == 0 || parity_passes(tables, line, 1, codes, kind));
         }
         if (ok && start < 0) start = code;
         if (!ok && start >= 0) {
@@ -687,21 +753,28 @@ std::pair<int, int> lane_window(const Tables& tables, int line, Codes codes, int
     return {best_low, best_high};
 }
 
-// Even less odd centre, summed over lines with both windows, at a trim (trim.hex)
+// The boost code that the logic drives until its boost step
+constexpr int RESET_BOOST = 3;
+
+// Even less odd centre, summed over lines with both windows, at a trim (trim.hex of the reset
+// boost code, where the strobe trainer runs)
 int centre_split(const Tables& tables, int trim) {
+    const CodeTables& code = tables.boost[RESET_BOOST];
     int split = 0;
     for (int line = 0; line < LINES; line++)
-        if (trim_width(tables, line, 0, trim) && trim_width(tables, line, 1, trim))
-            split += trim_centre(tables, line, 0, trim) - trim_centre(tables, line, 1, trim);
+        if (trim_width(code, line, 0, trim) && trim_width(code, line, 1, trim))
+            split += trim_centre(code, line, 0, trim) - trim_centre(code, line, 1, trim);
     return split;
 }
 
 // Even less odd centre of the visible windows, summed over the lines, as the strobe trainer
-// sees them at the default trip code; also counts the lines with a window cut by the code range
+// sees them at the default trip code and the reset boost code; also counts the lines with a
+// window cut by the code range
 int lane_split(const Tables& tables, int trim, int* cut) {
     Codes codes;
     codes.tcode = 16;
     codes.trim = trim;
+    codes.boost = RESET_BOOST;
     int split = 0;
     for (int line = 0; line < LINES; line++) {
         auto even = lane_window(tables, line, codes, 0), odd = lane_window(tables, line, codes, 1);
@@ -779,7 +852,7 @@ void check_prbs_burst(Checks& checks, Bench& bench, std::string& summary) {
 std::string codes_text(const Trained& trained) {
     return "tcode " + std::to_string(trained.codes.tcode) + " trim " + std::to_string(trained.codes.trim) +
            " deskew " + join(trained.codes.deskew) + " gate " + std::to_string(trained.gate_cycle) + "/" +
-           std::to_string(trained.codes.fine);
+           std::to_string(trained.codes.fine) + " boost " + std::to_string(trained.codes.boost);
 }
 
 std::string us_text(int cycles) {
@@ -795,7 +868,10 @@ int run_case(const Options& options) {
     Lane::Options lane;
     const std::string& name = options.name;
     // No PRBS7 burst passes at any codes, while the gate pattern still does
-    if (name == "no_region") std::fill(tables.pass.begin(), tables.pass.end(), 0u);
+    if (name == "no_region")
+        for (CodeTables& code : tables.boost) std::fill(code.pass.begin(), code.pass.end(), 0u);
+    // No boost code opens a window: the boost step reads every directed burst wrong
+    if (name == "no_boost") lane.boost_blind = true;
     if (name == "gate_never") lane.no_window = true;
     if (name == "lost_edge") lane.lost_first = true;
     if (name == "back_to_back") lane.phase_ps = 170;
@@ -806,7 +882,7 @@ int run_case(const Options& options) {
     Trained trained = read_trained(bench, ended);
 
     if (name == "normal" || name == "strobe_offset" || name == "skew30" || name == "window_31" ||
-        name == "short_low" || name == "back_to_back" || name == "override") {
+        name == "short_low" || name == "back_to_back" || name == "override" || name == "boost") {
         check_trained(checks, trained, tables);
         summary = "trained in " + std::to_string(trained.cycles) + " cycles (" + us_text(trained.cycles) +
                   "), " + codes_text(trained);
@@ -968,9 +1044,10 @@ int run_case(const Options& options) {
         wanted.tcode = 12;
         wanted.trim = 21;
         wanted.fine = trained.codes.fine;
+        wanted.boost = trained.codes.boost == 2 ? 1 : 2;
         wanted.deskew = {3, 5, 7, 9, 11, 13, 15, 17};
         bench.write(OVERRIDE_CODES, wanted.tcode | (wanted.trim << 8) | (wanted.fine << 16) |
-                                        (trained.gate_cycle << 20));
+                                        (trained.gate_cycle << 20) | (wanted.boost << 24));
         bench.write(OVERRIDE_CODES + 1, 3 | (5 << 8) | (7 << 16) | (9u << 24));
         bench.write(OVERRIDE_CODES + 2, 11 | (13 << 8) | (15 << 16) | (17u << 24));
         bench.override = true;
@@ -982,6 +1059,29 @@ int run_case(const Options& options) {
         bench.host_reads({4});
         checks.check(bench.lane.last_codes() == trained.codes, "clearing the override restores the trained codes");
         summary += ", override codes applied to a host burst and released";
+    } else if (name == "boost") {
+        if (options.expect_boost < 0) throw std::runtime_error("case boost needs --boost");
+        checks.check(trained.codes.boost == options.expect_boost,
+                     "boost code " + std::to_string(trained.codes.boost) + " is the model's widest, " +
+                         std::to_string(options.expect_boost));
+        Codes host = bench.lane.last_codes();
+        checks.check(host.boost == trained.codes.boost, "the last training burst ran at the trained boost code");
+        summary += ", model's widest boost code " + std::to_string(options.expect_boost);
+        check_prbs_burst(checks, bench, summary);
+        checks.check(bench.lane.last_codes() == trained.codes, "the host burst ran at the trained codes");
+    } else if (name == "no_boost") {
+        int expected = WINDOW | (BOOST << 8) | 0xff;
+        checks.check(ended && trained.failed, "training ends failed");
+        checks.check(trained.flags == expected, "boost step flags an empty window on every line (" +
+                                                    hex(trained.flags) + ")");
+        bool reached = false, passed = false;
+        for (const auto& [step, cycle] : bench.steps) {
+            reached = reached || step == BOOST;
+            passed = passed || (reached && step != BOOST && step != DRAIN && step != IDLE);
+        }
+        checks.check(reached && !passed, "training stopped in the boost step, the steps before it passed");
+        summary = "training failed in " + std::to_string(trained.cycles) + " cycles (" + us_text(trained.cycles) +
+                  "), flags " + hex(trained.flags) + " (window, step boost, every line)";
     } else if (name == "lost_edge") {
         checks.check(ended && trained.failed, "training ends failed");
         checks.check((trained.flags & ~0xff) == (WINDOW | (GATE << 8)),
@@ -1014,11 +1114,11 @@ int run_training(const std::string& folder, const std::string& trace_path) {
     if (!trace) throw std::runtime_error("cannot write " + trace_path);
     trace << "cycle,step,tcode,trim";
     for (int line = 0; line < LINES; line++) trace << ",deskew" << line;
-    trace << ",gate_cycle,gate_fine,errors\n";
+    trace << ",gate_cycle,gate_fine,boost,errors\n";
     for (const Lane::Row& row : bench.lane.rows) {
         trace << row.cycle << "," << step_name(row.step) << "," << row.codes.tcode << "," << row.codes.trim;
         for (int value : row.codes.deskew) trace << "," << value;
-        trace << "," << row.gate_cycle << "," << row.codes.fine << "," << row.errors << "\n";
+        trace << "," << row.gate_cycle << "," << row.codes.fine << "," << row.codes.boost << "," << row.errors << "\n";
     }
     if (!trace) throw std::runtime_error("cannot write " + trace_path);
 
@@ -1026,9 +1126,33 @@ int run_training(const std::string& folder, const std::string& trace_path) {
     std::printf("tcode = %d\ntcode_first = %d\ntrim = %d\n", trained.codes.tcode, trained.tcode_first,
                 trained.codes.trim);
     for (int line = 0; line < LINES; line++) std::printf("deskew%d = %d\n", line, trained.codes.deskew[line]);
-    std::printf("gate_cycle = %d\ngate_fine = %d\n", trained.gate_cycle, trained.codes.fine);
+    std::printf("gate_cycle = %d\ngate_fine = %d\nboost = %d\n", trained.gate_cycle, trained.codes.fine,
+                trained.codes.boost);
     std::printf("flags = %d\nfailed = %d\n", trained.flags, trained.failed ? 1 : 0);
     std::printf("lane_faults = %zu\n", bench.lane.faults.size());
+
+    // Cycles of each step, from its entry to the next step's. The deskew step's second run and
+    // the trip code's go together as the final step; a step never entered takes none.
+    std::array<int64_t, 6> spent{};
+    bool deskew_seen = false;
+    for (size_t index = 0; index + 1 < bench.steps.size(); index++) {
+        auto [step, cycle] = bench.steps[index];
+        int64_t length = bench.steps[index + 1].second - cycle;
+        int slot = -1;
+        switch (step) {
+            case GATE: slot = 0; break;
+            case TRIP: slot = 1; break;
+            case STROBE: slot = 2; break;
+            case DESKEW: slot = deskew_seen ? 5 : 3; deskew_seen = true; break;
+            case BOOST: slot = 4; break;
+            case TRIP_AGAIN: slot = 5; break;
+            default: break;
+        }
+        if (slot >= 0) spent[slot] += length;
+    }
+    const char* names[] = {"gate", "trip", "trim", "deskew", "boost", "final"};
+    for (int slot = 0; slot < 6; slot++)
+        std::printf("%s_cycles = %lld\n", names[slot], static_cast<long long>(spent[slot]));
     return 0;
 }
 
@@ -1049,7 +1173,7 @@ void usage() {
     std::fprintf(stderr,
                  "usage: umari_logic_bench train TABLES TRACE_CSV\n"
                  "       umari_logic_bench case NAME TABLES [--label TEXT] [--line N] [--tcode N]\n"
-                 "                                 [--trim N] [--deskew a,b,...]\n");
+                 "                                 [--trim N] [--boost N] [--deskew a,b,...]\n");
 }
 
 }  // namespace
@@ -1071,6 +1195,7 @@ int main(int argc, char** argv) {
                 else if (key == "--label") options.label = value;
                 else if (key == "--tcode") options.expect_tcode = std::stoi(value);
                 else if (key == "--trim") options.expect_trim = std::stoi(value);
+                else if (key == "--boost") options.expect_boost = std::stoi(value);
                 else if (key == "--deskew") {
                     options.expect_deskew = parse_list(value);
                     options.have_deskew = true;

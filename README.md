@@ -8,7 +8,8 @@ VREF. It is a pre-layout design: leaf cells are xschem schematics on the kit's p
 models, the lane is simulated in ngspice, and the logic and the model follow.
 
 ```
- DQ pad ─ termination ─ rx ──┬─ comparator A (pin vs strobe_t) ─┐
+                              ┌─ equaliser (boost[1:0]) ─ drive_a, drive_b (to each strobe low-pass)
+ DQ pad ─ termination ─ rx ──┼─ comparator A (pin vs strobe_t) ─┐
                              └─ comparator B (pin vs strobe_c) ─┤
                                                                 steering ── held ── sn ── demux ── q[3:0]
  DQS_t/DQS_c pads ─ terminations ─ strobe_receiver ─ gate_delay ─ spine, repeaters ─ deskew ─ sl_copy ─┘
@@ -18,7 +19,9 @@ models, the lane is simulated in ngspice, and the logic and the model follow.
 
 The strobe pair toggles every bit. Every bit compares its pin with both strobes, each through a
 resistor-loaded N-type pair, a second pair that peaks against the channel's loss, a mirror
-stage and a NAND with the read gate. An XNOR of the per-bit
+stage and a NAND with the read gate. Each comparator's strobe low-pass capacitor is driven by
+the bit's equaliser with an inverted high-pass copy of the pin, which boosts the pin alone by 3
+to 7 dB at 4 GHz, set by the byte-level code `boost`, and moves no DC level. An XNOR of the per-bit
 strobe copy and the serial output keeps the comparator with the full differential on the held
 node on a change, and swaps to the other comparator on no change. The per-bit deskew places
 that swap, the slice, inside the time gap between the latest change and the earliest
@@ -29,8 +32,9 @@ moved by a byte-level 5-bit code `tcode`: the `trip_bias` cell turns it into the
 which sets a small current through the resistor of every comparator's strobe low-pass. The slice is
 placed by the per-bit deskew code. The training logic in `rtl/` (SystemVerilog, on the 2 GHz
 host clock) trains the read gate, then `tcode` after a coarse search over `tcode` and deskew
-together, the strobe receiver's trim and the eight deskew codes, then `tcode` again at the
-trained deskew codes and the deskew codes once more. A timing model in
+together, the strobe receiver's trim and the eight deskew codes, the boost code on a directed
+burst of the worst patterns, then `tcode` again at the trained deskew codes and the deskew codes
+once more. A timing model in
 `model/`, fed by block simulations at the same corner, writes per-bit pass tables, and the
 `model` and `lane` benches run the RTL in Verilator around those tables and hand the trained
 codes to the transistor lane.
@@ -111,9 +115,12 @@ make test      # the unit tests, then the whole sign-off run
 ```
 
 Both first check that every tool is on the PATH and that the ASAP7 kit is under `PDK_ROOT`
-(default `/opt/pdk`), and stop naming the one that is missing. They install the Python packages
-pinned in `requirements.txt` when one is missing or at another version. The project needs
-ngspice 45, xschem, Verilator 5, Icarus Verilog, g++, Tcl, Python 3.11 with pip, OpenROAD with
+(default `/opt/pdk`), and stop naming the one that is missing. The Makefile makes a virtual
+environment in `build/venv` with the first `python3` on the PATH and installs the packages pinned
+in `requirements.txt` into it, again whenever that file changes. Every Python step of the Makefile
+and of the sign-off benches runs with `build/venv/bin/python`. The project needs
+ngspice 45, xschem, Verilator 5, Icarus Verilog, g++, Tcl, Python 3.11 or later with its `venv`
+module (`python3-venv` on Debian or Ubuntu), OpenROAD with
 the OpenROAD flow scripts under `FLOW_HOME`, Yosys, KLayout's Python module, and `signoff`, the
 sign-off tool installed on the machine. `signoff` judges every figure against the locked corners
 and rows in `signoff/umari.limits.toml`. Only its last line `SIGNOFF PASS` is a sign-off.
