@@ -460,13 +460,19 @@ The ``lane`` bench drives one read burst (8 UI static preamble, 8 UI toggling pr
 PRBS7 bits from the all-ones state, 4 UI toggling postamble, 6 UI static postamble) from the
 bench DRAM through the 8 dB channel into the byte. DQ1 is the victim and is complete. Its
 neighbours DQ0 and DQ2 switch their own seeded patterns through the coupled channel, and the
-other five are driven at their pads. The other seven bits keep their terminations, comparator
-pairs and deskew cells as loads. The bench first runs the block simulations and the model at
-its corner, trains every code with the RTL on the model's tables, and drives the trained
-``tcode``, trim, victim's deskew code and gate setting into the lane through logic drivers.
-``trip_bias`` starts from its operating point at that code. The first two strobe cycles after
-the gate are blanked, so the victim's demux takes the last 4 preamble bits and then the data,
-and nibble k is read at strobe-copy edge 4k+5 after the gate.
+other five are driven at their pads. The other seven bits keep their terminations, equalisers,
+comparator pairs and deskew cells as loads. The bench first runs the block simulations and the
+model at its corner, trains every code with the RTL on the model's tables, and drives the
+trained ``tcode``, trim, ``boost``, victim's deskew code and gate setting into the lane through
+logic drivers. ``trip_bias`` starts from its operating point at that code. The first two
+strobe cycles after the gate are blanked, so the victim's demux takes the last 4 preamble bits
+and then the data, and nibble k is read at strobe-copy edge 4k+5 after the gate.
+
+Beside the PRBS7 burst, as a second ngspice run of one thread at the same codes, the lane
+carries the model's directed burst: 128 bits that place the worst lone bits and two-UI pulses
+of the pattern search, of each value on each parity, with PRBS7 between them and the coupled
+neighbours in their worst mode. Its bits are compared one by one, and the lane's gap is the
+smaller of the two bursts'.
 
 .. list-table::
    :header-rows: 1
@@ -475,78 +481,71 @@ and nibble k is read at strobe-copy edge 4k+5 after the gate.
      - tt
      - ss
      - ff
-   * - Codes (``tcode``, deskew, trim, gate cycle / fine), trained on the model
-     - 14, 9, 16, 3 / 3
-     - 20, 8, 17, 3 / 2
-     - 14, 15, 15, 3 / 5
-   * - Bit errors in 128 PRBS7 bits
-     - 0
-     - 1 (the first data bit)
-     - 0
-   * - Time gap at ``held`` (ps)
-     - 54.6
-     - 43.7
-     - 45.3
-   * - Latest change, earliest departure from the strobe-copy edge (ps)
-     - -3.2, +51.4
-     - +17.2, +61.0
-     - -9.5, +35.8
-   * - Model's gap on the same bits, and its error
-     - 52.3 ps, 4.1 %
-     - 37.1 ps, 15.1 %
-     - 50.8 ps, 12.1 %
-   * - Sampling margin, model's, and its error
-     - 24.4 ps, 24.1 ps, 1.0 %
-     - 10.5 ps, 17.0 ps, 61.5 %
-     - 19.8 ps, 22.6 ps, 14.2 %
+   * - Codes (``tcode``, deskew, trim, ``boost``, gate cycle / fine), trained on the model
+     - 15, 8, 14, 1, 3 / 3
+     - 25, 6, 15, 2, 3 / 2
+     - 15, 12, 16, 0, 3 / 5
+   * - Bit errors in 128 PRBS7 bits, and in the 128-bit directed burst
+     - 0, 0
+     - 0, 0
+     - 0, 0
+   * - Time gap at ``held`` on PRBS7 and on the directed burst (ps)
+     - 63.6, 67.0
+     - 63.9, 75.3
+     - 59.0, 52.6
+   * - Latest change, earliest departure from the strobe-copy edge on PRBS7 (ps)
+     - -25.2, +38.4
+     - -9.8, +54.2
+     - -26.2, +32.9
+   * - Model's gap on the PRBS7 bits, and its error
+     - 61.0 ps, 4.0 %
+     - 57.8 ps, 9.6 %
+     - 65.8 ps, 11.5 %
+   * - Sampling margin on PRBS7, model's, and its error
+     - 17.3 ps, 18.1 ps, 4.9 %
+     - 26.4 ps, 19.3 ps, 27.0 %
+     - 16.8 ps, 21.1 ps, 25.6 %
    * - ``vtrip`` ripple at the victim during data (mV)
-     - 0.07
-     - 0.46
-     - 0.009
+     - 0.11
+     - 0.70
+     - 0.02
    * - Narrowest strobe-copy half-period after the gate (ps)
-     - 117.9
-     - 104.5
-     - 115.0
+     - 109.7
+     - 114.3
+     - 116.8
    * - Peak of the gate line at the victim before the logic raises it (mV)
      - 685
-     - 576
+     - 584
      - 745
    * - Energy, victim bit and an eighth of the strobe path and ``trip_bias`` (fJ/bit)
-     - 63.4
-     - 48.9
-     - 85.5
-   * - CPU seconds, model part and lane
-     - 886, 1028
-     - 639, 1043
-     - 1032, 1089
+     - 70.2
+     - 53.3
+     - 96.2
+   * - CPU seconds, model part, PRBS7 lane and directed lane
+     - 482, 642, 653
+     - 378, about 650 each
+     - 744, 726, 728
 
-Every transistor carries junction area and perimeter, the byte routes are coupled, ``vtrip``
-is driven by its closed loop and both strobe spines carry repeaters in these runs, on the
-comparator's second cut. The figures are the ``lane`` bench's in the final ``.ci/run`` on a
-clean clone at commit 3b66be3. An earlier run at ef13c33, stopped before its faults check once
-its ``rclk`` bench had shown the setup lost behind the repeaters, gave the same figures; only
-``rclk`` was placed again between the two (design notes, rclk placed again behind the spine
-repeaters). At ss the lane loses
-the first data bit, a 0 after the preamble's sixteen 1s, whose change is still mid-swing at
-``held`` when the connected gate breaks (design notes, First data bit at ss). The model's
-sampling margin at ss is 17.0 ps against the lane's 10.5 ps. Its pass region behind the
-repeaters lies at deskew codes 4 to 13, while the lane at ss received every bit at deskew 16
-(``tcode`` 16) in a run by hand, so the model's strobe path there looks late by several codes,
-which is open. The gate line's
-peak comes from the 100 ps supply ramp of the bench, coupled from the spine.
+These runs were made by hand on the cells of commit 955e05f: ``benches/receiver.py lane`` at tt
+and ff, and ``signoff sim signoff/umari.toml lane --corner ss`` at ss, whose figures were read
+back from its two raw files after a probe of a removed net had stopped the bench's own
+printout (the probe is mended). Every transistor carries junction area and perimeter, the byte
+routes are coupled, ``vtrip`` is driven by its closed loop and both strobe spines carry
+repeaters. With the equaliser the first data bit at ss, which the second cut lost, is read
+right on both bursts. The gate line's peak comes from the 100 ps supply ramp of the bench,
+coupled from the spine.
 
-The lane measures its energy on three supplies: the victim bit, the strobe path and
-``trip_bias``, the last two shared over eight bits. At tt (the lane run above) the bit takes
-42.6 fJ/bit, an eighth of the strobe path 20.0 fJ/bit and an eighth of ``trip_bias``
-0.78 fJ/bit, 63.4 fJ/bit in all. The bit grew by 17 fJ/bit with the comparator's second cut,
-whose two copies draw about 166 uA each at tt, and the strobe path by 4.4 fJ/bit with the
-spine repeaters. The split inside the bit is not measured on the
-current cells; a split from each block's own supply current in the lane is still to come.
+The lane measures its energy on four supplies: the victim's equaliser, the rest of the victim
+bit, the strobe path and ``trip_bias``, the last two shared over eight bits. At tt the
+equaliser takes 6.8 fJ/bit, the rest of the bit 42.6 fJ/bit, an eighth of the strobe path
+20.0 fJ/bit and an eighth of ``trip_bias`` 0.78 fJ/bit, 70.2 fJ/bit in all (11.0, 58.5, 25.6
+and 1.09 fJ/bit at ff).
 
 128 bits prove no low error rate, and the simulator's devices are noiseless. The eyes at
-``held`` are in ``doc/eye_held_tt.png`` and ``doc/eye_held_ss.png``, and the training trace at
-ss in ``doc/training_ss.png``, all three from the ``lane`` bench at tt and ss in the ``.ci/run``
-at 3b66be3 (transistor lane; the trace is the RTL on the model, with its coarse search).
+``held`` on the PRBS7 burst are in ``doc/eye_held_tt.png`` (the ``lane`` bench at tt, drawn by
+the bench) and ``doc/eye_held_ss.png`` (the ss run above, drawn by the bench's own
+``eye_plot`` from its raw file), and the training trace at ss in ``doc/training_ss.png`` (the
+``model`` bench at ss, ``signoff sim``, the RTL on the model), all on the cells of 955e05f.
 
 Doubled wire loads
 ------------------
@@ -920,51 +919,60 @@ the latest change to the slice and from the slice to the earliest departure, eac
 deskew step, and the smaller side less 7.03 ps of jitter at 1e-12 (1 ps rms), 5 ps of residual
 skew and half a trim step of strobe-receiver residual.
 
-.. list-table:: Model at the trained codes (``model`` bench in the ``.ci/run`` at 3b66be3)
+The equaliser enters the model as a stage between the channel's waveforms and the comparator
+law: the transfer fitted at the corner for the boost code in use is applied to the pin at
+``rx``, and the strobes pass as before. The model builds the channel's waveforms once and makes
+the byte at each of the four codes from them, and it writes the pass tables of every code.
+
+.. list-table:: Model at the trained codes (``model`` bench at ss by ``signoff sim``, the ``lane`` bench's model part at tt and ff, by hand on the cells of 955e05f)
    :header-rows: 1
 
    * - Figure
      - tt
      - ss
      - ff
-   * - Worst offset of the draw of 64 (mV)
-     - 23.0
-     - 28.6
-     - 21.7
-   * - PRBS7 gap, no offset (ps)
-     - 52.3
-     - 37.1
-     - 50.8
-   * - Gap over PRBS7 and the searched patterns, no offset (ps)
-     - 40.3
-     - 8.1
-     - 38.7
-   * - Offset that closes the PRBS7 gap (mV)
-     - 34.0
-     - 21.4
+   * - Worst offset of the draw of 64, each comparator with its equaliser (mV)
+     - 22.9
      - 28.5
+     - 21.6
+   * - PRBS7 gap, no offset (ps)
+     - 61.0
+     - 57.9
+     - 65.8
+   * - Gap over PRBS7 and the searched patterns, no offset, and after the offset (ps)
+     - 55.5, 37.2
+     - 46.7, 25.5
+     - 56.5, 26.1
+   * - Offset that closes the PRBS7 gap (mV)
+     - 56.5
+     - 53.5
+     - 39.9
    * - Change side, departure side at the slice, after the offset (ps)
-     - -1.3, 1.4
-     - closed, -19.8
-     - 3.7, -6.7
+     - 30.2, 3.1
+     - 17.3, 3.4
+     - 23.5, -2.1
    * - Margin at an estimated 1e-12 (ps)
-     - -14.4
-     - none
-     - -19.9
+     - -10.0
+     - -9.65
+     - -15.3
    * - ``tcode`` window over PRBS7, over the searched patterns
-     - 4 to 24, 5 to 22
-     - 12 to 28, 19 to 21
-     - 0 to 23, 1 to 21
+     - 0 to 31, 0 to 31
+     - 5 to 31, 7 to 31
+     - 0 to 31, 0 to 31
 
-No corner has margin on this measure, and at ss the worst offset closes the gap of the searched
-patterns, so the margin row (7.5 ps at ss) is unmet. ``doc/bathtub_tt.png`` draws the
-estimated error rate at tt against the slice, over PRBS7 and the searched patterns after the
-worst offset (the ``lane`` bench's model part in the same run). The model also writes a 128-bit
-directed burst from its search for the transistor lane, which the ``lane`` bench does not run
-yet.
+With the equaliser the window over the searched patterns at ss opens from 8.1 ps (before, at
+3b66be3) to 46.7 ps with no offset, and stays open at 25.5 ps after the worst offset, but no
+corner has margin yet: the margin row needs about 39 ps after the offset, and at every corner the
+departure side is the short one, because the trained slice sits closer to the earliest departure
+than the window's centre (the margin at the window's centre is -0.3 ps at ss). The comparator's
+offset is what holds the row now. ``doc/bathtub_tt.png`` draws the estimated error rate at tt
+against the slice, over PRBS7 and the searched patterns after the worst offset (the ``lane``
+bench's model part at tt above).
 
 The ``offset`` bench draws 32 fixed seeds at tt, comparators A and B of a bit at each (64
-samples), every unit device with its own 10 mV sigma threshold shift (``delvtrand``). On the
+samples), each comparator with its own drawn equaliser, every unit device with its own 10 mV
+sigma threshold shift (``delvtrand``). The figures below are from before the equaliser; the
+model's own draw with the equaliser gives 22.9 mV at tt, where the run below gave 23.0 mV. On the
 second cut in ``.ci/run`` at 3b66be3: worst 23.0 mV and 8.9 mV sigma, against the
 specification's 45 mV and the design target of 12 mV, which is missed (13.8 mV and 5.3 mV sigma
 on the first comparator). Its comparators run eight to a deck, four decks at a time. The strobe receiver's untrimmed worst is 31.2 mV of 32

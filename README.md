@@ -49,53 +49,50 @@ strobe-receiver residual and the worst comparator offset of the model bench's ow
 
 | Figure | Result | Limit | Run | Source |
 |---|---|---|---|---|
-| Bit errors, 128 PRBS7 bits, 8 dB channel, neighbours switching, codes trained by the RTL on the model | 0 at tt and ff; 1 at ss, the first data bit after the preamble | 0 at every corner | `lane` bench | transistors |
-| Bit errors at ss with every wire load doubled | 10, on codes trained on the model behind the spine repeaters | 0 | `lane` bench | model and transistors |
-| Time gap at `held` | 43.7 ps at ss; 54.6 ps at tt, 45.3 ps at ff; none at ss with doubled wires | at least 30 ps at ss | `lane` bench | transistors |
-| Training time, read gate included | 2.35 us at tt and ss, 2.39 us at ff | at most 5 us | `model` bench | RTL in Verilator on the model |
-| Trained codes (`tcode`, deskew, trim, gate cycle / fine) | tt 14, 9, 16, 3 / 3; ss 20, 8, 17, 3 / 2; ff 14, 15, 15, 3 / 5 (lane bench) | | `model` and `lane` benches | RTL on the model |
-| `vtrip` settling within 0.5 mV after a step of 1, 4 or 28 codes | at most 3.6 ns at tt and ff, 3.3 ns at ss, 4.8 ns at ss with doubled wires; phase margin 53 to 59 degrees | a few ns | `benches/blocks/trip_bias_settling.sp` by hand | transistors |
-| `vtrip` ripple at the victim during data | 0.07 mV at tt, 0.46 mV at ss, 0.01 mV at ff | | `lane` bench | transistors |
+| Bit errors, 128 PRBS7 bits, 8 dB channel, neighbours switching, codes trained by the RTL on the model | 0 at tt, ss and ff | 0 at every corner | `lane` bench | transistors |
+| Bit errors in the model's directed burst of worst lone bits and two-UI pulses, 128 bits, same codes | 0 at tt, ss and ff | 0 at every corner (project row) | `lane` bench | transistors |
+| Bit errors at ss with every wire load doubled | 20 of 128 PRBS7 bits, 14 of the directed burst's 128 | 0 | `lane` bench | model and transistors |
+| Time gap at `held`, the smaller of the two bursts' | 63.9 ps at ss (PRBS7 63.9, directed 75.3); 63.6 ps at tt, 52.6 ps at ff; none at ss with doubled wires | at least 30 ps at ss | `lane` bench | transistors |
+| Equaliser boost of the pin at 4 GHz, `boost` 0 to 3 | 3.7 to 7.2 dB at tt, 4.0 to 7.2 dB at ss, 3.2 to 6.6 dB at ff, DC gain 0.999 | about 4 to 8 dB (plan) | `benches/blocks/equaliser.sp` by hand | transistors |
+| Training time, read gate included | 3.39 us at tt and ss, 3.44 us at ff | at most 5 us | `model` and `lane` benches | RTL in Verilator on the model |
+| Trained codes (`tcode`, deskew, trim, `boost`, gate cycle / fine) | tt 15, 8, 14, 1, 3 / 3; ss 25, 6, 15, 2, 3 / 2; ff 15, 12, 16, 0, 3 / 5 | | `lane` bench | RTL on the model |
+| `vtrip` settling within 0.5 mV after a step of 1, 4 or 28 codes | at most 3.6 ns at tt and ff, 3.3 ns at ss, 4.8 ns at ss with doubled wires; phase margin 53 to 59 degrees (before the equaliser) | a few ns | `benches/blocks/trip_bias_settling.sp` by hand | transistors |
+| `vtrip` ripple at the victim during data | 0.11 mV at tt, 0.70 mV at ss, 0.02 mV at ff | | `lane` bench | transistors |
 | Deskew least and largest step, range | 1.51 to 3.45 ps, 1.99 to 4.27 ps, 52.9 to 117.3 ps over tt, ss and ff; 2.46 ps, 4.96 ps and 99.0 ps at ss with doubled wires | 1.5 to 5 ps, at least 45 ps | `deskew` bench | transistors |
-| Narrowest strobe-copy half-period after the gate | 117.9 ps in the lane at tt, 104.5 ps at ss, 115.0 ps at ff, none at ss with doubled wires (five pulses short of full swing); 102.7 ps in the deskew bench at ss, 102.6 ps there with doubled wires | at least 40 ps (project row) | `lane` and `deskew` benches | transistors |
-| `rclk` against the demux outputs, codes 0, 16 and 31 | at least 168.7 ps of setup and 175.7 ps of hold over tt, ss and ff; in the lane at its code at least 255.8 and 190.3 ps | at least 150 ps (project row) | `rclk` and `lane` benches | transistors |
-| Receiver energy, strobe path and `trip_bias` shared over eight bits | 63.4 fJ/bit at tt: 42.6 in the bit, 20.0 in the strobe path, 0.8 in `trip_bias` (85.5 at ff, 48.9 at ss) | at most 100 fJ/bit at tt | `lane` bench | transistors |
-| Lone UI after a long run that moves the comparator, rising / falling | 0 / -4 mV past the trip point at tt and ss, 0 / 0 mV at ff | at most 8 mV at ss (design target) | `model` and `lane` benches, pulse deck | transistors |
-| Worst comparator offset, 64 samples, untrimmed | 23.0 mV at tt | at most 45 mV | `offset` bench | transistors, seeded draw |
-| Timing margin at an estimated 1e-12, at the trained slice, over PRBS7 and the searched worst patterns | none at ss, where the 28.6 mV worst offset of the model's draw of 64 closes the gap; -14.4 ps at tt (sides -1.3 and 1.4 ps), -19.9 ps at ff (sides 3.7 and -6.7 ps) | at least 7.5 ps at ss | `model` bench | model on block simulations |
-| Model against transistors, gap and sampling margin | 4.1 % and 1.0 % at tt, 15.1 % and 61.5 % at ss, 12.1 % and 14.2 % at ff | within 20 % | `lane` bench | model and transistors |
-| Logic bench | 222 checks over 18 cases, no failure; no output unknown after reset in Icarus | no failure | `logic` bench | RTL |
-| Logic after the stock OpenROAD flow, 5 % derate | setup slack 27.9 ps slow and 138.7 ps fast, hold slack 30.3 and 17.3 ps, no route violation, 2535 um2 of placed cells | no negative slack, no violation | `flow` bench | routed layout |
-| Active area, one bit and the shared strobe path | 27.5 um2 (10.9 and 16.6 um2, the spine repeaters included), from fin counts and capacitor sizes | | `lane` bench, `benches/area.py` | netlists |
-| Planted faults | four: the comparator's slip (training row, no training figure at tt, ss or ff), the deskew's (least step) and the logic's (logic bench) caught in the run at 3b66be3; the layout slip (the detailed router's last iteration cut to 2) left 158 route violations in a flow rerun by hand from placement, and its fault run at 3b66be3 had not finished when this README was written | four, every one caught | faults check of `signoff run` | |
+| Narrowest strobe-copy half-period after the gate | 109.7 ps in the lane at tt, 114.3 ps at ss, 116.8 ps at ff, none at ss with doubled wires; 102.7 ps in the deskew bench at ss, 102.6 ps there with doubled wires | at least 40 ps (project row) | `lane` and `deskew` benches | transistors |
+| `rclk` against the demux outputs, codes 0, 16 and 31 | at least 168.7 ps of setup and 175.7 ps of hold over tt, ss and ff; in the lane at its code at least 255.9 and 190.0 ps | at least 150 ps (project row) | `rclk` and `lane` benches | transistors |
+| Receiver energy, strobe path and `trip_bias` shared over eight bits | 70.2 fJ/bit at tt: 6.8 in the equaliser, 42.6 in the rest of the bit, 20.0 in the strobe path, 0.8 in `trip_bias` (96.2 at ff, 53.3 at ss) | at most 100 fJ/bit at tt | `lane` bench | transistors |
+| Worst comparator offset, 64 samples, untrimmed, each comparator with its equaliser drawn | 22.9 mV at tt, 28.5 mV at ss (10.6 mV sigma), 21.6 mV at ff | at most 45 mV | model bench's draw (the `offset` bench's is at tt) | transistors, seeded draw |
+| Timing margin at an estimated 1e-12, at the trained slice, over PRBS7 and the searched worst patterns | -9.65 ps at ss (change side 17.3 ps, departure side 3.4 ps), after the 28.5 mV worst offset; -10.0 ps at tt (30.2, 3.1 ps), -15.3 ps at ff (23.5, -2.1 ps) | at least 7.5 ps at ss | `model` and `lane` benches | model on block simulations |
+| Model against transistors, gap and sampling margin | 4.0 % and 4.9 % at tt, 9.6 % and 27.0 % at ss, 11.5 % and 25.6 % at ff | within 20 % | `lane` bench | model and transistors |
+| Logic bench | 252 checks over 21 cases, no failure; no output unknown after reset in Icarus | no failure | `logic` bench | RTL |
+| Logic after the stock OpenROAD flow, 5 % derate | FLOW_FIGURES | no negative slack, no violation | `flow` bench | routed layout |
+| Active area, one bit and the shared strobe path | 35.7 um2 (19.1 and 16.6 um2, the spine repeaters included), from fin counts and capacitor sizes | | `lane` bench, `benches/area.py` | netlists |
+| Planted faults | FAULT_FIGURES | four, every one caught | faults check of `signoff run` | |
 | Channel loss and FEXT at 4 GHz | 8.00 dB, -28.0 dB | 7.5 to 8.5 dB, -29 to -27 dB | `channel` bench | channel model |
 | Static data and strobe swing at the pad | 248.1 mV, 149.0 mV at tt | 240 to 260 mV, 140 to 160 mV | `channel` bench | transistor termination |
 
 Every transistor carries source and drain junction area and perimeter (see
 `xschem/devices/README.md`), the byte routes are coupled to their neighbours, `vtrip` is driven
-by a closed loop that settles in a few ns, and both strobe spines carry repeaters. The figures are from `.ci/run` on a
-clean clone at commit 3b66be3 with an empty HOME. An earlier run at ef13c33 gave the same lane
-and model figures but was stopped before its faults check, once its `rclk` bench had shown
-145.9 ps of setup at ss behind the repeaters, under the 150 ps row; `rclk` was then placed again
-(design notes, rclk placed again behind the spine repeaters). In the run at 3b66be3 the unit tests passed (398), the spec check was OPEN with 32 of 37 items
-met and the five others on the pending list, and three of the four faults were caught (the
-comparator's, the deskew's and the logic's); the layout fault's flow was still in detailed
-routing when this README was written, so its verdict and the run's last line are not recorded
-here.
+by a closed loop that settles in a few ns, and both strobe spines carry repeaters. The lane,
+model and offset-draw figures are from runs by hand on the cells of commit 955e05f:
+`signoff sim signoff/umari.toml lane --corner ss` (ss and ss with doubled wires), `signoff sim
+signoff/umari.toml model --corner ss`, and `benches/receiver.py lane` at tt and ff. The
+`deskew`, `rclk` and `channel` figures are from the clean-clone `.ci/run` at 3b66be3, whose
+cells on those paths have not changed since. CI_RUN
 
-The comparator is in its second cut: equal input arrays on resistor loads, a second pair that
-peaks against the channel's loss, a mirror stage, and a matched delay of eighteen light stages.
-It answers a lone UI after a long run at ss with no overdrive (35 to 65 mV before). The spine
-repeaters bring a 60 ps pulse to full swing at every deskew input at ss with doubled wires, and
-the training logic opens its trip step with a coarse search over the trip and deskew codes
-together, which finds the pass region where the repeaters move it. The lane at ss then loses
-only the first data bit after the preamble, whose change is still mid-swing at the slice, and
-with doubled wires it trains and loses 10 bits. The model now searches the worst patterns (lone
-bits and two-UI pulses after runs out to the channel's settling time) and takes its margin at
-the trained slice after the worst offset of a draw of 64, and on that honest measure no corner
-has margin yet. The attempts are in the design notes (Comparator second cut, First data bit at
-ss, Repeaters landed with the coarse search, Worst patterns and the margin at the slice). The
-steering cell's block bench still fails at ss (design notes, Steering).
+The equaliser boosts the pin alone: each comparator's strobe low-pass capacitor returns to the
+equaliser's drive, an inverted high-pass copy of the pin, so the comparator sees the pin boosted
+and the strobe as before, and no DC level moves. With it the lane at ss reads every bit of the
+PRBS7 burst and of the model's directed burst of worst patterns, including the first data bit
+after the preamble that the second cut lost, and the window over the worst patterns at ss opens
+from 17.4 ps to 46.7 ps with no offset. After the 28.5 mV worst offset of the model's draw it
+is 25.5 ps, short of the about 39 ps that the margin row needs, so the comparator's offset is
+what holds the margin row now (design notes, Equaliser). The comparator is in its second cut:
+equal input arrays on resistor loads, a second pair that peaks against the channel's loss, a
+mirror stage, and a matched delay of eighteen light stages. With doubled wires at ss the
+strobe copy still misses full swing after the gate, and the lane loses 20 bits. The steering
+cell's block bench still fails at ss (design notes, Steering).
 
 Open rows are listed, each with its reason, its best figure and its recorded attempts, in
 `signoff/pending`, which CI prints. It also lists the design-review cases that are not built
@@ -130,7 +127,7 @@ and rows in `signoff/umari.limits.toml`. Only its last line `SIGNOFF PASS` is a 
 
 | Command | What it does |
 |---|---|
-| `make` | Netlists the eight leaf cells from `xschem/` into `build/netlist/`, writes the channel subcircuits from `model/channel.py` into `build/channel/` and builds the logic's Verilator bench into `build/logic/` |
+| `make` | Netlists the nine leaf cells from `xschem/` into `build/netlist/`, writes the channel subcircuits from `model/channel.py` into `build/channel/` and builds the logic's Verilator bench into `build/logic/` |
 | `make lane` | The lane bench by hand at the typical corner (`CORNER=ss` for another), in `build/lane/` |
 | `make logic` | The logic bench: the RTL in Verilator around the model's pass tables, and the reset test in Icarus |
 | `make flow` | The logic through the stock OpenROAD flow into `build/flow/`, then the `flow` bench's figures and `doc/logic_layout.png` |
@@ -141,17 +138,18 @@ and rows in `signoff/umari.limits.toml`. Only its last line `SIGNOFF PASS` is a 
 | `make temperature` | `tcode` trained on the model at 0 C and run at 105 C, and the other way round, outside CI |
 | `make coarse-grid` | The pass region's extent in trip and deskew codes on the model at tt, ss and ff, and the coarse grid's points inside it with every path moved, outside CI |
 | `make start-states` | Training on the model at ss over eight PRBS7 start states with their own neighbour seeds, outside CI |
+| `make equaliser-plot` | The equaliser's measured and fitted transfer at every boost code at tt, ss and ff into `doc/equaliser.png`, outside CI |
 
 `.ci/run` installs what it uses and runs `make` and `make test`. A block bench can be run alone
 while designing with `tclsh benches/blocksim.tcl benches/blocks/CELL.sp CORNER [temp=T vdd=V ...]`,
-and the model bench by hand with `python3 benches/receiver.py model --corner ss [--temp T ...]`.
+and the model bench by hand with `build/venv/bin/python benches/receiver.py model --corner ss [--temp T ...]`.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `xschem/` | Leaf cells and their symbols, device symbols, `xschemrc` |
-| `rtl/` | The logic in SystemVerilog: read FIFO, word builder, PRBS checkers, the gate, trip, strobe and deskew trainers, time-outs, registers, burst scheduler and the top `umari_logic` |
+| `rtl/` | The logic in SystemVerilog: read FIFO, word builder, PRBS checkers, the gate, trip, strobe, deskew and boost trainers, the directed-burst checker, time-outs, registers, burst scheduler and the top `umari_logic` |
 | `spice/` | Hand-written bit, load bit, strobe path, byte wire and lane subcircuits, the bench DRAM driver, behavioural stand-ins used only while closing the lane |
 | `benches/` | The `channel`, `offset`, `deskew`, `rclk`, `logic`, `flow`, `model` and `lane` command benches (the last two in `receiver.py`), the wire sweep, the area estimate, the training harness, the block characterisation at a corner, the seeded mismatch draw, the lane measurements, block benches in `benches/blocks/`, the logic's Verilator and Icarus benches in `benches/logic/`, the crossed-corner and temperature scripts |
 | `model/` | Channel generator, read-burst patterns, and the timing model: open-drain edge responses, per-bit crossings and departures through the comparator's inertia law, offset and jitter, margin and bathtub, centring search, pass tables for the logic |
