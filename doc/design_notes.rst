@@ -1618,3 +1618,18 @@ Problems found, with cause and fix:
   gain within 0.2 %. The driver's feedback loop also leaves a complex pair near 13 to 20 GHz,
   so the model takes complex pairs of zeros and poles as well as real ones.
 - ngspice takes a net called ``eq`` for an operator, so the cell has none.
+
+Logic timing with the boost step
+--------------------------------
+
+The boost trainer and the directed-burst checker grew the logic from 13309 to 15164 generic
+cells, and the stock flow then closed at -9.6 ps of setup slack at the slow corner (``flow``
+bench by hand), on a path from the burst scheduler's slot pointer through the new choice
+between the PRBS7 and directed verdicts into the coarse search's window. The line verdicts are
+now registered: the close comes a spare cycle after a burst's last word, so the registered
+verdict is already whole at the close, and the logic bench passed unchanged. The next run
+closed at -8.3 ps on the path from ``close_value`` through the code windows' two subtractions;
+each window now keeps its width in a register, which leaves one subtraction on that path. After
+that the worst path ran from the override register through the gate cycle's 16-bit add into the
+scheduler's burst rise time (-7.2 ps after global routing); the add now covers the low four bits
+only and takes a precomputed increment of the upper bits on a carry.

@@ -66,6 +66,7 @@ module burst_scheduler (
     logic [2:0] opened;        // issued bursts whose gate has not opened
     logic [15:0] now;
     logic [15:0] time_zero;    // now plus the read latency, a cycle ahead to keep the adder off the issue path
+    logic [11:0] time_zero_up; // time_zero's upper twelve bits plus one, for a carry out of the gate cycle
     logic [7:0] spacing;
     logic       next_tag;
     logic [6:0] gate_left;
@@ -79,6 +80,12 @@ module burst_scheduler (
     wire        open_now = opened != '0 && !gate && now == rise;
     wire        close_now = closing && now == close_time;
     wire        issue_now = can_issue && !issued;
+
+    // The gate cycle adds to time_zero's low four bits only; a carry takes the upper bits from
+    // time_zero_up, so no carry chain runs from the trainers' codes to burst_rise.
+    wire [4:0]  rise_low = {1'b0, time_zero[3:0]} + {1'b0, want_gate_cycle};
+    wire [15:0] rise_next = {rise_low[4] ? time_zero_up : time_zero[15:4], rise_low[3:0]};
+    wire [15:0] time_zero_next = now + 16'(read_latency) + 16'd1;
 
     assign idle = count == '0 && !want;
     assign accept_tag = burst_tag[close_slot];
@@ -103,6 +110,7 @@ module burst_scheduler (
             opened        <= '0;
             now           <= '0;
             time_zero     <= '0;
+            time_zero_up  <= 12'd1;
             spacing       <= '0;
             next_tag      <= 1'b0;
             gate_left     <= '0;
@@ -123,7 +131,8 @@ module burst_scheduler (
             close_nibbles <= '0;
         end else begin
             now          <= now + 16'd1;
-            time_zero    <= now + 16'(read_latency) + 16'd1;
+            time_zero    <= time_zero_next;
+            time_zero_up <= time_zero_next[15:4] + 12'd1;
             issued       <= 1'b0;
             read_request <= 1'b0;
             apply        <= 1'b0;
@@ -138,7 +147,7 @@ module burst_scheduler (
                 burst_kind[issue_slot]    <= want_kind;
                 burst_nibbles[issue_slot] <= want_nibbles;
                 burst_tag[issue_slot]     <= next_tag;
-                burst_rise[issue_slot]    <= time_zero + 16'(want_gate_cycle);
+                burst_rise[issue_slot]    <= rise_next;
                 burst_settle[issue_slot]  <= moves_tcode;
                 last_tcode   <= want_tcode;
                 issue_slot   <= issue_slot + 2'd1;
