@@ -30,6 +30,8 @@ module burst_scheduler (
 
     output logic        close,
     output logic [6:0]  close_value,
+    output logic        closing_now,
+    output logic [6:0]  closing_value,
     output logic [1:0]  close_kind,
     output logic [5:0]  close_nibbles,
     output logic        accept_tag,
@@ -88,6 +90,9 @@ module burst_scheduler (
     wire [15:0] time_zero_next = now + 16'(read_latency) + 16'd1;
 
     assign idle = count == '0 && !want;
+    // What close_value takes at the next edge, for copies of it elsewhere
+    assign closing_now = close_now;
+    assign closing_value = burst_value[close_slot];
     assign accept_tag = burst_tag[close_slot];
     assign accept_kind = burst_kind[close_slot];
 

@@ -59,9 +59,21 @@ module strobe_trainer (
     logic              below_seen, above_seen;
 
     wire [2:0] looked = line[2:0];
-    wire [5:0] even_centre = 6'(even_low[looked]) + 6'(even_high[looked]);
-    wire [5:0] odd_centre  = 6'(odd_low[looked]) + 6'(odd_high[looked]);
     wire [10:0] split_size = split < 0 ? 11'(-split) : 11'(split);
+
+    // Each line's split is registered from its windows, which stand still from the sweep's
+    // last close until the sum, so the sum only looks it up.
+    logic signed [6:0] split_of [8];
+
+    for (genvar index = 0; index < 8; index++) begin : g_split
+        wire [5:0] even_centre = 6'(even_low[index]) + 6'(even_high[index]);
+        wire [5:0] odd_centre  = 6'(odd_low[index]) + 6'(odd_high[index]);
+
+        always_ff @(posedge clk or negedge rst_n) begin
+            if (!rst_n) split_of[index] <= '0;
+            else split_of[index] <= $signed({1'b0, even_centre}) - $signed({1'b0, odd_centre});
+        end
+    end
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -127,7 +139,7 @@ module strobe_trainer (
                             split  <= split + 11'(line_split);
                             usable <= 1'b1;
                         end
-                        line_split  <= $signed({1'b0, even_centre}) - $signed({1'b0, odd_centre});
+                        line_split  <= split_of[looked];
                         line_usable <= line != 4'd8 && even_found[looked] && odd_found[looked];
                         line <= line + 4'd1;
                         if (line == 4'd8) state <= DECIDE;

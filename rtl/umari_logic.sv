@@ -126,7 +126,8 @@ module umari_logic (
 
     // Scheduler
     logic       want, issued, apply, gate, gate_tag, close, accept_tag, scheduler_idle;
-    logic [6:0] want_value, apply_value, close_value;
+    logic [6:0] want_value, apply_value, close_value, closing_value;
+    logic       closing_now;
     logic [3:0] want_gate_cycle;
     logic [1:0] want_kind, close_kind, accept_kind;
     logic [5:0] want_nibbles, close_nibbles;
@@ -194,7 +195,7 @@ module umari_logic (
         .want, .want_value, .want_gate_cycle, .want_kind, .want_nibbles, .want_tcode, .issued,
         .read_request, .read_pattern, .read_directed, .read_nibbles,
         .apply, .apply_value, .gate, .gate_tag,
-        .close, .close_value, .close_kind, .close_nibbles, .accept_tag, .accept_kind,
+        .close, .close_value, .closing_now, .closing_value, .close_kind, .close_nibbles, .accept_tag, .accept_kind,
         .idle(scheduler_idle));
 
     assign gate_in = gate;
@@ -259,6 +260,24 @@ module umari_logic (
 
     wire training_close = close && close_kind != HOST;
 
+    // Copies of close_value for the trainers with a window on every line, so that no one
+    // register drives every window. Each loads only in its own step, which also keeps
+    // synthesis from merging them.
+    logic [4:0] strobe_close_value, deskew_close_value;
+    logic [6:0] boost_close_value;
+
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            strobe_close_value <= '0;
+            deskew_close_value <= '0;
+            boost_close_value  <= '0;
+        end else if (closing_now) begin
+            if (step == STROBE) strobe_close_value <= closing_value[4:0];
+            if (step == DESKEW) deskew_close_value <= closing_value[4:0];
+            if (step == BOOST) boost_close_value <= closing_value;
+        end
+    end
+
     gate_trainer gate_training (
         .clk, .rst_n(reset_n), .start(step_start && step == GATE),
         .want(gate_want), .value(gate_value), .issued(issued && step == GATE),
@@ -270,7 +289,7 @@ module umari_logic (
     strobe_trainer strobe_training (
         .clk, .rst_n(reset_n), .start(step_start && step == STROBE),
         .want(strobe_want), .value(strobe_value), .issued(issued && step == STROBE),
-        .close(training_close && step == STROBE), .close_value(close_value[4:0]), .scheduler_idle,
+        .close(training_close && step == STROBE), .close_value(strobe_close_value), .scheduler_idle,
         .even_ok, .odd_ok,
         .done(strobe_done), .fail(strobe_fail), .fail_mask(strobe_mask), .trim(trim_trial));
 
@@ -295,14 +314,14 @@ module umari_logic (
     deskew_trainer deskew_training (
         .clk, .rst_n(reset_n), .start(step_start && step == DESKEW), .minimum_width,
         .want(deskew_want), .value(deskew_value), .issued(issued && step == DESKEW),
-        .close(training_close && step == DESKEW), .close_value(close_value[4:0]), .scheduler_idle,
+        .close(training_close && step == DESKEW), .close_value(deskew_close_value), .scheduler_idle,
         .line_ok(even_ok & odd_ok),
         .done(deskew_done), .fail(deskew_fail), .fail_mask(deskew_mask), .deskew(deskew_found));
 
     boost_trainer boost_training (
         .clk, .rst_n(reset_n), .start(step_start && step == BOOST),
         .want(boost_want), .value(boost_value), .issued(issued && step == BOOST),
-        .close(training_close && step == BOOST), .close_value, .scheduler_idle,
+        .close(training_close && step == BOOST), .close_value(boost_close_value), .scheduler_idle,
         .line_ok(even_ok & odd_ok),
         .done(boost_done), .fail(boost_fail), .fail_mask(boost_mask), .boost(boost_found),
         .deskew(boost_deskew));
