@@ -1633,3 +1633,12 @@ each window now keeps its width in a register, which leaves one subtraction on t
 that the worst path ran from the override register through the gate cycle's 16-bit add into the
 scheduler's burst rise time (-7.2 ps after global routing); the add now covers the low four bits
 only and takes a precomputed increment of the upper bits on a carry.
+
+The clean-clone ``.ci/run`` on that logic (at 1b60880) then closed at -22.2 ps, on four
+endpoints only, all in the strobe trainer's sum of even-minus-odd centres: the line pointer
+chose a line's four window edges, added them and subtracted, in one cycle. Each line's split is
+now registered from its windows, which stand still from the sweep's last close until the sum,
+so the sum only looks it up. The next endpoints in that run had 6 to 10 ps, all code windows
+fed by ``close_value``, whose one register drove every window of every trainer through four
+buffers. The strobe, deskew and boost trainers now take their own copies, each loaded only in
+its trainer's step, which keeps synthesis from merging them.

@@ -64,8 +64,19 @@ module boost_trainer (
         for (int each = 0; each < 8; each++)
             placed[each] = 5'((6'(low[each]) + 6'(high[each]) + 6'd1) >> 1);
 
+    // Each line's width is registered from its window, which has taken the code's last burst
+    // by the cycle code_end is high, so the reading only looks it up.
+    logic [5:0] width_of [8];
+
+    for (genvar index = 0; index < 8; index++) begin : g_width
+        always_ff @(posedge clk or negedge rst_n) begin
+            if (!rst_n) width_of[index] <= '0;
+            else width_of[index] <= found[index] ? 6'(high[index]) - 6'(low[index]) + 6'd1 : '0;
+        end
+    end
+
     wire [2:0] looked = reading[2:0];
-    wire [5:0] line_width = found[looked] ? 6'(high[looked]) - 6'(low[looked]) + 6'd1 : '0;
+    wire [5:0] line_width = width_of[looked];
     wire       wider = running != '0 && (!best_found || running > best_width);
 
     always_ff @(posedge clk or negedge rst_n) begin

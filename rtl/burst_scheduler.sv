@@ -137,7 +137,7 @@ module burst_scheduler (
         end else begin
             now          <= now + 16'd1;
             time_zero    <= time_zero_next;
-            time_zero_up <= time_zero_next[15:4] + 12'd1;
+            time_zero_up <= 12'((now + 16'(read_latency) + 16'd17) >> 4);
             issued       <= 1'b0;
             read_request <= 1'b0;
             apply        <= 1'b0;
