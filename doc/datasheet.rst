@@ -881,20 +881,20 @@ coarse search and the second deskew run:
      - Slow
      - Fast
    * - Worst setup slack, 5 % derate (ps)
-     - 27.9
-     - 138.7
+     - 13.2
+     - 135.3
    * - Worst hold slack, 5 % derate (ps)
-     - 30.3
-     - 17.3
+     - 25.4
+     - 12.8
    * - Detailed-route violations
      - 0
      -
    * - Placed cell area (um2)
-     - 2535
+     - 3017
      -
 
 The coarse search added about 108 um2 of cells, and the trip code that the burst scheduler asks
-for now comes from a register. The worst slow setup slack was 9.6 ps before, on a path into the
+for now comes from a register. These figures are from the ``flow`` bench by hand on the logic with the boost step (its timing work is in the design notes, Logic timing with the boost step), and ``doc/logic_layout.png`` is drawn from that run. The worst slow setup slack was 9.6 ps before, on a path into the
 scheduler's burst tag; the path that sets today's 27.9 ps was not looked into. The flow took
 8449 CPU seconds, most of them in detailed routing. Receiver pins sit on
 the bottom edge and controller pins on the top, and signals route on M2 to M7. The routed block

@@ -1642,3 +1642,11 @@ so the sum only looks it up. The next endpoints in that run had 6 to 10 ps, all 
 fed by ``close_value``, whose one register drove every window of every trainer through four
 buffers. The strobe, deskew and boost trainers now take their own copies, each loaded only in
 its trainer's step, which keeps synthesis from merging them.
+
+A flow run by hand on that logic left -14.5 ps after global routing on the boost trainer, whose
+reading of the narrowest line window chose a line's edges and subtracted them in one cycle, as
+the strobe trainer had. Each line's width is now registered from its window, which has taken
+the code's last burst by the cycle ``code_end`` is high. The upper increment of the burst rise
+time, which had chained two adders, now comes from one. The ``flow`` bench by hand on that logic
+then gave 13.2 ps of setup slack slow and 135.3 ps fast, 25.4 and 12.8 ps of hold, no route
+violation and 3017 um2 of placed cells, and the logic bench still passed its 252 checks.

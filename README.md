@@ -66,9 +66,9 @@ strobe-receiver residual and the worst comparator offset of the model bench's ow
 | Timing margin at an estimated 1e-12, at the trained slice, over PRBS7 and the searched worst patterns | -9.65 ps at ss (change side 17.3 ps, departure side 3.4 ps), after the 28.5 mV worst offset; -10.0 ps at tt (30.2, 3.1 ps), -15.3 ps at ff (23.5, -2.1 ps) | at least 7.5 ps at ss | `model` and `lane` benches | model on block simulations |
 | Model against transistors, gap and sampling margin | 4.0 % and 4.9 % at tt, 9.6 % and 27.0 % at ss, 11.5 % and 25.6 % at ff | within 20 % | `lane` bench | model and transistors |
 | Logic bench | 252 checks over 21 cases, no failure; no output unknown after reset in Icarus | no failure | `logic` bench | RTL |
-| Logic after the stock OpenROAD flow, 5 % derate | setup slack -9.6 ps and then -8.3 ps slow in two runs by hand during the boost step's timing work (138.7 ps fast, hold 31.5 and 15.3 ps, no route violation, 2810 um2); the logic after its last timing change is not yet through the flow to its end | no negative slack, no violation | no negative slack, no violation | `flow` bench | routed layout |
+| Logic after the stock OpenROAD flow, 5 % derate | setup slack 13.2 ps slow and 135.3 ps fast, hold slack 25.4 and 12.8 ps, no route violation, 3017 um2 of placed cells (`flow` bench by hand on the final logic) | no negative slack, no violation | no negative slack, no violation | `flow` bench | routed layout |
 | Active area, one bit and the shared strobe path | 35.7 um2 (19.1 and 16.6 um2, the spine repeaters included), from fin counts and capacitor sizes | | `lane` bench, `benches/area.py` | netlists |
-| Planted faults | four, as at 3b66be3 (the comparator's, the deskew's, the logic's and the layout's slips); not yet rerun on this design | four, every one caught | four, every one caught | faults check of `signoff run` | |
+| Planted faults | four, as at 3b66be3; the comparator's slip rerun by hand at ss on this design (training fails, so the training row has no value); the other three not rerun, their patches still apply | four, every one caught | four, every one caught | faults check of `signoff run` | |
 | Channel loss and FEXT at 4 GHz | 8.00 dB, -28.0 dB | 7.5 to 8.5 dB, -29 to -27 dB | `channel` bench | channel model |
 | Static data and strobe swing at the pad | 248.1 mV, 149.0 mV at tt | 240 to 260 mV, 140 to 160 mV | `channel` bench | transistor termination |
 
@@ -79,7 +79,12 @@ model and offset-draw figures are from runs by hand on the cells of commit 955e0
 `signoff sim signoff/umari.toml lane --corner ss` (ss and ss with doubled wires), `signoff sim
 signoff/umari.toml model --corner ss`, and `benches/receiver.py lane` at tt and ff. The
 `deskew`, `rclk` and `channel` figures are from the clean-clone `.ci/run` at 3b66be3, whose
-cells on those paths have not changed since. No whole `.ci/run` has finished on this design yet.
+cells on those paths have not changed since. A clean-clone `.ci/run` at 1b60880 with an empty HOME passed its
+517 unit tests and met 33 of 38 spec items in 2906 s, the lane rows among them; the five others
+were the four pending rows and `flow_setup_slow` at -22.2 ps, after which the run was stopped in
+its faults check and the logic's timing was mended (design notes, Logic timing with the boost
+step). The mended logic's flow figures are from the `flow` bench by hand. No whole `.ci/run` has
+passed on the final commit yet.
 
 The equaliser boosts the pin alone: each comparator's strobe low-pass capacitor returns to the
 equaliser's drive, an inverted high-pass copy of the pin, so the comparator sees the pin boosted
