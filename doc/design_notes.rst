@@ -462,6 +462,20 @@ Repeaters landed with the coarse search
    102.7 ps at ss and 102.6 ps at ss with doubled wires. The blanking in ``gate_delay`` stays
    for the reason above.
 
+Short low half-periods with doubled wires
+   With the equaliser, the lane at ss with doubled wires trained trim 10, and the strobe copy's
+   low half-periods in the burst came out at 96 to 98 ps. Twenty-one of them bottomed out at 66.5
+   to 67.9 mV, just above 10 % of ``vdd``, so ``min_half_period_ps`` read 0
+   (``benches/receiver.py lane --corner ss --wire-scale 2`` by hand, transistors). The ``deskew``
+   bench with doubled wires passed, since it runs the strobe receiver at trim 16, where the two
+   half-periods are near equal. ``sl_copy`` falls through the pass gate's
+   single-fin NMOS, which with junction capacitance and doubled wires was too slow for a 97 ps
+   pulse. The NMOS now has two fins. The same run then gives a narrowest half-period of 107.2 ps
+   at full swing (codes boost 1, tcode 21, deskew 6, trim 11) and 13 errors in 128 PRBS7 bits
+   with 6 in the directed burst, against 20 and 14 before. The larger junction at ``x`` took the
+   least deskew step at ff to 1.499 ps (``signoff sim signoff/umari.toml deskew --corner ff``),
+   so the two code0 capacitors went from 0.2789 to 0.2880 fF, which gives 1.562 ps there.
+
 Steering
 --------
 

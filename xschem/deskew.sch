@@ -231,7 +231,7 @@ C {lab_pin.sym} -20 1100 0 0 {name=l132 lab=code2}
 C {lab_pin.sym} 20 1130 0 0 {name=l133 lab=vss}
 C {lab_pin.sym} 20 1100 0 0 {name=l134 lab=vss}
 T {2 fins for two units} -40 1150 0 0 0.2 0.2 {}
-C {capa.sym} 220 1100 0 0 {name=C5_0 value="\{0.2789f*cap_scale\}"}
+C {capa.sym} 220 1100 0 0 {name=C5_0 value="\{0.2880f*cap_scale\}"}
 C {lab_pin.sym} 220 1070 0 0 {name=l135 lab=n5}
 C {lab_pin.sym} 220 1130 0 0 {name=l136 lab=m5_0}
 T {code0: half a unit on n5, half on n6} 180 1150 0 0 0.2 0.2 {}
@@ -267,7 +267,7 @@ C {lab_pin.sym} 1520 1100 0 0 {name=l154 lab=code3}
 C {lab_pin.sym} 1560 1130 0 0 {name=l155 lab=vss}
 C {lab_pin.sym} 1560 1100 0 0 {name=l156 lab=vss}
 T {2 fins for two units} 1500 1150 0 0 0.2 0.2 {}
-C {capa.sym} 0 1320 0 0 {name=C6_0 value="\{0.2789f*cap_scale\}"}
+C {capa.sym} 0 1320 0 0 {name=C6_0 value="\{0.2880f*cap_scale\}"}
 C {lab_pin.sym} 0 1290 0 0 {name=l157 lab=n6}
 C {lab_pin.sym} 0 1350 0 0 {name=l158 lab=m6_0}
 T {code0: half a unit on n5, half on n6} -40 1370 0 0 0.2 0.2 {}
@@ -407,12 +407,13 @@ C {lab_pin.sym} 200 1980 0 0 {name=l242 lab=x}
 C {lab_pin.sym} 240 2010 0 0 {name=l243 lab=vss}
 C {lab_pin.sym} 240 1980 0 0 {name=l244 lab=vss}
 T {slb_copy driver} 180 2030 0 0 0.2 0.2 {}
-C {devices/nfet.sym} 440 1980 0 0 {name=Ntn model=nmos_lvt l=21n nfin=1}
+C {devices/nfet.sym} 440 1980 0 0 {name=Ntn model=nmos_lvt l=21n nfin=2}
 C {lab_pin.sym} 460 1950 0 0 {name=l245 lab=x}
 C {lab_pin.sym} 420 1980 0 0 {name=l246 lab=vdd}
 C {lab_pin.sym} 460 2010 0 0 {name=l247 lab=sl_copy}
 C {lab_pin.sym} 460 1980 0 0 {name=l248 lab=vss}
 T {pass gate matches the slb inverter} 400 2030 0 0 0.2 0.2 {}
+T {2 fins: a short low half-period reaches 10 % at ss with doubled wires} 400 2060 0 0 0.2 0.2 {}
 C {devices/pfet.sym} 660 1980 0 0 {name=Ntp model=pmos_lvt l=21n nfin=3}
 C {lab_pin.sym} 680 1950 0 0 {name=l249 lab=x}
 C {lab_pin.sym} 640 1980 0 0 {name=l250 lab=vss}
