@@ -51,7 +51,7 @@ strobe-receiver residual and the worst comparator offset of the model bench's ow
 |---|---|---|---|---|
 | Bit errors, 128 PRBS7 bits, 8 dB channel, neighbours switching, codes trained by the RTL on the model | 0 at tt, ss and ff | 0 at every corner | `lane` bench | transistors |
 | Bit errors in the model's directed burst of worst lone bits and two-UI pulses, 128 bits, same codes | 0 at tt, ss and ff | 0 at every corner (project row) | `lane` bench | transistors |
-| Bit errors at ss with every wire load doubled | 20 of 128 PRBS7 bits, 14 of the directed burst's 128 | 0 | `lane` bench | model and transistors |
+| Bit errors at ss with every wire load doubled | 13 of 128 PRBS7 bits, 6 of the directed burst's 128 (`benches/receiver.py lane --corner ss --wire-scale 2` by hand on the cells of 508c9e8) | 0 | `lane` bench | model and transistors |
 | Time gap at `held`, the smaller of the two bursts' | 63.9 ps at ss (PRBS7 63.9, directed 75.3); 63.6 ps at tt, 52.6 ps at ff; none at ss with doubled wires | at least 30 ps at ss | `lane` bench | transistors |
 | Equaliser boost of the pin at 4 GHz, `boost` 0 to 3 | 3.7 to 7.2 dB at tt, 4.0 to 7.2 dB at ss, 3.2 to 6.6 dB at ff, DC gain 0.999 | about 4 to 8 dB (plan) | `benches/blocks/equaliser.sp` by hand | transistors |
 | Training time, read gate included | 3.39 us at tt and ss, 3.44 us at ff | at most 5 us | `model` and `lane` benches | RTL in Verilator on the model |
@@ -62,7 +62,7 @@ strobe-receiver residual and the worst comparator offset of the model bench's ow
 | Narrowest strobe-copy half-period after the gate | 109.7 ps in the lane at tt, 114.3 ps at ss, 116.8 ps at ff, none at ss with doubled wires; 102.7 ps in the deskew bench at ss, 102.6 ps there with doubled wires | at least 40 ps (project row) | `lane` and `deskew` benches | transistors |
 | `rclk` against the demux outputs, codes 0, 16 and 31 | at least 168.7 ps of setup and 175.7 ps of hold over tt, ss and ff; in the lane at its code at least 255.9 and 190.0 ps | at least 150 ps (project row) | `rclk` and `lane` benches | transistors |
 | Receiver energy, strobe path and `trip_bias` shared over eight bits | 70.2 fJ/bit at tt: 6.8 in the equaliser, 42.6 in the rest of the bit, 20.0 in the strobe path, 0.8 in `trip_bias` (96.2 at ff, 53.3 at ss) | at most 100 fJ/bit at tt | `lane` bench | transistors |
-| Worst comparator offset, 64 samples, untrimmed, each comparator with its equaliser drawn | 22.9 mV at tt, 28.5 mV at ss (10.6 mV sigma), 21.6 mV at ff | at most 45 mV | model bench's draw (the `offset` bench's is at tt) | transistors, seeded draw |
+| Worst comparator offset, 64 samples, untrimmed, each comparator with its equaliser drawn | 22.9 mV at tt, 28.5 mV at ss (10.6 mV sigma), 21.6 mV at ff in the model bench's draw; 28.51 mV at ss (10.6 mV sigma) in the `offset` bench (`signoff sim signoff/umari.toml offset --corner ss` by hand) | at most 45 mV | model bench's draw, `offset` bench at tt and ss | transistors, seeded draw |
 | Timing margin at an estimated 1e-12, at the trained slice, over PRBS7 and the searched worst patterns | -9.65 ps at ss (change side 17.3 ps, departure side 3.4 ps), after the 28.5 mV worst offset; -10.0 ps at tt (30.2, 3.1 ps), -15.3 ps at ff (23.5, -2.1 ps) | at least 7.5 ps at ss | `model` and `lane` benches | model on block simulations |
 | Model against transistors, gap and sampling margin | 4.0 % and 4.9 % at tt, 9.6 % and 27.0 % at ss, 11.5 % and 25.6 % at ff | within 20 % | `lane` bench | model and transistors |
 | Logic bench | 252 checks over 21 cases, no failure; no output unknown after reset in Icarus | no failure | `logic` bench | RTL |
@@ -95,8 +95,10 @@ from 17.4 ps to 46.7 ps with no offset. After the 28.5 mV worst offset of the mo
 is 25.5 ps, short of the about 39 ps that the margin row needs, so the comparator's offset is
 what holds the margin row now (design notes, Equaliser). The comparator is in its second cut:
 equal input arrays on resistor loads, a second pair that peaks against the channel's loss, a
-mirror stage, and a matched delay of eighteen light stages. With doubled wires at ss the
-strobe copy still misses full swing after the gate, and the lane loses 20 bits. The steering
+mirror stage, and a matched delay of eighteen light stages. With doubled wires at ss every
+strobe-copy pulse now reaches full swing after the gate, since the deskew's pass gate pulls
+`sl_copy` down through two fins (design notes, Short low half-periods with doubled wires), but
+the lane still loses 13 bits there. The steering
 cell's block bench still fails at ss (design notes, Steering).
 
 Open rows are listed, each with its reason, its best figure and its recorded attempts, in
