@@ -557,6 +557,34 @@ Junction load at the slow corner
    float on no change and 10.9 mV droop. Its least make after break prints as -237 ps, so on
    one edge the bench pairs a make with an earlier break, which was not looked into.
 
+Select path ahead of the strobe
+   A later round of copies of the cell (block bench outside the project, transistors) looked
+   for the select path that the previous paragraph asks for. Stacks of three PMOS and four NMOS,
+   no ``Cheld``, a 7/6-fin ``snb`` and a 5/4-fin ``sn_local`` win the race at ss, and replacing
+   the starved stacks by a make that waits for a two-inverter delay of ``same`` and ``differ``
+   (a NOR for ``on_x``, a NAND for ``off_x``) keeps the make in its budget. That cell passes the
+   block bench at all three corners (break / float on no change / droop: 17.1 ps / 22.3 ps /
+   10.8 mV at tt, 23.8 ps / 32.3 ps / 20.1 mV at ss, 12.9 ps / 16.5 ps / 14.2 mV at ff) and
+   still passes at ss with ``vdd`` at 0.64 V. Its earlier select breaks the connected gate
+   sooner on a change, so ``held`` floats for 45.3 ps on change bits at tt against 34.7 ps, and
+   at ss the bench again pairs a make with an earlier break (-221 ps) on an early-data bit. It
+   was not landed, because the lane was not run with it. Seventeen other variants were run
+   (keepers, ``held`` as the select, the strobe as the mux select, grids over ``Cheld`` and the
+   select inverters); each lost the race at ss (600 mV or more on ``held``) or drooped by more
+   than 40 mV.
+
+Excursion of ``held``
+   The block deck ``benches/blocks/steering_excursion.sp`` dips ``out_a`` on no-change bits,
+   with the drivers' own edge, 10, 25 and 40 ps before the ``sl_copy`` edge, and raises the dip
+   until ``sn`` or ``sn_local`` leaves its rail by 10 % of ``vdd``. On the landed cell the
+   largest harmless dip is 563 mV (0.80 of ``vdd``) at tt, 565 mV (0.85) at ss and 552 mV
+   (0.75) at ff (``tclsh benches/blocksim.tcl benches/blocks/steering_excursion.sp`` at each
+   corner), because ``sn`` is buffered by inverters whose thresholds sit near mid-rail. The
+   model and the lane keep 10 % of ``vdd`` as the departure threshold. The bench shows that
+   this is conservative by a factor of seven or more, but moving it changes the gap's definition
+   in the model and the lane together, which has not been done. Only dips from the high rail
+   were injected.
+
 Demux
 -----
 
@@ -1664,3 +1692,62 @@ the code's last burst by the cycle ``code_end`` is high. The upper increment of 
 time, which had chained two adders, now comes from one. The ``flow`` bench by hand on that logic
 then gave 13.2 ps of setup slack slow and 135.3 ps fast, 25.4 and 12.8 ps of hold, no route
 violation and 3017 um2 of placed cells, and the logic bench still passed its 252 checks.
+
+Comparator third cut
+--------------------
+
+On the second cut the first pair had a gain of 1.24 at ss, so the units of the peaking pair,
+the mirror stage and even ``inv1`` reached the input almost one to one. The ``offset`` bench at
+ss gave 10.6 mV of sigma and 28.5 mV worst over its 64 comparators, and the margin at ss stayed
+at -9.65 ps. We studied candidates outside the benches with a DC sweep of the cell cut after
+``inv1``, which does converge, drawn exactly as the ``offset`` bench draws them. On the second
+cut that sweep gave 10.58 mV of sigma and 28.40 mV worst on the bench's own samples at ss,
+against the bench's 10.6 and 28.51 mV from ramps. A shift of each device group on its own put
+about 5 mV of the sigma on the eight input units a side and about 7 mV on the later stages.
+
+Resistor loads cannot give a gain of 3 at ss. With the strobe at 0.64 V the tail sits near
+0.35 V, and a load dropping the 0.3 V such a gain needs would leave the input units in triode.
+The third cut therefore bleeds most of each side's current from PMOS units, so that a 30 kohm
+load carries an eighth of it and ``amp`` still sits near 0.49 V at ss. The tail and the bleeds
+are set by a replica current (``Rbias`` into two diode units, about 10 uA at ss). The tail has
+eight times it, and the bleeds take seven times it through an eight-unit PMOS diode. The loads'
+drop is then a ratio of resistors at every corner. Every stage whose mismatch reaches the input
+is now an array of one-fin units: 32 input units a side, 8 bleed units a side, 8 peaking units
+a side, 8 units in each part of the mirror stage, and ``inv1`` as 2 + 6 units. The trip current
+comes from 16 units over a 30 kohm ``Rtrip``, which moves code 16 to about -56 mV at ss.
+
+.. list-table:: Candidates at ss, DC sweep of the cut cell on the offset bench's 64 samples (strobe 0.64 V, gain at 0.605 V unless stated, transistors)
+   :header-rows: 1
+
+   * - Candidate
+     - First-stage gain
+     - Sigma / worst (mV)
+   * - Second cut (landed before)
+     - 1.23
+     - 10.58 / 28.40
+   * - 32 units a side, 30 kohm loads, nine-unit bleeds, replica tail (earlier study, ramps)
+     - 2.94
+     - not measured
+   * - 32 units a side, 20 kohm loads, eight bleeds, replica tail
+     - 3.13 (2.88 at 0.64 V)
+     - 4.77 / 16.18
+   * - The same with bleeds of three stacked units
+     - 2.94
+     - 5.52 / 16.61
+   * - Unit arrays in every stage, 16 trip units
+     - 3.09 (2.87 at 0.64 V)
+     - 3.00 / 7.32
+   * - The same with 16 bleeds a side and 26 kohm loads
+     - 3.54
+     - 5.02 / 15.61
+   * - Landed: 30 kohm loads, bleeds at seven replica currents
+     - 3.23 at 0.64 V
+     - 3.25 / 9.39, and 4.02 / 13.29 netlisted from the schematic
+
+The last row shows how much 64 samples move with the draw. The generated copy and the
+schematic's netlist hold the same devices in another order, so each device takes another
+value of the same seeded stream. The bench runs on the schematic's netlist.
+
+The bled first stage settles later after power-up, and the characterisation's bit and inertia
+trains found ``out`` still at 0.41 V when their stimulus started. Both trains now start 200 ps
+later.
