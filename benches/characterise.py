@@ -96,9 +96,8 @@ TRIM_STEP = 0.001
 GATE_FINE_CODES = 8
 GATE_START = 100e-12
 GATE_STOP = GATE_START + 1.4e-9
-# the comparator's strobe low-pass and its bled first stage take several time constants to
-# settle after power-up, and the matched delay passes the settled level on
-BIT_START = 750e-12
+# the comparator's strobe low-pass takes several time constants to settle after power-up
+BIT_START = 550e-12
 
 # Comparator inertia: pin pulses through the channel from the far rail, passing the trip point
 # by these heights (mV), one train per sign and width in UI, one pulse a nanosecond
@@ -108,7 +107,7 @@ INERTIA_PULSES = {
     "down_one": (-1, 1, (-8, -4, 0, 3, 6, 10, 16, 30)),
     "down_two": (-1, 2, (-10, -5, -2, 0, 2, 5, 10, 20)),
 }
-INERTIA_START = 800e-12
+INERTIA_START = 600e-12
 INERTIA_SPACING = 1e-9
 INERTIA_LEAD = 200e-12
 INERTIA_STEP = 1e-12

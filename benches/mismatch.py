@@ -37,8 +37,6 @@ COARSE_HALF_RANGE = 0.08
 COARSE_RATE = 100e6
 FINE_HALF_RANGE = 0.01
 FINE_RATE = 10e6
-# first-stage gain: slope of amp against pin within this of the trip point
-GAIN_HALF_WIDTH = 0.003
 # long enough for the delay chain to settle after the gate rises at the slow corner
 RAMP_SETTLE = 400e-12
 GATE_RISE = 10e-12
@@ -400,7 +398,7 @@ def _pwl_value(points, time):
 
 
 def _comparator_deck(name, header, netlist_path, drawn_path, ports, trip_bias_ports, cells,
-                     ramps, step, guess, front_ports=None, probes=()):
+                     ramps, step, guess, front_ports=None):
     """Deck of comparators on their own pin ramps. Each entry of cells names a comparator, or a
     comparator and the equaliser beside it, which the same ramp drives."""
     lines = _deck_head(f"Comparator trip points, {name}", header, netlist_path, drawn_path)
@@ -443,12 +441,11 @@ def _comparator_deck(name, header, netlist_path, drawn_path, ports, trip_bias_po
     control = ["set wr_singlescale", "set wr_vecnames"]
     if not guess:
         control += ["set filetype=ascii", "op", f"write {name}_op.raw", "destroy all"]
-    written = outputs + list(probes)
     control += [f"tran {step:.3e} {stop:.6e} 0 {step:.3e}",
-                f"wrdata {name}.dat {' '.join(written)}", f"echo {DONE}", "quit"]
+                f"wrdata {name}.dat {' '.join(outputs)}", f"echo {DONE}", "quit"]
     # A shunt of 1 Tohm on every node lets the cold operating point of the comparator and
     # trip_bias converge at ss; it moves the 100 kohm vtrip node by well under a microvolt.
-    saves = [f".save {' '.join(written)}"] if guess else []
+    saves = [f".save {' '.join(outputs)}"] if guess else []
     lines += ["", ".options method=gear rshunt=1e12", *saves, ".control", *control, ".endc",
               ".end"]
     return "\n".join(lines) + "\n", outputs
@@ -581,39 +578,6 @@ def draw_comparator_offsets(netlist_text, header_path, run_folder, seeds=SEEDS, 
     _finite(offsets, "comparator offsets")
     return ComparatorDraw(names, [float(value) for value in offsets], float(1000 * fine[0]),
                           cpu + cpu_coarse + cpu_fine)
-
-
-def first_stage_gain(netlist_text, header_path, run_folder, centre_mv, vdd=None,
-                     half_width=GAIN_HALF_WIDTH):
-    """Slope of the undrawn comparator's first-stage output amp against pin around its trip
-    point (centre_mv, pin less strobe), on the fine ramp up and down, averaged."""
-    vdd = _vdd(header_path, vdd)
-    folder = Path(run_folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    netlist_path = folder / "cells.spice"
-    netlist_path.write_text(netlist_text)
-    drawn_path = folder / "drawn_none.spice"
-    drawn_path.write_text("")
-    ports = subckt_ports(netlist_text, COMPARATOR)
-    trip_bias_ports = subckt_ports(netlist_text, TRIP_BIAS) if "vtrip" in ports else None
-    centre = centre_mv / 1000
-    points = ramp_points(STROBE_LEVEL + centre - FINE_HALF_RANGE, STROBE_LEVEL + centre + FINE_HALF_RANGE,
-                         FINE_RATE, RAMP_SETTLE)
-    probes = ["v(pin0)", "v(x0.amp)"]
-    deck, outputs = _comparator_deck("gain", header_path, netlist_path, drawn_path, ports,
-                                     trip_bias_ports, [(COMPARATOR,)], [points], RAMP_STEP, None,
-                                     probes=probes)
-    run_ngspice(folder, "gain", deck)
-    time, table = read_table(folder / "gain.dat", outputs + probes)
-    pin, amp = table["v(pin0)"], table["v(x0.amp)"]
-    turn = points[2][0]
-    slopes = []
-    for span in ((time >= points[1][0]) & (time <= turn), time > turn):
-        near = span & (np.abs(pin - STROBE_LEVEL - centre) <= half_width)
-        if np.count_nonzero(near) < 4:
-            raise MismatchError("too few samples near the trip point for the first-stage gain")
-        slopes.append(abs(np.polyfit(pin[near], amp[near], 1)[0]))
-    return float(np.mean(slopes))
 
 
 def _in_decks(ramps, name, cells, centres, half_range, rate, guess):

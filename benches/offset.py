@@ -55,8 +55,6 @@ def main():
         text = netlist_text()
         comparators = mismatch.draw_comparator_offsets(text, header, run / "comparator", seeds,
                                                        COPIES, vdd=vdd)
-        gain = mismatch.first_stage_gain(text, header, run / "gain", comparators.reference_trip_mv,
-                                         vdd=vdd)
         receivers = mismatch.draw_receiver_offsets(text, header, run / "receiver", seeds, vdd=vdd)
 
         # Every drawn sample must come back measured, so a short list is a failure.
@@ -89,7 +87,6 @@ def main():
         "sigma_mv": comparator["sigma"],
         "mean_mv": comparator["mean"],
         "trip_mv": comparators.reference_trip_mv,
-        "comparator_gain": gain,
         "receiver_worst_mv": receiver["worst_abs"],
         "receiver_sigma_mv": receiver["sigma"],
         "receiver_split_worst_mv": split["worst_abs"],

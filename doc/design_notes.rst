@@ -1740,7 +1740,7 @@ comes from 16 units over a 30 kohm ``Rtrip``, which moves code 16 to about -56 m
    * - The same with 16 bleeds a side and 26 kohm loads
      - 3.54
      - 5.02 / 15.61
-   * - Landed: 30 kohm loads, bleeds at seven replica currents
+   * - Third cut: 30 kohm loads, bleeds at seven replica currents
      - 3.23 at 0.64 V
      - 3.25 / 9.39, and 4.02 / 13.29 netlisted from the schematic
 
@@ -1749,5 +1749,31 @@ schematic's netlist hold the same devices in another order, so each device takes
 value of the same seeded stream. The bench runs on the schematic's netlist.
 
 The bled first stage settles later after power-up, and the characterisation's bit and inertia
-trains found ``out`` still at 0.41 V when their stimulus started. Both trains now start 200 ps
-later.
+trains found ``out`` still at 0.41 V when their stimulus started, so they were started 200 ps
+later for this cell (750 and 800 ps).
+
+On this cell the ``offset`` bench at ss gives 4.03 mV of sigma and 13.24 mV worst, and the
+characterisation gives a first-stage gain of 3.57 at the lane's strobe level at ss. The lone
+UI after a long run that moves ``out`` grew from 0 / -4 mV to 16 / 10 mV (rising / falling)
+at ss, since the first stage's pole fell with its 30 kohm loads. The model at ss trained
+``tcode`` 28, trim 14, deskew 10 and boost 1 with a window of 45.1 ps over the searched patterns
+with no offset (46.7 ps before) and 35.0 ps after the worst offset (25.5 ps before), so the
+margin rose from -9.65 to -1.10 ps, with 11.94 ps on the change side and 18.39 ps on the
+departure side of the slice (``signoff sim signoff/umari.toml model --corner ss``). The lane at
+ss reads every bit of both bursts with a gap of 57.3 ps and 58.0 fJ/bit, and the model agrees
+with it within 10.5 % on the gap and 4.2 % on the margin (27.0 % before). With doubled wires it
+loses 4 of 128 PRBS7 bits and 7 of the directed burst, against 13 and 6 before
+(``signoff sim signoff/umari.toml lane --corner ss``, both transistors).
+
+At tt the clean-clone ``.ci/run`` of that commit (74b9f85) gave the same picture: 3.74 mV of
+sigma and 11.41 mV worst in the ``offset`` bench with a first-stage gain of 4.75, a model margin
+of 6.41 ps (25.52 and 19.45 ps either side of the slice), and a lane with no error, a 62.3 ps gap
+and 74.3 fJ/bit. At ff it failed. The first-stage gain is 5.18 there and the model's inertia
+law has a 54.7 ps time constant (48.1 at tt, 40.5 at ss), so a two-UI 0 after fifteen 1s no
+longer crosses in time. The model found no window at ff (-14.4 ps over the searched patterns,
+-7.0 ps on PRBS7, six predicted PRBS7 errors), the strobe trainer ended at trim 0, and the lane
+lost 78 of its 136 strobe-copy edges after the gate. The run was stopped in its lane benches
+and the cell was withdrawn, so the second cut stays. A fourth cut must hold the first stage's
+pole at ff as well, for example with its gain set by a replica rather than by the bleeds'
+output resistance, and must limit how far ``amp`` falls on a fully steered pair after a long
+run.
