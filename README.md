@@ -51,55 +51,49 @@ strobe-receiver residual and the worst comparator offset of the model bench's ow
 |---|---|---|---|---|
 | Bit errors, 128 PRBS7 bits, 8 dB channel, neighbours switching, codes trained by the RTL on the model | 0 at tt, ss and ff | 0 at every corner | `lane` bench | transistors |
 | Bit errors in the model's directed burst of worst lone bits and two-UI pulses, 128 bits, same codes | 0 at tt, ss and ff | 0 at every corner (project row) | `lane` bench | transistors |
-| Bit errors at ss with every wire load doubled | 13 of 128 PRBS7 bits, 6 of the directed burst's 128 (`benches/receiver.py lane --corner ss --wire-scale 2` by hand on the cells of 508c9e8) | 0 | `lane` bench | model and transistors |
-| Time gap at `held`, the smaller of the two bursts' | 63.9 ps at ss (PRBS7 63.9, directed 75.3); 63.6 ps at tt, 52.6 ps at ff; none at ss with doubled wires | at least 30 ps at ss | `lane` bench | transistors |
+| Bit errors at ss with every wire load doubled | 13 of 128 PRBS7 bits, 7 of the directed burst's 128 | 0 | `lane` bench | model and transistors |
+| Time gap at `held`, the smaller of the two bursts' | 63.5 ps at ss, 67.1 ps at tt, 59.4 ps at ff; none at ss with doubled wires | at least 30 ps at ss | `lane` bench | transistors |
 | Equaliser boost of the pin at 4 GHz, `boost` 0 to 3 | 3.7 to 7.2 dB at tt, 4.0 to 7.2 dB at ss, 3.2 to 6.6 dB at ff, DC gain 0.999 | about 4 to 8 dB (plan) | `benches/blocks/equaliser.sp` by hand | transistors |
 | Training time, read gate included | 3.39 us at tt and ss, 3.44 us at ff | at most 5 us | `model` and `lane` benches | RTL in Verilator on the model |
-| Trained codes (`tcode`, deskew, trim, `boost`, gate cycle / fine) | tt 15, 8, 14, 1, 3 / 3; ss 25, 6, 15, 2, 3 / 2; ff 15, 12, 16, 0, 3 / 5 | | `lane` bench | RTL on the model |
+| Trained codes (`tcode`, deskew, trim, `boost`, gate cycle / fine) | tt 17, 8, 15, 1, 3 / 3; ss 23, 6, 14, 2, 3 / 2; ff 15, 12, 15, 1, 3 / 5 | | `lane` bench | RTL on the model |
 | `vtrip` settling within 0.5 mV after a step of 1, 4 or 28 codes | at most 3.6 ns at tt and ff, 3.3 ns at ss, 4.8 ns at ss with doubled wires; phase margin 53 to 59 degrees (before the equaliser) | a few ns | `benches/blocks/trip_bias_settling.sp` by hand | transistors |
 | `vtrip` ripple at the victim during data | 0.11 mV at tt, 0.70 mV at ss, 0.02 mV at ff | | `lane` bench | transistors |
-| Deskew least and largest step, range | 1.51 to 3.45 ps, 1.99 to 4.27 ps, 52.9 to 117.3 ps over tt, ss and ff; 2.46 ps, 4.96 ps and 99.0 ps at ss with doubled wires | 1.5 to 5 ps, at least 45 ps | `deskew` bench | transistors |
-| Narrowest strobe-copy half-period after the gate | 109.7 ps in the lane at tt, 114.3 ps at ss, 116.8 ps at ff, none at ss with doubled wires; 102.7 ps in the deskew bench at ss, 102.6 ps there with doubled wires | at least 40 ps (project row) | `lane` and `deskew` benches | transistors |
-| `rclk` against the demux outputs, codes 0, 16 and 31 | at least 168.7 ps of setup and 175.7 ps of hold over tt, ss and ff; in the lane at its code at least 255.9 and 190.0 ps | at least 150 ps (project row) | `rclk` and `lane` benches | transistors |
-| Receiver energy, strobe path and `trip_bias` shared over eight bits | 70.2 fJ/bit at tt: 6.8 in the equaliser, 42.6 in the rest of the bit, 20.0 in the strobe path, 0.8 in `trip_bias` (96.2 at ff, 53.3 at ss) | at most 100 fJ/bit at tt | `lane` bench | transistors |
-| Worst comparator offset, 64 samples, untrimmed, each comparator with its equaliser drawn | 22.9 mV at tt, 28.5 mV at ss (10.6 mV sigma), 21.6 mV at ff in the model bench's draw; 28.51 mV at ss (10.6 mV sigma) in the `offset` bench (`signoff sim signoff/umari.toml offset --corner ss` by hand) | at most 45 mV | model bench's draw, `offset` bench at tt and ss | transistors, seeded draw |
-| Timing margin at an estimated 1e-12, at the trained slice, over PRBS7 and the searched worst patterns | -9.65 ps at ss (change side 17.3 ps, departure side 3.4 ps), after the 28.5 mV worst offset; -10.0 ps at tt (30.2, 3.1 ps), -15.3 ps at ff (23.5, -2.1 ps) | at least 7.5 ps at ss | `model` and `lane` benches | model on block simulations |
-| Model against transistors, gap and sampling margin | 4.0 % and 4.9 % at tt, 9.6 % and 27.0 % at ss, 11.5 % and 25.6 % at ff | within 20 % | `lane` bench | model and transistors |
+| Deskew least and largest step, range | 2.45, 2.84 and 81.9 ps at tt, 3.49, 4.07 and 117.6 ps at ss, 1.56, 1.91 and 53.0 ps at ff; 2.59, 4.81 and 99.3 ps at ss with doubled wires | 1.5 to 5 ps, at least 45 ps | `deskew` bench | transistors |
+| Narrowest strobe-copy half-period after the gate | 116.7 ps in the lane at tt, 117.1 ps at ss, 116.0 ps at ff, 107.2 ps at ss with doubled wires; 120.0, 100.7 and 122.6 ps in the deskew bench, 98.9 ps there at ss with doubled wires | at least 40 ps (project row) | `lane` and `deskew` benches | transistors |
+| `rclk` against the demux outputs, codes 0, 16 and 31 | at least 178.6 ps of setup and 165.7 ps of hold over tt, ss and ff; in the lane at its code at least 261.8 and 189.0 ps | at least 150 ps (project row) | `rclk` and `lane` benches | transistors |
+| Receiver energy, strobe path and `trip_bias` shared over eight bits | 70.1 fJ/bit at tt: 6.8 in the equaliser, 42.6 in the rest of the bit, 20.0 in the strobe path, 0.8 in `trip_bias` (96.2 at ff, 53.4 at ss) | at most 100 fJ/bit at tt | `lane` bench | transistors |
+| Worst comparator offset, 64 samples, untrimmed, each comparator with its equaliser drawn | 22.9 mV at tt (8.8 mV sigma) and 28.5 mV at ss (10.6 mV sigma) in the `offset` bench; 22.9, 28.5 and 21.6 mV at tt, ss and ff in the model bench's draw | at most 45 mV | `offset` bench at tt and ss, model bench's draw | transistors, seeded draw |
+| Timing margin at an estimated 1e-12, at the trained slice, over PRBS7 and the searched worst patterns | -4.82 ps at ss (change side 13.3 ps, departure side 8.2 ps), after the 28.5 mV worst offset; -6.66 ps at tt (32.2, 6.4 ps), -14.1 ps at ff (31.2, -0.9 ps) | at least 7.5 ps at ss | `model` and `lane` benches | model on block simulations |
+| Model against transistors, gap and sampling margin | 0.2 % and 11.1 % at tt, 11.1 % and 16.0 % at ss, 6.2 % and 29.5 % at ff | within 20 % | `lane` bench | model and transistors |
 | Logic bench | 252 checks over 21 cases, no failure; no output unknown after reset in Icarus | no failure | `logic` bench | RTL |
 | Logic after the stock OpenROAD flow, 5 % derate | setup slack 13.2 ps slow and 135.3 ps fast, hold slack 25.4 and 12.8 ps, no route violation, 3017 um2 of placed cells (`flow` bench by hand on the final logic) | no negative slack, no violation | no negative slack, no violation | `flow` bench | routed layout |
 | Active area, one bit and the shared strobe path | 35.7 um2 (19.1 and 16.6 um2, the spine repeaters included), from fin counts and capacitor sizes | | `lane` bench, `benches/area.py` | netlists |
-| Planted faults | four, as at 3b66be3; the comparator's slip rerun by hand at ss on this design (training fails, so the training row has no value); the other three not rerun, their patches still apply | four, every one caught | four, every one caught | faults check of `signoff run` | |
+| Planted faults | four, each caught by its row | four, every one caught | faults check of `signoff run` | |
 | Channel loss and FEXT at 4 GHz | 8.00 dB, -28.0 dB | 7.5 to 8.5 dB, -29 to -27 dB | `channel` bench | channel model |
 | Static data and strobe swing at the pad | 248.1 mV, 149.0 mV at tt | 240 to 260 mV, 140 to 160 mV | `channel` bench | transistor termination |
 
 Every transistor carries source and drain junction area and perimeter (see
 `xschem/devices/README.md`), the byte routes are coupled to their neighbours, `vtrip` is driven
-by a closed loop that settles in a few ns, and both strobe spines carry repeaters. The lane,
-model and offset-draw figures are from runs by hand on the cells of commit 955e05f:
-`signoff sim signoff/umari.toml lane --corner ss` (ss and ss with doubled wires), `signoff sim
-signoff/umari.toml model --corner ss`, and `benches/receiver.py lane` at tt and ff. The
-`deskew`, `rclk` and `channel` figures are from the clean-clone `.ci/run` at 3b66be3, whose
-cells on those paths have not changed since. A clean-clone `.ci/run` at 1b60880 with an empty HOME passed its
-517 unit tests and met 33 of 38 spec items in 2906 s, the lane rows among them; the five others
-were the four pending rows and `flow_setup_slow` at -22.2 ps, after which the run was stopped in
-its faults check and the logic's timing was mended (design notes, Logic timing with the boost
-step). The mended logic's flow figures are from the `flow` bench by hand. No whole `.ci/run` has
-passed on the final commit yet.
+by a closed loop that settles in a few ns, and both strobe spines carry repeaters. The figures
+in the table are from a clean-clone `.ci/run` at 5200de8 with an empty HOME, unless a row names
+another run. It passed its 517 unit tests, met 37 of the 40 spec items (the three misses,
+`prbs_wire2x`, `margin` and `agreement_margin`, are on the pending list) and caught all four
+planted faults, and its verdict was SIGNOFF OPEN. Its spec check took 3256 s and its faults
+check 1757 s. The design has not changed since that run.
 
 The equaliser boosts the pin alone: each comparator's strobe low-pass capacitor returns to the
 equaliser's drive, an inverted high-pass copy of the pin, so the comparator sees the pin boosted
-and the strobe as before, and no DC level moves. With it the lane at ss reads every bit of the
-PRBS7 burst and of the model's directed burst of worst patterns, including the first data bit
-after the preamble that the second cut lost, and the window over the worst patterns at ss opens
-from 17.4 ps to 46.7 ps with no offset. After the 28.5 mV worst offset of the model's draw it
-is 25.5 ps, short of the about 39 ps that the margin row needs, so the comparator's offset is
-what holds the margin row now (design notes, Equaliser). The comparator is in its second cut:
-equal input arrays on resistor loads, a second pair that peaks against the channel's loss, a
-mirror stage, and a matched delay of eighteen light stages. With doubled wires at ss every
-strobe-copy pulse now reaches full swing after the gate, since the deskew's pass gate pulls
+and the strobe as before, and no DC level moves (design notes, Equaliser). The comparator is in
+its second cut: equal input arrays on resistor loads, a second pair that peaks against the
+channel's loss, a mirror stage, and a matched delay of eighteen light stages. Its first stage
+has a gain of only 1.24 at ss, so the later stages set most of the 28.5 mV worst offset, and
+that offset is what holds the margin row. A third cut with 32 input units a side on bled loads
+brought the worst offset at ss to 13.2 mV and the margin there to -1.10 ps, but found no window
+at ff and was withdrawn (design notes, Comparator third cut). With doubled wires at ss every
+strobe-copy pulse reaches full swing after the gate, since the deskew's pass gate pulls
 `sl_copy` down through two fins (design notes, Short low half-periods with doubled wires), but
-the lane still loses 13 bits there. The steering
-cell's block bench still fails at ss (design notes, Steering).
+the lane there still loses 13 bits. The steering cell's block bench still fails at ss (design
+notes, Steering).
 
 Open rows are listed, each with its reason, its best figure and its recorded attempts, in
 `signoff/pending`, which CI prints. It also lists the design-review cases that are not built
