@@ -570,8 +570,9 @@ Select path ahead of the strobe
    at ss the bench again pairs a make with an earlier break (-221 ps) on an early-data bit. It
    was not landed, because the lane was not run with it. Seventeen other variants were run
    (keepers, ``held`` as the select, the strobe as the mux select, grids over ``Cheld`` and the
-   select inverters); each lost the race at ss (600 mV or more on ``held``) or drooped by more
-   than 40 mV.
+   select inverters); they lost the race at ss (600 mV or more on
+   ``held``), drooped by 36 to 82 mV, floated for up to 67 ps, or lost the race just below the
+   nominal supply at ss.
 
 Excursion of ``held``
    The block deck ``benches/blocks/steering_excursion.sp`` dips ``out_a`` on no-change bits,
@@ -1698,8 +1699,8 @@ Comparator third cut
 
 On the second cut the first pair had a gain of 1.24 at ss, so the units of the peaking pair,
 the mirror stage and even ``inv1`` reached the input almost one to one. The ``offset`` bench at
-ss gave 10.6 mV of sigma and 28.5 mV worst over its 64 comparators, and the margin at ss stayed
-at -9.65 ps. We studied candidates outside the benches with a DC sweep of the cell cut after
+ss gave 10.6 mV of sigma and 28.5 mV worst over its 64 comparators, and the margin at ss was -4.82 ps
+in the clean-clone ``.ci/run`` at 5200de8. We studied candidates outside the benches with a DC sweep of the cell cut after
 ``inv1``, which does converge, drawn exactly as the ``offset`` bench draws them. On the second
 cut that sweep gave 10.58 mV of sigma and 28.40 mV worst on the bench's own samples at ss,
 against the bench's 10.6 and 28.51 mV from ramps. A shift of each device group on its own put
@@ -1755,22 +1756,22 @@ later for this cell (750 and 800 ps).
 On this cell the ``offset`` bench at ss gives 4.03 mV of sigma and 13.24 mV worst, and the
 characterisation gives a first-stage gain of 3.57 at the lane's strobe level at ss. The lone
 UI after a long run that moves ``out`` grew from 0 / -4 mV to 16 / 10 mV (rising / falling)
-at ss, since the first stage's pole fell with its 30 kohm loads. The model at ss trained
+at ss, which we put down to the lower pole of the 30 kohm loads. The model at ss trained
 ``tcode`` 28, trim 14, deskew 10 and boost 1 with a window of 45.1 ps over the searched patterns
-with no offset (46.7 ps before) and 35.0 ps after the worst offset (25.5 ps before), so the
-margin rose from -9.65 to -1.10 ps, with 11.94 ps on the change side and 18.39 ps on the
+with no offset and 35.0 ps after the worst offset, against 47.1 and 26.3 ps on the second cut
+in the run at 5200de8, so the margin rose from -4.82 to -1.10 ps, with 11.94 ps on the change side and 18.39 ps on the
 departure side of the slice (``signoff sim signoff/umari.toml model --corner ss``). The lane at
 ss reads every bit of both bursts with a gap of 57.3 ps and 58.0 fJ/bit, and the model agrees
-with it within 10.5 % on the gap and 4.2 % on the margin (27.0 % before). With doubled wires it
-loses 4 of 128 PRBS7 bits and 7 of the directed burst, against 13 and 6 before
+with it within 10.5 % on the gap and 4.2 % on the margin (11.1 and 16.0 % at 5200de8). With doubled
+wires it loses 4 of 128 PRBS7 bits and 7 of the directed burst, against 13 and 7 at 5200de8
 (``signoff sim signoff/umari.toml lane --corner ss``, both transistors).
 
 At tt the clean-clone ``.ci/run`` of that commit (74b9f85) gave the same picture: 3.74 mV of
 sigma and 11.41 mV worst in the ``offset`` bench with a first-stage gain of 4.75, a model margin
 of 6.41 ps (25.52 and 19.45 ps either side of the slice), and a lane with no error, a 62.3 ps gap
 and 74.3 fJ/bit. At ff it failed. The first-stage gain is 5.18 there and the model's inertia
-law has a 54.7 ps time constant (48.1 at tt, 40.5 at ss), so a two-UI 0 after fifteen 1s no
-longer crosses in time. The model found no window at ff (-14.4 ps over the searched patterns,
+law has a 54.7 ps time constant (48.1 at tt, 40.5 at ss), and the model's worst pattern there
+is a two-UI 0 after fifteen 1s. The model found no window at ff (-14.4 ps over the searched patterns,
 -7.0 ps on PRBS7, six predicted PRBS7 errors), the strobe trainer ended at trim 0, and the lane
 lost 78 of its 136 strobe-copy edges after the gate. The run was stopped in its lane benches
 and the cell was withdrawn, so the second cut stays. A fourth cut must hold the first stage's
