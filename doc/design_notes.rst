@@ -1771,7 +1771,10 @@ sigma and 11.41 mV worst in the ``offset`` bench with a first-stage gain of 4.75
 of 6.41 ps (25.52 and 19.45 ps either side of the slice), and a lane with no error, a 62.3 ps gap
 and 74.3 fJ/bit. At ff it failed. The first-stage gain is 5.18 there and the model's inertia
 law has a 54.7 ps time constant (48.1 at tt, 40.5 at ss), and the model's worst pattern there
-is a two-UI 0 after fifteen 1s. The model found no window at ff (-14.4 ps over the searched patterns,
+is a two-UI 0 after fifteen 1s. The law's clips at ff are 33.8 and 18.0 mV against 89.1 and
+54.0 mV at ss (and 16.5 and 15.0 mV on the second cut at ff, whose zero ratio of 1.35 made up for
+them, against 0.61 here), so the third cut's higher gain at ff saturates its first stage on a
+small input and its peaking no longer restores a short pulse after a long run. The model found no window at ff (-14.4 ps over the searched patterns,
 -7.0 ps on PRBS7, six predicted PRBS7 errors), the strobe trainer ended at trim 0, and the lane
 lost 78 of its 136 strobe-copy edges after the gate. The run was stopped in its lane benches
 and the cell was withdrawn, so the second cut stays. A fourth cut must hold the first stage's
