@@ -404,14 +404,20 @@ built in.
      - high
      - A first-stage gain of at least 3 and unit arrays in every stage whose mismatch reaches the
        input (comparator's third cut).
-     - Not built yet. Listed in ``signoff/pending``.
+     - The ``offset`` bench runs at tt and ss (28.5 mV worst and 10.6 mV sigma at ss in the
+       clean-clone ``.ci/run`` at 5200de8). A third cut was built and withdrawn: 4.03 mV sigma
+       and 13.24 mV worst at ss (``signoff sim signoff/umari.toml offset --corner ss`` by hand),
+       but no window at ff in the clean-clone run of 74b9f85 (design notes, Comparator third
+       cut). Listed in ``signoff/pending``.
    * - DR35
      - Rows that were met stood in the pending list: ``prbs`` (1 error at ss) and
        ``first_half_period_wire2x``.
      - high
      - Mend the design; a met row never returns to the pending list.
-     - Built in part: ``prbs`` is met at tt, ss and ff with the equaliser and has left
-       ``signoff/pending``. ``first_half_period_wire2x`` is not mended yet and stays listed.
+     - ``prbs`` is met at tt, ss and ff with the equaliser, and ``first_half_period_wire2x``
+       is met again at ss (107.2 ps, two-fin pass gate in deskew); both have left
+       ``signoff/pending`` (clean-clone ``.ci/run`` at 5200de8). ``prbs_wire2x`` is still
+       missed (13 errors) and stays listed.
    * - DR36
      - The termination is not calibrated: 49.7, 67.6 and 38.2 ohm at tt, ss and ff.
      - high
@@ -431,7 +437,10 @@ built in.
      - medium
      - A steering bench that injects excursions of ``held`` before the slice decides the
        departure threshold.
-     - Not built yet. Listed in ``signoff/pending``.
+     - Built in part: ``benches/blocks/steering_excursion.sp`` (``tclsh benches/blocksim.tcl``
+       by hand at tt, ss and ff) leaves ``sn`` and ``sn_local`` within 10 % for dips up to
+       0.80, 0.85 and 0.75 of ``vdd``. The threshold stays at 10 % in the model and the lane.
+       Listed in ``signoff/pending``.
    * - DR39
      - Training places the trim and trip code away from the worst patterns' best (trim 16 or 17
        where 14 aligns the even and odd windows at ss).
