@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Training by the RTL on the model at ss over eight PRBS7 start states, each with its own neighbours."""
+"""Training by the RTL on the model at ss beside eight PRBS7 start states of the lane's burst, each
+with its own neighbours, and the model's errors on each burst at the trained codes."""
 
 import argparse
 import sys
@@ -10,7 +11,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import training  # noqa: E402
-from model import blocks, burst, search, tables, timing, waveform  # noqa: E402
+from model import blocks, burst, margin, search, tables, timing, waveform  # noqa: E402
 from model.blocks import ModelError  # noqa: E402
 
 # PRBS7 start state and the seeds of the victim's two neighbours. 0x7f is the lane's own burst;
@@ -35,10 +36,17 @@ def start_state_byte(params, state, neighbours, boost, loss_db=8):
 
 
 def train_state(params, state, neighbours, folder):
-    # the logic trains no boost yet, so its tables are those of the model's own boost
+    """Training on the tables written beside this burst, and the model's errors on the burst at
+    the trained codes. The training bursts are the logic's own, so only the host table and the
+    centring that the tables start from follow the start state."""
     byte, centred = search.centre_boost(start_state_byte(params, state, neighbours, 0))
     tables.write(byte, folder / "tables", centred["tcode"], centred["trim"])
-    return centred, training.train(folder / "tables", folder / "training")
+    trained = training.train(folder / "tables", folder / "training")
+    errors = None
+    if not trained["failed"]:
+        errors = margin.predict_lane(byte.at_boost(trained["boost"]), trained["tcode"], trained["deskew"],
+                                     trained["trim"])["errors_expected"]
+    return centred, trained, errors
 
 
 def main():
@@ -52,16 +60,17 @@ def main():
         params = blocks.load(args.blocks)
         rows, failed = [], 0
         for state, *neighbours in START_STATES:
-            centred, trained = train_state(params, state, neighbours, args.run / f"state_{state:02x}")
-            good = not trained["failed"] and trained["flags"] == 0 and trained["training_us"] <= TRAINING_LIMIT_US
+            centred, trained, errors = train_state(params, state, neighbours, args.run / f"state_{state:02x}")
+            good = (not trained["failed"] and trained["flags"] == 0 and trained["training_us"] <= TRAINING_LIMIT_US
+                    and errors == 0)
             failed += not good
             rows.append((state, neighbours, centred, trained, good))
             deskew = ",".join(str(code) for code in trained["deskew"])
             print(f"state 0x{state:02x} neighbours {neighbours[0]},{neighbours[1]}: flags {trained['flags']:#06x}, "
                   f"boost {centred['boost']}, tcode {trained['tcode']} (first {trained['tcode_first']}, "
                   f"model {centred['tcode']}), "
-                  f"trim {trained['trim']}, deskew {deskew}, gate {trained['gate_cycle']}/{trained['gate_fine']}, "
-                  f"{trained['training_us']:.3f} us, {'pass' if good else 'FAIL'}", flush=True)
+                  f"boost trained {trained['boost']}, trim {trained['trim']}, deskew {deskew}, gate {trained['gate_cycle']}/{trained['gate_fine']}, "
+                  f"{trained['training_us']:.3f} us, model errors {errors}, {'pass' if good else 'FAIL'}", flush=True)
     except (ModelError, training.TrainingError, OSError) as error:
         print(f"start states: {error}", file=sys.stderr)
         return 1

@@ -779,8 +779,11 @@ region leans and at ss behind the spine repeaters it lies at deskew codes 4 to 1
        runs; then ``tcode`` over 4 codes either side at that deskew code, the centre of the
        window passing on a majority of lines
    * - Strobe trim
-     - 160
-     - the strobe receiver's trim, so that the even and odd windows share a centre
+     - 32 a trial, up to 160, PRBS7
+     - the strobe receiver's trim, by successive approximation on the sum over the lines of
+       the even window's place less the odd one's: the centres where the code range cuts no
+       window, else the edges that it cuts in neither parity; a line with no such edge is left
+       out, and the search stops at a trial whose windows meet or are wider than the range
    * - Deskew
      - 32, PRBS7
      - each line's deskew code, the centre of its window (a window cut by code 0 or 31 is
@@ -800,14 +803,24 @@ region leans and at ss behind the spine repeaters it lies at deskew codes 4 to 1
      - 32, PRBS7
      - each line's deskew code at the final trip code, as in the first deskew step
 
-Bursts carry 16 PRBS7 bits, or the 32 directed bits in the boost step, and start every 12
-``clk`` cycles. A step that does not finish within its limit, or a byte with no strobe, ends
-training with a flag. The model bench prints each step's time. At ss (``signoff sim
-signoff/umari.toml model --corner ss``) they are 0.27 us for the gate, 0.53 us for the trip
-code with the coarse search, 1.04 us for the trim, 0.20 us for the deskew, 1.04 us for the
-boost and 0.31 us for the trip code and deskew again, 3.39 us in all, against the plan's
-3.7 us and the specification's 5 us. The plan's 0.25 us of termination calibration is not
-built yet.
+During training the DRAM is in its read-training mode. The trip, trim and deskew bursts carry
+32 PRBS7 bits, restarted at every burst from state 0x74 on the even lines and 0x7d on the odd
+lines, so that the even lines run two UI ahead of the odd ones in the same sequence and every
+line has neighbours that switch unlike itself, much as in a host read. On each line and parity
+the 32 bits hold changes of both values after runs of two to four bits and no-change bits of
+both values that depart, so every window is bounded on both sides. The gate bursts carry 16
+bits of the gate pattern and the boost bursts the 32 directed bits, each the same on every
+line. Host reads carry PRBS7 from all ones on every line. The model's pass tables are judged
+on exactly the bits, framing and neighbours of each kind of burst.
+
+Training bursts start every 15 ``clk`` cycles, gate bursts every 11. A step that does not
+finish within its limit, or a byte with no strobe, ends training with a flag. The model bench
+prints each step's time. At ss (``benches/receiver.py lane --corner ss`` by hand) they are
+0.27 us for the gate, 0.68 us for the trip code with the coarse search, 1.36 us for the trim,
+0.27 us for the deskew, 1.04 us for the boost and 0.39 us for the trip code and deskew again,
+4.00 us in all, against the specification's 5 us. At ff the trim search stops at its first
+trial, because every window is wider than the deskew range there, and training takes 2.96 us.
+The plan's 0.25 us of termination calibration is not built yet.
 
 .. list-table:: Registers (word addresses; read data one cycle late)
    :header-rows: 1
@@ -855,8 +868,11 @@ built yet.
 
 The ``logic`` bench runs the RTL in Verilator around pass tables that the model writes in its
 own run folder from the block parameters in ``tests/cases`` (written by the characterisation
-at tt, ss and ff). In the last ``signoff run`` it passed 139 checks over 13 cases with no
-failure, and the reset test in Icarus left no output unknown. The cases are a normal byte at tt, ss and ff, a line
+at tt, ss and ff). Run by hand on the logic with the 32-bit training bursts, it passed 292
+checks over 24 cases with no failure and one listed miss, and the reset test in Icarus left no
+output unknown. The listed miss is ``lone_zeros_ss``, whose byte's own burst starts from PRBS7
+state 0x18, which no host read carries. The cases are a normal byte at tt, ss and ff on the
+first cut's and on the second cut's parameters, a line
 skewed beyond the deskew range (flagged), a window cut by code 31 (not flagged), a gate table
 with no valid setting (time-out), a 10 mV strobe offset, one line skewed by 30 ps, a line
 shorted low after training, back-to-back bursts, a lost preamble edge, a step time-out and the

@@ -915,28 +915,45 @@ Gate pattern at untrained codes
    in the bench, and would not be expected to in the lane.
 
 Training over PRBS7 start states
-   ``make start-states`` trains the RTL on the model at ss (sign-off parameters) with the
-   burst's data from eight PRBS7 start states, each with its own neighbour seeds. Every one
-   trains with no flag in 2.35 us. Start states 0x18 and 0x1c open with lone 0s after the
+   ``make start-states`` writes the tables beside the lane's burst from eight PRBS7 start
+   states, each with its own neighbour seeds, trains the RTL on them at ss and reads each burst
+   with the model at the trained codes. The training bursts are the logic's own, so only the
+   host table and the centring that the tables start from follow the start state. Run by hand
+   on the block parameters of the ``lane`` bench at ss (``--blocks``, because the committed
+   sign-off parameters carry no equaliser), every one trains with no flag, and the model reads
+   every burst with no error. Start states 0x18 and 0x1c open with lone 0s after the
    preamble's 1s.
 
-   ======  ==========  =====  =====  ==========  ====  ======  ==========
-   State   Neighbours  Flags  tcode  Model's     Trim  Deskew  Time (us)
+   ======  ==========  =====  =====  ==========  =====  ====  ======  ==========  ======
+   State   Neighbours  Flags  tcode  Model's     boost  Trim  Deskew  Time (us)   Errors
                                      ``tcode``
-   ======  ==========  =====  =====  ==========  ====  ======  ==========
-   0x7f    701, 702    0      22     22          17    13      2.347
-   0x18    801, 802    0      19     18          15    12      2.347
-   0x1c    803, 804    0      18     18          15    13      2.347
-   0x01    805, 806    0      18     18          15    13      2.347
-   0x2a    807, 808    0      22     19          10    13      2.347
-   0x40    809, 810    0      18     20          12    12      2.347
-   0x55    811, 812    0      20     20          16    13      2.347
-   0x33    813, 814    0      20     20          13    12      2.347
-   ======  ==========  =====  =====  ==========  ====  ======  ==========
+   ======  ==========  =====  =====  ==========  =====  ====  ======  ==========  ======
+   0x7f    701, 702    0      24     22          1      14    6       3.999       0
+   0x18    801, 802    0      22     24          3      14    6, 7    3.999       0
+   0x1c    803, 804    0      22     24          3      14    6, 7    3.999       0
+   0x01    805, 806    0      20     20          0      14    6, 7    3.728       0
+   0x2a    807, 808    0      20     22          3      13    6, 7    3.999       0
+   0x40    809, 810    0      20     22          3      13    6, 7    3.999       0
+   0x55    811, 812    0      20     20          0      14    6, 7    3.728       0
+   0x33    813, 814    0      20     22          3      13    6, 7    3.999       0
+   ======  ==========  =====  =====  ==========  =====  ====  ======  ==========  ======
 
-   Every line trained to the same deskew code and the gate to cycle 3, fine code 2. The logic
-   and the model differ by 3 trip codes at 0x2a and 2 at 0x40, where the model centres the
-   deskew and trim on margin and the logic on window edges.
+   Deskew gives the even and then the odd lines' codes. The codes still move with the start
+   state, because the bench moves each table by the trim from the trim at which the model wrote
+   it, and that trim follows the lane's burst.
+
+Training bursts that bounded one parity
+   The trip, trim and deskew bursts once carried 16 PRBS7 bits from all ones, in which every
+   no-change bit that departs is odd, while the tables that the benches trained on judged the
+   lane's 128-bit burst. On tables of the real bursts the even windows reached code 31 at every
+   trim, and in the ``logic`` bench the normal byte at tt trained trim 31 with no flag and read
+   296 bits of its 128-bit host burst wrong. The bursts
+   now carry 32 bits from 0x74 on even lines and 0x7d on odd lines (two UI apart in the same
+   sequence), chosen on the model over every pair of start states as the pair whose pass grids
+   at tt, ss and ff on both cuts come nearest the lane's burst, and the trim trainer compares
+   only window edges that the code range does not cut. Neighbours carrying the same bits widen
+   the windows by about 5 codes, and inverted ones narrow the departure side but widen the
+   change side by about 10 ps, so neither was kept.
 
 Logic layout
 ------------

@@ -343,7 +343,9 @@ built in.
      - high
      - Pass tables computed on exactly the bits each training burst carries, and trip and
        deskew bursts that carry lone bits of both polarities after long runs, within 5 us.
-     - Not built yet. Listed in ``signoff/pending``.
+     - Built: 32-bit bursts, even lines two UI ahead, bound both parities; the trim trainer
+       compares uncut edges. The ``logic`` bench on tables of each burst, the
+       ``trained_codes_model_errors`` row, and the lane at the trained codes.
    * - DR29
      - A coarse sweep in steps of four codes can step over the ss pass region, a diamond of
        about 6 trip codes by 9 to 11 deskew codes.
@@ -380,11 +382,12 @@ built in.
      - high
      - The gate step passes on its own pattern at untrained codes at every corner (or the
        coarse search runs first), and training is run at ss over eight start states.
-     - Built in part: ``make start-states`` trains on the model at ss over eight start states
-       and neighbour seeds, all with no flag; ``tests/test_model_search.py`` passes the gate
-       pattern at untrained codes at tt, ss and ff; the ``logic`` bench's ``lone_zeros_ss``
-       case starts on lone 0s after the preamble. The lane on two other start states is not
-       run yet. Listed in ``signoff/pending``.
+     - Built in part: the training bursts are the logic's own and no longer follow the lane's
+       start state; ``make start-states`` trains at ss beside eight start states and the model
+       reads each at the trained codes with no error; ``tests/test_model_search.py`` passes the
+       gate pattern at untrained codes at tt, ss and ff. The ``logic`` bench's ``lone_zeros_ss``
+       case is a listed miss, and the lane on two other start states is not run yet. Listed in
+       ``signoff/pending``.
    * - DR33
      - The data lines' ISI closes the window at ss before any offset: 17.4 ps with no offset,
        closed from about 8 mV, and an instantaneous comparator only reaches 18.5 ps. The
@@ -446,9 +449,10 @@ built in.
        where 14 aligns the even and odd windows at ss).
      - medium
      - The trim trainer aligns the even and odd windows' centres on the bursts it is judged on.
-     - Built in part: the trainer already aligns the centres, on PRBS7. Judging the trim and the
-       deskew on the directed burst together is not built. The ``model`` bench prints the trained
-       codes beside the best ones on the searched patterns. Listed in ``signoff/pending``.
+     - Built in part: the trainer aligns the windows on the 32-bit PRBS7 training bursts, which
+       bound both parities. Judging the trim and the deskew on the directed burst together is not
+       built. The ``model`` bench prints the trained codes beside the best ones on the searched
+       patterns. Listed in ``signoff/pending``.
    * - DR40
      - Setup fails on a stock Debian or Ubuntu Python, which refuses ``pip install``.
      - low

@@ -5,30 +5,37 @@
 Every file holds one hexadecimal word a line, with `//` comment lines above the data that
 give the corner, the channel, the boost code and the codes held fixed. A pass means that every even (or odd)
 data bit of the burst is sliced between its latest change and its earliest departure, with no
-offset and no jitter. The burst is the lane's PRBS7 burst except in pattern.hex and directed.hex.
+offset and no jitter. Each table is judged on exactly the burst that its reads carry, in the
+lane burst's framing, with the coupled neighbours carrying what the DRAM sends on them then: the
+other parity's bits in the trip, trim and deskew steps, and the same bits in the gate pattern
+and the directed burst. The host's reads are the lane's own burst.
 
-pass.hex, 512 words of 32 bits, at the centred trim:
+pass.hex, 512 words of 32 bits, at the centred trim, on the trip, trim and deskew steps' PRBS7
+    bursts (TRAINING_BITS, even lines first):
     address bit*64 + parity*32 + deskew (parity 0 even, 1 odd); bit t of the word is the pass
     at trip code t.
-pattern.hex, the same as pass.hex but on the gate trainer's burst, whose data is 0000 1111
-    repeated in the lane burst's framing. It has no lone bit, so it passes at codes where PRBS7
-    does not.
-trim.hex, 256 words of 32 bits, at the centred trip code:
+pattern.hex, the same on the gate trainer's burst (GATE_BITS, 0000 1111 repeated). It has no
+    lone bit, so it passes at codes where PRBS7 does not.
+directed.hex, the same on the boost step's directed burst (DIRECTED_BITS).
+host.hex, the same on the lane's own burst, which the host's reads carry.
+    Each of these four has a `// data` line with the odd lines' bits, and a `// data_even`
+    line with the even lines' where they differ.
+trim.hex, 256 words of 32 bits, at the centred trip code, on the burst of pass.hex:
     address bit*32 + trim; the word is {even centre, even width, odd centre, odd width}, a
     byte each, the centre in half deskew codes and the width in codes of the widest run of
     passing deskew codes (width 0 is an empty window, its centre 0).
-gate.hex, 128 words of 1 bit, at deskew code 16:
+pattern_trim.hex, directed_trim.hex, host_trim.hex, the same on the bursts of pattern.hex,
+    directed.hex and host.hex.
+gate.hex, 128 words of 1 bit, at deskew code 16, on the gate trainer's burst:
     address cycle*8 + fine; 1 when the read gate, launched on clk cycle `cycle` (gate_in rises
     cycle * 500 ps after the burst's time zero) with fine code `fine`, rises at gate_delay's
     output while the static preamble holds sl low, and falls at the victim's tap inside the
     static postamble at sl_copy, each with half a UI to spare. A gate that rises after the
     first rising edge of sl blanks one strobe cycle too many, so its data lands late. The
     header line `gate_fine_ps` gives gate_in to the gate at the victim's tap at each fine code.
-directed.hex, the same as pass.hex but on the directed burst, whose data line gives its bits.
-    Every DQ line carries them, so the coupled neighbours do too.
 
 The logic drives one boost code at a time, so every code gets its own folder boost0 to boost3
-with all five tables. gate.hex is the same in each, the equaliser being on DQ alone.
+with all of its tables. gate.hex is the same in each, the equaliser being on DQ alone.
 """
 
 from pathlib import Path
@@ -42,7 +49,16 @@ from model.blocks import (CENTRE_CODE, CODES, FINE_CODES, UI_PS, ModelError, gat
 CLK_PS = 500.0
 GATE_CYCLES = 16
 GATE_SPARE_PS = UI_PS / 2
-GATE_PATTERN = np.tile(np.array([0, 0, 0, 0, 1, 1, 1, 1], dtype=np.int8), burst.DATA_BITS // 8)
+
+# Training bursts as rtl/umari_logic.sv asks for them and the DRAM's read-training mode sends
+# them. The trip, trim and deskew steps read PRBS7 restarted at every burst from the line's start
+# state, even lines first, which puts the even lines two UI ahead of the odd ones in the same
+# sequence. The gate step reads 0000 1111 on every line.
+TRAINING_NIBBLES = 8
+TRAINING_START = (0x74, 0x7D)
+GATE_NIBBLES = 4
+TRAINING_BITS = tuple(burst.prbs7(4 * TRAINING_NIBBLES, start) for start in TRAINING_START)
+GATE_BITS = np.tile(np.array([0, 0, 0, 0, 1, 1, 1, 1], dtype=np.int8), GATE_NIBBLES // 2)
 
 # The directed burst of the boost step, data bit 0 first, as rtl/directed_checker.sv holds it:
 # two-UI pulses of 0 after the preamble's ones and after 7 ones, and of 1 after 8 and 7 zeros,
@@ -50,6 +66,10 @@ GATE_PATTERN = np.tile(np.array([0, 0, 0, 0, 1, 1, 1, 1], dtype=np.int8), burst.
 # an early departure, so the burst closes both sides of the window.
 DIRECTED_BITS = "00111111100100000000110000000110"
 DIRECTED_PATTERN = np.array([int(bit) for bit in DIRECTED_BITS], dtype=np.int8)
+
+# Table names by burst, each with its trim table
+KINDS = ("pass", "pattern", "directed", "host")
+TRIM_TABLES = {"pass": "trim", "pattern": "pattern_trim", "directed": "directed_trim", "host": "host_trim"}
 
 
 def pass_grid(byte, lane_bit, trim):
@@ -66,20 +86,61 @@ def pass_grid(byte, lane_bit, trim):
     return grid
 
 
-def gate_pattern_byte(byte):
-    """The same byte and channel on the gate trainer's burst."""
+def burst_byte(byte, data, neighbours=None):
+    """The same byte and channel on a burst of these data bits, its coupled neighbours carrying
+    the given bits or else the same ones."""
+    data = np.asarray(data, dtype=np.int8)
+    neighbours = data if neighbours is None else np.asarray(neighbours, dtype=np.int8)
+    pattern = waveform.lane_pattern(data, neighbours={"dq0": neighbours, "dq2": neighbours})
     return timing.Byte(byte.params, byte.loss_db, skews_ps=byte.skews,
-                       receiver_offset_mv=byte.receiver_offset_mv,
-                       pattern=waveform.lane_pattern(GATE_PATTERN), boost=byte.boost)
+                       receiver_offset_mv=byte.receiver_offset_mv, pattern=pattern, boost=byte.boost)
+
+
+class LineBytes:
+    """A byte whose even and odd lines carry different bursts, each line read from its own."""
+
+    BITS = timing.Byte.BITS
+    VICTIM = timing.Byte.VICTIM
+
+    def __init__(self, even, odd):
+        self.lines = (even, odd)
+        self.params = odd.params
+        self.boost = odd.boost
+
+    def bit(self, lane_bit):
+        return self.lines[lane_bit % 2].bit(lane_bit)
+
+    def edges(self, lane_bit, code, trim=CENTRE_CODE):
+        return self.lines[lane_bit % 2].edges(lane_bit, code, trim)
+
+    def edges_all_codes(self, lane_bit, trim=CENTRE_CODE):
+        return self.lines[lane_bit % 2].edges_all_codes(lane_bit, trim)
+
+    def at_boost(self, boost):
+        return LineBytes(*(line.at_boost(boost) for line in self.lines))
+
+
+def training_byte(byte):
+    """The byte on the trip, trim and deskew steps' bursts, each line between neighbours of the
+    other parity."""
+    even, odd = TRAINING_BITS
+    return LineBytes(burst_byte(byte, even, odd), burst_byte(byte, odd, even))
+
+
+def gate_pattern_byte(byte):
+    """The byte on the gate trainer's burst."""
+    return burst_byte(byte, GATE_BITS)
 
 
 def directed_byte(byte):
-    """The same byte and channel on the directed burst, its coupled neighbours carrying the same
-    bits."""
-    pattern = waveform.lane_pattern(DIRECTED_PATTERN, neighbours={"dq0": DIRECTED_PATTERN,
-                                                                  "dq2": DIRECTED_PATTERN})
-    return timing.Byte(byte.params, byte.loss_db, skews_ps=byte.skews,
-                       receiver_offset_mv=byte.receiver_offset_mv, pattern=pattern, boost=byte.boost)
+    """The byte on the boost step's directed burst."""
+    return burst_byte(byte, DIRECTED_PATTERN)
+
+
+def kind_bytes(byte):
+    """The byte on the burst of every table, by table name; host is the byte itself."""
+    return {"pass": training_byte(byte), "pattern": gate_pattern_byte(byte), "directed": directed_byte(byte),
+            "host": byte}
 
 
 def pass_words(byte, trim):
@@ -199,42 +260,48 @@ def write(byte, folder, tcode, trim, clk_phase_ps=0.0):
     return {**codes[shown], "codes": codes}
 
 
+def _bits_text(byte):
+    return "".join(str(int(bit)) for bit in byte.wave.pattern.data)
+
+
+def _data_lines(judged):
+    """Header lines of a burst's bits, with the even lines' apart where they differ."""
+    even, odd = judged.lines if isinstance(judged, LineBytes) else (judged, judged)
+    lines = [f"data {_bits_text(odd)}"]
+    if _bits_text(even) != _bits_text(odd):
+        lines.append(f"data_even {_bits_text(even)}")
+    return lines
+
+
 def write_code(byte, folder, tcode, trim, clk_phase_ps=0.0):
-    """Write pass.hex, pattern.hex, directed.hex, trim.hex and gate.hex of one boost code into
-    folder; returns their paths."""
+    """Write every table of one boost code into folder; returns their paths by name."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     written = {}
-
     layout = f"trim {trim}; address bit*64 + parity*32 + deskew, bit t = trip code t"
-    text = _header(byte, [layout])
-    written["pass"] = folder / "pass.hex"
-    written["pass"].write_text("\n".join(text + [f"{word:08x}" for word in pass_words(byte, trim)]) + "\n")
+    trim_layout = [f"trip code {tcode}; address bit*32 + trim", "{even centre x2, even width, odd centre x2, odd width}"]
 
-    text = _header(byte, ["gate training burst, data 0000 1111 repeated", layout])
-    written["pattern"] = folder / "pattern.hex"
-    words = pass_words(gate_pattern_byte(byte), trim)
-    written["pattern"].write_text("\n".join(text + [f"{word:08x}" for word in words]) + "\n")
+    for kind, judged in kind_bytes(byte).items():
+        data = _data_lines(judged)
+        written[kind] = folder / f"{kind}.hex"
+        words = pass_words(judged, trim)
+        written[kind].write_text("\n".join(_header(byte, data + [layout]) + [f"{word:08x}" for word in words]) + "\n")
 
-    text = _header(byte, ["directed training burst", f"data {DIRECTED_BITS}", layout])
-    written["directed"] = folder / "directed.hex"
-    words = pass_words(directed_byte(byte), trim)
-    written["directed"].write_text("\n".join(text + [f"{word:08x}" for word in words]) + "\n")
+        words = []
+        for lane_bit in range(judged.BITS):
+            windows = trim_windows(judged, lane_bit, tcode)
+            for trim_code in range(CODES):
+                (even_centre, even_width), (odd_centre, odd_width) = windows[trim_code]
+                words.append((even_centre << 24) | (even_width << 16) | (odd_centre << 8) | odd_width)
+        name = TRIM_TABLES[kind]
+        written[name] = folder / f"{name}.hex"
+        written[name].write_text("\n".join(_header(byte, data + trim_layout) + [f"{word:08x}" for word in words]) + "\n")
 
-    words = []
-    for lane_bit in range(byte.BITS):
-        windows = trim_windows(byte, lane_bit, tcode)
-        for trim_code in range(CODES):
-            (even_centre, even_width), (odd_centre, odd_width) = windows[trim_code]
-            words.append((even_centre << 24) | (even_width << 16) | (odd_centre << 8) | odd_width)
-    text = _header(byte, [f"trip code {tcode}; address bit*32 + trim",
-                          "{even centre x2, even width, odd centre x2, odd width}"])
-    written["trim"] = folder / "trim.hex"
-    written["trim"].write_text("\n".join(text + [f"{word:08x}" for word in words]) + "\n")
-
-    table, length = gate_table(byte, clk_phase_ps=clk_phase_ps)
+    gate_byte = gate_pattern_byte(byte)
+    table, length = gate_table(gate_byte, clk_phase_ps=clk_phase_ps)
     fine = " ".join(f"{gate_delay_ps(byte.params, code):.3f}" for code in range(FINE_CODES))
-    text = _header(byte, [f"deskew 16; gate length {length} clk cycles; clk phase {clk_phase_ps:g} ps",
+    text = _header(byte, [f"data {_bits_text(gate_byte)}",
+                          f"deskew 16; gate length {length} clk cycles; clk phase {clk_phase_ps:g} ps",
                           f"gate_fine_ps {fine}", "address cycle*8 + fine"])
     written["gate"] = folder / "gate.hex"
     written["gate"].write_text("\n".join(text + [f"{int(flag):x}" for flag in table.ravel()]) + "\n")

@@ -1,7 +1,8 @@
-// PRBS7 checker of one DQ line (x^7 + x^6 + 1, started from all ones).
-// R4: the reference generator is loaded with the known starting state at the burst's first
-// data word and then runs free, so a slip shows as errors instead of being resynchronised.
-// Even and odd data bits are counted apart, per burst and in total, in saturating counters.
+// PRBS7 checker of one DQ line (x^7 + x^6 + 1).
+// The reference generator is loaded with the burst's starting state at its first data word and
+// then runs free, so a slip shows as errors instead of being resynchronised. A host read starts
+// from all ones and a training burst from the line's own state. Even and odd data bits are
+// counted apart, per burst and in total, in saturating counters.
 
 module prbs_checker (
     input  logic        clk,
@@ -9,6 +10,8 @@ module prbs_checker (
     input  logic [7:0]  bits,
     input  logic        bits_strobe,
     input  logic        first_data,
+    input  logic        training,
+    input  logic [6:0]  training_start,
     input  logic        enable,
     input  logic        count_total,
     input  logic        burst_clear,
@@ -39,7 +42,7 @@ module prbs_checker (
         ones = 3'(flags[0]) + 3'(flags[1]) + 3'(flags[2]) + 3'(flags[3]);
     endfunction
 
-    wire [14:0] reference  = advance(first_data ? START : state);
+    wire [14:0] reference  = advance(first_data ? (training ? training_start : START) : state);
     wire [6:0]  next_state = reference[14:8];
     wire [7:0]  errors     = bits ^ reference[7:0];
     wire [2:0]  even_count = ones({errors[6], errors[4], errors[2], errors[0]});

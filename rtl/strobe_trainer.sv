@@ -1,8 +1,12 @@
 // Strobe receiver trim trainer.
 // For each trial trim we sweep every deskew code together on PRBS7 bursts, take each line's
-// even and odd windows and add up how far the even centre lies above the odd one. A raised
-// trim moves the even centre down and the odd one up, so a successive approximation over the
-// five trim bits finds the crossing, and the nearer of the two trims around it is kept.
+// even and odd windows and add up how far the even window lies above the odd one. A raised
+// trim moves the even window down and the odd one up, so a successive approximation over the
+// five trim bits finds the crossing, and the nearer of the two trims around it is kept. A
+// window cut by code 0 or 31 has an edge that stands still while the window moves, so a line
+// compares centres only where no window is cut, and otherwise the edges that neither parity has
+// cut. A line with no such edge is left out. A trial whose windows meet, or are all wider than
+// the deskew range, ends the search there, and one with no window on any line fails.
 
 module strobe_trainer (
     input  logic       clk,
@@ -61,17 +65,29 @@ module strobe_trainer (
     wire [2:0] looked = line[2:0];
     wire [10:0] split_size = split < 0 ? 11'(-split) : 11'(split);
 
-    // Each line's split is registered from its windows, which stand still from the sweep's
-    // last close until the sum, so the sum only looks it up.
+    // Each line's split, in half codes, is registered from its windows, which stand still
+    // from the sweep's last close until the sum, so the sum only looks it up.
     logic signed [6:0] split_of [8];
+    logic [7:0]        usable_of;
 
     for (genvar index = 0; index < 8; index++) begin : g_split
+        wire low_cut  = even_low[index] == '0 || odd_low[index] == '0;
+        wire high_cut = even_high[index] == 5'd31 || odd_high[index] == 5'd31;
         wire [5:0] even_centre = 6'(even_low[index]) + 6'(even_high[index]);
         wire [5:0] odd_centre  = 6'(odd_low[index]) + 6'(odd_high[index]);
+        wire [5:0] even_edge   = low_cut ? {even_high[index], 1'b0} : {even_low[index], 1'b0};
+        wire [5:0] odd_edge    = low_cut ? {odd_high[index], 1'b0} : {odd_low[index], 1'b0};
+        wire [5:0] even_place  = low_cut || high_cut ? even_edge : even_centre;
+        wire [5:0] odd_place   = low_cut || high_cut ? odd_edge : odd_centre;
 
         always_ff @(posedge clk or negedge rst_n) begin
-            if (!rst_n) split_of[index] <= '0;
-            else split_of[index] <= $signed({1'b0, even_centre}) - $signed({1'b0, odd_centre});
+            if (!rst_n) begin
+                split_of[index]  <= '0;
+                usable_of[index] <= 1'b0;
+            end else begin
+                split_of[index]  <= $signed({1'b0, even_place}) - $signed({1'b0, odd_place});
+                usable_of[index] <= even_found[index] && odd_found[index] && !(low_cut && high_cut);
+            end
         end
     end
 
@@ -140,18 +156,21 @@ module strobe_trainer (
                             usable <= 1'b1;
                         end
                         line_split  <= split_of[looked];
-                        line_usable <= line != 4'd8 && even_found[looked] && odd_found[looked];
+                        line_usable <= line != 4'd8 && usable_of[looked];
                         line <= line + 4'd1;
                         if (line == 4'd8) state <= DECIDE;
                     end
 
                     DECIDE: begin
-                        if (!usable) begin
-                            fail_mask <= ~(even_found & odd_found);
+                        if ((even_found & odd_found) == '0) begin
+                            fail_mask <= 8'hff;
                             fail      <= 1'b1;
                             state     <= IDLE;
+                        end else if (!usable || split == '0) begin
+                            done  <= 1'b1;
+                            state <= IDLE;
                         end else begin
-                            // Even centre above the odd one asks for more trim
+                            // Even window above the odd one asks for more trim
                             logic       keep;
                             logic [4:0] settled;
                             keep = split > 0;

@@ -42,8 +42,15 @@ module umari_logic (
     localparam logic [1:0] TRAIN = 2'd1;
     localparam logic [1:0] PATTERN = 2'd2;
     localparam logic [1:0] DIRECTED = 2'd3;
-    localparam logic [5:0] TRAINING_NIBBLES = 6'd4;
+    localparam logic [5:0] TRAINING_NIBBLES = 6'd8;
+    localparam logic [5:0] GATE_NIBBLES = 6'd4;
     localparam logic [5:0] DIRECTED_NIBBLES = 6'd8;
+
+    // Training bursts of PRBS7 carry different bits on neighbouring lines, as the DRAM's
+    // read-training mode sends them, so that every line meets crosstalk much as in host reads.
+    // The low start state is for even lines and the high one for odd lines, which puts the
+    // even lines two UI ahead in the same sequence.
+    localparam logic [13:0] TRAINING_START = {7'h7d, 7'h74};
 
     // Flag causes
     localparam int NO_STROBE = 0;
@@ -160,6 +167,7 @@ module umari_logic (
                 want_value = gate_value;
                 want_gate_cycle = gate_cycle_swept;
                 want_kind = PATTERN;
+                want_nibbles = GATE_NIBBLES;
                 want_tcode = trained_tcode;
             end
             STROBE: begin
@@ -252,7 +260,9 @@ module umari_logic (
         always_comb for (int ui = 0; ui < 8; ui++) bits[ui] = built[8 * ui + line];
         prbs_checker prbs (
             .clk, .rst_n(reset_n), .bits, .bits_strobe(word_valid),
-            .first_data(word_index == 6'd1), .enable(accept_kind == TRAIN || accept_kind == HOST),
+            .first_data(word_index == 6'd1), .training(accept_kind == TRAIN),
+            .training_start(TRAINING_START[7 * (line % 2) +: 7]),
+            .enable(accept_kind == TRAIN || accept_kind == HOST),
             .count_total(accept_kind == HOST), .burst_clear(close), .total_clear(errors_clear),
             .burst_even(burst_even[line]), .burst_odd(burst_odd[line]),
             .total_even(errors_even[line]), .total_odd(errors_odd[line]));

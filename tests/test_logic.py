@@ -75,3 +75,9 @@ def test_reset_boost_is_the_rtl_one():
     assert len(resets) == 2 and {int(value) for value in resets} == {logic.RESET_BOOST}
     bench = (logic.ROOT / "benches" / "logic" / "bench.cpp").read_text()
     assert f"constexpr int RESET_BOOST = {logic.RESET_BOOST};" in bench
+
+
+def test_listed_misses_are_cases_with_a_reason():
+    labels = {label for _case, label, _table, _line in logic.CASE_LIST}
+    for label, reason in logic.LISTED_MISSES.items():
+        assert label in labels and reason

@@ -193,7 +193,7 @@ def test_pass_table_carries_the_law(params, tmp_path):
     widest = [max(table[:, deskew].all(axis=0).sum() for deskew in range(32)) for table in (grid, plain_grid)]
     assert widest[0] < widest[1]
 
-    words = tables.read(tables.write(byte, tmp_path, tcode=16, trim=16)["pass"])
+    words = tables.read(tables.write(byte, tmp_path, tcode=16, trim=16)["host"])
     for parity in range(2):
         for deskew in (8, 16, 24):
             word = words[1 * 64 + parity * 32 + deskew]

@@ -39,9 +39,9 @@ def gate_byte(byte):
 
 
 def test_table_sizes(written):
-    assert len(tables.read(written["pass"])) == 512
-    assert len(tables.read(written["pattern"])) == 512
-    assert len(tables.read(written["trim"])) == 256
+    for kind in tables.KINDS:
+        assert len(tables.read(written[kind])) == 512
+        assert len(tables.read(written[tables.TRIM_TABLES[kind]])) == 256
     gate = tables.read(written["gate"])
     assert len(gate) == tables.GATE_CYCLES * 8 and set(gate) <= {0, 1}
 
@@ -55,7 +55,7 @@ def test_skewed_bit_trains_later_by_its_skew(byte):
 
 def test_pass_words_match_the_grid(byte, written):
     words = tables.read(written["pass"])
-    grid = tables.pass_grid(byte, 2, 16)
+    grid = tables.pass_grid(tables.training_byte(byte), 2, 16)
     for parity in range(2):
         for deskew in (0, 12, 31):
             word = words[2 * 64 + parity * 32 + deskew]
@@ -63,12 +63,88 @@ def test_pass_words_match_the_grid(byte, written):
     assert grid.any() and not grid.all()
 
 
-def test_gate_pattern_keeps_the_lane_framing(byte, gate_byte):
+def test_gate_pattern_is_the_gate_trainers_burst(byte, gate_byte):
     data = gate_byte.wave.pattern.data
-    assert len(data) == len(byte.wave.pattern.data)
-    assert list(data) == [0, 0, 0, 0, 1, 1, 1, 1] * (len(data) // 8)
-    assert gate_byte.wave.pattern.fields == byte.wave.pattern.fields
+    assert list(data) == [0, 0, 0, 0, 1, 1, 1, 1] * 2
+    assert len(data) == 4 * tables.GATE_NIBBLES
+    fields = gate_byte.wave.pattern.fields
+    assert fields["data"][1] - fields["data"][0] == len(data)
+    assert fields["toggling_preamble"] == byte.wave.pattern.fields["toggling_preamble"]
     assert gate_byte.skews == byte.skews
+
+
+def rtl_parameter(name, text=None):
+    text = text or (ROOT / "rtl" / "umari_logic.sv").read_text()
+    found = re.findall(rf"localparam logic \[[0-9:]+\] +{name} = ([^;]+);", text)
+    assert len(found) == 1, name
+    return found[0]
+
+
+def test_training_bursts_are_the_rtl_ones():
+    assert rtl_parameter("TRAINING_NIBBLES") == f"6'd{tables.TRAINING_NIBBLES}"
+    assert rtl_parameter("GATE_NIBBLES") == f"6'd{tables.GATE_NIBBLES}"
+    gate = (ROOT / "rtl" / "gate_trainer.sv").read_text()
+    assert f"localparam int NIBBLES = {tables.GATE_NIBBLES};" in gate
+    # high half for odd lines, low half for even lines
+    odd, even = re.fullmatch(r"\{7'h([0-9a-f]+), 7'h([0-9a-f]+)\}", rtl_parameter("TRAINING_START")).groups()
+    assert (int(even, 16), int(odd, 16)) == tables.TRAINING_START
+
+
+def test_training_bursts_differ_on_neighbouring_lines():
+    even, odd = tables.TRAINING_BITS
+    assert len(even) == len(odd) == 4 * tables.TRAINING_NIBBLES
+    # the even lines run two UI ahead in the same sequence
+    assert list(even[:-2]) == list(odd[2:]) and list(even) != list(odd)
+
+
+@pytest.mark.parametrize("parity", [0, 1])
+def test_each_parity_of_the_training_burst_bounds_its_window(parity):
+    # Every line's parity has a change after a run of two or more and a no-change bit that
+    # departs, of both values
+    for data in tables.TRAINING_BITS:
+        bits = [1] * 8 + [int(bit) for bit in data] + [1]
+        changes, departures = set(), set()
+        for at in range(8, len(bits) - 1):
+            if (at - 8) % 2 != parity:
+                continue
+            if bits[at] != bits[at - 1] and bits[at - 1] == bits[at - 2]:
+                changes.add(bits[at])
+            if bits[at] == bits[at - 1] and bits[at + 1] != bits[at]:
+                departures.add(bits[at])
+        assert changes == {0, 1} and departures == {0, 1}
+
+
+def test_training_bytes_carry_each_parity_between_the_other(byte):
+    even, odd = tables.training_byte(byte).lines
+    for judged, own, other in ((even, *tables.TRAINING_BITS), (odd, *reversed(tables.TRAINING_BITS))):
+        assert list(judged.wave.pattern.data) == list(own)
+        pattern = judged.wave.pattern.controls
+        neighbour = tables.burst_byte(byte, other).wave.pattern.controls["dq1"]
+        assert np.array_equal(pattern["dq0"], neighbour) and np.array_equal(pattern["dq2"], neighbour)
+
+
+def test_pass_table_takes_each_line_from_its_own_burst(byte, written):
+    words = tables.read(written["pass"])
+    even, odd = tables.training_byte(byte).lines
+    for line, judged in ((2, even), (3, odd)):
+        grid = tables.pass_grid(judged, line, 16)
+        for parity in range(2):
+            word = words[line * 64 + parity * 32 + 12]
+            assert [(word >> tcode) & 1 for tcode in range(32)] == list(grid[parity, 12].astype(int))
+    header = written["pass"].read_text().splitlines()
+    text = ["".join(str(int(bit)) for bit in data) for data in tables.TRAINING_BITS]
+    assert f"// data {text[1]}" in header and f"// data_even {text[0]}" in header
+
+
+def test_host_table_is_the_lane_burst(byte, written):
+    words = tables.read(written["host"])
+    grid = tables.pass_grid(byte, 2, 16)
+    for deskew in (0, 12, 31):
+        word = words[2 * 64 + 32 + deskew]
+        assert [(word >> tcode) & 1 for tcode in range(32)] == list(grid[1, deskew].astype(int))
+    header = written["host"].read_text().splitlines()
+    assert "// data " + "".join(str(int(bit)) for bit in byte.wave.pattern.data) in header
+    assert not any(line.startswith("// data_even") for line in header)
 
 
 def test_pattern_words_match_the_gate_pattern_grid(gate_byte, written):
@@ -79,18 +155,21 @@ def test_pattern_words_match_the_gate_pattern_grid(gate_byte, written):
             word = words[parity * 32 + deskew]
             assert [(word >> tcode) & 1 for tcode in range(32)] == list(grid[parity, deskew].astype(int))
     header = written["pattern"].read_text().splitlines()
-    assert "// gate training burst, data 0000 1111 repeated" in header
+    assert "// data 0000111100001111" in header
     assert any(line.startswith("// trim 16;") for line in header)
 
 
 def test_gate_pattern_passes_where_prbs7_fails(written):
-    # First cut, bit 0 at deskew 16: the odd PRBS7 bits fail at every trip code, the odd bits
-    # of the gate pattern pass at trip code 16, where the gate trainer runs
-    prbs = tables.read(written["pass"])
+    # First cut, bit 0 at deskew 16: the odd bits of the lane's PRBS7 fail at every trip code,
+    # the odd bits of the gate pattern pass at trip code 16, where the gate trainer runs
+    prbs = tables.read(written["host"])
     pattern = tables.read(written["pattern"])
     assert prbs[32 + 16] == 0
     assert (pattern[32 + 16] >> 16) & 1
-    assert all(prbs_word & ~pattern_word == 0 for prbs_word, pattern_word in zip(prbs, pattern))
+    # Elsewhere the pattern passes wherever PRBS7 does, but for a few cells at trip codes 0 and
+    # 1, the end of the range
+    assert all(prbs_word & ~pattern_word & ~0b11 == 0 for prbs_word, pattern_word in zip(prbs, pattern))
+    assert sum(bin(word).count("1") for word in pattern) > sum(bin(word).count("1") for word in prbs)
 
 
 def test_trim_moves_even_and_odd_windows_apart(byte, written):
@@ -197,7 +276,7 @@ def test_every_boost_code_gets_its_folder(written):
     gates = set()
     for code, paths in written["codes"].items():
         assert paths["pass"] == paths["pass"].parent / "pass.hex" and paths["pass"].parent.name == f"boost{code}"
-        assert sorted(paths) == ["directed", "gate", "pass", "pattern", "trim"]
+        assert sorted(paths) == sorted(["gate", *tables.KINDS, *tables.TRIM_TABLES.values()])
         gates.add(tuple(tables.read(paths["gate"])))
         header = paths["directed"].read_text().splitlines()
         assert f"// data {tables.DIRECTED_BITS}" in header

@@ -69,20 +69,25 @@ std::vector<int> prbs7(int count) {
 
 // Model tables
 
-enum Kind { PRBS = 0, PATTERN = 1, DIRECTED = 2 };
+// Bursts by the table that judges them: the training steps' PRBS7, the gate pattern, the
+// directed burst and the host's PRBS7 reads
+enum Kind { TRAINING = 0, PATTERN = 1, DIRECTED = 2, HOST = 3 };
+constexpr int KINDS = 4;
+const char* const PASS_TABLES[KINDS] = {"pass", "pattern", "directed", "host"};
+const char* const TRIM_TABLES[KINDS] = {"trim", "pattern_trim", "directed_trim", "host_trim"};
 
 struct CodeTables {
-    std::vector<uint32_t> pass, pattern, trim, directed;
+    std::array<std::vector<uint32_t>, KINDS> pass, trim;
     int centred_trim = -1;
 };
 
-// The tables of every boost code, each from its own folder. gate.hex must be the same at
-// every code, because the equaliser acts on DQ alone.
+// The tables of every boost code, each from its own folder, with the data bits of each burst.
+// gate.hex must be the same at every code, because the equaliser acts on DQ alone.
 struct Tables {
     std::array<CodeTables, BOOST_CODES> boost;
+    std::array<std::array<std::vector<int>, 2>, KINDS> bits;  // even lines, odd lines
     std::vector<uint32_t> gate;
     std::vector<double> gate_fine_ps;
-    std::vector<int> directed_bits;
 
     // gate_in launched on clk cycle setting / 8 to the gate at the victim's tap, from time zero
     double setting_ps(int64_t cycle, int fine) const { return cycle * CLK_PS + gate_fine_ps[fine]; }
@@ -129,12 +134,15 @@ int table_trim(const std::vector<std::string>& comments) {
     return trim;
 }
 
-// The data bits of a "// data 0101..." line, empty without one
-std::vector<int> table_bits(const std::vector<std::string>& comments, const std::string& path) {
-    const std::string key = "// data ";
+// The data bits of a "// data 0101..." line, or with key "data_even" those of the even lines
+// where they differ; empty without one
+std::vector<int> table_bits(const std::vector<std::string>& comments, const std::string& path,
+                            const std::string& name = "data") {
+    const std::string key = "// " + name + " ";
     std::vector<int> bits;
     for (const std::string& line : comments) {
         if (line.rfind(key, 0) != 0) continue;
+        if (!bits.empty()) throw std::runtime_error(path + ": two '" + key + "' lines");
         for (char bit : line.substr(key.size())) {
             if (bit != '0' && bit != '1') throw std::runtime_error(path + ": garbled data line");
             bits.push_back(bit - '0');
@@ -146,28 +154,28 @@ std::vector<int> table_bits(const std::vector<std::string>& comments, const std:
 void load_code(Tables& tables, int boost, const std::string& folder) {
     CodeTables& code = tables.boost[boost];
     std::vector<std::string> comments;
-    code.pass = read_table(folder + "/pass.hex", LINES * 2 * CODES, &comments);
-    code.centred_trim = table_trim(comments);
-    if (code.centred_trim < 0 || code.centred_trim >= CODES)
-        throw std::runtime_error(folder + "/pass.hex: no '// trim N' line");
-
-    // The trim shift below uses the PRBS7 centres of trim.hex for every table of the code, so
-    // they must share the centred trim
-    comments.clear();
-    code.pattern = read_table(folder + "/pattern.hex", LINES * 2 * CODES, &comments);
-    if (table_trim(comments) != code.centred_trim)
-        throw std::runtime_error(folder + "/pattern.hex: its '// trim N' line differs from pass.hex");
-    comments.clear();
-    code.directed = read_table(folder + "/directed.hex", LINES * 2 * CODES, &comments);
-    if (table_trim(comments) != code.centred_trim)
-        throw std::runtime_error(folder + "/directed.hex: its '// trim N' line differs from pass.hex");
-    std::vector<int> bits = table_bits(comments, folder + "/directed.hex");
-    if (bits.empty() || bits.size() % 8)
-        throw std::runtime_error(folder + "/directed.hex: no '// data' line of whole bytes");
-    if (boost > 0 && bits != tables.directed_bits)
-        throw std::runtime_error(folder + "/directed.hex: its data differs from boost code 0's");
-    tables.directed_bits = bits;
-    code.trim = read_table(folder + "/trim.hex", LINES * CODES, nullptr);
+    for (int kind = 0; kind < KINDS; kind++) {
+        std::string path = folder + "/" + PASS_TABLES[kind] + ".hex";
+        comments.clear();
+        code.pass[kind] = read_table(path, LINES * 2 * CODES, &comments);
+        // The trim shift below moves a table by its own trim table's centres from the trim at
+        // which the table was written, so every table of the code must share that trim
+        int trim = table_trim(comments);
+        if (kind == TRAINING) code.centred_trim = trim;
+        if (trim < 0 || trim >= CODES) throw std::runtime_error(path + ": no '// trim N' line");
+        if (trim != code.centred_trim) throw std::runtime_error(path + ": its '// trim N' line differs from pass.hex");
+        std::array<std::vector<int>, 2> bits;
+        bits[1] = table_bits(comments, path);
+        bits[0] = table_bits(comments, path, "data_even");
+        if (bits[0].empty()) bits[0] = bits[1];
+        if (bits[1].empty() || bits[1].size() % 4 || bits[0].size() != bits[1].size())
+            throw std::runtime_error(path + ": no '// data' line of whole nibbles");
+        if (kind == HOST && bits[0] != bits[1]) throw std::runtime_error(path + ": host reads carry one burst on every line");
+        if (boost > 0 && bits != tables.bits[kind])
+            throw std::runtime_error(path + ": its data differs from boost code 0's");
+        tables.bits[kind] = bits;
+        code.trim[kind] = read_table(folder + "/" + TRIM_TABLES[kind] + ".hex", LINES * CODES, nullptr);
+    }
 
     comments.clear();
     std::vector<uint32_t> gate = read_table(folder + "/gate.hex", GATE_CYCLES * FINE_CODES, &comments);
@@ -204,36 +212,34 @@ struct Codes {
     }
 };
 
-// Window centre (half codes) and width of one parity at a trim, from trim.hex
-int trim_centre(const CodeTables& code, int line, int parity, int trim) {
-    uint32_t word = code.trim[line * CODES + trim];
+// Window centre (half codes) and width of one parity at a trim, from a burst's trim table
+int trim_centre(const CodeTables& code, int line, int parity, int trim, Kind kind = TRAINING) {
+    uint32_t word = code.trim[kind][line * CODES + trim];
     return parity == 0 ? (word >> 24) & 0xff : (word >> 8) & 0xff;
 }
 
-int trim_width(const CodeTables& code, int line, int parity, int trim) {
-    uint32_t word = code.trim[line * CODES + trim];
+int trim_width(const CodeTables& code, int line, int parity, int trim, Kind kind = TRAINING) {
+    uint32_t word = code.trim[kind][line * CODES + trim];
     return parity == 0 ? (word >> 16) & 0xff : word & 0xff;
 }
 
 // A parity of one line is read correctly at these codes, in the tables of the boost code in
-// use. The trim moves that parity's window in deskew code by the change of its centre from the
-// model's centred trim (trim.hex), so the deskew index into the table is shifted by the same
-// amount, rounded half away from zero. An index shifted past either end takes the end code,
-// because the table stops there and a window that reaches an end usually runs on past it. An
-// empty window at the current trim fails the parity. Gate-training bursts look up pattern.hex,
-// directed bursts directed.hex and every other burst pass.hex.
-bool parity_passes(const Tables& tables, int line, int parity, const Codes& codes, Kind kind = PRBS) {
+// use and of the burst's kind. The trim moves that parity's window in deskew code by the change
+// of its centre from the model's centred trim (the kind's own trim table), so the deskew index
+// into the table is shifted by the same amount, rounded half away from zero. An index shifted
+// past either end takes the end code, because the table stops there and a window that reaches
+// an end usually runs on past it. An empty window at the current trim fails the parity.
+bool parity_passes(const Tables& tables, int line, int parity, const Codes& codes, Kind kind = TRAINING) {
     const CodeTables& code = tables.boost[codes.boost];
     int trim = codes.trim, centred = code.centred_trim;
     int shift = 0;
-    if (trim_width(code, line, parity, trim) == 0) return false;
-    if (trim_width(code, line, parity, centred) != 0) {
-        int change = trim_centre(code, line, parity, trim) - trim_centre(code, line, parity, centred);
+    if (trim_width(code, line, parity, trim, kind) == 0) return false;
+    if (trim_width(code, line, parity, centred, kind) != 0) {
+        int change = trim_centre(code, line, parity, trim, kind) - trim_centre(code, line, parity, centred, kind);
         shift = change >= 0 ? (change + 1) / 2 : -((1 - change) / 2);
     }
     int index = std::clamp(codes.deskew[line] - shift, 0, CODES - 1);
-    const std::vector<uint32_t>& table = kind == PATTERN ? code.pattern : kind == DIRECTED ? code.directed : code.pass;
-    return (table[line * 64 + parity * 32 + index] >> codes.tcode) & 1;
+    return (code.pass[kind][line * 64 + parity * 32 + index] >> codes.tcode) & 1;
 }
 
 // Late edge of the gate window (ps from time zero, at the victim's tap): midway between the
@@ -263,10 +269,10 @@ double late_edge_ps(const Tables& tables) {
 // edge meets one chatter pulse, which ends the blanking a strobe cycle early, so two more
 // preamble edges (reading high) reach the demux. One after it blanks one more strobe cycle, and
 // one more for every further 2 UI. With no valid setting at all, rclk never toggles.
-// A parity that fails its table at the burst's codes (pattern.hex for the gate pattern,
-// directed.hex for the directed burst, pass.hex for PRBS7) reads each of its data bits as the bit
-// before it, as a change read late does. The directed burst carries the bits of directed.hex's
-// data line on every DQ line.
+// A parity that fails its table at the burst's codes reads each of its data bits as the bit
+// before it, as a change read late does. Every burst carries the bits of its table's data line
+// on every DQ line: pass.hex for the training steps' PRBS7, pattern.hex for the gate pattern,
+// directed.hex for the directed burst, and host.hex, whose start every other PRBS7 burst is.
 class Lane {
 public:
     struct Options {
@@ -292,6 +298,9 @@ public:
     std::vector<std::string> faults;
     std::vector<Row> rows;
     int step_now = 0;
+    // The DRAM's read-training mode, which the controller sets around training: its PRBS7
+    // reads then carry the training bursts of pass.hex
+    bool training = false;
 
     struct Event {
         int64_t time_ps;
@@ -313,12 +322,24 @@ public:
         if (top.read_request) {
             Burst burst;
             burst.time_zero = cycle + READ_LATENCY;
-            burst.kind = top.read_pattern ? PATTERN : top.read_directed ? DIRECTED : PRBS;
+            burst.nibbles = top.read_nibbles;
+            burst.kind = top.read_pattern ? PATTERN : top.read_directed ? DIRECTED : training ? TRAINING : HOST;
             if (top.read_pattern && top.read_directed)
                 fault("a burst asked for the gate pattern and the directed burst");
-            burst.nibbles = top.read_nibbles;
-            if (burst.kind == DIRECTED && 4 * burst.nibbles != static_cast<int>(tables_.directed_bits.size()))
-                fault("a directed burst asked for " + std::to_string(burst.nibbles) + " nibbles");
+            if (burst.kind == HOST) {
+                // A host read is PRBS7 from all ones on every line, judged on the lane's own
+                // burst, of which it is the start
+                std::vector<int> bits = prbs7(4 * burst.nibbles);
+                const std::vector<int>& host = tables_.bits[HOST][1];
+                if (bits.size() > host.size() || !std::equal(bits.begin(), bits.end(), host.begin()))
+                    fault("a host read of " + std::to_string(burst.nibbles) + " nibbles is in no table");
+                burst.data = {bits, bits};
+            } else {
+                burst.data = tables_.bits[burst.kind];
+                if (4 * burst.nibbles != static_cast<int>(burst.data[1].size()))
+                    fault(std::string("a burst of ") + PASS_TABLES[burst.kind] + ".hex asked for " +
+                          std::to_string(burst.nibbles) + " nibbles");
+            }
             bursts_.push_back(burst);
         }
 
@@ -369,8 +390,9 @@ public:
 private:
     struct Burst {
         int64_t time_zero = 0;
-        Kind kind = PRBS;
+        Kind kind = TRAINING;
         int nibbles = 0;
+        std::array<std::vector<int>, 2> data;  // even lines, odd lines
         bool gated = false;
         int64_t gate_cycle = -1;
         int64_t fall_cycle = -1;
@@ -439,19 +461,13 @@ private:
         int data_bits = 4 * burst.nibbles;
         int total = PREAMBLE_BITS + data_bits + POSTAMBLE_BITS;
 
-        std::vector<int> data;
-        if (burst.kind == PATTERN)
-            for (int bit = 0; bit < data_bits; bit++) data.push_back((bit / 4) & 1);
-        else if (burst.kind == DIRECTED)
-            for (int bit = 0; bit < data_bits; bit++)
-                data.push_back(bit < static_cast<int>(tables_.directed_bits.size()) ? tables_.directed_bits[bit] : 1);
-        else
-            data = prbs7(data_bits);
+        std::array<std::vector<int>, 2> data = burst.data;
+        for (std::vector<int>& bits : data) bits.resize(data_bits, 1);
 
         std::vector<std::array<int, LINES>> ideal(total), read(total);
         for (int edge = 0; edge < total; edge++) {
-            int level = edge >= PREAMBLE_BITS && edge < PREAMBLE_BITS + data_bits ? data[edge - PREAMBLE_BITS] : 1;
-            ideal[edge].fill(level);
+            bool inside = edge >= PREAMBLE_BITS && edge < PREAMBLE_BITS + data_bits;
+            for (int line = 0; line < LINES; line++) ideal[edge][line] = inside ? data[line % 2][edge - PREAMBLE_BITS] : 1;
         }
         for (int line = 0; line < LINES; line++) {
             bool ok[2] = {!blind && parity_passes(tables_, line, 0, codes, burst.kind),
@@ -610,13 +626,18 @@ public:
 
     // Runs until training ends; false if it never does
     bool train(int nibbles = 32) {
+        lane.training = true;
         control(1, nibbles);
         for (int count = 0; count < WAIT_LIMIT_CYCLES; count++) {
             cycle();
             lane.step_now = (top_->reg_read_data >> 4) & 15;
             if (steps.empty() || steps.back().first != lane.step_now) steps.push_back({lane.step_now, cycles});
-            if (top_->training_done) return true;
+            if (top_->training_done) {
+                lane.training = false;
+                return true;
+            }
         }
+        lane.training = false;
         return false;
     }
 
@@ -732,7 +753,7 @@ int error_count(Bench& bench, int line, int parity) {
 
 // Deskew window of a line at given codes in the bench's own lane, over one parity (0 even,
 // 1 odd) or both (2)
-std::pair<int, int> lane_window(const Tables& tables, int line, Codes codes, int parity = 2, Kind kind = PRBS) {
+std::pair<int, int> lane_window(const Tables& tables, int line, Codes codes, int parity = 2, Kind kind = TRAINING) {
     int best_low = -1, best_high = -2, start = -1;
     for (int code = 0; code <= CODES; code++) {
         bool ok = false;
@@ -753,37 +774,96 @@ std::pair<int, int> lane_window(const Tables& tables, int line, Codes codes, int
     return {best_low, best_high};
 }
 
+// Trip codes either side of its centre that the trip trainer sweeps
+constexpr int TRIP_REACH = 4;
+
+// Longest run of trip codes passing on every line at the other codes, {-1, -2} with none
+std::pair<int, int> trip_window(const Tables& tables, Codes codes) {
+    int best_low = -1, best_high = -2, start = -1;
+    for (int tcode = 0; tcode <= CODES; tcode++) {
+        bool ok = tcode < CODES;
+        codes.tcode = std::min(tcode, CODES - 1);
+        for (int line = 0; ok && line < LINES; line++)
+            ok = parity_passes(tables, line, 0, codes) && parity_passes(tables, line, 1, codes);
+        if (ok && start < 0) start = tcode;
+        if (!ok && start >= 0) {
+            if (tcode - 1 - start > best_high - best_low) {
+                best_low = start;
+                best_high = tcode - 1;
+            }
+            start = -1;
+        }
+    }
+    return {best_low, best_high};
+}
+
 // The boost code that the logic drives until its boost step
 constexpr int RESET_BOOST = 3;
 
-// Even less odd centre, summed over lines with both windows, at a trim (trim.hex of the reset
-// boost code, where the strobe trainer runs)
-int centre_split(const Tables& tables, int trim) {
+// Even less odd window place of one line in half codes, as the strobe trainer takes it: the
+// centres where no window is cut by code 0 or 31, else the edges that neither parity has cut.
+// False where the line has no such edge or an empty window.
+bool line_split(std::pair<int, int> even, std::pair<int, int> odd, int* split) {
+    if (even.first < 0 || odd.first < 0) return false;
+    bool low_cut = even.first == 0 || odd.first == 0;
+    bool high_cut = even.second == CODES - 1 || odd.second == CODES - 1;
+    if (low_cut && high_cut) return false;
+    if (low_cut) *split = 2 * (even.second - odd.second);
+    else if (high_cut) *split = 2 * (even.first - odd.first);
+    else *split = even.first + even.second - odd.first - odd.second;
+    return true;
+}
+
+// Window of a parity from a trim table's centre and width, {-1, -2} when empty
+std::pair<int, int> trim_window(const CodeTables& code, int line, int parity, int trim) {
+    int centre = trim_centre(code, line, parity, trim), width = trim_width(code, line, parity, trim);
+    if (width == 0) return {-1, -2};
+    return {(centre - width + 1) / 2, (centre + width - 1) / 2};
+}
+
+// Split summed over the usable lines at a trim, from trim.hex of the reset boost code, where
+// the strobe trainer runs; also counts the usable lines
+int centre_split(const Tables& tables, int trim, int* usable = nullptr) {
     const CodeTables& code = tables.boost[RESET_BOOST];
     int split = 0;
-    for (int line = 0; line < LINES; line++)
-        if (trim_width(code, line, 0, trim) && trim_width(code, line, 1, trim))
-            split += trim_centre(code, line, 0, trim) - trim_centre(code, line, 1, trim);
+    for (int line = 0; line < LINES; line++) {
+        int one = 0;
+        if (!line_split(trim_window(code, line, 0, trim), trim_window(code, line, 1, trim), &one)) continue;
+        split += one;
+        if (usable) (*usable)++;
+    }
     return split;
 }
 
-// Even less odd centre of the visible windows, summed over the lines, as the strobe trainer
-// sees them at the default trip code and the reset boost code; also counts the lines with a
-// window cut by the code range
-int lane_split(const Tables& tables, int trim, int* cut) {
+// The same from the bench's own lane windows at a trip code and the reset boost code; also
+// counts the usable lines and those with a window cut by the code range
+int lane_split(const Tables& tables, int tcode, int trim, int* usable, int* cut) {
     Codes codes;
-    codes.tcode = 16;
+    codes.tcode = tcode;
     codes.trim = trim;
     codes.boost = RESET_BOOST;
     int split = 0;
     for (int line = 0; line < LINES; line++) {
         auto even = lane_window(tables, line, codes, 0), odd = lane_window(tables, line, codes, 1);
-        if (even.first < 0 || odd.first < 0) continue;
-        split += even.first + even.second - odd.first - odd.second;
         bool ends = even.first == 0 || odd.first == 0 || even.second == CODES - 1 || odd.second == CODES - 1;
         if (cut && ends) (*cut)++;
+        int one = 0;
+        if (!line_split(even, odd, &one)) continue;
+        split += one;
+        if (usable) (*usable)++;
     }
     return split;
+}
+
+// Every line has an even and an odd window at a trip code and trim, at the reset boost code
+bool every_window_found(const Tables& tables, int tcode, int trim) {
+    Codes codes;
+    codes.tcode = tcode;
+    codes.trim = trim;
+    codes.boost = RESET_BOOST;
+    for (int line = 0; line < LINES; line++)
+        if (lane_window(tables, line, codes, 0).first < 0 || lane_window(tables, line, codes, 1).first < 0) return false;
+    return true;
 }
 
 bool meets_within_a_step(const std::function<int(int)>& split, int trim) {
@@ -869,7 +949,8 @@ int run_case(const Options& options) {
     const std::string& name = options.name;
     // No PRBS7 burst passes at any codes, while the gate pattern still does
     if (name == "no_region")
-        for (CodeTables& code : tables.boost) std::fill(code.pass.begin(), code.pass.end(), 0u);
+        for (CodeTables& code : tables.boost)
+            for (int kind : {TRAINING, HOST}) std::fill(code.pass[kind].begin(), code.pass[kind].end(), 0u);
     // No boost code opens a window: the boost step reads every directed burst wrong
     if (name == "no_boost") lane.boost_blind = true;
     if (name == "gate_never") lane.no_window = true;
@@ -877,7 +958,8 @@ int run_case(const Options& options) {
     if (name == "back_to_back") lane.phase_ps = 170;
 
     Bench bench(tables, lane);
-    if (name == "step_timeout") bench.write(LIMITS, (1024u << 16) | 1000u);
+    // The limit holds every sweep of the trip step, not the strobe trim's five
+    if (name == "step_timeout") bench.write(LIMITS, (1024u << 16) | 1200u);
     bool ended = bench.train();
     Trained trained = read_trained(bench, ended);
 
@@ -893,19 +975,31 @@ int run_case(const Options& options) {
         if (options.expect_trim < 0 || options.expect_tcode < 0 || !options.have_deskew)
             throw std::runtime_error("case normal needs --tcode, --trim and --deskew");
         // The trim compares with the model's where the strobe trainer saw whole windows. Where the
-        // code range cuts them it can only line up their visible parts, which is checked instead.
-        int cut_lines = 0;
-        lane_split(tables, trained.codes.trim, &cut_lines);
+        // code range cuts them the trainer lines up the edges that it sees, which is checked
+        // instead: on usable lines, the split changes sign within a trim step.
+        int cut_lines = 0, usable = 0;
+        lane_split(tables, trained.tcode_first, trained.codes.trim, &usable, &cut_lines);
         if (cut_lines == 0) {
             checks.check(std::abs(trained.codes.trim - options.expect_trim) <= 1,
                          "trim within a code of the model's " + std::to_string(options.expect_trim));
         } else {
-            auto split = [&](int trim) { return lane_split(tables, trim, nullptr); };
-            checks.check(meets_within_a_step(split, trained.codes.trim),
-                         "visible even and odd centres meet within a trim step");
+            auto split = [&](int trim) { return lane_split(tables, trained.tcode_first, trim, nullptr, nullptr); };
+            if (usable > 0)
+                checks.check(meets_within_a_step(split, trained.codes.trim),
+                             "even and odd windows meet within a trim step on " + std::to_string(usable) + " usable lines");
+            else
+                checks.check(cut_lines == LINES && every_window_found(tables, trained.tcode_first, trained.codes.trim),
+                             "every window wider than the deskew range at the trim, where the search stops");
         }
-        checks.check(std::abs(trained.codes.tcode - options.expect_tcode) <= 1,
-                     "tcode within a code of the model's centred " + std::to_string(options.expect_tcode));
+        // Where more trip codes pass than the trip trainer sweeps, the trained code only has to
+        // sit its reach inside the window's ends
+        auto trip = trip_window(tables, trained.codes);
+        bool inside = trip.first >= 0 && trained.codes.tcode - trip.first >= TRIP_REACH &&
+                      trip.second - trained.codes.tcode >= TRIP_REACH;
+        checks.check(std::abs(trained.codes.tcode - options.expect_tcode) <= 1 || inside,
+                     "tcode within a code of the model's centred " + std::to_string(options.expect_tcode) +
+                         " or 4 codes inside the trip window " + std::to_string(trip.first) + ".." +
+                         std::to_string(trip.second));
 
         // Deskew codes against the model's centring at the logic's own final trip code and trim,
         // where the deskew step runs the second time. A window cut by code 0 or 31 is centred on
@@ -934,7 +1028,7 @@ int run_case(const Options& options) {
                    std::to_string(compared) + " lines compared, " + std::to_string(cut) + " cut by the code range";
         if (cut_lines)
             summary += "; trim not compared, " + std::to_string(cut_lines) +
-                       " lines with even or odd windows cut by the code range at tcode 16";
+                       " lines with even or odd windows cut by the code range at the first trip code";
         check_prbs_burst(checks, bench, summary);
     } else if (name == "beyond_range") {
         int expected = WINDOW | (DESKEW << 8) | (1 << options.line);
@@ -970,24 +1064,26 @@ int run_case(const Options& options) {
                   " (no strobe, step gate)";
     } else if (name == "strobe_offset") {
         int trim = trained.codes.trim;
-        int split = centre_split(tables, trim);
+        int usable = 0;
+        int split = centre_split(tables, trim, &usable);
         auto model_split = [&](int code) { return centre_split(tables, code); };
         checks.check(trim != 16, "trim moved from 16");
-        checks.check(meets_within_a_step(model_split, trim),
-                     "even and odd centres meet within a trim step (split " + std::to_string(split) +
-                         " half codes over the lines)");
+        checks.check(usable > 0 && meets_within_a_step(model_split, trim),
+                     "even and odd windows meet within a trim step (split " + std::to_string(split) +
+                         " half codes over " + std::to_string(usable) + " usable lines)");
         summary += ", even-odd split " + std::to_string(split) + " half codes at trim " + std::to_string(trim);
         check_prbs_burst(checks, bench, summary);
     } else if (name == "skew30") {
+        // Even and odd lines carry different training bursts, so they are compared apart
         bool differs = true, others_close = true;
-        int reference = trained.codes.deskew[options.line == 0 ? 1 : 0];
         for (int line = 0; line < LINES; line++) {
             if (line == options.line) continue;
+            int reference = trained.codes.deskew[(line + 2) % LINES == options.line ? (line + 4) % LINES : (line + 2) % LINES];
             if (trained.codes.deskew[line] == trained.codes.deskew[options.line]) differs = false;
             if (std::abs(trained.codes.deskew[line] - reference) > 1) others_close = false;
         }
         checks.check(differs, "skewed line's deskew code differs from every other line's");
-        checks.check(others_close, "the other lines train within a code of each other");
+        checks.check(others_close, "the other lines of each parity train within a code of each other");
         check_prbs_burst(checks, bench, summary);
     } else if (name == "short_low") {
         bench.control(4, 32);
@@ -1036,7 +1132,7 @@ int run_case(const Options& options) {
         checks.check(ended && trained.failed, "training ends failed");
         checks.check((trained.flags & ~0xff) == (STEP_TIMEOUT | (STROBE << 8)),
                      "step time-out in the strobe step (" + hex(trained.flags) + ")");
-        summary = "step limit 1000 cycles: failed after " + std::to_string(trained.cycles) + " cycles, flags " +
+        summary = "step limit 1200 cycles: failed after " + std::to_string(trained.cycles) + " cycles, flags " +
                   hex(trained.flags) + " (step time-out, step strobe)";
     } else if (name == "override") {
         check_trained(checks, trained, tables);

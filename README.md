@@ -34,7 +34,9 @@ placed by the per-bit deskew code. The training logic in `rtl/` (SystemVerilog, 
 host clock) trains the read gate, then `tcode` after a coarse search over `tcode` and deskew
 together, the strobe receiver's trim and the eight deskew codes, the boost code on a directed
 burst of the worst patterns, then `tcode` again at the trained deskew codes and the deskew codes
-once more. A timing model in
+once more. The trip, trim and deskew steps read bursts of 32 PRBS7 bits in which the even lines
+run two UI ahead of the odd ones, so that each line meets crosstalk from its neighbours, and the
+model's pass tables are judged on exactly the bits of each step's bursts. A timing model in
 `model/`, fed by block simulations at the same corner, writes per-bit pass tables, and the
 `model` and `lane` benches run the RTL in Verilator around those tables and hand the trained
 codes to the transistor lane.
@@ -49,23 +51,24 @@ strobe-receiver residual and the worst comparator offset of the model bench's ow
 
 | Figure | Result | Limit | Run | Source |
 |---|---|---|---|---|
-| Bit errors, 128 PRBS7 bits, 8 dB channel, neighbours switching, codes trained by the RTL on the model | 0 at tt, ss and ff | 0 at every corner | `lane` bench | transistors |
-| Bit errors in the model's directed burst of worst lone bits and two-UI pulses, 128 bits, same codes | 0 at tt, ss and ff | 0 at every corner (project row) | `lane` bench | transistors |
+| Bit errors, 128 PRBS7 bits, 8 dB channel, neighbours switching, codes trained by the RTL on the model | 0 at tt, ss and ff, read at the demux two UI after each update | 0 at every corner | `lane` bench by hand | transistors |
+| Bit errors in the model's directed burst of worst lone bits and two-UI pulses, 128 bits, same codes | 0 at tt, ss and ff, read as above | 0 at every corner (project row) | `lane` bench by hand | transistors |
+| Bit errors that the model predicts in the lane's 128 PRBS7 bits at the trained codes | 0 at tt, ss and ff | 0 at every corner (project row) | `model` and `lane` benches by hand | model on block simulations |
 | Bit errors at ss with every wire load doubled | 13 of 128 PRBS7 bits, 7 of the directed burst's 128 | 0 | `lane` bench | model and transistors |
-| Time gap at `held`, the smaller of the two bursts' | 63.5 ps at ss, 67.1 ps at tt, 59.4 ps at ff; none at ss with doubled wires | at least 30 ps at ss | `lane` bench | transistors |
+| Time gap at `held`, the smaller of the two bursts' | 62.8 ps at ss, 67.8 ps at tt, 65.7 ps at ff; none at ss with doubled wires (5200de8) | at least 30 ps at ss | `lane` bench by hand | transistors |
 | Equaliser boost of the pin at 4 GHz, `boost` 0 to 3 | 3.7 to 7.2 dB at tt, 4.0 to 7.2 dB at ss, 3.2 to 6.6 dB at ff, DC gain 0.999 | about 4 to 8 dB (plan) | `benches/blocks/equaliser.sp` by hand | transistors |
-| Training time, read gate included | 3.39 us at tt and ss, 3.44 us at ff | at most 5 us | `model` and `lane` benches | RTL in Verilator on the model |
-| Trained codes (`tcode`, deskew, trim, `boost`, gate cycle / fine) | tt 17, 8, 15, 1, 3 / 3; ss 23, 6, 14, 2, 3 / 2; ff 15, 12, 15, 1, 3 / 5 | | `lane` bench | RTL on the model |
+| Training time, read gate included | 4.00 us at tt and ss, 2.96 us at ff, where the trim search stops at its first trial | at most 5 us | `model` and `lane` benches by hand | RTL in Verilator on the model |
+| Trained codes (`tcode`, deskew, trim, `boost`, gate cycle / fine) | tt 16, 9, 15, 1, 3 / 3; ss 24, 6, 14, 1, 3 / 2; ff 12, 14, 16, 0, 3 / 5 | | `lane` bench by hand | RTL on the model |
 | `vtrip` settling within 0.5 mV after a step of 1, 4 or 28 codes | at most 3.6 ns at tt and ff, 3.3 ns at ss, 4.8 ns at ss with doubled wires; phase margin 53 to 59 degrees (before the equaliser) | a few ns | `benches/blocks/trip_bias_settling.sp` by hand | transistors |
 | `vtrip` ripple at the victim during data | 0.11 mV at tt, 0.70 mV at ss, 0.02 mV at ff | | `lane` bench | transistors |
 | Deskew least and largest step, range | 2.45, 2.84 and 81.9 ps at tt, 3.49, 4.07 and 117.6 ps at ss, 1.56, 1.91 and 53.0 ps at ff; 2.59, 4.81 and 99.3 ps at ss with doubled wires | 1.5 to 5 ps, at least 45 ps | `deskew` bench | transistors |
 | Narrowest strobe-copy half-period after the gate | 116.7 ps in the lane at tt, 117.1 ps at ss, 116.0 ps at ff, 107.2 ps at ss with doubled wires; 120.0, 100.7 and 122.6 ps in the deskew bench, 98.9 ps there at ss with doubled wires | at least 40 ps (project row) | `lane` and `deskew` benches | transistors |
 | `rclk` against the demux outputs, codes 0, 16 and 31 | at least 178.6 ps of setup and 165.7 ps of hold over tt, ss and ff; in the lane at its code at least 261.8 and 189.0 ps | at least 150 ps (project row) | `rclk` and `lane` benches | transistors |
-| Receiver energy, strobe path and `trip_bias` shared over eight bits | 70.1 fJ/bit at tt: 6.8 in the equaliser, 42.6 in the rest of the bit, 20.0 in the strobe path, 0.8 in `trip_bias` (96.2 at ff, 53.4 at ss) | at most 100 fJ/bit at tt | `lane` bench | transistors |
+| Receiver energy, strobe path and `trip_bias` shared over eight bits | 70.3 fJ/bit at tt: 6.8 in the equaliser, 42.8 in the rest of the bit, 20.0 in the strobe path, 0.8 in `trip_bias` (96.8 at ff, 53.4 at ss) | at most 100 fJ/bit at tt | `lane` bench by hand | transistors |
 | Worst comparator offset, 64 samples, untrimmed, each comparator with its equaliser drawn | 22.9 mV at tt (8.8 mV sigma) and 28.5 mV at ss (10.6 mV sigma) in the `offset` bench; 22.9, 28.5 and 21.6 mV at tt, ss and ff in the model bench's draw | at most 45 mV | `offset` bench at tt and ss, model bench's draw | transistors, seeded draw |
-| Timing margin at an estimated 1e-12, at the trained slice, over PRBS7 and the searched worst patterns | -4.82 ps at ss (change side 13.3 ps, departure side 8.2 ps), after the 28.5 mV worst offset; -6.66 ps at tt (32.2, 6.4 ps), -14.1 ps at ff (31.2, -0.9 ps) | at least 7.5 ps at ss | `model` and `lane` benches | model on block simulations |
-| Model against transistors, gap and sampling margin | 0.2 % and 11.1 % at tt, 11.1 % and 16.0 % at ss, 6.2 % and 29.5 % at ff | within 20 % | `lane` bench | model and transistors |
-| Logic bench | 252 checks over 21 cases, no failure; no output unknown after reset in Icarus | no failure | `logic` bench | RTL |
+| Timing margin at an estimated 1e-12, at the trained slice, over PRBS7 and the searched worst patterns | -6.40 ps at ss (change side 14.2 ps, departure side 6.6 ps), after the 28.5 mV worst offset; -8.23 ps at tt (31.5, 4.8 ps), -11.26 ps at ff (30.4, 1.9 ps) | at least 7.5 ps at ss | `model` and `lane` benches by hand | model on block simulations |
+| Model against transistors, gap and sampling margin | 1.1 % and 7.1 % at tt, 6.9 % and 11.1 % at ss, 3.4 % and 16.1 % at ff | within 20 % | `lane` bench by hand | model and transistors |
+| Logic bench | 292 checks over 24 cases, no failure, and one listed miss (`lone_zeros_ss`, whose burst no host read carries); no output unknown after reset in Icarus | no failure | `logic` bench by hand | RTL |
 | Logic after the stock OpenROAD flow, 5 % derate | setup slack 13.2 ps slow and 135.3 ps fast, hold slack 25.4 and 12.8 ps, no route violation, 3017 um2 of placed cells (`flow` bench by hand on the final logic) | no negative slack, no violation | no negative slack, no violation | `flow` bench | routed layout |
 | Active area, one bit and the shared strobe path | 35.7 um2 (19.1 and 16.6 um2, the spine repeaters included), from fin counts and capacitor sizes | | `lane` bench, `benches/area.py` | netlists |
 | Planted faults | four, each caught by its row | four, every one caught | faults check of `signoff run` | |
@@ -79,7 +82,9 @@ in the table are from a clean-clone `.ci/run` at 5200de8 with an empty HOME, unl
 another run. It passed its 517 unit tests, met 37 of the 40 spec items (the three misses,
 `prbs_wire2x`, `margin` and `agreement_margin`, are on the pending list) and caught all four
 planted faults, and its verdict was SIGNOFF OPEN. Its spec check took 3256 s and its faults
-check 1757 s. The design has not changed since that run.
+check 1757 s. Rows marked by hand are from the benches run one corner at a time on the logic
+whose training bursts carry 32 PRBS7 bits (`benches/receiver.py lane --corner tt`, `ss` and
+`ff`, and `benches/logic.py`).
 
 The equaliser boosts the pin alone: each comparator's strobe low-pass capacitor returns to the
 equaliser's drive, an inverted high-pass copy of the pin, so the comparator sees the pin boosted
