@@ -19,7 +19,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import area  # noqa: E402
 from lane_measure import (MeasureError, check_log, count_errors, crossings, energy_per_bit,  # noqa: E402
-                          narrowest_half_period, nibble_bits, peak_to_peak, rclk_margins, read_raw, slice_edges,
+                          fifo_entries, fifo_errors, narrowest_half_period, nibble_bits, peak_to_peak, rclk_margins, read_raw, slice_edges,
                           smallest_gap, time_gap)
 from model import burst, patterns as worst_patterns  # noqa: E402
 
@@ -293,15 +293,23 @@ def run_transients(run, names, minutes):
 
 
 def compared_bits(time, probe, vdd, sent, after):
-    """Strobe-copy edges after the gate, and the data and preamble bits read wrong."""
+    """Strobe-copy edges after the gate and the bits read wrong: the data and the preamble
+    nibble as the FIFO takes them at rclk, the data as the demux shows it two UI after each
+    update, and the rclk rises against the nibbles that the strobe copy carries."""
     bits_after_gate = PREAMBLE_BITS + len(sent) + burst.TOGGLING_POSTAMBLE
     edges = slice_edges(time, probe["sl_copy"], probe["gate"], vdd, bits_after_gate, after=after)
-    nibbles = bits_after_gate // 4 - 1
-    received = nibble_bits(time, [probe[f"q{bit}"] for bit in range(4)], edges, nibbles, vdd)
+    q = [probe[f"q{bit}"] for bit in range(4)]
     start = PREAMBLE_BITS
-    errors = count_errors(received[start:start + len(sent)], sent)
-    preamble_errors = count_errors(received[:start], np.ones(start, dtype=int))
-    return edges, errors, preamble_errors
+    shown = nibble_bits(time, q, edges, bits_after_gate // 4 - 1, vdd)
+    demux_errors = count_errors(shown[start:start + len(sent)], sent)
+
+    # Entry 0 holds the demux's nibble from before the gate, entry 1 the preamble's
+    gate_rises = crossings(time, probe["gate"], vdd / 2, +1)
+    rises, entries = fifo_entries(time, q, probe["rclk"], vdd, gate_rises[gate_rises > after][0])
+    errors = fifo_errors(entries, sent)
+    preamble_errors = fifo_errors(entries, np.ones(4, dtype=int), first=1)
+    return edges, {"errors": errors, "preamble_errors": preamble_errors, "demux_errors": demux_errors,
+                   "rclk_rises": int(rises.size), "rclk_rises_expected": bits_after_gate // 4}
 
 
 def burst_gap(time, probe, edges, sent, vdd, name):
@@ -343,9 +351,11 @@ def figures(waves, patterns, vdd, sent, gate_time=IDLE_BEFORE / 2):
         print("the strobe copy lost or gained an edge after the gate, or a pulse missed full swing",
               file=sys.stderr)
 
-    edges, errors, preamble_errors = compared_bits(time, probe, vdd, sent, after)
+    edges, read = compared_bits(time, probe, vdd, sent, after)
     start = PREAMBLE_BITS
-    print(f"errors = {errors}\nbits = {len(sent)}\npreamble_errors = {preamble_errors}", flush=True)
+    print(f"bits = {len(sent)}", flush=True)
+    for name, value in read.items():
+        print(f"{name} = {value}", flush=True)
     gap = burst_gap(time, probe, edges, sent, vdd, "PRBS7")
     if "gap_ps" in gap:
         gap["lane_prbs7_gap_ps"] = gap.pop("gap_ps")
@@ -365,7 +375,7 @@ def figures(waves, patterns, vdd, sent, gate_time=IDLE_BEFORE / 2):
     # vtrip at the victim's comparators while the data passes
     ripple = peak_to_peak(time, probe["vtrip"], data_start, data_stop)
     print(f"vtrip_ripple_mv = {ripple * 1e3:.4g}", flush=True)
-    return {"errors": errors, "bits": len(sent), "preamble_errors": preamble_errors,
+    return {**read, "bits": len(sent),
             "vtrip_ripple_mv": ripple * 1e3, "energy_pj_per_bit": energy * 1e12, "min_half_period_ps": narrowest * 1e12,
             "rclk_setup_ps": setup * 1e12, "rclk_hold_ps": hold * 1e12, **gap, "edges": edges, "probe": probe}
 
@@ -375,11 +385,12 @@ def directed_figures(waves, vdd, sent, gate_time=IDLE_BEFORE / 2):
     time = waves["time"]
     probe = probes(waves)
     after = max(IDLE_BEFORE / 2, gate_time)
-    edges, errors, preamble_errors = compared_bits(time, probe, vdd, sent, after)
-    print(f"directed_errors = {errors}\ndirected_bits = {len(sent)}\n"
-          f"directed_preamble_errors = {preamble_errors}", flush=True)
+    edges, read = compared_bits(time, probe, vdd, sent, after)
+    print(f"directed_bits = {len(sent)}", flush=True)
+    for name, value in read.items():
+        print(f"directed_{name} = {value}", flush=True)
     gap = burst_gap(time, probe, edges, sent, vdd, "directed")
-    return {"directed_errors": errors, "directed_bits": len(sent), "directed_preamble_errors": preamble_errors,
+    return {**{f"directed_{name}": value for name, value in read.items()}, "directed_bits": len(sent),
             **{f"directed_{name}": value for name, value in gap.items()}}
 
 

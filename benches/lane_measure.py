@@ -176,6 +176,29 @@ def nibble_bits(time, q, edges, nibbles, vdd):
     return bits
 
 
+def fifo_entries(time, q, rclk, vdd, after):
+    """Nibbles that read_fifo writes: q at every rclk rising edge after `after`, one row an edge."""
+    rises = crossings(time, rclk, vdd / 2, +1)
+    rises = rises[rises > after]
+    levels = np.array([sample(time, wave, rises) for wave in q])
+    return rises, (levels > vdd / 2).astype(int).T
+
+
+def fifo_errors(entries, sent, first=2):
+    """Bits read wrong from the FIFO entries, the data starting at entry `first` as word_builder
+    takes it. A bit of a nibble that was never written counts as wrong."""
+    sent = np.asarray(sent, dtype=int)
+    if sent.size == 0 or sent.size % 4:
+        raise MeasureError(f"{sent.size} bits sent, a whole number of nibbles expected")
+    nibbles = sent.size // 4
+    data = np.asarray(entries, dtype=int)[first:first + nibbles]
+    if data.ndim != 2 or (data.size and data.shape[1] != 4):
+        raise MeasureError("FIFO entries must be rows of four bits")
+    received = data.reshape(-1)
+    missing = sent.size - received.size
+    return (count_errors(received, sent[:received.size]) if received.size else 0) + missing
+
+
 def count_errors(received, sent):
     received = np.asarray(received, dtype=int)
     sent = np.asarray(sent, dtype=int)

@@ -340,7 +340,8 @@ and 90 % of ``vdd``), with ``gate_delay`` blanking the first two strobe cycles. 
 With doubled wires the far end of the byte wire never reaches full swing on the steady strobe
 (about 11 % to 87 % of ``vdd``), but the deskew restores it. ``rclk`` is placed against the
 demux outputs by the ``rclk`` bench, which drives one bit's deskew and demux at codes 0, 16
-and 31 with ``sn`` from a real driver (setup, hold in ps, last ``signoff run``):
+and 31 with ``sn`` from a real driver (setup, hold in ps, ``signoff sim signoff/umari.toml rclk``
+by hand at each corner):
 
 .. list-table::
    :header-rows: 1
@@ -350,17 +351,17 @@ and 31 with ``sn`` from a real driver (setup, hold in ps, last ``signoff run``):
      - Code 16
      - Code 31
    * - tt
-     - 300.1, 191.2
-     - 256.1, 235.3
-     - 214.7, 276.7
+     - 296.1, 194.0
+     - 253.7, 236.3
+     - 214.0, 276.1
    * - ss
-     - 286.7, 199.1
-     - 223.3, 262.4
-     - 164.2, 321.4
+     - 300.0, 183.5
+     - 238.8, 244.6
+     - 181.5, 301.9
    * - ff
-     - 304.9, 188.0
-     - 276.2, 216.9
-     - 249.4, 243.6
+     - 298.0, 194.6
+     - 270.8, 221.5
+     - 245.4, 247.1
 
 Trip point and slice over corners
 ---------------------------------
@@ -466,7 +467,11 @@ model at its corner, trains every code with the RTL on the model's tables, and d
 trained ``tcode``, trim, ``boost``, victim's deskew code and gate setting into the lane through
 logic drivers. ``trip_bias`` starts from its operating point at that code. The first two
 strobe cycles after the gate are blanked, so the victim's demux takes the last 4 preamble bits
-and then the data, and nibble k is read at strobe-copy edge 4k+5 after the gate.
+and then the data. The bits are read from ``q`` at every ``rclk`` rise after the gate, as the
+read FIFO writes them, and the data is taken from the third entry on, as the word builder takes
+it. A nibble that ``rclk`` never writes counts four errors. The bench also prints the bits read
+at the demux two UI after each update (``demux_errors``) and the ``rclk`` rises against the
+nibbles that the strobe copy carries (``rclk_rises``, ``rclk_rises_expected``).
 
 Beside the PRBS7 burst, as a second ngspice run of one thread at the same codes, the lane
 carries the model's directed burst: 128 bits that place the worst lone bits and two-UI pulses
@@ -482,70 +487,70 @@ smaller of the two bursts'.
      - ss
      - ff
    * - Codes (``tcode``, deskew, trim, ``boost``, gate cycle / fine), trained on the model
-     - 15, 8, 14, 1, 3 / 3
-     - 25, 6, 15, 2, 3 / 2
-     - 15, 12, 16, 0, 3 / 5
+     - 16, 9, 15, 1, 3 / 3
+     - 24, 6, 14, 1, 3 / 2
+     - 12, 14, 16, 0, 3 / 5
    * - Bit errors in 128 PRBS7 bits, and in the 128-bit directed burst
      - 0, 0
      - 0, 0
      - 0, 0
+   * - ``rclk`` rises after the gate, for the burst's 34 nibbles
+     - 34
+     - 34
+     - 34
    * - Time gap at ``held`` on PRBS7 and on the directed burst (ps)
-     - 63.6, 67.0
-     - 63.9, 75.3
-     - 59.0, 52.6
+     - 67.8, 71.8
+     - 62.8, 76.3
+     - 70.2, 65.7
    * - Latest change, earliest departure from the strobe-copy edge on PRBS7 (ps)
-     - -25.2, +38.4
-     - -9.8, +54.2
-     - -26.2, +32.9
+     - -29.0, +38.8
+     - -9.2, +53.6
+     - -36.6, +33.5
    * - Model's gap on the PRBS7 bits, and its error
-     - 61.0 ps, 4.0 %
-     - 57.8 ps, 9.6 %
-     - 65.8 ps, 11.5 %
+     - 67.0 ps, 1.1 %
+     - 58.5 ps, 6.9 %
+     - 67.8 ps, 3.4 %
    * - Sampling margin on PRBS7, model's, and its error
-     - 17.3 ps, 18.1 ps, 4.9 %
-     - 26.4 ps, 19.3 ps, 27.0 %
-     - 16.8 ps, 21.1 ps, 25.6 %
+     - 19.0 ps, 20.3 ps, 7.1 %
+     - 27.6 ps, 24.5 ps, 11.1 %
+     - 18.4 ps, 15.5 ps, 16.1 %
    * - ``vtrip`` ripple at the victim during data (mV)
-     - 0.11
-     - 0.70
-     - 0.02
+     - 0.08
+     - 0.59
+     - 0.01
    * - Narrowest strobe-copy half-period after the gate (ps)
-     - 109.7
-     - 114.3
-     - 116.8
+     - 116.7
+     - 117.1
+     - 120.2
    * - Peak of the gate line at the victim before the logic raises it (mV)
-     - 685
-     - 584
+     - 683
+     - 566
      - 745
    * - Energy, victim bit and an eighth of the strobe path and ``trip_bias`` (fJ/bit)
-     - 70.2
-     - 53.3
-     - 96.2
-   * - CPU seconds, model part, PRBS7 lane and directed lane
-     - 482, 642, 653
-     - 378, about 650 each
-     - 744, 726, 728
+     - 70.3
+     - 53.4
+     - 96.7
+   * - CPU seconds, model part and the two lane runs
+     - 446, 1046
+     - 332, 1025
+     - 615, 1099
 
-These runs were made by hand on the cells of commit 955e05f: ``benches/receiver.py lane`` at tt
-and ff, and ``signoff sim signoff/umari.toml lane --corner ss`` at ss, whose figures were read
-back from its two raw files after a probe of a removed net had stopped the bench's own
-printout (the probe is mended). Every transistor carries junction area and perimeter, the byte
-routes are coupled, ``vtrip`` is driven by its closed loop and both strobe spines carry
-repeaters. With the equaliser the first data bit at ss, which the second cut lost, is read
-right on both bursts. The gate line's peak comes from the 100 ps supply ramp of the bench,
-coupled from the spine.
+These runs were made by hand with ``benches/receiver.py lane`` at each corner on the logic with
+the 32-bit training bursts and the ``gate_delay`` whose ``rclk`` delay stages reach the rails.
+Every transistor carries junction area and perimeter, the byte routes are coupled, ``vtrip``
+is driven by its closed loop and both strobe spines carry repeaters. The gate line's peak comes
+from the 100 ps supply ramp of the bench, coupled from the spine.
 
 The lane measures its energy on four supplies: the victim's equaliser, the rest of the victim
 bit, the strobe path and ``trip_bias``, the last two shared over eight bits. At tt the
-equaliser takes 6.8 fJ/bit, the rest of the bit 42.6 fJ/bit, an eighth of the strobe path
-20.0 fJ/bit and an eighth of ``trip_bias`` 0.78 fJ/bit, 70.2 fJ/bit in all (11.0, 58.5, 25.6
-and 1.09 fJ/bit at ff).
+equaliser takes 6.8 fJ/bit, the rest of the bit 42.8 fJ/bit, an eighth of the strobe path
+20.0 fJ/bit and an eighth of ``trip_bias`` 0.78 fJ/bit, 70.3 fJ/bit in all (11.0, 59.1, 25.6
+and 1.10 fJ/bit at ff).
 
 128 bits prove no low error rate, and the simulator's devices are noiseless. The eyes at
-``held`` on the PRBS7 burst are in ``doc/eye_held_tt.png`` (the ``lane`` bench at tt, drawn by
-the bench) and ``doc/eye_held_ss.png`` (the ss run above, drawn by the bench's own
-``eye_plot`` from its raw file), and the training trace at ss in ``doc/training_ss.png`` (the
-``model`` bench at ss, ``signoff sim``, the RTL on the model), all on the cells of 955e05f.
+``held`` on the PRBS7 burst are in ``doc/eye_held_tt.png`` and ``doc/eye_held_ss.png``, and the
+training trace at ss, the RTL on the model, in ``doc/training_ss.png``, each drawn by the
+``lane`` bench in the runs above.
 
 Doubled wire loads
 ------------------
@@ -670,25 +675,25 @@ bit, 16 in the strobe path) are left out, because the kit has no resistor device
      - Capacitors (fF, um2)
      - Total (um2)
    * - One bit
-     - 1056
-     - 5.38
-     - 82.1, 5.47
-     - 10.85
+     - 1109
+     - 5.63
+     - 202.1, 13.47
+     - 19.10
    * - Strobe path, ``trip_bias`` and the eight spine repeaters
-     - 3665
-     - 12.96
-     - 54.7, 3.65
-     - 16.61
+     - 3673
+     - 13.03
+     - 46.5, 3.10
+     - 16.13
    * - ``active_area_um2`` (one bit and the strobe path)
      -
      -
      -
-     - 27.46
+     - 35.23
 
-A byte is then eight bits and one strobe path, about 104 um2. The spine repeaters take 1400 of
+A byte is then eight bits and one strobe path, about 169 um2. The spine repeaters take 1400 of
 the strobe path's fins. From ``benches/area.py``'s ``lane_area`` on the landed netlists
-(``Crclk_slow`` at 16 fF), the function that the ``lane`` bench prints from, and the same
-figure that the ``lane`` bench printed in the final ``.ci/run``.
+(three ``rclk`` delay stages of 2.6 fF), the function that the ``lane`` bench prints from, and
+the same figure that the ``lane`` bench printed by hand at tt.
 
 Crossed corners
 ---------------

@@ -263,6 +263,19 @@ rclk placed again behind the spine repeaters
    168.7 and 175.7 ps at ss, and 263.9 and 175.8 ps at ff; 17 fF gave 176.2 and 157.4 ps at ss
    (``signoff sim signoff/umari.toml rclk`` on copies, transistors).
 
+rclk rises lost at the slow corner
+   ``rclk`` was delayed by a one-fin inverter into ``Crclk_slow`` of 16 fF. At ss its slew was
+   longer than the 250 ps half-period of the divider, so from its reset level the node peaked at
+   only 0.29, 0.36 and 0.38 V on the first pulses, and ``rclk`` made its first rise two divider
+   cycles late (one late at ss and 0 C). The FIFO then took every burst one word early, and the
+   lane read at ``rclk`` made 66 errors in 128 PRBS7 bits at ss, though the demux itself read
+   none. The lane bench had read the demux at strobe-copy edges and never at ``rclk``. The delay
+   is now three weak inverters into 2.6 fF each, each followed by a restoring inverter. Every
+   node reaches the rails on every pulse (10 to 90 % in about 120 ps at ss), and ``rclk`` rises
+   on the divider's first cycle at tt, ss, ff, ss at 0 C and ss at 0.735 V
+   (``benches/blocks/gate_delay.sp`` by hand). The ``rclk`` bench gives at least 181.5 ps of
+   setup and 183.5 ps of hold over codes 0, 16 and 31 at tt, ss and ff.
+
 Fine-code bench stalled
    The characterisation's gate deck stopped with "timestep too small" once the blanking
    latches were in ``gate_delay``. A 1 ps step limit in that deck mends it.

@@ -7,7 +7,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 from lane_measure import (MeasureError, check_log, count_errors, crossings, energy_per_bit,  # noqa: E402
-                          half_periods, narrowest_half_period, nibble_bits, peak_to_peak, rclk_margins, read_raw,
+                          fifo_entries, fifo_errors, half_periods, narrowest_half_period, nibble_bits, peak_to_peak, rclk_margins, read_raw,
                           slice_edges, smallest_gap, steering_choice, time_gap)
 
 VDD = 0.7
@@ -329,3 +329,57 @@ def test_peak_to_peak_empty_window_fails():
         peak_to_peak(time, time, 0.5e-9, 0.5e-9)
     with pytest.raises(MeasureError):
         peak_to_peak(time, time, 2e-9, 3e-9)
+
+
+# FIFO entries at rclk
+
+def fifo_case(nibbles, rclk_rises):
+    """q carries one nibble each 500 ps from 0.4 ns on, and rclk rises at the given times."""
+    time = np.arange(0, 6e-9, 1e-12)
+    q = []
+    for lane_bit in range(4):
+        wave = np.zeros(time.shape)
+        for index, nibble in enumerate(nibbles):
+            wave[time >= 0.4e-9 + 500e-12 * index] = VDD * nibble[lane_bit]
+        q.append(wave)
+    rclk = square(time, np.ravel([[rise, rise + 250e-12] for rise in rclk_rises]), False)
+    return time, q, rclk
+
+
+NIBBLES = [[0, 1, 1, 1], [1, 1, 1, 1], [1, 0, 0, 1], [0, 0, 1, 1], [1, 1, 0, 0]]
+
+
+def test_fifo_entries_read_q_at_each_rclk_rise():
+    rises = 0.4e-9 + 500e-12 * np.arange(5) + 250e-12
+    time, q, rclk = fifo_case(NIBBLES, rises)
+    found, entries = fifo_entries(time, q, rclk, VDD, 0.3e-9)
+    assert np.allclose(found, rises, atol=1.1e-12)
+    assert entries.tolist() == NIBBLES
+    # q read in the reverse order gives other entries
+    assert fifo_entries(time, q[::-1], rclk, VDD, 0.3e-9)[1].tolist() != NIBBLES
+    # rises before the gate are not read
+    assert len(fifo_entries(time, q, rclk, VDD, rises[1] + 1e-12)[0]) == 3
+
+
+def test_fifo_errors_take_the_data_from_the_third_entry():
+    sent = [1, 0, 0, 1, 0, 0, 1, 1, 1, 1, 0, 0]
+    assert fifo_errors(NIBBLES, sent) == 0
+    assert fifo_errors(NIBBLES, [1, 1, 1, 1], first=1) == 0
+    # one entry early, as when rclk loses its first rise: the preamble nibble lands in entry 0
+    assert fifo_errors(NIBBLES[1:], sent) == 6 + 4
+
+
+def test_fifo_errors_count_missing_nibbles():
+    assert fifo_errors(NIBBLES[:3], [1, 0, 0, 1, 0, 0, 1, 1]) == 4
+    assert fifo_errors(NIBBLES[:2], [1, 0, 0, 1]) == 4
+
+
+@pytest.mark.parametrize("sent", [[], [1, 0, 1]])
+def test_fifo_errors_need_whole_nibbles(sent):
+    with pytest.raises(MeasureError):
+        fifo_errors(NIBBLES, sent)
+
+
+def test_fifo_errors_reject_garbled_entries():
+    with pytest.raises(MeasureError):
+        fifo_errors([[1, 0, 1], [0, 1, 1], [1, 1, 1]], [1, 0, 1, 1])

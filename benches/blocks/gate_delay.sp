@@ -161,6 +161,43 @@ if late > $tenth
 end
 print rclk_reset_ok
 
+* rclk rises against the strobe copy while the gate is high
+* The divider leaves reset after the first copy rise, so every second copy rise from the second
+* must give one rclk rise, and the first of them must come before the copy's fourth rise.
+meas tran gate_rise when v(gate)=$half rise=1
+let last = length(time)-1
+let before_last = last-1
+let later = time[1,$&last]
+let open = (later gt gate_rise)*(later lt gate_fall)
+let copy_high = v(sl_delayed) gt $half
+let rclk_high = v(rclk) gt $half
+let copy_steps = open*(copy_high[1,$&last] gt copy_high[0,$&before_last])
+let rclk_steps = open*(rclk_high[1,$&last] gt rclk_high[0,$&before_last])
+let copy_rises = floor(mean(copy_steps)*length(copy_steps)+0.5)
+let rclk_rises = floor(mean(rclk_steps)*length(rclk_steps)+0.5)
+let rclk_count_ok = 1
+if abs(rclk_rises-floor((copy_rises-1)/2)) > 0.5
+  let rclk_count_ok = 0
+end
+
+let copy_first = -1
+let copy_second = -1
+let copy_fourth = -1
+let rclk_first = -1
+meas tran copy_first when v(sl_delayed)=$half td=$&gate_rise rise=1
+meas tran copy_second when v(sl_delayed)=$half td=$&gate_rise rise=2
+meas tran copy_fourth when v(sl_delayed)=$half td=$&gate_rise rise=4
+meas tran rclk_first when v(rclk)=$half td=$&gate_rise rise=1
+let rclk_first_ps = (rclk_first-copy_first)*1e12
+let rclk_first_ok = 1
+if rclk_first < copy_second
+  let rclk_first_ok = 0
+end
+if rclk_first > copy_fourth
+  let rclk_first_ok = 0
+end
+print copy_rises rclk_rises rclk_count_ok rclk_first_ps rclk_first_ok
+
 * gate edges at the far end, and no glitch while it is high or after it falls
 meas tran gate_20 when v(gate_far)=$low rise=1
 meas tran gate_80 when v(gate_far)=$high rise=1

@@ -51,26 +51,26 @@ strobe-receiver residual and the worst comparator offset of the model bench's ow
 
 | Figure | Result | Limit | Run | Source |
 |---|---|---|---|---|
-| Bit errors, 128 PRBS7 bits, 8 dB channel, neighbours switching, codes trained by the RTL on the model | 0 at tt, ss and ff, read at the demux two UI after each update | 0 at every corner | `lane` bench by hand | transistors |
+| Bit errors, 128 PRBS7 bits, 8 dB channel, neighbours switching, codes trained by the RTL on the model | 0 at tt, ss and ff, read from the FIFO entries that `rclk` writes, as the logic takes them, with 34 `rclk` rises for 34 nibbles | 0 at every corner | `lane` bench by hand | transistors |
 | Bit errors in the model's directed burst of worst lone bits and two-UI pulses, 128 bits, same codes | 0 at tt, ss and ff, read as above | 0 at every corner (project row) | `lane` bench by hand | transistors |
 | Bit errors that the model predicts in the lane's 128 PRBS7 bits at the trained codes | 0 at tt, ss and ff | 0 at every corner (project row) | `model` and `lane` benches by hand | model on block simulations |
-| Bit errors at ss with every wire load doubled | 13 of 128 PRBS7 bits, 7 of the directed burst's 128 | 0 | `lane` bench | model and transistors |
-| Time gap at `held`, the smaller of the two bursts' | 62.8 ps at ss, 67.8 ps at tt, 65.7 ps at ff; none at ss with doubled wires (5200de8) | at least 30 ps at ss | `lane` bench by hand | transistors |
+| Bit errors at ss with every wire load doubled | 4 of 128 PRBS7 bits, 4 of the directed burst's 128 | 0 | `lane` bench by hand | model and transistors |
+| Time gap at `held`, the smaller of the two bursts' | 62.8 ps at ss, 67.8 ps at tt, 65.7 ps at ff; -37.1 ps at ss with doubled wires | at least 30 ps at ss | `lane` bench by hand | transistors |
 | Equaliser boost of the pin at 4 GHz, `boost` 0 to 3 | 3.7 to 7.2 dB at tt, 4.0 to 7.2 dB at ss, 3.2 to 6.6 dB at ff, DC gain 0.999 | about 4 to 8 dB (plan) | `benches/blocks/equaliser.sp` by hand | transistors |
 | Training time, read gate included | 4.00 us at tt and ss, 2.96 us at ff, where the trim search stops at its first trial | at most 5 us | `model` and `lane` benches by hand | RTL in Verilator on the model |
 | Trained codes (`tcode`, deskew, trim, `boost`, gate cycle / fine) | tt 16, 9, 15, 1, 3 / 3; ss 24, 6, 14, 1, 3 / 2; ff 12, 14, 16, 0, 3 / 5 | | `lane` bench by hand | RTL on the model |
 | `vtrip` settling within 0.5 mV after a step of 1, 4 or 28 codes | at most 3.6 ns at tt and ff, 3.3 ns at ss, 4.8 ns at ss with doubled wires; phase margin 53 to 59 degrees (before the equaliser) | a few ns | `benches/blocks/trip_bias_settling.sp` by hand | transistors |
 | `vtrip` ripple at the victim during data | 0.11 mV at tt, 0.70 mV at ss, 0.02 mV at ff | | `lane` bench | transistors |
 | Deskew least and largest step, range | 2.45, 2.84 and 81.9 ps at tt, 3.49, 4.07 and 117.6 ps at ss, 1.56, 1.91 and 53.0 ps at ff; 2.59, 4.81 and 99.3 ps at ss with doubled wires | 1.5 to 5 ps, at least 45 ps | `deskew` bench | transistors |
-| Narrowest strobe-copy half-period after the gate | 116.7 ps in the lane at tt, 117.1 ps at ss, 116.0 ps at ff, 107.2 ps at ss with doubled wires; 120.0, 100.7 and 122.6 ps in the deskew bench, 98.9 ps there at ss with doubled wires | at least 40 ps (project row) | `lane` and `deskew` benches | transistors |
-| `rclk` against the demux outputs, codes 0, 16 and 31 | at least 178.6 ps of setup and 165.7 ps of hold over tt, ss and ff; in the lane at its code at least 261.8 and 189.0 ps | at least 150 ps (project row) | `rclk` and `lane` benches | transistors |
+| Narrowest strobe-copy half-period after the gate | 116.7 ps in the lane at tt, 117.1 ps at ss, 120.2 ps at ff, 112.3 ps at ss with doubled wires (by hand); 120.0, 100.7 and 122.6 ps in the deskew bench, 98.9 ps there at ss with doubled wires | at least 40 ps (project row) | `lane` and `deskew` benches | transistors |
+| `rclk` against the demux outputs, codes 0, 16 and 31 | at least 181.5 ps of setup and 183.5 ps of hold over tt, ss and ff; in the lane at its code at least 266.7 and 206.9 ps; `rclk` rises on the divider's first cycle after the blanking at tt, ss and ff, and at ss at 0 C and 0.735 V | at least 150 ps (project row) | `rclk` and `lane` benches and `benches/blocks/gate_delay.sp` by hand | transistors |
 | Receiver energy, strobe path and `trip_bias` shared over eight bits | 70.3 fJ/bit at tt: 6.8 in the equaliser, 42.8 in the rest of the bit, 20.0 in the strobe path, 0.8 in `trip_bias` (96.8 at ff, 53.4 at ss) | at most 100 fJ/bit at tt | `lane` bench by hand | transistors |
 | Worst comparator offset, 64 samples, untrimmed, each comparator with its equaliser drawn | 22.9 mV at tt (8.8 mV sigma) and 28.5 mV at ss (10.6 mV sigma) in the `offset` bench; 22.9, 28.5 and 21.6 mV at tt, ss and ff in the model bench's draw | at most 45 mV | `offset` bench at tt and ss, model bench's draw | transistors, seeded draw |
 | Timing margin at an estimated 1e-12, at the trained slice, over PRBS7 and the searched worst patterns | -6.40 ps at ss (change side 14.2 ps, departure side 6.6 ps), after the 28.5 mV worst offset; -8.23 ps at tt (31.5, 4.8 ps), -11.26 ps at ff (30.4, 1.9 ps) | at least 7.5 ps at ss | `model` and `lane` benches by hand | model on block simulations |
 | Model against transistors, gap and sampling margin | 1.1 % and 7.1 % at tt, 6.9 % and 11.1 % at ss, 3.4 % and 16.1 % at ff | within 20 % | `lane` bench by hand | model and transistors |
 | Logic bench | 292 checks over 24 cases, no failure, and one listed miss (`lone_zeros_ss`, whose burst no host read carries); no output unknown after reset in Icarus | no failure | `logic` bench by hand | RTL |
 | Logic after the stock OpenROAD flow, 5 % derate | setup slack 13.2 ps slow and 135.3 ps fast, hold slack 25.4 and 12.8 ps, no route violation, 3017 um2 of placed cells (`flow` bench by hand on the final logic) | no negative slack, no violation | no negative slack, no violation | `flow` bench | routed layout |
-| Active area, one bit and the shared strobe path | 35.7 um2 (19.1 and 16.6 um2, the spine repeaters included), from fin counts and capacitor sizes | | `lane` bench, `benches/area.py` | netlists |
+| Active area, one bit and the shared strobe path | 35.2 um2 (19.1 and 16.1 um2, the spine repeaters included), from fin counts and capacitor sizes | | `lane` bench, `benches/area.py` | netlists |
 | Planted faults | four, each caught by its row | four, every one caught | faults check of `signoff run` | |
 | Channel loss and FEXT at 4 GHz | 8.00 dB, -28.0 dB | 7.5 to 8.5 dB, -29 to -27 dB | `channel` bench | channel model |
 | Static data and strobe swing at the pad | 248.1 mV, 149.0 mV at tt | 240 to 260 mV, 140 to 160 mV | `channel` bench | transistor termination |
@@ -97,7 +97,7 @@ brought the worst offset at ss to 13.2 mV and the margin there to -1.10 ps, but 
 at ff and was withdrawn (design notes, Comparator third cut). With doubled wires at ss every
 strobe-copy pulse reaches full swing after the gate, since the deskew's pass gate pulls
 `sl_copy` down through two fins (design notes, Short low half-periods with doubled wires), but
-the lane there still loses 13 bits. The steering cell's block bench still fails at ss (design
+the lane there still loses 4 bits. The steering cell's block bench still fails at ss (design
 notes, Steering).
 
 Open rows are listed, each with its reason, its best figure and its recorded attempts, in
