@@ -892,8 +892,8 @@ the read FIFO bounded by one period of datapath delay (two for the FIFO entries,
 two ``clk`` edges after their pointer), the controller's ports at 30 % of the period and a 5 %
 derate. Synthesis maps to the super-low-threshold cells at the slow corner, and the flow
 repairs both corners. The ``flow`` bench reads the routed block with one corner loaded at a
-time. From the ``flow`` bench in the final ``.ci/run`` (routed layout), on the logic with the
-coarse search and the second deskew run:
+time. From the ``flow`` bench by hand (routed layout), on the logic with the 32-bit training
+bursts:
 
 .. list-table::
    :header-rows: 1
@@ -902,24 +902,22 @@ coarse search and the second deskew run:
      - Slow
      - Fast
    * - Worst setup slack, 5 % derate (ps)
-     - 13.2
-     - 135.3
+     - 29.4
+     - 139.1
    * - Worst hold slack, 5 % derate (ps)
-     - 25.4
-     - 12.8
+     - 28.3
+     - 14.6
    * - Detailed-route violations
      - 0
      -
    * - Placed cell area (um2)
-     - 3017
+     - 3047
      -
 
 The coarse search added about 108 um2 of cells, and the trip code that the burst scheduler asks
-for now comes from a register. These figures are from the ``flow`` bench by hand on the logic with the boost step (its timing work is in the design notes, Logic timing with the boost step), and ``doc/logic_layout.png`` is drawn from that run. The worst slow setup slack was 9.6 ps before, on a path into the
-scheduler's burst tag; the path that sets today's 27.9 ps was not looked into. The flow took
-8449 CPU seconds, most of them in detailed routing. Receiver pins sit on
-the bottom edge and controller pins on the top, and signals route on M2 to M7. The routed block
-of that run is drawn in ``doc/logic_layout.png`` (M3 to M7).
+for comes from a register. The run above took 3910 CPU seconds, most of them in detailed
+routing. Receiver pins sit on the bottom edge and controller pins on the top, and signals route
+on M2 to M7. The routed block of that run is drawn in ``doc/logic_layout.png`` (M3 to M7).
 
 Model and offset
 ----------------

@@ -69,7 +69,7 @@ strobe-receiver residual and the worst comparator offset of the model bench's ow
 | Timing margin at an estimated 1e-12, at the trained slice, over PRBS7 and the searched worst patterns | -6.40 ps at ss (change side 14.2 ps, departure side 6.6 ps), after the 28.5 mV worst offset; -8.23 ps at tt (31.5, 4.8 ps), -11.26 ps at ff (30.4, 1.9 ps) | at least 7.5 ps at ss | `model` and `lane` benches by hand | model on block simulations |
 | Model against transistors, gap and sampling margin | 1.1 % and 7.1 % at tt, 6.9 % and 11.1 % at ss, 3.4 % and 16.1 % at ff | within 20 % | `lane` bench by hand | model and transistors |
 | Logic bench | 292 checks over 24 cases, no failure, and one listed miss (`lone_zeros_ss`, whose burst no host read carries); no output unknown after reset in Icarus | no failure | `logic` bench by hand | RTL |
-| Logic after the stock OpenROAD flow, 5 % derate | setup slack 13.2 ps slow and 135.3 ps fast, hold slack 25.4 and 12.8 ps, no route violation, 3017 um2 of placed cells (`flow` bench by hand on the final logic) | no negative slack, no violation | no negative slack, no violation | `flow` bench | routed layout |
+| Logic after the stock OpenROAD flow, 5 % derate | setup slack 29.4 ps slow and 139.1 ps fast, hold slack 28.3 and 14.6 ps, no route violation, 3047 um2 of placed cells (`flow` bench by hand on the logic with the 32-bit training bursts) | no negative slack, no violation | no negative slack, no violation | `flow` bench | routed layout |
 | Active area, one bit and the shared strobe path | 35.2 um2 (19.1 and 16.1 um2, the spine repeaters included), from fin counts and capacitor sizes | | `lane` bench, `benches/area.py` | netlists |
 | Planted faults | four, each caught by its row | four, every one caught | faults check of `signoff run` | |
 | Channel loss and FEXT at 4 GHz | 8.00 dB, -28.0 dB | 7.5 to 8.5 dB, -29 to -27 dB | `channel` bench | channel model |
