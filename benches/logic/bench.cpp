@@ -751,17 +751,11 @@ int error_count(Bench& bench, int line, int parity) {
     return parity == 0 ? word & 0xffff : word >> 16;
 }
 
-// Deskew window of a line at given codes in the bench's own lane, over one parity (0 even,
-// 1 odd) or both (2)
-std::pair<int, int> lane_window(const Tables& tables, int line, Codes codes, int parity = 2, Kind kind = TRAINING) {
+// Longest run of codes 0 to 31 that pass, {-1, -2} with none
+std::pair<int, int> longest_run(const std::function<bool(int)>& passes) {
     int best_low = -1, best_high = -2, start = -1;
     for (int code = 0; code <= CODES; code++) {
-        bool ok = false;
-        if (code < CODES) {
-            codes.deskew[line] = code;
-            ok = (parity == 1 || parity_passes(tables, line, 0, codes, kind)) &&
-                 (parity == 0 || parity_passes(tables, line, 1, codes, kind));
-        }
+        bool ok = code < CODES && passes(code);
         if (ok && start < 0) start = code;
         if (!ok && start >= 0) {
             if (code - 1 - start > best_high - best_low) {
@@ -774,27 +768,27 @@ std::pair<int, int> lane_window(const Tables& tables, int line, Codes codes, int
     return {best_low, best_high};
 }
 
+// Deskew window of a line at given codes in the bench's own lane, over one parity (0 even,
+// 1 odd) or both (2)
+std::pair<int, int> lane_window(const Tables& tables, int line, Codes codes, int parity = 2, Kind kind = TRAINING) {
+    return longest_run([&](int code) {
+        codes.deskew[line] = code;
+        return (parity == 1 || parity_passes(tables, line, 0, codes, kind)) &&
+               (parity == 0 || parity_passes(tables, line, 1, codes, kind));
+    });
+}
+
 // Trip codes either side of its centre that the trip trainer sweeps
 constexpr int TRIP_REACH = 4;
 
-// Longest run of trip codes passing on every line at the other codes, {-1, -2} with none
+// Longest run of trip codes passing on every line at the other codes
 std::pair<int, int> trip_window(const Tables& tables, Codes codes) {
-    int best_low = -1, best_high = -2, start = -1;
-    for (int tcode = 0; tcode <= CODES; tcode++) {
-        bool ok = tcode < CODES;
-        codes.tcode = std::min(tcode, CODES - 1);
-        for (int line = 0; ok && line < LINES; line++)
-            ok = parity_passes(tables, line, 0, codes) && parity_passes(tables, line, 1, codes);
-        if (ok && start < 0) start = tcode;
-        if (!ok && start >= 0) {
-            if (tcode - 1 - start > best_high - best_low) {
-                best_low = start;
-                best_high = tcode - 1;
-            }
-            start = -1;
-        }
-    }
-    return {best_low, best_high};
+    return longest_run([&](int tcode) {
+        codes.tcode = tcode;
+        for (int line = 0; line < LINES; line++)
+            if (!parity_passes(tables, line, 0, codes) || !parity_passes(tables, line, 1, codes)) return false;
+        return true;
+    });
 }
 
 // The boost code that the logic drives until its boost step
